@@ -1,0 +1,58 @@
+#pragma once
+
+#include <cstdint>
+#include <filesystem>
+#include <map>
+#include <random>
+#include <string>
+#include <vector>
+
+#include "kit/kit.hpp"
+#include "liberty/arcs.hpp"
+#include "liberty/refine.hpp"
+#include "pool/pool.hpp"
+#include "study/study.hpp"
+
+namespace rovit {
+
+constexpr unsigned kDefaultUnseenSeed = 1;
+
+// Points strictly inside grid cells: a random cell, then a position between 5% and 95% of
+// its width on each axis. The generator is std::mt19937, so a seed gives the same points
+// with every standard library.
+std::vector<GridPoint> drawUnseenPoints(const Grid& grid, int count, std::mt19937& generator);
+
+// One timing arc as OpenSTA reports it at one point, in library units
+struct StaArc {
+  std::string cond;        // empty for the group without when
+  bool inputRise = false;
+  bool outputRise = false;
+  double delay = 0;
+  double slew = 0;
+};
+
+// Reads the ARC and END lines of sta/unseen.tcl. Throws Error on a garbled line, a point
+// without its END line or with a wrong arc count, or a report_dcalc delay that differs from
+// the arc's own delay (report_dcalc and the edge list out of step).
+std::map<int, std::vector<StaArc>> parseStaArcs(const std::string& output, int points, double timeScaleSeconds);
+
+// Whether OpenSTA's cond of an arc names exactly this side state
+bool condMatches(const std::string& cond, const SideState& state);
+
+struct ArcComparison {
+  std::string arc;         // sg13g2_a21oi_1/B1/A1&!A2 at ss_1p08V_m40C
+  std::string table;       // cell_rise ...
+  GridPoint point;
+  double model = 0;        // OpenSTA
+  double reference = 0;    // ngspice
+  double relative = 0;
+  bool pass = false;
+};
+
+// Worst comparison by the ratio of the miss to its allowed miss; the first on a tie
+std::size_t worstComparison(const std::vector<ArcComparison>& comparisons, double pct, double abs);
+
+int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& pool, const std::filesystem::path& source,
+                   const std::filesystem::path& build, unsigned seed);
+
+}  // namespace rovit

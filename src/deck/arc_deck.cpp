@@ -1,0 +1,312 @@
+#include "deck/arc_deck.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "common/error.hpp"
+#include "deck/template.hpp"
+
+namespace rovit {
+
+namespace {
+
+// Drive resistance for the settle estimate of an x1 cell at 1.2 V on the slow corner.
+// Too short a window is caught by the settle measures and the deck runs again, longer.
+constexpr double kDriveOhms = 10e3;
+constexpr double kSelfLoadFarads = 5e-15;
+constexpr double kSettleTaus = 7;
+constexpr double kLeadSeconds = 50e-12;
+constexpr double kSettleFraction = 0.01;
+
+double processFactor(const std::string& process) {
+  if (process == "ss") return 1.0;
+  if (process == "tt") return 0.75;
+  return 0.55;
+}
+
+std::string seconds(double value) { return fmt::format("{:.6g}", value); }
+
+double thresholdVolts(const DeckContext& context, double percent) { return context.corner.vdd * percent / 100; }
+
+std::string measureName(const std::string& kind, const std::string& edge, std::size_t index) {
+  return fmt::format("{}_in{}_l{}", kind, edge, index);
+}
+
+bool outputRisesOnInputRise(Sense sense) { return sense == Sense::Positive; }
+
+}  // namespace
+
+std::string nodeOf(const std::string& port) {
+  if (port == "VDD") return "vdd";
+  if (port == "VSS") return "0";
+  std::string node;
+  for (char c : port) node += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return node;
+}
+
+std::string connectionsOf(const std::vector<std::string>& ports) {
+  std::string out;
+  for (const auto& port : ports) {
+    if (!out.empty()) out += ' ';
+    out += nodeOf(port);
+  }
+  return out;
+}
+
+std::string sideSources(const SideState& state) {
+  std::string out;
+  for (const auto& [pin, high] : state.values)
+    out += fmt::format("V{} {} 0 {}\n", nodeOf(pin), nodeOf(pin), high ? "{vdd}" : "0");
+  if (out.empty()) out = "* none\n";
+  return out.substr(0, out.size() - 1);
+}
+
+EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double load, int attempt) {
+  const auto& header = context.header;
+  double span = (header.slewUpperRise - header.slewLowerRise) / 100;
+  double fallSpan = (header.slewUpperFall - header.slewLowerFall) / 100;
+  if (std::fabs(span - fallSpan) > 1e-9)
+    throw Error("rise and fall slew thresholds differ; a single straight ramp cannot meet both");
+
+  EdgePlan plan;
+  double thresholdTime = slew * header.timeScaleSeconds() * header.slewDerate;
+  plan.rampFull = thresholdTime / span;
+
+  double supplyFactor = std::pow(1.2 / context.corner.vdd, 2);
+  double tau = kDriveOhms * supplyFactor * processFactor(context.corner.process) / cell.drive *
+               (load * header.capacitanceScaleFarads() + kSelfLoadFarads);
+  double window = (plan.rampFull + kSettleTaus * tau + kLeadSeconds) * std::pow(2.0, attempt);
+
+  plan.firstStart = kLeadSeconds;
+  plan.secondStart = plan.firstStart + window;
+  plan.settled = plan.secondStart + window;
+  plan.maxStep = std::clamp(std::min(plan.rampFull, tau) / 20, 0.25e-12, 20e-12);
+
+  // A stop time on an exact multiple of the step can end in a step of 1e-24 s and a
+  // "timestep too small" abort, so the stop lies half a step off the multiples.
+  plan.stop = (std::floor((plan.settled + kLeadSeconds) / plan.maxStep) + 0.5) * plan.maxStep;
+  return plan;
+}
+
+ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request) {
+  if (!request.cell) throw Error("arc deck without a cell");
+  if (request.loads.empty()) throw Error("arc deck without loads");
+  const auto& header = context.header;
+  const auto& cell = *request.cell;
+  double vdd = context.corner.vdd;
+  std::string in = nodeOf(request.pin);
+  std::string out = nodeOf(cell.output);
+  bool riseFirst = outputRisesOnInputRise(request.state.sense);
+
+  // thresholds of the output edge that each input edge causes
+  std::string outFirstDir = riseFirst ? "rise" : "fall";
+  std::string outSecondDir = riseFirst ? "fall" : "rise";
+  double outFirstDelay = thresholdVolts(context, riseFirst ? header.outputThresholdRise : header.outputThresholdFall);
+  double outSecondDelay = thresholdVolts(context, riseFirst ? header.outputThresholdFall : header.outputThresholdRise);
+  double inRise = thresholdVolts(context, header.inputThresholdRise);
+  double inFall = thresholdVolts(context, header.inputThresholdFall);
+  double riseLow = thresholdVolts(context, header.slewLowerRise);
+  double riseHigh = thresholdVolts(context, header.slewUpperRise);
+  double fallLow = thresholdVolts(context, header.slewLowerFall);
+  double fallHigh = thresholdVolts(context, header.slewUpperFall);
+
+  ArcDeck deck;
+  std::string steps;
+  for (std::size_t k = 0; k < request.loads.size(); ++k) {
+    EdgePlan plan = planEdges(context, cell, request.slew, request.loads[k], request.attempt);
+    double capacitance = request.loads[k] * header.capacitanceScaleFarads();
+    steps += fmt::format("* load {} pF\n", fmt::format("{:.6g}", request.loads[k]));
+    steps += fmt::format("alter cload {}\n", seconds(capacitance));
+    steps += fmt::format("alter @vin[pwl] = [ 0 0 {} 0 {} {} {} {} {} 0 ]\n", seconds(plan.firstStart),
+                         seconds(plan.firstStart + plan.rampFull), vdd, seconds(plan.secondStart), vdd,
+                         seconds(plan.secondStart + plan.rampFull));
+    steps += fmt::format("tran {} {} 0 {}\n", seconds(plan.maxStep), seconds(plan.stop), seconds(plan.maxStep));
+
+    // input rise
+    auto name = measureName("delay", "rise", k);
+    steps += fmt::format("meas tran {} trig v({}) val={:.6g} rise=1 targ v({}) val={:.6g} {}=1\n", name, in, inRise,
+                         out, outFirstDelay, outFirstDir);
+    deck.expected.push_back(name);
+    name = measureName("slew", "rise", k);
+    if (riseFirst)
+      steps += fmt::format("meas tran {} trig v({}) val={:.6g} rise=1 targ v({}) val={:.6g} rise=1\n", name, out,
+                           riseLow, out, riseHigh);
+    else
+      steps += fmt::format("meas tran {} trig v({}) val={:.6g} fall=1 targ v({}) val={:.6g} fall=1\n", name, out,
+                           fallHigh, out, fallLow);
+    deck.expected.push_back(name);
+    name = measureName("settle", "rise", k);
+    steps += fmt::format("meas tran {} find v({}) at={}\n", name, out, seconds(plan.secondStart));
+    deck.expected.push_back(name);
+
+    // input fall, measured after the second edge starts
+    std::string after = seconds(plan.secondStart);
+    name = measureName("delay", "fall", k);
+    steps += fmt::format("meas tran {} trig v({}) val={:.6g} td={} fall=1 targ v({}) val={:.6g} td={} {}=1\n", name,
+                         in, inFall, after, out, outSecondDelay, after, outSecondDir);
+    deck.expected.push_back(name);
+    name = measureName("slew", "fall", k);
+    if (riseFirst)
+      steps += fmt::format("meas tran {} trig v({}) val={:.6g} td={} fall=1 targ v({}) val={:.6g} td={} fall=1\n",
+                           name, out, fallHigh, after, out, fallLow, after);
+    else
+      steps += fmt::format("meas tran {} trig v({}) val={:.6g} td={} rise=1 targ v({}) val={:.6g} td={} rise=1\n",
+                           name, out, riseLow, after, out, riseHigh, after);
+    deck.expected.push_back(name);
+    name = measureName("settle", "fall", k);
+    steps += fmt::format("meas tran {} find v({}) at={}\n", name, out, seconds(plan.settled));
+    deck.expected.push_back(name);
+  }
+  if (!steps.empty()) steps.pop_back();
+
+  std::map<std::string, std::string> fields{
+      {"cell", cell.name},
+      {"pin", request.pin},
+      {"state", request.state.label},
+      {"slew", fmt::format("{:.6g}", request.slew)},
+      {"corner", context.corner.name},
+      {"digest", context.digest},
+      {"ngspice_version", context.ngspiceVersion},
+      {"process", context.corner.process},
+      {"temp", fmt::format("{:.6g}", context.corner.temp)},
+      {"vdd", fmt::format("{:.6g}", vdd)},
+      {"side_sources", sideSources(request.state)},
+      {"pin_node", in},
+      {"connections", connectionsOf(request.ports)},
+      {"output_node", out},
+      {"load_steps", steps},
+  };
+  deck.text = renderTemplate(context.arcTemplate, fields, "decks/arc.sp");
+  return deck;
+}
+
+ArcPoint readArcPoint(const DeckContext& context, const ArcDeckRequest& request, std::size_t k,
+                      const std::map<std::string, double>& values) {
+  auto get = [&](const std::string& kind, const std::string& edge) {
+    auto found = values.find(measureName(kind, edge, k));
+    if (found == values.end()) throw Error("arc result lacks " + measureName(kind, edge, k));
+    return found->second;
+  };
+  double vdd = context.corner.vdd;
+  bool riseFirst = outputRisesOnInputRise(request.state.sense);
+
+  // settled rails
+  double afterRise = get("settle", "rise");
+  double afterFall = get("settle", "fall");
+  double railAfterRise = riseFirst ? vdd : 0;
+  double railAfterFall = riseFirst ? 0 : vdd;
+  if (std::fabs(afterRise - railAfterRise) > kSettleFraction * vdd ||
+      std::fabs(afterFall - railAfterFall) > kSettleFraction * vdd)
+    throw Error(fmt::format("unsettled output at load {:.6g}: {:.4g} V and {:.4g} V against rails {:.4g} V and {:.4g} V",
+                            request.loads.at(k), afterRise, afterFall, railAfterRise, railAfterFall));
+
+  const auto& header = context.header;
+  double toLibraryTime = 1.0 / header.timeScaleSeconds();
+  double slewScale = toLibraryTime / header.slewDerate;
+  double delayRise = get("delay", "rise") * toLibraryTime;
+  double delayFall = get("delay", "fall") * toLibraryTime;
+  double slewRise = get("slew", "rise") * slewScale;
+  double slewFall = get("slew", "fall") * slewScale;
+  if (slewRise <= 0 || slewFall <= 0) throw Error("non-positive output transition");
+
+  ArcPoint point;
+  if (riseFirst) {
+    point.cellRise = delayRise;
+    point.riseTransition = slewRise;
+    point.cellFall = delayFall;
+    point.fallTransition = slewFall;
+  } else {
+    point.cellFall = delayRise;
+    point.fallTransition = slewRise;
+    point.cellRise = delayFall;
+    point.riseTransition = slewFall;
+  }
+  return point;
+}
+
+bool settleLimited(const std::vector<std::string>& problems) {
+  if (problems.empty()) return false;
+  for (const auto& problem : problems) {
+    bool noCrossing = problem.find("failed") != std::string::npos || problem.find("out of interval") != std::string::npos ||
+                      problem.find("unsettled") != std::string::npos || problem.find("missing") != std::string::npos;
+    if (!noCrossing) return false;
+  }
+  return true;
+}
+
+// PIN CAPACITANCE
+ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& request) {
+  if (!request.cell) throw Error("pin capacitance deck without a cell");
+  const auto& cell = *request.cell;
+  EdgePlan plan = planEdges(context, cell, request.slew, request.load, request.attempt);
+  double vdd = context.corner.vdd;
+  double capacitance = request.load * context.header.capacitanceScaleFarads();
+
+  // integration windows start before each edge and end at the next
+  double riseFrom = plan.firstStart / 2;
+  double riseTo = plan.secondStart;
+  double fallFrom = plan.secondStart - plan.firstStart / 2;
+  double fallTo = plan.settled;
+  std::string ramp = fmt::format("0 0 {} 0 {} {} {} {} {} 0", seconds(plan.firstStart),
+                                 seconds(plan.firstStart + plan.rampFull), vdd, seconds(plan.secondStart), vdd,
+                                 seconds(plan.secondStart + plan.rampFull));
+
+  std::map<std::string, std::string> fields{
+      {"cell", cell.name},
+      {"pin", request.pin},
+      {"state", request.state.label},
+      {"corner", context.corner.name},
+      {"digest", context.digest},
+      {"ngspice_version", context.ngspiceVersion},
+      {"process", context.corner.process},
+      {"temp", fmt::format("{:.6g}", context.corner.temp)},
+      {"vdd", fmt::format("{:.6g}", vdd)},
+      {"side_sources", sideSources(request.state)},
+      {"pin_node", nodeOf(request.pin)},
+      {"connections", connectionsOf(request.ports)},
+      {"output_node", nodeOf(cell.output)},
+      {"load", seconds(capacitance)},
+      {"ramp", ramp},
+      {"step", seconds(plan.maxStep)},
+      {"stop", seconds(plan.stop)},
+      {"rise_from", seconds(riseFrom)},
+      {"rise_to", seconds(riseTo)},
+      {"fall_from", seconds(fallFrom)},
+      {"fall_to", seconds(fallTo)},
+  };
+  ArcDeck deck;
+  deck.text = renderTemplate(context.pinCapTemplate, fields, "decks/pin_cap.sp");
+  deck.expected = {"charge_rise", "charge_fall", "settle_rise", "settle_fall"};
+  return deck;
+}
+
+PinCapacitance readPinCap(const DeckContext& context, const PinCapDeckRequest& request,
+                          const std::map<std::string, double>& values) {
+  auto get = [&](const std::string& name) {
+    auto found = values.find(name);
+    if (found == values.end()) throw Error("pin capacitance result lacks " + name);
+    return found->second;
+  };
+  double vdd = context.corner.vdd;
+  bool outputRises = outputRisesOnInputRise(request.state.sense);
+  double afterRise = get("settle_rise");
+  double afterFall = get("settle_fall");
+  if (std::fabs(afterRise - (outputRises ? vdd : 0)) > kSettleFraction * vdd ||
+      std::fabs(afterFall - (outputRises ? 0 : vdd)) > kSettleFraction * vdd)
+    throw Error(fmt::format("unsettled output in the pin capacitance deck of {} {}", request.cell->name, request.pin));
+
+  // the source delivers charge out of its positive node on the rising edge, so i(vin) integrates negative
+  double toLibrary = 1.0 / context.header.capacitanceScaleFarads();
+  PinCapacitance result;
+  result.rise = -get("charge_rise") / vdd * toLibrary;
+  result.fall = get("charge_fall") / vdd * toLibrary;
+  if (!(result.rise > 0) || !(result.fall > 0))
+    throw Error(fmt::format("pin capacitance of {} {} has the wrong sign: rise {:.4g}, fall {:.4g}",
+                            request.cell->name, request.pin, result.rise, result.fall));
+  return result;
+}
+
+}  // namespace rovit

@@ -1,0 +1,98 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "kit/liberty_header.hpp"
+#include "liberty/arcs.hpp"
+#include "study/study.hpp"
+
+namespace rovit {
+
+// What every deck of one corner shares
+struct DeckContext {
+  Corner corner;
+  LibertyHeader header;
+  std::string digest;            // model digest of the kit
+  std::string ngspiceVersion;    // first line of ngspice -v that names the version
+  std::string arcTemplate;       // text of decks/arc.sp
+  std::string pinCapTemplate;    // text of decks/pin_cap.sp
+};
+
+// One pin, one side state, one input slew, every load in a .control loop
+struct ArcDeckRequest {
+  const StudyCell* cell = nullptr;
+  std::vector<std::string> ports;   // .subckt order
+  std::string pin;
+  SideState state;
+  double slew = 0;                  // library units (ns), as index_1 holds it
+  std::vector<double> loads;        // library units (pF)
+  int attempt = 0;                  // settle windows are doubled this many times
+};
+
+struct ArcDeck {
+  std::string text;
+  std::vector<std::string> expected;
+};
+
+// Values of one (slew, load) point in library units, by output edge
+struct ArcPoint {
+  double cellRise = 0;
+  double cellFall = 0;
+  double riseTransition = 0;
+  double fallTransition = 0;
+};
+
+// Input edge timing of one load step, in seconds
+struct EdgePlan {
+  double rampFull = 0;     // rail to rail
+  double firstStart = 0;
+  double secondStart = 0;
+  double settled = 0;      // where the output must have reached its rail again
+  double stop = 0;
+  double maxStep = 0;
+};
+
+EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double load, int attempt);
+
+ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request);
+
+// Reads one load step of a finished arc deck. Throws Error when the output has not settled
+// within 1% of the supply before the next edge or at the end, so the caller can run the
+// deck again with longer windows.
+ArcPoint readArcPoint(const DeckContext& context, const ArcDeckRequest& request, std::size_t loadIndex,
+                      const std::map<std::string, double>& values);
+
+// Whether a failed arc job is worth a longer window: only unsettled outputs and measures
+// that found no crossing
+bool settleLimited(const std::vector<std::string>& problems);
+
+// PIN CAPACITANCE
+struct PinCapDeckRequest {
+  const StudyCell* cell = nullptr;
+  std::vector<std::string> ports;
+  std::string pin;
+  SideState state;
+  double slew = 0;       // library units
+  double load = 0;       // library units
+  int attempt = 0;
+};
+
+ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& request);
+
+struct PinCapacitance {
+  double rise = 0;       // library units (pF)
+  double fall = 0;
+};
+
+// Charge over swing; throws Error on an unsettled output or a charge of the wrong sign
+PinCapacitance readPinCap(const DeckContext& context, const PinCapDeckRequest& request,
+                          const std::map<std::string, double>& values);
+
+// Node names and Xdut connections shared by every deck of a cell
+std::string nodeOf(const std::string& port);
+std::string connectionsOf(const std::vector<std::string>& ports);
+std::string sideSources(const SideState& state);
+
+}  // namespace rovit

@@ -1,0 +1,221 @@
+#include "study/study.hpp"
+
+#include <cmath>
+#include <set>
+
+#include <fmt/format.h>
+#include <toml++/toml.hpp>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+
+namespace rovit {
+
+namespace {
+
+// TOML ACCESS
+void rejectUnknown(const toml::table& table, const std::set<std::string>& known, const std::string& where) {
+  for (const auto& [key, value] : table) {
+    (void)value;
+    if (!known.count(std::string(key.str())))
+      throw Error(fmt::format("{}: unknown key '{}'", where, key.str()));
+  }
+}
+
+const toml::node& need(const toml::table& table, const std::string& key, const std::string& where) {
+  const toml::node* node = table.get(key);
+  if (!node) throw Error(fmt::format("{}: missing key '{}'", where, key));
+  return *node;
+}
+
+std::string needString(const toml::table& table, const std::string& key, const std::string& where) {
+  auto value = need(table, key, where).value<std::string>();
+  if (!value || value->empty()) throw Error(fmt::format("{}: '{}' must be a non-empty string", where, key));
+  return *value;
+}
+
+std::string optionalString(const toml::table& table, const std::string& key, const std::string& where) {
+  if (!table.contains(key)) return "";
+  auto value = table.get(key)->value<std::string>();
+  if (!value) throw Error(fmt::format("{}: '{}' must be a string", where, key));
+  return *value;
+}
+
+double needNumber(const toml::table& table, const std::string& key, const std::string& where) {
+  const auto& node = need(table, key, where);
+  std::optional<double> value;
+  if (node.is_integer()) value = static_cast<double>(*node.value<int64_t>());
+  else if (node.is_floating_point()) value = node.value<double>();
+  if (!value || !std::isfinite(*value)) throw Error(fmt::format("{}: '{}' must be a number", where, key));
+  return *value;
+}
+
+int needCount(const toml::table& table, const std::string& key, const std::string& where) {
+  auto value = need(table, key, where).value<int64_t>();
+  if (!value || *value < 1 || !need(table, key, where).is_integer())
+    throw Error(fmt::format("{}: '{}' must be a positive integer", where, key));
+  return static_cast<int>(*value);
+}
+
+const toml::table& needTable(const toml::table& table, const std::string& key, const std::string& where) {
+  const auto* inner = need(table, key, where).as_table();
+  if (!inner) throw Error(fmt::format("{}: '{}' must be a table", where, key));
+  return *inner;
+}
+
+const toml::array& needArray(const toml::table& table, const std::string& key, const std::string& where) {
+  const auto* array = need(table, key, where).as_array();
+  if (!array || array->empty()) throw Error(fmt::format("{}: '{}' must be a non-empty array", where, key));
+  return *array;
+}
+
+}  // namespace
+
+std::string cornerName(const std::string& process, double vdd, double temp) {
+  long millivolts = std::lround(vdd * 1000);
+  std::string volts = fmt::format("{}p{:02d}", millivolts / 1000, (millivolts % 1000) / 10);
+  long celsius = std::lround(temp);
+  std::string degrees = celsius < 0 ? fmt::format("m{}", -celsius) : fmt::format("{}", celsius);
+  return fmt::format("{}_{}V_{}C", process, volts, degrees);
+}
+
+const Corner& Study::corner(const std::string& wanted) const {
+  for (const auto& entry : corners)
+    if (entry.name == wanted) return entry;
+  throw Error(fmt::format("{}: no corner '{}'", file.string(), wanted));
+}
+
+const StudyCell& Study::cell(const std::string& wanted) const {
+  for (const auto& entry : cells)
+    if (entry.name == wanted) return entry;
+  throw Error(fmt::format("{}: no cell '{}'", file.string(), wanted));
+}
+
+bool Study::excluded(const std::string& cellName, const std::string& pin, const std::string& when,
+                     const std::string& cornerName) const {
+  for (const auto& entry : exclusions) {
+    if (entry.cell != cellName) continue;
+    if (!entry.corner.empty() && entry.corner != cornerName) continue;
+    if (!entry.pin.empty() && entry.pin != pin) continue;
+    if (!entry.when.empty() && entry.when != when) continue;
+    return true;
+  }
+  return false;
+}
+
+Study parseStudy(const std::string& text, const std::string& source) {
+  toml::table root;
+  try {
+    root = toml::parse(text, source);
+  } catch (const toml::parse_error& error) {
+    throw Error(fmt::format("{}: {}", source, error.description()));
+  }
+
+  Study study;
+  study.file = source;
+  rejectUnknown(root, {"name", "kit", "refine_corner", "grid", "checks", "cell", "corner", "exclude"}, source);
+  study.name = needString(root, "name", source);
+  study.kit = needString(root, "kit", source);
+  study.refineCorner = needString(root, "refine_corner", source);
+
+  // GRID
+  const auto& grid = needTable(root, "grid", source);
+  std::string gridWhere = source + " [grid]";
+  rejectUnknown(grid, {"extra_loads", "refine_pct", "refine_ps", "refine_passes", "stop_time_doublings"}, gridWhere);
+  for (const auto& node : needArray(grid, "extra_loads", gridWhere)) {
+    auto value = node.value<double>();
+    if (!value || !std::isfinite(*value) || *value <= 0)
+      throw Error(gridWhere + ": extra_loads must be positive numbers");
+    study.extraLoads.push_back(*value);
+  }
+  study.refinePct = needNumber(grid, "refine_pct", gridWhere);
+  study.refinePs = needNumber(grid, "refine_ps", gridWhere);
+  study.refinePasses = needCount(grid, "refine_passes", gridWhere);
+  study.stopTimeDoublings = needCount(grid, "stop_time_doublings", gridWhere);
+
+  // CHECKS
+  const auto& checks = needTable(root, "checks", source);
+  std::string checksWhere = source + " [checks]";
+  rejectUnknown(checks, {"arc_pct", "arc_ps", "unseen_per_arc", "pin_cap_cell", "pin_cap_pin", "pin_cap_corner"},
+                checksWhere);
+  study.arcPct = needNumber(checks, "arc_pct", checksWhere);
+  study.arcPs = needNumber(checks, "arc_ps", checksWhere);
+  study.unseenPerArc = needCount(checks, "unseen_per_arc", checksWhere);
+  study.pinCapCell = needString(checks, "pin_cap_cell", checksWhere);
+  study.pinCapPin = needString(checks, "pin_cap_pin", checksWhere);
+  study.pinCapCorner = needString(checks, "pin_cap_corner", checksWhere);
+
+  // CELLS
+  std::set<std::string> cellNames;
+  for (const auto& node : needArray(root, "cell", source)) {
+    const auto* table = node.as_table();
+    if (!table) throw Error(source + ": [[cell]] must be a table");
+    std::string where = source + " [[cell]]";
+    rejectUnknown(*table, {"name", "output", "function", "role", "drive"}, where);
+    StudyCell cell;
+    cell.name = needString(*table, "name", where);
+    where += " " + cell.name;
+    cell.output = needString(*table, "output", where);
+    cell.function = needString(*table, "function", where);
+    cell.role = needString(*table, "role", where);
+    if (cell.role != "study" && cell.role != "mapping") throw Error(where + ": role must be study or mapping");
+    cell.drive = needNumber(*table, "drive", where);
+    if (cell.drive <= 0) throw Error(where + ": drive must be positive");
+    if (!cellNames.insert(cell.name).second) throw Error(where + ": cell listed twice");
+    study.cells.push_back(cell);
+  }
+
+  // CORNERS
+  std::set<std::string> cornerNames;
+  for (const auto& node : needArray(root, "corner", source)) {
+    const auto* table = node.as_table();
+    if (!table) throw Error(source + ": [[corner]] must be a table");
+    std::string where = source + " [[corner]]";
+    rejectUnknown(*table, {"name", "process", "vdd", "temp"}, where);
+    Corner corner;
+    corner.name = needString(*table, "name", where);
+    where += " " + corner.name;
+    corner.process = needString(*table, "process", where);
+    if (corner.process != "tt" && corner.process != "ss" && corner.process != "ff")
+      throw Error(where + ": process must be tt, ss or ff");
+    corner.vdd = needNumber(*table, "vdd", where);
+    corner.temp = needNumber(*table, "temp", where);
+    if (corner.vdd <= 0) throw Error(where + ": vdd must be positive");
+    if (cornerName(corner.process, corner.vdd, corner.temp) != corner.name)
+      throw Error(fmt::format("{}: name does not match process, vdd and temp (expected {})", where,
+                              cornerName(corner.process, corner.vdd, corner.temp)));
+    if (!cornerNames.insert(corner.name).second) throw Error(where + ": corner listed twice");
+    study.corners.push_back(corner);
+  }
+  study.corner(study.refineCorner);
+  study.corner(study.pinCapCorner);
+  study.cell(study.pinCapCell);
+
+  // EXCLUSIONS
+  if (root.contains("exclude")) {
+    const auto* array = root.get("exclude")->as_array();
+    if (!array) throw Error(source + ": [[exclude]] must be an array of tables");
+    for (const auto& node : *array) {
+      const auto* table = node.as_table();
+      if (!table) throw Error(source + ": [[exclude]] must be a table");
+      std::string where = source + " [[exclude]]";
+      rejectUnknown(*table, {"cell", "pin", "when", "corner", "error"}, where);
+      Exclusion entry;
+      entry.cell = needString(*table, "cell", where);
+      entry.pin = optionalString(*table, "pin", where);
+      entry.when = optionalString(*table, "when", where);
+      entry.corner = optionalString(*table, "corner", where);
+      entry.error = needString(*table, "error", where);
+      study.cell(entry.cell);
+      if (!entry.corner.empty()) study.corner(entry.corner);
+      study.exclusions.push_back(entry);
+    }
+  }
+  return study;
+}
+
+Study loadStudy(const std::filesystem::path& file) {
+  return parseStudy(readFile(file), file.string());
+}
+
+}  // namespace rovit

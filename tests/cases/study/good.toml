@@ -1,0 +1,81 @@
+name = "small"
+kit = "ihp-sg13g2"
+refine_corner = "ss_1p08V_m40C"
+
+[grid]
+extra_loads = [0.004, 0.008]
+refine_pct = 2.5
+refine_ps = 1.0
+refine_passes = 4
+stop_time_doublings = 3
+
+[checks]
+arc_pct = 5
+arc_ps = 2
+unseen_per_arc = 4
+pin_cap_cell = "sg13g2_nand3_1"
+pin_cap_pin = "A"
+pin_cap_corner = "tt_1p20V_25C"
+
+# CELLS
+[[cell]]
+name = "sg13g2_nand3_1"
+output = "Y"
+function = "!(A*B*C)"
+role = "study"
+drive = 1
+
+[[cell]]
+name = "sg13g2_a21oi_1"
+output = "Y"
+function = "!((A1*A2)+B1)"
+role = "study"
+drive = 1.5
+
+[[cell]]
+name = "sg13g2_inv_1"
+output = "Y"
+function = "!A"
+role = "mapping"
+drive = 1
+
+# CORNERS
+[[corner]]
+name = "ss_1p08V_m40C"
+process = "ss"
+vdd = 1.08
+temp = -40
+
+[[corner]]
+name = "tt_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "ff_1p65V_125C"
+process = "ff"
+vdd = 1.65
+temp = 125
+
+# EXCLUSIONS
+[[exclude]]
+cell = "sg13g2_inv_1"
+error = "+7.2%"
+
+[[exclude]]
+cell = "sg13g2_nand3_1"
+pin = "C"
+error = "-5.4%"
+
+[[exclude]]
+cell = "sg13g2_a21oi_1"
+pin = "B1"
+when = "A1&!A2"
+error = "+6.1%"
+
+[[exclude]]
+cell = "sg13g2_a21oi_1"
+pin = "A1"
+corner = "ff_1p65V_125C"
+error = "+5.3%"

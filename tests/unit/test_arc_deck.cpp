@@ -1,0 +1,387 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "deck/arc_deck.hpp"
+#include "pool/measure_parser.hpp"
+
+namespace fs = std::filesystem;
+using rovit::ArcDeckRequest;
+using rovit::DeckContext;
+using rovit::PinCapDeckRequest;
+using rovit::SideState;
+
+namespace {
+
+std::string deckText(const std::string& name) {
+  return rovit::readFile(fs::path(ROVIT_CASES_DIR) / ".." / ".." / "decks" / name);
+}
+
+DeckContext context(double derate = 1) {
+  DeckContext context;
+  context.corner = {"tt_1p20V_25C", "tt", 1.2, 25};
+  auto& header = context.header;
+  header.timeUnit = "1ns";
+  header.voltageUnit = "1V";
+  header.currentUnit = "1uA";
+  header.leakagePowerUnit = "1pW";
+  header.pullingResistanceUnit = "1kohm";
+  header.capacitiveLoadScale = 1;
+  header.capacitiveLoadUnit = "pf";
+  header.inputThresholdRise = 50;
+  header.inputThresholdFall = 50;
+  header.outputThresholdRise = 50;
+  header.outputThresholdFall = 50;
+  header.slewLowerRise = 20;
+  header.slewLowerFall = 20;
+  header.slewUpperRise = 80;
+  header.slewUpperFall = 80;
+  header.slewDerate = derate;
+  context.digest = "0123abcd";
+  context.ngspiceVersion = "ngspice-44";
+  context.arcTemplate = deckText("arc.sp");
+  context.pinCapTemplate = deckText("pin_cap.sp");
+  return context;
+}
+
+const rovit::StudyCell& nand2() {
+  static const rovit::StudyCell cell{"sg13g2_nand2_1", "Y", "!(A*B)", "mapping", 1};
+  return cell;
+}
+
+const rovit::StudyCell& and2() {
+  static const rovit::StudyCell cell{"sg13g2_and2_1", "X", "A*B", "mapping", 1};
+  return cell;
+}
+
+SideState sideState(const std::string& pin, rovit::Sense sense) {
+  SideState state;
+  state.values = {{pin, true}};
+  state.sense = sense;
+  state.when = pin;
+  state.sdfCond = pin + " == 1'b1";
+  state.label = pin + "_1";
+  return state;
+}
+
+// Input A of a nand2 with B high: the output falls on the input rise
+ArcDeckRequest negativeRequest() {
+  ArcDeckRequest request;
+  request.cell = &nand2();
+  request.ports = {"A", "B", "VDD", "VSS", "Y"};
+  request.pin = "A";
+  request.state = sideState("B", rovit::Sense::Negative);
+  request.slew = 0.1;
+  request.loads = {0.005, 0.02};
+  return request;
+}
+
+ArcDeckRequest positiveRequest() {
+  ArcDeckRequest request = negativeRequest();
+  request.cell = &and2();
+  request.ports = {"A", "B", "VDD", "VSS", "X"};
+  request.state.sense = rovit::Sense::Positive;
+  return request;
+}
+
+// Measures of load step 0 in seconds and volts; the settle values sit on the rails
+std::map<std::string, double> measures(rovit::Sense sense) {
+  bool outputRises = sense == rovit::Sense::Positive;
+  return {
+      {"delay_inrise_l0", 11e-12}, {"slew_inrise_l0", 23e-12}, {"settle_inrise_l0", outputRises ? 1.2 : 0.0},
+      {"delay_infall_l0", 17e-12}, {"slew_infall_l0", 31e-12}, {"settle_infall_l0", outputRises ? 0.0 : 1.2},
+  };
+}
+
+std::size_t count(const std::string& text, const std::string& part) {
+  std::size_t found = 0;
+  for (auto position = text.find(part); position != std::string::npos; position = text.find(part, position + 1))
+    ++found;
+  return found;
+}
+
+PinCapDeckRequest pinCapRequest() {
+  PinCapDeckRequest request;
+  request.cell = &nand2();
+  request.ports = {"A", "B", "VDD", "VSS", "Y"};
+  request.pin = "A";
+  request.state = sideState("B", rovit::Sense::Negative);
+  request.slew = 0.1;
+  request.load = 0.005;
+  return request;
+}
+
+}  // namespace
+
+// EDGE PLAN
+TEST(PlanEdges, RampCoversTheWholeSwing) {
+  // 20-80% is 0.6 of the swing, so a 0.6 ns library slew needs a 1 ns rail-to-rail ramp
+  auto plan = rovit::planEdges(context(), nand2(), 0.6, 0.005, 0);
+  EXPECT_NEAR(plan.rampFull, 1e-9, 1e-21);
+
+  // slew_derate_from_library 0.5 means the measured 20-80% time is half the library slew
+  auto derated = rovit::planEdges(context(0.5), nand2(), 0.6, 0.005, 0);
+  EXPECT_NEAR(derated.rampFull, 0.5e-9, 1e-21);
+}
+
+TEST(PlanEdges, SecondEdgeFollowsTheFirstWindow) {
+  auto plan = rovit::planEdges(context(), nand2(), 0.6, 0.005, 0);
+  double window = plan.secondStart - plan.firstStart;
+  EXPECT_GT(plan.firstStart, 0);
+  EXPECT_GT(window, plan.rampFull);
+  EXPECT_NEAR(plan.settled - plan.secondStart, window, 1e-18);
+  EXPECT_GT(plan.stop, plan.settled);
+
+  // a heavier load and a retry both lengthen the window
+  auto heavy = rovit::planEdges(context(), nand2(), 0.6, 0.5, 0);
+  EXPECT_GT(heavy.secondStart - heavy.firstStart, window);
+  auto retry = rovit::planEdges(context(), nand2(), 0.6, 0.005, 1);
+  EXPECT_NEAR(retry.secondStart - retry.firstStart, 2 * window, 1e-18);
+}
+
+TEST(PlanEdges, StepIsClamped) {
+  // 0.001 ns slew: a 1.67 ps ramp over 20 would give 0.083 ps
+  EXPECT_DOUBLE_EQ(rovit::planEdges(context(), nand2(), 0.001, 0.005, 0).maxStep, 0.25e-12);
+
+  // 10 ns slew into 1 pF: both ramp and output time constant exceed 400 ps
+  EXPECT_DOUBLE_EQ(rovit::planEdges(context(), nand2(), 10, 1, 0).maxStep, 20e-12);
+
+  // 0.03 ns slew: a 50 ps ramp is shorter than the output time constant, so 50 ps / 20
+  auto plan = rovit::planEdges(context(), nand2(), 0.03, 0.5, 0);
+  EXPECT_NEAR(plan.maxStep, 2.5e-12, 1e-24);
+}
+
+TEST(PlanEdges, UnequalSlewSpansThrow) {
+  auto uneven = context();
+  uneven.header.slewUpperFall = 90;
+  EXPECT_THROW(rovit::planEdges(uneven, nand2(), 0.6, 0.005, 0), rovit::Error);
+}
+
+// ARC DECK
+TEST(ArcDeck, NegativeStateMeasuresInputRiseAgainstOutputFall) {
+  auto deck = rovit::buildArcDeck(context(), negativeRequest());
+  EXPECT_NE(deck.text.find("meas tran delay_inrise_l0 trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1\n"),
+            std::string::npos)
+      << deck.text;
+  EXPECT_NE(deck.text.find("delay_infall_l0 trig v(a) val=0.6 td="), std::string::npos);
+  auto fall = deck.text.find("delay_infall_l0");
+  EXPECT_NE(deck.text.find("rise=1\n", fall), std::string::npos);
+
+  // 20% and 80% of 1.2 V
+  EXPECT_NE(deck.text.find("slew_inrise_l0 trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1"), std::string::npos);
+  EXPECT_NE(deck.text.find("Xdut a b vdd 0 y sg13g2_nand2_1"), std::string::npos);
+  EXPECT_NE(deck.text.find("Vb b 0 {vdd}"), std::string::npos);
+  EXPECT_NE(deck.text.find(".lib cornerMOSlv.lib mos_tt"), std::string::npos);
+  EXPECT_EQ(deck.text.find("{{"), std::string::npos);
+
+  // six measures for each of the two loads
+  ASSERT_EQ(deck.expected.size(), 12U);
+  EXPECT_EQ(deck.expected[0], "delay_inrise_l0");
+  EXPECT_EQ(deck.expected[11], "settle_infall_l1");
+  for (const auto& name : deck.expected)
+    EXPECT_EQ(count(deck.text, "meas tran " + name + " "), 1U) << name;
+}
+
+TEST(ArcDeck, PositiveStateMeasuresInputRiseAgainstOutputRise) {
+  auto deck = rovit::buildArcDeck(context(), positiveRequest());
+  EXPECT_NE(deck.text.find("meas tran delay_inrise_l0 trig v(a) val=0.6 rise=1 targ v(x) val=0.6 rise=1\n"),
+            std::string::npos)
+      << deck.text;
+  EXPECT_NE(deck.text.find("slew_inrise_l0 trig v(x) val=0.24 rise=1 targ v(x) val=0.96 rise=1"), std::string::npos);
+  EXPECT_EQ(deck.expected.size(), 12U);
+}
+
+TEST(ArcDeck, MissingCellOrLoadsThrow) {
+  auto request = negativeRequest();
+  request.loads.clear();
+  EXPECT_THROW(rovit::buildArcDeck(context(), request), rovit::Error);
+  request = negativeRequest();
+  request.cell = nullptr;
+  EXPECT_THROW(rovit::buildArcDeck(context(), request), rovit::Error);
+}
+
+TEST(ArcDeck, TemplateFieldsMustMatchTheBuilder) {
+  auto extra = context();
+  extra.arcTemplate += "* {{cload}}\n";
+  EXPECT_THROW(rovit::buildArcDeck(extra, negativeRequest()), rovit::Error);
+
+  auto lacking = context();
+  auto steps = lacking.arcTemplate.find("{{load_steps}}");
+  ASSERT_NE(steps, std::string::npos);
+  lacking.arcTemplate.erase(steps, std::string("{{load_steps}}").size());
+  EXPECT_THROW(rovit::buildArcDeck(lacking, negativeRequest()), rovit::Error);
+}
+
+// ARC POINT
+TEST(ArcPoint, NegativeStateSwapsEdges) {
+  auto point = rovit::readArcPoint(context(), negativeRequest(), 0, measures(rovit::Sense::Negative));
+  EXPECT_DOUBLE_EQ(point.cellFall, 0.011);
+  EXPECT_DOUBLE_EQ(point.fallTransition, 0.023);
+  EXPECT_DOUBLE_EQ(point.cellRise, 0.017);
+  EXPECT_DOUBLE_EQ(point.riseTransition, 0.031);
+}
+
+TEST(ArcPoint, PositiveStateKeepsEdges) {
+  auto point = rovit::readArcPoint(context(), positiveRequest(), 0, measures(rovit::Sense::Positive));
+  EXPECT_DOUBLE_EQ(point.cellRise, 0.011);
+  EXPECT_DOUBLE_EQ(point.riseTransition, 0.023);
+  EXPECT_DOUBLE_EQ(point.cellFall, 0.017);
+  EXPECT_DOUBLE_EQ(point.fallTransition, 0.031);
+}
+
+TEST(ArcPoint, SlewsAreDividedByTheDerate) {
+  auto point = rovit::readArcPoint(context(0.5), negativeRequest(), 0, measures(rovit::Sense::Negative));
+  EXPECT_DOUBLE_EQ(point.fallTransition, 0.046);
+  EXPECT_DOUBLE_EQ(point.riseTransition, 0.062);
+  EXPECT_DOUBLE_EQ(point.cellFall, 0.011);
+  EXPECT_DOUBLE_EQ(point.cellRise, 0.017);
+}
+
+TEST(ArcPoint, SettleLimitIsOnePercentOfSupply) {
+  // 0.99% of 1.2 V is 11.88 mV, 1.01% is 12.12 mV
+  for (auto sense : {rovit::Sense::Negative, rovit::Sense::Positive}) {
+    auto request = sense == rovit::Sense::Negative ? negativeRequest() : positiveRequest();
+    for (const char* name : {"settle_inrise_l0", "settle_infall_l0"}) {
+      auto values = measures(sense);
+      double rail = values[name];
+      double inward = rail > 0.6 ? -1 : 1;
+      values[name] = rail + inward * 0.0099 * 1.2;
+      EXPECT_NO_THROW(rovit::readArcPoint(context(), request, 0, values)) << name;
+      values[name] = rail + inward * 0.0101 * 1.2;
+      EXPECT_THROW(rovit::readArcPoint(context(), request, 0, values), rovit::Error) << name;
+      values[name] = rail - inward * 0.0101 * 1.2;
+      EXPECT_THROW(rovit::readArcPoint(context(), request, 0, values), rovit::Error) << name;
+    }
+  }
+}
+
+TEST(ArcPoint, SwappedRailsThrow) {
+  EXPECT_THROW(rovit::readArcPoint(context(), negativeRequest(), 0, measures(rovit::Sense::Positive)), rovit::Error);
+  EXPECT_THROW(rovit::readArcPoint(context(), positiveRequest(), 0, measures(rovit::Sense::Negative)), rovit::Error);
+}
+
+TEST(ArcPoint, MissingMeasureThrows) {
+  for (const auto& [name, value] : measures(rovit::Sense::Negative)) {
+    auto values = measures(rovit::Sense::Negative);
+    values.erase(name);
+    EXPECT_THROW(rovit::readArcPoint(context(), negativeRequest(), 0, values), rovit::Error) << name;
+  }
+  EXPECT_THROW(rovit::readArcPoint(context(), negativeRequest(), 1, measures(rovit::Sense::Negative)), rovit::Error);
+}
+
+TEST(ArcPoint, NonPositiveSlewThrows) {
+  auto values = measures(rovit::Sense::Negative);
+  values["slew_infall_l0"] = 0;
+  EXPECT_THROW(rovit::readArcPoint(context(), negativeRequest(), 0, values), rovit::Error);
+}
+
+// RETRY DECISION
+TEST(SettleLimited, OnlyMissedCrossingsAreWorthARetry) {
+  EXPECT_TRUE(rovit::settleLimited({"line 31: measure delay_inrise_l0 failed: Error: measure delay_inrise_l0 "
+                                    "trig(TARG) : out of interval",
+                                    "measure slew_inrise_l0 is missing"}));
+  EXPECT_FALSE(rovit::settleLimited({"line 5: ngspice error: Error: Library pdk//libs.tech/ngspice/osdi/psp103.osdi "
+                                     "couldn't be loaded!"}));
+  EXPECT_FALSE(rovit::settleLimited({"line 31: measure delay_inrise_l0 failed: out of interval",
+                                     "line 5: ngspice error: Error: Library psp103.osdi couldn't be loaded!"}));
+  EXPECT_FALSE(rovit::settleLimited({}));
+}
+
+TEST(SettleLimited, ProblemsAsTheParserWritesThem) {
+  auto log = [](const std::string& name) {
+    return rovit::readFile(fs::path(ROVIT_CASES_DIR) / "ngspice" / (name + ".log"));
+  };
+  auto failed = rovit::parseNgspiceOutput(log("failed_trig_targ"), {"delay_rise", "delay_fall", "delay_sum"});
+  ASSERT_FALSE(failed.problems.empty());
+  EXPECT_TRUE(rovit::settleLimited(failed.problems));
+
+  auto osdi = rovit::parseNgspiceOutput(log("missing_osdi"), {"delay_rise"});
+  ASSERT_FALSE(osdi.problems.empty());
+  EXPECT_FALSE(rovit::settleLimited(osdi.problems));
+}
+
+// PIN CAPACITANCE
+TEST(PinCapDeck, FillsTheTemplate) {
+  auto deck = rovit::buildPinCapDeck(context(), pinCapRequest());
+  EXPECT_EQ(deck.expected, (std::vector<std::string>{"charge_rise", "charge_fall", "settle_rise", "settle_fall"}));
+  EXPECT_NE(deck.text.find("Cload y 0 5e-15"), std::string::npos) << deck.text;
+  EXPECT_NE(deck.text.find("meas tran charge_rise integ i(vin) from="), std::string::npos);
+  EXPECT_EQ(deck.text.find("{{"), std::string::npos);
+
+  auto extra = context();
+  extra.pinCapTemplate += "* {{slew}}\n";
+  EXPECT_THROW(rovit::buildPinCapDeck(extra, pinCapRequest()), rovit::Error);
+  auto lacking = context();
+  lacking.pinCapTemplate.erase(lacking.pinCapTemplate.find("{{ramp}}"), 8);
+  EXPECT_THROW(rovit::buildPinCapDeck(lacking, pinCapRequest()), rovit::Error);
+}
+
+TEST(PinCap, ChargeOverSwing) {
+  // 3.6 fC / 1.2 V = 3 fF = 0.003 pF, and 4.8 fC / 1.2 V = 0.004 pF
+  std::map<std::string, double> values{
+      {"charge_rise", -3.6e-15}, {"charge_fall", 4.8e-15}, {"settle_rise", 0}, {"settle_fall", 1.2}};
+  auto capacitance = rovit::readPinCap(context(), pinCapRequest(), values);
+  EXPECT_DOUBLE_EQ(capacitance.rise, 0.003);
+  EXPECT_DOUBLE_EQ(capacitance.fall, 0.004);
+}
+
+TEST(PinCap, WrongSignThrows) {
+  std::map<std::string, double> values{
+      {"charge_rise", -3.6e-15}, {"charge_fall", 4.8e-15}, {"settle_rise", 0}, {"settle_fall", 1.2}};
+  auto rise = values;
+  rise["charge_rise"] = 3.6e-15;
+  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), rise), rovit::Error);
+  auto fall = values;
+  fall["charge_fall"] = -4.8e-15;
+  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), fall), rovit::Error);
+  auto zero = values;
+  zero["charge_fall"] = 0;
+  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), zero), rovit::Error);
+}
+
+TEST(PinCap, UnsettledOrMissingThrows) {
+  std::map<std::string, double> values{
+      {"charge_rise", -3.6e-15}, {"charge_fall", 4.8e-15}, {"settle_rise", 0}, {"settle_fall", 1.2}};
+  auto rise = values;
+  rise["settle_rise"] = 0.0101 * 1.2;
+  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), rise), rovit::Error);
+  rise["settle_rise"] = 0.0099 * 1.2;
+  EXPECT_NO_THROW(rovit::readPinCap(context(), pinCapRequest(), rise));
+  auto fall = values;
+  fall["settle_fall"] = 0.6;
+  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), fall), rovit::Error);
+  auto missing = values;
+  missing.erase("charge_fall");
+  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), missing), rovit::Error);
+}
+
+TEST(Decks, EveryTemplateHoldsNgspiceToOneThread) {
+  // OSDI devices run a second busy thread unless num_threads is set, whatever OMP_NUM_THREADS says
+  int templates = 0;
+  for (const auto& entry : fs::directory_iterator(fs::path(ROVIT_CASES_DIR) / ".." / ".." / "decks")) {
+    if (entry.path().extension() != ".sp") continue;
+    ++templates;
+    auto text = rovit::readFile(entry.path());
+    auto control = text.find(".control\n");
+    ASSERT_NE(control, std::string::npos) << entry.path();
+    const std::string opening = ".control\nset num_threads=1\n";
+    EXPECT_EQ(text.compare(control, opening.size(), opening), 0) << entry.path();
+  }
+  EXPECT_GE(templates, 3);
+}
+
+TEST(PlanEdges, StopLiesOffTheStepMultiples) {
+  // a stop on an exact multiple of the step can end in a 1e-24 s step and abort the run
+  for (double slew : {0.0186, 0.0576, 0.6408, 2.5074})
+    for (double load : {0.001, 0.039, 0.3}) {
+      auto plan = rovit::planEdges(context(), nand2(), slew, load, 0);
+      double steps = plan.stop / plan.maxStep;
+      EXPECT_GT(std::fabs(steps - std::round(steps)), 0.25) << slew << " " << load;
+    }
+}

@@ -1,0 +1,80 @@
+#include <gtest/gtest.h>
+
+#include <vector>
+
+#include "common/error.hpp"
+#include "liberty/model.hpp"
+
+using rovit::ArcTables;
+using rovit::StateModel;
+using rovit::Table;
+
+namespace {
+
+Table square(double a, double b, double c, double d) {
+  Table table;
+  table.index1 = {0.02, 0.3};
+  table.index2 = {0.001, 0.05};
+  table.values = {{a, b}, {c, d}};
+  return table;
+}
+
+// The delay tables cross: state 0 is slower at (0, 0), state 1 at (0, 1) and (1, 1), and
+// they tie at (1, 0). At most points the faster state has the greater transition, so a pick
+// by transition gives other values.
+StateModel firstState() {
+  StateModel model;
+  model.state.when = "B";
+  model.tables.cellRise = square(0.30, 0.10, 0.20, 0.40);
+  model.tables.riseTransition = square(0.01, 0.90, 0.02, 0.03);
+  model.tables.cellFall = square(0.15, 0.55, 0.25, 0.35);
+  model.tables.fallTransition = square(0.81, 0.05, 0.06, 0.07);
+  return model;
+}
+
+StateModel secondState() {
+  StateModel model;
+  model.state.when = "!B";
+  model.tables.cellRise = square(0.10, 0.30, 0.20, 0.50);
+  model.tables.riseTransition = square(0.95, 0.04, 0.05, 0.06);
+  model.tables.cellFall = square(0.45, 0.35, 0.25, 0.15);
+  model.tables.fallTransition = square(0.08, 0.91, 0.09, 0.92);
+  return model;
+}
+
+}  // namespace
+
+// SLOWEST STATE
+TEST(SlowestOf, PicksPerPointAndKeepsTransitionWithItsDelay) {
+  auto slowest = rovit::slowestOf({firstState(), secondState()});
+  EXPECT_EQ(slowest.cellRise.values, square(0.30, 0.30, 0.20, 0.50).values);
+  EXPECT_EQ(slowest.riseTransition.values, square(0.01, 0.04, 0.02, 0.06).values);
+  EXPECT_EQ(slowest.cellFall.values, square(0.45, 0.55, 0.25, 0.35).values);
+  EXPECT_EQ(slowest.fallTransition.values, square(0.08, 0.05, 0.06, 0.07).values);
+  EXPECT_EQ(slowest.cellRise.index1, firstState().tables.cellRise.index1);
+  EXPECT_EQ(slowest.cellRise.index2, firstState().tables.cellRise.index2);
+}
+
+TEST(SlowestOf, ReversedOrderGivesTheSameDelaysAndTiesPickTheFirst) {
+  auto slowest = rovit::slowestOf({secondState(), firstState()});
+  EXPECT_EQ(slowest.cellRise.values, square(0.30, 0.30, 0.20, 0.50).values);
+  EXPECT_EQ(slowest.cellFall.values, square(0.45, 0.55, 0.25, 0.35).values);
+
+  // the tied points now take the second state's transitions
+  EXPECT_EQ(slowest.riseTransition.values, square(0.01, 0.04, 0.05, 0.06).values);
+  EXPECT_EQ(slowest.fallTransition.values, square(0.08, 0.05, 0.09, 0.07).values);
+}
+
+TEST(SlowestOf, SingleStateIsItsOwnSlowest) {
+  auto slowest = rovit::slowestOf({secondState()});
+  EXPECT_EQ(slowest.cellRise.values, secondState().tables.cellRise.values);
+  EXPECT_EQ(slowest.fallTransition.values, secondState().tables.fallTransition.values);
+}
+
+TEST(SlowestOf, EmptyOrMismatchedThrows) {
+  EXPECT_THROW(rovit::slowestOf({}), rovit::Error);
+
+  auto shifted = secondState();
+  shifted.tables.cellRise.index2 = {0.001, 0.06};
+  EXPECT_THROW(rovit::slowestOf({firstState(), shifted}), rovit::Error);
+}

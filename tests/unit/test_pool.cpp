@@ -1,0 +1,338 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "pool/cache.hpp"
+#include "pool/pool.hpp"
+
+using rovit::Cache;
+using rovit::Job;
+using rovit::JobResult;
+using rovit::Pool;
+using rovit::PoolOptions;
+
+namespace {
+
+namespace fs = std::filesystem;
+
+fs::path freshFolder(const std::string& name) {
+  auto folder = fs::path(testing::TempDir()) / ("rovit_pool_" + name);
+  fs::remove_all(folder);
+  return folder;
+}
+
+// Folders are nested below missing parents to check that the pool creates them.
+PoolOptions optionsIn(const fs::path& folder) {
+  PoolOptions options;
+  options.workers = 2;
+  options.runRoot = folder / "build" / "runs";
+  options.cacheRoot = folder / "build" / "cache";
+  options.failedRoot = folder / "build" / "failed";
+  options.spiceinit = folder / "spiceinit";
+  options.pdkRoot = folder / "kit";
+  options.progress = false;
+  fs::create_directories(folder);
+  std::ofstream(options.spiceinit) << "* no kit models needed\n";
+  return options;
+}
+
+Job rcJob(double kiloOhms, const std::string& extraMeasure = "") {
+  std::ostringstream deck;
+  deck << "* rc delay " << kiloOhms << "k\n"
+       << "vin a 0 pwl(0 0 1n 0 1.01n 1)\n"
+       << "r1 a y " << kiloOhms << "k\n"
+       << "c1 y 0 1p\n"
+       << ".tran 5p 12n\n"
+       << ".meas tran t_half trig v(a) val=0.5 rise=1 targ v(y) val=0.5 rise=1\n"
+       << extraMeasure
+       << ".control\nset num_threads=1\n.endc\n.end\n";
+  Job job;
+  job.label = "rc " + std::to_string(kiloOhms) + "k";
+  job.deck = deck.str();
+  job.expected = {"t_half"};
+  return job;
+}
+
+// A stand-in for ngspice that prints the deck as its own output and ends with the given command.
+fs::path fakeNgspice(const fs::path& folder, const std::string& ending) {
+  auto path = folder / "fake-ngspice";
+  std::ofstream(path) << "#!/bin/sh\n"
+                      << "echo run >> '" << (folder / "runs.txt").string() << "'\n"
+                      << "cat \"$2\"\n"
+                      << ending << "\n";
+  fs::permissions(path, fs::perms::owner_all);
+  return path;
+}
+
+Job textJob(const std::string& label, const std::string& output, std::vector<std::string> expected) {
+  return Job{label, output, std::move(expected)};
+}
+
+int countLines(const std::string& text) {
+  int lines = 0;
+  for (char c : text)
+    if (c == '\n') ++lines;
+  return lines;
+}
+
+}  // namespace
+
+// ORDER AND CACHE
+TEST(Pool, TwoWorkersKeepJobOrderAndSecondRunHitsCache) {
+  auto folder = freshFolder("order");
+  auto options = optionsIn(folder);
+  std::vector<double> resistances = {4, 1, 3, 0.5, 2};
+  std::vector<Job> jobs;
+  for (double kiloOhms : resistances) jobs.push_back(rcJob(kiloOhms));
+
+  auto first = Pool(options).run(jobs);
+  ASSERT_EQ(first.size(), jobs.size());
+  for (std::size_t i = 0; i < jobs.size(); ++i) {
+    ASSERT_TRUE(first[i].ok) << rovit::describeFailures(jobs, first);
+    EXPECT_FALSE(first[i].cacheHit);
+    double expected = resistances[i] * 1e3 * 1e-12 * std::log(2.0);
+    EXPECT_NEAR(first[i].values.at("t_half"), expected, 0.02 * expected) << jobs[i].label;
+  }
+  EXPECT_TRUE(fs::exists(options.runRoot / "worker-0" / ".spiceinit"));
+  EXPECT_TRUE(fs::exists(options.runRoot / "worker-1" / ".spiceinit"));
+  EXPECT_FALSE(fs::exists(options.runRoot / "worker-2"));
+  EXPECT_EQ(rovit::describeFailures(jobs, first), "");
+
+  auto second = Pool(options).run(jobs);
+  for (std::size_t i = 0; i < jobs.size(); ++i) {
+    EXPECT_TRUE(second[i].ok);
+    EXPECT_TRUE(second[i].cacheHit);
+    EXPECT_EQ(second[i].values, first[i].values) << jobs[i].label;
+  }
+}
+
+TEST(Pool, KitInverterUsesSpiceinitAndPdkVariables) {
+  const char* pdkRoot = std::getenv("PDK_ROOT");
+  ASSERT_NE(pdkRoot, nullptr) << "PDK_ROOT is not set";
+
+  auto folder = freshFolder("kit");
+  auto options = optionsIn(folder);
+  options.pdkRoot = pdkRoot;
+  options.spiceinit = fs::path(pdkRoot) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit";
+
+  Job job;
+  job.label = "sg13g2_inv_1 clean";
+  job.deck = rovit::readFile(std::string(ROVIT_CASES_DIR) + "/ngspice/clean.sp");
+  job.expected = {"delay_fall", "delay_rise"};
+
+  auto results = Pool(options).run({job});
+  ASSERT_TRUE(results[0].ok) << rovit::describeFailures({job}, results);
+  EXPECT_NEAR(results[0].values.at("delay_fall"), 3.250223e-11, 1e-14);
+  EXPECT_NEAR(results[0].values.at("delay_rise"), 3.589720e-11, 1e-14);
+}
+
+// FAILURES
+TEST(Pool, FailingDeckIsKeptAndCachesNothing) {
+  auto folder = freshFolder("failing");
+  auto options = optionsIn(folder);
+  auto bad = rcJob(2, ".meas tran t_never when v(y)=2 rise=1\n");
+  bad.expected = {"t_half", "t_never"};
+  std::vector<Job> jobs = {rcJob(1), bad, rcJob(3)};
+
+  auto results = Pool(options).run(jobs);
+  EXPECT_TRUE(results[0].ok);
+  EXPECT_TRUE(results[2].ok);
+
+  const auto& failed = results[1];
+  auto key = Cache::keyOf(bad.deck);
+  EXPECT_FALSE(failed.ok);
+  EXPECT_FALSE(failed.cacheHit);
+  EXPECT_TRUE(failed.values.empty());
+  EXPECT_EQ(failed.failedMeasures, std::vector<std::string>{"t_never"});
+  EXPECT_EQ(failed.deckPath, fs::absolute(options.failedRoot) / (key + ".sp"));
+  EXPECT_EQ(rovit::readFile(failed.deckPath), bad.deck);
+  EXPECT_TRUE(fs::exists(fs::absolute(options.failedRoot) / (key + ".log")));
+  EXPECT_NE(failed.logTail.find("t_half"), std::string::npos) << failed.logTail;
+  EXPECT_NE(failed.logTail.find("t_never"), std::string::npos) << failed.logTail;
+  EXPECT_EQ(failed.logTail.find("DRAM"), std::string::npos) << failed.logTail;
+  EXPECT_NE(failed.logTail.find("stderr:"), std::string::npos) << failed.logTail;
+  EXPECT_LE(countLines(failed.logTail), 31) << failed.logTail;
+
+  Cache cache(options.cacheRoot);
+  EXPECT_FALSE(cache.get(key).has_value());
+  EXPECT_TRUE(cache.get(Cache::keyOf(jobs[0].deck)).has_value());
+
+  auto report = rovit::describeFailures(jobs, results);
+  EXPECT_NE(report.find(bad.label), std::string::npos) << report;
+  EXPECT_NE(report.find(failed.deckPath.string()), std::string::npos) << report;
+  EXPECT_NE(report.find("t_never"), std::string::npos) << report;
+  EXPECT_NE(report.find("log tail"), std::string::npos) << report;
+  EXPECT_EQ(report.find(jobs[0].label + "\n"), std::string::npos) << report;
+
+  auto again = Pool(options).run(jobs);
+  EXPECT_TRUE(again[0].cacheHit);
+  EXPECT_FALSE(again[1].ok);
+  EXPECT_FALSE(again[1].cacheHit);
+}
+
+TEST(Pool, MissingNgspiceFailsEveryJobWithoutThrowing) {
+  auto folder = freshFolder("no_ngspice");
+  auto options = optionsIn(folder);
+  options.ngspice = "rovit-missing-ngspice";
+  std::vector<Job> jobs = {rcJob(1), rcJob(2), rcJob(3)};
+
+  std::vector<JobResult> results;
+  ASSERT_NO_THROW(results = Pool(options).run(jobs));
+  Cache cache(options.cacheRoot);
+  for (std::size_t i = 0; i < jobs.size(); ++i) {
+    EXPECT_FALSE(results[i].ok);
+    ASSERT_FALSE(results[i].problems.empty());
+    EXPECT_NE(results[i].problems[0].find("cannot start rovit-missing-ngspice"), std::string::npos)
+        << results[i].problems[0];
+    EXPECT_TRUE(fs::exists(results[i].deckPath));
+    EXPECT_FALSE(cache.get(Cache::keyOf(jobs[i].deck)).has_value());
+  }
+}
+
+TEST(Pool, NonZeroExitFailsCleanOutput) {
+  auto folder = freshFolder("exit_status");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "exit 3").string();
+  auto job = textJob("exit 3", "t_out = 1.5e-10\n", {"t_out"});
+
+  auto results = Pool(options).run({job});
+  EXPECT_FALSE(results[0].ok);
+  ASSERT_EQ(results[0].problems.size(), 1u);
+  EXPECT_NE(results[0].problems[0].find("status 3"), std::string::npos) << results[0].problems[0];
+  EXPECT_EQ(results[0].logTail, "t_out = 1.5e-10\n");
+  EXPECT_FALSE(Cache(options.cacheRoot).get(Cache::keyOf(job.deck)).has_value());
+}
+
+TEST(Pool, KilledProcessFails) {
+  auto folder = freshFolder("killed");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "kill -9 $$").string();
+  auto job = textJob("killed", "t_out = 1.5e-10\n", {"t_out"});
+
+  auto results = Pool(options).run({job});
+  EXPECT_FALSE(results[0].ok);
+  ASSERT_EQ(results[0].problems.size(), 1u);
+  EXPECT_NE(results[0].problems[0].find("signal 9"), std::string::npos) << results[0].problems[0];
+  EXPECT_FALSE(Cache(options.cacheRoot).get(Cache::keyOf(job.deck)).has_value());
+}
+
+TEST(Pool, LogTailKeepsLastFifteenLines) {
+  auto folder = freshFolder("tail");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "exit 1").string();
+  std::string output;
+  for (int line = 1; line <= 16; ++line) output += "line " + std::to_string(line) + "\n";
+  auto results = Pool(options).run({textJob("tail", output + "\n\n", {})});
+
+  EXPECT_FALSE(results[0].ok);
+  EXPECT_EQ(countLines(results[0].logTail), 15);
+  EXPECT_EQ(results[0].logTail.rfind("line 2\n", 0), 0u) << results[0].logTail;
+  EXPECT_NE(results[0].logTail.find("line 16\n"), std::string::npos);
+}
+
+// ENVIRONMENT AND SETUP
+TEST(Pool, ChildSeesKitVariablesAndSpiceinit) {
+  auto folder = freshFolder("environment");
+  auto options = optionsIn(folder);
+  auto checks = "[ \"$PDK\" = ihp-sg13g2 ] && echo 'pdk_ok = 1'\n"
+                "[ \"$PDK_ROOT\" = '" + fs::absolute(options.pdkRoot).string() + "' ] && echo 'root_ok = 1'\n"
+                "[ \"$OMP_NUM_THREADS\" = 1 ] && echo 'threads_ok = 1'\n"
+                "cmp -s .spiceinit '" + options.spiceinit.string() + "' && echo 'init_ok = 1'\n"
+                "[ \"$1\" = -b ] && [ \"$2\" = deck.sp ] && echo 'args_ok = 1'\n"
+                "exit 0";
+  options.ngspice = fakeNgspice(folder, checks).string();
+
+  auto results = Pool(options).run({textJob("environment", "* probe\n", {"pdk_ok", "root_ok", "threads_ok", "init_ok", "args_ok"})});
+  EXPECT_TRUE(results[0].ok) << rovit::describeFailures({textJob("environment", "", {})}, results);
+}
+
+TEST(Pool, IdenticalDecksRunOnce) {
+  auto folder = freshFolder("identical");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "exit 0").string();
+  std::vector<Job> jobs = {textJob("first", "t_out = 1e-10\n", {"t_out"}), textJob("other", "t_out = 2e-10\n", {"t_out"}),
+                           textJob("copy", "t_out = 1e-10\n", {"t_out"})};
+
+  auto results = Pool(options).run(jobs);
+  ASSERT_TRUE(results[0].ok && results[1].ok && results[2].ok);
+  EXPECT_EQ(results[2].values, results[0].values);
+  EXPECT_EQ(countLines(rovit::readFile(folder / "runs.txt")), 2);
+}
+
+TEST(Pool, ProgressLinesEveryFivePercentAndAtTheEnd) {
+  auto folder = freshFolder("progress");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "exit 0").string();
+  options.progress = true;
+  options.stage = "arcs";
+  std::vector<Job> jobs;
+  for (int i = 0; i < 40; ++i) jobs.push_back(textJob("job", "t_out = " + std::to_string(i + 1) + "e-12\n", {"t_out"}));
+  jobs[7].deck = "t_out = nan\n";
+
+  testing::internal::CaptureStderr();
+  Pool(options).run(jobs);
+  auto firstLines = testing::internal::GetCapturedStderr();
+  EXPECT_EQ(countLines(firstLines), 20) << firstLines;
+  EXPECT_NE(firstLines.find("arcs: 2/40 jobs, 0 cached, "), std::string::npos) << firstLines;
+  EXPECT_NE(firstLines.find("arcs: 40/40 jobs, 0 cached, 1 failed\n"), std::string::npos) << firstLines;
+
+  testing::internal::CaptureStderr();
+  Pool(options).run(jobs);
+  auto secondLines = testing::internal::GetCapturedStderr();
+  EXPECT_NE(secondLines.find("arcs: 40/40 jobs, 39 cached, 1 failed\n"), std::string::npos) << secondLines;
+}
+
+TEST(Pool, SetupFaultsThrow) {
+  auto folder = freshFolder("setup");
+  auto options = optionsIn(folder);
+  std::vector<Job> jobs = {rcJob(1)};
+
+  auto noSpiceinit = options;
+  noSpiceinit.spiceinit = folder / "absent";
+  EXPECT_THROW(Pool(noSpiceinit).run(jobs), rovit::Error);
+
+  std::ofstream(folder / "plain") << "not a folder\n";
+  auto blockedRuns = options;
+  blockedRuns.runRoot = folder / "plain" / "runs";
+  EXPECT_THROW(Pool(blockedRuns).run(jobs), rovit::Error);
+
+  auto noWorkers = options;
+  noWorkers.workers = 0;
+  EXPECT_THROW(Pool(noWorkers).run(jobs), rovit::Error);
+}
+
+TEST(Pool, EmptyJobListAndMoreWorkersThanJobs) {
+  auto folder = freshFolder("small");
+  auto options = optionsIn(folder);
+  EXPECT_TRUE(Pool(options).run({}).empty());
+
+  options.workers = 4;
+  auto results = Pool(options).run({rcJob(1)});
+  EXPECT_TRUE(results[0].ok);
+  EXPECT_FALSE(fs::exists(options.runRoot / "worker-1"));
+}
+
+TEST(Pool, DescribeFailuresNeedsMatchingSizes) {
+  EXPECT_THROW(rovit::describeFailures({rcJob(1)}, {}), rovit::Error);
+  EXPECT_EQ(rovit::describeFailures({}, {}), "");
+}
+
+TEST(Pool, StderrNoteInsideAMeasurementLineIsHarmless) {
+  // ngspice writes notes unbuffered to stderr while a measurement line waits in the stdout buffer
+  auto folder = freshFolder("interleaved");
+  auto options = optionsIn(folder);
+  options.ngspice =
+      fakeNgspice(folder, "printf 't_out = '; echo 'Note: Starting dynamic gmin stepping' 1>&2; printf '1e-10\\n'")
+          .string();
+  auto results = Pool(options).run({textJob("interleaved", "", {"t_out"})});
+  ASSERT_TRUE(results[0].ok) << results[0].logTail;
+  EXPECT_DOUBLE_EQ(results[0].values.at("t_out"), 1e-10);
+}

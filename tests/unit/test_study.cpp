@@ -1,0 +1,245 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "study/study.hpp"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string goodText() { return rovit::readFile(fs::path(ROVIT_CASES_DIR) / "study" / "good.toml"); }
+
+// Replaces the first occurrence of an exact line, or drops it when replacement is empty
+std::string editLine(const std::string& text, const std::string& line, const std::string& replacement) {
+  std::string padded = "\n" + text;
+  auto position = padded.find("\n" + line + "\n");
+  if (position == std::string::npos) throw std::logic_error("case text lacks line: " + line);
+  std::string middle = replacement.empty() ? "\n" : "\n" + replacement + "\n";
+  return (padded.substr(0, position) + middle + padded.substr(position + line.size() + 2)).substr(1);
+}
+
+std::string errorOf(const std::string& text) {
+  try {
+    rovit::parseStudy(text, "good.toml");
+  } catch (const rovit::Error& error) {
+    return error.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+// GOOD STUDY
+TEST(Study, ParsesGoodStudy) {
+  auto study = rovit::loadStudy(fs::path(ROVIT_CASES_DIR) / "study" / "good.toml");
+  EXPECT_EQ(study.name, "small");
+  EXPECT_EQ(study.kit, "ihp-sg13g2");
+  EXPECT_EQ(study.refineCorner, "ss_1p08V_m40C");
+  EXPECT_EQ(study.extraLoads, (std::vector<double>{0.004, 0.008}));
+  EXPECT_DOUBLE_EQ(study.refinePct, 2.5);
+  EXPECT_DOUBLE_EQ(study.refinePs, 1.0);
+  EXPECT_EQ(study.refinePasses, 4);
+  EXPECT_EQ(study.stopTimeDoublings, 3);
+  EXPECT_DOUBLE_EQ(study.arcPct, 5);
+  EXPECT_DOUBLE_EQ(study.arcPs, 2);
+  EXPECT_EQ(study.unseenPerArc, 4);
+  EXPECT_EQ(study.pinCapCell, "sg13g2_nand3_1");
+  EXPECT_EQ(study.pinCapPin, "A");
+  EXPECT_EQ(study.pinCapCorner, "tt_1p20V_25C");
+
+  ASSERT_EQ(study.cells.size(), 3U);
+  const auto& a21oi = study.cell("sg13g2_a21oi_1");
+  EXPECT_EQ(a21oi.output, "Y");
+  EXPECT_EQ(a21oi.function, "!((A1*A2)+B1)");
+  EXPECT_EQ(a21oi.role, "study");
+  EXPECT_DOUBLE_EQ(a21oi.drive, 1.5);
+  EXPECT_EQ(study.cell("sg13g2_inv_1").role, "mapping");
+
+  ASSERT_EQ(study.corners.size(), 3U);
+  const auto& slow = study.corner("ss_1p08V_m40C");
+  EXPECT_EQ(slow.process, "ss");
+  EXPECT_DOUBLE_EQ(slow.vdd, 1.08);
+  EXPECT_DOUBLE_EQ(slow.temp, -40);
+  EXPECT_DOUBLE_EQ(study.corner("ff_1p65V_125C").vdd, 1.65);
+
+  ASSERT_EQ(study.exclusions.size(), 4U);
+  EXPECT_EQ(study.exclusions[2].when, "A1&!A2");
+  EXPECT_EQ(study.exclusions[2].error, "+6.1%");
+  EXPECT_EQ(study.exclusions[3].corner, "ff_1p65V_125C");
+
+  EXPECT_THROW(study.cell("sg13g2_nor2_1"), rovit::Error);
+  EXPECT_THROW(study.corner("tt_1p20V_m40C"), rovit::Error);
+}
+
+TEST(Study, RealStudiesParse) {
+  auto folder = fs::path(ROVIT_CASES_DIR) / ".." / ".." / "study";
+  auto ci = rovit::loadStudy(folder / "ci.toml");
+  EXPECT_EQ(ci.name, "ci");
+  EXPECT_EQ(ci.corners.size(), 6U);
+  EXPECT_NO_THROW(ci.corner(ci.refineCorner));
+
+  auto full = rovit::loadStudy(folder / "default.toml");
+  EXPECT_EQ(full.name, "default");
+  EXPECT_EQ(full.corners.size(), 30U);
+  EXPECT_NO_THROW(full.corner("ff_1p65V_125C"));
+}
+
+// MISSING AND UNKNOWN KEYS
+TEST(Study, EachMissingRequiredKeyFails) {
+  const std::vector<std::pair<std::string, std::string>> lines = {
+      {"name = \"small\"", "name"},
+      {"kit = \"ihp-sg13g2\"", "kit"},
+      {"refine_corner = \"ss_1p08V_m40C\"", "refine_corner"},
+      {"extra_loads = [0.004, 0.008]", "extra_loads"},
+      {"refine_pct = 2.5", "refine_pct"},
+      {"refine_ps = 1.0", "refine_ps"},
+      {"refine_passes = 4", "refine_passes"},
+      {"stop_time_doublings = 3", "stop_time_doublings"},
+      {"arc_pct = 5", "arc_pct"},
+      {"arc_ps = 2", "arc_ps"},
+      {"unseen_per_arc = 4", "unseen_per_arc"},
+      {"pin_cap_cell = \"sg13g2_nand3_1\"", "pin_cap_cell"},
+      {"pin_cap_pin = \"A\"", "pin_cap_pin"},
+      {"pin_cap_corner = \"tt_1p20V_25C\"", "pin_cap_corner"},
+      {"name = \"sg13g2_a21oi_1\"", "name"},
+      {"output = \"Y\"", "output"},
+      {"function = \"!(A*B*C)\"", "function"},
+      {"role = \"study\"", "role"},
+      {"drive = 1.5", "drive"},
+      {"name = \"tt_1p20V_25C\"", "name"},
+      {"process = \"ss\"", "process"},
+      {"vdd = 1.08", "vdd"},
+      {"temp = -40", "temp"},
+      {"cell = \"sg13g2_inv_1\"", "cell"},
+      {"error = \"+6.1%\"", "error"},
+  };
+  for (const auto& [line, key] : lines) {
+    auto message = errorOf(editLine(goodText(), line, ""));
+    EXPECT_NE(message.find("missing key '" + key + "'"), std::string::npos) << line << ": " << message;
+  }
+}
+
+TEST(Study, MissingSectionsFail) {
+  auto text = goodText();
+  EXPECT_NE(errorOf(text.substr(0, text.find("# CORNERS"))).find("corner"), std::string::npos);
+  EXPECT_NE(errorOf(text.substr(0, text.find("# CELLS"))).find("cell"), std::string::npos);
+}
+
+TEST(Study, UnknownKeyFails) {
+  const std::vector<std::pair<std::string, std::string>> places = {
+      {"kit = \"ihp-sg13g2\"", "kit = \"ihp-sg13g2\"\nkits = \"ihp-sg13g2\""},
+      {"refine_ps = 1.0", "refine_ps = 1.0\nrefine_steps = 2"},
+      {"arc_ps = 2", "arc_ps = 2\narc_ns = 0.002"},
+      {"drive = 1.5", "drive = 1.5\nstrength = 2"},
+      {"temp = 25", "temp = 25\ntemperature = 25"},
+      {"error = \"+6.1%\"", "error = \"+6.1%\"\nnote = \"slow side\""},
+  };
+  for (const auto& [line, replacement] : places) {
+    auto message = errorOf(editLine(goodText(), line, replacement));
+    EXPECT_NE(message.find("unknown key"), std::string::npos) << replacement << ": " << message;
+  }
+}
+
+TEST(Study, GarbledTomlFails) {
+  EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "arc_ps = 2", "arc_ps = "), "good.toml"), rovit::Error);
+  EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "arc_ps = 2", "arc_ps = \"2\""), "good.toml"), rovit::Error);
+  EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "refine_passes = 4", "refine_passes = 0"), "good.toml"),
+               rovit::Error);
+  EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "role = \"study\"", "role = \"timing\""), "good.toml"),
+               rovit::Error);
+  for (const char* loads : {"[0.004, nan]", "[inf]", "[0.004, -0.008]", "[0.004, \"0.008\"]", "[]"})
+    EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "extra_loads = [0.004, 0.008]",
+                                            std::string("extra_loads = ") + loads),
+                                   "good.toml"),
+                 rovit::Error)
+        << loads;
+  EXPECT_THROW(rovit::parseStudy("", "empty.toml"), rovit::Error);
+  EXPECT_THROW(rovit::loadStudy(fs::path(ROVIT_CASES_DIR) / "study" / "absent.toml"), rovit::Error);
+}
+
+// CORNER NAMES
+TEST(Study, CornerNameMustMatchItsConditions) {
+  EXPECT_NO_THROW(rovit::parseStudy(goodText(), "good.toml"));
+  auto message = errorOf(editLine(goodText(), "temp = -40", "temp = 40"));
+  EXPECT_NE(message.find("ss_1p08V_40C"), std::string::npos) << message;
+  EXPECT_NE(errorOf(editLine(goodText(), "vdd = 1.08", "vdd = 1.1")), "");
+  EXPECT_NE(errorOf(editLine(goodText(), "process = \"ss\"", "process = \"tt\"")), "");
+}
+
+TEST(Study, CornerNames) {
+  EXPECT_EQ(rovit::cornerName("ss", 1.08, -40), "ss_1p08V_m40C");
+  EXPECT_EQ(rovit::cornerName("tt", 1.2, 25), "tt_1p20V_25C");
+  EXPECT_EQ(rovit::cornerName("ff", 1.65, 125), "ff_1p65V_125C");
+  EXPECT_EQ(rovit::cornerName("tt", 0.9, 0), "tt_0p90V_0C");
+}
+
+// DUPLICATES AND REFERENCES
+TEST(Study, DuplicatedCellFails) {
+  auto text = goodText() + "\n[[cell]]\nname = \"sg13g2_inv_1\"\noutput = \"Y\"\nfunction = \"!A\"\n"
+                           "role = \"mapping\"\ndrive = 2\n";
+  auto message = errorOf(text);
+  EXPECT_NE(message.find("twice"), std::string::npos) << message;
+}
+
+TEST(Study, DuplicatedCornerFails) {
+  auto text = goodText() + "\n[[corner]]\nname = \"tt_1p20V_25C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\n";
+  auto message = errorOf(text);
+  EXPECT_NE(message.find("twice"), std::string::npos) << message;
+}
+
+TEST(Study, UnknownCornerReferenceFails) {
+  auto refine = errorOf(editLine(goodText(), "refine_corner = \"ss_1p08V_m40C\"", "refine_corner = \"tt_1p20V_m40C\""));
+  EXPECT_NE(refine.find("tt_1p20V_m40C"), std::string::npos) << refine;
+
+  auto pinCap = errorOf(editLine(goodText(), "pin_cap_corner = \"tt_1p20V_25C\"", "pin_cap_corner = \"ff_1p32V_25C\""));
+  EXPECT_NE(pinCap.find("ff_1p32V_25C"), std::string::npos) << pinCap;
+
+  auto excluded = errorOf(editLine(goodText(), "corner = \"ff_1p65V_125C\"", "corner = \"ss_1p08V_125C\""));
+  EXPECT_NE(excluded.find("ss_1p08V_125C"), std::string::npos) << excluded;
+}
+
+TEST(Study, UnknownCellReferenceFails) {
+  EXPECT_NE(errorOf(editLine(goodText(), "pin_cap_cell = \"sg13g2_nand3_1\"", "pin_cap_cell = \"sg13g2_nor2_1\"")), "");
+  EXPECT_NE(errorOf(editLine(goodText(), "cell = \"sg13g2_inv_1\"", "cell = \"sg13g2_nor2_1\"")), "");
+}
+
+// EXCLUSIONS
+TEST(Study, ExcludedWholeCell) {
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  EXPECT_TRUE(study.excluded("sg13g2_inv_1", "", "", "tt_1p20V_25C"));
+  EXPECT_TRUE(study.excluded("sg13g2_inv_1", "A", "", "ss_1p08V_m40C"));
+  EXPECT_TRUE(study.excluded("sg13g2_inv_1", "A", "", "ff_1p65V_125C"));
+}
+
+TEST(Study, ExcludedPin) {
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  EXPECT_TRUE(study.excluded("sg13g2_nand3_1", "C", "", "tt_1p20V_25C"));
+  EXPECT_TRUE(study.excluded("sg13g2_nand3_1", "C", "A&B", "ss_1p08V_m40C"));
+  EXPECT_FALSE(study.excluded("sg13g2_nand3_1", "B", "", "tt_1p20V_25C"));
+  EXPECT_FALSE(study.excluded("sg13g2_nand3_1", "", "", "tt_1p20V_25C"));
+}
+
+TEST(Study, ExcludedWhenGroup) {
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  EXPECT_TRUE(study.excluded("sg13g2_a21oi_1", "B1", "A1&!A2", "tt_1p20V_25C"));
+  EXPECT_TRUE(study.excluded("sg13g2_a21oi_1", "B1", "A1&!A2", "ss_1p08V_m40C"));
+  EXPECT_FALSE(study.excluded("sg13g2_a21oi_1", "B1", "!A1&A2", "tt_1p20V_25C"));
+  EXPECT_FALSE(study.excluded("sg13g2_a21oi_1", "B1", "", "tt_1p20V_25C"));
+  EXPECT_FALSE(study.excluded("sg13g2_a21oi_1", "A2", "A1&!A2", "tt_1p20V_25C"));
+}
+
+TEST(Study, ExcludedAtOneCorner) {
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  EXPECT_TRUE(study.excluded("sg13g2_a21oi_1", "A1", "", "ff_1p65V_125C"));
+  EXPECT_TRUE(study.excluded("sg13g2_a21oi_1", "A1", "A2&!B1", "ff_1p65V_125C"));
+  EXPECT_FALSE(study.excluded("sg13g2_a21oi_1", "A1", "", "tt_1p20V_25C"));
+  EXPECT_FALSE(study.excluded("sg13g2_a21oi_1", "A2", "", "ff_1p65V_125C"));
+  EXPECT_FALSE(study.excluded("sg13g2_nand3_1", "A", "", "ff_1p65V_125C"));
+}
