@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, and rows N1 to N8 were found while the engine was built and run. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, and rows N1 to N9 were found while the engine was built and run. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -72,7 +72,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - 12
      - With ngspice's default maximum step the nand3 rise delay read 4.7% high.
      - medium
-     - Every transient sets its maximum step to a twentieth of the shorter of the input ramp and the estimated output time constant, between 0.25 and 20 ps. Doubling that step moved a delay or slew by up to 1.1% at ff, -40 C.
+     - Every transient sets its maximum step, because the OSDI devices give ngspice no truncation-error estimate and the step never shrinks by itself. The step is the smaller of a thirtieth of the output's time scale and a quarter of the input ramp, between 0.25 and 20 ps. On nand3 at three corners, five slews and five loads this kept every delay and slew within 0.35% of a run at a quarter of the step, where four times the step missed by up to 2.8%.
      - ``test_arc_deck.cpp`` (step clamp); the arcs check of ``signoff run``
    * - 13
      - At ff the sign change of d(-40 C) - d(125 C) lies between 0.90 and 1.08 V, and a bisection bracket finer than the delays can resolve means nothing.
@@ -130,10 +130,15 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - A centre miss is charged to the axis along which it misses its midline neighbours, and to both only when it misses neither.
      - ``test_refine.cpp``
    * - N7
-     - ABC refuses a library with fewer than three cell classes, so a library cut to two cells by exclusions cannot be mapped.
+     - ABC refuses a library of only an inverter and a two-input NAND, so a library cut to two cells by exclusions cannot be mapped.
      - low
      - No change. The mapping check then fails and names the library, which is the wanted outcome.
      - ``test_mapping.cpp``
+   * - N9
+     - ABC's default ``&nf`` mapper, which ``abc -liberty`` runs, crashes with a segmentation fault on a library without a buffer, and the four CI cells hold none.
+     - high
+     - The mapping check names ABC's classic ``map`` command in the ``abc -script`` argument.
+     - ``test_mapping.cpp`` (a hand-made library of an inverter, a NAND2 and a NAND3); ``rovit check-map`` in every ``.ci/run``
    * - N8
      - OpenSTA's ``with_output_to_variable`` returned an empty text when its body used the loop's variables, so every report_dcalc slew read empty.
      - medium

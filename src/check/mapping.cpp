@@ -26,12 +26,13 @@ MappingResult mapOntoLibrary(const std::filesystem::path& design, const std::fil
   auto script = logFolder / (stem + ".ys");
   auto log = logFolder / (stem + ".yosys.log");
 
-  // $scopeinfo cells only record the flattened hierarchy, so they are left out of the count
+  // ABC's default &nf mapper crashes on a library without a buffer, which ours lack, so the
+  // classic map command is named. $scopeinfo cells only record the flattened hierarchy.
   std::string text = fmt::format(
       "read_liberty -lib {lib}\n"
       "read_verilog {design}\n"
       "synth -auto-top -flatten\n"
-      "abc -liberty {lib}\n"
+      "abc -liberty {lib} -script +strash;scorr;dc2;dretime;strash;dch,-f;map;topo\n"
       "opt_clean\n"
       "delete t:$scopeinfo\n"
       "select -assert-none t:$*\n"

@@ -17,7 +17,7 @@ namespace {
 // Too short a window is caught by the settle measures and the deck runs again, longer.
 constexpr double kDriveOhms = 10e3;
 constexpr double kSelfLoadFarads = 5e-15;
-constexpr double kSettleTaus = 7;
+constexpr double kSettleTaus = 5;
 constexpr double kLeadSeconds = 50e-12;
 constexpr double kSettleFraction = 0.01;
 
@@ -83,7 +83,11 @@ EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double sle
   plan.firstStart = kLeadSeconds;
   plan.secondStart = plan.firstStart + window;
   plan.settled = plan.secondStart + window;
-  plan.maxStep = std::clamp(std::min(plan.rampFull, tau) / 20, 0.25e-12, 20e-12);
+  // The OSDI devices give no truncation-error estimate, so the maximum step alone sets the
+  // accuracy. A thirtieth of the output's time scale, and a quarter of the input ramp, keep
+  // delays and slews within 0.35% of a run at a quarter of the step.
+  double outputTime = tau + plan.rampFull / 10;
+  plan.maxStep = std::clamp(std::min(outputTime / 30, plan.rampFull / 4), 0.25e-12, 20e-12);
 
   // A stop time on an exact multiple of the step can end in a step of 1e-24 s and a
   // "timestep too small" abort, so the stop lies half a step off the multiples.

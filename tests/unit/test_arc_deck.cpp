@@ -146,15 +146,21 @@ TEST(PlanEdges, SecondEdgeFollowsTheFirstWindow) {
 }
 
 TEST(PlanEdges, StepIsClamped) {
-  // 0.001 ns slew: a 1.67 ps ramp over 20 would give 0.083 ps
-  EXPECT_DOUBLE_EQ(rovit::planEdges(context(), nand2(), 0.001, 0.005, 0).maxStep, 0.25e-12);
+  // tt at 1.2 V: the time constant is 7.5 kohm times (load + 5 fF)
 
-  // 10 ns slew into 1 pF: both ramp and output time constant exceed 400 ps
+  // 0.0005 ns slew: a quarter of the 0.833 ps ramp is 0.208 ps, clamped to 0.25 ps
+  EXPECT_DOUBLE_EQ(rovit::planEdges(context(), nand2(), 0.0005, 0.005, 0).maxStep, 0.25e-12);
+
+  // 10 ns slew into 1 pF: (7.54 ns + 1.67 ns) / 30 and a quarter ramp both exceed 20 ps
   EXPECT_DOUBLE_EQ(rovit::planEdges(context(), nand2(), 10, 1, 0).maxStep, 20e-12);
 
-  // 0.03 ns slew: a 50 ps ramp is shorter than the output time constant, so 50 ps / 20
+  // 0.03 ns slew into 0.5 pF: a quarter of the 50 ps ramp, 12.5 ps, is below (3.79 ns + 5 ps) / 30
   auto plan = rovit::planEdges(context(), nand2(), 0.03, 0.5, 0);
-  EXPECT_NEAR(plan.maxStep, 2.5e-12, 1e-24);
+  EXPECT_NEAR(plan.maxStep, 12.5e-12, 1e-24);
+
+  // 0.6 ns slew into 1 fF: the output time, 45 ps plus a tenth of the 1 ns ramp, over 30
+  plan = rovit::planEdges(context(), nand2(), 0.6, 0.001, 0);
+  EXPECT_NEAR(plan.maxStep, 145e-12 / 30, 1e-24);
 }
 
 TEST(PlanEdges, UnequalSlewSpansThrow) {

@@ -41,6 +41,15 @@ TEST_F(Mapping, SmallDesignMapsOntoTinyLibrary) {
   EXPECT_NE(log.find("tiny_inv"), std::string::npos);
 }
 
+TEST_F(Mapping, LibraryWithoutBufferMaps) {
+  // ABC's default &nf mapper crashes on a library without a buffer
+  auto library = cases() / "liberty" / "tiny_inv_nand2_nand3.lib";
+  auto result = rovit::mapOntoLibrary(cases() / "map_small.v", library, folder_ / "logs");
+  EXPECT_TRUE(result.pass) << result.message;
+  auto log = rovit::readFile(folder_ / "logs" / "tiny_inv_nand2_nand3.yosys.log");
+  EXPECT_NE(log.find("tiny_nand3"), std::string::npos);
+}
+
 TEST_F(Mapping, MissingLibraryFails) {
   auto result = rovit::mapOntoLibrary(cases() / "map_small.v", folder_ / "absent.lib", folder_ / "logs");
   EXPECT_FALSE(result.pass);

@@ -18,11 +18,11 @@ library (tiny_inv_nand2_buf) {
   nom_process : 1;
   nom_voltage : 1.2;
   nom_temperature : 25;
-  lu_table_template (delay_2x2) {
+  lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.5");
-    index_2 ("0.001, 0.05");
+    index_1 ("0.02, 0.2, 0.5");
+    index_2 ("0.001, 0.05, 0.5");
   }
   cell (tiny_inv) {
     area : 5;
@@ -32,21 +32,32 @@ library (tiny_inv_nand2_buf) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.5;
+      max_transition : 0.5;
       function : "!A";
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (delay_2x2) {
-          values ("0.02, 0.2", "0.06, 0.25");
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.02, 0.0398, 0.2", "0.036, 0.05624, 0.22", "0.06, 0.0809, 0.25");
         }
-        rise_transition (delay_2x2) {
-          values ("0.03, 0.35", "0.09, 0.4");
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.03, 0.0652, 0.35", "0.054, 0.08876, 0.37", "0.09, 0.1241, 0.4");
         }
-        cell_fall (delay_2x2) {
-          values ("0.015, 0.15", "0.05, 0.2");
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.015, 0.02985, 0.15", "0.029, 0.04451, 0.17", "0.05, 0.0665, 0.2");
         }
-        fall_transition (delay_2x2) {
-          values ("0.02, 0.25", "0.07, 0.3");
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.02, 0.0453, 0.25", "0.04, 0.0653, 0.27", "0.07, 0.0953, 0.3");
         }
       }
     }
@@ -59,21 +70,32 @@ library (tiny_inv_nand2_buf) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.5;
+      max_transition : 0.5;
       function : "A";
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
-        cell_rise (delay_2x2) {
-          values ("0.04, 0.22", "0.09, 0.28");
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.04, 0.0598, 0.22", "0.06, 0.08024, 0.244", "0.09, 0.1109, 0.28");
         }
-        rise_transition (delay_2x2) {
-          values ("0.03, 0.33", "0.08, 0.38");
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.03, 0.063, 0.33", "0.05, 0.083, 0.35", "0.08, 0.113, 0.38");
         }
-        cell_fall (delay_2x2) {
-          values ("0.045, 0.2", "0.1, 0.26");
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.045, 0.06205, 0.2", "0.067, 0.08427, 0.224", "0.1, 0.1176, 0.26");
         }
-        fall_transition (delay_2x2) {
-          values ("0.025, 0.24", "0.06, 0.29");
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.025, 0.04865, 0.24", "0.039, 0.06331, 0.26", "0.06, 0.0853, 0.29");
         }
       }
     }
@@ -90,37 +112,57 @@ library (tiny_inv_nand2_buf) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.5;
+      max_transition : 0.5;
       function : "!(A*B)";
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise (delay_2x2) {
-          values ("0.025, 0.22", "0.07, 0.27");
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.025, 0.04645, 0.22", "0.043, 0.06467, 0.24", "0.07, 0.092, 0.27");
         }
-        rise_transition (delay_2x2) {
-          values ("0.035, 0.37", "0.1, 0.42");
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.035, 0.07185, 0.37", "0.061, 0.09719, 0.39", "0.1, 0.1352, 0.42");
         }
-        cell_fall (delay_2x2) {
-          values ("0.02, 0.2", "0.06, 0.25");
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.02, 0.0398, 0.2", "0.036, 0.05624, 0.22", "0.06, 0.0809, 0.25");
         }
-        fall_transition (delay_2x2) {
-          values ("0.025, 0.3", "0.08, 0.35");
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.025, 0.05525, 0.3", "0.047, 0.07703, 0.32", "0.08, 0.1097, 0.35");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
-        cell_rise (delay_2x2) {
-          values ("0.027, 0.23", "0.072, 0.28");
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.027, 0.04933, 0.23", "0.045, 0.06755, 0.25", "0.072, 0.09488, 0.28");
         }
-        rise_transition (delay_2x2) {
-          values ("0.036, 0.38", "0.11, 0.43");
+        rise_transition (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.036, 0.07384, 0.38", "0.0656, 0.1024, 0.4", "0.11, 0.1452, 0.43");
         }
-        cell_fall (delay_2x2) {
-          values ("0.022, 0.21", "0.063, 0.26");
+        cell_fall (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.022, 0.04268, 0.21", "0.0384, 0.05948, 0.23", "0.063, 0.08467, 0.26");
         }
-        fall_transition (delay_2x2) {
-          values ("0.026, 0.31", "0.082, 0.36");
+        fall_transition (delay_3x3) {
+          index_1 ("0.02, 0.2, 0.5");
+          index_2 ("0.001, 0.05, 0.5");
+          values ("0.026, 0.05724, 0.31", "0.0484, 0.07938, 0.33", "0.082, 0.1126, 0.36");
         }
       }
     }
