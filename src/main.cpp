@@ -2,6 +2,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
+#include <set>
 #include <thread>
 
 #include <CLI/CLI.hpp>
@@ -68,6 +69,7 @@ int characterizeCommand(const Common& common) {
   std::map<std::string, Grid> grids;
   std::string report;
   std::vector<std::string> unlisted;
+  std::set<std::string> leftOut;
   for (const auto& cell : study.cells) {
     const auto& entry = refinement.at(cell.name);
     grids[cell.name] = entry.grid;
@@ -80,8 +82,10 @@ int characterizeCommand(const Common& common) {
                           std::fabs(entry.worst.model - entry.worst.reference) / allowed, entry.worst.table,
                           entry.worst.point.slew, entry.worst.point.load,
                           entry.converged ? "" : ", still above the bound after the last pass");
-    if (!entry.converged && !study.excluded(cell.name, "", "", ""))
-      unlisted.push_back(cell.name);
+    if (!entry.converged) {
+      leftOut.insert(cell.name);
+      if (!study.excluded(cell.name, "", "", "")) unlisted.push_back(cell.name);
+    }
   }
   writeFileAtomic(build / "lib" / "refinement.txt", report);
   writeFileAtomic(build / "lib" / "grids.toml", formatGrids(grids));
@@ -98,16 +102,18 @@ int characterizeCommand(const Common& common) {
 
     WriteOptions written = full;
     written.applyExclusions = true;
+    written.leftOut = leftOut;
     std::vector<std::string> omitted;
     writeFileAtomic(build / "lib" / corner.name / fileName,
                     writeLiberty(model, characterizer.header(), study, written, &omitted));
-    for (const auto& entry : omitted) std::cerr << fmt::format("left out by the study's exclusions: {}\n", entry);
+    for (const auto& entry : omitted) std::cerr << fmt::format("left out of the written library: {}\n", entry);
   }
 
   if (!unlisted.empty()) {
     for (const auto& cell : unlisted)
-      std::cerr << fmt::format("{} is above the refinement bound after {} passes and has no [[exclude]] entry\n", cell,
-                               study.refinePasses);
+      std::cerr << fmt::format("{} is above the refinement bound after {} passes, so it is left out of every "
+                               "library, and the study has no [[exclude]] entry for it\n",
+                               cell, study.refinePasses);
     return 1;
   }
   return 0;

@@ -147,6 +147,23 @@ bool condMatches(const std::string& cond, const SideState& state) {
   return true;
 }
 
+DirectValue directValueFor(const std::vector<std::pair<Sense, ArcPoint>>& runs, bool inputRise, bool outputRise) {
+  bool found = false;
+  DirectValue value;
+  for (const auto& [sense, point] : runs) {
+    if ((sense == Sense::Positive) != (inputRise == outputRise)) continue;
+    double delay = outputRise ? point.cellRise : point.cellFall;
+    double slew = outputRise ? point.riseTransition : point.fallTransition;
+    value.delay = found ? std::max(value.delay, delay) : delay;
+    value.slew = found ? std::max(value.slew, slew) : slew;
+    found = true;
+  }
+  if (!found)
+    throw Error(fmt::format("no side state gives input {} and output {}", inputRise ? "rise" : "fall",
+                            outputRise ? "rise" : "fall"));
+  return value;
+}
+
 std::size_t worstComparison(const std::vector<ArcComparison>& comparisons, double pct, double abs) {
   if (comparisons.empty()) throw Error("no comparison to pick the worst of");
   std::size_t worst = 0;
@@ -265,18 +282,15 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
         bool mine = item.group.state ? condMatches(sta.cond, *item.group.state) : sta.cond.empty();
         if (!mine) continue;
         ++found;
-        double delay = -1, slew = -1;
-        for (const auto& [state, point] : runs) {
-          bool positive = state->sense == Sense::Positive;
-          if (positive != (sta.inputRise == sta.outputRise)) continue;
-          double candidate = sta.outputRise ? point.cellRise : point.cellFall;
-          if (candidate > delay) {
-            delay = candidate;
-            slew = sta.outputRise ? point.riseTransition : point.fallTransition;
-          }
+        std::vector<std::pair<Sense, ArcPoint>> senses;
+        for (const auto& [state, point] : runs) senses.push_back({state->sense, point});
+        DirectValue reference;
+        try {
+          reference = directValueFor(senses, sta.inputRise, sta.outputRise);
+        } catch (const Error& error) {
+          throw Error(fmt::format("{}: OpenSTA lists an arc that no side state has: {}", arcName, error.what()));
         }
-        if (delay < 0) throw Error(fmt::format("{}: OpenSTA arc {}->{} has no side state of that sense", arcName,
-                                               sta.inputRise ? "rise" : "fall", sta.outputRise ? "rise" : "fall"));
+        double delay = reference.delay, slew = reference.slew;
         for (int kind = 0; kind < 2; ++kind) {
           ArcComparison entry;
           entry.arc = arcName;

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "kit/kit.hpp"
+#include "deck/arc_deck.hpp"
 #include "liberty/arcs.hpp"
 #include "liberty/refine.hpp"
 #include "pool/pool.hpp"
@@ -48,6 +49,16 @@ struct ArcComparison {
   double relative = 0;
   bool pass = false;
 };
+
+// The direct value that an OpenSTA arc is held to: over the runs whose side-state sense
+// gives this pair of edges, the greatest delay and the greatest slew, as the group without
+// when holds them. Delays may be negative (a slow ramp into a light load). Throws Error
+// when no run has that sense.
+struct DirectValue {
+  double delay = 0;
+  double slew = 0;
+};
+DirectValue directValueFor(const std::vector<std::pair<Sense, ArcPoint>>& runs, bool inputRise, bool outputRise);
 
 // Worst comparison by the ratio of the miss to its allowed miss; the first on a tie
 std::size_t worstComparison(const std::vector<ArcComparison>& comparisons, double pct, double abs);

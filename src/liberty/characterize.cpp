@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <array>
 #include <cstdio>
+#include <functional>
 #include <set>
 #include <sys/wait.h>
 
@@ -142,16 +143,61 @@ Grid Characterizer::startGrid(const StudyCell& cell) const {
   return grid;
 }
 
+// RUNS WITH RETRIES
+void Characterizer::runWithLongerWindows(std::size_t count, const std::function<Job(std::size_t, int)>& build,
+                                         const std::function<void(std::size_t, const JobResult&)>& read,
+                                         const std::string& what) {
+  std::vector<int> attempts(count, 0);
+  std::vector<std::size_t> pending(count);
+  for (std::size_t i = 0; i < count; ++i) pending[i] = i;
+  std::string failures;
+
+  while (!pending.empty()) {
+    std::vector<Job> jobs;
+    for (auto index : pending) jobs.push_back(build(index, attempts[index]));
+    auto results = pool_.run(jobs);
+
+    // an output that never settled, or a crossing never found, earns a longer window
+    std::vector<std::size_t> retry;
+    std::vector<Job> failedJobs;
+    std::vector<JobResult> failedResults;
+    for (std::size_t n = 0; n < pending.size(); ++n) {
+      auto index = pending[n];
+      auto& result = results[n];
+      bool canRetry = attempts[index] < study_.stopTimeDoublings;
+      if (result.ok) {
+        try {
+          read(index, result);
+          continue;
+        } catch (const Error& error) {
+          if (!canRetry) {
+            result.ok = false;
+            result.problems.push_back(error.what());
+          }
+        }
+      } else if (!canRetry || !settleLimited(result.problems)) {
+        canRetry = false;
+      }
+      if (canRetry) {
+        ++attempts[index];
+        retry.push_back(index);
+      } else {
+        failedJobs.push_back(jobs[n]);
+        failedResults.push_back(result);
+      }
+    }
+    failures += describeFailures(failedJobs, failedResults);
+    pending = retry;
+  }
+  if (!failures.empty()) throw Error(what + " failed:\n" + failures);
+}
+
 // SIMULATION
 std::vector<ArcPoint> Characterizer::simulate(const Corner& corner, const std::vector<PointRequest>& points) {
   const auto& deckContext = context(corner);
 
   // one deck per cell, pin, side state and slew, over the loads not yet known
-  struct Group {
-    ArcDeckRequest request;
-    int attempt = 0;
-  };
-  std::vector<Group> groups;
+  std::vector<ArcDeckRequest> groups;
   std::map<std::string, std::size_t> groupOf;
   for (const auto& point : points) {
     if (!point.cell) throw Error("point request without a cell");
@@ -160,78 +206,37 @@ std::vector<ArcPoint> Characterizer::simulate(const Corner& corner, const std::v
     auto groupKey = memoKey(corner.name, point.cell->name, point.pin, point.state.label, point.slew, 0);
     auto found = groupOf.find(groupKey);
     if (found == groupOf.end()) {
-      Group group;
-      group.request.cell = point.cell;
-      group.request.ports = ports(point.cell->name);
-      group.request.pin = point.pin;
-      group.request.state = point.state;
-      group.request.slew = point.slew;
+      ArcDeckRequest group;
+      group.cell = point.cell;
+      group.ports = ports(point.cell->name);
+      group.pin = point.pin;
+      group.state = point.state;
+      group.slew = point.slew;
       found = groupOf.emplace(groupKey, groups.size()).first;
       groups.push_back(group);
     }
-    auto& loads = groups[found->second].request.loads;
+    auto& loads = groups[found->second].loads;
     if (std::find(loads.begin(), loads.end(), point.load) == loads.end()) loads.push_back(point.load);
   }
 
-  std::vector<std::size_t> pending(groups.size());
-  for (std::size_t i = 0; i < groups.size(); ++i) pending[i] = i;
-  std::string failures;
-
-  while (!pending.empty()) {
-    std::vector<Job> jobs;
-    for (auto index : pending) {
-      auto& group = groups[index];
-      group.request.attempt = group.attempt;
-      auto deck = buildArcDeck(deckContext, group.request);
-      Job job;
-      job.label = fmt::format("{} {} {} {} slew {:.6g} attempt {}", corner.name, group.request.cell->name,
-                              group.request.pin, group.request.state.label, group.request.slew, group.attempt);
-      job.deck = deck.text;
-      job.expected = deck.expected;
-      jobs.push_back(job);
-    }
-    auto results = pool_.run(jobs);
-
-    std::vector<std::size_t> retry;
-    std::vector<Job> failedJobs;
-    std::vector<JobResult> failedResults;
-    for (std::size_t n = 0; n < pending.size(); ++n) {
-      auto& group = groups[pending[n]];
-      auto& result = results[n];
-      bool canRetry = group.attempt < study_.stopTimeDoublings;
-      if (!result.ok) {
-        if (canRetry && settleLimited(result.problems)) {
-          ++group.attempt;
-          retry.push_back(pending[n]);
-          continue;
-        }
-        failedJobs.push_back(jobs[n]);
-        failedResults.push_back(result);
-        continue;
-      }
-      try {
-        std::vector<ArcPoint> read;
-        for (std::size_t k = 0; k < group.request.loads.size(); ++k)
-          read.push_back(readArcPoint(deckContext, group.request, k, result.values));
-        for (std::size_t k = 0; k < read.size(); ++k)
-          memo_[memoKey(corner.name, group.request.cell->name, group.request.pin, group.request.state.label,
-                        group.request.slew, group.request.loads[k])] = read[k];
-      } catch (const Error& error) {
-        if (canRetry) {
-          ++group.attempt;
-          retry.push_back(pending[n]);
-          continue;
-        }
-        result.ok = false;
-        result.problems.push_back(error.what());
-        failedJobs.push_back(jobs[n]);
-        failedResults.push_back(result);
-      }
-    }
-    failures += describeFailures(failedJobs, failedResults);
-    pending = retry;
-  }
-  if (!failures.empty()) throw Error("arc simulations failed:\n" + failures);
+  auto build = [&](std::size_t index, int attempt) {
+    auto& request = groups[index];
+    request.attempt = attempt;
+    auto deck = buildArcDeck(deckContext, request);
+    return Job{fmt::format("{} {} {} {} slew {:.6g} attempt {}", corner.name, request.cell->name, request.pin,
+                           request.state.label, request.slew, attempt),
+               deck.text, deck.expected};
+  };
+  auto read = [&](std::size_t index, const JobResult& result) {
+    const auto& request = groups[index];
+    std::vector<ArcPoint> read;
+    for (std::size_t k = 0; k < request.loads.size(); ++k)
+      read.push_back(readArcPoint(deckContext, request, k, result.values));
+    for (std::size_t k = 0; k < read.size(); ++k)
+      memo_[memoKey(corner.name, request.cell->name, request.pin, request.state.label, request.slew,
+                    request.loads[k])] = read[k];
+  };
+  runWithLongerWindows(groups.size(), build, read, "arc simulations");
 
   std::vector<ArcPoint> out;
   out.reserve(points.size());
@@ -274,13 +279,24 @@ std::map<std::string, CellRefinement> Characterizer::refine() {
       auto& entry = out[cell.name];
       if (entry.converged) continue;
       PointValues values;
-      for (const auto& pin : arcs(cell.name))
+      for (const auto& pin : arcs(cell.name)) {
         for (const auto& state : pin.states)
           for (const auto& point : pointsOf[cell.name]) {
             const auto& result = results[next++];
             for (const char* table : kTableNames)
               values[point][tableKey(pin.pin, state.label, table)] = tableValue(result, table);
           }
+
+        // the group without when holds the greatest over the side states, and bends where they cross
+        if (pin.states.size() < 2) continue;
+        for (const auto& point : pointsOf[cell.name])
+          for (const char* table : kTableNames) {
+            double greatest = values[point][tableKey(pin.pin, pin.states.front().label, table)];
+            for (const auto& state : pin.states)
+              greatest = std::max(greatest, values[point][tableKey(pin.pin, state.label, table)]);
+            values[point][tableKey(pin.pin, "default", table)] = greatest;
+          }
+      }
       double abs = header_.picoseconds(study_.refinePs);
       auto decision = decideRefinement(entry.grid, values, study_.refinePct, abs);
       entry.worst = decision.worst;
@@ -300,68 +316,37 @@ std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitance
                                                                                 const StudyCell& cell,
                                                                                 const Grid& grid) {
   const auto& deckContext = context(corner);
-  struct Entry {
-    PinCapDeckRequest request;
-    int attempt = 0;
-  };
-  std::vector<Entry> entries;
+  std::vector<PinCapDeckRequest> entries;
   for (const auto& pin : arcs(cell.name))
     for (const auto& state : pin.states) {
-      Entry entry;
-      entry.request.cell = &cell;
-      entry.request.ports = ports(cell.name);
-      entry.request.pin = pin.pin;
-      entry.request.state = state;
-      entry.request.slew = grid.slews.front();
-      entry.request.load = grid.loads.front();
+      PinCapDeckRequest entry;
+      entry.cell = &cell;
+      entry.ports = ports(cell.name);
+      entry.pin = pin.pin;
+      entry.state = state;
+      entry.slew = grid.slews.front();
+      entry.load = grid.loads.front();
       entries.push_back(entry);
     }
 
   std::map<std::string, PinCapResult> out;
-  std::vector<std::size_t> pending(entries.size());
-  for (std::size_t i = 0; i < entries.size(); ++i) pending[i] = i;
-  std::string failures;
-  while (!pending.empty()) {
-    std::vector<Job> jobs;
-    for (auto index : pending) {
-      auto& entry = entries[index];
-      entry.request.attempt = entry.attempt;
-      auto deck = buildPinCapDeck(deckContext, entry.request);
-      jobs.push_back({fmt::format("{} {} {} {} pin capacitance", corner.name, cell.name, entry.request.pin,
-                                  entry.request.state.label),
-                      deck.text, deck.expected});
-    }
-    auto results = pool_.run(jobs);
-    std::vector<std::size_t> retry;
-    std::vector<Job> failedJobs;
-    std::vector<JobResult> failedResults;
-    for (std::size_t n = 0; n < pending.size(); ++n) {
-      auto& entry = entries[pending[n]];
-      auto& result = results[n];
-      bool canRetry = entry.attempt < study_.stopTimeDoublings;
-      try {
-        if (!result.ok) throw Error("simulation failed");
-        auto measured = readPinCap(deckContext, entry.request, result.values);
-        auto& total = out[entry.request.pin];
-        total.perState[entry.request.state.label] = measured;
-        total.greatest.rise = std::max(total.greatest.rise, measured.rise);
-        total.greatest.fall = std::max(total.greatest.fall, measured.fall);
-      } catch (const Error& error) {
-        if (canRetry && (result.ok || settleLimited(result.problems))) {
-          ++entry.attempt;
-          retry.push_back(pending[n]);
-          continue;
-        }
-        if (result.ok) result.problems.push_back(error.what());
-        result.ok = false;
-        failedJobs.push_back(jobs[n]);
-        failedResults.push_back(result);
-      }
-    }
-    failures += describeFailures(failedJobs, failedResults);
-    pending = retry;
-  }
-  if (!failures.empty()) throw Error("pin capacitance simulations failed:\n" + failures);
+  auto build = [&](std::size_t index, int attempt) {
+    auto& request = entries[index];
+    request.attempt = attempt;
+    auto deck = buildPinCapDeck(deckContext, request);
+    return Job{fmt::format("{} {} {} {} pin capacitance attempt {}", corner.name, cell.name, request.pin,
+                           request.state.label, attempt),
+               deck.text, deck.expected};
+  };
+  auto read = [&](std::size_t index, const JobResult& result) {
+    const auto& request = entries[index];
+    auto measured = readPinCap(deckContext, request, result.values);
+    auto& total = out[request.pin];
+    total.perState[request.state.label] = measured;
+    total.greatest.rise = std::max(total.greatest.rise, measured.rise);
+    total.greatest.fall = std::max(total.greatest.fall, measured.fall);
+  };
+  runWithLongerWindows(entries.size(), build, read, "pin capacitance simulations");
   return out;
 }
 

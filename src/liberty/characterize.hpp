@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <memory>
 #include <string>
@@ -59,6 +60,11 @@ class Characterizer {
 
  private:
   Grid startGrid(const StudyCell& cell) const;
+
+  // Runs count decks; a deck that fails only by settling is built again with the next attempt
+  // number (doubled windows) up to the study's limit. read throws Error on a result it cannot use.
+  void runWithLongerWindows(std::size_t count, const std::function<Job(std::size_t, int)>& build,
+                            const std::function<void(std::size_t, const JobResult&)>& read, const std::string& what);
 
   const Study& study_;
   const Kit& kit_;

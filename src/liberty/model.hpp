@@ -26,7 +26,7 @@ struct PinModel {
   std::string pin;
   std::string timingSense;
   std::vector<StateModel> states;
-  ArcTables slowest;              // point by point, the side state with the greater delay
+  ArcTables slowest;              // point by point, the greatest of each table over the side states
   double riseCapacitance = 0;     // library units
   double fallCapacitance = 0;
 };
@@ -45,8 +45,9 @@ struct CornerModel {
   std::vector<CellModel> cells;
 };
 
-// Slowest side state point by point: cell_rise picks the state for cell_rise and
-// rise_transition, cell_fall for cell_fall and fall_transition
+// Point by point, the greatest value of each table over the side states. Picking the slew
+// of the state with the greatest delay instead gives a slew table that jumps wherever two
+// states' delays cross, up to 30% on a21oi B1, which no grid can interpolate.
 ArcTables slowestOf(const std::vector<StateModel>& states);
 
 }  // namespace rovit

@@ -61,7 +61,9 @@ std::string writeLiberty(const CornerModel& model, const LibertyHeader& header, 
                          const WriteOptions& options, std::vector<std::string>* omitted) {
   const auto& corner = model.corner;
   auto excluded = [&](const std::string& cell, const std::string& pin, const std::string& when) {
-    return options.applyExclusions && study.excluded(cell, pin, when, corner.name);
+    if (!options.applyExclusions) return false;
+    if (pin.empty() && options.leftOut.count(cell)) return true;
+    return study.excluded(cell, pin, when, corner.name);
   };
   auto note = [&](const std::string& what) {
     if (omitted) omitted->push_back(what);

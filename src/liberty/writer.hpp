@@ -1,5 +1,6 @@
 #pragma once
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -11,6 +12,7 @@ namespace rovit {
 
 struct WriteOptions {
   bool applyExclusions = true;     // false writes every arc, for the own checks
+  std::set<std::string> leftOut;   // cells whose grid never met the refinement bound
   std::string generator;           // the command that wrote the file, for its comment
 };
 

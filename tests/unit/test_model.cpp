@@ -20,8 +20,8 @@ Table square(double a, double b, double c, double d) {
 }
 
 // The delay tables cross: state 0 is slower at (0, 0), state 1 at (0, 1) and (1, 1), and
-// they tie at (1, 0). At most points the faster state has the greater transition, so a pick
-// by transition gives other values.
+// they tie at (1, 0). At most points the faster state has the greater transition, so each
+// table's greatest value comes from a different state than its delay's.
 StateModel firstState() {
   StateModel model;
   model.state.when = "B";
@@ -45,24 +45,22 @@ StateModel secondState() {
 }  // namespace
 
 // SLOWEST STATE
-TEST(SlowestOf, PicksPerPointAndKeepsTransitionWithItsDelay) {
+TEST(SlowestOf, EachTableTakesItsOwnGreatest) {
   auto slowest = rovit::slowestOf({firstState(), secondState()});
   EXPECT_EQ(slowest.cellRise.values, square(0.30, 0.30, 0.20, 0.50).values);
-  EXPECT_EQ(slowest.riseTransition.values, square(0.01, 0.04, 0.02, 0.06).values);
+  EXPECT_EQ(slowest.riseTransition.values, square(0.95, 0.90, 0.05, 0.06).values);
   EXPECT_EQ(slowest.cellFall.values, square(0.45, 0.55, 0.25, 0.35).values);
-  EXPECT_EQ(slowest.fallTransition.values, square(0.08, 0.05, 0.06, 0.07).values);
+  EXPECT_EQ(slowest.fallTransition.values, square(0.81, 0.91, 0.09, 0.92).values);
   EXPECT_EQ(slowest.cellRise.index1, firstState().tables.cellRise.index1);
   EXPECT_EQ(slowest.cellRise.index2, firstState().tables.cellRise.index2);
 }
 
-TEST(SlowestOf, ReversedOrderGivesTheSameDelaysAndTiesPickTheFirst) {
+TEST(SlowestOf, ReversedOrderGivesTheSameTables) {
   auto slowest = rovit::slowestOf({secondState(), firstState()});
   EXPECT_EQ(slowest.cellRise.values, square(0.30, 0.30, 0.20, 0.50).values);
+  EXPECT_EQ(slowest.riseTransition.values, square(0.95, 0.90, 0.05, 0.06).values);
   EXPECT_EQ(slowest.cellFall.values, square(0.45, 0.55, 0.25, 0.35).values);
-
-  // the tied points now take the second state's transitions
-  EXPECT_EQ(slowest.riseTransition.values, square(0.01, 0.04, 0.05, 0.06).values);
-  EXPECT_EQ(slowest.fallTransition.values, square(0.08, 0.05, 0.09, 0.07).values);
+  EXPECT_EQ(slowest.fallTransition.values, square(0.81, 0.91, 0.09, 0.92).values);
 }
 
 TEST(SlowestOf, SingleStateIsItsOwnSlowest) {

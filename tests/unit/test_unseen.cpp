@@ -206,3 +206,62 @@ TEST(WorstComparison, EmptyOrNotFiniteThrows) {
   EXPECT_THROW(rovit::worstComparison({}, 5, 0.002), rovit::Error);
   EXPECT_THROW(rovit::worstComparison({comparison("zero", 0.1, 0)}, 5, 0), rovit::Error);
 }
+
+// DIRECT VALUES
+namespace {
+
+rovit::ArcPoint arcPoint(double cellRise, double cellFall, double riseTransition, double fallTransition) {
+  rovit::ArcPoint point;
+  point.cellRise = cellRise;
+  point.cellFall = cellFall;
+  point.riseTransition = riseTransition;
+  point.fallTransition = fallTransition;
+  return point;
+}
+
+}  // namespace
+
+TEST(DirectValue, NegativeDelaysPickTheGreatestInBothOrders) {
+  // a slow ramp into a light load crosses the output's 50% before the input's
+  auto early = arcPoint(-0.004, -0.012, 0.05, 0.04);
+  auto later = arcPoint(-0.001, -0.020, 0.06, 0.03);
+  std::vector<std::pair<rovit::Sense, rovit::ArcPoint>> runs{{rovit::Sense::Negative, early},
+                                                             {rovit::Sense::Negative, later}};
+  auto rise = rovit::directValueFor(runs, false, true);
+  EXPECT_DOUBLE_EQ(rise.delay, -0.001);
+  EXPECT_DOUBLE_EQ(rise.slew, 0.06);
+  auto fall = rovit::directValueFor(runs, true, false);
+  EXPECT_DOUBLE_EQ(fall.delay, -0.012);
+  EXPECT_DOUBLE_EQ(fall.slew, 0.04);
+
+  std::swap(runs[0], runs[1]);
+  EXPECT_DOUBLE_EQ(rovit::directValueFor(runs, false, true).delay, -0.001);
+  EXPECT_DOUBLE_EQ(rovit::directValueFor(runs, true, false).slew, 0.04);
+}
+
+TEST(DirectValue, OnlyRunsOfTheArcsSenseCount) {
+  // the positive run is slower, but an input rise that makes an output fall is negative unate
+  std::vector<std::pair<rovit::Sense, rovit::ArcPoint>> runs{{rovit::Sense::Positive, arcPoint(0.5, 0.5, 0.2, 0.2)},
+                                                             {rovit::Sense::Negative, arcPoint(0.1, 0.1, 0.05, 0.05)}};
+  EXPECT_DOUBLE_EQ(rovit::directValueFor(runs, true, false).delay, 0.1);
+  EXPECT_DOUBLE_EQ(rovit::directValueFor(runs, true, true).delay, 0.5);
+  EXPECT_DOUBLE_EQ(rovit::directValueFor(runs, false, false).delay, 0.5);
+}
+
+TEST(DirectValue, NoRunOfThatSenseThrows) {
+  std::vector<std::pair<rovit::Sense, rovit::ArcPoint>> runs{{rovit::Sense::Negative, arcPoint(0.1, 0.1, 0.05, 0.05)}};
+  EXPECT_THROW(rovit::directValueFor(runs, true, true), rovit::Error);
+  EXPECT_THROW(rovit::directValueFor({}, true, false), rovit::Error);
+}
+
+TEST(DirectValue, SlewIsTheGreatestEvenFromAFasterRun) {
+  // the group without when holds each table's greatest value, so its slew need not be the slow run's
+  std::vector<std::pair<rovit::Sense, rovit::ArcPoint>> runs{{rovit::Sense::Negative, arcPoint(0.2, 0.1, 0.05, 0.07)},
+                                                             {rovit::Sense::Negative, arcPoint(0.1, 0.3, 0.09, 0.02)}};
+  auto rise = rovit::directValueFor(runs, false, true);
+  EXPECT_DOUBLE_EQ(rise.delay, 0.2);
+  EXPECT_DOUBLE_EQ(rise.slew, 0.09);
+  auto fall = rovit::directValueFor(runs, true, false);
+  EXPECT_DOUBLE_EQ(fall.delay, 0.3);
+  EXPECT_DOUBLE_EQ(fall.slew, 0.07);
+}

@@ -268,6 +268,21 @@ TEST(Writer, ExcludedCellIsDropped) {
   EXPECT_EQ(omitted, (std::vector<std::string>{"sg13g2_inv_1/tt_1p20V_25C"}));
 }
 
+TEST(Writer, CellAboveTheRefinementBoundIsLeftOut) {
+  rovit::WriteOptions options;
+  options.leftOut = {"sg13g2_inv_1"};
+  std::vector<std::string> omitted;
+  auto text = rovit::writeLiberty(cornerModel(), header(), study({}), options, &omitted);
+  EXPECT_EQ(text.find("sg13g2_inv_1"), std::string::npos);
+  EXPECT_NE(text.find("cell (sg13g2_xor2_1)"), std::string::npos);
+  EXPECT_EQ(omitted, (std::vector<std::string>{"sg13g2_inv_1/tt_1p20V_25C"}));
+
+  // the full library for the own checks keeps it
+  options.applyExclusions = false;
+  EXPECT_NE(rovit::writeLiberty(cornerModel(), header(), study({}), options, nullptr).find("cell (sg13g2_inv_1)"),
+            std::string::npos);
+}
+
 TEST(Writer, ExcludedPinIsDropped) {
   std::vector<std::string> omitted;
   auto xor2 = cellText(write(study({{"sg13g2_xor2_1", "A", "", "", "-5.4%"}}), true, &omitted), "sg13g2_xor2_1");
