@@ -82,7 +82,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - 14
      - The wrong-worst list compared methods only at the five STA temperatures and had no tie rule.
      - medium
-     - Held-out and characterised temperatures are reported apart, a worst outside the five temperatures is listed, and delays within the resolution tie.
+     - Errors at temperatures that no table saw and at characterised temperatures are reported apart, a worst outside the five temperatures is listed, and delays within the resolution tie.
      - not built: ``rovit-spec:methods:reports``
    * - R1
      - The k fit averages (d125/d25 - 1)/100 over the table. An entry with d25 near 2 ps, as a slow ramp and a small load can give, moves the mean by about 8% alone and blames the method for a fitting artefact.

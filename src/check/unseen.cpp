@@ -216,6 +216,7 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
   report += "# arc | table | slew ns | load pF | OpenSTA ns | ngspice ns | error\n";
   int misses = 0, listedMisses = 0, arcsChecked = 0;
   std::vector<std::string> summary;
+  std::vector<std::string> cornerLines;
 
   for (const auto& corner : study.corners) {
     auto liberty = build / "lib-full" / corner.name / fmt::format("rovit_{}.lib", corner.name);
@@ -299,7 +300,7 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
           entry.point = item.point;
           entry.model = kind == 0 ? sta.delay : sta.slew;
           entry.reference = kind == 0 ? delay : slew;
-          entry.relative = (entry.model - entry.reference) / entry.reference;
+          entry.relative = missOf(entry.model, entry.reference).relative;
           entry.pass = withinBound(entry.model, entry.reference, study.arcPct, abs);
           byArc[arcName].push_back(entry);
         }
@@ -308,6 +309,16 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
       if (found != expected)
         throw Error(fmt::format("{}: OpenSTA lists {} arcs for this group, {} expected", arcName, found, expected));
     }
+
+    // worst of the corner, against the bound
+    std::vector<ArcComparison> all;
+    for (const auto& [arcName, comparisons] : byArc) all.insert(all.end(), comparisons.begin(), comparisons.end());
+    const auto& cornerWorst = all.at(worstComparison(all, study.arcPct, abs));
+    cornerLines.push_back(fmt::format("{}: {} timing groups, worst {:+.2f}% ({:+.2f} ps) in {} {} at {:.6g} ns, {:.6g} pF",
+                                      corner.name, byArc.size(), cornerWorst.relative * 100,
+                                      (cornerWorst.model - cornerWorst.reference) * header.timeScaleSeconds() * 1e12,
+                                      cornerWorst.arc.substr(0, cornerWorst.arc.find(" at ")), cornerWorst.table,
+                                      cornerWorst.point.slew, cornerWorst.point.load));
 
     for (const auto& [arcName, comparisons] : byArc) {
       ++arcsChecked;
@@ -337,6 +348,10 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
   }
 
   report += fmt::format("# {} arcs checked, {} missed, {} listed misses\n", arcsChecked, misses, listedMisses);
+  for (const auto& line : cornerLines) {
+    report += "# " + line + "\n";
+    std::cout << line << "\n";
+  }
   writeFileAtomic(build / "checks" / "unseen.txt", report);
   for (const auto& line : summary) std::cout << line << "\n";
   std::cout << fmt::format("unseen points: {} arcs at {} points each, bound {}% or {} ps: {} missed, {} listed misses\n",

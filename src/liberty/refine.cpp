@@ -158,7 +158,7 @@ RefineDecision decideRefinement(const Grid& grid, const PointValues& values, dou
         decision.worst.reference = reference;
 
         // A zero reference (possible in power tables) reports an infinite relative miss instead of failing.
-        decision.worst.relative = reference != 0 ? (model - reference) / reference
+        decision.worst.relative = reference != 0 ? (model - reference) / std::fabs(reference)
                                   : model == 0  ? 0
                                                 : std::copysign(std::numeric_limits<double>::infinity(), model);
       }

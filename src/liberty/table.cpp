@@ -89,7 +89,7 @@ Miss missOf(double model, double reference) {
 
   Miss miss;
   miss.absolute = model - reference;
-  miss.relative = miss.absolute / reference;
+  miss.relative = miss.absolute / std::fabs(reference);
   return miss;
 }
 

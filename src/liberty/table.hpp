@@ -29,7 +29,7 @@ std::vector<std::vector<std::size_t>> slowestPerPoint(const std::vector<Table>& 
 // Relative and absolute miss of a model value against a reference, and the bound test
 // "at most pct percent or abs, whichever is larger"
 struct Miss {
-  double relative = 0;   // (model - reference) / reference
+  double relative = 0;   // (model - reference) / |reference|, so its sign is the absolute miss's
   double absolute = 0;   // model - reference
 };
 Miss missOf(double model, double reference);

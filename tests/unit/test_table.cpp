@@ -240,8 +240,9 @@ TEST(MissOf, RelativeAndAbsolute) {
   EXPECT_DOUBLE_EQ(under.relative, -0.1);
   EXPECT_DOUBLE_EQ(under.absolute, -10);
 
+  // a negative delay: the model is 1 below the reference, so the relative miss is negative too
   auto negative = rovit::missOf(-3, -2);
-  EXPECT_DOUBLE_EQ(negative.relative, 0.5);
+  EXPECT_DOUBLE_EQ(negative.relative, -0.5);
   EXPECT_DOUBLE_EQ(negative.absolute, -1);
 
   auto exact = rovit::missOf(2, 2);
