@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, and rows N1 to N9 were found while the engine was built and run. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, and rows N1 to N11 were found while the engine was built and run. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -93,7 +93,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - The full study writes 30 libraries, but refinement runs at one corner and the unseen-point check and signoff see only the six CI libraries, so an arc that bends between grid points at ``ff_1p65V_m40C`` would be neither measured nor listed.
      - high
      - ``scripts/study.sh``, the main job, runs ``rovit check-unseen`` on every library of the study it characterises, and misses there are excluded and listed like CI misses. The path bound for every pair waits on ``rovit study``.
-     - ``scripts/study.sh``; ``rovit-spec:study:all_libraries``
+     - ``scripts/study.sh`` and its run on the default study in the report on unseen points (570 timing groups in 30 libraries, none missed); the path half is ``rovit-spec:study:all_libraries``
    * - R3
      - The hand-written sweep benches sit at 25 C and at ff 1.32 V, which are not points of the CI sweep, so a sweep loop that passes kelvin would ship a wrong ``sweep.csv`` while separate fixed-point decks pass.
      - high
@@ -144,3 +144,13 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - medium
      - ``sta/unseen.tcl`` uses ``sta::redirect_string_begin`` and ``sta::redirect_string_end``, and the reader fails on an empty value.
      - ``test_unseen.cpp``; every ``rovit check-unseen`` run
+   * - N10
+     - The group without ``when`` took, at each point, the slew of the side state with the greatest delay. Where two side states' delays cross, that slew jumps by up to 30% (a21oi B1), so the default study missed the unseen-point bound at three corners that CI does not write, by 6.2 to 7.2% in ``fall_transition``.
+     - high
+     - Each table of that group takes its own greatest value over the side states, and refinement judges those tables too.
+     - ``test_model.cpp``, ``test_unseen.cpp``; the default-study run in the report on unseen points
+   * - N11
+     - A slow ramp into a light load at ff, 1.65 V makes the 50% delay negative, and the unseen-point check took a negative delay for a missing side state and stopped.
+     - medium
+     - The direct value of an arc is found by flag, not by sign, and relative misses are taken against the magnitude of the reference.
+     - ``test_unseen.cpp`` (negative delays in both orders), ``test_table.cpp``

@@ -32,7 +32,7 @@ Every library package that the specification names was served by Debian: CLI11, 
 
 ## Characterisation
 
-Arcs come from the function in the study file. Every side state of every input pin gets a timing group with `when` and `sdf_cond`, and each pin gets one group without `when` that holds, point by point, the side state with the greater delay (its transition comes from the same side state). The input is a straight ramp whose 20 to 80% time equals the `index_1` value, the load is a capacitor, delay is taken between the 50% points and transition between the 20% and 80% points, as the kit's header gives them.
+Arcs come from the function in the study file. Every side state of every input pin gets a timing group with `when` and `sdf_cond`, and each pin gets one group without `when` whose tables hold, point by point, the greatest value over its side states. Each table takes its own greatest, because the side state with the greatest delay often has a smaller slew than another one. The input is a straight ramp whose 20 to 80% time equals the `index_1` value, the load is a capacitor, delay is taken between the 50% points and transition between the 20% and 80% points, as the kit's header gives them.
 
 Each cell starts from its index in the kit's typical library with loads of 4 and 8 fF added. At `ss_1p08V_m40C`, every interval midpoint and every cell centre is simulated and compared with bilinear interpolation, and a midpoint is inserted where the miss exceeds 2.5% or 1 ps. A centre miss is charged to the axis along which it misses its midline neighbours. Passes repeat up to four times, and the refined indexes are used at every corner point.
 
