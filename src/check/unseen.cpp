@@ -265,6 +265,7 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
     auto direct = characterizer.simulate(corner, requests);
 
     std::map<std::string, std::vector<ArcComparison>> byArc;
+    std::map<std::string, const Item*> itemOfArc;
     std::size_t next = 0;
     for (std::size_t n = 0; n < items.size(); ++n) {
       const auto& item = items[n];
@@ -276,6 +277,7 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
         for (const auto& state : item.group.pin->states) runs.push_back({&state, direct[next++]});
       }
       std::string arcName = fmt::format("{}/{}/{} at {}", cell.name, item.group.pin->pin, item.group.name(), corner.name);
+      itemOfArc.emplace(arcName, &item);
 
       // the OpenSTA arcs of this group
       int found = 0;
@@ -331,10 +333,7 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
       if (!failed) continue;
 
       // a group whose side state the study excludes is expected to miss
-      const auto& item = *std::find_if(items.begin(), items.end(), [&](const Item& candidate) {
-        return fmt::format("{}/{}/{} at {}", study.cells[candidate.cellIndex].name, candidate.group.pin->pin,
-                           candidate.group.name(), corner.name) == arcName;
-      });
+      const auto& item = *itemOfArc.at(arcName);
       const auto& cellName = study.cells[item.cellIndex].name;
       bool listed = study.excluded(cellName, item.group.pin->pin, item.group.state ? item.group.state->when : "",
                                    corner.name);

@@ -4,8 +4,8 @@
 #include <array>
 #include <cstdio>
 #include <functional>
+#include <cmath>
 #include <set>
-#include <sys/wait.h>
 
 #include <fmt/format.h>
 
@@ -62,20 +62,8 @@ std::string ngspiceVersion(const std::string& ngspice) {
   while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
   int status = ::pclose(pipe);
   if (status != 0) throw Error(fmt::format("{} -v exited with status {}", ngspice, status));
-  for (const auto& line : [&] {
-         std::vector<std::string> lines;
-         std::size_t start = 0;
-         while (start < output.size()) {
-           auto end = output.find('\n', start);
-           if (end == std::string::npos) end = output.size();
-           lines.push_back(output.substr(start, end - start));
-           start = end + 1;
-         }
-         return lines;
-       }()) {
-    auto at = line.find("ngspice-");
-    if (at != std::string::npos) return trim(line.substr(at, line.find(' ', at) - at));
-  }
+  auto at = output.find("ngspice-");
+  if (at != std::string::npos) return output.substr(at, output.find_first_of(" \n", at) - at);
   throw Error(ngspice + " -v printed no version");
 }
 
