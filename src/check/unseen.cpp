@@ -270,11 +270,11 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
     for (std::size_t n = 0; n < items.size(); ++n) {
       const auto& item = items[n];
       const auto& cell = study.cells[item.cellIndex];
-      std::vector<std::pair<const SideState*, ArcPoint>> runs;
+      std::vector<std::pair<Sense, ArcPoint>> runs;
       if (item.group.state) {
-        runs.push_back({item.group.state, direct[next++]});
+        runs.push_back({item.group.state->sense, direct[next++]});
       } else {
-        for (const auto& state : item.group.pin->states) runs.push_back({&state, direct[next++]});
+        for (const auto& state : item.group.pin->states) runs.push_back({state.sense, direct[next++]});
       }
       std::string arcName = fmt::format("{}/{}/{} at {}", cell.name, item.group.pin->pin, item.group.name(), corner.name);
       itemOfArc.emplace(arcName, &item);
@@ -285,15 +285,12 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
         bool mine = item.group.state ? condMatches(sta.cond, *item.group.state) : sta.cond.empty();
         if (!mine) continue;
         ++found;
-        std::vector<std::pair<Sense, ArcPoint>> senses;
-        for (const auto& [state, point] : runs) senses.push_back({state->sense, point});
         DirectValue reference;
         try {
-          reference = directValueFor(senses, sta.inputRise, sta.outputRise);
+          reference = directValueFor(runs, sta.inputRise, sta.outputRise);
         } catch (const Error& error) {
           throw Error(fmt::format("{}: OpenSTA lists an arc that no side state has: {}", arcName, error.what()));
         }
-        double delay = reference.delay, slew = reference.slew;
         for (int kind = 0; kind < 2; ++kind) {
           ArcComparison entry;
           entry.arc = arcName;
@@ -301,7 +298,7 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
                                   : (sta.outputRise ? "rise_transition" : "fall_transition");
           entry.point = item.point;
           entry.model = kind == 0 ? sta.delay : sta.slew;
-          entry.reference = kind == 0 ? delay : slew;
+          entry.reference = kind == 0 ? reference.delay : reference.slew;
           entry.relative = missOf(entry.model, entry.reference).relative;
           entry.pass = withinBound(entry.model, entry.reference, study.arcPct, abs);
           byArc[arcName].push_back(entry);

@@ -7,8 +7,8 @@
 #include <string>
 #include <vector>
 
-#include "kit/kit.hpp"
 #include "deck/arc_deck.hpp"
+#include "kit/kit.hpp"
 #include "liberty/arcs.hpp"
 #include "liberty/refine.hpp"
 #include "pool/pool.hpp"

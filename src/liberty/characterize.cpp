@@ -2,9 +2,9 @@
 
 #include <algorithm>
 #include <array>
+#include <cmath>
 #include <cstdio>
 #include <functional>
-#include <cmath>
 #include <set>
 
 #include <fmt/format.h>
@@ -163,8 +163,8 @@ void Characterizer::runWithLongerWindows(std::size_t count, const std::function<
             result.problems.push_back(error.what());
           }
         }
-      } else if (!canRetry || !settleLimited(result.problems)) {
-        canRetry = false;
+      } else {
+        canRetry = canRetry && settleLimited(result.problems);
       }
       if (canRetry) {
         ++attempts[index];
