@@ -4,10 +4,16 @@ cd "$(dirname "$0")/.."
 study=${1:-study/default.toml}
 bash scripts/setup.sh
 rovit=build/cmake/rovit
-
-$rovit characterize "$study"
-
 status=0
+
+# SWEEP
+$rovit sweep "$study"
+$rovit check-sweep "$study" || status=1
+
+# LIBERTY POINTS
+# refine rewrites the study's committed grids, which must be committed where they changed
+$rovit refine "$study"
+$rovit characterize "$study"
 $rovit check-unseen "$study" || status=1
 $rovit check-map "$study" || status=1
 $rovit check-pincap "$study" || status=1

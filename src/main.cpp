@@ -10,6 +10,7 @@
 
 #include "check/mapping.hpp"
 #include "check/pin_cap_ac.hpp"
+#include "check/sweep_check.hpp"
 #include "check/unseen.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -18,6 +19,7 @@
 #include "liberty/grids.hpp"
 #include "liberty/writer.hpp"
 #include "study/study.hpp"
+#include "sweep/sweep.hpp"
 
 namespace fs = std::filesystem;
 using namespace rovit;
@@ -57,6 +59,82 @@ PoolOptions poolOptions(const Common& common, const Kit& kit, const std::string&
 
 fs::path sourceRoot() { return ROVIT_SOURCE_DIR; }
 
+// REFINEMENT
+struct RefinedGrids {
+  std::map<std::string, Grid> grids;
+  std::string report;                  // refinement.txt
+  std::set<std::string> leftOut;       // cells still above the bound after the last pass
+};
+
+RefinedGrids refineNow(const Study& study, Characterizer& characterizer, CommittedGrids* record) {
+  std::cerr << fmt::format("refining grids at {}\n", study.refineCorner);
+  auto refinement = characterizer.refine();
+  RefinedGrids out;
+  for (const auto& cell : study.cells) {
+    const auto& entry = refinement.at(cell.name);
+    out.grids[cell.name] = entry.grid;
+    double allowed = std::max(study.refinePct / 100 * std::fabs(entry.worst.reference),
+                              characterizer.header().picoseconds(study.refinePs));
+    auto line = fmt::format("{}: {} passes, grid {}x{}, worst midpoint miss {:+.2f}% ({:.4g} against {:.4g} ns, "
+                            "{:.2f} of the bound) in {} at {:.6g} ns, {:.6g} pF{}",
+                            cell.name, entry.passes, entry.grid.slews.size(), entry.grid.loads.size(),
+                            entry.worst.relative * 100, entry.worst.model, entry.worst.reference,
+                            std::fabs(entry.worst.model - entry.worst.reference) / allowed, entry.worst.table,
+                            entry.worst.point.slew, entry.worst.point.load,
+                            entry.converged ? "" : ", still above the bound after the last pass");
+    out.report += line + "\n";
+    if (!entry.converged) out.leftOut.insert(cell.name);
+    if (record) record->cells[cell.name] = {entry.grid, entry.passes, entry.converged, line};
+  }
+  return out;
+}
+
+// Committed grids, refused where the decks that refined them differ from the decks of this build
+RefinedGrids committedGrids(const Study& study, Characterizer& characterizer) {
+  auto path = sourceRoot() / study.committedGrids;
+  auto committed = parseCommittedGrids(readFile(path), path.string());
+  if (committed.corner != study.refineCorner)
+    throw Error(fmt::format("{} was refined at {}, the study refines at {}", path.string(), committed.corner,
+                            study.refineCorner));
+  RefinedGrids out;
+  for (const auto& cell : study.cells) {
+    auto found = committed.cells.find(cell.name);
+    if (found == committed.cells.end())
+      throw Error(fmt::format("{} holds no grid for {}; run rovit refine {}", path.string(), cell.name,
+                              study.file.string()));
+    out.grids[cell.name] = found->second.grid;
+    out.report += found->second.report + "\n";
+    if (!found->second.converged) out.leftOut.insert(cell.name);
+  }
+  if (committed.cells.size() != study.cells.size())
+    throw Error(fmt::format("{} holds grids of cells the study does not characterise; run rovit refine {}",
+                            path.string(), study.file.string()));
+  auto digest = characterizer.refinementDigest(out.grids);
+  if (digest != committed.decks)
+    throw Error(fmt::format("{} was refined with other decks than this build renders (digest {} against {}); run "
+                            "rovit refine {} and commit the file",
+                            path.string(), committed.decks, digest, study.file.string()));
+  std::cerr << fmt::format("grids from {}, refined with the decks of this build\n", study.committedGrids.string());
+  return out;
+}
+
+int refineCommand(const Common& common) {
+  auto study = loadStudy(common.study);
+  if (study.committedGrids.empty()) throw Error(common.study + ": [grid] names no committed file to refine into");
+  auto kit = openKit(study);
+  Characterizer characterizer(study, kit, poolOptions(common, kit, "refine"), sourceRoot() / "decks");
+  CommittedGrids record;
+  record.study = common.study;
+  record.corner = study.refineCorner;
+  auto refined = refineNow(study, characterizer, &record);
+  record.decks = characterizer.refinementDigest(refined.grids);
+  writeFileAtomic(fs::path(common.build) / "lib" / "refinement.txt", refined.report);
+  writeFileAtomic(sourceRoot() / study.committedGrids, formatCommittedGrids(record));
+  std::cerr << refined.report;
+  std::cerr << fmt::format("wrote {}\n", study.committedGrids.string());
+  return 0;
+}
+
 // CHARACTERIZE
 int characterizeCommand(const Common& common) {
   auto study = loadStudy(common.study);
@@ -64,32 +142,15 @@ int characterizeCommand(const Common& common) {
   fs::path build = common.build;
   Characterizer characterizer(study, kit, poolOptions(common, kit, "characterize"), sourceRoot() / "decks");
 
-  std::cerr << fmt::format("refining grids at {}\n", study.refineCorner);
-  auto refinement = characterizer.refine();
-  std::map<std::string, Grid> grids;
-  std::string report;
+  auto refined = study.committedGrids.empty() ? refineNow(study, characterizer, nullptr)
+                                              : committedGrids(study, characterizer);
+  const auto& grids = refined.grids;
   std::vector<std::string> unlisted;
-  std::set<std::string> leftOut;
-  for (const auto& cell : study.cells) {
-    const auto& entry = refinement.at(cell.name);
-    grids[cell.name] = entry.grid;
-    double allowed = std::max(study.refinePct / 100 * std::fabs(entry.worst.reference),
-                              characterizer.header().picoseconds(study.refinePs));
-    report += fmt::format("{}: {} passes, grid {}x{}, worst midpoint miss {:+.2f}% ({:.4g} against {:.4g} ns, "
-                          "{:.2f} of the bound) in {} at {:.6g} ns, {:.6g} pF{}\n",
-                          cell.name, entry.passes, entry.grid.slews.size(), entry.grid.loads.size(),
-                          entry.worst.relative * 100, entry.worst.model, entry.worst.reference,
-                          std::fabs(entry.worst.model - entry.worst.reference) / allowed, entry.worst.table,
-                          entry.worst.point.slew, entry.worst.point.load,
-                          entry.converged ? "" : ", still above the bound after the last pass");
-    if (!entry.converged) {
-      leftOut.insert(cell.name);
-      if (!study.excluded(cell.name, "", "", "")) unlisted.push_back(cell.name);
-    }
-  }
-  writeFileAtomic(build / "lib" / "refinement.txt", report);
+  for (const auto& cell : refined.leftOut)
+    if (!study.excluded(cell, "", "", "")) unlisted.push_back(cell);
+  writeFileAtomic(build / "lib" / "refinement.txt", refined.report);
   writeFileAtomic(build / "lib" / "grids.toml", formatGrids(grids));
-  std::cerr << report;
+  std::cerr << refined.report;
 
   for (const auto& corner : study.corners) {
     std::cerr << fmt::format("characterising {}\n", corner.name);
@@ -102,7 +163,7 @@ int characterizeCommand(const Common& common) {
 
     WriteOptions written = full;
     written.applyExclusions = true;
-    written.leftOut = leftOut;
+    written.leftOut = refined.leftOut;
     std::vector<std::string> omitted;
     writeFileAtomic(build / "lib" / corner.name / fileName,
                     writeLiberty(model, characterizer.header(), study, written, &omitted));
@@ -119,11 +180,38 @@ int characterizeCommand(const Common& common) {
   return 0;
 }
 
+// SWEEP
+int sweepCommand(const Common& common, const SweepFilter& filter) {
+  auto study = loadStudy(common.study);
+  auto kit = openKit(study);
+  fs::path folder = fs::path(common.build) / "study";
+  auto outcome = runSweep(study, kit, poolOptions(common, kit, "sweep"), sourceRoot() / "decks", filter);
+  writeFileAtomic(folder / "sweep.csv", formatSweepCsv(outcome.rows));
+  writeFileAtomic(folder / "inversion.csv", formatInversionCsv(outcome.curves));
+  writeFileAtomic(folder / "resolution.csv", formatResolutionCsv(outcome.resolutions));
+
+  for (const auto& row : outcome.resolutions)
+    std::cerr << fmt::format("resolution {} {}: {:.3f}% (half step moved rise {:+.3f}%, fall {:+.3f}%)\n", row.cell,
+                             row.process, row.resolutionPct, row.riseChangePct, row.fallChangePct);
+  for (const auto& curve : outcome.curves)
+    std::cerr << fmt::format("{} {} {:.2f} V {}: {} at {:.1f} C (span {:.1f} to {:.1f} C), worse end {} "
+                             "({:+.2f}%)\n",
+                             curve.cell, curve.process, curve.supply, curve.edge, curve.inversion, curve.point,
+                             curve.spanLow, curve.spanHigh, curve.worseEnd, curve.differencePct);
+  std::cerr << fmt::format("{} sweep rows and {} curves in {}\n", outcome.rows.size(), outcome.curves.size(),
+                           folder.string());
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   CLI::App app{"rovit: temperature inversion and corner methods for IHP SG13G2 cells"};
   app.require_subcommand(1);
+
+  Common refine;
+  auto* refineApp = app.add_subcommand("refine", "refine the grids at the study's refine corner and commit them");
+  addCommon(refineApp, refine);
 
   Common characterize;
   auto* characterizeApp = app.add_subcommand("characterize", "NLDM Liberty for every corner point of a study");
@@ -145,9 +233,21 @@ int main(int argc, char** argv) {
   auto* pinCapApp = app.add_subcommand("check-pincap", "charge-over-swing capacitance against a small-signal run");
   addCommon(pinCapApp, pinCap);
 
+  Common sweep;
+  SweepFilter sweepFilter;
+  auto* sweepApp = app.add_subcommand("sweep", "chain delay over temperature, the inversion point and the worse end");
+  addCommon(sweepApp, sweep);
+  sweepApp->add_option("--cell", sweepFilter.cells, "run only these cells of the sweep");
+  sweepApp->add_option("--supply", sweepFilter.supplies, "run only these supplies of the sweep (V)");
+
+  Common sweepCheck;
+  auto* sweepCheckApp = app.add_subcommand("check-sweep", "sweep curves against their neighbours, the corner order and the benches");
+  addCommon(sweepCheckApp, sweepCheck);
+
   CLI11_PARSE(app, argc, argv);
 
   try {
+    if (refineApp->parsed()) return refineCommand(refine);
     if (characterizeApp->parsed()) return characterizeCommand(characterize);
     if (unseenApp->parsed()) {
       auto study = loadStudy(unseen.study);
@@ -162,6 +262,12 @@ int main(int argc, char** argv) {
       auto study = loadStudy(pinCap.study);
       auto kit = openKit(study);
       return runPinCapCheck(study, kit, poolOptions(pinCap, kit, "pincap"), sourceRoot(), pinCap.build);
+    }
+    if (sweepApp->parsed()) return sweepCommand(sweep, sweepFilter);
+    if (sweepCheckApp->parsed()) {
+      auto study = loadStudy(sweepCheck.study);
+      auto kit = openKit(study);
+      return runSweepCheck(study, kit, poolOptions(sweepCheck, kit, "sweep check"), sourceRoot(), sweepCheck.build);
     }
   } catch (const Error& error) {
     std::cerr << "rovit: " << error.what() << "\n";

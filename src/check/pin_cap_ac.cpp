@@ -89,7 +89,7 @@ int runPinCapCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
         {"bias_steps", steps},
     };
     jobs.push_back({fmt::format("{} {} {} {} small-signal capacitance", corner.name, cell.name, pin->pin, state.label),
-                    renderTemplate(acTemplate, fields, "decks/pin_cap_ac.sp"), expected});
+                    renderTemplate(acTemplate, fields, "decks/pin_cap_ac.sp"), expected, ""});
     biases.push_back(volts);
   }
   Pool pool(poolOptions);

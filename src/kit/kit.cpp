@@ -207,6 +207,13 @@ fs::path Kit::shippedLibrary(const std::string& corner) const {
 fs::path Kit::typicalLibrary() const { return shippedLibrary("tt_1p20V_25C"); }
 
 // CHECKS
+std::string modelSection(const std::string& process) {
+  if (process == "tt") return "mos_tt";
+  if (process == "ss") return "mos_ss";
+  if (process == "ff") return "mos_ff";
+  throw Error("no model section for process '" + process + "'");
+}
+
 void Kit::requireSection(const std::string& section) const {
   for (const auto& found : parseLibSections(readFile(modelLibrary())))
     if (lower(found) == lower(section)) return;

@@ -46,6 +46,9 @@ class Kit {
   std::filesystem::path root_;
 };
 
+// Section of cornerMOSlv.lib for a process corner: mos_tt, mos_ss, mos_ff; throws Error otherwise
+std::string modelSection(const std::string& process);
+
 // Plain-text readers, exposed for tests
 std::vector<std::string> parseSubcktPorts(const std::string& netlist, const std::string& cell);
 double parseLefArea(const std::string& lef, const std::string& cell);

@@ -10,7 +10,9 @@
 #include <fmt/format.h>
 
 #include "common/error.hpp"
+#include "common/sha256.hpp"
 #include "common/text.hpp"
+#include "pool/retry.hpp"
 
 namespace rovit {
 
@@ -135,49 +137,7 @@ Grid Characterizer::startGrid(const StudyCell& cell) const {
 void Characterizer::runWithLongerWindows(std::size_t count, const std::function<Job(std::size_t, int)>& build,
                                          const std::function<void(std::size_t, const JobResult&)>& read,
                                          const std::string& what) {
-  std::vector<int> attempts(count, 0);
-  std::vector<std::size_t> pending(count);
-  for (std::size_t i = 0; i < count; ++i) pending[i] = i;
-  std::string failures;
-
-  while (!pending.empty()) {
-    std::vector<Job> jobs;
-    for (auto index : pending) jobs.push_back(build(index, attempts[index]));
-    auto results = pool_.run(jobs);
-
-    // an output that never settled, or a crossing never found, earns a longer window
-    std::vector<std::size_t> retry;
-    std::vector<Job> failedJobs;
-    std::vector<JobResult> failedResults;
-    for (std::size_t n = 0; n < pending.size(); ++n) {
-      auto index = pending[n];
-      auto& result = results[n];
-      bool canRetry = attempts[index] < study_.stopTimeDoublings;
-      if (result.ok) {
-        try {
-          read(index, result);
-          continue;
-        } catch (const Error& error) {
-          if (!canRetry) {
-            result.ok = false;
-            result.problems.push_back(error.what());
-          }
-        }
-      } else {
-        canRetry = canRetry && settleLimited(result.problems);
-      }
-      if (canRetry) {
-        ++attempts[index];
-        retry.push_back(index);
-      } else {
-        failedJobs.push_back(jobs[n]);
-        failedResults.push_back(result);
-      }
-    }
-    failures += describeFailures(failedJobs, failedResults);
-    pending = retry;
-  }
-  if (!failures.empty()) throw Error(what + " failed:\n" + failures);
+  runWithRetries(pool_, count, study_.stopTimeDoublings, build, read, settleLimited, what);
 }
 
 // SIMULATION
@@ -213,7 +173,7 @@ std::vector<ArcPoint> Characterizer::simulate(const Corner& corner, const std::v
     auto deck = buildArcDeck(deckContext, request);
     return Job{fmt::format("{} {} {} {} slew {:.6g} attempt {}", corner.name, request.cell->name, request.pin,
                            request.state.label, request.slew, attempt),
-               deck.text, deck.expected};
+               deck.text, deck.expected, ""};
   };
   auto read = [&](std::size_t index, const JobResult& result) {
     const auto& request = groups[index];
@@ -299,6 +259,28 @@ std::map<std::string, CellRefinement> Characterizer::refine() {
   return out;
 }
 
+std::string Characterizer::refinementDigest(const std::map<std::string, Grid>& grids) {
+  const auto& deckContext = context(study_.corner(study_.refineCorner));
+  std::string decks;
+  for (const auto& cell : study_.cells) {
+    auto found = grids.find(cell.name);
+    if (found == grids.end()) throw Error("no grid for " + cell.name);
+    for (const auto& pin : arcs(cell.name))
+      for (const auto& state : pin.states)
+        for (double slew : found->second.slews) {
+          ArcDeckRequest request;
+          request.cell = &cell;
+          request.ports = ports(cell.name);
+          request.pin = pin.pin;
+          request.state = state;
+          request.slew = slew;
+          request.loads = found->second.loads;
+          decks += buildArcDeck(deckContext, request).text;
+        }
+  }
+  return sha256Hex(decks);
+}
+
 // PIN CAPACITANCE
 std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitances(const Corner& corner,
                                                                                 const StudyCell& cell,
@@ -324,7 +306,7 @@ std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitance
     auto deck = buildPinCapDeck(deckContext, request);
     return Job{fmt::format("{} {} {} {} pin capacitance attempt {}", corner.name, cell.name, request.pin,
                            request.state.label, attempt),
-               deck.text, deck.expected};
+               deck.text, deck.expected, ""};
   };
   auto read = [&](std::size_t index, const JobResult& result) {
     const auto& request = entries[index];

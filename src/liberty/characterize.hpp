@@ -41,6 +41,10 @@ class Characterizer {
 
   CornerModel characterize(const Corner& corner, const std::map<std::string, Grid>& grids);
 
+  // SHA-256 over the arc decks that characterise every cell on its grid at the refine corner,
+  // without running them: a committed grid is stale when this differs from its record
+  std::string refinementDigest(const std::map<std::string, Grid>& grids);
+
   // Direct runs at any points; memoised for the life of the object
   std::vector<ArcPoint> simulate(const Corner& corner, const std::vector<PointRequest>& points);
 

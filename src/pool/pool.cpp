@@ -252,7 +252,8 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
   std::vector<std::size_t> pending;
   std::vector<std::vector<std::size_t>> followers;
   for (std::size_t i = 0; i < jobs.size(); ++i) {
-    keys[i] = Cache::keyOf(jobs[i].deck);
+    // A hand-written deck carries no digest line, so its job names the kit and simulator here.
+    keys[i] = Cache::keyOf(jobs[i].keyNote.empty() ? jobs[i].deck : jobs[i].deck + "\n" + jobs[i].keyNote);
     auto hit = cache.get(keys[i]);
     if (hit && coversExpected(*hit, jobs[i].expected)) {
       results[i].ok = true;

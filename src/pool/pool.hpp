@@ -12,6 +12,7 @@ struct Job {
   std::string label;                    // for progress and failure reports, "nand3_1 A rise 0.0186"
   std::string deck;                     // full deck text
   std::vector<std::string> expected;    // measure names that must each appear once
+  std::string keyNote;                  // added to the deck text for the cache key only
 };
 
 struct JobResult {

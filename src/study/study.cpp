@@ -1,5 +1,6 @@
 #include "study/study.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 
@@ -69,7 +70,149 @@ const toml::array& needArray(const toml::table& table, const std::string& key, c
   return *array;
 }
 
+bool optionalBool(const toml::table& table, const std::string& key, bool fallback, const std::string& where) {
+  if (!table.contains(key)) return fallback;
+  auto value = table.get(key)->value<bool>();
+  if (!value || !table.get(key)->is_boolean()) throw Error(fmt::format("{}: '{}' must be true or false", where, key));
+  return *value;
+}
+
+std::vector<double> numberList(const toml::array& array, const std::string& key, const std::string& where) {
+  std::vector<double> values;
+  for (const auto& node : array) {
+    std::optional<double> value;
+    if (node.is_integer()) value = static_cast<double>(*node.value<int64_t>());
+    else if (node.is_floating_point()) value = node.value<double>();
+    if (!value || !std::isfinite(*value)) throw Error(fmt::format("{}: '{}' must hold numbers", where, key));
+    values.push_back(*value);
+  }
+  return values;
+}
+
+std::vector<std::string> stringList(const toml::array& array, const std::string& key, const std::string& where) {
+  std::vector<std::string> values;
+  for (const auto& node : array) {
+    auto value = node.value<std::string>();
+    if (!value || value->empty() || !node.is_string())
+      throw Error(fmt::format("{}: '{}' must hold non-empty strings", where, key));
+    values.push_back(*value);
+  }
+  return values;
+}
+
+bool contains(const std::vector<double>& values, double wanted) {
+  for (double value : values)
+    if (std::fabs(value - wanted) <= 1e-9) return true;
+  return false;
+}
+
+const std::vector<double> kDefaultSupplies{0.90, 1.08, 1.20, 1.32, 1.35, 1.50, 1.65};
+
+std::vector<double> defaultTemperatures() {
+  std::vector<double> temps;
+  for (int celsius = -40; celsius <= 120; celsius += 10) temps.push_back(celsius);
+  temps.push_back(125);
+  return temps;
+}
+
+// SWEEP SECTION
+Sweep parseSweep(const toml::table& table, const std::vector<StudyCell>& cells, const std::string& source) {
+  std::string where = source + " [sweep]";
+  rejectUnknown(table,
+                {"cells", "processes", "supplies", "temperatures", "wire_load", "fanout", "resolution_supply",
+                 "resolution_temp", "resolution_floor_pct", "neighbour_pct", "bench_pct", "bench"},
+                where);
+  Sweep sweep;
+
+  // CELLS
+  std::set<std::string> names;
+  for (const auto& name : stringList(needArray(table, "cells", where), "cells", where)) {
+    if (!names.insert(name).second) throw Error(fmt::format("{}: cell {} listed twice", where, name));
+    const StudyCell* found = nullptr;
+    for (const auto& cell : cells)
+      if (cell.name == name) found = &cell;
+    if (!found) throw Error(fmt::format("{}: no [[cell]] entry for {}", where, name));
+    if (found->chainPin.empty() || found->chainStagePs <= 0)
+      throw Error(fmt::format("{}: {} needs chain_pin and chain_stage_ps in its [[cell]] entry", where, name));
+    sweep.cells.push_back(*found);
+  }
+
+  // PROCESSES
+  std::set<std::string> processes;
+  for (const auto& process : stringList(needArray(table, "processes", where), "processes", where)) {
+    if (process != "tt" && process != "ss" && process != "ff")
+      throw Error(fmt::format("{}: process {} is not tt, ss or ff", where, process));
+    if (!processes.insert(process).second) throw Error(fmt::format("{}: process {} listed twice", where, process));
+    sweep.processes.push_back(process);
+  }
+
+  // SUPPLIES
+  sweep.supplies = table.contains("supplies") ? numberList(needArray(table, "supplies", where), "supplies", where)
+                                              : kDefaultSupplies;
+  for (std::size_t i = 0; i < sweep.supplies.size(); ++i) {
+    if (sweep.supplies[i] <= 0) throw Error(where + ": supplies must be positive");
+    if (i > 0 && sweep.supplies[i] <= sweep.supplies[i - 1] + 1e-9)
+      throw Error(where + ": supplies must be strictly ascending");
+  }
+
+  // TEMPERATURES
+  sweep.temperatures = table.contains("temperatures")
+                           ? numberList(needArray(table, "temperatures", where), "temperatures", where)
+                           : defaultTemperatures();
+  const auto& temps = sweep.temperatures;
+  for (std::size_t i = 1; i < temps.size(); ++i)
+    if (temps[i] <= temps[i - 1] + 1e-9) throw Error(where + ": temperatures must be strictly ascending");
+  if (std::fabs(temps.front() - kModelTempLow) > 1e-9 || !contains(temps, kModelTempHigh))
+    throw Error(fmt::format("{}: temperatures must start at {} C and hold {} C", where, kModelTempLow, kModelTempHigh));
+  if (temps.back() > kSweepTempLimit + 1e-9)
+    throw Error(fmt::format("{}: {} C lies beyond {} C, the last temperature the sweep accepts", where, temps.back(),
+                            kSweepTempLimit));
+  // The consistency check judges each point against three neighbours on one side.
+  if (std::count_if(temps.begin(), temps.end(), [](double t) { return t <= kModelTempHigh + 1e-9; }) < 6)
+    throw Error(where + ": a curve needs at least six temperatures from -40 C to 125 C");
+
+  // CHAIN LOAD
+  sweep.wireLoad = needString(table, "wire_load", where);
+  sweep.fanout = needCount(table, "fanout", where);
+
+  // RESOLUTION AND BOUNDS
+  sweep.resolutionSupply = needNumber(table, "resolution_supply", where);
+  sweep.resolutionTemp = needNumber(table, "resolution_temp", where);
+  if (!contains(sweep.supplies, sweep.resolutionSupply) || !contains(temps, sweep.resolutionTemp))
+    throw Error(where + ": resolution_supply and resolution_temp must be swept points");
+  sweep.resolutionFloorPct = needNumber(table, "resolution_floor_pct", where);
+  sweep.neighbourPct = needNumber(table, "neighbour_pct", where);
+  sweep.benchPct = needNumber(table, "bench_pct", where);
+  if (sweep.resolutionFloorPct <= 0 || sweep.neighbourPct <= 0 || sweep.benchPct <= 0)
+    throw Error(where + ": resolution_floor_pct, neighbour_pct and bench_pct must be positive");
+
+  // BENCHES
+  for (const auto& node : needArray(table, "bench", where)) {
+    const auto* entry = node.as_table();
+    if (!entry) throw Error(where + ": [[sweep.bench]] must be a table");
+    std::string benchWhere = where + " [[sweep.bench]]";
+    rejectUnknown(*entry, {"deck", "cell", "process", "supply", "temp"}, benchWhere);
+    SweepBench bench;
+    bench.deck = needString(*entry, "deck", benchWhere);
+    bench.cell = needString(*entry, "cell", benchWhere);
+    bench.process = needString(*entry, "process", benchWhere);
+    bench.supply = needNumber(*entry, "supply", benchWhere);
+    bench.temp = needNumber(*entry, "temp", benchWhere);
+    if (!names.count(bench.cell) || !processes.count(bench.process) || !contains(sweep.supplies, bench.supply) ||
+        !contains(temps, bench.temp))
+      throw Error(fmt::format("{} {}: the bench must sit on a swept point", benchWhere, bench.deck.string()));
+    sweep.benches.push_back(bench);
+  }
+  return sweep;
+}
+
 }  // namespace
+
+const StudyCell& Sweep::cell(const std::string& wanted) const {
+  for (const auto& entry : cells)
+    if (entry.name == wanted) return entry;
+  throw Error("the sweep has no cell " + wanted);
+}
 
 std::string cornerName(const std::string& process, double vdd, double temp) {
   long millivolts = std::lround(vdd * 1000);
@@ -113,7 +256,8 @@ Study parseStudy(const std::string& text, const std::string& source) {
 
   Study study;
   study.file = source;
-  rejectUnknown(root, {"name", "kit", "refine_corner", "grid", "checks", "cell", "corner", "exclude"}, source);
+  rejectUnknown(root, {"name", "kit", "refine_corner", "grid", "checks", "cell", "corner", "exclude", "sweep"},
+                source);
   study.name = needString(root, "name", source);
   study.kit = needString(root, "kit", source);
   study.refineCorner = needString(root, "refine_corner", source);
@@ -121,7 +265,8 @@ Study parseStudy(const std::string& text, const std::string& source) {
   // GRID
   const auto& grid = needTable(root, "grid", source);
   std::string gridWhere = source + " [grid]";
-  rejectUnknown(grid, {"extra_loads", "refine_pct", "refine_ps", "refine_passes", "stop_time_doublings"}, gridWhere);
+  rejectUnknown(grid, {"extra_loads", "refine_pct", "refine_ps", "refine_passes", "stop_time_doublings", "committed"},
+                gridWhere);
   for (const auto& node : needArray(grid, "extra_loads", gridWhere)) {
     auto value = node.value<double>();
     if (!value || !std::isfinite(*value) || *value <= 0)
@@ -132,6 +277,7 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.refinePs = needNumber(grid, "refine_ps", gridWhere);
   study.refinePasses = needCount(grid, "refine_passes", gridWhere);
   study.stopTimeDoublings = needCount(grid, "stop_time_doublings", gridWhere);
+  study.committedGrids = optionalString(grid, "committed", gridWhere);
 
   // CHECKS
   const auto& checks = needTable(root, "checks", source);
@@ -147,11 +293,13 @@ Study parseStudy(const std::string& text, const std::string& source) {
 
   // CELLS
   std::set<std::string> cellNames;
+  std::vector<StudyCell> allCells;
   for (const auto& node : needArray(root, "cell", source)) {
     const auto* table = node.as_table();
     if (!table) throw Error(source + ": [[cell]] must be a table");
     std::string where = source + " [[cell]]";
-    rejectUnknown(*table, {"name", "output", "function", "role", "drive"}, where);
+    rejectUnknown(*table, {"name", "output", "function", "role", "drive", "characterize", "chain_pin", "chain_stage_ps"},
+                  where);
     StudyCell cell;
     cell.name = needString(*table, "name", where);
     where += " " + cell.name;
@@ -161,8 +309,15 @@ Study parseStudy(const std::string& text, const std::string& source) {
     if (cell.role != "study" && cell.role != "mapping") throw Error(where + ": role must be study or mapping");
     cell.drive = needNumber(*table, "drive", where);
     if (cell.drive <= 0) throw Error(where + ": drive must be positive");
+    cell.characterize = optionalBool(*table, "characterize", true, where);
+    cell.chainPin = optionalString(*table, "chain_pin", where);
+    if (table->contains("chain_stage_ps")) {
+      cell.chainStagePs = needNumber(*table, "chain_stage_ps", where);
+      if (cell.chainStagePs <= 0) throw Error(where + ": chain_stage_ps must be positive");
+    }
     if (!cellNames.insert(cell.name).second) throw Error(where + ": cell listed twice");
-    study.cells.push_back(cell);
+    allCells.push_back(cell);
+    if (cell.characterize) study.cells.push_back(cell);
   }
 
   // CORNERS
@@ -187,6 +342,19 @@ Study parseStudy(const std::string& text, const std::string& source) {
     if (!cornerNames.insert(corner.name).second) throw Error(where + ": corner listed twice");
     study.corners.push_back(corner);
   }
+  // SWEEP
+  if (root.contains("sweep")) {
+    const auto* table = root.get("sweep")->as_table();
+    if (!table) throw Error(source + ": [sweep] must be a table");
+    study.sweep = parseSweep(*table, allCells, source);
+  }
+  for (const auto& cell : allCells) {
+    bool swept = study.sweep && std::any_of(study.sweep->cells.begin(), study.sweep->cells.end(),
+                                            [&](const StudyCell& entry) { return entry.name == cell.name; });
+    if (!cell.characterize && !swept)
+      throw Error(fmt::format("{} [[cell]] {}: neither characterised nor swept", source, cell.name));
+  }
+
   study.corner(study.refineCorner);
   study.corner(study.pinCapCorner);
   study.cell(study.pinCapCell);

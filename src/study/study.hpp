@@ -13,6 +13,9 @@ struct StudyCell {
   std::string function;   // Liberty form, !(A*B*C)
   std::string role;       // study or mapping
   double drive = 1;       // relative drive strength, scales the settle-time estimate
+  bool characterize = true;
+  std::string chainPin;   // input the sweep chain goes through; empty when the cell is not swept
+  double chainStagePs = 0; // expected chain stage delay at tt, 1.20 V; sets the step and the windows
 };
 
 struct Corner {
@@ -31,6 +34,37 @@ struct Exclusion {
   std::string error;      // measured error, as listed in signoff/pending
 };
 
+// A hand-written chain bench at one swept point
+struct SweepBench {
+  std::filesystem::path deck;   // relative to the repository
+  std::string cell;
+  std::string process;
+  double supply = 0;
+  double temp = 0;
+};
+
+struct Sweep {
+  std::vector<StudyCell> cells;
+  std::vector<std::string> processes;      // tt, ss, ff
+  std::vector<double> supplies;            // V
+  std::vector<double> temperatures;        // Celsius, ascending, from -40 through 125
+  std::string wireLoad;                    // kit wire-load model of the chain nets, 0_1k
+  int fanout = 0;
+  double resolutionSupply = 0;             // the half-step deck of each cell and process
+  double resolutionTemp = 0;
+  double resolutionFloorPct = 0;
+  double neighbourPct = 0;                 // consistency bounds
+  double benchPct = 0;
+  std::vector<SweepBench> benches;
+
+  const StudyCell& cell(const std::string& name) const;
+};
+
+// Temperatures above this are outside the models' range and labelled as extrapolation
+constexpr double kModelTempHigh = 125;
+constexpr double kModelTempLow = -40;
+constexpr double kSweepTempLimit = 150;
+
 struct Study {
   std::filesystem::path file;
   std::string name;
@@ -42,6 +76,7 @@ struct Study {
   double refinePct = 0;
   double refinePs = 0;
   int refinePasses = 0;
+  std::filesystem::path committedGrids;    // refined grids kept in the repository; empty: refine in every run
   double arcPct = 0;                       // unseen-point bound
   double arcPs = 0;
   int unseenPerArc = 0;
@@ -50,6 +85,7 @@ struct Study {
   std::string pinCapCorner;
   int stopTimeDoublings = 0;
   std::vector<Exclusion> exclusions;
+  std::optional<Sweep> sweep;
 
   const Corner& corner(const std::string& name) const;     // throws Error when absent
   const StudyCell& cell(const std::string& name) const;

@@ -73,7 +73,7 @@ fs::path fakeNgspice(const fs::path& folder, const std::string& ending) {
 }
 
 Job textJob(const std::string& label, const std::string& output, std::vector<std::string> expected) {
-  return Job{label, output, std::move(expected)};
+  return Job{label, output, std::move(expected), ""};
 }
 
 int countLines(const std::string& text) {

@@ -243,3 +243,128 @@ TEST(Study, ExcludedAtOneCorner) {
   EXPECT_FALSE(study.excluded("sg13g2_a21oi_1", "A2", "", "ff_1p65V_125C"));
   EXPECT_FALSE(study.excluded("sg13g2_nand3_1", "A", "", "ff_1p65V_125C"));
 }
+
+// SWEEP SECTION
+TEST(StudySweep, ParsesTheSection) {
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  ASSERT_TRUE(study.sweep.has_value());
+  const auto& sweep = *study.sweep;
+  ASSERT_EQ(sweep.cells.size(), 2U);
+  EXPECT_EQ(sweep.cells[0].name, "sg13g2_o21ai_1");
+  EXPECT_EQ(sweep.cells[0].chainPin, "A1");
+  EXPECT_DOUBLE_EQ(sweep.cells[0].chainStagePs, 210);
+  EXPECT_FALSE(sweep.cells[0].characterize);
+  EXPECT_EQ(sweep.processes, (std::vector<std::string>{"ss", "ff"}));
+  EXPECT_EQ(sweep.supplies, (std::vector<double>{0.9, 1.2}));
+  EXPECT_EQ(sweep.temperatures, (std::vector<double>{-40, -10, 20, 50, 80, 110, 125, 150}));
+  EXPECT_EQ(sweep.wireLoad, "0_1k");
+  EXPECT_EQ(sweep.fanout, 4);
+  EXPECT_DOUBLE_EQ(sweep.resolutionFloorPct, 0.1);
+  EXPECT_DOUBLE_EQ(sweep.neighbourPct, 0.3);
+  EXPECT_DOUBLE_EQ(sweep.benchPct, 0.5);
+  ASSERT_EQ(sweep.benches.size(), 1U);
+  EXPECT_EQ(sweep.benches[0].process, "ff");
+  EXPECT_DOUBLE_EQ(sweep.benches[0].temp, -40);
+
+  // a swept-only cell is no library cell
+  EXPECT_THROW(study.cell("sg13g2_o21ai_1"), rovit::Error);
+  EXPECT_NO_THROW(sweep.cell("sg13g2_o21ai_1"));
+}
+
+TEST(StudySweep, DefaultSuppliesAndTemperatures) {
+  auto text = editLine(editLine(goodText(), "supplies = [0.9, 1.2]", ""),
+                       "temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]", "");
+  auto sweep = *rovit::parseStudy(text, "good.toml").sweep;
+  EXPECT_EQ(sweep.supplies, (std::vector<double>{0.90, 1.08, 1.20, 1.32, 1.35, 1.50, 1.65}));
+  ASSERT_EQ(sweep.temperatures.size(), 18U);
+  EXPECT_DOUBLE_EQ(sweep.temperatures.front(), -40);
+  EXPECT_DOUBLE_EQ(sweep.temperatures[16], 120);
+  EXPECT_DOUBLE_EQ(sweep.temperatures.back(), 125);
+}
+
+TEST(StudySweep, MissingSectionLeavesNoSweep) {
+  auto text = goodText();
+  text = text.substr(0, text.find("# SWEEP"));
+  // the swept-only cell then has no use
+  EXPECT_NE(errorOf(text).find("neither characterised nor swept"), std::string::npos);
+  text = editLine(text, "characterize = false", "");
+  auto study = rovit::parseStudy(text, "good.toml");
+  EXPECT_FALSE(study.sweep.has_value());
+  EXPECT_EQ(study.cells.size(), 4U);
+}
+
+TEST(StudySweep, EachMissingKeyFails) {
+  auto text = goodText();
+  auto sweepAt = text.find("[sweep]");
+  for (const char* key : {"cells", "processes", "wire_load", "fanout", "resolution_supply", "resolution_temp",
+                          "resolution_floor_pct", "neighbour_pct", "bench_pct", "deck", "cell", "process", "supply",
+                          "temp"}) {
+    auto lineAt = text.find(std::string("\n") + key + " = ", sweepAt);
+    ASSERT_NE(lineAt, std::string::npos) << key;
+    auto lineEnd = text.find('\n', lineAt + 1);
+    auto edited = text.substr(0, lineAt) + text.substr(lineEnd);
+    auto message = errorOf(edited);
+    EXPECT_NE(message.find(std::string("missing key '") + key + "'"), std::string::npos) << key << ": " << message;
+  }
+}
+
+TEST(StudySweep, GarbledSectionFails) {
+  const std::vector<std::pair<std::string, std::string>> edits = {
+      {"fanout = 4", "fanout = 4\nstages = 8"},
+      {"cells = [\"sg13g2_o21ai_1\", \"sg13g2_nand3_1\"]", "cells = [\"sg13g2_o21ai_1\", \"sg13g2_xor2_1\"]"},
+      {"cells = [\"sg13g2_o21ai_1\", \"sg13g2_nand3_1\"]", "cells = [\"sg13g2_nand3_1\", \"sg13g2_nand3_1\"]"},
+      {"cells = [\"sg13g2_o21ai_1\", \"sg13g2_nand3_1\"]", "cells = [\"sg13g2_o21ai_1\", \"sg13g2_a21oi_1\"]"},
+      {"cells = [\"sg13g2_o21ai_1\", \"sg13g2_nand3_1\"]", "cells = []"},
+      {"processes = [\"ss\", \"ff\"]", "processes = [\"ss\", \"nokit\"]"},
+      {"processes = [\"ss\", \"ff\"]", "processes = [\"ss\", \"ss\"]"},
+      {"supplies = [0.9, 1.2]", "supplies = [1.2, 0.9]"},
+      {"supplies = [0.9, 1.2]", "supplies = [0.9, \"1.2\"]"},
+      {"supplies = [0.9, 1.2]", "supplies = [-0.9, 1.2]"},
+      {"temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]", "temperatures = [-30, -10, 20, 50, 80, 110, 125]"},
+      {"temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]", "temperatures = [-40, -10, 20, 50, 80, 110, 120]"},
+      {"temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]", "temperatures = [-40, -10, 20, 50, 80, 110, 125, 151]"},
+      {"temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]", "temperatures = [-40, 20, -10, 50, 80, 110, 125]"},
+      {"temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]", "temperatures = [-40, 20, 125, 150]"},
+      {"temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]", "temperatures = [-40, -10, 20, 50, 125, 150]"},
+      {"resolution_supply = 1.2", "resolution_supply = 1.08"},
+      {"resolution_temp = 20", "resolution_temp = 25"},
+      {"neighbour_pct = 0.3", "neighbour_pct = 0"},
+      {"bench_pct = 0.5", "bench_pct = -0.5"},
+      {"fanout = 4", "fanout = 0"},
+      {"temp = -40\n", "temp = -30\n"},
+      {"chain_stage_ps = 210", "chain_stage_ps = 0"},
+      {"characterize = false", "characterize = \"no\""},
+  };
+  for (const auto& [line, replacement] : edits) {
+    auto text = goodText();
+    auto at = line.back() == '\n' ? text.rfind(line) : text.find(line);
+    ASSERT_NE(at, std::string::npos) << line;
+    text.replace(at, line.size(), replacement);
+    EXPECT_THROW(rovit::parseStudy(text, "good.toml"), rovit::Error) << replacement;
+  }
+}
+
+TEST(StudySweep, SixTemperaturesUpTo125CAreEnough) {
+  auto text = editLine(goodText(), "temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]",
+                       "temperatures = [-40, -10, 20, 50, 80, 125]");
+  EXPECT_EQ(rovit::parseStudy(text, "good.toml").sweep->temperatures.size(), 6U);
+}
+
+TEST(StudySweep, SweptCellNeedsItsChainPin) {
+  auto message = errorOf(editLine(goodText(), "chain_pin = \"A1\"", ""));
+  EXPECT_NE(message.find("chain_pin"), std::string::npos) << message;
+}
+
+TEST(StudySweep, RealStudiesSweepEveryStudyCell) {
+  auto folder = fs::path(ROVIT_CASES_DIR) / ".." / ".." / "study";
+  auto full = rovit::loadStudy(folder / "default.toml");
+  ASSERT_TRUE(full.sweep.has_value());
+  EXPECT_EQ(full.sweep->cells.size(), 6U);
+  EXPECT_EQ(full.sweep->supplies.size(), 7U);
+  EXPECT_EQ(full.sweep->temperatures.size(), 18U);
+  auto ci = rovit::loadStudy(folder / "ci.toml");
+  ASSERT_TRUE(ci.sweep.has_value());
+  EXPECT_EQ(ci.sweep->cells.size() * ci.sweep->processes.size() * ci.sweep->supplies.size() *
+                ci.sweep->temperatures.size(),
+            216U);
+}

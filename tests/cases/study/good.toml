@@ -24,6 +24,8 @@ output = "Y"
 function = "!(A*B*C)"
 role = "study"
 drive = 1
+chain_pin = "A"
+chain_stage_ps = 159
 
 [[cell]]
 name = "sg13g2_a21oi_1"
@@ -38,6 +40,16 @@ output = "Y"
 function = "!A"
 role = "mapping"
 drive = 1
+
+[[cell]]
+name = "sg13g2_o21ai_1"
+output = "Y"
+function = "!((A1+A2)*B1)"
+role = "study"
+drive = 1
+characterize = false
+chain_pin = "A1"
+chain_stage_ps = 210
 
 # CORNERS
 [[corner]]
@@ -79,3 +91,24 @@ cell = "sg13g2_a21oi_1"
 pin = "A1"
 corner = "ff_1p65V_125C"
 error = "+5.3%"
+
+# SWEEP
+[sweep]
+cells = ["sg13g2_o21ai_1", "sg13g2_nand3_1"]
+processes = ["ss", "ff"]
+supplies = [0.9, 1.2]
+temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]
+wire_load = "0_1k"
+fanout = 4
+resolution_supply = 1.2
+resolution_temp = 20
+resolution_floor_pct = 0.1
+neighbour_pct = 0.3
+bench_pct = 0.5
+
+[[sweep.bench]]
+deck = "tests/cases/chain_nand3_ff_1p20V_m40C.sp"
+cell = "sg13g2_nand3_1"
+process = "ff"
+supply = 1.2
+temp = -40

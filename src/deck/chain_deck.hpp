@@ -1,0 +1,86 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "deck/arc_deck.hpp"
+#include "kit/liberty_header.hpp"
+#include "liberty/arcs.hpp"
+#include "study/study.hpp"
+
+namespace rovit {
+
+// The chain pin of a swept cell and the side values that let it control the output
+struct ChainCell {
+  const StudyCell* cell = nullptr;
+  std::vector<std::string> ports;    // .subckt order
+  std::string pin;
+  SideState side;
+  bool inverting() const { return side.sense == Sense::Negative; }
+};
+
+// First side state in ascending binary order, a non-inverting one where the function has one.
+// Throws Error when the pin is not an input of the function or never controls the output.
+ChainCell chainCell(const StudyCell& cell, const std::vector<std::string>& ports);
+
+// Wire capacitance of one chain net in library units (pF): the model's capacitance per unit
+// length times its fanout_length at the fanout
+double wireCapacitance(const LibertyHeader& header, const std::string& wireLoad, int fanout);
+
+struct ChainContext {
+  LibertyHeader header;
+  std::string digest;
+  std::string ngspiceVersion;
+  std::string chainTemplate;     // text of decks/chain.sp
+  double wireCap = 0;            // library units
+  int fanout = 0;
+};
+
+// One curve: every temperature of one process and supply, in one ngspice start
+struct ChainCurve {
+  std::string process;
+  double vdd = 0;
+  std::vector<double> temps;    // Celsius
+};
+
+// Launch timing in seconds
+struct ChainPlan {
+  double stageEstimate = 0;
+  double ramp = 0;               // ideal input edge, rail to rail
+  double firstLaunch = 0;
+  double secondLaunch = 0;
+  double stop = 0;
+  double maxStep = 0;
+};
+
+constexpr int kChainStepsPerStage = 14;
+
+// Stage delay expected from the cell's chain_stage_ps at tt, 1.20 V, scaled to the process and
+// supply. Throws Error for a supply too close to the threshold voltage for the estimate.
+double expectedStageSeconds(const StudyCell& cell, const std::string& process, double vdd);
+
+// stepDivider 2 halves the maximum step, for the resolution runs
+ChainPlan planChain(const StudyCell& cell, const std::string& process, double vdd, int attempt, int stepDivider);
+
+struct ChainDeck {
+  std::string text;
+  std::vector<std::string> expected;
+};
+
+ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, const ChainCurve& curve, int attempt,
+                         int stepDivider);
+
+// Chain delays in seconds, by launch edge
+struct ChainDelays {
+  double rise = 0;
+  double fall = 0;
+};
+
+// One entry per temperature of the curve. Throws Error when stage 8 has not passed 90% of the
+// swing at the second launch, so the caller can run the deck again with longer windows, and on
+// a delay that is not positive.
+std::vector<ChainDelays> readChainDelays(const ChainCell& chain, const ChainCurve& curve,
+                                         const std::map<std::string, double>& values);
+
+}  // namespace rovit
