@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, and rows N1 to N11 were found while the engine was built and run. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, and rows S1 to S9 while the sweep engine was. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -33,7 +33,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - Under the kelvin patch the ss -40 C fixed point runs at 233 C and moves only 0.10%, inside the 0.5% bound.
      - high
      - Fixed points at tt 1.20 V and ff 1.32 V, both edges; corner order compared at equal supply. Row R3 moves the points onto swept rows.
-     - not built: ``rovit-spec:sweep:consistency``, ``rovit-spec:fault:kelvin``
+     - the ``kelvin`` fault of ``signoff run`` (row S8 gives its margin)
    * - 5
      - One argmax per guide row drops an end that is 4% slower for another cell (xor2 and o21ai at ss 1.08 V).
      - high
@@ -68,7 +68,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - At ss 1.08 V the rise-launch and fall-launch curves of nand3 have their minima at different temperatures, and their mean has a minimum that neither edge has.
      - medium
      - Each launch edge is its own curve, with the span of temperatures within the resolution of the minimum.
-     - not built: ``rovit-spec:sweep:inversion_point``
+     - ``test_curve.cpp``; ``inversion.csv`` of every sweep (the CI sample shows the split at ss 1.08 V: rise interior at 50 C, fall over the whole range)
    * - 12
      - With ngspice's default maximum step the nand3 rise delay read 4.7% high.
      - medium
@@ -98,7 +98,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - The hand-written sweep benches sit at 25 C and at ff 1.32 V, which are not points of the CI sweep, so a sweep loop that passes kelvin would ship a wrong ``sweep.csv`` while separate fixed-point decks pass.
      - high
      - The fixed-point benches move onto swept points (nand3 at tt 1.20 V 20 C and ff 1.20 V -40 C) and are compared with rows of ``sweep.csv``.
-     - not built: ``rovit-spec:sweep:consistency``, ``rovit-spec:fault:kelvin``
+     - ``rovit check-sweep`` in every ``.ci/run``; the ``kelvin`` fault
    * - N1
      - ``OMP_NUM_THREADS=1`` does not hold ngspice to one thread here. The OSDI devices run a second busy thread, and an arc deck pinned to one core took 4.2 s against 1.7 s.
      - high
@@ -154,3 +154,48 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - medium
      - The direct value of an arc is found by flag, not by sign, and relative misses are taken against the magnitude of the reference.
      - ``test_unseen.cpp`` (negative delays in both orders), ``test_table.cpp``
+   * - S1
+     - A chain deck per temperature spends most of its time setting up: the 33-cell nand3 chain takes 1.9 s before its first step against 4.5 s for the whole deck, and an xor2 chain 3.1 s, so by those rates the CI sample would cost about 22 CPU minutes.
+     - medium
+     - One deck per curve, whose ``.control`` loop sets ``option temp`` before each transient, with measure names indexed by temperature. On nand3 at ff, 1.20 V, the loop gave the delays of separate ``.temp`` decks to the last printed digit at -40, 20 and 125 C.
+     - ``test_chain_deck.cpp``; the two ``.temp`` benches against ``sweep.csv`` in every ``rovit check-sweep``
+   * - S2
+     - Far above 125 C leakage holds a low net 0.168 V above ground (nand3 chain at 398 C, as the ``kelvin`` fault runs it), and a falling stage 8 at 125 C still moves 5% of the supply two stage delays before the stop. A settle test on the rails, or on stillness, failed correct decks, doubled their windows, and would have stopped the ``kelvin`` fault on a run failure instead of a delay.
+     - high
+     - The deck requires only that the first edge has passed the whole chain: stage 8 past 90% of the swing when the second edge is launched. A second edge that misses the stop shows as a failed measure.
+     - ``test_chain_deck.cpp`` (``ChainDelays``); the ``kelvin`` fault runs to its delay message
+   * - S3
+     - A ``chain_stage_ps`` taken as the mean of both edges put the xor2 rise-launch stage (292 ps) 25% above the estimate, stage 8 had not settled at the second launch, and every xor2 curve ran twice.
+     - medium
+     - ``chain_stage_ps`` is the slower edge's stage delay at tt, 1.20 V, 25 C, from a chain run at a 5 ps step. The estimate's supply law per process stays within 15% of nand3 runs from 0.90 to 1.65 V.
+     - ``test_chain_deck.cpp`` (``EstimateAgainstChainRuns``); no deck of the CI sample runs twice
+   * - S4
+     - A stop time half a step past a multiple of the maximum step still ended 11 of 288 transients with "timestep too small" at the stop, on buf_8, mux2, nand3, o21ai and xor2 chains at 0.90 to 1.65 V.
+     - high
+     - The stop lies a quarter step past a multiple. The seven failed decks then ran clean, and so did 72 decks over the six cells, three processes and 0.90, 1.20 and 1.65 V. The abort stays a hard failure of the job.
+     - ``test_chain_deck.cpp``; the full default sweep named in the README
+   * - S5
+     - A resolution measured on one deck per process takes nand3's change at half the step (under 0.05%) for every cell, while the xor2 falling launch moves 0.24% and mux2 at ff 0.15%.
+     - medium
+     - The half-step run is made for every cell and process, and each curve uses its own cell's and process's resolution.
+     - ``resolution.csv`` of every sweep
+   * - S6
+     - A curve of four or five points leaves its middle points without three neighbours on either side, so the neighbour rule would pass them unjudged.
+     - medium
+     - The check throws for such a curve, and a study must sweep at least six temperatures from -40 to 125 C.
+     - ``test_sweep_consistency.cpp``, ``test_study.cpp``
+   * - S7
+     - A fault command that rebuilds in the copied ``build/cmake`` compiles the original sources, because CMake's cache names the folder it was configured from, so no patch could ever be caught.
+     - high
+     - ``tests/faults/sweep_check.sh`` configures a build folder of its own in the copy, without optimisation to keep the build short.
+     - the ``faults`` check of ``signoff run``
+   * - S8
+     - The three sweep faults had margins only from feasibility runs.
+     - low
+     - Recorded at their first ``signoff run`` (nand3, 1.20 V, tt, ss and ff): ``minus40_as_plus40`` moved the -40 C point 1.14 to 2.25% off the quadratic (bound 0.3%); ``kelvin`` put the tt 20 C rows 16.6% (rise) and 7.2% (fall) and the ff -40 C rows 17.1% and 9.0% off the benches (bound 0.5%), while its curves passed the neighbour rule at 0.26%; ``ss_ff_swapped`` put every pair about 16% the wrong way round.
+     - the ``faults`` check of every ``signoff run``
+   * - S9
+     - Refinement at ``ss_1p08V_m40C`` took 13.6 CPU minutes, the largest share of characterisation, and a sweep sample of 216 points had no room beside it in the CI budget.
+     - medium
+     - The refined grids are committed in ``study/grids/<study>.toml`` by ``rovit refine``, with the SHA-256 of the arc decks of the final grids. ``rovit characterize`` refuses a file whose digest differs from the decks that the build renders.
+     - ``test_grids.cpp``, ``test_refinement_digest.cpp``; every ``.ci/run``

@@ -93,19 +93,21 @@ double wireCapacitance(const LibertyHeader& header, const std::string& wireLoad,
 }
 
 // TIMING PLAN
-double expectedStageSeconds(const StudyCell& cell, const std::string& process, double vdd) {
+StageEstimate expectedStageSeconds(const StudyCell& cell, const std::string& process, double vdd) {
   auto law = lawOf(process);
   if (vdd - law.threshold < 0.15)
     throw Error(fmt::format("{:.3g} V is too close to the threshold voltage for the chain's stage estimate", vdd));
   auto shape = [&](double volts) { return volts / std::pow(volts - law.threshold, kLawExponent); };
-  return cell.chainStagePs * 1e-12 * law.factor * shape(vdd) / shape(1.2);
+  double scale = 1e-12 * law.factor * shape(vdd) / shape(1.2);
+  return {std::max(cell.chainRisePs, cell.chainFallPs) * scale, std::min(cell.chainRisePs, cell.chainFallPs) * scale};
 }
 
 ChainPlan planChain(const StudyCell& cell, const std::string& process, double vdd, int attempt, int stepDivider) {
   if (stepDivider < 1) throw Error("step divider must be at least 1");
   ChainPlan plan;
-  plan.stageEstimate = expectedStageSeconds(cell, process, vdd);
-  plan.maxStep = plan.stageEstimate / kChainStepsPerStage / stepDivider;
+  auto estimate = expectedStageSeconds(cell, process, vdd);
+  plan.stageEstimate = estimate.slower;
+  plan.maxStep = estimate.faster / kChainStepsPerStage / stepDivider;
   plan.ramp = plan.stageEstimate;
   plan.firstLaunch = plan.stageEstimate;
   double window = kWindowStages * plan.stageEstimate * std::pow(2.0, attempt);

@@ -46,7 +46,7 @@ struct ChainCurve {
 
 // Launch timing in seconds
 struct ChainPlan {
-  double stageEstimate = 0;
+  double stageEstimate = 0;      // of the slower launch, for the windows
   double ramp = 0;               // ideal input edge, rail to rail
   double firstLaunch = 0;
   double secondLaunch = 0;
@@ -54,11 +54,15 @@ struct ChainPlan {
   double maxStep = 0;
 };
 
-constexpr int kChainStepsPerStage = 14;
+constexpr int kChainStepsPerStage = 12;   // maximum steps in a stage delay of the faster launch
 
-// Stage delay expected from the cell's chain_stage_ps at tt, 1.20 V, scaled to the process and
-// supply. Throws Error for a supply too close to the threshold voltage for the estimate.
-double expectedStageSeconds(const StudyCell& cell, const std::string& process, double vdd);
+// The cell's chain_stage_ps at tt, 1.20 V scaled to the process and supply, for the slower and
+// the faster launch. Throws Error for a supply too close to the threshold voltage for the estimate.
+struct StageEstimate {
+  double slower = 0;    // seconds
+  double faster = 0;
+};
+StageEstimate expectedStageSeconds(const StudyCell& cell, const std::string& process, double vdd);
 
 // stepDivider 2 halves the maximum step, for the resolution runs
 ChainPlan planChain(const StudyCell& cell, const std::string& process, double vdd, int attempt, int stepDivider);

@@ -132,7 +132,7 @@ Sweep parseSweep(const toml::table& table, const std::vector<StudyCell>& cells, 
     for (const auto& cell : cells)
       if (cell.name == name) found = &cell;
     if (!found) throw Error(fmt::format("{}: no [[cell]] entry for {}", where, name));
-    if (found->chainPin.empty() || found->chainStagePs <= 0)
+    if (found->chainPin.empty() || found->chainRisePs <= 0)
       throw Error(fmt::format("{}: {} needs chain_pin and chain_stage_ps in its [[cell]] entry", where, name));
     sweep.cells.push_back(*found);
   }
@@ -312,8 +312,11 @@ Study parseStudy(const std::string& text, const std::string& source) {
     cell.characterize = optionalBool(*table, "characterize", true, where);
     cell.chainPin = optionalString(*table, "chain_pin", where);
     if (table->contains("chain_stage_ps")) {
-      cell.chainStagePs = needNumber(*table, "chain_stage_ps", where);
-      if (cell.chainStagePs <= 0) throw Error(where + ": chain_stage_ps must be positive");
+      auto stages = numberList(needArray(*table, "chain_stage_ps", where), "chain_stage_ps", where);
+      if (stages.size() != 2 || stages[0] <= 0 || stages[1] <= 0)
+        throw Error(where + ": chain_stage_ps must be two positive numbers, rising and falling launch");
+      cell.chainRisePs = stages[0];
+      cell.chainFallPs = stages[1];
     }
     if (!cellNames.insert(cell.name).second) throw Error(where + ": cell listed twice");
     allCells.push_back(cell);

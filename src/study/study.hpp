@@ -15,7 +15,8 @@ struct StudyCell {
   double drive = 1;       // relative drive strength, scales the settle-time estimate
   bool characterize = true;
   std::string chainPin;   // input the sweep chain goes through; empty when the cell is not swept
-  double chainStagePs = 0; // expected chain stage delay at tt, 1.20 V; sets the step and the windows
+  double chainRisePs = 0; // chain stage delay of a rising and of a falling launch at tt, 1.20 V, 25 C;
+  double chainFallPs = 0; // the faster sets the step, the slower the windows
 };
 
 struct Corner {

@@ -51,12 +51,12 @@ DeckContext context(double derate = 1) {
 }
 
 const rovit::StudyCell& nand2() {
-  static const rovit::StudyCell cell{"sg13g2_nand2_1", "Y", "!(A*B)", "mapping", 1, true, "", 0};
+  static const rovit::StudyCell cell{"sg13g2_nand2_1", "Y", "!(A*B)", "mapping", 1, true, "", 0, 0};
   return cell;
 }
 
 const rovit::StudyCell& and2() {
-  static const rovit::StudyCell cell{"sg13g2_and2_1", "X", "A*B", "mapping", 1, true, "", 0};
+  static const rovit::StudyCell cell{"sg13g2_and2_1", "X", "A*B", "mapping", 1, true, "", 0, 0};
   return cell;
 }
 

@@ -22,10 +22,11 @@ using namespace rovit;
 namespace {
 
 StudyCell swept(const std::string& name, const std::string& output, const std::string& function,
-                const std::string& pin, double stagePs = 160) {
-  StudyCell cell{name, output, function, "study", 1, true, "", 0};
+                const std::string& pin, double risePs = 160, double fallPs = 160) {
+  StudyCell cell{name, output, function, "study", 1, true, "", 0, 0};
   cell.chainPin = pin;
-  cell.chainStagePs = stagePs;
+  cell.chainRisePs = risePs;
+  cell.chainFallPs = fallPs;
   return cell;
 }
 
@@ -122,17 +123,23 @@ TEST(ChainWire, ShippedHeaderGivesAbout3fF) {
 }
 
 // TIMING PLAN
-TEST(ChainPlan, StepFollowsTheStageEstimate) {
-  auto cell = swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A", 160);
-  auto plan = planChain(cell, "tt", 1.2, 0, 1);
-  EXPECT_NEAR(plan.stageEstimate, 160e-12, 1e-18);
-  EXPECT_NEAR(plan.maxStep, 160e-12 / kChainStepsPerStage, 1e-18);
-  EXPECT_NEAR(planChain(cell, "tt", 1.2, 0, 2).maxStep, 80e-12 / kChainStepsPerStage, 1e-18);
+TEST(ChainPlan, FasterLaunchSetsTheStepAndSlowerTheWindows) {
+  // xor2 chain stages: 292 ps after a rising launch, 176 ps after a falling one, in both orders
+  for (const auto& cell : {swept("sg13g2_xor2_1", "X", "(A^B)", "A", 292, 176), swept("case", "X", "(A^B)", "A", 176, 292)}) {
+    auto plan = planChain(cell, "tt", 1.2, 0, 1);
+    EXPECT_NEAR(plan.stageEstimate, 292e-12, 1e-18);
+    EXPECT_NEAR(plan.maxStep, 176e-12 / kChainStepsPerStage, 1e-18);
+    EXPECT_NEAR(planChain(cell, "tt", 1.2, 0, 2).maxStep, 88e-12 / kChainStepsPerStage, 1e-18);
+    EXPECT_NEAR(plan.secondLaunch - plan.firstLaunch, 12 * 292e-12, 1e-18);
+  }
+}
 
-  // slower at low supply and at ss, faster at ff
-  EXPECT_GT(expectedStageSeconds(cell, "tt", 0.9), 2 * expectedStageSeconds(cell, "tt", 1.2));
-  EXPECT_GT(expectedStageSeconds(cell, "ss", 1.2), expectedStageSeconds(cell, "tt", 1.2));
-  EXPECT_LT(expectedStageSeconds(cell, "ff", 1.2), expectedStageSeconds(cell, "tt", 1.2));
+TEST(ChainPlan, EstimateFollowsProcessAndSupply) {
+  auto cell = swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A", 160);
+  auto slower = [&](const std::string& process, double vdd) { return expectedStageSeconds(cell, process, vdd).slower; };
+  EXPECT_GT(slower("tt", 0.9), 2 * slower("tt", 1.2));
+  EXPECT_GT(slower("ss", 1.2), slower("tt", 1.2));
+  EXPECT_LT(slower("ff", 1.2), slower("tt", 1.2));
   EXPECT_THROW(expectedStageSeconds(cell, "tt", 0.7), Error);
   EXPECT_THROW(expectedStageSeconds(cell, "nokit", 1.2), Error);
   EXPECT_THROW(planChain(cell, "tt", 1.2, 0, 0), Error);
@@ -145,7 +152,7 @@ TEST(ChainPlan, EstimateAgainstChainRuns) {
   const std::vector<std::tuple<std::string, double, double>> runs = {
       {"tt", 0.90, 382e-12}, {"tt", 1.65, 85e-12}, {"ss", 0.90, 520e-12}, {"ff", 1.65, 77e-12}};
   for (const auto& [process, vdd, seconds] : runs)
-    EXPECT_NEAR(expectedStageSeconds(cell, process, vdd) / seconds, 1, 0.15) << process << " " << vdd;
+    EXPECT_NEAR(expectedStageSeconds(cell, process, vdd).slower / seconds, 1, 0.15) << process << " " << vdd;
 }
 
 TEST(ChainPlan, WindowsDoubleAndStopLiesAQuarterStepPastAMultiple) {
@@ -226,7 +233,7 @@ TEST(ChainDeck, UnequalThresholdsGoToTheirOwnEdges) {
 }
 
 TEST(ChainDeck, LaunchAndSettleTimesComeFromThePlan) {
-  auto cell = swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A", 160);
+  auto cell = swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A", 161, 157);
   auto chain = chainCell(cell, ports("Y A B C VDD VSS"));
   auto deck = buildChainDeck(context(), chain, {"tt", 1.2, {20}}, 1, 2);
   auto plan = planChain(cell, "tt", 1.2, 1, 2);

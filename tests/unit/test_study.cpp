@@ -252,7 +252,8 @@ TEST(StudySweep, ParsesTheSection) {
   ASSERT_EQ(sweep.cells.size(), 2U);
   EXPECT_EQ(sweep.cells[0].name, "sg13g2_o21ai_1");
   EXPECT_EQ(sweep.cells[0].chainPin, "A1");
-  EXPECT_DOUBLE_EQ(sweep.cells[0].chainStagePs, 210);
+  EXPECT_DOUBLE_EQ(sweep.cells[0].chainRisePs, 209);
+  EXPECT_DOUBLE_EQ(sweep.cells[0].chainFallPs, 211);
   EXPECT_FALSE(sweep.cells[0].characterize);
   EXPECT_EQ(sweep.processes, (std::vector<std::string>{"ss", "ff"}));
   EXPECT_EQ(sweep.supplies, (std::vector<double>{0.9, 1.2}));
@@ -332,7 +333,10 @@ TEST(StudySweep, GarbledSectionFails) {
       {"bench_pct = 0.5", "bench_pct = -0.5"},
       {"fanout = 4", "fanout = 0"},
       {"temp = -40\n", "temp = -30\n"},
-      {"chain_stage_ps = 210", "chain_stage_ps = 0"},
+      {"chain_stage_ps = [209, 211]", "chain_stage_ps = [209, 0]"},
+      {"chain_stage_ps = [209, 211]", "chain_stage_ps = [209]"},
+      {"chain_stage_ps = [209, 211]", "chain_stage_ps = [209, 211, 200]"},
+      {"chain_stage_ps = [209, 211]", "chain_stage_ps = 209"},
       {"characterize = false", "characterize = \"no\""},
   };
   for (const auto& [line, replacement] : edits) {

@@ -85,7 +85,7 @@ rovit::CornerModel cornerModel() {
   model.corner = {kCorner, "tt", 1.2, 25};
 
   rovit::CellModel xor2;
-  xor2.cell = {"sg13g2_xor2_1", "X", "(A^B)", "study", 1, true, "", 0};
+  xor2.cell = {"sg13g2_xor2_1", "X", "(A^B)", "study", 1, true, "", 0, 0};
   xor2.area = 14.5152;
   xor2.grid = grid();
   xor2.pins = {xorPin("A", "B", 0), xorPin("B", "A", 0.2)};
@@ -94,7 +94,7 @@ rovit::CornerModel cornerModel() {
   model.cells.push_back(xor2);
 
   rovit::CellModel inv;
-  inv.cell = {"sg13g2_inv_1", "Y", "!A", "mapping", 1, true, "", 0};
+  inv.cell = {"sg13g2_inv_1", "Y", "!A", "mapping", 1, true, "", 0, 0};
   inv.area = 5.4432;
   inv.grid = grid();
   rovit::PinModel pin;

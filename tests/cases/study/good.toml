@@ -25,7 +25,7 @@ function = "!(A*B*C)"
 role = "study"
 drive = 1
 chain_pin = "A"
-chain_stage_ps = 159
+chain_stage_ps = [161, 157]
 
 [[cell]]
 name = "sg13g2_a21oi_1"
@@ -49,7 +49,7 @@ role = "study"
 drive = 1
 characterize = false
 chain_pin = "A1"
-chain_stage_ps = 210
+chain_stage_ps = [209, 211]
 
 # CORNERS
 [[corner]]

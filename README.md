@@ -2,7 +2,7 @@
 
 ROVIT measures temperature inversion in IHP SG13G2 combinational cells with ngspice and judges the corner-selection methods of the reference notes against direct transistor-level runs. It is one C++17 program, `rovit`, with SPICE deck templates in `decks/`, Tcl for OpenSTA in `sta/` and study files in `study/`. Every delay it reports comes from its own ngspice runs on the kit's plain transistor netlists, read in place under `$PDK_ROOT/ihp-sg13g2`.
 
-What is built today is the characterisation engine and its first four cells. `rovit characterize` renders arc and pin-capacitance decks from the templates, runs them in a job pool with a cache keyed by the SHA-256 of the deck text, refines each cell's grid at `ss_1p08V_m40C`, and writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`. The sweep engine, the method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
+What is built today is the sweep engine of Release 1 and the characterisation engine with its first four cells. `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The inversion voltage, the plots, the method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
 
 ## Commands
 
@@ -10,19 +10,22 @@ The two commands below install the Debian packages they need (with `apt-get`, as
 
 | command | what it does |
 |---|---|
-| `bash scripts/study.sh` | the main job: characterises `study/default.toml` (the built cells at the kit's six process and supply pairs and -40, 0, 25, 85 and 125 C, 30 libraries) and runs the own checks on every library it writes |
+| `bash scripts/study.sh` | the main job on `study/default.toml`: sweeps the six study cells (tt, ss and ff, seven supplies, 18 temperatures) with its consistency check, refines the grids into `study/grids/default.toml`, characterises the built cells at the kit's six process and supply pairs and -40, 0, 25, 85 and 125 C (30 libraries) and runs the own checks on every library it writes |
 | `bash scripts/test.sh` | builds and runs the unit tests under `ctest` |
 
-`bash scripts/study.sh study/ci.toml` runs the fixed CI sample instead. `.ci/run` runs the tests, characterises `study/ci.toml`, runs the own checks and `signoff run signoff/rovit.toml`, and prints `signoff/pending`.
+`bash scripts/study.sh study/ci.toml` runs the fixed CI sample instead, and rewrites `study/grids/ci.toml`. `.ci/run` runs the tests, sweeps and characterises `study/ci.toml` on its committed grids, runs the own checks and `signoff run signoff/rovit.toml`, and prints `signoff/pending`.
 
 The program needs these tools on PATH: ngspice 45, OpenSTA (`sta`), Yosys, and `signoff`, the machine's sign-off command. `signoff` is the project's sign-off for every Liberty file that CI writes. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the verdict is `SIGNOFF OPEN` at best.
 
-Every library package that the specification names was served by Debian: CLI11, toml++, GoogleTest, OpenSSL (SHA-256), fmt and matplotlib. matplotlib is installed for the plots of the sweep, which are not drawn yet.
+Every library package that the specification names was served by Debian: CLI11, toml++, GoogleTest, OpenSSL (SHA-256), fmt and matplotlib. matplotlib is installed for the plots of the sweep, which are not drawn yet. The temperature spline uses GSL's natural cubic spline (`gsl_interp_cspline`, Debian's `libgsl-dev`).
 
 ## Subcommands
 
 | subcommand | output |
 |---|---|
+| `rovit sweep STUDY [--cell C] [--supply V]` | `build/study/sweep.csv`, `inversion.csv` and `resolution.csv`; the options run a part of the study's sweep |
+| `rovit check-sweep STUDY` | each curve point against its neighbours, the corner order and the hand-written benches; `build/checks/sweep.txt` |
+| `rovit refine STUDY` | the refined grids at the study's refine corner, written into the committed file that the study names, and `build/lib/refinement.txt` |
 | `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
 | `rovit check-map STUDY` | Yosys and ABC map `tests/cases/map_small.v` onto every written library |
@@ -30,11 +33,48 @@ Every library package that the specification names was served by Debian: CLI11, 
 
 `-j N` sets the number of ngspice workers (default: the cores), and `--build DIR` the build folder (default `build`). The seed of `check-unseen` is fixed at 1 for the gate, and another seed draws new points as a score.
 
+## Sweep
+
+A curve is the chain delay of one launch edge of one cell at one process corner and supply, over the sweep temperatures (-40 to 120 C in 10 C steps, and 125 C). `decks/chain.sp` holds eight copies of the cell in series through its chain pin. Each net carries the next stage, three dummy copies of the cell on the same pin and the wire capacitance of the kit's `0_1k` wire-load model at fanout four (0.0001 pF per unit times 30.53 units, 3.05 fF). Stage 8 has a fourth dummy in place of a ninth stage. Stages 1 and 2 shape the edge from an ideal ramp, and the delay is taken from the output of stage 2 to the output of stage 7 at the header's output thresholds. Each deck launches a rising and then a falling edge, so every temperature gives two curves' points.
+
+The side inputs come from the function in the study file: the first assignment in ascending binary order under which the chain pin controls the output, a non-inverting one where the function has one.
+
+| cell | chain pin | side inputs | stage sense |
+|---|---|---|---|
+| `sg13g2_a21oi_1` | A1 | A2=1, B1=0 | inverting |
+| `sg13g2_o21ai_1` | A1 | A2=0, B1=1 | inverting |
+| `sg13g2_mux2_1` | A0 | A1=0, S=0 | non-inverting |
+| `sg13g2_xor2_1` | A | B=0 | non-inverting |
+| `sg13g2_nand3_1` | A | B=1, C=1 | inverting |
+| `sg13g2_buf_8` | A | none | non-inverting |
+
+One deck covers one curve. Its `.control` block sets `option temp` and runs one transient per temperature, because setting up the 33-cell chain costs about as much as two transients. The maximum step is a fourteenth of the expected stage delay, which is the cell's `chain_stage_ps` (the slower edge's stage delay at tt, 1.20 V, 25 C) scaled by a supply law per process. It does not change with temperature, so each curve is simulated on one time grid. A missing crossing, or a stage 8 still below 90% of the swing when the second edge is launched, doubles the windows and runs the deck again, at most three times.
+
+The resolution of the sweep is measured in every run. For each cell and process, the deck at 1.20 V and 20 C runs again at half the step, and the larger relative change of the two delays, at least 0.1%, is that cell's and process's resolution.
+
+The analysis of a curve follows the architecture. A natural cubic spline runs through the points. The inversion point is the spline's minimum in the intervals beside the least grid point, with the span of temperatures whose delay lies within the resolution of that minimum. A minimum at -40 C is `none` (no inversion in range) and one at 125 C is `whole_range` (the delay falls over the whole range). An interior minimum is `interior` only where the -40 C delay lies more than the resolution above it, and `none` otherwise. The worse end is the greater of the -40 C and 125 C delays, or `tie` where they differ by less than the resolution. Rows above 125 C, which the study may request up to 150 C, are labelled an extrapolation of the models and left out of the analysis.
+
+| file | one row per | columns |
+|---|---|---|
+| `sweep.csv` | cell, process, supply, temperature and edge, with the mean of both edges as a summary row | `cell`, `process`, `supply_V`, `temperature_C`, `edge`, `delay_ps`, `kind`, `model_range` |
+| `inversion.csv` | cell, process, supply and launch edge | `inversion`, `inversion_point_C`, `minimum_delay_ps`, `span_low_C`, `span_high_C`, `worse_end`, `delay_m40C_ps`, `delay_125C_ps`, `difference_pct` (cold against hot), `resolution_pct` |
+| `resolution.csv` | cell and process | the change of each edge at half the step, and the resolution |
+
+`rovit check-sweep` judges `sweep.csv` and fails on any miss.
+
+- Each point must lie within 0.3% of the quadratic through its three neighbours on one side, on either side where both have three.
+- At equal cell, supply, temperature and edge, the ss delay must exceed the tt delay and the tt delay the ff delay.
+- Two rows, nand3 at tt, 1.20 V, 20 C and at ff, 1.20 V, -40 C, must lie within 0.5% of the hand-written benches `tests/cases/chain_nand3_tt_1p20V_20C.sp` and `tests/cases/chain_nand3_ff_1p20V_m40C.sp`, which use `.temp` and a 4 ps step.
+
+The planted faults `minus40_as_plus40`, `kelvin` and `ss_ff_swapped` are patches in `tests/faults/` and `[[fault]]` entries of `signoff/rovit.toml`. Each rebuilds `rovit` in the patched copy and reruns the sweep and this check on nand3 at 1.20 V, where only the decks that the patch changes miss the copied cache.
+
 ## Characterisation
 
 Arcs come from the function in the study file. Every side state of every input pin gets a timing group with `when` and `sdf_cond`, and each pin gets one group without `when` whose tables hold, point by point, the greatest value over its side states. Each table takes its own greatest, because the side state with the greatest delay often has a smaller slew than another one. The input is a straight ramp whose 20 to 80% time equals the `index_1` value, the load is a capacitor, delay is taken between the 50% points and transition between the 20% and 80% points, as the kit's header gives them.
 
 Each cell starts from its index in the kit's typical library with loads of 4 and 8 fF added. At `ss_1p08V_m40C`, every interval midpoint and every cell centre is simulated and compared with bilinear interpolation, and a midpoint is inserted where the miss exceeds 2.5% or 1 ps. A centre miss is charged to the axis along which it misses its midline neighbours. Passes repeat up to four times, and the refined indexes are used at every corner point. A cell still above the bound after the fourth pass is left out of every written library, and the command fails until the study lists it.
+
+The refined grids are committed in `study/grids/<study>.toml`, written by `rovit refine`, which the main job runs. `rovit characterize` uses them without refining, and refuses them where the SHA-256 of the arc decks of the final grids at `ss_1p08V_m40C`, recorded in the file, differs from the decks that the build renders. A change to an arc deck, a threshold or the kit therefore needs `rovit refine` and the new file in the same commit. CI characterises on the committed grids, and the unseen-point check still judges every table of every CI library.
 
 A cell, pin or timing group that misses a bound is left out of the written libraries through an `[[exclude]]` entry in the study file, which carries its measured error, and stands on `signoff/pending` by name.
 
