@@ -165,10 +165,10 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - The deck requires only that the first edge has passed the whole chain: stage 8 past 90% of the swing when the second edge is launched. A second edge that misses the stop shows as a failed measure.
      - ``test_chain_deck.cpp`` (``ChainDelays``); the ``kelvin`` fault runs to its delay message
    * - S3
-     - A ``chain_stage_ps`` taken as the mean of both edges put the xor2 rise-launch stage (292 ps) 25% above the estimate, stage 8 had not settled at the second launch, and every xor2 curve ran twice.
+     - One stage delay per cell cannot serve xor2, whose chain stages take 292 ps after a rising launch and 176 ps after a falling one at tt, 1.20 V. Taken as the mean, it left stage 8 unsettled at the second launch and every xor2 curve ran twice. Taken as the slower, it gave the falling launch eight steps a stage, and in the first full default sweep the xor2 fall curve at ss, 0.90 V lay 0.33% and 0.40% off the quadratic through its neighbours at 40 and 50 C.
      - medium
-     - ``chain_stage_ps`` is the slower edge's stage delay at tt, 1.20 V, 25 C, from a chain run at a 5 ps step. The estimate's supply law per process stays within 15% of nand3 runs from 0.90 to 1.65 V.
-     - ``test_chain_deck.cpp`` (``EstimateAgainstChainRuns``); no deck of the CI sample runs twice
+     - ``chain_stage_ps`` holds both launches' stage delays at tt, 1.20 V, 25 C, from chain runs at a 5 ps step. The faster sets the step (a twelfth of a stage), the slower the windows. The xor2 curves at 0.90 V then stayed within 0.09% of the rule. The estimate's supply law per process stays within 15% of nand3 runs from 0.90 to 1.65 V.
+     - ``test_chain_deck.cpp`` (``FasterLaunchSetsTheStepAndSlowerTheWindows``, ``EstimateAgainstChainRuns``); the full default sweep named in the README
    * - S4
      - A stop time half a step past a multiple of the maximum step still ended 11 of 288 transients with "timestep too small" at the stop, on buf_8, mux2, nand3, o21ai and xor2 chains at 0.90 to 1.65 V.
      - high

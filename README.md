@@ -48,7 +48,7 @@ The side inputs come from the function in the study file: the first assignment i
 | `sg13g2_nand3_1` | A | B=1, C=1 | inverting |
 | `sg13g2_buf_8` | A | none | non-inverting |
 
-One deck covers one curve. Its `.control` block sets `option temp` and runs one transient per temperature, because setting up the 33-cell chain costs about as much as two transients. The maximum step is a fourteenth of the expected stage delay, which is the cell's `chain_stage_ps` (the slower edge's stage delay at tt, 1.20 V, 25 C) scaled by a supply law per process. It does not change with temperature, so each curve is simulated on one time grid. A missing crossing, or a stage 8 still below 90% of the swing when the second edge is launched, doubles the windows and runs the deck again, at most three times.
+One deck covers one curve. Its `.control` block sets `option temp` and runs one transient per temperature, because setting up the 33-cell chain costs about as much as two transients. The cell's `chain_stage_ps` gives its stage delays after a rising and after a falling launch at tt, 1.20 V, 25 C, and a supply law per process scales them. The maximum step is a twelfth of the faster launch's stage, and the windows hold twelve stages of the slower one. The step does not change with temperature, so each curve is simulated on one time grid. A missing crossing, or a stage 8 still below 90% of the swing when the second edge is launched, doubles the windows and runs the deck again, at most three times.
 
 The resolution of the sweep is measured in every run. For each cell and process, the deck at 1.20 V and 20 C runs again at half the step, and the larger relative change of the two delays, at least 0.1%, is that cell's and process's resolution.
 
