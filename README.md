@@ -80,15 +80,39 @@ A cell, pin or timing group that misses a bound is left out of the written libra
 
 ## Records
 
-The figures below come from one `.ci/run` on a clean clone at commit e5a61d3 on 2026-12-19, with an empty `HOME`, pinned to two cores (`taskset -c 0,1`). It took 11 min 19 s and ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not built yet.
+The figures below come from one `.ci/run` on a clean clone at commit b8097bf on 2026-12-20, with an empty `HOME`, pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind. It took 31 min (1859 s) and 57.1 CPU minutes, and ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet. The steps took about 1.5 min for the build and unit tests, 9 min for the sweep sample and its check, 8.5 min for the six libraries on the committed grids, 3.5 min for the own checks of the libraries and 8.3 min for `signoff run`, of which the three sweep faults took 7.9 min. The earlier figure of this machine kind, 22 min 24 s at 7b391c7, held the refinement (13.6 CPU minutes on eight cores at b8097bf) and no sweep. signoff's `lock` check was not applicable in that clone, because no `../shared/lock` lies beside it.
 
 | what | covered |
 |---|---|
+| sweep | chains of `sg13g2_nand3_1` and `sg13g2_xor2_1` at tt, ss and ff, 1.08 and 1.20 V and 18 temperatures, both launch edges (24 curves, 432 points) in CI; all six study cells at seven supplies (252 curves) in the default study |
 | cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping) |
 | timing groups | 19 per library: 9 pins without `when` and 10 side states with `when` and `sdf_cond`, all combinational and unate |
 | tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (12x11 to 14x16); pin `capacitance`, `rise_capacitance`, `fall_capacitance`; `max_capacitance` and `max_transition` on outputs |
 | corner points | the six of `signoff/rovit.limits.toml` in CI; 30 in the default study |
-| format | NLDM Liberty, read by OpenSTA and Yosys |
+| format | NLDM Liberty, read by OpenSTA and Yosys; sweep and curve CSV |
+
+### Sweep of the CI sample
+
+| cell | process | supply | rise launch | worse end | fall launch | worse end |
+|---|---|---|---|---|---|---|
+| `sg13g2_nand3_1` | tt | 1.08 V | minimum at 43 C | -40 C (+1.18%) | falls to 125 C | -40 C (+2.70%) |
+| `sg13g2_nand3_1` | tt | 1.20 V | no inversion | 125 C (-5.33%) | no inversion | 125 C (-3.93%) |
+| `sg13g2_nand3_1` | ss | 1.08 V | minimum at 49 C | -40 C (+1.20%) | falls to 125 C | -40 C (+2.18%) |
+| `sg13g2_nand3_1` | ss | 1.20 V | no inversion | 125 C (-5.94%) | no inversion | 125 C (-5.02%) |
+| `sg13g2_nand3_1` | ff | 1.08 V | minimum at 13 C | 125 C (-1.48%) | minimum at 36 C | -40 C (+0.87%) |
+| `sg13g2_nand3_1` | ff | 1.20 V | no inversion | 125 C (-7.05%) | no inversion | 125 C (-4.87%) |
+| `sg13g2_xor2_1` | tt | 1.08 V | falls to 125 C | -40 C (+5.27%) | falls to 125 C | -40 C (+1.26%) |
+| `sg13g2_xor2_1` | tt | 1.20 V | no inversion | 125 C (-0.61%) | no inversion | 125 C (-4.63%) |
+| `sg13g2_xor2_1` | ss | 1.08 V | falls to 125 C | -40 C (+4.92%) | falls to 125 C | -40 C (+0.58%) |
+| `sg13g2_xor2_1` | ss | 1.20 V | no inversion | 125 C (-1.65%) | no inversion | 125 C (-5.84%) |
+| `sg13g2_xor2_1` | ff | 1.08 V | falls to 125 C | -40 C (+4.43%) | minimum at 17 C | tie (+0.01%) |
+| `sg13g2_xor2_1` | ff | 1.20 V | no inversion | 125 C (-0.92%) | no inversion | 125 C (-5.23%) |
+
+The resolution was 0.100% for nand3 at every process and 0.100 to 0.134% for xor2. The consistency check passed with its worst point 0.04% off the quadratic through its neighbours (bound 0.3%), 288 corner pairs in order, and both benches within 0.06% (bound 0.5%). Under the planted faults, `minus40_as_plus40` moved the -40 C points 1.15 to 2.24% off the quadratic, `kelvin` put the bench rows 7.2 to 17.1% off, and `ss_ff_swapped` broke all 72 corner pairs by about 17%.
+
+The full sweep of the default study is in `reports/sweep_default.md`, with the run that made it. Every cell falls over the whole range at 0.90 V, no curve inverts from 1.20 V up, and at 1.08 V the cells disagree on the worse end.
+
+### Libraries
 
 | corner point | kit median error (signoff) | worst unseen-point error (seed 1) |
 |---|---|---|
@@ -101,4 +125,4 @@ The figures below come from one `.ci/run` on a clean clone at commit e5a61d3 on 
 
 The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists). The unseen-point bound is 5% or 2 ps, whichever is larger, and all 114 timing groups met it. signoff's `arcs` check passed 966 items and `logic` 24. Yosys mapped `tests/cases/map_small.v` onto all six libraries. The charge-over-swing capacitance of nand3 pin A at `tt_1p20V_25C` was 3.750 fF (rise) and 3.751 fF (fall) against 3.749 fF from the small-signal sweep, 0.03% and 0.05% apart (bound 5%).
 
-The default study's 30 libraries are covered by the report on unseen points in `reports/`.
+The default study's 30 libraries are covered by the report on unseen points in `reports/default_study.md`, which names its run.
