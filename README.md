@@ -80,7 +80,7 @@ A cell, pin or timing group that misses a bound is left out of the written libra
 
 ## Records
 
-The figures below come from one `.ci/run` on a clean clone at commit b8097bf on 2026-12-20, with an empty `HOME`, pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind. It took 31 min (1859 s) and 57.1 CPU minutes, and ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet. The steps took about 1.5 min for the build and unit tests, 9 min for the sweep sample and its check, 8.5 min for the six libraries on the committed grids, 3.5 min for the own checks of the libraries and 8.3 min for `signoff run`, of which the three sweep faults took 7.9 min. The earlier figure of this machine kind, 22 min 24 s at 7b391c7, held the refinement (13.6 CPU minutes on eight cores at b8097bf) and no sweep. signoff's `lock` check was not applicable in that clone, because no `../shared/lock` lies beside it.
+The figures below come from one `.ci/run` on a clean clone at commit b8097bf on 2026-12-20, with an empty `HOME`, pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind. It took 31 min (1859 s) and 57.1 CPU minutes, and ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet. The steps took about 1.5 min for the build and unit tests, 9 min for the sweep sample and its check, 8.5 min for the six libraries on the committed grids, 3.5 min for the own checks of the libraries and 8.3 min for `signoff run`, of which the three sweep faults took 7.9 min. The earlier figure of this machine kind, 22 min 24 s at 7b391c7, held the refinement (13.6 CPU minutes on eight cores at b8097bf) and no sweep. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
 
 | what | covered |
 |---|---|
