@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, and rows S1 to S9 while the sweep engine was. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V6 while the inversion voltage, the spline errors and the plots were. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -199,3 +199,33 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - medium
      - The refined grids are committed in ``study/grids/<study>.toml`` by ``rovit refine``, with the SHA-256 of the arc decks of the final grids. ``rovit characterize`` refuses a file whose digest differs from the decks that the build renders.
      - ``test_grids.cpp``, ``test_refinement_digest.cpp``; every ``.ci/run``
+   * - V1
+     - The CI sample sweeps only 1.08 and 1.20 V, and the rising launch of nand3 at ff is already worse at 125 C at 1.08 V. Read at the sweep's supplies alone, g shows no sign change there, and the row would claim none in range while the change lies between 0.90 and 1.08 V.
+     - medium
+     - The study key ``inversion_supplies`` lists the supplies where g is read. The CI sample reads the full study's seven supplies for nand3 with two-temperature decks (15 decks), and found the change at 1.0545 V.
+     - ``test_study.cpp``; ``inversion_voltage.csv`` of every ``.ci/run``
+   * - V2
+     - The architecture puts the inversion voltage into ``inversion.csv``, one row per supply, while a curve can change sign more than once and has no supply of its own.
+     - low
+     - ``inversion_voltage.csv`` holds one row per cell, process, edge and sign change, and ``inversion_g.csv`` every g value behind it for the plots. ``inversion.csv`` keeps its columns.
+     - ``test_inversion_voltage.cpp``; ``PlotStudy`` and ``InversionReport`` tests
+   * - V3
+     - The chain deck writes the supply with six significant digits. A bisection midpoint such as 1.080117 V would have run as 1.08012 V while the bracket moved to 1.080117 V.
+     - low
+     - Bisection midpoints are rounded to 10 µV, which the deck writes exactly, and an update at any other supply throws.
+     - ``test_bisection.cpp`` (``MidpointsAreRoundedToTheQuantum``, ``UpdateAwayFromTheMidpointFails``)
+   * - V4
+     - After ten steps the bracket is about 0.12 mV wide and g changes by about 0.05 ps across it, far below the 0.8 to 1.2 ps that the delays resolve, so a slope taken from the last bracket would be noise.
+     - medium
+     - The slope is taken across the scan's pair of supplies, and the uncertainty is the larger of the last bracket and the resolution over that slope (0.9 to 2.4 mV for nand3 in CI).
+     - ``test_inversion_voltage.cpp`` (``HandCalculatedUncertaintyAndSlope``), ``test_bisection.cpp``
+   * - V5
+     - CTest counts a ``WILL_FAIL`` test as passed when the script cannot start at all, for example under a Python without matplotlib, so the bad-input tests of the two scripts could pass with no script run.
+     - medium
+     - Each bad case also has a test that matches the script's own one-line message on stderr.
+     - ``PlotStudy.Reason_*``, ``InversionReport.Message_*``
+   * - V6
+     - A ``none`` row whose g differs in sign at its two ends contradicts itself, because an odd number of sign changes lies between them.
+     - low
+     - The reader of ``inversion_voltage.csv`` rejects it.
+     - ``test_inversion_voltage.cpp`` (``GarbledInputFails``)

@@ -9,6 +9,9 @@ status=0
 # SWEEP
 $rovit sweep "$study"
 $rovit check-sweep "$study" || status=1
+$rovit check-inversion "$study" || status=1
+/usr/bin/python3 plots/plot_study.py build/study || status=1
+python3 scripts/inversion_report.py build/study > build/study/inversion_tables.md || status=1
 
 # LIBERTY POINTS
 # refine rewrites the study's committed grids, which must be committed where they changed

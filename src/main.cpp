@@ -1,13 +1,17 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
+#include <map>
 #include <set>
 #include <thread>
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
 
+#include "analysis/extremes.hpp"
+#include "check/inversion_check.hpp"
 #include "check/mapping.hpp"
 #include "check/pin_cap_ac.hpp"
 #include "check/sweep_check.hpp"
@@ -200,6 +204,44 @@ int sweepCommand(const Common& common, const SweepFilter& filter) {
                              curve.spanLow, curve.spanHigh, curve.worseEnd, curve.differencePct);
   std::cerr << fmt::format("{} sweep rows and {} curves in {}\n", outcome.rows.size(), outcome.curves.size(),
                            folder.string());
+
+  // INVERSION VOLTAGE AND SPLINE ERRORS
+  const char* extras[] = {"inversion_voltage.csv", "inversion_g.csv", "curve_error.csv"};
+  if (!outcome.extrasSkipped.empty()) {
+    for (const char* name : extras) fs::remove(folder / name);
+    std::cerr << fmt::format("inversion voltage and spline errors not run: {}\n", outcome.extrasSkipped);
+    return 0;
+  }
+  writeFileAtomic(folder / extras[0], formatInversionVoltageCsv(outcome.voltages));
+  writeFileAtomic(folder / extras[1], formatGPointCsv(outcome.gPoints));
+  writeFileAtomic(folder / extras[2], formatCurveErrorCsv(outcome.errors));
+  for (const auto& row : outcome.voltages) {
+    if (row.found())
+      std::cerr << fmt::format("inversion voltage {} {} {}: {:.5f} V +/- {:.2f} mV ({}, {} steps from {:.2f} to {:.2f} V)\n",
+                               row.cell, row.process, row.edge, row.voltage, row.uncertaintyMv, row.signChange,
+                               row.steps, row.supplyLow, row.supplyHigh);
+    else
+      std::cerr << fmt::format("inversion voltage {} {} {}: no sign change from {:.2f} to {:.2f} V (g {:+.2f} ps, "
+                               "{:+.2f} ps)\n",
+                               row.cell, row.process, row.edge, row.supplyLow, row.supplyHigh, row.gLow, row.gHigh);
+  }
+  std::map<std::string, std::vector<const CurveErrorRow*>> byProcess;
+  for (const auto& row : outcome.errors) byProcess[row.process].push_back(&row);
+  for (const auto& [process, rows] : byProcess) {
+    std::vector<double> magnitudes;
+    for (const auto* row : rows) magnitudes.push_back(std::fabs(row->errorPct));
+    const auto* worst = rows[argmax(magnitudes)];
+    auto misses = std::count_if(rows.begin(), rows.end(), [](const auto* row) { return row->miss(); });
+    std::cerr << fmt::format("spline against direct runs at {}: {} points, worst {:+.4f}% ({} {:.2f} V {} at {:g} C), "
+                             "{} above the resolution\n",
+                             process, rows.size(), worst->errorPct, worst->cell, worst->supply, worst->edge, worst->temp,
+                             misses);
+    for (const auto* row : rows)
+      if (row->miss())
+        std::cerr << fmt::format("  spline misses: {} {} {:.2f} V {} at {:g} C by {:+.4f}% (resolution {:.3f}%)\n",
+                                 row->cell, row->process, row->supply, row->edge, row->temp, row->errorPct,
+                                 row->resolutionPct);
+  }
   return 0;
 }
 
@@ -244,6 +286,11 @@ int main(int argc, char** argv) {
   auto* sweepCheckApp = app.add_subcommand("check-sweep", "sweep curves against their neighbours, the corner order and the benches");
   addCommon(sweepCheckApp, sweepCheck);
 
+  Common inversionCheck;
+  auto* inversionCheckApp =
+      app.add_subcommand("check-inversion", "direct runs at each inversion voltage against the resolution");
+  addCommon(inversionCheckApp, inversionCheck);
+
   CLI11_PARSE(app, argc, argv);
 
   try {
@@ -264,6 +311,12 @@ int main(int argc, char** argv) {
       return runPinCapCheck(study, kit, poolOptions(pinCap, kit, "pincap"), sourceRoot(), pinCap.build);
     }
     if (sweepApp->parsed()) return sweepCommand(sweep, sweepFilter);
+    if (inversionCheckApp->parsed()) {
+      auto study = loadStudy(inversionCheck.study);
+      auto kit = openKit(study);
+      return runInversionCheck(study, kit, poolOptions(inversionCheck, kit, "inversion check"), sourceRoot() / "decks",
+                               inversionCheck.build);
+    }
     if (sweepCheckApp->parsed()) {
       auto study = loadStudy(sweepCheck.study);
       auto kit = openKit(study);

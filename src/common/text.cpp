@@ -73,4 +73,35 @@ std::string formatNumber(double value, int significant) {
   return buffer;
 }
 
+std::vector<std::string> splitComma(const std::string& line) {
+  std::vector<std::string> fields;
+  std::string field;
+  std::istringstream in(line);
+  while (std::getline(in, field, ',')) fields.push_back(field);
+  if (!line.empty() && line.back() == ',') fields.emplace_back();
+  return fields;
+}
+
+void readCsvRows(const std::string& text, const std::string& source, const std::string& header, std::size_t fieldCount,
+                 const std::string& what,
+                 const std::function<void(const std::vector<std::string>& fields, const std::string& where)>& row) {
+  std::istringstream in(text);
+  std::string line;
+  if (!std::getline(in, line) || trim(line) != header)
+    throw Error(source + ": first line is not the " + what + " header '" + header + "'");
+  int number = 1;
+  std::size_t rows = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    if (trim(line).empty()) continue;
+    std::string where = source + ":" + std::to_string(number);
+    auto fields = splitComma(trim(line));
+    if (fields.size() != fieldCount)
+      throw Error(where + ": " + std::to_string(fields.size()) + " fields, " + std::to_string(fieldCount) + " expected");
+    row(fields, where);
+    ++rows;
+  }
+  if (rows == 0) throw Error(source + ": no " + what + " rows");
+}
+
 }  // namespace rovit

@@ -120,7 +120,8 @@ Sweep parseSweep(const toml::table& table, const std::vector<StudyCell>& cells, 
   std::string where = source + " [sweep]";
   rejectUnknown(table,
                 {"cells", "processes", "supplies", "temperatures", "wire_load", "fanout", "resolution_supply",
-                 "resolution_temp", "resolution_floor_pct", "neighbour_pct", "bench_pct", "bench"},
+                 "resolution_temp", "resolution_floor_pct", "neighbour_pct", "bench_pct", "bench", "inversion_cells",
+                 "inversion_supplies", "error_temperatures"},
                 where);
   Sweep sweep;
 
@@ -203,6 +204,42 @@ Sweep parseSweep(const toml::table& table, const std::vector<StudyCell>& cells, 
       throw Error(fmt::format("{} {}: the bench must sit on a swept point", benchWhere, bench.deck.string()));
     sweep.benches.push_back(bench);
   }
+
+  // INVERSION VOLTAGE
+  if (table.contains("inversion_cells")) {
+    for (const auto& name : stringList(needArray(table, "inversion_cells", where), "inversion_cells", where)) {
+      if (!names.count(name)) throw Error(fmt::format("{}: inversion cell {} is not a swept cell", where, name));
+      if (std::count(sweep.inversionCells.begin(), sweep.inversionCells.end(), name))
+        throw Error(fmt::format("{}: inversion cell {} listed twice", where, name));
+      sweep.inversionCells.push_back(name);
+    }
+  } else {
+    for (const auto& cell : sweep.cells) sweep.inversionCells.push_back(cell.name);
+  }
+  sweep.inversionSupplies = table.contains("inversion_supplies")
+                                ? numberList(needArray(table, "inversion_supplies", where), "inversion_supplies", where)
+                                : sweep.supplies;
+  const auto& scan = sweep.inversionSupplies;
+  if (scan.size() < 2) throw Error(where + ": inversion_supplies needs at least two supplies");
+  for (std::size_t i = 0; i < scan.size(); ++i) {
+    if (scan[i] <= 0) throw Error(where + ": inversion_supplies must be positive");
+    if (i > 0 && scan[i] <= scan[i - 1] + 1e-9) throw Error(where + ": inversion_supplies must be strictly ascending");
+  }
+
+  // SPLINE ERROR POINTS
+  sweep.errorTemperatures = table.contains("error_temperatures")
+                                ? numberList(needArray(table, "error_temperatures", where), "error_temperatures", where)
+                                : std::vector<double>{-35, 5, 45, 85, 122.5};
+  for (double temp : sweep.errorTemperatures) {
+    if (temp <= kModelTempLow || temp >= kModelTempHigh)
+      throw Error(fmt::format("{}: error temperature {} C must lie strictly between {} C and {} C", where, temp,
+                              kModelTempLow, kModelTempHigh));
+    if (contains(temps, temp))
+      throw Error(fmt::format("{}: error temperature {} C is a sweep temperature", where, temp));
+  }
+  for (std::size_t i = 1; i < sweep.errorTemperatures.size(); ++i)
+    if (sweep.errorTemperatures[i] <= sweep.errorTemperatures[i - 1] + 1e-9)
+      throw Error(where + ": error_temperatures must be strictly ascending");
   return sweep;
 }
 

@@ -57,6 +57,9 @@ struct Sweep {
   double neighbourPct = 0;                 // consistency bounds
   double benchPct = 0;
   std::vector<SweepBench> benches;
+  std::vector<std::string> inversionCells;  // the inversion voltage's cells, a subset of cells
+  std::vector<double> inversionSupplies;    // V, where g(V) is read before bisection
+  std::vector<double> errorTemperatures;    // Celsius, direct runs against the spline, off the sweep's grid
 
   const StudyCell& cell(const std::string& name) const;
 };

@@ -1,7 +1,5 @@
 #include "sweep/csv.hpp"
 
-#include <sstream>
-
 #include <fmt/format.h>
 
 #include "common/error.hpp"
@@ -16,15 +14,6 @@ const char* const kSummary = "summary of both edges";
 const char* const kMeasured = "measured";
 const char* const kInside = "inside";
 const char* const kExtrapolation = "extrapolation of the models";
-
-std::vector<std::string> splitComma(const std::string& line) {
-  std::vector<std::string> fields;
-  std::string field;
-  std::istringstream in(line);
-  while (std::getline(in, field, ',')) fields.push_back(field);
-  if (!line.empty() && line.back() == ',') fields.emplace_back();
-  return fields;
-}
 
 }  // namespace
 
@@ -54,20 +43,8 @@ std::string formatInversionCsv(const std::vector<InversionRow>& rows) {
 
 // READER
 std::vector<SweepRow> parseSweepCsv(const std::string& text, const std::string& source) {
-  std::istringstream in(text);
-  std::string line;
-  if (!std::getline(in, line) || trim(line) != kSweepCsvHeader)
-    throw Error(fmt::format("{}: first line is not the sweep header '{}'", source, kSweepCsvHeader));
-
   std::vector<SweepRow> rows;
-  int number = 1;
-  while (std::getline(in, line)) {
-    ++number;
-    if (trim(line).empty()) continue;
-    std::string where = fmt::format("{}:{}", source, number);
-    auto fields = splitComma(trim(line));
-    if (fields.size() != 8) throw Error(fmt::format("{}: {} fields, 8 expected", where, fields.size()));
-
+  readCsvRows(text, source, kSweepCsvHeader, 8, "sweep", [&](const std::vector<std::string>& fields, const std::string& where) {
     SweepRow row;
     row.cell = fields[0];
     row.process = fields[1];
@@ -85,8 +62,7 @@ std::vector<SweepRow> parseSweepCsv(const std::string& text, const std::string& 
     if (row.extrapolated != (row.temp > kModelTempHigh + 1e-9))
       throw Error(fmt::format("{}: model range '{}' does not fit {} C", where, fields[7], row.temp));
     rows.push_back(row);
-  }
-  if (rows.empty()) throw Error(source + ": no sweep rows");
+  });
   return rows;
 }
 

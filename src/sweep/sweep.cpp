@@ -10,9 +10,7 @@
 #include "analysis/curve.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
-#include "deck/chain_deck.hpp"
-#include "liberty/characterize.hpp"
-#include "pool/retry.hpp"
+#include "sweep/chain_runs.hpp"
 
 namespace rovit {
 
@@ -88,26 +86,14 @@ SweepOutcome runSweep(const Study& study, const Kit& kit, const PoolOptions& opt
     if (std::none_of(sweep.supplies.begin(), sweep.supplies.end(), [&](double v) { return near(v, wanted); }))
       throw Error(fmt::format("the sweep has no supply {:g} V", wanted));
 
-  // KIT AND CONTEXT
-  ChainContext context;
-  context.header = kit.header();
-  context.digest = kit.modelDigest();
-  context.ngspiceVersion = ngspiceVersion(options.ngspice);
-  context.chainTemplate = readFile(decks / "chain.sp");
-  context.wireCap = wireCapacitance(context.header, sweep.wireLoad, sweep.fanout);
-  context.fanout = sweep.fanout;
-  for (const auto& process : sweep.processes) kit.requireSection(modelSection(process));
-  std::vector<ChainCell> chains;
-  for (const auto* cell : cells) {
-    kit.requireCell(cell->name);
-    chains.push_back(chainCell(*cell, kit.ports(cell->name)));
-  }
+  // KIT AND CHAINS
+  auto setup = prepareChains(sweep, kit, options.ngspice, decks, cells);
 
   // CURVES AND RESOLUTION RUNS
   // The resolution run repeats one temperature at half the step. Its full-step partner is the
   // curve's own point, or a run of its own where a filter leaves that supply out.
   std::vector<CurveKey> curves;
-  for (std::size_t c = 0; c < chains.size(); ++c)
+  for (std::size_t c = 0; c < cells.size(); ++c)
     for (const auto& process : sweep.processes) {
       for (double supply : supplies) curves.push_back({c, process, supply, sweep.temperatures, 1});
       std::vector<double> one{sweep.resolutionTemp};
@@ -118,25 +104,11 @@ SweepOutcome runSweep(const Study& study, const Kit& kit, const PoolOptions& opt
 
   // RUNS
   Pool pool(options);
+  std::vector<ChainRequest> requests;
+  for (const auto& key : curves) requests.push_back({key.cell, ChainCurve{key.process, key.supply, key.temps}, key.divider});
+  auto results = runChainRequests(pool, setup, requests, study.stopTimeDoublings, "chain sweep");
   std::map<CurveKey, std::vector<ChainDelays>> delays;
-  auto curveOf = [&](const CurveKey& key) { return ChainCurve{key.process, key.supply, key.temps}; };
-  runWithRetries(
-      pool, curves.size(), study.stopTimeDoublings,
-      [&](std::size_t i, int attempt) {
-        const auto& key = curves[i];
-        auto deck = buildChainDeck(context, chains[key.cell], curveOf(key), attempt, key.divider);
-        Job job;
-        job.label = fmt::format("chain {} {} {:.2f} V, {} temperatures{}", chains[key.cell].cell->name, key.process,
-                                key.supply, key.temps.size(), key.divider > 1 ? " at half step" : "");
-        job.deck = deck.text;
-        job.expected = deck.expected;
-        return job;
-      },
-      [&](std::size_t i, const JobResult& result) {
-        const auto& key = curves[i];
-        delays[key] = readChainDelays(chains[key.cell], curveOf(key), result.values);
-      },
-      settleLimited, "chain sweep");
+  for (std::size_t i = 0; i < curves.size(); ++i) delays[curves[i]] = results[i];
 
   SweepOutcome outcome;
   auto delayOf = [&](std::size_t c, const std::string& process, double supply, double temp, int divider) {
@@ -150,12 +122,12 @@ SweepOutcome runSweep(const Study& study, const Kit& kit, const PoolOptions& opt
 
   // RESOLUTION
   std::map<std::pair<std::size_t, std::string>, double> resolution;
-  for (std::size_t c = 0; c < chains.size(); ++c)
+  for (std::size_t c = 0; c < setup.chains.size(); ++c)
     for (const auto& process : sweep.processes) {
       auto full = delayOf(c, process, sweep.resolutionSupply, sweep.resolutionTemp, 1);
       auto half = delayOf(c, process, sweep.resolutionSupply, sweep.resolutionTemp, 2);
       ResolutionRow row;
-      row.cell = chains[c].cell->name;
+      row.cell = setup.chains[c].cell->name;
       row.process = process;
       row.supply = sweep.resolutionSupply;
       row.temp = sweep.resolutionTemp;
@@ -167,14 +139,14 @@ SweepOutcome runSweep(const Study& study, const Kit& kit, const PoolOptions& opt
     }
 
   // ROWS AND CURVES
-  for (std::size_t c = 0; c < chains.size(); ++c)
+  for (std::size_t c = 0; c < setup.chains.size(); ++c)
     for (const auto& process : sweep.processes)
       for (double supply : supplies) {
         std::vector<double> rise, fall;
         for (double temp : sweep.temperatures) {
           auto value = delayOf(c, process, supply, temp, 1);
           bool extrapolated = temp > kModelTempHigh + 1e-9;
-          const auto& name = chains[c].cell->name;
+          const auto& name = setup.chains[c].cell->name;
           outcome.rows.push_back({name, process, supply, temp, "rise", value.rise * 1e12, extrapolated});
           outcome.rows.push_back({name, process, supply, temp, "fall", value.fall * 1e12, extrapolated});
           outcome.rows.push_back({name, process, supply, temp, "mean", (value.rise + value.fall) / 2 * 1e12, extrapolated});
@@ -182,10 +154,56 @@ SweepOutcome runSweep(const Study& study, const Kit& kit, const PoolOptions& opt
           fall.push_back(value.fall * 1e12);
         }
         double curveResolution = resolution.at({c, process});
-        const auto& name = chains[c].cell->name;
+        const auto& name = setup.chains[c].cell->name;
         outcome.curves.push_back(analyseCurve(name, process, supply, "rise", sweep.temperatures, rise, curveResolution));
         outcome.curves.push_back(analyseCurve(name, process, supply, "fall", sweep.temperatures, fall, curveResolution));
       }
+
+  if (!filter.supplies.empty()) {
+    outcome.extrasSkipped = "a supply filter was given";
+    return outcome;
+  }
+
+  // INVERSION VOLTAGE
+  std::vector<std::size_t> inversionChains;
+  for (std::size_t c = 0; c < setup.chains.size(); ++c)
+    if (std::count(sweep.inversionCells.begin(), sweep.inversionCells.end(), setup.chains[c].cell->name))
+      inversionChains.push_back(c);
+  SweepEnds sweepEnds = [&](std::size_t c, const std::string& process, double supply, EndDelays& out) {
+    if (std::none_of(supplies.begin(), supplies.end(), [&](double v) { return near(v, supply); })) return false;
+    out.cold = delayOf(c, process, supply, kModelTempLow, 1);
+    out.hot = delayOf(c, process, supply, kModelTempHigh, 1);
+    return true;
+  };
+  auto voltage = runInversionVoltage(pool, setup, sweep, sweep.processes, inversionChains, sweepEnds, resolution,
+                                     study.stopTimeDoublings);
+  outcome.voltages = std::move(voltage.rows);
+  outcome.gPoints = std::move(voltage.points);
+
+  // SPLINE AGAINST DIRECT RUNS
+  std::vector<ChainRequest> direct;
+  for (std::size_t c = 0; c < setup.chains.size(); ++c)
+    for (const auto& process : sweep.processes)
+      for (double supply : supplies) direct.push_back({c, ChainCurve{process, supply, sweep.errorTemperatures}, 1});
+  auto directDelays = runChainRequests(pool, setup, direct, study.stopTimeDoublings, "direct runs against the spline");
+  for (std::size_t i = 0; i < direct.size(); ++i) {
+    const auto& request = direct[i];
+    std::size_t c = request.chain;
+    const auto& process = request.curve.process;
+    double supply = request.curve.vdd;
+    for (const char* edge : {"rise", "fall"}) {
+      bool rise = std::string(edge) == "rise";
+      std::vector<double> curve, measured;
+      for (double temp : sweep.temperatures) {
+        auto value = delayOf(c, process, supply, temp, 1);
+        curve.push_back((rise ? value.rise : value.fall) * 1e12);
+      }
+      for (const auto& value : directDelays[i]) measured.push_back((rise ? value.rise : value.fall) * 1e12);
+      auto rows = curveErrors(setup.chains[c].cell->name, process, supply, edge, sweep.temperatures, curve,
+                              sweep.errorTemperatures, measured, resolution.at({c, process}));
+      outcome.errors.insert(outcome.errors.end(), rows.begin(), rows.end());
+    }
+  }
   return outcome;
 }
 

@@ -8,6 +8,8 @@
 #include "pool/pool.hpp"
 #include "study/study.hpp"
 #include "sweep/csv.hpp"
+#include "sweep/curve_error.hpp"
+#include "sweep/inversion_voltage.hpp"
 
 namespace rovit {
 
@@ -32,10 +34,15 @@ struct SweepOutcome {
   std::vector<SweepRow> rows;
   std::vector<InversionRow> curves;
   std::vector<ResolutionRow> resolutions;
+  std::vector<InversionVoltageRow> voltages;
+  std::vector<GPoint> gPoints;
+  std::vector<CurveErrorRow> errors;
+  std::string extrasSkipped;   // why the inversion voltage and the spline errors were not run; empty when they were
 };
 
-// Runs every chain deck of the study's [sweep] through the pool and analyses each curve.
-// Throws Error when the study has no [sweep], when a filter names a cell or supply it lacks,
+// Runs every chain deck of the study's [sweep] through the pool and analyses each curve, then
+// the inversion voltage of the inversion cells and the direct runs at the error temperatures.
+// A supply filter leaves out those two, because both need every supply. Throws Error when the study has no [sweep], when a filter names a cell or supply it lacks,
 // and when any deck fails after its stop-time doublings.
 SweepOutcome runSweep(const Study& study, const Kit& kit, const PoolOptions& options,
                       const std::filesystem::path& decks, const SweepFilter& filter);

@@ -372,3 +372,39 @@ TEST(StudySweep, RealStudiesSweepEveryStudyCell) {
                 ci.sweep->temperatures.size(),
             216U);
 }
+
+// INVERSION VOLTAGE AND SPLINE ERROR KEYS
+TEST(StudySweep, InversionAndErrorDefaults) {
+  auto sweep = *rovit::parseStudy(goodText(), "good.toml").sweep;
+  EXPECT_EQ(sweep.inversionCells, (std::vector<std::string>{"sg13g2_o21ai_1", "sg13g2_nand3_1"}));
+  EXPECT_EQ(sweep.inversionSupplies, sweep.supplies);
+  EXPECT_EQ(sweep.errorTemperatures, (std::vector<double>{-35, 5, 45, 85, 122.5}));
+}
+
+TEST(StudySweep, InversionAndErrorKeys) {
+  auto text = editLine(goodText(), "bench_pct = 0.5",
+                       "bench_pct = 0.5\ninversion_cells = [\"sg13g2_nand3_1\"]\n"
+                       "inversion_supplies = [0.9, 1.08, 1.2]\nerror_temperatures = [-39.9, 124.9]");
+  auto sweep = *rovit::parseStudy(text, "good.toml").sweep;
+  EXPECT_EQ(sweep.inversionCells, (std::vector<std::string>{"sg13g2_nand3_1"}));
+  EXPECT_EQ(sweep.inversionSupplies, (std::vector<double>{0.9, 1.08, 1.2}));
+  EXPECT_EQ(sweep.errorTemperatures, (std::vector<double>{-39.9, 124.9}));
+}
+
+TEST(StudySweep, BadInversionAndErrorKeysFail) {
+  for (const char* line : {
+           "inversion_cells = [\"sg13g2_inv_1\"]",
+           "inversion_cells = [\"sg13g2_nand3_1\", \"sg13g2_nand3_1\"]",
+           "inversion_supplies = [1.2]",
+           "inversion_supplies = [1.2, 0.9]",
+           "inversion_supplies = [0, 0.9]",
+           "error_temperatures = [-40]",
+           "error_temperatures = [125]",
+           "error_temperatures = [20]",
+           "error_temperatures = [45, 5]",
+           "error_temperatures = [\"5\"]",
+       }) {
+    auto text = editLine(goodText(), "bench_pct = 0.5", std::string("bench_pct = 0.5\n") + line);
+    EXPECT_THROW(rovit::parseStudy(text, "good.toml"), rovit::Error) << line;
+  }
+}

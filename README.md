@@ -2,7 +2,7 @@
 
 ROVIT measures temperature inversion in IHP SG13G2 combinational cells with ngspice and judges the corner-selection methods of the reference notes against direct transistor-level runs. It is one C++17 program, `rovit`, with SPICE deck templates in `decks/`, Tcl for OpenSTA in `sta/` and study files in `study/`. Every delay it reports comes from its own ngspice runs on the kit's plain transistor netlists, read in place under `$PDK_ROOT/ihp-sg13g2`.
 
-What is built today is the sweep engine of Release 1 and the characterisation engine with its first four cells. `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The inversion voltage, the plots, the method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
+What is built today is Release 1, the sweep, and the characterisation engine with its first four cells. `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end, the supply at which the -40 C and 125 C delays are equal, and the error of the temperature spline against direct runs. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
 
 ## Commands
 
@@ -10,21 +10,24 @@ The two commands below install the Debian packages they need (with `apt-get`, as
 
 | command | what it does |
 |---|---|
-| `bash scripts/study.sh` | the main job on `study/default.toml`: sweeps the six study cells (tt, ss and ff, seven supplies, 18 temperatures) with its consistency check, refines the grids into `study/grids/default.toml`, characterises the built cells at the kit's six process and supply pairs and -40, 0, 25, 85 and 125 C (30 libraries) and runs the own checks on every library it writes |
+| `bash scripts/study.sh` | the main job on `study/default.toml`: sweeps the six study cells (tt, ss and ff, seven supplies, 18 temperatures) with its consistency check, the inversion voltage and its direct check, draws the plots into `build/study/plots/` and the report tables into `build/study/inversion_tables.md`, refines the grids into `study/grids/default.toml`, characterises the built cells at the kit's six process and supply pairs and -40, 0, 25, 85 and 125 C (30 libraries) and runs the own checks on every library it writes |
 | `bash scripts/test.sh` | builds and runs the unit tests under `ctest` |
 
 `bash scripts/study.sh study/ci.toml` runs the fixed CI sample instead, and rewrites `study/grids/ci.toml`. `.ci/run` runs the tests, sweeps and characterises `study/ci.toml` on its committed grids, runs the own checks and `signoff run signoff/rovit.toml`, and prints `signoff/pending`.
 
 The program needs these tools on PATH: ngspice 45, OpenSTA (`sta`), Yosys, and `signoff`, the machine's sign-off command. `signoff` is the project's sign-off for every Liberty file that CI writes. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the verdict is `SIGNOFF OPEN` at best.
 
-Every library package that the specification names was served by Debian: CLI11, toml++, GoogleTest, OpenSSL (SHA-256), fmt and matplotlib. matplotlib is installed for the plots of the sweep, which are not drawn yet. The temperature spline uses GSL's natural cubic spline (`gsl_interp_cspline`, Debian's `libgsl-dev`).
+Every library package that the specification names was served by Debian: CLI11, toml++, GoogleTest, OpenSSL (SHA-256), fmt and matplotlib. Debian installs matplotlib for its own Python, so the plot script runs under `/usr/bin/python3`. The temperature spline uses GSL's natural cubic spline (`gsl_interp_cspline`, Debian's `libgsl-dev`).
 
 ## Subcommands
 
 | subcommand | output |
 |---|---|
-| `rovit sweep STUDY [--cell C] [--supply V]` | `build/study/sweep.csv`, `inversion.csv` and `resolution.csv`; the options run a part of the study's sweep |
+| `rovit sweep STUDY [--cell C] [--supply V]` | `build/study/sweep.csv`, `inversion.csv`, `resolution.csv`, `inversion_voltage.csv`, `inversion_g.csv` and `curve_error.csv`; the options run a part of the study's sweep, and `--supply` leaves out the inversion voltage and the spline errors, which need every supply |
 | `rovit check-sweep STUDY` | each curve point against its neighbours, the corner order and the hand-written benches; `build/checks/sweep.txt` |
+| `rovit check-inversion STUDY` | direct runs at -40 C and 125 C at every inversion voltage; `build/checks/inversion_voltage.csv` |
+| `/usr/bin/python3 plots/plot_study.py build/study` | U curves per cell and process, g(V) per cell and the spline error histograms per process, as PNG files in `build/study/plots/` |
+| `python3 scripts/inversion_report.py build/study` | the tables of `reports/inversion.md` in Markdown |
 | `rovit refine STUDY` | the refined grids at the study's refine corner, written into the committed file that the study names, and `build/lib/refinement.txt` |
 | `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
@@ -59,12 +62,31 @@ The analysis of a curve follows the architecture. A natural cubic spline runs th
 | `sweep.csv` | cell, process, supply, temperature and edge, with the mean of both edges as a summary row | `cell`, `process`, `supply_V`, `temperature_C`, `edge`, `delay_ps`, `kind`, `model_range` |
 | `inversion.csv` | cell, process, supply and launch edge | `inversion`, `inversion_point_C`, `minimum_delay_ps`, `span_low_C`, `span_high_C`, `worse_end`, `delay_m40C_ps`, `delay_125C_ps`, `difference_pct` (cold against hot), `resolution_pct` |
 | `resolution.csv` | cell and process | the change of each edge at half the step, and the resolution |
+| `inversion_voltage.csv` | cell, process, launch edge and sign change of g | `sign_change` (`falling`, `rising` or `none`), the bracketing supplies and g there, `inversion_voltage_V`, `uncertainty_mV`, `bracket_mV`, `slope_ps_per_V`, `resolution_pct`, `steps` |
+| `inversion_g.csv` | g value behind the inversion voltage | `supply_V`, both end delays, `g_ps`, `source` (`sweep`, `scan` or `bisection`) |
+| `curve_error.csv` | curve, edge and direct temperature | `spline_ps`, `direct_ps`, `error_pct` (spline against direct), `resolution_pct`, `miss` |
 
 `rovit check-sweep` judges `sweep.csv` and fails on any miss.
 
 - Each point must lie within 0.3% of the quadratic through its three neighbours on one side, on either side where both have three.
 - At equal cell, supply, temperature and edge, the ss delay must exceed the tt delay and the tt delay the ff delay.
 - Two rows, nand3 at tt, 1.20 V, 20 C and at ff, 1.20 V, -40 C, must lie within 0.5% of the hand-written benches `tests/cases/chain_nand3_tt_1p20V_20C.sp` and `tests/cases/chain_nand3_ff_1p20V_m40C.sp`, which use `.temp` and a 4 ps step.
+
+### Inversion voltage
+
+The inversion voltage of a cell, process and launch edge is the supply at which g(V) = d(-40 C, V) - d(125 C, V) is zero. g is read first at every supply of `inversion_supplies` (by default the sweep's supplies), from the sweep's curves where the sweep ran that supply and from a deck at -40 and 125 C where it did not. Each pair of neighbouring supplies where g changes sign is then bisected with new decks at -40 and 125 C, ten steps from the pair, and every open bracket of a round runs in the same pool batch. Bisection supplies are rounded to 10 µV, so the deck holds exactly the supply that the bisection uses. The reported voltage is the linear root of g in the last bracket. Its uncertainty is the larger of that bracket and the resolution of the delays (as a fraction of the mean end delay) over the slope of g across the scan's pair, because the last bracket of 0.12 mV is finer than the delays can resolve. A cell, process and edge without a sign change has a `none` row with g at the first and last supply, and a curve whose g changes sign twice has two rows.
+
+`rovit check-inversion` runs one deck at -40 C and one at 125 C at every reported voltage and fails where |d(-40 C) - d(125 C)| exceeds the resolution times their mean. It also fails where an inversion cell, process or edge has no row.
+
+### Spline against direct runs
+
+For every curve, one deck runs the chain at temperatures that the sweep never ran (`error_temperatures`, by default -35, 5, 45, 85 and 122.5 C, the last inside the half-width interval from 120 to 125 C). `curve_error.csv` holds the spline's value against each direct delay. The sweep prints the worst error per process and names every curve whose spline misses by more than its resolution. This is a finding and gates nothing.
+
+### Plots
+
+`plots/plot_study.py` reads the five CSV files and draws, with matplotlib only, one U-curve figure per cell and process (one colour per supply, rising launches solid and falling launches dashed, inversion points marked), one g(V) figure per cell with each inversion voltage and its uncertainty, and one histogram of spline errors per process with the resolution marked. Points above 125 C are drawn hollow, apart from the curve, in a band labelled an extrapolation of the models. The script fails on a missing, garbled or empty CSV before it draws anything. `scripts/inversion_report.py` turns the same files into the tables of `reports/inversion.md`.
+
+### Planted faults
 
 The planted faults `minus40_as_plus40`, `kelvin` and `ss_ff_swapped` are patches in `tests/faults/` and `[[fault]]` entries of `signoff/rovit.toml`. Each rebuilds `rovit` in the patched copy and reruns the sweep and this check on nand3 at 1.20 V, where only the decks that the patch changes miss the copied cache.
 
