@@ -4,6 +4,9 @@
 .include sg13g2_stdcell.spice
 .param vdd={{vdd}}
 
+* START STATE
+{{nodesets}}
+
 * SUPPLY AND LAUNCH
 Vdd vdd 0 {vdd}
 Vin n0 0 pwl({{launch}})

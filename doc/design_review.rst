@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V6 while the inversion voltage, the spline errors and the plots were. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -229,3 +229,8 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - low
      - The reader of ``inversion_voltage.csv`` rejects it.
      - ``test_inversion_voltage.cpp`` (``GarbledInputFails``)
+   * - V7
+     - The first full run of the spline's direct decks stopped on ``sg13g2_mux2_1`` at ss, 1.65 V: the operating point at -35 C, the deck's first temperature, failed dynamic gmin, true gmin and source stepping ("Transient op failed, timestep too small", trouble at n1). The sweep's own deck of that curve, which starts at -40 C, had converged.
+     - high
+     - Every chain deck sets ``.nodeset`` on n1 to n8 at the rails that the low input implies (alternating for an inverting chain). The failed deck then converged without stepping, and its four other temperatures gave the same delays to the last printed digit as before. No deck is run again with a different hint, and a failed operating point still fails the job.
+     - ``test_chain_deck.cpp``; the full default run named in ``reports/inversion.md``

@@ -158,6 +158,13 @@ ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, co
   }
   runs.pop_back();
 
+  // START STATE
+  // The input starts low, so every chain net starts on a known rail. Without this hint the
+  // operating point of a mux2 chain at ss, 1.65 V, -35 C failed gmin and source stepping.
+  std::string nodesets = ".nodeset";
+  for (int stage = 1; stage <= kStages; ++stage)
+    nodesets += fmt::format(" v(n{})={}", stage, invert && stage % 2 ? voltText(vdd) : "0");
+
   std::string launch = fmt::format("0 0 {} 0 {} {{vdd}} {} {{vdd}} {} 0", timeText(plan.firstLaunch),
                                    timeText(plan.firstLaunch + plan.ramp), timeText(plan.secondLaunch),
                                    timeText(plan.secondLaunch + plan.ramp));
@@ -176,6 +183,7 @@ ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, co
       {"wire_cap", fmt::format("{:.9g}", context.wireCap * header.capacitanceScaleFarads())},
       {"last_connections", connect(chain, "n8", "last")},
       {"temperature_runs", runs},
+      {"nodesets", nodesets},
   };
   deck.text = renderTemplate(context.chainTemplate, fields, "decks/chain.sp");
   return deck;

@@ -190,6 +190,9 @@ TEST(ChainDeck, InvertingChainMeasuresOppositeEdgesAtStageSeven) {
   EXPECT_EQ(deck.expected, (std::vector<std::string>{"delay_rise_t0", "delay_fall_t0", "passed_t0", "delay_rise_t1",
                                                      "delay_fall_t1", "passed_t1"}));
   EXPECT_NE(deck.text.find("set num_threads=1"), std::string::npos);
+  // the input starts low, so odd stages of an inverting chain start high
+  EXPECT_EQ(lineStarting(deck.text, ".nodeset"),
+            ".nodeset v(n1)=1.08 v(n2)=0 v(n3)=1.08 v(n4)=0 v(n5)=1.08 v(n6)=0 v(n7)=1.08 v(n8)=0");
 }
 
 TEST(ChainDeck, EveryTemperatureRunsInOrder) {
@@ -218,6 +221,8 @@ TEST(ChainDeck, NonInvertingChainMeasuresEqualEdges) {
             "meas tran delay_rise_t0 trig v(n2) val=0.6 rise=1 targ v(n7) val=0.6 rise=1");
   EXPECT_EQ(lineStarting(deck.text, "meas tran delay_fall_t0"),
             "meas tran delay_fall_t0 trig v(n2) val=0.6 fall=1 targ v(n7) val=0.6 fall=1");
+  EXPECT_EQ(lineStarting(deck.text, ".nodeset"),
+            ".nodeset v(n1)=0 v(n2)=0 v(n3)=0 v(n4)=0 v(n5)=0 v(n6)=0 v(n7)=0 v(n8)=0");
 }
 
 TEST(ChainDeck, UnequalThresholdsGoToTheirOwnEdges) {
