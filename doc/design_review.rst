@@ -232,5 +232,5 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - V7
      - The first full run of the spline's direct decks stopped on ``sg13g2_mux2_1`` at ss, 1.65 V: the operating point at -35 C, the deck's first temperature, failed dynamic gmin, true gmin and source stepping ("Transient op failed, timestep too small", trouble at n1). The sweep's own deck of that curve, which starts at -40 C, had converged.
      - high
-     - Every chain deck sets ``.nodeset`` on n1 to n8 at the rails that the low input implies (alternating for an inverting chain). The failed deck then converged without stepping, and its four other temperatures gave the same delays to the last printed digit as before. No deck is run again with a different hint, and a failed operating point still fails the job.
+     - Every chain deck sets ``.nodeset`` on n1 to n8 at the rails that the low input implies (alternating for an inverting chain). The failed deck then converged without stepping, and its four other temperatures gave the same delays to the last printed digit as before. Over the full default sweep, every one of the 252 curves kept its kind and worse end, and 3 of the 504 percentages of the curve table moved by 0.01 in the last digit. No deck is run again with a different hint, and a failed operating point still fails the job.
      - ``test_chain_deck.cpp``; the full default run named in ``reports/inversion.md``

@@ -102,7 +102,7 @@ A cell, pin or timing group that misses a bound is left out of the written libra
 
 ## Records
 
-The figures below come from one `.ci/run` on a clean clone at commit b8097bf on 2026-12-20, with an empty `HOME`, pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind. It took 31 min (1859 s) and 57.1 CPU minutes, and ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet. The steps took about 1.5 min for the build and unit tests, 9 min for the sweep sample and its check, 8.5 min for the six libraries on the committed grids, 3.5 min for the own checks of the libraries and 8.3 min for `signoff run`, of which the three sweep faults took 7.9 min. The earlier figure of this machine kind, 22 min 24 s at 7b391c7, held the refinement (13.6 CPU minutes on eight cores at b8097bf) and no sweep. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
+The figures below come from one `.ci/run` on a clean clone at commit d1ad1dd on 2026-12-20, with an empty `HOME`, pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind. It took 41 min (2458 s) and 76.4 CPU minutes (user and system time of the whole run), and ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet. Of that, signoff's three sweep faults took 574 s. The run before the inversion voltage, at b8097bf, took 31 min and 57.1 CPU minutes on the same kind of machine, so the inversion voltage of nand3 (71 chain decks, and 12 more for its direct check), the 12 decks of direct runs against the spline and the plots added about 10 min. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
 
 | what | covered |
 |---|---|
@@ -111,7 +111,7 @@ The figures below come from one `.ci/run` on a clean clone at commit b8097bf on 
 | timing groups | 19 per library: 9 pins without `when` and 10 side states with `when` and `sdf_cond`, all combinational and unate |
 | tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (12x11 to 14x16); pin `capacitance`, `rise_capacitance`, `fall_capacitance`; `max_capacitance` and `max_transition` on outputs |
 | corner points | the six of `signoff/rovit.limits.toml` in CI; 30 in the default study |
-| format | NLDM Liberty, read by OpenSTA and Yosys; sweep and curve CSV |
+| format | NLDM Liberty, read by OpenSTA and Yosys; sweep, curve, inversion voltage and spline error CSV; PNG plots |
 
 ### Sweep of the CI sample
 
@@ -132,7 +132,18 @@ The figures below come from one `.ci/run` on a clean clone at commit b8097bf on 
 
 The resolution was 0.100% for nand3 at every process and 0.100 to 0.134% for xor2. The consistency check passed with its worst point 0.04% off the quadratic through its neighbours (bound 0.3%), 288 corner pairs in order, and both benches within 0.06% (bound 0.5%). Under the planted faults, `minus40_as_plus40` moved the -40 C points 1.15 to 2.24% off the quadratic, `kelvin` put the bench rows 7.2 to 17.1% off, and `ss_ff_swapped` broke all 72 corner pairs by about 17%.
 
-The full sweep of the default study is in `reports/sweep_default.md`, with the run that made it. Every cell falls over the whole range at 0.90 V, no curve inverts from 1.20 V up, and at 1.08 V the cells disagree on the worse end.
+In the same run, the inversion voltage of nand3 was 1.0984 V (rising launch) and 1.1229 V (falling launch) at tt, 1.0966 and 1.1107 V at ss, and 1.0545 and 1.0953 V at ff, each within 0.9 to 2.4 mV. The direct check at these six voltages found |d(-40 C) - d(125 C)| of at most 0.003 ps against bounds of about 1 ps, and the spline of the 24 curves missed the direct runs at -35, 5, 45, 85 and 122.5 C by at most 0.010%.
+
+### Inversion in the default study
+
+`reports/inversion.md` answers the study's question for SG13G2 from one run of `bash scripts/study.sh` at d1ad1dd, and names that run. Its main figures:
+
+- Each of the six cells, at tt, ss and ff and for both launch edges, has exactly one inversion voltage between 0.90 and 1.65 V. Below it -40 C is the worse end, above it 125 C.
+- The inversion voltages lie between 0.977 V (o21ai, falling launch, ff) and 1.185 V (xor2, rising launch, tt), most of them between 1.08 and 1.20 V, with uncertainties of 0.8 to 3.7 mV.
+- At 1.08 V both ends need timing: o21ai is worse at 125 C at every process, and at ff the twelve curves split five to five with two ties. At 0.90 V every curve is worse at -40 C, and from 1.20 V up every curve is worse at 125 C.
+- The temperature spline agreed with 1260 direct runs between the sweep temperatures within 0.041% (median 0.0018%), inside every curve's resolution.
+
+The earlier report of the sweep alone, `reports/sweep_default.md`, holds the table of all 252 curves from a run at 8ebbcff.
 
 ### Libraries
 
