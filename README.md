@@ -13,7 +13,7 @@ The two commands below install the Debian packages they need (with `apt-get`, as
 | `bash scripts/study.sh` | the main job on `study/default.toml`: sweeps the six study cells (tt, ss and ff, seven supplies, 18 temperatures) with its consistency check, the inversion voltage and its direct check, draws the plots into `build/study/plots/` and the report tables into `build/study/inversion_tables.md`, refines the grids into `study/grids/default.toml`, characterises the built cells at the kit's six process and supply pairs and -40, 0, 25, 85 and 125 C (30 libraries) and runs the own checks on every library it writes |
 | `bash scripts/test.sh` | builds and runs the unit tests under `ctest` |
 
-`bash scripts/study.sh study/ci.toml` runs the fixed CI sample instead, and rewrites `study/grids/ci.toml`. `.ci/run` runs the tests, sweeps and characterises `study/ci.toml` on its committed grids, runs the own checks and `signoff run signoff/rovit.toml`, and prints `signoff/pending`.
+`bash scripts/study.sh study/ci.toml` runs the fixed CI sample instead, and rewrites `study/grids/ci.toml`. `.ci/run` runs the tests, sweeps `study/ci.toml` with the inversion voltage of nand3 and its direct check, draws the plots, characterises the sample on its committed grids, runs the own checks and `signoff run signoff/rovit.toml`, and prints `signoff/pending`.
 
 The program needs these tools on PATH: ngspice 45, OpenSTA (`sta`), Yosys, and `signoff`, the machine's sign-off command. `signoff` is the project's sign-off for every Liberty file that CI writes. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the verdict is `SIGNOFF OPEN` at best.
 
