@@ -38,9 +38,11 @@ class Row(dict):
     def fault(self, message):
         fail(f"{self.where}: {message}")
 
-    def check_cell(self):
+    def check_curve(self):
         if not self["cell"]:
             self.fault("empty cell name")
+        self.check_choice("process", PROCESSES)
+        self.check_choice("edge", EDGES)
 
     def check_choice(self, name, allowed):
         if self[name] not in allowed:
@@ -115,9 +117,7 @@ def check_both_edges(rows, key):
 def read_inversion(folder):
     rows = read_table(folder / "inversion.csv", INVERSION_COLUMNS)
     for row in rows:
-        row.check_cell()
-        row.check_choice("process", PROCESSES)
-        row.check_choice("edge", EDGES)
+        row.check_curve()
         row.check_choice("inversion", KINDS)
         row.check_choice("worse_end", [COLD, HOT, TIE])
         row.check_numbers("supply_V", *INVERSION_COLUMNS[5:9], *INVERSION_COLUMNS[10:])
@@ -130,9 +130,7 @@ def read_inversion(folder):
 def read_voltages(folder):
     rows = read_table(folder / "inversion_voltage.csv", VOLTAGE_COLUMNS)
     for row in rows:
-        row.check_cell()
-        row.check_choice("process", PROCESSES)
-        row.check_choice("edge", EDGES)
+        row.check_curve()
         row.check_choice("sign_change", SIGN_CHANGES)
         row.check_numbers("supply_low_V", "supply_high_V", "g_low_ps", "g_high_ps", "resolution_pct")
         if row["supply_low_V"] >= row["supply_high_V"]:
@@ -175,9 +173,7 @@ def read_voltages(folder):
 def read_errors(folder):
     rows = read_table(folder / "curve_error.csv", ERROR_COLUMNS)
     for row in rows:
-        row.check_cell()
-        row.check_choice("process", PROCESSES)
-        row.check_choice("edge", EDGES)
+        row.check_curve()
         row.check_choice("miss", ["yes", "no"])
         row.check_numbers("supply_V", "temperature_C", "spline_ps", "direct_ps", "error_pct", "resolution_pct")
 

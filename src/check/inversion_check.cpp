@@ -61,9 +61,8 @@ int runInversionCheck(const Study& study, const Kit& kit, const PoolOptions& opt
   int misses = 0;
   for (std::size_t i = 0; i < found.size(); ++i) {
     const auto& row = *found[i];
-    bool rise = row.edge == "rise";
-    double cold = (rise ? delays[2 * i][0].rise : delays[2 * i][0].fall) * 1e12;
-    double hot = (rise ? delays[2 * i + 1][0].rise : delays[2 * i + 1][0].fall) * 1e12;
+    double cold = delays[2 * i][0].of(row.edge) * 1e12;
+    double hot = delays[2 * i + 1][0].of(row.edge) * 1e12;
     auto judgement = judgeInversionVoltage(cold, hot, row.resolutionPct);
     if (!judgement.pass) {
       ++misses;

@@ -190,6 +190,12 @@ ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, co
 }
 
 // RESULTS
+double ChainDelays::of(const std::string& edge) const {
+  if (edge == "rise") return rise;
+  if (edge == "fall") return fall;
+  throw Error("unknown launch edge " + edge);
+}
+
 std::vector<ChainDelays> readChainDelays(const ChainCell& chain, const ChainCurve& curve,
                                          const std::map<std::string, double>& values) {
   auto get = [&](const std::string& name, std::size_t k) {

@@ -79,6 +79,7 @@ ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, co
 struct ChainDelays {
   double rise = 0;
   double fall = 0;
+  double of(const std::string& edge) const;   // "rise" or "fall", else Error
 };
 
 // One entry per temperature of the curve. Throws Error when stage 8 has not passed 90% of the

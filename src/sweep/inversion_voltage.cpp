@@ -16,15 +16,11 @@ namespace {
 
 bool near(double a, double b) { return std::fabs(a - b) <= 1e-9; }
 
-const char* const kEdges[] = {"rise", "fall"};
-
-double edgeOf(const ChainDelays& delays, int edge) { return edge == 0 ? delays.rise : delays.fall; }
-
 // One open bracket of one chain, process and edge
 struct Search {
   std::size_t chain;
   std::string process;
-  int edge;
+  std::string edge;
   SignChange scan;
   Bisection bisection;
   EndDelays lowEnds;     // seconds, at the bracket's current ends
@@ -88,23 +84,23 @@ InversionVoltageOutcome runInversionVoltage(Pool& pool, const ChainSetup& setup,
   std::vector<Search> searches;
   for (auto chain : chains)
     for (const auto& process : processes)
-      for (int edge = 0; edge < 2; ++edge) {
+      for (const char* edge : {"rise", "fall"}) {
         const auto& cell = setup.chains[chain].cell->name;
         std::vector<double> g;
         for (std::size_t s = 0; s < supplies.size(); ++s) {
           const auto& at = scanned.at({chain, process, s});
-          double cold = edgeOf(at.cold, edge) * 1e12, hot = edgeOf(at.hot, edge) * 1e12;
+          double cold = at.cold.of(edge) * 1e12, hot = at.hot.of(edge) * 1e12;
           g.push_back(cold - hot);
           bool fromSweep = std::any_of(sweep.supplies.begin(), sweep.supplies.end(),
                                        [&](double v) { return near(v, supplies[s]); });
-          outcome.points.push_back({cell, process, kEdges[edge], supplies[s], cold, hot, fromSweep ? "sweep" : "scan"});
+          outcome.points.push_back({cell, process, edge, supplies[s], cold, hot, fromSweep ? "sweep" : "scan"});
         }
         auto changes = findSignChanges(supplies, g);
         if (changes.empty()) {
           InversionVoltageRow row;
           row.cell = cell;
           row.process = process;
-          row.edge = kEdges[edge];
+          row.edge = edge;
           row.signChange = "none";
           row.supplyLow = supplies.front();
           row.supplyHigh = supplies.back();
@@ -143,22 +139,21 @@ InversionVoltageOutcome runInversionVoltage(Pool& pool, const ChainSetup& setup,
       if (deckOf[i] == SIZE_MAX) continue;
       auto& search = searches[i];
       EndDelays at{results[deckOf[i]][0], results[deckOf[i]][1]};
-      double cold = edgeOf(at.cold, search.edge) * 1e12, hot = edgeOf(at.hot, search.edge) * 1e12;
+      double cold = at.cold.of(search.edge) * 1e12, hot = at.hot.of(search.edge) * 1e12;
       double mid = round[deckOf[i]].curve.vdd;
-      bool lowMoves = (cold - hot > 0) == (search.bisection.gLow() > 0);
       search.bisection.update(mid, cold - hot);
-      (lowMoves ? search.lowEnds : search.highEnds) = at;
-      outcome.points.push_back({setup.chains[search.chain].cell->name, search.process, kEdges[search.edge], mid, cold,
-                                hot, "bisection"});
+      (search.bisection.low() == mid ? search.lowEnds : search.highEnds) = at;
+      outcome.points.push_back({setup.chains[search.chain].cell->name, search.process, search.edge, mid, cold, hot,
+                                "bisection"});
     }
   }
 
   // ROWS
   for (const auto& search : searches) {
-    int edge = search.edge;
-    double mean = (edgeOf(search.lowEnds.cold, edge) + edgeOf(search.lowEnds.hot, edge) +
-                   edgeOf(search.highEnds.cold, edge) + edgeOf(search.highEnds.hot, edge)) / 4 * 1e12;
-    outcome.rows.push_back(inversionVoltageRow(setup.chains[search.chain].cell->name, search.process, kEdges[edge],
+    const auto& edge = search.edge;
+    double mean = (search.lowEnds.cold.of(edge) + search.lowEnds.hot.of(edge) + search.highEnds.cold.of(edge) +
+                   search.highEnds.hot.of(edge)) / 4 * 1e12;
+    outcome.rows.push_back(inversionVoltageRow(setup.chains[search.chain].cell->name, search.process, edge,
                                                search.scan, search.bisection, mean,
                                                resolution.at({search.chain, search.process})));
   }

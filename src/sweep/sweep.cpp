@@ -192,13 +192,9 @@ SweepOutcome runSweep(const Study& study, const Kit& kit, const PoolOptions& opt
     const auto& process = request.curve.process;
     double supply = request.curve.vdd;
     for (const char* edge : {"rise", "fall"}) {
-      bool rise = std::string(edge) == "rise";
       std::vector<double> curve, measured;
-      for (double temp : sweep.temperatures) {
-        auto value = delayOf(c, process, supply, temp, 1);
-        curve.push_back((rise ? value.rise : value.fall) * 1e12);
-      }
-      for (const auto& value : directDelays[i]) measured.push_back((rise ? value.rise : value.fall) * 1e12);
+      for (double temp : sweep.temperatures) curve.push_back(delayOf(c, process, supply, temp, 1).of(edge) * 1e12);
+      for (const auto& value : directDelays[i]) measured.push_back(value.of(edge) * 1e12);
       auto rows = curveErrors(setup.chains[c].cell->name, process, supply, edge, sweep.temperatures, curve,
                               sweep.errorTemperatures, measured, resolution.at({c, process}));
       outcome.errors.insert(outcome.errors.end(), rows.begin(), rows.end());

@@ -292,6 +292,13 @@ TEST(ChainDelays, StageEightPastNinetyPercentAtTheSecondLaunch) {
   EXPECT_NO_THROW(readChainDelays(chain, {"tt", 1.2, {398.15}}, chainValues(1.188)));
 }
 
+TEST(ChainDelays, EdgeByName) {
+  ChainDelays delays{7e-10, 6e-10};
+  EXPECT_DOUBLE_EQ(delays.of("rise"), 7e-10);
+  EXPECT_DOUBLE_EQ(delays.of("fall"), 6e-10);
+  EXPECT_THROW(delays.of("mean"), Error);
+}
+
 TEST(ChainDelays, MissingOrNonPositiveFails) {
   auto chain = nand3Chain();
   auto values = chainValues(1.2);
