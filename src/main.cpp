@@ -139,6 +139,54 @@ int refineCommand(const Common& common) {
   return 0;
 }
 
+// CHARACTERISATION RECORDS
+std::string sideText(const SideState& state) {
+  std::string out;
+  for (const auto& [pin, high] : state.values) out += fmt::format("{}{}={}", out.empty() ? "" : " ", pin, high ? 1 : 0);
+  return out;
+}
+
+std::string formatPinCapacitanceCsv(const CornerModel& model) {
+  std::string out = "cell,pin,edge,state,side,capacitance_pf,output_load_pf\n";
+  for (const auto& cell : model.cells)
+    for (const auto& pin : cell.pins) {
+      out += fmt::format("{},{},rise,{},{},{:.6g},{:.6g}\n", cell.cell.name, pin.pin, pin.riseCapacitanceState.label,
+                         sideText(pin.riseCapacitanceState), pin.riseCapacitance, pin.capacitanceLoad);
+      out += fmt::format("{},{},fall,{},{},{:.6g},{:.6g}\n", cell.cell.name, pin.pin, pin.fallCapacitanceState.label,
+                         sideText(pin.fallCapacitanceState), pin.fallCapacitance, pin.capacitanceLoad);
+    }
+  return out;
+}
+
+std::string formatWaveformCsv(const CornerWaveforms& waves) {
+  std::string out = "slew_ns,edge,driver,load_pf,measured_ns,rounds\n";
+  for (const auto& search : waves.searches)
+    out += fmt::format("{:.6g},{},{},{:.6g},{:.6g},{}\n", search.slew, search.rising ? "rise" : "fall", search.driver,
+                       search.load, search.measured, search.rounds);
+  return out;
+}
+
+// DRIVER WAVEFORMS
+int waveformsCommand(const Common& common) {
+  auto study = loadStudy(common.study);
+  auto kit = openKit(study);
+  fs::path build = common.build;
+  Characterizer characterizer(study, kit, poolOptions(common, kit, "waveforms"), sourceRoot() / "decks");
+  for (const auto& corner : study.corners) {
+    const auto& waves = characterizer.waveforms(corner);
+    writeFileAtomic(build / "lib" / corner.name / "driver_waveforms.csv", formatWaveformCsv(waves));
+    for (const auto& search : waves.searches)
+      std::cerr << fmt::format("{} {} edge of {:.6g} ns: {} into {:.6g} pF gives {:.6g} ns after {} rounds\n",
+                               corner.name, search.rising ? "rising" : "falling", search.slew, search.driver,
+                               search.load, search.measured, search.rounds);
+    for (const auto& entry : waves.density)
+      std::cerr << fmt::format("{} waveform points: sg13g2_inv_1 {} input at {:.6g} ns, {:.6g} pF moves {:+.4f}%\n",
+                               corner.name, entry.edge, entry.slew, entry.load, entry.changePct());
+    waves.requireDensity(corner.name, study.waveformDensityPct);
+  }
+  return 0;
+}
+
 // CHARACTERIZE
 int characterizeCommand(const Common& common) {
   auto study = loadStudy(common.study);
@@ -160,6 +208,13 @@ int characterizeCommand(const Common& common) {
     std::cerr << fmt::format("characterising {}\n", corner.name);
     auto model = characterizer.characterize(corner, grids);
     auto fileName = fmt::format("rovit_{}.lib", corner.name);
+    writeFileAtomic(build / "lib" / corner.name / "pin_capacitance.csv", formatPinCapacitanceCsv(model));
+    const auto& waves = characterizer.waveforms(corner);
+    writeFileAtomic(build / "lib" / corner.name / "driver_waveforms.csv", formatWaveformCsv(waves));
+    for (const auto& entry : waves.density)
+      std::cerr << fmt::format("{} waveform points: sg13g2_inv_1 {} input at {:.6g} ns, {:.6g} pF moves {:+.4f}%\n",
+                               corner.name, entry.edge, entry.slew, entry.load, entry.changePct());
+    waves.requireDensity(corner.name, study.waveformDensityPct);
     WriteOptions full;
     full.applyExclusions = false;
     full.generator = "rovit characterize " + common.study;
@@ -259,6 +314,10 @@ int main(int argc, char** argv) {
   auto* characterizeApp = app.add_subcommand("characterize", "NLDM Liberty for every corner point of a study");
   addCommon(characterizeApp, characterize);
 
+  Common waveforms;
+  auto* waveformsApp = app.add_subcommand("waveforms", "driver waveforms of every corner point of a study");
+  addCommon(waveformsApp, waveforms);
+
   Common unseen;
   unsigned seed = kDefaultUnseenSeed;
   auto* unseenApp = app.add_subcommand("check-unseen", "written tables against direct runs between grid points");
@@ -296,6 +355,7 @@ int main(int argc, char** argv) {
   try {
     if (refineApp->parsed()) return refineCommand(refine);
     if (characterizeApp->parsed()) return characterizeCommand(characterize);
+    if (waveformsApp->parsed()) return waveformsCommand(waveforms);
     if (unseenApp->parsed()) {
       auto study = loadStudy(unseen.study);
       auto kit = openKit(study);

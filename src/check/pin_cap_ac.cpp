@@ -98,7 +98,7 @@ int runPinCapCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
   if (!failures.empty()) throw Error("small-signal capacitance runs failed:\n" + failures);
 
   // charge over swing, as the library holds it
-  auto swing = characterizer.pinCapacitances(corner, cell, grid);
+  auto swing = characterizer.pinCapacitances(corner, cell);
   int misses = 0;
   std::string report = fmt::format("# rovit check-pincap {}\n", study.file.string());
   for (std::size_t s = 0; s < pin->states.size(); ++s) {

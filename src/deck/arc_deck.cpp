@@ -27,7 +27,7 @@ double processFactor(const std::string& process) {
   return 0.55;
 }
 
-std::string seconds(double value) { return fmt::format("{:.6g}", value); }
+std::string seconds(double value) { return fmt::format("{:.12g}", value); }
 
 double thresholdVolts(const DeckContext& context, double percent) { return context.corner.vdd * percent / 100; }
 
@@ -64,30 +64,61 @@ std::string sideSources(const SideState& state) {
   return out.substr(0, out.size() - 1);
 }
 
-EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double load, int attempt) {
+double InputEdges::duration() const {
+  if (rise.empty() || fall.empty()) throw Error("input edges without points");
+  return std::max(rise.back(), fall.back());
+}
+
+InputEdges inputEdgesAt(const DriverWaveforms& waveforms, double slew, const LibertyHeader& header) {
+  if (waveforms.rise.shares != waveforms.fall.shares) throw Error("rising and falling driver waveforms differ in shares");
+  InputEdges edges;
+  edges.shares = waveforms.rise.shares;
+  double scale = header.timeScaleSeconds();
+  for (double time : waveforms.rise.at(slew)) edges.rise.push_back(time * scale);
+  for (double time : waveforms.fall.at(slew)) edges.fall.push_back(time * scale);
+  return edges;
+}
+
+std::string inputPwl(const InputEdges& edges, double firstStart, double secondStart, double vdd) {
+  if (edges.rise.size() != edges.shares.size() || edges.fall.size() != edges.shares.size())
+    throw Error("input edges need one time per share");
+  if (!(firstStart > 0) || !(firstStart + edges.rise.back() < secondStart))
+    throw Error("input edges overlap");
+  std::string out = "0 0";
+  for (std::size_t k = 0; k < edges.shares.size(); ++k)
+    out += fmt::format(" {} {}", seconds(firstStart + edges.rise[k]), seconds(vdd * edges.shares[k]));
+  for (std::size_t k = 0; k < edges.shares.size(); ++k)
+    out += fmt::format(" {} {}", seconds(secondStart + edges.fall[k]), seconds(vdd * (1 - edges.shares[k])));
+  return out;
+}
+
+EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double edgeFull, double load,
+                   int attempt) {
   const auto& header = context.header;
   double span = (header.slewUpperRise - header.slewLowerRise) / 100;
   double fallSpan = (header.slewUpperFall - header.slewLowerFall) / 100;
   if (std::fabs(span - fallSpan) > 1e-9)
-    throw Error("rise and fall slew thresholds differ; a single straight ramp cannot meet both");
+    throw Error("rise and fall slew thresholds differ; one input edge per slew cannot meet both");
+  if (!(edgeFull > 0)) throw Error("input edge without a duration");
 
   EdgePlan plan;
   double thresholdTime = slew * header.timeScaleSeconds() * header.slewDerate;
-  plan.rampFull = thresholdTime / span;
+  double rampEquivalent = thresholdTime / span;
+  plan.edgeFull = edgeFull;
 
   double supplyFactor = std::pow(1.2 / context.corner.vdd, 2);
   double tau = kDriveOhms * supplyFactor * processFactor(context.corner.process) / cell.drive *
                (load * header.capacitanceScaleFarads() + kSelfLoadFarads);
-  double window = (plan.rampFull + kSettleTaus * tau + kLeadSeconds) * std::pow(2.0, attempt);
+  double window = (plan.edgeFull + kSettleTaus * tau + kLeadSeconds) * std::pow(2.0, attempt);
 
   plan.firstStart = kLeadSeconds;
   plan.secondStart = plan.firstStart + window;
   plan.settled = plan.secondStart + window;
   // The OSDI devices give no truncation-error estimate, so the maximum step alone sets the
-  // accuracy. A thirtieth of the output's time scale, and a quarter of the input ramp, keep
-  // delays and slews within 0.35% of a run at a quarter of the step.
-  double outputTime = tau + plan.rampFull / 10;
-  plan.maxStep = std::clamp(std::min(outputTime / 30, plan.rampFull / 4), 0.25e-12, 20e-12);
+  // accuracy. A thirtieth of the output's time scale, and a quarter of the straight ramp of
+  // the same slew, keep delays and slews within 0.35% of a run at a quarter of the step.
+  double outputTime = tau + rampEquivalent / 10;
+  plan.maxStep = std::clamp(std::min(outputTime / 30, rampEquivalent / 4), 0.25e-12, 20e-12);
 
   // A stop time on an exact multiple of the step can end in a step of 1e-24 s and a
   // "timestep too small" abort, so the stop lies half a step off the multiples.
@@ -120,13 +151,11 @@ ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request) 
   ArcDeck deck;
   std::string steps;
   for (std::size_t k = 0; k < request.loads.size(); ++k) {
-    EdgePlan plan = planEdges(context, cell, request.slew, request.loads[k], request.attempt);
+    EdgePlan plan = planEdges(context, cell, request.slew, request.edges.duration(), request.loads[k], request.attempt);
     double capacitance = request.loads[k] * header.capacitanceScaleFarads();
     steps += fmt::format("* load {} pF\n", fmt::format("{:.6g}", request.loads[k]));
     steps += fmt::format("alter cload {}\n", seconds(capacitance));
-    steps += fmt::format("alter @vin[pwl] = [ 0 0 {} 0 {} {} {} {} {} 0 ]\n", seconds(plan.firstStart),
-                         seconds(plan.firstStart + plan.rampFull), vdd, seconds(plan.secondStart), vdd,
-                         seconds(plan.secondStart + plan.rampFull));
+    steps += fmt::format("alter @vin[pwl] = [ {} ]\n", inputPwl(request.edges, plan.firstStart, plan.secondStart, vdd));
     steps += fmt::format("tran {} {} 0 {}\n", seconds(plan.maxStep), seconds(plan.stop), seconds(plan.maxStep));
 
     // input rise
@@ -245,18 +274,17 @@ bool settleLimited(const std::vector<std::string>& problems) {
 ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& request) {
   if (!request.cell) throw Error("pin capacitance deck without a cell");
   const auto& cell = *request.cell;
-  EdgePlan plan = planEdges(context, cell, request.slew, request.load, request.attempt);
+  EdgePlan plan = planEdges(context, cell, request.slew, request.edges.duration(), request.load, request.attempt);
   double vdd = context.corner.vdd;
   double capacitance = request.load * context.header.capacitanceScaleFarads();
 
-  // integration windows start before each edge and end at the next
-  double riseFrom = plan.firstStart / 2;
-  double riseTo = plan.secondStart;
-  double fallFrom = plan.secondStart - plan.firstStart / 2;
-  double fallTo = plan.settled;
-  std::string ramp = fmt::format("0 0 {} 0 {} {} {} {} {} 0", seconds(plan.firstStart),
-                                 seconds(plan.firstStart + plan.rampFull), vdd, seconds(plan.secondStart), vdd,
-                                 seconds(plan.secondStart + plan.rampFull));
+  // Each window holds its input edge and no more, because the Miller charge that flows while
+  // the output still moves does not load the driver during the driver's own transition.
+  double riseFrom = plan.firstStart;
+  double riseTo = plan.firstStart + request.edges.rise.back();
+  double fallFrom = plan.secondStart;
+  double fallTo = plan.secondStart + request.edges.fall.back();
+  std::string ramp = inputPwl(request.edges, plan.firstStart, plan.secondStart, vdd);
 
   std::map<std::string, std::string> fields{
       {"cell", cell.name},
@@ -280,6 +308,8 @@ ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& req
       {"rise_to", seconds(riseTo)},
       {"fall_from", seconds(fallFrom)},
       {"fall_to", seconds(fallTo)},
+      {"rise_settled", seconds(plan.secondStart)},
+      {"fall_settled", seconds(plan.settled)},
   };
   ArcDeck deck;
   deck.text = renderTemplate(context.pinCapTemplate, fields, "decks/pin_cap.sp");

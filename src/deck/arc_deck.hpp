@@ -6,6 +6,7 @@
 
 #include "kit/liberty_header.hpp"
 #include "liberty/arcs.hpp"
+#include "liberty/waveform.hpp"
 #include "study/study.hpp"
 
 namespace rovit {
@@ -18,7 +19,19 @@ struct DeckContext {
   std::string ngspiceVersion;    // first line of ngspice -v that names the version
   std::string arcTemplate;       // text of decks/arc.sp
   std::string pinCapTemplate;    // text of decks/pin_cap.sp
+  std::string waveformTemplate;  // text of decks/waveform.sp
 };
+
+// Input edges of one slew, in seconds from the start of each edge, at each share of the swing
+struct InputEdges {
+  std::vector<double> shares;
+  std::vector<double> rise;
+  std::vector<double> fall;
+  double duration() const;       // the longer of the two edges
+};
+
+// Liberty's interpolation of a library's driver waveforms at a slew (library units)
+InputEdges inputEdgesAt(const DriverWaveforms& waveforms, double slew, const LibertyHeader& header);
 
 // One pin, one side state, one input slew, every load in a .control loop
 struct ArcDeckRequest {
@@ -28,6 +41,7 @@ struct ArcDeckRequest {
   SideState state;
   double slew = 0;                  // library units (ns), as index_1 holds it
   std::vector<double> loads;        // library units (pF)
+  InputEdges edges;                 // the driver waveform at this slew
   int attempt = 0;                  // settle windows are doubled this many times
 };
 
@@ -46,7 +60,7 @@ struct ArcPoint {
 
 // Input edge timing of one load step, in seconds
 struct EdgePlan {
-  double rampFull = 0;     // rail to rail
+  double edgeFull = 0;     // rail to rail, the longer input edge
   double firstStart = 0;
   double secondStart = 0;
   double settled = 0;      // where the output must have reached its rail again
@@ -54,7 +68,11 @@ struct EdgePlan {
   double maxStep = 0;
 };
 
-EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double load, int attempt);
+EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double edgeFull, double load,
+                   int attempt);
+
+// PWL points of a rising input edge at firstStart and a falling one at secondStart
+std::string inputPwl(const InputEdges& edges, double firstStart, double secondStart, double vdd);
 
 ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request);
 
@@ -76,6 +94,7 @@ struct PinCapDeckRequest {
   SideState state;
   double slew = 0;       // library units
   double load = 0;       // library units
+  InputEdges edges;
   int attempt = 0;
 };
 

@@ -12,6 +12,9 @@
 #include "common/error.hpp"
 #include "common/sha256.hpp"
 #include "common/text.hpp"
+#include "analysis/secant.hpp"
+#include "analysis/extremes.hpp"
+#include "deck/waveform_deck.hpp"
 #include "pool/retry.hpp"
 
 namespace rovit {
@@ -19,6 +22,15 @@ namespace rovit {
 namespace {
 
 const std::array<const char*, 4> kTableNames{"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+// Reference drivers, weakest first; a stronger one is taken only where the weaker cannot make
+// an edge as fast as the slew asks
+const std::array<const char*, 4> kDrivers{"sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8"};
+constexpr int kWaveformRounds = 8;
+constexpr double kWaveformTolerance = 0.005;   // of the target slew; the edge is then stretched onto it
+constexpr double kLeastLoad = 1e-5;            // pF
+constexpr double kMostLoad = 20;               // pF
+constexpr double kLoadPerSlew = 0.12;          // pF per ns, a first guess for sg13g2_inv_1
 
 std::string memoKey(const std::string& corner, const std::string& cell, const std::string& pin,
                     const std::string& state, double slew, double load) {
@@ -51,6 +63,23 @@ Table emptyTable(const Grid& grid) {
 
 }  // namespace
 
+PinCapGreatest greatestOverStates(const std::vector<SideState>& states,
+                                  const std::map<std::string, PinCapacitance>& perState) {
+  std::vector<double> rises, falls;
+  for (const auto& state : states) {
+    auto found = perState.find(state.label);
+    if (found == perState.end()) throw Error("no pin capacitance for side state " + state.label);
+    rises.push_back(found->second.rise);
+    falls.push_back(found->second.fall);
+  }
+  PinCapGreatest out;
+  out.riseState = states[argmax(rises)].label;
+  out.fallState = states[argmax(falls)].label;
+  out.value.rise = rises[argmax(rises)];
+  out.value.fall = falls[argmax(falls)];
+  return out;
+}
+
 std::string tableKey(const std::string& pin, const std::string& stateLabel, const std::string& table) {
   return pin + "/" + stateLabel + "/" + table;
 }
@@ -77,6 +106,7 @@ Characterizer::Characterizer(const Study& study, const Kit& kit, PoolOptions poo
   version_ = ngspiceVersion(poolOptions.ngspice);
   arcTemplate_ = readFile(decks / "arc.sp");
   pinCapTemplate_ = readFile(decks / "pin_cap.sp");
+  waveformTemplate_ = readFile(decks / "waveform.sp");
 
   for (const auto& corner : study.corners) kit.requireSection("mos_" + corner.process);
   for (const auto& cell : study.cells) {
@@ -110,6 +140,7 @@ const DeckContext& Characterizer::context(const Corner& corner) {
   context.ngspiceVersion = version_;
   context.arcTemplate = arcTemplate_;
   context.pinCapTemplate = pinCapTemplate_;
+  context.waveformTemplate = waveformTemplate_;
   return contexts_.emplace(corner.name, context).first->second;
 }
 
@@ -143,6 +174,7 @@ void Characterizer::runWithLongerWindows(std::size_t count, const std::function<
 // SIMULATION
 std::vector<ArcPoint> Characterizer::simulate(const Corner& corner, const std::vector<PointRequest>& points) {
   const auto& deckContext = context(corner);
+  const auto& waves = waveforms(corner);
 
   // one deck per cell, pin, side state and slew, over the loads not yet known
   std::vector<ArcDeckRequest> groups;
@@ -170,6 +202,7 @@ std::vector<ArcPoint> Characterizer::simulate(const Corner& corner, const std::v
   auto build = [&](std::size_t index, int attempt) {
     auto& request = groups[index];
     request.attempt = attempt;
+    if (request.edges.shares.empty()) request.edges = inputEdgesAt(waves.waveforms, request.slew, header_);
     auto deck = buildArcDeck(deckContext, request);
     return Job{fmt::format("{} {} {} {} slew {:.6g} attempt {}", corner.name, request.cell->name, request.pin,
                            request.state.label, request.slew, attempt),
@@ -260,7 +293,9 @@ std::map<std::string, CellRefinement> Characterizer::refine() {
 }
 
 std::string Characterizer::refinementDigest(const std::map<std::string, Grid>& grids) {
-  const auto& deckContext = context(study_.corner(study_.refineCorner));
+  const auto& refineCorner = study_.corner(study_.refineCorner);
+  const auto& deckContext = context(refineCorner);
+  const auto& waves = waveforms(refineCorner);
   std::string decks;
   for (const auto& cell : study_.cells) {
     auto found = grids.find(cell.name);
@@ -275,6 +310,7 @@ std::string Characterizer::refinementDigest(const std::map<std::string, Grid>& g
           request.state = state;
           request.slew = slew;
           request.loads = found->second.loads;
+          request.edges = inputEdgesAt(waves.waveforms, slew, header_);
           decks += buildArcDeck(deckContext, request).text;
         }
   }
@@ -282,10 +318,10 @@ std::string Characterizer::refinementDigest(const std::map<std::string, Grid>& g
 }
 
 // PIN CAPACITANCE
-std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitances(const Corner& corner,
-                                                                                const StudyCell& cell,
-                                                                                const Grid& grid) {
+std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitancesAt(
+    const Corner& corner, const StudyCell& cell, const std::map<std::string, double>& loads) {
   const auto& deckContext = context(corner);
+  auto edges = inputEdgesAt(waveforms(corner).waveforms, study_.pinCapSlew, header_);
   std::vector<PinCapDeckRequest> entries;
   for (const auto& pin : arcs(cell.name))
     for (const auto& state : pin.states) {
@@ -294,8 +330,9 @@ std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitance
       entry.ports = ports(cell.name);
       entry.pin = pin.pin;
       entry.state = state;
-      entry.slew = grid.slews.front();
-      entry.load = grid.loads.front();
+      entry.slew = study_.pinCapSlew;
+      entry.load = loads.at(pin.pin);
+      entry.edges = edges;
       entries.push_back(entry);
     }
 
@@ -310,14 +347,255 @@ std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitance
   };
   auto read = [&](std::size_t index, const JobResult& result) {
     const auto& request = entries[index];
-    auto measured = readPinCap(deckContext, request, result.values);
-    auto& total = out[request.pin];
-    total.perState[request.state.label] = measured;
-    total.greatest.rise = std::max(total.greatest.rise, measured.rise);
-    total.greatest.fall = std::max(total.greatest.fall, measured.fall);
+    out[request.pin].perState[request.state.label] = readPinCap(deckContext, request, result.values);
   };
   runWithLongerWindows(entries.size(), build, read, "pin capacitance simulations");
+
+  for (const auto& pin : arcs(cell.name)) {
+    auto& result = out.at(pin.pin);
+    result.load = loads.at(pin.pin);
+    auto greatest = greatestOverStates(pin.states, result.perState);
+    result.greatest = greatest.value;
+    result.riseState = greatest.riseState;
+    result.fallState = greatest.fallState;
+  }
   return out;
+}
+
+// The output is loaded like a fanout of four: the chain's wire and four copies of the pin
+// itself. The pin's own value comes from a first pass with the wire alone, because the Miller
+// charge within the input edge depends only weakly on the load.
+std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitances(const Corner& corner,
+                                                                                const StudyCell& cell) {
+  if (!study_.sweep) throw Error("the pin capacitance load needs the chain's wire load and fanout of [sweep]");
+  const auto& sweep = *study_.sweep;
+  const auto& model = header_.wireLoad(sweep.wireLoad);
+  double wire = model.capacitance * model.lengthAt(sweep.fanout);
+  std::map<std::string, double> loads;
+  for (const auto& pin : arcs(cell.name)) loads[pin.pin] = wire;
+  auto first = pinCapacitancesAt(corner, cell, loads);
+  for (const auto& pin : arcs(cell.name)) {
+    const auto& greatest = first.at(pin.pin).greatest;
+    loads[pin.pin] = wire + sweep.fanout * std::max(greatest.rise, greatest.fall);
+  }
+  return pinCapacitancesAt(corner, cell, loads);
+}
+
+// DRIVER WAVEFORMS
+void CornerWaveforms::requireDensity(const std::string& corner, double limitPct) const {
+  if (density.empty()) throw Error(corner + ": the waveform point-density check did not run");
+  std::vector<double> changes;
+  for (const auto& entry : density) changes.push_back(std::fabs(entry.changePct()));
+  const auto& worst = density[argmax(changes)];
+  if (std::fabs(worst.changePct()) > limitPct)
+    throw Error(fmt::format("{}: the written driver waveform points move an sg13g2_inv_1 delay by {:+.3f}% at {:.6g} ns, "
+                            "{:.6g} pF, {} input, above {:g}%",
+                            corner, worst.changePct(), worst.slew, worst.load, worst.edge, limitPct));
+}
+
+std::vector<double> Characterizer::waveformSlews() const {
+  std::vector<double> slews;
+  for (const auto& cell : study_.cells)
+    if (cell.characterize) slews = mergeAscending(slews, startGrid(cell).slews);
+  if (slews.size() < 2) throw Error("the driver waveforms need two slews");
+  return slews;
+}
+
+void Characterizer::presetWaveforms(const std::string& corner, const CornerWaveforms& waveforms) {
+  waveforms.waveforms.rise.validate();
+  waveforms.waveforms.fall.validate();
+  waveforms_[corner] = waveforms;
+}
+
+const CornerWaveforms& Characterizer::waveforms(const Corner& corner) {
+  auto found = waveforms_.find(corner.name);
+  if (found != waveforms_.end()) return found->second;
+  const auto& deckContext = context(corner);
+  auto slews = waveformSlews();
+
+  struct Search {
+    double slew = 0;
+    bool rising = false;
+    std::size_t driver = 0;
+    std::vector<SearchPoint> points;
+    bool done = false;
+    double load = 0;
+    double measured = 0;
+    NormalizedEdge edge;
+    int rounds = 0;
+  };
+  std::vector<Search> searches;
+  for (double slew : slews)
+    for (bool rising : {true, false}) {
+      Search search;
+      search.slew = slew;
+      search.rising = rising;
+      searches.push_back(search);
+    }
+
+  // SEARCH ROUNDS
+  // Each round holds one deck per slew and driver, with a driver copy for every edge still open.
+  for (int round = 0; round < kWaveformRounds; ++round) {
+    std::vector<WaveformDeckRequest> requests;
+    std::vector<std::vector<std::size_t>> owners;   // search of each copy
+    std::map<std::pair<double, std::size_t>, std::size_t> deckOf;
+    for (std::size_t s = 0; s < searches.size(); ++s) {
+      auto& search = searches[s];
+      if (search.done) continue;
+      std::vector<double> loads;
+      if (search.points.size() < 2) {
+        double guess = std::max(kLeastLoad, kLoadPerSlew * search.slew);
+        loads = {guess, 2 * guess + 0.002};
+      } else {
+        loads = {nextSecantGuess(search.points, search.slew, kLeastLoad, kMostLoad)};
+      }
+      auto key = std::make_pair(search.slew, search.driver);
+      auto at = deckOf.find(key);
+      if (at == deckOf.end()) {
+        WaveformDeckRequest request;
+        request.driver = kDrivers[search.driver];
+        kit_.requireCell(request.driver);
+        request.ports = kit_.ports(request.driver);
+        request.slew = search.slew;
+        at = deckOf.emplace(key, requests.size()).first;
+        requests.push_back(request);
+        owners.emplace_back();
+      }
+      for (double load : loads) {
+        requests[at->second].copies.push_back({search.rising, load});
+        owners[at->second].push_back(s);
+      }
+    }
+    if (requests.empty()) break;
+
+    std::vector<std::vector<std::pair<double, NormalizedEdge>>> seen(searches.size());
+    auto build = [&](std::size_t index, int attempt) {
+      auto& request = requests[index];
+      request.attempt = attempt;
+      auto deck = buildWaveformDeck(deckContext, request);
+      return Job{fmt::format("{} driver waveform {} slew {:.6g} round {} attempt {}", corner.name, request.driver,
+                             request.slew, round, attempt),
+                 deck.text, deck.expected, ""};
+    };
+    auto read = [&](std::size_t index, const JobResult& result) {
+      const auto& request = requests[index];
+      std::vector<std::pair<std::size_t, std::pair<double, NormalizedEdge>>> edges;
+      for (std::size_t c = 0; c < request.copies.size(); ++c)
+        edges.push_back({owners[index][c], {request.copies[c].load, readWaveformCopy(deckContext, request, c, result.values)}});
+      for (auto& [owner, edge] : edges) seen[owner].push_back(edge);
+    };
+    runWithLongerWindows(requests.size(), build, read, "driver waveform simulations");
+
+    double toLibrary = 1.0 / (header_.timeScaleSeconds() * header_.slewDerate);
+    for (std::size_t s = 0; s < searches.size(); ++s) {
+      auto& search = searches[s];
+      if (search.done || seen[s].empty()) continue;
+      ++search.rounds;
+      for (auto& [load, edge] : seen[s]) {
+        double measured = thresholdTime(edge) * toLibrary;
+        search.points.push_back({load, measured});
+        if (!search.done && withinRelative(measured, search.slew, kWaveformTolerance)) {
+          search.done = true;
+          search.load = load;
+          search.measured = measured;
+          search.edge = edge;
+        }
+      }
+      // too slow even at the least load: the next stronger inverter
+      if (!search.done && search.points.size() >= 2) {
+        auto next = nextSecantGuess(search.points, search.slew, kLeastLoad, kMostLoad);
+        bool floor = next == kLeastLoad;
+        bool seenFloor = false;
+        for (const auto& point : search.points)
+          if (point.x == kLeastLoad && point.y > search.slew) seenFloor = true;
+        if (floor && seenFloor) {
+          if (search.driver + 1 >= kDrivers.size())
+            throw Error(fmt::format("{}: no kit inverter makes an edge as fast as {:.6g} ns", corner.name, search.slew));
+          ++search.driver;
+          search.points.clear();
+        }
+      }
+    }
+  }
+  for (const auto& search : searches)
+    if (!search.done)
+      throw Error(fmt::format("{}: the {} driver edge of {:.6g} ns was not found in {} rounds", corner.name,
+                              search.rising ? "rising" : "falling", search.slew, kWaveformRounds));
+
+  // TABLES
+  CornerWaveforms out;
+  const auto& written = waveformShares();
+  std::map<std::pair<double, bool>, NormalizedEdge> fineEdges;
+  for (bool rising : {true, false}) {
+    auto& table = rising ? out.waveforms.rise : out.waveforms.fall;
+    table.name = rising ? "driver_rise" : "driver_fall";
+    table.slews = slews;
+    table.shares = written;
+  }
+  for (const auto& search : searches) {
+    auto scaled = scaledToSlew(search.edge, search.slew * header_.timeScaleSeconds() * header_.slewDerate);
+    fineEdges[{search.slew, search.rising}] = scaled;
+    std::vector<double> row;
+    for (double share : written) row.push_back(scaled.at(share) / header_.timeScaleSeconds());
+    (search.rising ? out.waveforms.rise : out.waveforms.fall).times.push_back(row);
+    out.searches.push_back({search.slew, search.rising, kDrivers[search.driver], search.load, search.measured, search.rounds});
+  }
+  out.waveforms.rise.validate();
+  out.waveforms.fall.validate();
+
+  // POINT DENSITY
+  // An inverter driven by the written points and by every measured share, at the fastest and the
+  // slowest slew and the least and greatest load of its start grid
+  const StudyCell* probe = nullptr;
+  for (const auto& cell : study_.cells)
+    if (cell.characterize && cell.name == "sg13g2_inv_1") probe = &cell;
+  if (!probe) throw Error("the waveform point-density check drives sg13g2_inv_1, which the study does not characterise");
+  auto probeGrid = startGrid(*probe);
+  const auto& probeArcs = arcs(probe->name).front();
+  std::vector<ArcDeckRequest> pairs;
+  for (double slew : {slews.front(), slews.back()})
+    for (bool fine : {false, true}) {
+      ArcDeckRequest request;
+      request.cell = probe;
+      request.ports = ports(probe->name);
+      request.pin = probeArcs.pin;
+      request.state = probeArcs.states.front();
+      request.slew = slew;
+      request.loads = {probeGrid.loads.front(), probeGrid.loads.back()};
+      if (fine) {
+        const auto& rise = fineEdges.at({slew, true});
+        const auto& fall = fineEdges.at({slew, false});
+        request.edges.shares = rise.shares;
+        request.edges.rise = rise.times;
+        request.edges.fall = fall.times;
+      } else {
+        request.edges = inputEdgesAt(out.waveforms, slew, header_);
+      }
+      pairs.push_back(request);
+    }
+  std::vector<std::vector<ArcPoint>> delays(pairs.size());
+  auto build = [&](std::size_t index, int attempt) {
+    auto& request = pairs[index];
+    request.attempt = attempt;
+    auto deck = buildArcDeck(deckContext, request);
+    return Job{fmt::format("{} waveform point density slew {:.6g} {} attempt {}", corner.name, request.slew,
+                           index % 2 ? "fine" : "written", attempt),
+               deck.text, deck.expected, ""};
+  };
+  auto read = [&](std::size_t index, const JobResult& result) {
+    std::vector<ArcPoint> points;
+    for (std::size_t k = 0; k < pairs[index].loads.size(); ++k)
+      points.push_back(readArcPoint(deckContext, pairs[index], k, result.values));
+    delays[index] = points;
+  };
+  runWithLongerWindows(pairs.size(), build, read, "waveform point-density simulations");
+  for (std::size_t p = 0; p + 1 < pairs.size(); p += 2)
+    for (std::size_t k = 0; k < pairs[p].loads.size(); ++k) {
+      // sg13g2_inv_1 inverts: its output falls on the rising input edge
+      out.density.push_back({pairs[p].slew, pairs[p].loads[k], "rise", delays[p][k].cellFall, delays[p + 1][k].cellFall});
+      out.density.push_back({pairs[p].slew, pairs[p].loads[k], "fall", delays[p][k].cellRise, delays[p + 1][k].cellRise});
+    }
+  return waveforms_.emplace(corner.name, out).first->second;
 }
 
 // CHARACTERISATION
@@ -341,9 +619,8 @@ CornerModel Characterizer::characterize(const Corner& corner, const std::map<std
     cellModel.cell = cell;
     cellModel.area = kit_.area(cell.name);
     cellModel.grid = grid;
-    cellModel.maxCapacitance = grid.loads.back();
     cellModel.maxTransition = grid.slews.back();
-    auto capacitances = pinCapacitances(corner, cell, grid);
+    auto capacitances = pinCapacitances(corner, cell);
 
     for (const auto& pin : arcs(cell.name)) {
       PinModel pinModel;
@@ -365,12 +642,20 @@ CornerModel Characterizer::characterize(const Corner& corner, const std::map<std
         pinModel.states.push_back(stateModel);
       }
       pinModel.slowest = slowestOf(pinModel.states);
-      pinModel.riseCapacitance = capacitances.at(pin.pin).greatest.rise;
-      pinModel.fallCapacitance = capacitances.at(pin.pin).greatest.fall;
+      const auto& capacitance = capacitances.at(pin.pin);
+      pinModel.riseCapacitance = capacitance.greatest.rise;
+      pinModel.fallCapacitance = capacitance.greatest.fall;
+      for (const auto& state : pin.states) {
+        if (state.label == capacitance.riseState) pinModel.riseCapacitanceState = state;
+        if (state.label == capacitance.fallState) pinModel.fallCapacitanceState = state;
+      }
+      pinModel.capacitanceLoad = capacitance.load;
       cellModel.pins.push_back(pinModel);
     }
+    cellModel.maxCapacitance = maxCapacitanceOf(cellModel);
     model.cells.push_back(cellModel);
   }
+  model.waveforms = waveforms(corner).waveforms;
   return model;
 }
 

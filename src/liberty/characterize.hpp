@@ -24,6 +24,34 @@ struct PointRequest {
   double load = 0;
 };
 
+// How one edge of one slew of the driver waveform was found
+struct WaveformSearch {
+  double slew = 0;          // library units
+  bool rising = false;
+  std::string driver;       // the kit inverter that reached it
+  double load = 0;          // pF
+  double measured = 0;      // 20-80% time of the normalised edge at that load, library units
+  int rounds = 0;
+};
+
+// Delay of an inverter driven by a written waveform against the same edge at every measured share
+struct WaveformDensity {
+  double slew = 0;
+  double load = 0;
+  std::string edge;         // input edge, rise or fall
+  double written = 0;       // delay, library units
+  double fine = 0;
+  double changePct() const { return (written - fine) / fine * 100; }
+};
+
+struct CornerWaveforms {
+  DriverWaveforms waveforms;
+  std::vector<WaveformSearch> searches;
+  std::vector<WaveformDensity> density;
+  // Error naming the largest change where any exceeds limitPct
+  void requireDensity(const std::string& corner, double limitPct) const;
+};
+
 struct CellRefinement {
   Grid start;
   Grid grid;
@@ -48,12 +76,22 @@ class Characterizer {
   // Direct runs at any points; memoised for the life of the object
   std::vector<ArcPoint> simulate(const Corner& corner, const std::vector<PointRequest>& points);
 
-  // Charge over swing of every side state of every input pin, with the greatest of each edge
+  // Driver waveforms of a corner at the slews of the start grids, with the record of their load
+  // searches and the point-density check; run once per corner and kept
+  const CornerWaveforms& waveforms(const Corner& corner);
+  // Waveforms found earlier, used at that corner instead of a new search
+  void presetWaveforms(const std::string& corner, const CornerWaveforms& waveforms);
+
+  // Charge over swing within the input edge of every side state of every input pin, with the
+  // greatest of each edge and the state that gave it
   struct PinCapResult {
     PinCapacitance greatest;
+    std::string riseState;
+    std::string fallState;
+    double load = 0;                                  // the fanout-of-four load, pF
     std::map<std::string, PinCapacitance> perState;   // by side-state label
   };
-  std::map<std::string, PinCapResult> pinCapacitances(const Corner& corner, const StudyCell& cell, const Grid& grid);
+  std::map<std::string, PinCapResult> pinCapacitances(const Corner& corner, const StudyCell& cell);
 
   const DeckContext& context(const Corner& corner);
   const std::vector<PinArcs>& arcs(const std::string& cell);
@@ -64,6 +102,9 @@ class Characterizer {
 
  private:
   Grid startGrid(const StudyCell& cell) const;
+  std::vector<double> waveformSlews() const;
+  std::map<std::string, PinCapResult> pinCapacitancesAt(const Corner& corner, const StudyCell& cell,
+                                                        const std::map<std::string, double>& loads);
 
   // Runs count decks; a deck that fails only by settling is built again with the next attempt
   // number (doubled windows) up to the study's limit. read throws Error on a result it cannot use.
@@ -78,11 +119,23 @@ class Characterizer {
   std::string version_;
   std::string arcTemplate_;
   std::string pinCapTemplate_;
+  std::string waveformTemplate_;
+  std::map<std::string, CornerWaveforms> waveforms_;
   std::map<std::string, DeckContext> contexts_;
   std::map<std::string, std::vector<PinArcs>> arcs_;
   std::map<std::string, std::vector<std::string>> ports_;
   std::map<std::string, ArcPoint> memo_;
 };
+
+// Greatest rise and fall capacitance over a pin's side states and the state that gave each;
+// the first state on a tie. Error: a state without a value.
+struct PinCapGreatest {
+  PinCapacitance value;
+  std::string riseState;
+  std::string fallState;
+};
+PinCapGreatest greatestOverStates(const std::vector<SideState>& states,
+                                  const std::map<std::string, PinCapacitance>& perState);
 
 // Table key used in refinement and reports: "A/B_1_C_1/cell_rise"
 std::string tableKey(const std::string& pin, const std::string& stateLabel, const std::string& table);

@@ -1,5 +1,7 @@
 #include "liberty/model.hpp"
 
+#include <algorithm>
+
 #include "common/error.hpp"
 
 namespace rovit {
@@ -24,6 +26,34 @@ ArcTables slowestOf(const std::vector<StateModel>& states) {
   out.riseTransition = greatest(&ArcTables::riseTransition);
   out.fallTransition = greatest(&ArcTables::fallTransition);
   return out;
+}
+
+std::optional<double> loadReaching(const Table& table, double limit) {
+  table.validate();
+  std::optional<double> least;
+  for (const auto& row : table.values) {
+    for (std::size_t j = 0; j < row.size(); ++j) {
+      if (row[j] < limit) continue;
+      double load = table.index2[j];
+      if (j > 0) load = table.index2[j - 1] + (limit - row[j - 1]) / (row[j] - row[j - 1]) * (table.index2[j] - table.index2[j - 1]);
+      least = least ? std::min(*least, load) : load;
+      break;
+    }
+  }
+  return least;
+}
+
+double maxCapacitanceOf(const CellModel& cell) {
+  if (cell.pins.empty()) throw Error(cell.cell.name + " has no input pin to read transitions from");
+  if (!(cell.maxTransition > 0)) throw Error(cell.cell.name + " has no max_transition");
+  double top = cell.pins.front().slowest.riseTransition.index2.back();
+  double least = top;
+  for (const auto& pin : cell.pins)
+    for (const Table* table : {&pin.slowest.riseTransition, &pin.slowest.fallTransition}) {
+      if (table->index2.back() != top) throw Error(cell.cell.name + ": transition tables differ in their load index");
+      if (auto load = loadReaching(*table, cell.maxTransition)) least = std::min(least, *load);
+    }
+  return least;
 }
 
 }  // namespace rovit

@@ -103,6 +103,33 @@ std::string writeLiberty(const CornerModel& model, const LibertyHeader& header, 
   out += "  }\n";
   out += fmt::format("  default_operating_conditions : {};\n", corner.name);
 
+  // DRIVER WAVEFORMS
+  const auto& rise = model.waveforms.rise;
+  const auto& fall = model.waveforms.fall;
+  rise.validate();
+  fall.validate();
+  if (rise.slews != fall.slews || rise.shares != fall.shares)
+    throw Error("the rising and falling driver waveforms must share their indexes");
+  out += "  lu_table_template (driver_waveform) {\n";
+  out += "    variable_1 : input_net_transition;\n";
+  out += "    variable_2 : normalized_voltage;\n";
+  out += fmt::format("    index_1 (\"{}\");\n", joinValues(rise.slews));
+  out += fmt::format("    index_2 (\"{}\");\n", joinValues(rise.shares));
+  out += "  }\n";
+  for (const auto* waveform : {&rise, &fall}) {
+    out += "  normalized_driver_waveform (driver_waveform) {\n";
+    out += fmt::format("    driver_waveform_name : \"{}\";\n", waveform->name);
+    out += fmt::format("    index_1 (\"{}\");\n", joinValues(waveform->slews));
+    out += fmt::format("    index_2 (\"{}\");\n", joinValues(waveform->shares));
+    out += "    values ( \\\n";
+    for (std::size_t i = 0; i < waveform->times.size(); ++i) {
+      std::string row;
+      for (double time : waveform->times[i]) row += (row.empty() ? "" : ", ") + fmt::format("{:.9g}", time);
+      out += fmt::format("      \"{}\"{}\n", row, i + 1 < waveform->times.size() ? ", \\" : " \\");
+    }
+    out += "    );\n  }\n";
+  }
+
   // TEMPLATES
   for (const auto& cell : model.cells) {
     if (excluded(cell.cell.name, "", "")) continue;
@@ -154,6 +181,8 @@ std::string writeLiberty(const CornerModel& model, const LibertyHeader& header, 
       out += fmt::format("      rise_capacitance : {};\n", number(pin.riseCapacitance));
       out += fmt::format("      fall_capacitance : {};\n", number(pin.fallCapacitance));
       out += fmt::format("      max_transition : {};\n", number(cell.maxTransition));
+      out += fmt::format("      driver_waveform_rise : \"{}\";\n", rise.name);
+      out += fmt::format("      driver_waveform_fall : \"{}\";\n", fall.name);
       out += "    }\n";
     }
     out += "  }\n";

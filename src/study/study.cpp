@@ -302,7 +302,9 @@ Study parseStudy(const std::string& text, const std::string& source) {
   // GRID
   const auto& grid = needTable(root, "grid", source);
   std::string gridWhere = source + " [grid]";
-  rejectUnknown(grid, {"extra_loads", "refine_pct", "refine_ps", "refine_passes", "stop_time_doublings", "committed"},
+  rejectUnknown(grid,
+                {"extra_loads", "refine_pct", "refine_ps", "refine_passes", "stop_time_doublings", "committed",
+                 "pin_cap_slew", "waveform_density_pct"},
                 gridWhere);
   for (const auto& node : needArray(grid, "extra_loads", gridWhere)) {
     auto value = node.value<double>();
@@ -315,6 +317,10 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.refinePasses = needCount(grid, "refine_passes", gridWhere);
   study.stopTimeDoublings = needCount(grid, "stop_time_doublings", gridWhere);
   study.committedGrids = optionalString(grid, "committed", gridWhere);
+  study.pinCapSlew = needNumber(grid, "pin_cap_slew", gridWhere);
+  if (!(study.pinCapSlew > 0)) throw Error(gridWhere + ": pin_cap_slew must be positive");
+  study.waveformDensityPct = needNumber(grid, "waveform_density_pct", gridWhere);
+  if (!(study.waveformDensityPct > 0)) throw Error(gridWhere + ": waveform_density_pct must be positive");
 
   // CHECKS
   const auto& checks = needTable(root, "checks", source);

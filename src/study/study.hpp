@@ -81,6 +81,8 @@ struct Study {
   double refinePs = 0;
   int refinePasses = 0;
   std::filesystem::path committedGrids;    // refined grids kept in the repository; empty: refine in every run
+  double pinCapSlew = 0;                   // ns, the input edge of the pin capacitance measurement
+  double waveformDensityPct = 0;           // largest delay change from the written waveform points
   double arcPct = 0;                       // unseen-point bound
   double arcPs = 0;
   int unseenPerArc = 0;

@@ -6,9 +6,12 @@
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
+
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "deck/arc_deck.hpp"
+#include "liberty/characterize.hpp"
 #include "pool/measure_parser.hpp"
 
 namespace fs = std::filesystem;
@@ -50,6 +53,19 @@ DeckContext context(double derate = 1) {
   return context;
 }
 
+// A straight edge of the given slew (ns) written as waveform points, rail to rail in slew / 0.6
+rovit::InputEdges straightEdges(double slew) {
+  rovit::InputEdges edges;
+  edges.shares = {0, 0.2, 0.5, 0.8, 1};
+  for (double share : edges.shares) {
+    edges.rise.push_back(share * slew / 0.6 * 1e-9);
+    edges.fall.push_back(share * slew / 0.6 * 1e-9);
+  }
+  return edges;
+}
+
+double fullRamp(double slew) { return slew / 0.6 * 1e-9; }
+
 const rovit::StudyCell& nand2() {
   static const rovit::StudyCell cell{"sg13g2_nand2_1", "Y", "!(A*B)", "mapping", 1, true, "", 0, 0};
   return cell;
@@ -79,6 +95,7 @@ ArcDeckRequest negativeRequest() {
   request.state = sideState("B", rovit::Sense::Negative);
   request.slew = 0.1;
   request.loads = {0.005, 0.02};
+  request.edges = straightEdges(0.1);
   return request;
 }
 
@@ -114,34 +131,41 @@ PinCapDeckRequest pinCapRequest() {
   request.state = sideState("B", rovit::Sense::Negative);
   request.slew = 0.1;
   request.load = 0.005;
+  request.edges = straightEdges(0.1);
   return request;
 }
 
 }  // namespace
 
 // EDGE PLAN
-TEST(PlanEdges, RampCoversTheWholeSwing) {
-  // 20-80% is 0.6 of the swing, so a 0.6 ns library slew needs a 1 ns rail-to-rail ramp
-  auto plan = rovit::planEdges(context(), nand2(), 0.6, 0.005, 0);
-  EXPECT_NEAR(plan.rampFull, 1e-9, 1e-21);
+TEST(PlanEdges, StepFollowsTheStraightRampOfTheSlew) {
+  // into 1 fF, the window holds the 3 ns input edge, five time constants of 7.5 kohm times
+  // 6 fF and the 50 ps lead
+  auto plan = rovit::planEdges(context(), nand2(), 0.6, 3e-9, 0.001, 0);
+  EXPECT_DOUBLE_EQ(plan.edgeFull, 3e-9);
+  EXPECT_NEAR(plan.secondStart - plan.firstStart, 3e-9 + 5 * 7.5e3 * 6e-15 + 50e-12, 1e-18);
 
   // slew_derate_from_library 0.5 means the measured 20-80% time is half the library slew
-  auto derated = rovit::planEdges(context(0.5), nand2(), 0.6, 0.005, 0);
-  EXPECT_NEAR(derated.rampFull, 0.5e-9, 1e-21);
+  auto small = rovit::planEdges(context(), nand2(), 0.024, 3e-9, 1, 0);
+  auto derated = rovit::planEdges(context(0.5), nand2(), 0.024, 3e-9, 1, 0);
+  // 20-80% is 0.6 of the swing, so 24 ps is a 40 ps straight ramp and a step of a quarter of it
+  EXPECT_NEAR(small.maxStep, 10e-12, 1e-24);
+  EXPECT_NEAR(derated.maxStep, 5e-12, 1e-24);
+  EXPECT_THROW(rovit::planEdges(context(), nand2(), 0.6, 0, 1, 0), rovit::Error);
 }
 
 TEST(PlanEdges, SecondEdgeFollowsTheFirstWindow) {
-  auto plan = rovit::planEdges(context(), nand2(), 0.6, 0.005, 0);
+  auto plan = rovit::planEdges(context(), nand2(), 0.6, fullRamp(0.6), 0.005, 0);
   double window = plan.secondStart - plan.firstStart;
   EXPECT_GT(plan.firstStart, 0);
-  EXPECT_GT(window, plan.rampFull);
+  EXPECT_GT(window, plan.edgeFull);
   EXPECT_NEAR(plan.settled - plan.secondStart, window, 1e-18);
   EXPECT_GT(plan.stop, plan.settled);
 
   // a heavier load and a retry both lengthen the window
-  auto heavy = rovit::planEdges(context(), nand2(), 0.6, 0.5, 0);
+  auto heavy = rovit::planEdges(context(), nand2(), 0.6, fullRamp(0.6), 0.5, 0);
   EXPECT_GT(heavy.secondStart - heavy.firstStart, window);
-  auto retry = rovit::planEdges(context(), nand2(), 0.6, 0.005, 1);
+  auto retry = rovit::planEdges(context(), nand2(), 0.6, fullRamp(0.6), 0.005, 1);
   EXPECT_NEAR(retry.secondStart - retry.firstStart, 2 * window, 1e-18);
 }
 
@@ -149,24 +173,24 @@ TEST(PlanEdges, StepIsClamped) {
   // tt at 1.2 V: the time constant is 7.5 kohm times (load + 5 fF)
 
   // 0.0005 ns slew: a quarter of the 0.833 ps ramp is 0.208 ps, clamped to 0.25 ps
-  EXPECT_DOUBLE_EQ(rovit::planEdges(context(), nand2(), 0.0005, 0.005, 0).maxStep, 0.25e-12);
+  EXPECT_DOUBLE_EQ(rovit::planEdges(context(), nand2(), 0.0005, fullRamp(0.0005), 0.005, 0).maxStep, 0.25e-12);
 
   // 10 ns slew into 1 pF: (7.54 ns + 1.67 ns) / 30 and a quarter ramp both exceed 20 ps
-  EXPECT_DOUBLE_EQ(rovit::planEdges(context(), nand2(), 10, 1, 0).maxStep, 20e-12);
+  EXPECT_DOUBLE_EQ(rovit::planEdges(context(), nand2(), 10, fullRamp(10), 1, 0).maxStep, 20e-12);
 
   // 0.03 ns slew into 0.5 pF: a quarter of the 50 ps ramp, 12.5 ps, is below (3.79 ns + 5 ps) / 30
-  auto plan = rovit::planEdges(context(), nand2(), 0.03, 0.5, 0);
+  auto plan = rovit::planEdges(context(), nand2(), 0.03, fullRamp(0.03), 0.5, 0);
   EXPECT_NEAR(plan.maxStep, 12.5e-12, 1e-24);
 
   // 0.6 ns slew into 1 fF: the output time, 45 ps plus a tenth of the 1 ns ramp, over 30
-  plan = rovit::planEdges(context(), nand2(), 0.6, 0.001, 0);
+  plan = rovit::planEdges(context(), nand2(), 0.6, fullRamp(0.6), 0.001, 0);
   EXPECT_NEAR(plan.maxStep, 145e-12 / 30, 1e-24);
 }
 
 TEST(PlanEdges, UnequalSlewSpansThrow) {
   auto uneven = context();
   uneven.header.slewUpperFall = 90;
-  EXPECT_THROW(rovit::planEdges(uneven, nand2(), 0.6, 0.005, 0), rovit::Error);
+  EXPECT_THROW(rovit::planEdges(uneven, nand2(), 0.6, fullRamp(0.6), 0.005, 0), rovit::Error);
 }
 
 // ARC DECK
@@ -328,6 +352,67 @@ TEST(PinCapDeck, FillsTheTemplate) {
   EXPECT_THROW(rovit::buildPinCapDeck(lacking, pinCapRequest()), rovit::Error);
 }
 
+TEST(PinCapDeck, ChargeWindowsHoldTheInputEdgeAndNoMore) {
+  // the rising edge is 0.1 / 0.6 ns long here and the falling one a third longer
+  auto request = pinCapRequest();
+  for (double& time : request.edges.fall) time *= 4.0 / 3;
+  auto deck = rovit::buildPinCapDeck(context(), request);
+  auto plan = rovit::planEdges(context(), nand2(), 0.1, request.edges.duration(), 0.005, 0);
+  auto window = [&](const std::string& name) {
+    auto at = deck.text.find("meas tran " + name + " integ i(vin) from=");
+    EXPECT_NE(at, std::string::npos) << name;
+    auto line = deck.text.substr(at, deck.text.find('\n', at) - at);
+    auto from = std::stod(line.substr(line.find("from=") + 5));
+    auto to = std::stod(line.substr(line.find("to=") + 3));
+    return std::make_pair(from, to);
+  };
+  auto rise = window("charge_rise");
+  auto fall = window("charge_fall");
+  EXPECT_NEAR(rise.first, plan.firstStart, 1e-20);
+  EXPECT_NEAR(rise.second - rise.first, fullRamp(0.1), 1e-20);
+  EXPECT_NEAR(fall.first, plan.secondStart, 1e-20);
+  EXPECT_NEAR(fall.second - fall.first, fullRamp(0.1) * 4 / 3, 1e-20);
+  // the settle measures wait for the next edge, after the window
+  EXPECT_NE(deck.text.find("settle_rise find v(y) at=" + fmt::format("{:.12g}", plan.secondStart)), std::string::npos);
+}
+
+// INPUT EDGES
+TEST(InputPwl, TwelveDigitsAndBothEdges) {
+  // an 18.6 ps slew after a doubled window: six digits would round these times by up to 0.5 ps
+  rovit::InputEdges edges;
+  edges.shares = {0, 0.2, 0.8, 1};
+  edges.rise = {0, 3.1e-12, 21.7e-12, 45.123456789e-12};
+  edges.fall = {0, 2.9e-12, 21.5e-12, 44.987654321e-12};
+  auto text = rovit::inputPwl(edges, 50e-12, 1234.5678901234e-12, 1.2);
+  EXPECT_EQ(text.substr(0, 12), "0 0 5e-11 0 ");
+  EXPECT_NE(text.find(" 9.5123456789e-11 1.2 "), std::string::npos) << text;
+  EXPECT_NE(text.find(" 1.23456789012e-09 1.2 "), std::string::npos) << text;
+  EXPECT_NE(text.find(" 1.27955554444e-09 0"), std::string::npos) << text;
+  EXPECT_NE(text.find(" 7.17e-11 0.96 "), std::string::npos) << text;
+  // the falling edge passes 80% of the swing at 20% of the supply
+  EXPECT_NE(text.find(" 1.25606789012e-09 0.24 "), std::string::npos) << text;
+  EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 90e-12, 1.2), rovit::Error);
+  edges.fall.pop_back();
+  EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 1234.5678901234e-12, 1.2), rovit::Error);
+}
+
+TEST(InputEdges, TableTimesComeOutInSeconds) {
+  rovit::DriverWaveforms waveforms;
+  for (auto* table : {&waveforms.rise, &waveforms.fall}) {
+    table->name = table == &waveforms.rise ? "driver_rise" : "driver_fall";
+    table->slews = {0.02, 0.2};
+    table->shares = {0, 0.2, 0.8, 1};
+  }
+  waveforms.rise.times = {{0, 0.01, 0.03, 0.05}, {0, 0.1, 0.3, 0.6}};
+  waveforms.fall.times = {{0, 0.02, 0.04, 0.06}, {0, 0.2, 0.4, 0.7}};
+  auto edges = rovit::inputEdgesAt(waveforms, 0.11, context().header);
+  EXPECT_NEAR(edges.rise[3], 0.325e-9, 1e-21);
+  EXPECT_NEAR(edges.fall[1], 0.11e-9, 1e-21);
+  EXPECT_NEAR(edges.duration(), 0.38e-9, 1e-21);
+  waveforms.fall.shares = {0, 0.2, 0.7, 1};
+  EXPECT_THROW(rovit::inputEdgesAt(waveforms, 0.11, context().header), rovit::Error);
+}
+
 TEST(PinCap, ChargeOverSwing) {
   // 3.6 fC / 1.2 V = 3 fF = 0.003 pF, and 4.8 fC / 1.2 V = 0.004 pF
   std::map<std::string, double> values{
@@ -386,8 +471,30 @@ TEST(PlanEdges, StopLiesOffTheStepMultiples) {
   // a stop on an exact multiple of the step can end in a 1e-24 s step and abort the run
   for (double slew : {0.0186, 0.0576, 0.6408, 2.5074})
     for (double load : {0.001, 0.039, 0.3}) {
-      auto plan = rovit::planEdges(context(), nand2(), slew, load, 0);
+      auto plan = rovit::planEdges(context(), nand2(), slew, fullRamp(slew), load, 0);
       double steps = plan.stop / plan.maxStep;
       EXPECT_GT(std::fabs(steps - std::round(steps)), 0.25) << slew << " " << load;
     }
+}
+
+// GREATEST OVER SIDE STATES
+TEST(PinCapGreatest, EachEdgeTakesItsOwnStateInBothOrders) {
+  std::vector<SideState> states{sideState("B", rovit::Sense::Negative), sideState("C", rovit::Sense::Negative)};
+  std::map<std::string, rovit::PinCapacitance> values{{"B_1", {0.0031, 0.0027}}, {"C_1", {0.0029, 0.0030}}};
+  auto greatest = rovit::greatestOverStates(states, values);
+  EXPECT_EQ(greatest.riseState, "B_1");
+  EXPECT_EQ(greatest.fallState, "C_1");
+  EXPECT_DOUBLE_EQ(greatest.value.rise, 0.0031);
+  EXPECT_DOUBLE_EQ(greatest.value.fall, 0.0030);
+
+  std::swap(values["B_1"], values["C_1"]);
+  greatest = rovit::greatestOverStates(states, values);
+  EXPECT_EQ(greatest.riseState, "C_1");
+  EXPECT_EQ(greatest.fallState, "B_1");
+
+  // a tie keeps the first state, and a state without a value fails
+  values["C_1"] = values["B_1"];
+  EXPECT_EQ(rovit::greatestOverStates(states, values).riseState, "B_1");
+  values.erase("C_1");
+  EXPECT_THROW(rovit::greatestOverStates(states, values), rovit::Error);
 }

@@ -76,3 +76,70 @@ TEST(SlowestOf, EmptyOrMismatchedThrows) {
   shifted.tables.cellRise.index2 = {0.001, 0.06};
   EXPECT_THROW(rovit::slowestOf({firstState(), shifted}), rovit::Error);
 }
+
+// MAX CAPACITANCE
+namespace {
+
+// Three loads; the slow row's transition ends at top, the fast row stays far below
+Table transitions(double middle, double top) {
+  Table table;
+  table.index1 = {0.02, 2.5};
+  table.index2 = {0.001, 0.1, 0.3};
+  table.values = {{0.01, 0.2, 0.5}, {2.0, middle, top}};
+  return table;
+}
+
+rovit::CellModel cellWith(const Table& rise, const Table& fall) {
+  rovit::CellModel cell;
+  cell.cell.name = "sg13g2_nand3_1";
+  cell.maxTransition = 2.5;
+  rovit::PinModel pin;
+  pin.pin = "A";
+  pin.slowest.riseTransition = rise;
+  pin.slowest.fallTransition = fall;
+  pin.slowest.cellRise = rise;
+  pin.slowest.cellFall = fall;
+  cell.pins = {pin};
+  return cell;
+}
+
+}  // namespace
+
+TEST(MaxCapacitance, JustBelowAtTheTopLoadGivesTheTopLoad) {
+  auto cell = cellWith(transitions(2.2, 2.4999), transitions(2.1, 2.49));
+  EXPECT_DOUBLE_EQ(rovit::maxCapacitanceOf(cell), 0.3);
+}
+
+TEST(MaxCapacitance, JustAboveAtTheTopLoadCrossesInTheLastInterval) {
+  // by hand: 0.1 + (2.5 - 2.2) / (2.5001 - 2.2) * 0.2
+  auto cell = cellWith(transitions(2.2, 2.5001), transitions(2.1, 2.3));
+  EXPECT_NEAR(rovit::maxCapacitanceOf(cell), 0.1 + 0.3 / 0.3001 * 0.2, 1e-12);
+  EXPECT_LT(rovit::maxCapacitanceOf(cell), 0.3);
+}
+
+TEST(MaxCapacitance, LeastCrossingOfEitherEdgeInBothOrders) {
+  // rise crosses at 0.2 pF, fall at 0.1 + 0.2 * 0.5 / 0.8 = 0.225 pF
+  auto early = transitions(2.0, 3.0);
+  auto late = transitions(2.0, 2.8);
+  EXPECT_NEAR(rovit::maxCapacitanceOf(cellWith(early, late)), 0.2, 1e-12);
+  EXPECT_NEAR(rovit::maxCapacitanceOf(cellWith(late, early)), 0.2, 1e-12);
+  EXPECT_NEAR(*rovit::loadReaching(late, 2.5), 0.225, 1e-12);
+}
+
+TEST(MaxCapacitance, AlreadyAboveAtTheLeastLoad) {
+  auto table = transitions(3.0, 3.5);
+  table.values[1][0] = 2.6;
+  EXPECT_DOUBLE_EQ(*rovit::loadReaching(table, 2.5), 0.001);
+}
+
+TEST(MaxCapacitance, GarbledInputFails) {
+  auto cell = cellWith(transitions(2.2, 2.4), transitions(2.1, 2.3));
+  cell.maxTransition = 0;
+  EXPECT_THROW(rovit::maxCapacitanceOf(cell), rovit::Error);
+  cell = cellWith(transitions(2.2, 2.4), transitions(2.1, 2.3));
+  cell.pins.front().slowest.fallTransition.values.pop_back();
+  EXPECT_THROW(rovit::maxCapacitanceOf(cell), rovit::Error);
+  cell = cellWith(transitions(2.2, 2.4), transitions(2.1, 2.3));
+  cell.pins.clear();
+  EXPECT_THROW(rovit::maxCapacitanceOf(cell), rovit::Error);
+}

@@ -32,7 +32,19 @@ std::map<std::string, Grid> smallGrids() {
   return {{"sg13g2_nand3_1", grid}, {"sg13g2_a21oi_1", grid}, {"sg13g2_inv_1", grid}};
 }
 
-std::string digestWith(const fs::path& decks, const std::map<std::string, Grid>& grids) {
+// A table whose rows all differ, so that the digest covers the waveform at each slew
+CornerWaveforms presetWaveforms(double stretch = 1) {
+  CornerWaveforms preset;
+  for (auto* waveform : {&preset.waveforms.rise, &preset.waveforms.fall}) {
+    waveform->name = waveform == &preset.waveforms.rise ? "driver_rise" : "driver_fall";
+    waveform->slews = {0.0186, 2.5074};
+    waveform->shares = {0, 0.2, 0.5, 0.8, 1};
+    waveform->times = {{0, 0.0062, 0.0155, 0.0248, 0.05}, {0, 0.84, 2.09, 3.35, 7.1 * stretch}};
+  }
+  return preset;
+}
+
+std::string digestWith(const fs::path& decks, const std::map<std::string, Grid>& grids, double stretch = 1) {
   const char* root = std::getenv("PDK_ROOT");
   if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
   static const Study study = loadStudy(fs::path(ROVIT_CASES_DIR) / "study" / "good.toml");
@@ -40,6 +52,7 @@ std::string digestWith(const fs::path& decks, const std::map<std::string, Grid>&
   PoolOptions options;
   options.spiceinit = kit.spiceinit();
   Characterizer characterizer(study, kit, options, decks);
+  characterizer.presetWaveforms(study.refineCorner, presetWaveforms(stretch));
   return characterizer.refinementDigest(grids);
 }
 
@@ -55,6 +68,10 @@ TEST(RefinementDigest, ChangedArcDeckChangesIt) {
   auto text = readFile(folder / "arc.sp");
   writeFileAtomic(folder / "arc.sp", text + "* one more line\n");
   EXPECT_NE(digestWith(sourceDecks(), smallGrids()), digestWith(folder, smallGrids()));
+}
+
+TEST(RefinementDigest, ChangedWaveformChangesIt) {
+  EXPECT_NE(digestWith(sourceDecks(), smallGrids()), digestWith(sourceDecks(), smallGrids(), 1.01));
 }
 
 TEST(RefinementDigest, ChangedGridChangesIt) {

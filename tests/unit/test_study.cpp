@@ -102,6 +102,8 @@ TEST(Study, EachMissingRequiredKeyFails) {
       {"refine_ps = 1.0", "refine_ps"},
       {"refine_passes = 4", "refine_passes"},
       {"stop_time_doublings = 3", "stop_time_doublings"},
+      {"pin_cap_slew = 0.0576", "pin_cap_slew"},
+      {"waveform_density_pct = 0.1", "waveform_density_pct"},
       {"arc_pct = 5", "arc_pct"},
       {"arc_ps = 2", "arc_ps"},
       {"unseen_per_arc = 4", "unseen_per_arc"},

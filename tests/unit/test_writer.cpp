@@ -111,6 +111,14 @@ rovit::CornerModel cornerModel() {
   inv.maxCapacitance = 0.05;
   inv.maxTransition = 0.3;
   model.cells.push_back(inv);
+
+  for (auto* waveform : {&model.waveforms.rise, &model.waveforms.fall}) {
+    bool rising = waveform == &model.waveforms.rise;
+    waveform->name = rising ? "driver_rise" : "driver_fall";
+    waveform->slews = {0.02, 0.3};
+    waveform->shares = {0, 0.2, 0.5, 0.8, 1};
+    waveform->times = {{0, 0.011, 0.02, 0.031, 0.06}, {0, 0.16, 0.3, 0.46, rising ? 0.9 : 0.95}};
+  }
   return model;
 }
 
@@ -126,6 +134,11 @@ std::string write(const rovit::Study& study, bool apply = true, std::vector<std:
   rovit::WriteOptions options;
   options.applyExclusions = apply;
   return rovit::writeLiberty(cornerModel(), header(), study, options, omitted);
+}
+
+std::string write(const rovit::CornerModel& model) {
+  rovit::WriteOptions options;
+  return rovit::writeLiberty(model, header(), study(), options, nullptr);
 }
 
 std::size_t count(const std::string& text, const std::string& part) {
@@ -325,6 +338,29 @@ TEST(Writer, ExclusionsCanBeIgnored) {
 }
 
 // GARBLED TABLES
+TEST(Writer, DriverWaveformsAndEveryInputNamesThem) {
+  auto text = write(cornerModel());
+  EXPECT_NE(text.find("  lu_table_template (driver_waveform) {\n    variable_1 : input_net_transition;\n"
+                      "    variable_2 : normalized_voltage;\n    index_1 (\"0.02, 0.3\");\n"
+                      "    index_2 (\"0, 0.2, 0.5, 0.8, 1\");\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("driver_waveform_name : \"driver_rise\";"), std::string::npos);
+  EXPECT_NE(text.find("\"0, 0.16, 0.3, 0.46, 0.95\" \\"), std::string::npos);
+  // xor2 A and B and inv A each name both waveforms
+  EXPECT_EQ(count(text, "driver_waveform_rise : \"driver_rise\";"), 3U);
+  EXPECT_EQ(count(text, "driver_waveform_fall : \"driver_fall\";"), 3U);
+}
+
+TEST(Writer, WaveformsThatDoNotShareIndexesThrow) {
+  auto model = cornerModel();
+  model.waveforms.fall.slews = {0.02, 0.4};
+  EXPECT_THROW(write(model), rovit::Error);
+  model = cornerModel();
+  model.waveforms.rise.times[1][2] = 0.1;
+  EXPECT_THROW(write(model), rovit::Error);
+}
+
 TEST(Writer, NonAscendingIndexThrows) {
   auto model = cornerModel();
   model.cells[0].pins[1].states[0].tables.fallTransition.index1 = {0.3, 0.02};
