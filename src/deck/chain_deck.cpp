@@ -55,6 +55,28 @@ std::string connect(const ChainCell& chain, const std::string& input, const std:
   return out;
 }
 
+std::string slewName(const char* launch, int net, std::size_t temp) {
+  return fmt::format("slew_{}_n{}_t{}", launch, net, temp);
+}
+
+// Each net toggles once per launch, so the first crossing in a direction belongs to the launch
+// that makes it.
+std::string slewMeasures(const ChainCell& chain, const LibertyHeader& header, double vdd, std::size_t temp,
+                         std::vector<std::string>& expected) {
+  std::string out;
+  for (const char* launch : {"rise", "fall"})
+    for (int net = kFirstSlewNet; net <= kLastSlewNet; ++net) {
+      bool rises = chainNetRises(chain, std::string(launch) == "rise", net);
+      double from = vdd * (rises ? header.slewLowerRise : header.slewUpperFall) / 100;
+      double to = vdd * (rises ? header.slewUpperRise : header.slewLowerFall) / 100;
+      const char* edge = rises ? "rise" : "fall";
+      out += fmt::format("meas tran {} trig v(n{}) val={} {}=1 targ v(n{}) val={} {}=1\n", slewName(launch, net, temp),
+                         net, voltText(from), edge, net, voltText(to), edge);
+      expected.push_back(slewName(launch, net, temp));
+    }
+  return out;
+}
+
 }  // namespace
 
 // CHAIN PIN
@@ -92,6 +114,11 @@ double wireCapacitance(const LibertyHeader& header, const std::string& wireLoad,
   return value;
 }
 
+bool chainNetRises(const ChainCell& chain, bool launchRise, int net) {
+  if (net < 0 || net > kStages) throw Error(fmt::format("the chain has no net n{}", net));
+  return launchRise != (chain.inverting() && net % 2 == 1);
+}
+
 // TIMING PLAN
 StageEstimate expectedStageSeconds(const StudyCell& cell, const std::string& process, double vdd) {
   auto law = lawOf(process);
@@ -122,7 +149,7 @@ ChainPlan planChain(const StudyCell& cell, const std::string& process, double vd
 
 // DECK
 ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, const ChainCurve& curve, int attempt,
-                         int stepDivider) {
+                         int stepDivider, bool measureSlews) {
   if (!chain.cell) throw Error("chain deck without a cell");
   if (context.fanout < 1) throw Error("chain fanout must be at least 1");
   if (curve.temps.empty()) throw Error("chain deck without temperatures");
@@ -153,6 +180,7 @@ ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, co
     runs += fmt::format("meas tran delay_rise_t{} trig v(n2) val={} rise=1 targ v(n7) {}\n", k, voltText(riseVolts), riseTarget);
     runs += fmt::format("meas tran delay_fall_t{} trig v(n2) val={} fall=1 targ v(n7) {}\n", k, voltText(fallVolts), fallTarget);
     runs += fmt::format("meas tran passed_t{} find v(n8) at={}\n", k, mark);
+    if (measureSlews) runs += slewMeasures(chain, header, vdd, k, deck.expected);
     for (const char* name : {"delay_rise_t", "delay_fall_t", "passed_t"})
       deck.expected.push_back(name + std::to_string(k));
   }
@@ -194,6 +222,30 @@ double ChainDelays::of(const std::string& edge) const {
   if (edge == "rise") return rise;
   if (edge == "fall") return fall;
   throw Error("unknown launch edge " + edge);
+}
+
+const std::vector<double>& ChainSlews::of(const std::string& edge) const {
+  if (edge == "rise") return rise;
+  if (edge == "fall") return fall;
+  throw Error("unknown launch edge " + edge);
+}
+
+std::vector<ChainSlews> readChainSlews(const ChainCurve& curve, const std::map<std::string, double>& values) {
+  std::vector<ChainSlews> slews;
+  for (std::size_t k = 0; k < curve.temps.size(); ++k) {
+    ChainSlews point;
+    for (const char* launch : {"rise", "fall"})
+      for (int net = kFirstSlewNet; net <= kLastSlewNet; ++net) {
+        auto name = slewName(launch, net, k);
+        auto found = values.find(name);
+        if (found == values.end()) throw Error("chain result lacks " + name);
+        if (!(found->second > 0) || !std::isfinite(found->second))
+          throw Error(fmt::format("non-positive chain transition {} = {:.4g} s", name, found->second));
+        (std::string(launch) == "rise" ? point.rise : point.fall).push_back(found->second);
+      }
+    slews.push_back(point);
+  }
+  return slews;
 }
 
 std::vector<ChainDelays> readChainDelays(const ChainCell& chain, const ChainCurve& curve,

@@ -72,8 +72,17 @@ struct ChainDeck {
   std::vector<std::string> expected;
 };
 
+// Nets whose 20-80% times the chain timing check compares, n3 to n7
+constexpr int kFirstSlewNet = 3;
+constexpr int kLastSlewNet = 7;
+
+// Whether chain net n<net> rises after a rising (launchRise) or falling launch at n0
+bool chainNetRises(const ChainCell& chain, bool launchRise, int net);
+
+// measureSlews adds the transition of every slew net after each launch. It is off for the sweep,
+// whose deck text, and so its cache keys, must not change.
 ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, const ChainCurve& curve, int attempt,
-                         int stepDivider);
+                         int stepDivider, bool measureSlews = false);
 
 // Chain delays in seconds, by launch edge
 struct ChainDelays {
@@ -87,5 +96,16 @@ struct ChainDelays {
 // a delay that is not positive.
 std::vector<ChainDelays> readChainDelays(const ChainCell& chain, const ChainCurve& curve,
                                          const std::map<std::string, double>& values);
+
+// Transitions of the slew nets in seconds, between the header's slew thresholds, by launch edge
+struct ChainSlews {
+  std::vector<double> rise;    // n3 to n7 after a rising launch
+  std::vector<double> fall;
+  const std::vector<double>& of(const std::string& edge) const;   // "rise" or "fall", else Error
+};
+
+// One entry per temperature of a deck built with measureSlews. Throws Error on a missing or
+// non-positive transition.
+std::vector<ChainSlews> readChainSlews(const ChainCurve& curve, const std::map<std::string, double>& values);
 
 }  // namespace rovit

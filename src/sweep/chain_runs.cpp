@@ -35,18 +35,20 @@ ChainSetup prepareChains(const Sweep& sweep, const Kit& kit, const std::string& 
 
 std::vector<std::vector<ChainDelays>> runChainRequests(Pool& pool, const ChainSetup& setup,
                                                        const std::vector<ChainRequest>& requests, int doublings,
-                                                       const std::string& what) {
+                                                       const std::string& what,
+                                                       std::vector<std::vector<ChainSlews>>* slews) {
   std::vector<std::vector<ChainDelays>> delays(requests.size());
+  if (slews) slews->assign(requests.size(), {});
   runWithRetries(
       pool, requests.size(), doublings,
       [&](std::size_t i, int attempt) {
         const auto& request = requests[i];
         const auto& chain = setup.chains.at(request.chain);
-        auto deck = buildChainDeck(setup.context, chain, request.curve, attempt, request.divider);
+        auto deck = buildChainDeck(setup.context, chain, request.curve, attempt, request.divider, request.slews);
         Job job;
-        job.label = fmt::format("chain {} {} {:.5g} V, {} temperatures{}", chain.cell->name, request.curve.process,
+        job.label = fmt::format("chain {} {} {:.5g} V, {} temperatures{}{}", chain.cell->name, request.curve.process,
                                 request.curve.vdd, request.curve.temps.size(),
-                                request.divider > 1 ? " at half step" : "");
+                                request.divider > 1 ? " at half step" : "", request.slews ? " with transitions" : "");
         job.deck = deck.text;
         job.expected = deck.expected;
         return job;
@@ -54,6 +56,7 @@ std::vector<std::vector<ChainDelays>> runChainRequests(Pool& pool, const ChainSe
       [&](std::size_t i, const JobResult& result) {
         const auto& request = requests[i];
         delays[i] = readChainDelays(setup.chains.at(request.chain), request.curve, result.values);
+        if (request.slews && slews) (*slews)[i] = readChainSlews(request.curve, result.values);
       },
       settleLimited, what);
   return delays;

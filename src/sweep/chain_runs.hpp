@@ -28,13 +28,16 @@ struct ChainRequest {
   std::size_t chain = 0;    // index into ChainSetup::chains
   ChainCurve curve;
   int divider = 1;          // 2 for the half-step resolution runs
+  bool slews = false;       // measure the transitions of the slew nets too
 };
 
 // One ngspice start per request, through the pool and cache, with the study's stop-time
 // doublings. Delays in seconds, one entry per temperature of each request. Error names every
-// deck that still fails.
+// deck that still fails. slews, where given, gets the transitions of every request that asks for
+// them, and stays empty for the others.
 std::vector<std::vector<ChainDelays>> runChainRequests(Pool& pool, const ChainSetup& setup,
                                                        const std::vector<ChainRequest>& requests, int doublings,
-                                                       const std::string& what);
+                                                       const std::string& what,
+                                                       std::vector<std::vector<ChainSlews>>* slews = nullptr);
 
 }  // namespace rovit

@@ -39,6 +39,11 @@ LibertyHeader header() {
   header.capacitiveLoadUnit = "pf";
   header.outputThresholdRise = 50;
   header.outputThresholdFall = 50;
+  header.slewLowerRise = 20;
+  header.slewLowerFall = 20;
+  header.slewUpperRise = 80;
+  header.slewUpperFall = 80;
+  header.slewDerate = 1;
   WireLoad wire;
   wire.name = "0_1k";
   wire.capacitance = 0.0001;
@@ -57,6 +62,17 @@ ChainContext context() {
   context.wireCap = wireCapacitance(context.header, "0_1k", 4);
   context.fanout = 4;
   return context;
+}
+
+std::vector<std::string> splitLines(const std::string& text) {
+  std::vector<std::string> lines;
+  std::size_t start = 0;
+  while (start < text.size()) {
+    auto end = text.find('\n', start);
+    lines.push_back(text.substr(start, end - start));
+    start = end + 1;
+  }
+  return lines;
 }
 
 std::string lineStarting(const std::string& text, const std::string& prefix) {
@@ -254,6 +270,98 @@ TEST(ChainDeck, EveryExpectedNameIsAMeasure) {
   auto cell = swept("sg13g2_xor2_1", "X", "(A^B)", "A");
   auto deck = buildChainDeck(context(), chainCell(cell, ports("X A B VDD VSS")), {"ff", 1.65, {-40, 125}}, 0, 1);
   for (const auto& name : deck.expected) EXPECT_NE(deck.text.find("meas tran " + name + " "), std::string::npos) << name;
+}
+
+// SWEEP DECKS AND NET TRANSITIONS
+// The sweep's decks are the cache keys of every sweep run and the text that the planted faults
+// patch, so they are held byte for byte against decks rendered before transitions were added.
+TEST(ChainDeck, SweepDeckTextUnchanged) {
+  auto nand3 = swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A", 161, 157);
+  auto xor2 = swept("sg13g2_xor2_1", "X", "(A^B)", "A", 292, 176);
+  auto cases = fs::path(ROVIT_CASES_DIR) / "chain";
+  EXPECT_EQ(buildChainDeck(context(), chainCell(nand3, ports("Y A B C VDD VSS")), {"ss", 1.08, {-40, 125}}, 0, 1).text,
+            readFile(cases / "sweep_nand3_ss_1p08V.sp"));
+  EXPECT_EQ(buildChainDeck(context(), chainCell(xor2, ports("X A B VDD VSS")), {"tt", 1.2, {25}}, 1, 1).text,
+            readFile(cases / "sweep_xor2_tt_1p20V_attempt1.sp"));
+  EXPECT_EQ(buildChainDeck(context(), chainCell(xor2, ports("X A B VDD VSS")), {"tt", 1.2, {25}}, 1, 1, false).text,
+            readFile(cases / "sweep_xor2_tt_1p20V_attempt1.sp"));
+}
+
+TEST(ChainDeck, TransitionsOnlyAddMeasures) {
+  auto cell = swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A", 161, 157);
+  auto chain = chainCell(cell, ports("Y A B C VDD VSS"));
+  auto plain = buildChainDeck(context(), chain, {"ss", 1.08, {-40, 125}}, 0, 1);
+  auto slews = buildChainDeck(context(), chain, {"ss", 1.08, {-40, 125}}, 0, 1, true);
+  std::string kept;
+  int dropped = 0;
+  for (const auto& line : splitLines(slews.text)) {
+    if (line.rfind("meas tran slew_", 0) == 0) ++dropped;
+    else kept += line + "\n";
+  }
+  EXPECT_EQ(dropped, 2 * 2 * 5);
+  EXPECT_EQ(kept, plain.text);
+  EXPECT_EQ(slews.expected.size(), plain.expected.size() + 20);
+  for (const auto& name : slews.expected) EXPECT_NE(slews.text.find("meas tran " + name + " "), std::string::npos) << name;
+}
+
+TEST(ChainDeck, TransitionMeasuresFollowEachNetsEdge) {
+  // after a rising launch n3 of a nand3 chain falls and n4 rises; the falling launch reverses both
+  auto nand3 = swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A");
+  auto deck = buildChainDeck(context(), chainCell(nand3, ports("Y A B C VDD VSS")), {"tt", 1.2, {25}}, 0, 1, true);
+  EXPECT_EQ(lineStarting(deck.text, "meas tran slew_rise_n3_t0"),
+            "meas tran slew_rise_n3_t0 trig v(n3) val=0.96 fall=1 targ v(n3) val=0.24 fall=1");
+  EXPECT_EQ(lineStarting(deck.text, "meas tran slew_rise_n4_t0"),
+            "meas tran slew_rise_n4_t0 trig v(n4) val=0.24 rise=1 targ v(n4) val=0.96 rise=1");
+  EXPECT_EQ(lineStarting(deck.text, "meas tran slew_fall_n7_t0"),
+            "meas tran slew_fall_n7_t0 trig v(n7) val=0.24 rise=1 targ v(n7) val=0.96 rise=1");
+
+  // a non-inverting chain moves every net with the launch, at thresholds of its own per edge
+  auto ctx = context();
+  ctx.header.slewLowerRise = 10;
+  ctx.header.slewUpperRise = 90;
+  auto xor2 = swept("sg13g2_xor2_1", "X", "(A^B)", "A");
+  auto other = buildChainDeck(ctx, chainCell(xor2, ports("X A B VDD VSS")), {"tt", 1.0, {25}}, 0, 1, true);
+  EXPECT_EQ(lineStarting(other.text, "meas tran slew_rise_n3_t0"),
+            "meas tran slew_rise_n3_t0 trig v(n3) val=0.1 rise=1 targ v(n3) val=0.9 rise=1");
+  EXPECT_EQ(lineStarting(other.text, "meas tran slew_fall_n6_t0"),
+            "meas tran slew_fall_n6_t0 trig v(n6) val=0.8 fall=1 targ v(n6) val=0.2 fall=1");
+}
+
+TEST(ChainDeck, NetEdgesByLaunch) {
+  auto nand3 = chainCell(swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A"), ports("Y A B C VDD VSS"));
+  EXPECT_TRUE(chainNetRises(nand3, true, 0));
+  EXPECT_FALSE(chainNetRises(nand3, true, 1));
+  EXPECT_TRUE(chainNetRises(nand3, true, 2));
+  EXPECT_FALSE(chainNetRises(nand3, true, 7));
+  EXPECT_TRUE(chainNetRises(nand3, false, 7));
+  auto xor2 = chainCell(swept("sg13g2_xor2_1", "X", "(A^B)", "A"), ports("X A B VDD VSS"));
+  EXPECT_TRUE(chainNetRises(xor2, true, 7));
+  EXPECT_FALSE(chainNetRises(xor2, false, 3));
+  EXPECT_THROW(chainNetRises(xor2, true, 9), Error);
+  EXPECT_THROW(chainNetRises(xor2, true, -1), Error);
+}
+
+TEST(ChainSlews, ReadsEveryNetOfBothLaunches) {
+  std::map<std::string, double> values;
+  for (std::size_t t = 0; t < 2; ++t)
+    for (const char* launch : {"rise", "fall"})
+      for (int net = 3; net <= 7; ++net)
+        values[fmt::format("slew_{}_n{}_t{}", launch, net, t)] =
+            (std::string(launch) == "rise" ? 100e-12 : 200e-12) + net * 1e-12 + t * 1e-13;
+  auto slews = readChainSlews({"tt", 1.2, {20, 125}}, values);
+  ASSERT_EQ(slews.size(), 2U);
+  ASSERT_EQ(slews[0].of("rise").size(), 5U);
+  for (int net = 3; net <= 7; ++net) EXPECT_NEAR(slews[0].of("rise")[net - 3], (100 + net) * 1e-12, 1e-20) << net;
+  EXPECT_NEAR(slews[1].of("fall")[4], 207.1e-12, 1e-20);
+  EXPECT_THROW(slews[0].of("mean"), Error);
+
+  auto missing = values;
+  missing.erase("slew_fall_n5_t1");
+  EXPECT_THROW(readChainSlews({"tt", 1.2, {20, 125}}, missing), Error);
+  auto negative = values;
+  negative["slew_rise_n3_t0"] = -1e-12;
+  EXPECT_THROW(readChainSlews({"tt", 1.2, {20, 125}}, negative), Error);
+  EXPECT_THROW(readChainSlews({"tt", 1.2, {20, 125, 130}}, values), Error);
 }
 
 // RESULTS
