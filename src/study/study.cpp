@@ -319,7 +319,9 @@ Study parseStudy(const std::string& text, const std::string& source) {
   // CHECKS
   const auto& checks = needTable(root, "checks", source);
   std::string checksWhere = source + " [checks]";
-  rejectUnknown(checks, {"arc_pct", "arc_ps", "unseen_per_arc", "pin_cap_cell", "pin_cap_pin", "pin_cap_corner"},
+  rejectUnknown(checks,
+                {"arc_pct", "arc_ps", "unseen_per_arc", "pin_cap_cell", "pin_cap_pin", "pin_cap_corner", "chain_pct",
+                 "chain_bench"},
                 checksWhere);
   study.arcPct = needNumber(checks, "arc_pct", checksWhere);
   study.arcPs = needNumber(checks, "arc_ps", checksWhere);
@@ -327,6 +329,16 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.pinCapCell = needString(checks, "pin_cap_cell", checksWhere);
   study.pinCapPin = needString(checks, "pin_cap_pin", checksWhere);
   study.pinCapCorner = needString(checks, "pin_cap_corner", checksWhere);
+  study.chainPct = needNumber(checks, "chain_pct", checksWhere);
+  if (study.chainPct <= 0) throw Error(checksWhere + ": chain_pct must be positive");
+  const auto& bench = needTable(checks, "chain_bench", checksWhere);
+  std::string benchWhere = source + " [checks.chain_bench]";
+  rejectUnknown(bench, {"deck", "cell", "corner", "pct"}, benchWhere);
+  study.chainBench.deck = needString(bench, "deck", benchWhere);
+  study.chainBench.cell = needString(bench, "cell", benchWhere);
+  study.chainBench.corner = needString(bench, "corner", benchWhere);
+  study.chainBench.pct = needNumber(bench, "pct", benchWhere);
+  if (study.chainBench.pct <= 0) throw Error(benchWhere + ": pct must be positive");
 
   // CELLS
   std::set<std::string> cellNames;
@@ -398,6 +410,8 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.corner(study.refineCorner);
   study.corner(study.pinCapCorner);
   study.cell(study.pinCapCell);
+  study.corner(study.chainBench.corner);
+  study.cell(study.chainBench.cell);
 
   // EXCLUSIONS
   if (root.contains("exclude")) {

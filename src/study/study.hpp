@@ -44,6 +44,15 @@ struct SweepBench {
   double temp = 0;
 };
 
+// A hand-written chain deck with net transitions, held against the chain check's own run at one
+// library's point
+struct ChainBench {
+  std::filesystem::path deck;   // relative to the repository
+  std::string cell;
+  std::string corner;
+  double pct = 0;
+};
+
 struct Sweep {
   std::vector<StudyCell> cells;
   std::vector<std::string> processes;      // tt, ss, ff
@@ -87,6 +96,8 @@ struct Study {
   std::string pinCapCell;                  // the pin held against a small-signal run
   std::string pinCapPin;
   std::string pinCapCorner;
+  double chainPct = 0;                     // chain timing bound, per launch edge
+  ChainBench chainBench;
   int stopTimeDoublings = 0;
   std::vector<Exclusion> exclusions;
   std::optional<Sweep> sweep;

@@ -53,6 +53,7 @@ TEST(Study, ParsesGoodStudy) {
   EXPECT_EQ(study.pinCapCell, "sg13g2_nand3_1");
   EXPECT_EQ(study.pinCapPin, "A");
   EXPECT_EQ(study.pinCapCorner, "tt_1p20V_25C");
+  EXPECT_DOUBLE_EQ(study.chainPct, 10);
 
   ASSERT_EQ(study.cells.size(), 3U);
   const auto& a21oi = study.cell("sg13g2_a21oi_1");
@@ -108,6 +109,7 @@ TEST(Study, EachMissingRequiredKeyFails) {
       {"pin_cap_cell = \"sg13g2_nand3_1\"", "pin_cap_cell"},
       {"pin_cap_pin = \"A\"", "pin_cap_pin"},
       {"pin_cap_corner = \"tt_1p20V_25C\"", "pin_cap_corner"},
+      {"chain_pct = 10", "chain_pct"},
       {"name = \"sg13g2_a21oi_1\"", "name"},
       {"output = \"Y\"", "output"},
       {"function = \"!(A*B*C)\"", "function"},
@@ -162,6 +164,31 @@ TEST(Study, GarbledTomlFails) {
         << loads;
   EXPECT_THROW(rovit::parseStudy("", "empty.toml"), rovit::Error);
   EXPECT_THROW(rovit::loadStudy(fs::path(ROVIT_CASES_DIR) / "study" / "absent.toml"), rovit::Error);
+}
+
+TEST(Study, ChainBoundMustBeAPositiveNumber) {
+  for (const char* bound : {"chain_pct = 0", "chain_pct = -10", "chain_pct = \"10\"", "chain_pct = nan"})
+    EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "chain_pct = 10", bound), "good.toml"), rovit::Error) << bound;
+  EXPECT_DOUBLE_EQ(rovit::parseStudy(editLine(goodText(), "chain_pct = 10", "chain_pct = 9.5"), "good.toml").chainPct, 9.5);
+}
+
+TEST(Study, ChainBenchIsReadStrictly) {
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  EXPECT_EQ(study.chainBench.deck, "tests/cases/chain_slews_nand3_tt_1p20V_25C.sp");
+  EXPECT_EQ(study.chainBench.cell, "sg13g2_nand3_1");
+  EXPECT_EQ(study.chainBench.corner, "tt_1p20V_25C");
+  EXPECT_DOUBLE_EQ(study.chainBench.pct, 2);
+
+  EXPECT_NE(errorOf(editLine(goodText(), "pct = 2", "pct = 0")), "");
+  EXPECT_NE(errorOf(editLine(goodText(), "pct = 2", "")).find("missing key 'pct'"), std::string::npos);
+  EXPECT_NE(errorOf(editLine(goodText(), "pct = 2", "pct = 2\nstep_ps = 2")).find("unknown key"), std::string::npos);
+  auto text = goodText();
+  auto at = text.find("corner = \"tt_1p20V_25C\"\npct = 2");
+  ASSERT_NE(at, std::string::npos);
+  const std::string corner = "corner = \"tt_1p20V_25C\"";
+  EXPECT_NE(errorOf(text.replace(at, corner.size(), "corner = \"tt_1p20V_m40C\"")).find("tt_1p20V_m40C"),
+            std::string::npos);
+  EXPECT_NE(errorOf(editLine(goodText(), "[checks.chain_bench]", "")), "");
 }
 
 // CORNER NAMES

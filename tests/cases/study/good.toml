@@ -16,6 +16,13 @@ unseen_per_arc = 4
 pin_cap_cell = "sg13g2_nand3_1"
 pin_cap_pin = "A"
 pin_cap_corner = "tt_1p20V_25C"
+chain_pct = 10
+
+[checks.chain_bench]
+deck = "tests/cases/chain_slews_nand3_tt_1p20V_25C.sp"
+cell = "sg13g2_nand3_1"
+corner = "tt_1p20V_25C"
+pct = 2
 
 # CELLS
 [[cell]]
