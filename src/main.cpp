@@ -11,6 +11,7 @@
 #include <fmt/format.h>
 
 #include "analysis/extremes.hpp"
+#include "check/chain_timing.hpp"
 #include "check/inversion_check.hpp"
 #include "check/mapping.hpp"
 #include "check/pin_cap_ac.hpp"
@@ -275,6 +276,10 @@ int main(int argc, char** argv) {
   auto* pinCapApp = app.add_subcommand("check-pincap", "charge-over-swing capacitance against a small-signal run");
   addCommon(pinCapApp, pinCap);
 
+  Common chain;
+  auto* chainApp = app.add_subcommand("check-chain", "OpenSTA on the sweep's chain of each cell against direct chain runs");
+  addCommon(chainApp, chain);
+
   Common sweep;
   SweepFilter sweepFilter;
   auto* sweepApp = app.add_subcommand("sweep", "chain delay over temperature, the inversion point and the worse end");
@@ -309,6 +314,11 @@ int main(int argc, char** argv) {
       auto study = loadStudy(pinCap.study);
       auto kit = openKit(study);
       return runPinCapCheck(study, kit, poolOptions(pinCap, kit, "pincap"), sourceRoot(), pinCap.build);
+    }
+    if (chainApp->parsed()) {
+      auto study = loadStudy(chain.study);
+      auto kit = openKit(study);
+      return runChainTimingCheck(study, kit, poolOptions(chain, kit, "chain check"), sourceRoot(), chain.build);
     }
     if (sweepApp->parsed()) return sweepCommand(sweep, sweepFilter);
     if (inversionCheckApp->parsed()) {

@@ -1,0 +1,36 @@
+# Path of each launch edge at n0 through the chain, one line per point, and the load of every chain net:
+# NET|net|total F|pins F|wire F
+# PATH|launch|paths found, then POINT|launch|pin|edge|arrival s|slew s per point, then END|launch|points
+read_liberty $env(ROVIT_LIBERTY)
+read_verilog $env(ROVIT_VERILOG)
+link_design rovit_chain
+read_sdc $env(ROVIT_SDC)
+
+# NET LOADS
+set scene [sta::cmd_scene]
+foreach name $env(ROVIT_NETS) {
+  set net [get_nets $name]
+  puts "NET|$name|[$net capacitance $scene max]|[$net pin_capacitance $scene max]|[$net wire_capacitance $scene max]"
+}
+
+# PATHS
+# Two paths per launch are asked for, so that a second path through an arc that the tied side
+# inputs should have disabled shows up instead of hiding behind the worst one.
+foreach launch {rise fall} {
+  set ends [find_timing_paths -unconstrained -${launch}_from [get_ports n0] \
+              -through [get_pins $env(ROVIT_FIRST)] -through [get_pins $env(ROVIT_LAST)] \
+              -to [get_ports out] -group_path_count 2 -endpoint_path_count 2]
+  puts "PATH|$launch|[llength $ends]"
+  set count 0
+  foreach path_end $ends {
+    foreach point [get_property $path_end points] {
+      set pin [get_property $point pin]
+      set edge [$point edge]
+      set vertex [lindex [$pin vertices] 0]
+      set slew [$vertex slew [expr {$edge eq "^" ? "rise" : "fall"}] max]
+      puts "POINT|$launch|[get_full_name $pin]|$edge|[$point arrival]|$slew"
+      incr count
+    }
+  }
+  puts "END|$launch|$count"
+}

@@ -1,0 +1,83 @@
+name = "chain"
+kit = "ihp-sg13g2"
+refine_corner = "ss_1p08V_m40C"
+
+[grid]
+extra_loads = [0.004, 0.008]
+refine_pct = 2.5
+refine_ps = 1.0
+refine_passes = 4
+stop_time_doublings = 3
+
+[checks]
+arc_pct = 5
+arc_ps = 2
+unseen_per_arc = 4
+pin_cap_cell = "sg13g2_nand3_1"
+pin_cap_pin = "A"
+pin_cap_corner = "tt_1p20V_25C"
+chain_pct = 10
+
+[checks.chain_bench]
+deck = "tests/cases/chain_slews_nand3_tt_1p20V_25C.sp"
+cell = "sg13g2_nand3_1"
+corner = "tt_1p20V_25C"
+pct = 2
+
+# CELLS
+[[cell]]
+name = "sg13g2_nand3_1"
+output = "Y"
+function = "!(A*B*C)"
+role = "study"
+drive = 1
+chain_pin = "A"
+chain_stage_ps = [161, 157]
+
+[[cell]]
+name = "sg13g2_a21oi_1"
+output = "Y"
+function = "!((A1*A2)+B1)"
+role = "study"
+drive = 1
+chain_pin = "A1"
+chain_stage_ps = [175, 174]
+
+# CORNERS
+[[corner]]
+name = "tt_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "ss_1p08V_m40C"
+process = "ss"
+vdd = 1.08
+temp = -40
+
+# EXCLUSIONS
+[[exclude]]
+cell = "sg13g2_a21oi_1"
+corner = "ss_1p08V_m40C"
+error = "-11.2% (falling launch)"
+
+# SWEEP
+[sweep]
+cells = ["sg13g2_nand3_1"]
+processes = ["ss"]
+supplies = [1.08, 1.20]
+wire_load = "0_1k"
+fanout = 4
+resolution_supply = 1.08
+resolution_temp = 20
+resolution_floor_pct = 0.1
+neighbour_pct = 0.3
+bench_pct = 0.5
+
+[[sweep.bench]]
+deck = "tests/cases/chain_nand3_tt_1p20V_20C.sp"
+cell = "sg13g2_nand3_1"
+process = "ss"
+supply = 1.08
+temp = 20
