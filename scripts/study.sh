@@ -20,4 +20,5 @@ $rovit characterize "$study"
 $rovit check-unseen "$study" || status=1
 $rovit check-map "$study" || status=1
 $rovit check-pincap "$study" || status=1
+$rovit check-chain "$study" || status=1
 exit $status
