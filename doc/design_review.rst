@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -234,3 +234,8 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - high
      - Every chain deck sets ``.nodeset`` on n1 to n8 at the rails that the low input implies (alternating for an inverting chain). The failed deck then converged without stepping, and its four other temperatures gave the same delays to the last printed digit as before. Over the full default sweep, every one of the 252 curves kept its kind and worse end, and 3 of the 504 percentages of the curve table moved by 0.01 in the last digit. No deck is run again with a different hint, and a failed operating point still fails the job.
      - ``test_chain_deck.cpp``; the full default run named in ``reports/inversion.md``
+   * - C1
+     - The architecture reads OpenSTA's paths from ``report_checks -unconstrained -format json``. OpenSTA 3.1.0 writes each point's arrival and slew there with four significant digits (1.110e-09 s at stage 7 of the nand3 chain, so up to 0.5 ps) and gives no edge per point, so a path cannot be held to the edges that the deck times, nor a second path through a live non-unate arc be told apart.
+     - low
+     - ``sta/chain.tcl`` walks the points of ``find_timing_paths`` and prints pin, edge, arrival and slew at full precision. The chain check asks for two paths per launch and requires exactly one, with the deck's edge on every net. The mixed path should read its paths the same way.
+     - ``test_chain_timing.cpp`` (``StaChain.*``, including xor2 with its side input left as a port); the mixed path waits on ``rovit-spec:methods:mixed_path``

@@ -33,6 +33,7 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
 | `rovit check-map STUDY` | Yosys and ABC map `tests/cases/map_small.v` onto every written library |
 | `rovit check-pincap STUDY` | charge-over-swing pin capacitance of one pin against the mean of a small-signal sweep; `build/checks/pin_cap.txt` |
+| `rovit check-chain STUDY` | the sweep's chain of every characterised study cell, timed by OpenSTA on every written library, against direct chain runs; `build/checks/chain_timing.csv` and `build/checks/chain_bench.csv` |
 
 `-j N` sets the number of ngspice workers (default: the cores), and `--build DIR` the build folder (default `build`). The seed of `check-unseen` is fixed at 1 for the gate, and another seed draws new points as a score.
 
@@ -99,6 +100,21 @@ Each cell starts from its index in the kit's typical library with loads of 4 and
 The refined grids are committed in `study/grids/<study>.toml`, written by `rovit refine`, which the main job runs. `rovit characterize` uses them without refining, and refuses them where the SHA-256 of the arc decks of the final grids at `ss_1p08V_m40C`, recorded in the file, differs from the decks that the build renders. A change to an arc deck, a threshold or the kit therefore needs `rovit refine` and the new file in the same commit. CI characterises on the committed grids, and the unseen-point check still judges every table of every CI library.
 
 A cell, pin or timing group that misses a bound is left out of the written libraries through an `[[exclude]]` entry in the study file, which carries its measured error, and stands on `signoff/pending` by name.
+
+### Chain timing
+
+`rovit check-chain` times the sweep's chain of every characterised study cell with OpenSTA on every written library and holds it against a direct chain run at that library's process, supply and temperature. The netlist comes from the same chain description as `decks/chain.sp`: eight stages through the chain pin, three dummies on every stage output with the side inputs tied as the sweep ties them, a last cell on n8, and the `0_1k` wire at fanout four. We write it as structural Verilog with the side inputs as constants, plus a `set_load` of the wire on n1 to n8, so every net carries its pins and its wire in both runs. The input port gets the 20-80% time of the deck's ideal launch ramp as its transition, and stages 1 and 2 shape the edge on both sides.
+
+`sta/chain.tcl` asks OpenSTA for the path from a rising and from a falling edge at n0 through the outputs of stages 2 and 7, and prints every point with its edge, arrival and slew at full precision. It asks for two paths per launch, because a second one would mean that an arc the constants should disable (the non-unate arcs of xor2 and mux2) is still live. The check requires exactly one path per launch edge with the deck's edge on every net, and it refuses any `Error` or `Warning` line, a missing line and an unreadable number. The delay runs from the output of stage 2 to the output of stage 7, and it is paired with the direct delay by the edge launched at n0, never by the edge at n7.
+
+The direct delay is the sweep's row where the sweep ran that cell at the library's point. Everywhere else a chain deck runs there with the 20-80% times of n3 to n7 added, one deck per cell, process and supply. The sweep's own decks carry no such measures, so their text and cache keys stay as they were. A hand-written deck, `tests/cases/chain_slews_nand3_tt_1p20V_25C.sp`, runs the nand3 chain at a 2 ps step from a faster launch ramp, and the chain run at `tt_1p20V_25C` must agree with it.
+
+| compared | bound | study key |
+|---|---|---|
+| OpenSTA delay n2 to n7 against the direct delay, each launch edge | 10% | `[checks] chain_pct` |
+| chain run against the hand-written bench, both delays and the ten net transitions | 2% | `[checks.chain_bench] pct` |
+
+The net slews are reported beside the delays and gate nothing. `build/checks/chain_timing.csv` holds one row per library, cell and launch edge, with OpenSTA's slews of n3 to n7 and the direct ones with their errors. Where the direct delay is a sweep row, the direct slew columns say so. stderr gets a line per library and cell and the worst error per library, and `build/checks/chain/` keeps the Verilog, the constraints and the OpenSTA logs. A chain that misses is left out of its library by an `[[exclude]]` entry with its cell, corner and error, and stands on `signoff/pending` as `rovit-spec:chain_timing:<cell>/<corner>`. `.ci/run` fails while such a row stands, and an excluded cell is not timed.
 
 ## Records
 
