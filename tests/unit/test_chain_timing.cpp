@@ -538,7 +538,7 @@ struct BuildCopy {
   explicit BuildCopy(const std::string& name) {
     root = fs::temp_directory_path() / fmt::format("rovit_chain_{}_{}", name, ::testing::UnitTest::GetInstance()->random_seed());
     fs::remove_all(root);
-    fs::copy(fs::path(ROVIT_CASES_DIR) / "chain" / "build", root, fs::copy_options::recursive);
+    fs::copy(fs::path(ROVIT_CASES_DIR) / "chain" / "written", root, fs::copy_options::recursive);
   }
   ~BuildCopy() { fs::remove_all(root); }
   fs::path library(const std::string& corner) const {
@@ -617,7 +617,7 @@ TEST(ChainLibraries, ChainArcLeftOutAloneFails) {
 }
 
 TEST(ChainLibraries, ReadsCellsAndPoint) {
-  auto facts = readLibraryFacts(readFile(fs::path(ROVIT_CASES_DIR) / "chain" / "build" / "lib" / "tt_1p20V_25C" /
+  auto facts = readLibraryFacts(readFile(fs::path(ROVIT_CASES_DIR) / "chain" / "written" / "lib" / "tt_1p20V_25C" /
                                          "rovit_tt_1p20V_25C.lib"),
                                 "tt");
   EXPECT_EQ(facts.cells, (std::set<std::string>{"sg13g2_nand3_1", "sg13g2_a21oi_1", "sg13g2_inv_1"}));

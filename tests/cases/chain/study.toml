@@ -8,6 +8,8 @@ refine_pct = 2.5
 refine_ps = 1.0
 refine_passes = 4
 stop_time_doublings = 3
+pin_cap_slew = 0.0186
+waveform_density_pct = 0.1
 
 [checks]
 arc_pct = 5
