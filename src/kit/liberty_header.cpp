@@ -43,8 +43,9 @@ size_t closingQuote(const std::string& text, size_t open, const std::string& sou
   throw Error(source + ": unterminated string");
 }
 
-// Text of the library before its first cell group, comments blanked but line breaks kept
-std::string headerPart(const std::string& text, const std::string& source) {
+// Text of the library with comments blanked but line breaks kept, cut at its first cell
+// group where cut is set
+std::string blankComments(const std::string& text, const std::string& source, bool cut) {
   std::string out;
   int depth = 0;
   size_t i = 0;
@@ -71,7 +72,7 @@ std::string headerPart(const std::string& text, const std::string& source) {
       ++depth;
     } else if (c == '}') {
       --depth;
-    } else if (depth == 1 && text.compare(i, 4, "cell") == 0 && (i == 0 || !isNameChar(text[i - 1]))) {
+    } else if (cut && depth == 1 && text.compare(i, 4, "cell") == 0 && (i == 0 || !isNameChar(text[i - 1]))) {
       size_t next = i + 4;
       while (next < text.size() && isSpace(text[next])) ++next;
       if (next < text.size() && text[next] == '(') return out;
@@ -114,25 +115,18 @@ std::vector<Token> tokenize(const std::string& text, const std::string& source) 
 }
 
 // STATEMENTS
-struct Statement {
-  std::string name;
-  int line = 0;
-  bool simple = false;                 // name : value ;
-  bool group = false;                  // name (arguments) { ... }
-  std::string value;
-  std::vector<std::string> arguments;
-  std::vector<Statement> children;
-};
+using Statement = LibertyStatement;
 
 class Parser {
  public:
   Parser(std::vector<Token> tokens, std::string source) : tokens_(std::move(tokens)), source_(std::move(source)) {}
 
-  // The library group may end early because the text was cut at its first cell
-  Statement library() {
+  // The library group may end early where the text was cut at its first cell
+  Statement library(bool cut) {
     if (tokens_.empty()) throw Error(source_ + ": no library group");
-    auto top = statement(true);
+    auto top = statement(cut);
     if (!top.group || top.name != "library") throw Error(where(top.line) + "expected a library group");
+    if (!cut && !atEnd()) throw Error(where(tokens_[next_].line) + "text after the library group");
     return top;
   }
 
@@ -443,7 +437,7 @@ bool LibertyHeader::sameThresholdsAndUnits(const LibertyHeader& other, std::stri
 
 // PARSING
 LibertyHeader parseLibertyHeader(const std::string& text, const std::string& source) {
-  auto library = Parser(tokenize(headerPart(text, source), source), source).library();
+  auto library = Parser(tokenize(blankComments(text, source, true), source), source).library(true);
   Attributes attributes(library, source);
 
   LibertyHeader header;
@@ -477,6 +471,10 @@ LibertyHeader parseLibertyHeader(const std::string& text, const std::string& sou
     header.wireLoads.push_back(std::move(load));
   }
   return header;
+}
+
+LibertyStatement parseLibertyText(const std::string& text, const std::string& source) {
+  return Parser(tokenize(blankComments(text, source, false), source), source).library(false);
 }
 
 LibertyHeader readAgreedHeader(const std::vector<std::filesystem::path>& files) {

@@ -47,6 +47,22 @@ struct LibertyHeader {
   bool sameThresholdsAndUnits(const LibertyHeader& other, std::string* difference) const;
 };
 
+// STATEMENTS
+// One statement of a Liberty text: a simple attribute, a complex attribute or a group
+struct LibertyStatement {
+  std::string name;
+  int line = 0;
+  bool simple = false;                 // name : value ;
+  bool group = false;                  // name (arguments) { ... }
+  std::string value;
+  std::vector<std::string> arguments;
+  std::vector<LibertyStatement> children;
+};
+
+// The whole library group of a Liberty text; throws Error on a garbled or unclosed statement
+// or on text after the library group
+LibertyStatement parseLibertyText(const std::string& text, const std::string& source);
+
 // Reads the header of one Liberty text; throws Error on a missing or unparsable attribute
 LibertyHeader parseLibertyHeader(const std::string& text, const std::string& source);
 

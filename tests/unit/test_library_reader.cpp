@@ -1,0 +1,104 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "liberty/library_reader.hpp"
+
+namespace fs = std::filesystem;
+using rovit::readLibertyLibrary;
+
+namespace {
+
+std::string writtenText() { return rovit::readFile(fs::path(ROVIT_CASES_DIR) / "liberty" / "written_nand2.lib"); }
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto position = text.find(from);
+  if (position == std::string::npos) throw std::logic_error("case lacks " + from);
+  return text.replace(position, from.size(), to);
+}
+
+}  // namespace
+
+// WRITTEN LIBRARY
+TEST(LibraryReader, ReadsPinsAndLimits) {
+  auto library = readLibertyLibrary(writtenText(), "written_nand2.lib");
+  EXPECT_EQ(library.header.timeUnit, "1ns");
+  EXPECT_DOUBLE_EQ(library.header.slewUpperFall, 80);
+
+  const auto& cell = library.cell("sg13g2_nand2_1");
+  const auto& output = cell.pin("Y");
+  EXPECT_EQ(output.direction, "output");
+  EXPECT_DOUBLE_EQ(output.number("max_capacitance"), 0.2);
+  EXPECT_DOUBLE_EQ(output.number("max_transition"), 2.5074);
+  EXPECT_DOUBLE_EQ(cell.pin("A").number("rise_capacitance"), 0.00374963);
+  EXPECT_DOUBLE_EQ(cell.pin("A").number("fall_capacitance"), 0.00375083);
+  EXPECT_DOUBLE_EQ(cell.pin("B").number("fall_capacitance"), 0.004);
+  EXPECT_EQ(output.timings.size(), 2U);
+}
+
+TEST(LibraryReader, TimingGroupsByWhenWithTheirOwnOrTemplateIndex) {
+  auto library = readLibertyLibrary(writtenText(), "written_nand2.lib");
+  const auto& output = library.cell("sg13g2_nand2_1").pin("Y");
+
+  const auto& plain = output.timing("A", "");
+  EXPECT_EQ(plain.table("cell_rise").slews, (std::vector<double>{0.0186, 0.1, 0.4, 1.2, 2.5074}));
+  EXPECT_EQ(plain.table("cell_rise").loads, (std::vector<double>{0.001, 0.004, 0.0234, 0.108, 0.3}));
+  EXPECT_THROW(plain.table("cell_fall"), rovit::Error);
+
+  const auto& withB = output.timing("A", "B");
+  EXPECT_EQ(withB.table("cell_rise").slews, (std::vector<double>{0.0186, 0.1, 0.4, 2.5074}));
+  EXPECT_EQ(withB.table("cell_fall").slews, (std::vector<double>{0.0186, 0.3, 3.1}));
+  EXPECT_EQ(withB.table("cell_fall").loads, (std::vector<double>{0.001, 0.004, 0.0234, 0.3}));
+
+  EXPECT_THROW(output.timing("A", "!B"), rovit::Error);
+  EXPECT_THROW(output.timing("B", ""), rovit::Error);
+}
+
+// MISSING PARTS
+TEST(LibraryReader, MissingCellPinOrAttributeFails) {
+  auto library = readLibertyLibrary(writtenText(), "written_nand2.lib");
+  EXPECT_THROW(library.cell("sg13g2_nand3_1"), rovit::Error);
+  EXPECT_THROW(library.cell("sg13g2_nand2_1").pin("C"), rovit::Error);
+  EXPECT_THROW(library.cell("sg13g2_nand2_1").pin("Y").number("max_fanout"), rovit::Error);
+
+  auto noMax = readLibertyLibrary(replaced(writtenText(), "max_capacitance : 0.2;", ""), "no_max.lib");
+  EXPECT_THROW(noMax.cell("sg13g2_nand2_1").pin("Y").number("max_capacitance"), rovit::Error);
+  auto noRise = readLibertyLibrary(replaced(writtenText(), "rise_capacitance : 0.00374963;", ""), "no_rise.lib");
+  EXPECT_THROW(noRise.cell("sg13g2_nand2_1").pin("A").number("rise_capacitance"), rovit::Error);
+}
+
+// GARBLED TEXT
+TEST(LibraryReader, GarbledTextFails) {
+  auto text = writtenText();
+  EXPECT_THROW(readLibertyLibrary(text.substr(0, text.rfind('}')), "cut.lib"), rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(text.substr(0, text.find("pin (A)")), "cut_in_cell.lib"), rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(text + "cell (x) { }\n", "trailing.lib"), rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "max_transition : 2.5074;\n      timing", "max_transition : 2.5o74;\n      timing"),
+                                  "letter.lib")
+                   .cell("sg13g2_nand2_1")
+                   .pin("Y")
+                   .number("max_transition"),
+               rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "index_1 (\"0.0186, 0.3, 3.1\");", "index_1 (\"0.0186, 3.1, 0.3\");"),
+                                  "descending.lib"),
+               rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "index_1 (\"0.0186, 0.3, 3.1\");", "index_1 (\"0.0186, , 3.1\");"),
+                                  "empty_entry.lib"),
+               rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "cell_rise (delay_sg13g2_nand2_1) {\n          values",
+                                           "cell_rise (no_such_template) {\n          values"),
+                                  "no_template.lib"),
+               rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "pin (B) {", "pin (A) {"), "pin_twice.lib"), rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "capacitance : 0.0039;", "capacitance : 0.0039;\n      capacitance : 0.004;"),
+                                  "attribute_twice.lib"),
+               rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "related_pin : \"A\";\n        when", "when"), "no_related.lib"),
+               rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "slew_derate_from_library : 1;", ""), "no_derate.lib"), rovit::Error);
+}
