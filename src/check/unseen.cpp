@@ -56,6 +56,8 @@ struct Group {
   std::string name() const { return state ? state->when : std::string("default"); }
 };
 
+}  // namespace
+
 std::string runSta(const std::filesystem::path& script, const std::filesystem::path& liberty,
                    const std::filesystem::path& verilog, const std::filesystem::path& points,
                    const std::filesystem::path& log) {
@@ -70,7 +72,29 @@ std::string runSta(const std::filesystem::path& script, const std::filesystem::p
   return output;
 }
 
-}  // namespace
+std::string staNetlist(const std::vector<StudyCell>& cells, const std::map<std::string, std::vector<std::string>>& ports) {
+  std::string verilog = "module rovit_unseen (";
+  std::string declarations, instances;
+  std::vector<std::string> portNames;
+  for (std::size_t c = 0; c < cells.size(); ++c) {
+    const auto& cell = cells[c];
+    auto found = ports.find(cell.name);
+    if (found == ports.end()) throw Error("no ports for " + cell.name);
+    std::string instance = fmt::format("u{}", c);
+    std::string connections;
+    for (const auto& port : found->second) {
+      if (port == "VDD" || port == "VSS") continue;
+      std::string net = instance + "_" + port;
+      portNames.push_back(net);
+      declarations += fmt::format("  {} {};\n", port == cell.output ? "output" : "input", net);
+      connections += fmt::format("{}.{}({})", connections.empty() ? "" : ", ", port, net);
+    }
+    instances += fmt::format("  {} {} ({});\n", cell.name, instance, connections);
+  }
+  for (std::size_t n = 0; n < portNames.size(); ++n) verilog += (n ? ", " : "") + portNames[n];
+  verilog += ");\n" + declarations + instances + "endmodule\n";
+  return verilog;
+}
 
 std::vector<GridPoint> drawUnseenPoints(const Grid& grid, int count, std::mt19937& generator) {
   if (grid.slews.size() < 2 || grid.loads.size() < 2) throw Error("a grid needs two points on each axis");
@@ -192,24 +216,9 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
   std::filesystem::create_directories(folder);
 
   // netlist with one instance of each cell
-  std::string verilog = "module rovit_unseen (";
-  std::string declarations, instances;
-  std::vector<std::string> portNames;
-  for (std::size_t c = 0; c < study.cells.size(); ++c) {
-    const auto& cell = study.cells[c];
-    std::string instance = fmt::format("u{}", c);
-    std::string connections;
-    for (const auto& port : characterizer.ports(cell.name)) {
-      if (port == "VDD" || port == "VSS") continue;
-      std::string net = instance + "_" + port;
-      portNames.push_back(net);
-      declarations += fmt::format("  {} {};\n", port == cell.output ? "output" : "input", net);
-      connections += fmt::format("{}.{}({})", connections.empty() ? "" : ", ", port, net);
-    }
-    instances += fmt::format("  {} {} ({});\n", cell.name, instance, connections);
-  }
-  for (std::size_t n = 0; n < portNames.size(); ++n) verilog += (n ? ", " : "") + portNames[n];
-  verilog += ");\n" + declarations + instances + "endmodule\n";
+  std::map<std::string, std::vector<std::string>> ports;
+  for (const auto& cell : study.cells) ports[cell.name] = characterizer.ports(cell.name);
+  auto verilog = staNetlist(study.cells, ports);
   writeFileAtomic(folder / "rovit_unseen.v", verilog);
 
   std::string report = fmt::format("# rovit check-unseen {} --seed {}\n", study.file.string(), seed);

@@ -63,6 +63,16 @@ DirectValue directValueFor(const std::vector<std::pair<Sense, ArcPoint>>& runs, 
 // Worst comparison by the ratio of the miss to its allowed miss; the first on a tie
 std::size_t worstComparison(const std::vector<ArcComparison>& comparisons, double pct, double abs);
 
+// Structural Verilog, module rovit_unseen, with one instance uN of each cell and a port
+// uN_PIN for each of its pins, as sta/unseen.tcl reads it
+std::string staNetlist(const std::vector<StudyCell>& cells, const std::map<std::string, std::vector<std::string>>& ports);
+
+// Runs OpenSTA on a script with ROVIT_LIBERTY, ROVIT_VERILOG and ROVIT_POINTS set, and returns
+// its output. Throws Error on a non-zero exit or any line that starts with Error or Warning.
+std::string runSta(const std::filesystem::path& script, const std::filesystem::path& liberty,
+                   const std::filesystem::path& verilog, const std::filesystem::path& points,
+                   const std::filesystem::path& log);
+
 int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& pool, const std::filesystem::path& source,
                    const std::filesystem::path& build, unsigned seed);
 
