@@ -1,0 +1,29 @@
+* rovit arc in place {{cell}} {{pin}} {{state}} driver load {{driver_load_pf}} pF at {{corner}}
+* models {{digest}} ngspice {{ngspice_version}}
+.lib cornerMOSlv.lib mos_{{process}}
+.include sg13g2_stdcell.spice
+.temp {{temp}}
+.param vdd={{vdd}}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* IDEAL RAMP, TWO SHAPING STAGES AND THE REFERENCE DRIVER
+* The capacitor on the driver output sets the slew of the edge at the pin.
+Vramp ramp 0 pwl({{ramp}})
+Xshape1 shape1 ramp vdd 0 sg13g2_inv_1
+Xshape2 shape2 shape1 vdd 0 sg13g2_inv_1
+Xdriver pin shape2 vdd 0 sg13g2_inv_1
+Cdriver pin 0 {{driver_load}}
+
+* CELL WITH ITS SIDE INPUTS TIED, AND ITS LOAD
+Xdut {{connections}} {{cell}}
+Cload out 0 {{load}}
+
+* PIN SLEW, DELAY AND OUTPUT TRANSITION, FALLING PIN EDGE FIRST
+.control
+set num_threads=1
+tran {{step}} {{stop}} 0 {{step}}
+{{measures}}
+.endc
+.end

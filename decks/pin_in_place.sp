@@ -1,0 +1,28 @@
+* rovit pin in place {{cell}} {{pin}} {{state}} run {{run}} at {{corner}}
+* models {{digest}} ngspice {{ngspice_version}}
+.lib cornerMOSlv.lib mos_{{process}}
+.include sg13g2_stdcell.spice
+.temp {{temp}}
+.param vdd={{vdd}}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* IDEAL RAMP, TWO SHAPING STAGES AND THE DRIVER
+Vramp ramp 0 pwl({{ramp}})
+Xshape1 shape1 ramp vdd 0 sg13g2_inv_1
+Xshape2 shape2 shape1 vdd 0 sg13g2_inv_1
+Xdriver pin shape2 vdd 0 sg13g2_inv_1
+
+* DRIVER LOAD
+* Run a is the real pin with its side inputs tied and its output loaded; run b is the written
+* capacitance of that pin alone.
+{{driver_load}}
+
+* DRIVER DELAY, FALLING PIN EDGE FIRST
+.control
+set num_threads=1
+tran {{step}} {{stop}} 0 {{step}}
+{{measures}}
+.endc
+.end
