@@ -19,5 +19,5 @@ $rovit refine "$study"
 $rovit characterize "$study"
 $rovit check-unseen "$study" || status=1
 $rovit check-map "$study" || status=1
-$rovit check-pincap "$study" || status=1
+$rovit check-pin-in-place "$study" || status=1
 exit $status

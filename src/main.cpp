@@ -13,7 +13,7 @@
 #include "analysis/extremes.hpp"
 #include "check/inversion_check.hpp"
 #include "check/mapping.hpp"
-#include "check/pin_cap_ac.hpp"
+#include "check/pin_in_place.hpp"
 #include "check/sweep_check.hpp"
 #include "check/unseen.hpp"
 #include "common/error.hpp"
@@ -271,9 +271,9 @@ int main(int argc, char** argv) {
   addCommon(mappingApp, mapping);
   mappingApp->add_option("--design", design, "Verilog design to map");
 
-  Common pinCap;
-  auto* pinCapApp = app.add_subcommand("check-pincap", "charge-over-swing capacitance against a small-signal run");
-  addCommon(pinCapApp, pinCap);
+  Common pinPlace;
+  auto* pinPlaceApp = app.add_subcommand("check-pin-in-place", "driver delay into the real pin against the written capacitance");
+  addCommon(pinPlaceApp, pinPlace);
 
   Common sweep;
   SweepFilter sweepFilter;
@@ -305,10 +305,10 @@ int main(int argc, char** argv) {
       auto study = loadStudy(mapping.study);
       return runMappingCheck(study, mapping.build, design);
     }
-    if (pinCapApp->parsed()) {
-      auto study = loadStudy(pinCap.study);
+    if (pinPlaceApp->parsed()) {
+      auto study = loadStudy(pinPlace.study);
       auto kit = openKit(study);
-      return runPinCapCheck(study, kit, poolOptions(pinCap, kit, "pincap"), sourceRoot(), pinCap.build);
+      return runPinPlaceCheck(study, kit, poolOptions(pinPlace, kit, "pin in place"), sourceRoot(), pinPlace.build);
     }
     if (sweepApp->parsed()) return sweepCommand(sweep, sweepFilter);
     if (inversionCheckApp->parsed()) {

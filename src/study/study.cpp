@@ -51,6 +51,12 @@ double needNumber(const toml::table& table, const std::string& key, const std::s
   return *value;
 }
 
+double needPositive(const toml::table& table, const std::string& key, const std::string& where) {
+  double value = needNumber(table, key, where);
+  if (!(value > 0)) throw Error(fmt::format("{}: '{}' must be positive", where, key));
+  return value;
+}
+
 int needCount(const toml::table& table, const std::string& key, const std::string& where) {
   auto value = need(table, key, where).value<int64_t>();
   if (!value || *value < 1 || !need(table, key, where).is_integer())
@@ -319,14 +325,27 @@ Study parseStudy(const std::string& text, const std::string& source) {
   // CHECKS
   const auto& checks = needTable(root, "checks", source);
   std::string checksWhere = source + " [checks]";
-  rejectUnknown(checks, {"arc_pct", "arc_ps", "unseen_per_arc", "pin_cap_cell", "pin_cap_pin", "pin_cap_corner"},
+  rejectUnknown(checks,
+                {"arc_pct", "arc_ps", "unseen_per_arc", "pin_place_pct", "pin_place_bench", "place_search_rounds",
+                 "place_search_pct", "max_cap_cell", "max_cap_corner", "max_cap_pct"},
                 checksWhere);
   study.arcPct = needNumber(checks, "arc_pct", checksWhere);
   study.arcPs = needNumber(checks, "arc_ps", checksWhere);
   study.unseenPerArc = needCount(checks, "unseen_per_arc", checksWhere);
-  study.pinCapCell = needString(checks, "pin_cap_cell", checksWhere);
-  study.pinCapPin = needString(checks, "pin_cap_pin", checksWhere);
-  study.pinCapCorner = needString(checks, "pin_cap_corner", checksWhere);
+  study.pinPlacePct = needPositive(checks, "pin_place_pct", checksWhere);
+  study.placeSearchRounds = needCount(checks, "place_search_rounds", checksWhere);
+  study.placeSearchPct = needPositive(checks, "place_search_pct", checksWhere);
+  study.maxCapCell = needString(checks, "max_cap_cell", checksWhere);
+  study.maxCapCorner = needString(checks, "max_cap_corner", checksWhere);
+  study.maxCapPct = needPositive(checks, "max_cap_pct", checksWhere);
+
+  const auto& bench = needTable(checks, "pin_place_bench", checksWhere);
+  std::string benchWhere = source + " [checks.pin_place_bench]";
+  rejectUnknown(bench, {"deck", "corner", "capacitance_pf", "pct"}, benchWhere);
+  study.pinPlaceBench.deck = needString(bench, "deck", benchWhere);
+  study.pinPlaceBench.corner = needString(bench, "corner", benchWhere);
+  study.pinPlaceBench.capacitance = needPositive(bench, "capacitance_pf", benchWhere);
+  study.pinPlaceBench.pct = needPositive(bench, "pct", benchWhere);
 
   // CELLS
   std::set<std::string> cellNames;
@@ -396,8 +415,11 @@ Study parseStudy(const std::string& text, const std::string& source) {
   }
 
   study.corner(study.refineCorner);
-  study.corner(study.pinCapCorner);
-  study.cell(study.pinCapCell);
+  study.corner(study.maxCapCorner);
+  study.corner(study.pinPlaceBench.corner);
+  if (std::none_of(study.cells.begin(), study.cells.end(),
+                   [&](const StudyCell& cell) { return cell.name == study.maxCapCell; }))
+    throw Error(fmt::format("{} [checks]: max_cap_cell {} is not a characterised cell", source, study.maxCapCell));
 
   // EXCLUSIONS
   if (root.contains("exclude")) {

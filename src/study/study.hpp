@@ -64,6 +64,15 @@ struct Sweep {
   const StudyCell& cell(const std::string& name) const;
 };
 
+// A hand-written deck of the lumped run of the in-place pin check: the reference driver into
+// one capacitor at one corner point
+struct PinPlaceBench {
+  std::filesystem::path deck;   // relative to the repository
+  std::string corner;
+  double capacitance = 0;       // library units
+  double pct = 0;
+};
+
 // Temperatures above this are outside the models' range and labelled as extrapolation
 constexpr double kModelTempHigh = 125;
 constexpr double kModelTempLow = -40;
@@ -84,9 +93,13 @@ struct Study {
   double arcPct = 0;                       // unseen-point bound
   double arcPs = 0;
   int unseenPerArc = 0;
-  std::string pinCapCell;                  // the pin held against a small-signal run
-  std::string pinCapPin;
-  std::string pinCapCorner;
+  double pinPlacePct = 0;                  // driver delay, real pin against the written capacitance
+  PinPlaceBench pinPlaceBench;
+  int placeSearchRounds = 0;               // driver load search of the in-place arcs
+  double placeSearchPct = 0;
+  std::string maxCapCell;                  // max_capacitance against max_transition
+  std::string maxCapCorner;
+  double maxCapPct = 0;
   int stopTimeDoublings = 0;
   std::vector<Exclusion> exclusions;
   std::optional<Sweep> sweep;

@@ -50,9 +50,16 @@ TEST(Study, ParsesGoodStudy) {
   EXPECT_DOUBLE_EQ(study.arcPct, 5);
   EXPECT_DOUBLE_EQ(study.arcPs, 2);
   EXPECT_EQ(study.unseenPerArc, 4);
-  EXPECT_EQ(study.pinCapCell, "sg13g2_nand3_1");
-  EXPECT_EQ(study.pinCapPin, "A");
-  EXPECT_EQ(study.pinCapCorner, "tt_1p20V_25C");
+  EXPECT_DOUBLE_EQ(study.pinPlacePct, 3);
+  EXPECT_EQ(study.placeSearchRounds, 6);
+  EXPECT_DOUBLE_EQ(study.placeSearchPct, 2);
+  EXPECT_EQ(study.maxCapCell, "sg13g2_nand3_1");
+  EXPECT_EQ(study.maxCapCorner, "ss_1p08V_m40C");
+  EXPECT_DOUBLE_EQ(study.maxCapPct, 2);
+  EXPECT_EQ(study.pinPlaceBench.deck, "tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp");
+  EXPECT_EQ(study.pinPlaceBench.corner, "tt_1p20V_25C");
+  EXPECT_DOUBLE_EQ(study.pinPlaceBench.capacitance, 0.003);
+  EXPECT_DOUBLE_EQ(study.pinPlaceBench.pct, 0.5);
 
   ASSERT_EQ(study.cells.size(), 3U);
   const auto& a21oi = study.cell("sg13g2_a21oi_1");
@@ -105,9 +112,15 @@ TEST(Study, EachMissingRequiredKeyFails) {
       {"arc_pct = 5", "arc_pct"},
       {"arc_ps = 2", "arc_ps"},
       {"unseen_per_arc = 4", "unseen_per_arc"},
-      {"pin_cap_cell = \"sg13g2_nand3_1\"", "pin_cap_cell"},
-      {"pin_cap_pin = \"A\"", "pin_cap_pin"},
-      {"pin_cap_corner = \"tt_1p20V_25C\"", "pin_cap_corner"},
+      {"pin_place_pct = 3", "pin_place_pct"},
+      {"place_search_rounds = 6", "place_search_rounds"},
+      {"place_search_pct = 2", "place_search_pct"},
+      {"max_cap_cell = \"sg13g2_nand3_1\"", "max_cap_cell"},
+      {"max_cap_corner = \"ss_1p08V_m40C\"", "max_cap_corner"},
+      {"max_cap_pct = 2", "max_cap_pct"},
+      {"deck = \"tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp\"", "deck"},
+      {"capacitance_pf = 0.003", "capacitance_pf"},
+      {"pct = 0.5", "pct"},
       {"name = \"sg13g2_a21oi_1\"", "name"},
       {"output = \"Y\"", "output"},
       {"function = \"!(A*B*C)\"", "function"},
@@ -137,6 +150,7 @@ TEST(Study, UnknownKeyFails) {
       {"kit = \"ihp-sg13g2\"", "kit = \"ihp-sg13g2\"\nkits = \"ihp-sg13g2\""},
       {"refine_ps = 1.0", "refine_ps = 1.0\nrefine_steps = 2"},
       {"arc_ps = 2", "arc_ps = 2\narc_ns = 0.002"},
+      {"pct = 0.5", "pct = 0.5\nstep_ps = 0.25"},
       {"drive = 1.5", "drive = 1.5\nstrength = 2"},
       {"temp = 25", "temp = 25\ntemperature = 25"},
       {"error = \"+6.1%\"", "error = \"+6.1%\"\nnote = \"slow side\""},
@@ -151,6 +165,14 @@ TEST(Study, GarbledTomlFails) {
   EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "arc_ps = 2", "arc_ps = "), "good.toml"), rovit::Error);
   EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "arc_ps = 2", "arc_ps = \"2\""), "good.toml"), rovit::Error);
   EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "refine_passes = 4", "refine_passes = 0"), "good.toml"),
+               rovit::Error);
+  for (const char* line : {"pin_place_pct = 0", "pin_place_pct = -3", "max_cap_pct = 0", "place_search_pct = -2"}) {
+    std::string key = std::string(line).substr(0, std::string(line).find(' '));
+    std::string original = key == "pin_place_pct" ? "pin_place_pct = 3" : key == "max_cap_pct" ? "max_cap_pct = 2"
+                                                                                             : "place_search_pct = 2";
+    EXPECT_THROW(rovit::parseStudy(editLine(goodText(), original, line), "good.toml"), rovit::Error) << line;
+  }
+  EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "place_search_rounds = 6", "place_search_rounds = 0"), "good.toml"),
                rovit::Error);
   EXPECT_THROW(rovit::parseStudy(editLine(goodText(), "role = \"study\"", "role = \"timing\""), "good.toml"),
                rovit::Error);
@@ -198,15 +220,20 @@ TEST(Study, UnknownCornerReferenceFails) {
   auto refine = errorOf(editLine(goodText(), "refine_corner = \"ss_1p08V_m40C\"", "refine_corner = \"tt_1p20V_m40C\""));
   EXPECT_NE(refine.find("tt_1p20V_m40C"), std::string::npos) << refine;
 
-  auto pinCap = errorOf(editLine(goodText(), "pin_cap_corner = \"tt_1p20V_25C\"", "pin_cap_corner = \"ff_1p32V_25C\""));
-  EXPECT_NE(pinCap.find("ff_1p32V_25C"), std::string::npos) << pinCap;
+  auto maxCap = errorOf(editLine(goodText(), "max_cap_corner = \"ss_1p08V_m40C\"", "max_cap_corner = \"ff_1p32V_25C\""));
+  EXPECT_NE(maxCap.find("ff_1p32V_25C"), std::string::npos) << maxCap;
+
+  auto bench = errorOf(editLine(goodText(), "corner = \"tt_1p20V_25C\"", "corner = \"tt_1p20V_m40C\""));
+  EXPECT_NE(bench.find("tt_1p20V_m40C"), std::string::npos) << bench;
 
   auto excluded = errorOf(editLine(goodText(), "corner = \"ff_1p65V_125C\"", "corner = \"ss_1p08V_125C\""));
   EXPECT_NE(excluded.find("ss_1p08V_125C"), std::string::npos) << excluded;
 }
 
 TEST(Study, UnknownCellReferenceFails) {
-  EXPECT_NE(errorOf(editLine(goodText(), "pin_cap_cell = \"sg13g2_nand3_1\"", "pin_cap_cell = \"sg13g2_nor2_1\"")), "");
+  EXPECT_NE(errorOf(editLine(goodText(), "max_cap_cell = \"sg13g2_nand3_1\"", "max_cap_cell = \"sg13g2_nor2_1\"")), "");
+  auto swept = errorOf(editLine(goodText(), "max_cap_cell = \"sg13g2_nand3_1\"", "max_cap_cell = \"sg13g2_o21ai_1\""));
+  EXPECT_NE(swept.find("not a characterised cell"), std::string::npos) << swept;
   EXPECT_NE(errorOf(editLine(goodText(), "cell = \"sg13g2_inv_1\"", "cell = \"sg13g2_nor2_1\"")), "");
 }
 

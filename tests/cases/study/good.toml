@@ -13,9 +13,18 @@ stop_time_doublings = 3
 arc_pct = 5
 arc_ps = 2
 unseen_per_arc = 4
-pin_cap_cell = "sg13g2_nand3_1"
-pin_cap_pin = "A"
-pin_cap_corner = "tt_1p20V_25C"
+pin_place_pct = 3
+place_search_rounds = 6
+place_search_pct = 2
+max_cap_cell = "sg13g2_nand3_1"
+max_cap_corner = "ss_1p08V_m40C"
+max_cap_pct = 2
+
+[checks.pin_place_bench]
+deck = "tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp"
+corner = "tt_1p20V_25C"
+capacitance_pf = 0.003
+pct = 0.5
 
 # CELLS
 [[cell]]
