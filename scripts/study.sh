@@ -20,4 +20,5 @@ $rovit characterize "$study"
 $rovit check-unseen "$study" || status=1
 $rovit check-map "$study" || status=1
 $rovit check-pin-in-place "$study" || status=1
+$rovit check-arcs-in-place "$study" || status=1
 exit $status

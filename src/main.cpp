@@ -11,6 +11,7 @@
 #include <fmt/format.h>
 
 #include "analysis/extremes.hpp"
+#include "check/arcs_in_place.hpp"
 #include "check/inversion_check.hpp"
 #include "check/mapping.hpp"
 #include "check/pin_in_place.hpp"
@@ -275,6 +276,20 @@ int main(int argc, char** argv) {
   auto* pinPlaceApp = app.add_subcommand("check-pin-in-place", "driver delay into the real pin against the written capacitance");
   addCommon(pinPlaceApp, pinPlace);
 
+  Common arcsPlace;
+  auto* arcsPlaceApp = app.add_subcommand("check-arcs-in-place", "one arc per cell driven by the reference inverter, against OpenSTA");
+  addCommon(arcsPlaceApp, arcsPlace);
+
+  Common arcPlace;
+  std::string arcPlaceCorner, arcPlaceCell;
+  double driverLoad = 0, outputLoad = 0;
+  auto* arcPlaceApp = app.add_subcommand("arc-in-place", "one in-place arc at a fixed driver load, against OpenSTA");
+  addCommon(arcPlaceApp, arcPlace);
+  arcPlaceApp->add_option("--corner", arcPlaceCorner, "corner point")->required();
+  arcPlaceApp->add_option("--cell", arcPlaceCell, "built cell; its in-place pin and first side state are driven")->required();
+  arcPlaceApp->add_option("--driver-load", driverLoad, "capacitor beside the pin (library units)")->required();
+  arcPlaceApp->add_option("--load", outputLoad, "capacitor on the output (library units)")->required();
+
   Common sweep;
   SweepFilter sweepFilter;
   auto* sweepApp = app.add_subcommand("sweep", "chain delay over temperature, the inversion point and the worse end");
@@ -309,6 +324,17 @@ int main(int argc, char** argv) {
       auto study = loadStudy(pinPlace.study);
       auto kit = openKit(study);
       return runPinPlaceCheck(study, kit, poolOptions(pinPlace, kit, "pin in place"), sourceRoot(), pinPlace.build);
+    }
+    if (arcsPlaceApp->parsed()) {
+      auto study = loadStudy(arcsPlace.study);
+      auto kit = openKit(study);
+      return runArcPlaceCheck(study, kit, poolOptions(arcsPlace, kit, "arcs in place"), sourceRoot(), arcsPlace.build);
+    }
+    if (arcPlaceApp->parsed()) {
+      auto study = loadStudy(arcPlace.study);
+      auto kit = openKit(study);
+      return runArcPlaceMeasurement(study, kit, poolOptions(arcPlace, kit, "arc in place"), sourceRoot(),
+                                    arcPlace.build, arcPlaceCorner, arcPlaceCell, driverLoad, outputLoad);
     }
     if (sweepApp->parsed()) return sweepCommand(sweep, sweepFilter);
     if (inversionCheckApp->parsed()) {
