@@ -21,4 +21,5 @@ $rovit check-unseen "$study" || status=1
 $rovit check-map "$study" || status=1
 $rovit check-pin-in-place "$study" || status=1
 $rovit check-arcs-in-place "$study" || status=1
+$rovit check-maxcap "$study" || status=1
 exit $status

@@ -14,6 +14,7 @@
 #include "check/arcs_in_place.hpp"
 #include "check/inversion_check.hpp"
 #include "check/mapping.hpp"
+#include "check/max_capacitance.hpp"
 #include "check/pin_in_place.hpp"
 #include "check/sweep_check.hpp"
 #include "check/unseen.hpp"
@@ -280,6 +281,10 @@ int main(int argc, char** argv) {
   auto* arcsPlaceApp = app.add_subcommand("check-arcs-in-place", "one arc per cell driven by the reference inverter, against OpenSTA");
   addCommon(arcsPlaceApp, arcsPlace);
 
+  Common maxCap;
+  auto* maxCapApp = app.add_subcommand("check-maxcap", "slowest output transition at max_capacitance against max_transition");
+  addCommon(maxCapApp, maxCap);
+
   Common arcPlace;
   std::string arcPlaceCorner, arcPlaceCell;
   double driverLoad = 0, outputLoad = 0;
@@ -329,6 +334,11 @@ int main(int argc, char** argv) {
       auto study = loadStudy(arcsPlace.study);
       auto kit = openKit(study);
       return runArcPlaceCheck(study, kit, poolOptions(arcsPlace, kit, "arcs in place"), sourceRoot(), arcsPlace.build);
+    }
+    if (maxCapApp->parsed()) {
+      auto study = loadStudy(maxCap.study);
+      auto kit = openKit(study);
+      return runMaxCapCheck(study, kit, poolOptions(maxCap, kit, "max_capacitance"), sourceRoot(), maxCap.build);
     }
     if (arcPlaceApp->parsed()) {
       auto study = loadStudy(arcPlace.study);

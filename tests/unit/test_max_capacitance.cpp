@@ -1,0 +1,101 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <limits>
+#include <string>
+#include <vector>
+
+#include "check/max_capacitance.hpp"
+#include "common/error.hpp"
+#include "common/text.hpp"
+
+namespace fs = std::filesystem;
+using rovit::MaxCapRun;
+
+namespace {
+
+constexpr double kMaxTransition = 2.5074;
+
+MaxCapRun run(const std::string& pin, double rise, double fall) {
+  MaxCapRun entry;
+  entry.pin = pin;
+  entry.state.label = pin + "_state";
+  entry.state.sense = rovit::Sense::Negative;
+  entry.point.riseTransition = rise;
+  entry.point.fallTransition = fall;
+  entry.point.cellRise = 1;
+  entry.point.cellFall = 1;
+  return entry;
+}
+
+}  // namespace
+
+// BOUND
+TEST(MaxCapacitance, TwoPercentInBothSigns) {
+  for (auto [factor, pass] : {std::pair<double, bool>{1.0201, false}, {1.0199, true}, {0.9799, false}, {0.9801, true},
+                              {1.0, true}}) {
+    auto verdict = rovit::judgeMaxCapacitance({run("A", kMaxTransition * factor, 1.8)}, kMaxTransition, 2);
+    EXPECT_EQ(verdict.pass, pass) << factor;
+    EXPECT_NEAR(verdict.errorPct, (factor - 1) * 100, 1e-9) << factor;
+  }
+}
+
+// EDGES
+TEST(MaxCapacitance, SlowestOverBothEdgesInBothOrders) {
+  auto fallSlow = rovit::judgeMaxCapacitance({run("A", 1.81, kMaxTransition)}, kMaxTransition, 2);
+  EXPECT_TRUE(fallSlow.pass);
+  EXPECT_FALSE(fallSlow.outputRise);
+  EXPECT_DOUBLE_EQ(fallSlow.slowest, kMaxTransition);
+
+  auto riseSlow = rovit::judgeMaxCapacitance({run("A", kMaxTransition, 1.81)}, kMaxTransition, 2);
+  EXPECT_TRUE(riseSlow.pass);
+  EXPECT_TRUE(riseSlow.outputRise);
+}
+
+// A check that read one edge only would pass these: the other edge is 3% too slow.
+TEST(MaxCapacitance, SwappedEdgeFails) {
+  auto fallTooSlow = rovit::judgeMaxCapacitance({run("A", kMaxTransition, kMaxTransition * 1.03)}, kMaxTransition, 2);
+  EXPECT_FALSE(fallTooSlow.pass);
+  EXPECT_FALSE(fallTooSlow.outputRise);
+  EXPECT_NEAR(fallTooSlow.errorPct, 3, 1e-9);
+
+  auto riseTooSlow = rovit::judgeMaxCapacitance({run("A", kMaxTransition * 1.03, kMaxTransition)}, kMaxTransition, 2);
+  EXPECT_FALSE(riseTooSlow.pass);
+  EXPECT_TRUE(riseTooSlow.outputRise);
+}
+
+TEST(MaxCapacitance, SlowestOverEveryRunInBothOrders) {
+  std::vector<MaxCapRun> runs{run("A", 1.8, 2.3), run("B", 1.7, kMaxTransition * 1.025), run("C", 1.9, 2.4)};
+  auto verdict = rovit::judgeMaxCapacitance(runs, kMaxTransition, 2);
+  EXPECT_EQ(verdict.run, 1U);
+  EXPECT_FALSE(verdict.pass);
+
+  std::swap(runs[0], runs[1]);
+  verdict = rovit::judgeMaxCapacitance(runs, kMaxTransition, 2);
+  EXPECT_EQ(verdict.run, 0U);
+  EXPECT_FALSE(verdict.pass);
+
+  // the greatest of all, not the first run's
+  std::vector<MaxCapRun> later{run("A", 2.0, kMaxTransition), run("B", 3.7, 1.8)};
+  EXPECT_FALSE(rovit::judgeMaxCapacitance(later, kMaxTransition, 2).pass);
+  EXPECT_EQ(rovit::judgeMaxCapacitance(later, kMaxTransition, 2).run, 1U);
+}
+
+TEST(MaxCapacitance, UnusableInputsFail) {
+  EXPECT_THROW(rovit::judgeMaxCapacitance({}, kMaxTransition, 2), rovit::Error);
+  EXPECT_THROW(rovit::judgeMaxCapacitance({run("A", 0, 1)}, kMaxTransition, 2), rovit::Error);
+  EXPECT_THROW(rovit::judgeMaxCapacitance({run("A", 1, std::numeric_limits<double>::quiet_NaN())}, kMaxTransition, 2),
+               rovit::Error);
+  EXPECT_THROW(rovit::judgeMaxCapacitance({run("A", 1, 1)}, 0, 2), rovit::Error);
+}
+
+// LIBRARY
+TEST(MaxCapacitance, SlowestIndexSlewOfEveryTable) {
+  auto library = rovit::readLibertyLibrary(
+      rovit::readFile(fs::path(ROVIT_CASES_DIR) / "liberty" / "written_nand2.lib"), "written_nand2.lib");
+  EXPECT_DOUBLE_EQ(rovit::slowestIndexSlew(library.cell("sg13g2_nand2_1")), 3.1);
+
+  rovit::LibertyCell bare;
+  bare.name = "bare";
+  EXPECT_THROW(rovit::slowestIndexSlew(bare), rovit::Error);
+}
