@@ -10,6 +10,7 @@
 #include "check/place_common.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "deck/arc_deck.hpp"
 #include "deck/in_place_deck.hpp"
 #include "liberty/table.hpp"
 #include "pool/retry.hpp"
@@ -47,9 +48,21 @@ ArcChoice chooseArc(PlaceSetup& setup, const StudyCell& cell, const LibertyLibra
   const auto& ports = setup.ports(cell.name);
   auto pin = inPlacePin(cell, ports);
   auto arcs = setup.pinArcs(cell, pin);
+  const auto& state = arcs.states.front();
   ArcChoice choice;
-  choice.target = {&cell, ports, pin, arcs.states.front()};
-  choice.timing = &library.cell(cell.name).pin(cell.output).timing(pin, arcs.states.front().when);
+  choice.target = {&cell, ports, pin, state};
+
+  // the group whose when names this state, written in any equivalent form
+  for (const auto& timing : library.cell(cell.name).pin(cell.output).timings) {
+    if (timing.relatedPin != pin) continue;
+    bool mine = state.when.empty() ? timing.when.empty() : condMatches(timing.when, state);
+    if (!mine) continue;
+    if (choice.timing)
+      throw Error(fmt::format("{}: two timing groups of {} {} with state {}", library.source, cell.name, pin, state.label));
+    choice.timing = &timing;
+  }
+  if (!choice.timing)
+    throw Error(fmt::format("{}: no timing group of {} {} with state {}", library.source, cell.name, pin, state.label));
   return choice;
 }
 
@@ -233,7 +246,7 @@ int runArcPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
           auto& run = runs[index];
           run.arc = readArcPlace(setup.context(*searches[run.search].corner), run.request, result.values);
         },
-        [](const std::vector<std::string>&) { return true; }, "in-place arc runs");
+        settleLimited, "in-place arc runs");
 
     for (const auto& run : runs) {
       auto& search = searches[run.search];
@@ -388,7 +401,7 @@ int runArcPlaceMeasurement(const Study& study, const Kit& kit, const PoolOptions
                    deck.text, deck.expected, ""};
       },
       [&](std::size_t, const JobResult& result) { arc = readArcPlace(context, request, result.values); },
-      [](const std::vector<std::string>&) { return true; }, "in-place arc run");
+      settleLimited, "in-place arc run");
 
   auto folder = build / "checks" / "arcs_in_place";
   std::filesystem::create_directories(folder);

@@ -10,6 +10,7 @@
 #include "check/place_common.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "deck/arc_deck.hpp"
 #include "deck/in_place_deck.hpp"
 #include "liberty/library_reader.hpp"
 #include "liberty/table.hpp"
@@ -212,7 +213,7 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
       [&](std::size_t index, const JobResult& result) {
         runs[index].delays = readPinPlace(*runs[index].context, runs[index].request, result.values);
       },
-      [](const std::vector<std::string>&) { return true; }, "in-place pin runs");
+      settleLimited, "in-place pin runs");
 
   auto benchDelays = setup.runBench(bench.deck, {"delay_rise", "delay_fall"});
   std::vector<std::string> benchLines;

@@ -102,17 +102,6 @@ double LibertyPin::number(const std::string& attribute) const {
   return parseNumber(found->second, fmt::format("{} of pin {}", attribute, name));
 }
 
-const LibertyTiming& LibertyPin::timing(const std::string& relatedPin, const std::string& when) const {
-  const LibertyTiming* found = nullptr;
-  for (const auto& entry : timings) {
-    if (entry.relatedPin != relatedPin || entry.when != when) continue;
-    if (found) throw Error(fmt::format("pin {} has two timing groups from {} with when '{}'", name, relatedPin, when));
-    found = &entry;
-  }
-  if (!found) throw Error(fmt::format("pin {} has no timing group from {} with when '{}'", name, relatedPin, when));
-  return *found;
-}
-
 const LibertyCell& LibertyLibrary::cell(const std::string& name) const {
   for (const auto& entry : cells)
     if (entry.name == name) return entry;

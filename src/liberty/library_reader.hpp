@@ -30,10 +30,6 @@ struct LibertyPin {
 
   // A simple attribute read as a finite number; throws Error when missing or unreadable
   double number(const std::string& attribute) const;
-
-  // The timing group of a related pin with exactly this when (empty for the group without
-  // when); throws Error when there is none or more than one
-  const LibertyTiming& timing(const std::string& relatedPin, const std::string& when) const;
 };
 
 struct LibertyCell {

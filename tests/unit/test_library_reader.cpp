@@ -16,6 +16,13 @@ namespace {
 
 std::string writtenText() { return rovit::readFile(fs::path(ROVIT_CASES_DIR) / "liberty" / "written_nand2.lib"); }
 
+// The timing group of A with exactly this when
+const rovit::LibertyTiming& timingOf(const rovit::LibertyPin& pin, const std::string& when) {
+  for (const auto& timing : pin.timings)
+    if (timing.relatedPin == "A" && timing.when == when) return timing;
+  throw std::logic_error("case lacks the group of A with when '" + when + "'");
+}
+
 std::string replaced(std::string text, const std::string& from, const std::string& to) {
   auto position = text.find(from);
   if (position == std::string::npos) throw std::logic_error("case lacks " + from);
@@ -45,18 +52,17 @@ TEST(LibraryReader, TimingGroupsByWhenWithTheirOwnOrTemplateIndex) {
   auto library = readLibertyLibrary(writtenText(), "written_nand2.lib");
   const auto& output = library.cell("sg13g2_nand2_1").pin("Y");
 
-  const auto& plain = output.timing("A", "");
+  const auto& plain = timingOf(output, "");
   EXPECT_EQ(plain.table("cell_rise").slews, (std::vector<double>{0.0186, 0.1, 0.4, 1.2, 2.5074}));
   EXPECT_EQ(plain.table("cell_rise").loads, (std::vector<double>{0.001, 0.004, 0.0234, 0.108, 0.3}));
   EXPECT_THROW(plain.table("cell_fall"), rovit::Error);
 
-  const auto& withB = output.timing("A", "B");
+  const auto& withB = timingOf(output, "B");
   EXPECT_EQ(withB.table("cell_rise").slews, (std::vector<double>{0.0186, 0.1, 0.4, 2.5074}));
   EXPECT_EQ(withB.table("cell_fall").slews, (std::vector<double>{0.0186, 0.3, 3.1}));
   EXPECT_EQ(withB.table("cell_fall").loads, (std::vector<double>{0.001, 0.004, 0.0234, 0.3}));
 
-  EXPECT_THROW(output.timing("A", "!B"), rovit::Error);
-  EXPECT_THROW(output.timing("B", ""), rovit::Error);
+  EXPECT_EQ(withB.relatedPin, "A");
 }
 
 // MISSING PARTS
