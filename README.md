@@ -32,7 +32,10 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
 | `rovit check-map STUDY` | Yosys and ABC map `tests/cases/map_small.v` onto every written library |
-| `rovit check-pincap STUDY` | charge-over-swing pin capacitance of one pin against the mean of a small-signal sweep; `build/checks/pin_cap.txt` |
+| `rovit check-pin-in-place STUDY` | driver delay into the real pin against the written capacitance; `build/checks/pin_in_place.csv` and `pin_in_place.txt` |
+| `rovit check-arcs-in-place STUDY` | one arc of each built cell at two slews, driven in place, against OpenSTA; `build/checks/arcs_in_place.csv` and `arcs_in_place.txt` |
+| `rovit check-maxcap STUDY` | the slowest output transition of one cell at its written `max_capacitance` against `max_transition`; `build/checks/max_capacitance.csv` and `max_capacitance.txt` |
+| `rovit arc-in-place STUDY --corner C --cell X --driver-load PF --load PF` | one in-place deck at a fixed driver load, both pin edges against OpenSTA, printed |
 
 `-j N` sets the number of ngspice workers (default: the cores), and `--build DIR` the build folder (default `build`). The seed of `check-unseen` is fixed at 1 for the gate, and another seed draws new points as a score.
 
@@ -99,6 +102,47 @@ Each cell starts from its index in the kit's typical library with loads of 4 and
 The refined grids are committed in `study/grids/<study>.toml`, written by `rovit refine`, which the main job runs. `rovit characterize` uses them without refining, and refuses them where the SHA-256 of the arc decks of the final grids at `ss_1p08V_m40C`, recorded in the file, differs from the decks that the build renders. A change to an arc deck, a threshold or the kit therefore needs `rovit refine` and the new file in the same commit. CI characterises on the committed grids, and the unseen-point check still judges every table of every CI library.
 
 A cell, pin or timing group that misses a bound is left out of the written libraries through an `[[exclude]]` entry in the study file, which carries its measured error, and stands on `signoff/pending` by name.
+
+## In-place checks
+
+Three checks drive the written libraries' cells the way a path does. Their decks, `decks/pin_in_place.sp` and `decks/arc_in_place.sp`, are written apart from the characterisation's own decks, so that a fault in an arc or pin-capacitance deck cannot hide in both. Each starts from an ideal 40 ps ramp and two shaping `sg13g2_inv_1` stages, and the reference driver is a third `sg13g2_inv_1`. The checks read `build/lib/<corner>/rovit_<corner>.lib` of every `[[corner]]` in the study, and a missing library, cell, pin, attribute or timing group fails them, as does a missing or garbled input file, a failed ngspice run or measure, and an OpenSTA error or warning. All ngspice runs go through the job pool and its cache.
+
+The pin and arc checks drive one pin of each built cell. It is the chain pin where the cell has one, because the sweep and the chain timing check run through that pin, and otherwise the first input of the netlist (A of `sg13g2_inv_1` and `sg13g2_nand2_1`). On the CI cells every one of these pins has exactly one side state.
+
+| check | compared | bound | study key |
+|---|---|---|---|
+| pin capacitance in place | driver delay into the real pin against the same driver into the written `rise_capacitance` (rising pin edge) or `fall_capacitance` (falling pin edge) | 3% | `pin_place_pct` |
+| arcs in place | delay and output transition of the in-place run against OpenSTA at the measured pin slew | 5% or 2 ps, whichever is larger | `arc_pct`, `arc_ps` |
+| `max_capacitance` | slowest output transition at `max_capacitance` and the slowest slew against `max_transition` | 2% | `max_cap_pct` |
+
+### Pin capacitance in place
+
+Run a drives the real pin, with the side inputs tied to the state of the written value and the output loaded by the capacitor that the capacitance measurement used. Run b drives a capacitor of the written value. The driver delay is taken from 50% of the driver's input to 50% of the pin, and run b must lie within 3% of run a for both pin edges at every corner point. The side state and output load of each value come from `build/lib/<corner>/pin_capacitance.csv`, which the characterisation writes beside each library.
+
+| column | content |
+|---|---|
+| `cell`, `pin` | the input pin |
+| `edge` | `rise` or `fall`, the input edge of the value |
+| `state` | the side-state label of the greatest value, such as `B_1_C_1`, or `all` where the pin has no side input |
+| `side` | the same state as a space-separated list, such as `B=1 C=1`, empty where there is none |
+| `capacitance_pf` | the written value, the greatest over the side states |
+| `output_load_pf` | the fanout-of-four load of the measurement |
+
+The check fails where a row is missing or where its value differs from the library's in the six significant digits the library is written with. In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`), and a unit test shows that 6 fF moves the driver delay by more than 10%. The figures are in `build/checks/pin_in_place.csv`.
+
+### Arcs in place
+
+At every corner point, each built cell is checked on the arc of its in-place pin and first side state, for both input edges, at the slowest and the middle value of `index_1` of that timing group's delay table (the lower middle of an even count). The output carries the middle load of `index_2`. A capacitor beside the pin sets the slew of the edge at the pin. It is found by a secant search (`nextSecantGuess`) that starts from two loads around an estimate of the driver, stops within 2% of the slew (`place_search_pct`) and gives up after 6 rounds (`place_search_rounds`), and every open search of a round runs in one pool batch. A search that does not converge fails the check.
+
+ngspice gives the pin's 20-80% slew, the delay between the 50% points and the output's 20-80% transition. OpenSTA then times the same timing group of the written library through `sta/unseen.tcl`, with the measured pin slew and the same load. The figures are in `build/checks/arcs_in_place.csv`, one row per arc, edge and slew, and every miss is printed with its corner point, cell, pin, state, edges, slew and errors.
+
+### max_capacitance
+
+One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner`, `ss_1p08V_m40C`) is simulated at the `max_capacitance` of its output pin and at the greatest `index_1` value of its tables, for every pin and side state and both input edges. The runs use the characterisation's own arc decks through `Characterizer::simulate`. The greatest output transition over all of them, of either edge, must equal `max_transition` within 2%. The figures are in `build/checks/max_capacitance.csv`.
+
+### Figures on the ramp-built libraries
+
+`reports/in_place_ramp_libraries.md` records the three checks on the six CI libraries that the characterisation wrote at 55d36b2, with hand-derived pin capacitance files. All three failed there, as expected. The written pin capacitance made the driver 8.3 to 14.7% slower than the real pin at all 48 pin edges, 49 of the 96 in-place arcs missed (worst `sg13g2_inv_1` A at `ss_1p08V_m40C`, middle slew, transition -22.5%), and `sg13g2_nand3_1` reached a 3.726 ns fall transition at `max_capacitance` against a `max_transition` of 2.507 ns (+48.6%). On two workers from an empty cache, the pin check took 44 s, the arc check 79 s and the `max_capacitance` check under 1 s.
 
 ## Records
 
