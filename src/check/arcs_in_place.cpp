@@ -188,7 +188,7 @@ int runArcPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
       for (bool inputRise : {true, false}) {
         std::string outputEdge = outputRises(choice.target.state, inputRise) ? "rise" : "fall";
         const auto& index = choice.timing->table("cell_" + outputEdge);
-        choice.timing->table(outputEdge + "_transition");
+        choice.timing->table(outputEdge + "_transition");  // OpenSTA needs it too
         auto targets = slewTargets(index);
         for (const auto& [kind, slew] : {std::pair<std::string, double>{"slowest", targets.slowest},
                                          {"middle", targets.middle}}) {

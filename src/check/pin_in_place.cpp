@@ -98,8 +98,8 @@ const PinCapRow& findPinCapRow(const std::vector<PinCapRow>& rows, const std::st
 const SideState& stateOfRow(const PinArcs& pin, const PinCapRow& row) {
   for (const auto& state : pin.states)
     if (state.values == row.side) return state;
-  throw Error(fmt::format("{}: {} does not follow pin {} of {} with side state {}", row.where, "the output", row.pin,
-                          row.cell, row.state));
+  throw Error(fmt::format("{}: the output of {} does not follow pin {} in side state {}", row.where, row.cell, row.pin,
+                          row.state));
 }
 
 bool agreesWithLibrary(double fileValue, double libraryValue) {
@@ -188,7 +188,8 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
     }
   }
 
-  // the lumped run against its hand-written bench
+  // THE LUMPED RUN AGAINST ITS HAND-WRITTEN BENCH
+  // A lumped deck names a cell and pin in its title line only, so any built cell serves.
   const auto& bench = study.pinPlaceBench;
   const auto& benchContext = setup.context(study.corner(bench.corner));
   const auto& benchCell = study.cells.front();
