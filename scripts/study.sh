@@ -19,6 +19,8 @@ $rovit refine "$study"
 $rovit characterize "$study"
 $rovit check-unseen "$study" || status=1
 $rovit check-map "$study" || status=1
-$rovit check-pincap "$study" || status=1
+$rovit check-pin-in-place "$study" || status=1
+$rovit check-arcs-in-place "$study" || status=1
+$rovit check-maxcap "$study" || status=1
 $rovit check-chain "$study" || status=1
 exit $status

@@ -12,9 +12,11 @@
 
 #include "analysis/extremes.hpp"
 #include "check/chain_timing.hpp"
+#include "check/arcs_in_place.hpp"
 #include "check/inversion_check.hpp"
 #include "check/mapping.hpp"
-#include "check/pin_cap_ac.hpp"
+#include "check/max_capacitance.hpp"
+#include "check/pin_in_place.hpp"
 #include "check/sweep_check.hpp"
 #include "check/unseen.hpp"
 #include "common/error.hpp"
@@ -331,9 +333,27 @@ int main(int argc, char** argv) {
   addCommon(mappingApp, mapping);
   mappingApp->add_option("--design", design, "Verilog design to map");
 
-  Common pinCap;
-  auto* pinCapApp = app.add_subcommand("check-pincap", "charge-over-swing capacitance against a small-signal run");
-  addCommon(pinCapApp, pinCap);
+  Common pinPlace;
+  auto* pinPlaceApp = app.add_subcommand("check-pin-in-place", "driver delay into the real pin against the written capacitance");
+  addCommon(pinPlaceApp, pinPlace);
+
+  Common arcsPlace;
+  auto* arcsPlaceApp = app.add_subcommand("check-arcs-in-place", "one arc per cell driven by the reference inverter, against OpenSTA");
+  addCommon(arcsPlaceApp, arcsPlace);
+
+  Common maxCap;
+  auto* maxCapApp = app.add_subcommand("check-maxcap", "slowest output transition at max_capacitance against max_transition");
+  addCommon(maxCapApp, maxCap);
+
+  Common arcPlace;
+  std::string arcPlaceCorner, arcPlaceCell;
+  double driverLoad = 0, outputLoad = 0;
+  auto* arcPlaceApp = app.add_subcommand("arc-in-place", "one in-place arc at a fixed driver load, against OpenSTA");
+  addCommon(arcPlaceApp, arcPlace);
+  arcPlaceApp->add_option("--corner", arcPlaceCorner, "corner point")->required();
+  arcPlaceApp->add_option("--cell", arcPlaceCell, "built cell; its in-place pin and first side state are driven")->required();
+  arcPlaceApp->add_option("--driver-load", driverLoad, "capacitor beside the pin (library units)")->required();
+  arcPlaceApp->add_option("--load", outputLoad, "capacitor on the output (library units)")->required();
 
   Common chain;
   auto* chainApp = app.add_subcommand("check-chain", "OpenSTA on the sweep's chain of each cell against direct chain runs");
@@ -370,10 +390,26 @@ int main(int argc, char** argv) {
       auto study = loadStudy(mapping.study);
       return runMappingCheck(study, mapping.build, design);
     }
-    if (pinCapApp->parsed()) {
-      auto study = loadStudy(pinCap.study);
+    if (pinPlaceApp->parsed()) {
+      auto study = loadStudy(pinPlace.study);
       auto kit = openKit(study);
-      return runPinCapCheck(study, kit, poolOptions(pinCap, kit, "pincap"), sourceRoot(), pinCap.build);
+      return runPinPlaceCheck(study, kit, poolOptions(pinPlace, kit, "pin in place"), sourceRoot(), pinPlace.build);
+    }
+    if (arcsPlaceApp->parsed()) {
+      auto study = loadStudy(arcsPlace.study);
+      auto kit = openKit(study);
+      return runArcPlaceCheck(study, kit, poolOptions(arcsPlace, kit, "arcs in place"), sourceRoot(), arcsPlace.build);
+    }
+    if (maxCapApp->parsed()) {
+      auto study = loadStudy(maxCap.study);
+      auto kit = openKit(study);
+      return runMaxCapCheck(study, kit, poolOptions(maxCap, kit, "max_capacitance"), sourceRoot(), maxCap.build);
+    }
+    if (arcPlaceApp->parsed()) {
+      auto study = loadStudy(arcPlace.study);
+      auto kit = openKit(study);
+      return runArcPlaceMeasurement(study, kit, poolOptions(arcPlace, kit, "arc in place"), sourceRoot(),
+                                    arcPlace.build, arcPlaceCorner, arcPlaceCell, driverLoad, outputLoad);
     }
     if (chainApp->parsed()) {
       auto study = loadStudy(chain.study);

@@ -51,6 +51,12 @@ double needNumber(const toml::table& table, const std::string& key, const std::s
   return *value;
 }
 
+double needPositive(const toml::table& table, const std::string& key, const std::string& where) {
+  double value = needNumber(table, key, where);
+  if (!(value > 0)) throw Error(fmt::format("{}: '{}' must be positive", where, key));
+  return value;
+}
+
 int needCount(const toml::table& table, const std::string& key, const std::string& where) {
   auto value = need(table, key, where).value<int64_t>();
   if (!value || *value < 1 || !need(table, key, where).is_integer())
@@ -326,15 +332,12 @@ Study parseStudy(const std::string& text, const std::string& source) {
   const auto& checks = needTable(root, "checks", source);
   std::string checksWhere = source + " [checks]";
   rejectUnknown(checks,
-                {"arc_pct", "arc_ps", "unseen_per_arc", "pin_cap_cell", "pin_cap_pin", "pin_cap_corner", "chain_pct",
-                 "chain_bench"},
+                {"arc_pct", "arc_ps", "unseen_per_arc", "chain_pct", "chain_bench", "pin_place_pct", "pin_place_bench",
+                 "place_search_rounds", "place_search_pct", "max_cap_cell", "max_cap_corner", "max_cap_pct"},
                 checksWhere);
   study.arcPct = needNumber(checks, "arc_pct", checksWhere);
   study.arcPs = needNumber(checks, "arc_ps", checksWhere);
   study.unseenPerArc = needCount(checks, "unseen_per_arc", checksWhere);
-  study.pinCapCell = needString(checks, "pin_cap_cell", checksWhere);
-  study.pinCapPin = needString(checks, "pin_cap_pin", checksWhere);
-  study.pinCapCorner = needString(checks, "pin_cap_corner", checksWhere);
   study.chainPct = needNumber(checks, "chain_pct", checksWhere);
   if (study.chainPct <= 0) throw Error(checksWhere + ": chain_pct must be positive");
   const auto& bench = needTable(checks, "chain_bench", checksWhere);
@@ -345,6 +348,20 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.chainBench.corner = needString(bench, "corner", benchWhere);
   study.chainBench.pct = needNumber(bench, "pct", benchWhere);
   if (study.chainBench.pct <= 0) throw Error(benchWhere + ": pct must be positive");
+  study.pinPlacePct = needPositive(checks, "pin_place_pct", checksWhere);
+  study.placeSearchRounds = needCount(checks, "place_search_rounds", checksWhere);
+  study.placeSearchPct = needPositive(checks, "place_search_pct", checksWhere);
+  study.maxCapCell = needString(checks, "max_cap_cell", checksWhere);
+  study.maxCapCorner = needString(checks, "max_cap_corner", checksWhere);
+  study.maxCapPct = needPositive(checks, "max_cap_pct", checksWhere);
+
+  const auto& placeBench = needTable(checks, "pin_place_bench", checksWhere);
+  std::string placeWhere = source + " [checks.pin_place_bench]";
+  rejectUnknown(placeBench, {"deck", "corner", "capacitance_pf", "pct"}, placeWhere);
+  study.pinPlaceBench.deck = needString(placeBench, "deck", placeWhere);
+  study.pinPlaceBench.corner = needString(placeBench, "corner", placeWhere);
+  study.pinPlaceBench.capacitance = needPositive(placeBench, "capacitance_pf", placeWhere);
+  study.pinPlaceBench.pct = needPositive(placeBench, "pct", placeWhere);
 
   // CELLS
   std::set<std::string> cellNames;
@@ -414,10 +431,13 @@ Study parseStudy(const std::string& text, const std::string& source) {
   }
 
   study.corner(study.refineCorner);
-  study.corner(study.pinCapCorner);
-  study.cell(study.pinCapCell);
   study.corner(study.chainBench.corner);
   study.cell(study.chainBench.cell);
+  study.corner(study.maxCapCorner);
+  study.corner(study.pinPlaceBench.corner);
+  if (std::none_of(study.cells.begin(), study.cells.end(),
+                   [&](const StudyCell& cell) { return cell.name == study.maxCapCell; }))
+    throw Error(fmt::format("{} [checks]: max_cap_cell {} is not a characterised cell", source, study.maxCapCell));
 
   // EXCLUSIONS
   if (root.contains("exclude")) {
