@@ -19,7 +19,6 @@ namespace rovit {
 
 namespace {
 
-constexpr const char* kFromSweep = "sweep.csv";
 constexpr const char* kFromRun = "chain run";
 constexpr const char* kNotMeasured = "not measured: sweep row";
 
@@ -144,37 +143,6 @@ std::vector<BenchComparison> compareChainBench(const ChainDelays& run, const Cha
     }
   }
   return out;
-}
-
-// DIRECT DELAYS
-bool onSweepGrid(const Sweep& sweep, const std::string& cell, const Corner& corner) {
-  auto has = [](const std::vector<double>& values, double wanted) {
-    return std::any_of(values.begin(), values.end(), [&](double value) { return std::fabs(value - wanted) <= 1e-9; });
-  };
-  return std::any_of(sweep.cells.begin(), sweep.cells.end(), [&](const StudyCell& entry) { return entry.name == cell; }) &&
-         std::count(sweep.processes.begin(), sweep.processes.end(), corner.process) && has(sweep.supplies, corner.vdd) &&
-         has(sweep.temperatures, corner.temp);
-}
-
-ChainDelays sweepDelays(const std::vector<SweepRow>& rows, const std::string& cell, const Corner& corner,
-                        const std::string& source) {
-  ChainDelays delays;
-  for (const char* edge : {"rise", "fall"}) {
-    const SweepRow* found = nullptr;
-    for (const auto& row : rows) {
-      if (row.cell != cell || row.process != corner.process || !same(row.supply, corner.vdd) ||
-          !same(row.temp, corner.temp) || row.edge != edge)
-        continue;
-      if (found)
-        throw Error(fmt::format("{} holds two {} rows for {} at {}", source, edge, cell, corner.name));
-      found = &row;
-    }
-    if (!found)
-      throw Error(fmt::format("{} has no {} row for {} at {} {:.2f} V {:g} C, a point of the study's sweep", source,
-                              edge, cell, corner.process, corner.vdd, corner.temp));
-    (std::string(edge) == "rise" ? delays.rise : delays.fall) = found->delay * 1e-12;
-  }
-  return delays;
 }
 
 // LIBRARY
@@ -320,26 +288,20 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
   }
 
   // DIRECT RUNS
-  // Sweep rows where the sweep ran the point, else one deck per cell, process and supply with
-  // every temperature of the study at that pair and the transitions of n3 to n7.
-  std::vector<SweepRow> rows;
-  auto csvPath = build / "study" / "sweep.csv";
-  bool anyOnGrid = std::any_of(targets.begin(), targets.end(), [&](const ChainTarget& target) {
-    return onSweepGrid(sweep, setup.chains[target.chain].cell->name, *target.corner);
-  });
-  if (anyOnGrid) rows = parseSweepCsv(readFile(csvPath), csvPath.string());
-
+  // One deck per cell, process and supply with every temperature of the study at that pair, the
+  // transitions of n3 to n7, and every dummy driving its own fanout and wire. The sweep's rows
+  // are not used, because its dummies drive nothing and so pull their whole Miller charge within
+  // the input edge of the net.
   std::vector<ChainRequest> requests;
   std::vector<std::pair<std::size_t, std::size_t>> runOf(targets.size(), {0, 0});   // request, temperature
   for (std::size_t t = 0; t < targets.size(); ++t) {
     const auto& target = targets[t];
-    if (onSweepGrid(sweep, setup.chains[target.chain].cell->name, *target.corner)) continue;
     auto found = std::find_if(requests.begin(), requests.end(), [&](const ChainRequest& request) {
       return request.chain == target.chain && request.curve.process == target.corner->process &&
              std::fabs(request.curve.vdd - target.corner->vdd) <= 1e-9;
     });
     if (found == requests.end()) {
-      requests.push_back({target.chain, ChainCurve{target.corner->process, target.corner->vdd, {}}, 1, true});
+      requests.push_back({target.chain, ChainCurve{target.corner->process, target.corner->vdd, {}}, 1, true, true});
       found = requests.end() - 1;
     }
     runOf[t] = {static_cast<std::size_t>(found - requests.begin()), found->curve.temps.size()};
@@ -359,7 +321,7 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
   auto benchTarget = std::find_if(targets.begin(), targets.end(), [&](const ChainTarget& target) {
     return setup.chains[target.chain].cell->name == bench.cell && target.corner->name == bench.corner;
   });
-  if (benchTarget == targets.end() || onSweepGrid(sweep, bench.cell, *benchTarget->corner))
+  if (benchTarget == targets.end())
     throw Error(fmt::format("the chain bench {} needs a chain run of {} at {}, which this study does not make",
                             bench.deck.string(), bench.cell, bench.corner));
   Job benchJob;
@@ -387,20 +349,13 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
   for (std::size_t t = 0; t < targets.size(); ++t) {
     const auto& target = targets[t];
     const auto& name = setup.chains[target.chain].cell->name;
-    std::vector<ChainComparison> pair;
-    if (onSweepGrid(sweep, name, *target.corner)) {
-      pair = compareByLaunch(staChains[t], sweepDelays(rows, name, *target.corner, csvPath.string()), nullptr,
-                             study.chainPct);
-      for (auto& entry : pair) entry.source = kFromSweep;
-    } else {
-      auto [request, temp] = runOf[t];
-      // the deck measures between the thresholds, OpenSTA's slews carry the library's derate
-      ChainSlews slews = runSlews.at(request).at(temp);
-      for (auto* values : {&slews.rise, &slews.fall})
-        for (double& value : *values) value /= header.slewDerate;
-      pair = compareByLaunch(staChains[t], runDelays.at(request).at(temp), &slews, study.chainPct);
-      for (auto& entry : pair) entry.source = kFromRun;
-    }
+    auto [request, temp] = runOf[t];
+    // the deck measures between the thresholds, OpenSTA's slews carry the library's derate
+    ChainSlews slews = runSlews.at(request).at(temp);
+    for (auto* values : {&slews.rise, &slews.fall})
+      for (double& value : *values) value /= header.slewDerate;
+    auto pair = compareByLaunch(staChains[t], runDelays.at(request).at(temp), &slews, study.chainPct);
+    for (auto& entry : pair) entry.source = kFromRun;
     for (auto& entry : pair) {
       entry.library = target.corner->name;
       entry.cell = name;

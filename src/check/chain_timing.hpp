@@ -60,13 +60,6 @@ std::vector<std::string> chainBenchMeasures();
 std::vector<BenchComparison> compareChainBench(const ChainDelays& run, const ChainSlews& runSlews,
                                                const std::map<std::string, double>& bench, double pct);
 
-// Whether the sweep ran this cell at this process, supply and temperature
-bool onSweepGrid(const Sweep& sweep, const std::string& cell, const Corner& corner);
-
-// Both launch delays of one sweep point, in seconds. Throws Error on a missing or repeated row.
-ChainDelays sweepDelays(const std::vector<SweepRow>& rows, const std::string& cell, const Corner& corner,
-                        const std::string& source);
-
 // The cells and operating point of a written library
 struct LibraryFacts {
   std::set<std::string> cells;

@@ -1,6 +1,7 @@
 #include "check/pin_in_place.hpp"
 
 #include <algorithm>
+#include <sstream>
 #include <cmath>
 #include <iostream>
 #include <set>
@@ -121,6 +122,49 @@ std::size_t worstPinPlace(const std::vector<PinPlaceResult>& results) {
 }
 
 // CHECK
+// KNOWN MISSES
+std::set<std::string> listedPinPlaceMisses(const std::string& pendingText, const std::string& source) {
+  const std::string prefix = "rovit-spec:pin_in_place:";
+  std::set<std::string> items;
+  std::istringstream lines(pendingText);
+  std::string line;
+  int number = 0;
+  while (std::getline(lines, line)) {
+    ++number;
+    std::istringstream words(line);
+    std::string key, reason;
+    words >> key;
+    if (key.rfind(prefix, 0) != 0) continue;
+    std::getline(words, reason);
+    auto item = key.substr(prefix.size());
+    if (item.empty() || trim(reason).empty())
+      throw Error(fmt::format("{}:{}: a pin-in-place row needs an item and its measured error", source, number));
+    items.insert(item);
+  }
+  return items;
+}
+
+std::string pinPlaceItem(const PinPlaceResult& result) {
+  return fmt::format("{}/{}/{}/{}", result.corner, result.cell, result.pin, result.edge);
+}
+
+PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<std::string>& listed) {
+  PinPlaceTally tally;
+  std::set<std::string> judged;
+  for (const auto& result : results) {
+    auto item = pinPlaceItem(result);
+    judged.insert(item);
+    bool isListed = listed.count(item) > 0;
+    if (result.pass && isListed) tally.stale.push_back(item);
+    if (result.pass) continue;
+    if (isListed) ++tally.listedMisses;
+    else ++tally.misses;
+  }
+  for (const auto& item : listed)
+    if (!judged.count(item)) tally.stale.push_back(item);
+  return tally;
+}
+
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& poolOptions,
                      const std::filesystem::path& source, const std::filesystem::path& build) {
   PlaceSetup setup(kit, poolOptions, source, build);
@@ -233,7 +277,8 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
   std::vector<PinPlaceResult> results;
   std::string csv = "corner,cell,pin,edge,state,capacitance_pf,output_load_pf,delay_real_ps,delay_lumped_ps,error_pct,"
                     "bound_pct,pass\n";
-  int misses = 0;
+  auto pendingPath = source / "signoff" / "pending";
+  auto listed = listedPinPlaceMisses(readFile(pendingPath), pendingPath.string());
   for (auto& entry : pending) {
     auto& result = entry.result;
     const auto& real = runs[entry.real].delays;
@@ -241,7 +286,6 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
     result.real = result.edge == "rise" ? real.rise : real.fall;
     result.lumped = result.edge == "rise" ? lumped.rise : lumped.fall;
     judgePinPlace(result, study.pinPlacePct);
-    if (!result.pass) ++misses;
     csv += fmt::format("{},{},{},{},{},{:.6g},{:.6g},{:.4f},{:.4f},{:.3f},{},{}\n", result.corner, result.cell,
                        result.pin, result.edge, result.state, result.capacitance, result.outputLoad, result.real * 1e12,
                        result.lumped * 1e12, result.errorPct, study.pinPlacePct, result.pass ? "yes" : "no");
@@ -250,10 +294,14 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
   writeFileAtomic(build / "checks" / "pin_in_place.csv", csv);
 
   std::string report = fmt::format("# rovit check-pin-in-place {}\n", study.file.string());
+  auto tally = tallyPinPlace(results, listed);
   for (const auto& result : results)
     report += fmt::format("{} {} {} {} pin edge ({}): {:.4f} fF lumped {:.3f} ps, real pin {:.3f} ps, {:+.2f}%{}\n",
                           result.corner, result.cell, result.pin, result.edge, result.state, result.capacitance * 1e3,
-                          result.lumped * 1e12, result.real * 1e12, result.errorPct, result.pass ? "" : " MISS");
+                          result.lumped * 1e12, result.real * 1e12, result.errorPct,
+                          result.pass ? "" : listed.count(pinPlaceItem(result)) ? " listed miss" : " MISS");
+  for (const auto& item : tally.stale)
+    report += fmt::format("FAILED signoff/pending lists {} as a miss, but it passed or was not run\n", item);
   for (const auto& line : benchLines) report += line + "\n";
   for (const auto& problem : problems) report += "FAILED " + problem + "\n";
   if (!results.empty()) {
@@ -261,11 +309,13 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
     report += fmt::format("worst {:+.2f}% at {} {} {} {}\n", worst.errorPct, worst.corner, worst.cell, worst.pin,
                           worst.edge);
   }
-  report += fmt::format("pin capacitance in place: {} pin edges, bound {}%: {} missed, {} could not be judged\n",
-                        results.size(), study.pinPlacePct, misses, problems.size());
+  report += fmt::format("pin capacitance in place: {} pin edges, bound {}%: {} missed, {} listed misses, {} stale "
+                        "rows, {} could not be judged\n",
+                        results.size(), study.pinPlacePct, tally.misses, tally.listedMisses, tally.stale.size(),
+                        problems.size());
   writeFileAtomic(build / "checks" / "pin_in_place.txt", report);
   std::cout << report;
-  return misses == 0 && problems.empty() ? 0 : 1;
+  return tally.misses == 0 && tally.stale.empty() && problems.empty() ? 0 : 1;
 }
 
 }  // namespace rovit

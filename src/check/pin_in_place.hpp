@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -68,6 +69,22 @@ void judgePinPlace(PinPlaceResult& result, double pct);
 
 // The result with the greatest error magnitude; the first on a tie. Throws Error when empty.
 std::size_t worstPinPlace(const std::vector<PinPlaceResult>& results);
+
+// KNOWN MISSES
+// Items of signoff/pending rows keyed rovit-spec:pin_in_place:<corner>/<cell>/<pin>/<edge>.
+// Throws Error on such a row without an item or without a reason.
+std::set<std::string> listedPinPlaceMisses(const std::string& pendingText, const std::string& source);
+
+std::string pinPlaceItem(const PinPlaceResult& result);   // <corner>/<cell>/<pin>/<edge>
+
+// A miss that a row lists is reported and does not fail; a miss that none lists fails, and so
+// does a listed row whose pin edge passes or was not judged at all
+struct PinPlaceTally {
+  int misses = 0;
+  int listedMisses = 0;
+  std::vector<std::string> stale;         // listed items that passed or were not run
+};
+PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<std::string>& listed);
 
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool, const std::filesystem::path& source,
                      const std::filesystem::path& build);

@@ -149,7 +149,7 @@ ChainPlan planChain(const StudyCell& cell, const std::string& process, double vd
 
 // DECK
 ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, const ChainCurve& curve, int attempt,
-                         int stepDivider, bool measureSlews) {
+                         int stepDivider, bool measureSlews, bool loadDummies) {
   if (!chain.cell) throw Error("chain deck without a cell");
   if (context.fanout < 1) throw Error("chain fanout must be at least 1");
   if (curve.temps.empty()) throw Error("chain deck without temperatures");
@@ -159,8 +159,16 @@ ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, co
   double vdd = curve.vdd;
 
   std::string dummies;
-  for (int k = 1; k < context.fanout; ++k)
-    dummies += fmt::format("Xdummy{} {} {}\n", k, connect(chain, "y", fmt::format("dummy{}", k)), cell.name);
+  std::string wire = fmt::format("{:.9g}", context.wireCap * header.capacitanceScaleFarads());
+  for (int k = 1; k < context.fanout; ++k) {
+    auto output = fmt::format("dummy{}", k);
+    dummies += fmt::format("Xdummy{} {} {}\n", k, connect(chain, "y", output), cell.name);
+    if (!loadDummies) continue;
+    for (int j = 1; j <= context.fanout; ++j)
+      dummies += fmt::format("Xfanout{}_{} {} {}\n", k, j, connect(chain, output, fmt::format("open{}_{}", k, j)),
+                             cell.name);
+    dummies += fmt::format("Cwire{} {} 0 {}\n", k, output, wire);
+  }
   dummies.pop_back();
 
   // n2 follows the launch edge in every chain, and n7 follows n2 only where a stage does not invert
@@ -208,7 +216,7 @@ ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, co
       {"launch", launch},
       {"cell_connections", connect(chain, "a", "y")},
       {"dummies", dummies},
-      {"wire_cap", fmt::format("{:.9g}", context.wireCap * header.capacitanceScaleFarads())},
+      {"wire_cap", wire},
       {"last_connections", connect(chain, "n8", "last")},
       {"temperature_runs", runs},
       {"nodesets", nodesets},

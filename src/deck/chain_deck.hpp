@@ -79,10 +79,11 @@ constexpr int kLastSlewNet = 7;
 // Whether chain net n<net> rises after a rising (launchRise) or falling launch at n0
 bool chainNetRises(const ChainCell& chain, bool launchRise, int net);
 
-// measureSlews adds the transition of every slew net after each launch. It is off for the sweep,
-// whose deck text, and so its cache keys, must not change.
+// measureSlews adds the transition of every slew net after each launch. loadDummies gives the
+// output of every dummy its own fanout of cells and wire, as a chain net has. Both are off for
+// the sweep, whose deck text, and so its cache keys, must not change.
 ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, const ChainCurve& curve, int attempt,
-                         int stepDivider, bool measureSlews = false);
+                         int stepDivider, bool measureSlews = false, bool loadDummies = false);
 
 // Chain delays in seconds, by launch edge
 struct ChainDelays {

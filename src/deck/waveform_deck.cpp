@@ -80,12 +80,24 @@ ArcDeck buildWaveformDeck(const DeckContext& context, const WaveformDeckRequest&
     // a rising copy's edge is the second and its first must have settled before it.
     std::string node = fmt::format("y{}", c);
     std::string from = timeText(copy.rising ? plan.secondEdge : plan.firstEdge);
+    std::string sense = copy.rising ? "rise" : "fall";
+    auto voltsAt = [&](double share) { return copy.rising ? vdd * share : vdd * (1 - share); };
+
+    // The edge starts where the output last leaves its rail before its 50% point. The fast
+    // shaping stages couple a bump of about 1% of the swing into the output before its own
+    // input moves, which the running maximum would otherwise take as the start of the edge.
+    auto middle = fmt::format("middle{}", c);
+    auto start = fmt::format("start{}", c);
+    measures += fmt::format("meas tran {} when v({})={:.12g} td={} {}=1\n", middle, node, voltsAt(0.5), from, sense);
+    measures += fmt::format("meas tran {} when v({})={:.12g} {}=LAST from={} to=$&{}\n", start, node,
+                            voltsAt(kWaveformEdgeStart), sense, from, middle);
+    measures += fmt::format("let after{} = {} - {}\n", c, start, timeText(2 * plan.step));
+    deck.expected.push_back(middle);
+    deck.expected.push_back(start);
     for (std::size_t k = 0; k < shares.size(); ++k) {
-      double level = levelOf(shares[k]);
-      double volts = copy.rising ? vdd * level : vdd * (1 - level);
       auto name = measureName(c, k);
-      measures += fmt::format("meas tran {} when v({})={:.12g} td={} {}=1\n", name, node, volts, from,
-                              copy.rising ? "rise" : "fall");
+      measures += fmt::format("meas tran {} when v({})={:.12g} td=$&after{} {}=1\n", name, node,
+                              voltsAt(levelOf(shares[k])), c, sense);
       deck.expected.push_back(name);
     }
     auto settle = fmt::format("settle{}", c);

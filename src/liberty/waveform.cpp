@@ -82,21 +82,31 @@ NormalizedEdge normalizeEdge(const std::vector<double>& times, const std::vector
     if (k > 0 && !(times[k] > times[k - 1])) throw Error("edge times must ascend");
   }
 
+  // the edge starts at the last sample at or below the start level before half the swing
+  std::vector<double> shareOf(volts.size());
+  for (std::size_t k = 0; k < volts.size(); ++k) shareOf[k] = rising ? volts[k] / vdd : 1 - volts[k] / vdd;
+  auto half = std::find_if(shareOf.begin(), shareOf.end(), [](double share) { return share >= 0.5; });
+  std::size_t first = 0;
+  for (std::size_t k = 0; k < static_cast<std::size_t>(half - shareOf.begin()); ++k)
+    if (shareOf[k] <= kWaveformEdgeStart) first = k;
+
   // running maximum of the share travelled, clipped to the rails
-  std::vector<double> travelled(volts.size());
+  std::vector<double> travelled(volts.size(), 0.0);
   double highest = 0;
-  for (std::size_t k = 0; k < volts.size(); ++k) {
-    double share = rising ? volts[k] / vdd : 1 - volts[k] / vdd;
-    highest = std::max(highest, std::clamp(share, 0.0, 1.0));
+  for (std::size_t k = first; k < volts.size(); ++k) {
+    highest = std::max(highest, std::clamp(shareOf[k], 0.0, 1.0));
     travelled[k] = highest;
   }
   if (travelled.back() < 0.8) throw Error(fmt::format("edge never passes 80% of the swing (reaches {:.3g}%)", travelled.back() * 100));
 
+  std::vector<double> edgeTimes(times.begin() + first, times.end());
+  std::vector<double> edgeShares(travelled.begin() + first, travelled.end());
   NormalizedEdge edge;
   edge.shares = shares;
-  double start = firstReach(times, travelled, kWaveformCutLow);
+  double start = firstReach(edgeTimes, edgeShares, kWaveformCutLow);
   for (double share : shares)
-    edge.times.push_back(firstReach(times, travelled, kWaveformCutLow + share * (kWaveformCutHigh - kWaveformCutLow)) - start);
+    edge.times.push_back(firstReach(edgeTimes, edgeShares, kWaveformCutLow + share * (kWaveformCutHigh - kWaveformCutLow)) -
+                         start);
   for (std::size_t k = 1; k < edge.times.size(); ++k)
     if (!(edge.times[k] > edge.times[k - 1]))
       throw Error(fmt::format("edge jumps between {:g} and {:g} of the swing; the samples are too coarse",

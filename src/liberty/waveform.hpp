@@ -14,6 +14,8 @@ const std::vector<double>& waveformFineShares();
 // Cuts of the normalisation rule, as shares of the swing
 constexpr double kWaveformCutLow = 0.001;
 constexpr double kWaveformCutHigh = 0.999;
+// An edge starts where its share last rises through this level before it reaches half the swing
+constexpr double kWaveformEdgeStart = 0.0005;
 
 // One edge as time at each share of the swing, from 0 at the low cut
 struct NormalizedEdge {
@@ -23,9 +25,9 @@ struct NormalizedEdge {
 };
 
 // The one normalisation rule of a simulated edge (times in seconds, volts from a rail-to-rail
-// edge of a vdd supply): share of swing travelled (v / vdd rising, 1 - v / vdd falling),
-// running maximum, clipped to [0, 1], cut at kWaveformCutLow and kWaveformCutHigh and
-// rescaled to [0, 1], then read at the given shares. Error: sizes differ, fewer than two
+// edge of a vdd supply): share of swing travelled (v / vdd rising, 1 - v / vdd falling) from
+// the start of the edge (kWaveformEdgeStart), running maximum, clipped to [0, 1], cut at
+// kWaveformCutLow and kWaveformCutHigh and rescaled to [0, 1], then read at the given shares. Error: sizes differ, fewer than two
 // samples, times not ascending, a value not finite, an edge that never passes 80% or never
 // reaches the high cut, or shares that do not rise strictly from 0 to 1.
 NormalizedEdge normalizeEdge(const std::vector<double>& times, const std::vector<double>& volts, double vdd,

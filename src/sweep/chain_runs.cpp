@@ -44,7 +44,8 @@ std::vector<std::vector<ChainDelays>> runChainRequests(Pool& pool, const ChainSe
       [&](std::size_t i, int attempt) {
         const auto& request = requests[i];
         const auto& chain = setup.chains.at(request.chain);
-        auto deck = buildChainDeck(setup.context, chain, request.curve, attempt, request.divider, request.slews);
+        auto deck = buildChainDeck(setup.context, chain, request.curve, attempt, request.divider, request.slews,
+                                   request.loadDummies);
         Job job;
         job.label = fmt::format("chain {} {} {:.5g} V, {} temperatures{}{}", chain.cell->name, request.curve.process,
                                 request.curve.vdd, request.curve.temps.size(),

@@ -496,40 +496,6 @@ TEST(ChainCompare, WorstInEveryOrder) {
 }
 
 // SWEEP ROWS
-TEST(ChainSweepRows, ReusedWhereTheSweepRanThePoint) {
-  auto study = loadStudy(fs::path(ROVIT_CASES_DIR) / "chain" / "study.toml");
-  const auto& sweep = *study.sweep;
-  EXPECT_TRUE(onSweepGrid(sweep, "sg13g2_nand3_1", study.corner("ss_1p08V_m40C")));
-  EXPECT_FALSE(onSweepGrid(sweep, "sg13g2_nand3_1", study.corner("tt_1p20V_25C")));
-  EXPECT_FALSE(onSweepGrid(sweep, "sg13g2_a21oi_1", study.corner("ss_1p08V_m40C")));
-  EXPECT_FALSE(onSweepGrid(sweep, "sg13g2_nand3_1", Corner{"ss_1p08V_25C", "ss", 1.08, 25}));
-  EXPECT_FALSE(onSweepGrid(sweep, "sg13g2_nand3_1", Corner{"ss_1p32V_m40C", "ss", 1.32, -40}));
-
-  auto csv = fs::path(ROVIT_CASES_DIR) / "chain" / "sweep.csv";
-  auto rows = parseSweepCsv(readFile(csv), csv.string());
-  auto delays = sweepDelays(rows, "sg13g2_nand3_1", study.corner("ss_1p08V_m40C"), "sweep.csv");
-  EXPECT_NEAR(delays.rise, 1295.474e-12, 1e-18);
-  EXPECT_NEAR(delays.fall, 1282.401e-12, 1e-18);
-}
-
-TEST(ChainSweepRows, MissingOrRepeatedRowFails) {
-  auto study = loadStudy(fs::path(ROVIT_CASES_DIR) / "chain" / "study.toml");
-  auto csv = fs::path(ROVIT_CASES_DIR) / "chain" / "sweep.csv";
-  auto rows = parseSweepCsv(readFile(csv), csv.string());
-  const auto& corner = study.corner("ss_1p08V_m40C");
-  EXPECT_THROW(sweepDelays(rows, "sg13g2_xor2_1", corner, "sweep.csv"), Error);
-  EXPECT_THROW(sweepDelays(rows, "sg13g2_nand3_1", study.corner("tt_1p20V_25C"), "sweep.csv"), Error);
-
-  auto noFall = rows;
-  noFall.erase(noFall.begin() + 1);
-  ASSERT_EQ(noFall[0].edge, "rise");
-  EXPECT_THROW(sweepDelays(noFall, "sg13g2_nand3_1", corner, "sweep.csv"), Error);
-  auto twice = rows;
-  twice.push_back(rows[0]);
-  EXPECT_THROW(sweepDelays(twice, "sg13g2_nand3_1", corner, "sweep.csv"), Error);
-  EXPECT_THROW(readFile(fs::path(ROVIT_CASES_DIR) / "chain" / "absent" / "sweep.csv"), Error);
-}
-
 // LIBRARIES
 namespace {
 

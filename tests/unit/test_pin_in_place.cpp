@@ -1,3 +1,5 @@
+#include <set>
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -179,6 +181,45 @@ TEST(PinInPlace, WorstInBothOrders) {
   for (auto& entry : tie) rovit::judgePinPlace(entry, 3);
   EXPECT_EQ(rovit::worstPinPlace(tie), 0U);
   EXPECT_THROW(rovit::worstPinPlace({}), rovit::Error);
+}
+
+// KNOWN MISSES
+TEST(PinInPlace, ListedMissesFromThePendingList) {
+  auto listed = rovit::listedPinPlaceMisses(
+      "# comment\nrovit-spec:other:x  something\n"
+      "rovit-spec:pin_in_place:tt_1p20V_25C/sg13g2_nand3_1/A/fall  +3.97%, the window holds the tail\n",
+      "pending");
+  EXPECT_EQ(listed, (std::set<std::string>{"tt_1p20V_25C/sg13g2_nand3_1/A/fall"}));
+  EXPECT_THROW(rovit::listedPinPlaceMisses("rovit-spec:pin_in_place:  +3.97%\n", "pending"), rovit::Error);
+  EXPECT_THROW(rovit::listedPinPlaceMisses("rovit-spec:pin_in_place:tt/x/A/fall\n", "pending"), rovit::Error);
+}
+
+TEST(PinInPlace, OnlyUnlistedMissesAndStaleRowsFail) {
+  auto miss = result(100, 104);
+  auto pass = result(100, 101);
+  for (auto* entry : {&miss, &pass}) {
+    entry->corner = "tt_1p20V_25C";
+    entry->cell = "sg13g2_nand3_1";
+    entry->pin = "A";
+    rovit::judgePinPlace(*entry, 3);
+  }
+  miss.edge = "fall";
+  pass.edge = "rise";
+  std::vector<PinPlaceResult> results{miss, pass};
+
+  auto unlisted = rovit::tallyPinPlace(results, {});
+  EXPECT_EQ(unlisted.misses, 1);
+  EXPECT_EQ(unlisted.listedMisses, 0);
+
+  auto listed = rovit::tallyPinPlace(results, {"tt_1p20V_25C/sg13g2_nand3_1/A/fall"});
+  EXPECT_EQ(listed.misses, 0);
+  EXPECT_EQ(listed.listedMisses, 1);
+  EXPECT_TRUE(listed.stale.empty());
+
+  // a row whose pin edge passes, or that names a pin edge the check never ran, must go
+  auto stale = rovit::tallyPinPlace(results, {"tt_1p20V_25C/sg13g2_nand3_1/A/rise", "ff_1p32V_m40C/x/A/rise"});
+  EXPECT_EQ(stale.misses, 1);
+  EXPECT_EQ(stale.stale.size(), 2U);
 }
 
 // SECOND SIMULATION

@@ -71,6 +71,27 @@ TEST(Waveform, RingingAboveTheRailIsClippedByTheRunningMaximum) {
   EXPECT_NEAR(edge.times.back(), end - start, 1e-12);
 }
 
+TEST(Waveform, BumpBeforeTheEdgeIsNotItsStart) {
+  // a bump of 0.9% of the swing, back below the rail, then the RC edge: by the running maximum
+  // alone the bump would start the edge 1.2 ns early
+  std::vector<double> times, volts;
+  double tau = 10e-12;
+  for (int k = 0; k <= 4000; ++k) {
+    double t = k * tau / 100;
+    double v = 0;
+    if (t < 2e-10) v = 0.009 * 1.2 * std::sin(M_PI * t / 2e-10);
+    else if (t < 3e-10) v = -0.05 * 1.2 * std::sin(M_PI * (t - 2e-10) / 1e-10);
+    else v = 1.2 * (1 - std::exp(-(t - 3e-10) / tau));
+    times.push_back(t);
+    volts.push_back(v);
+  }
+  auto edge = normalizeEdge(times, volts, 1.2, true, waveformShares());
+  // by hand: the same as an RC edge from 300 ps, the low cut at tau ln(1 / 0.999) after it
+  double start = tau * std::log(1 / (1 - 0.001));
+  EXPECT_NEAR(edge.times.back(), tau * std::log(1000) - start, 0.02e-12);
+  EXPECT_NEAR(edge.at(0.005), -tau * std::log(1 - (0.001 + 0.998 * 0.005)) - start, 0.02e-12);
+}
+
 TEST(Waveform, EdgeThatNeverReachesEightyPercentFails) {
   std::vector<double> times{0, 1, 2, 3};
   std::vector<double> volts{0, 0.5, 0.9, 0.95};

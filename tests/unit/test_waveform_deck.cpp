@@ -67,20 +67,30 @@ TEST(WaveformDeck, OneDriverChainPerCopyWithItsLoad) {
   EXPECT_NE(deck.text.find(".lib cornerMOSlv.lib mos_ss\n.include sg13g2_stdcell.spice\n.temp -40\n.param vdd=1.08\n"),
             std::string::npos);
   EXPECT_EQ(deck.text.find("{{"), std::string::npos);
-  EXPECT_EQ(deck.expected.size(), 2 * (waveformFineShares().size() + 1));
+  EXPECT_EQ(deck.expected.size(), 2 * (waveformFineShares().size() + 3));
   for (const auto& name : deck.expected) EXPECT_EQ(count(deck.text, "meas tran " + name + " "), 1U) << name;
 }
 
 TEST(WaveformDeck, RisingCopyIsMeasuredOnTheSecondEdgeAndFallingOnTheFirst) {
   auto deck = buildWaveformDeck(context(), request());
-  // the low cut of a rising edge, and the low cut of a falling one counted from the supply
-  EXPECT_NE(deck.text.find("meas tran edge0_s0 when v(y0)=0.00108 td="), std::string::npos) << deck.text;
-  EXPECT_NE(deck.text.find("meas tran edge1_s0 when v(y1)=1.07892 td=5e-11 fall=1\n"), std::string::npos);
-  auto rising = deck.text.find("meas tran edge0_s0 ");
-  auto line = deck.text.substr(rising, deck.text.find('\n', rising) - rising);
+  // the falling copy from the first edge at 50 ps, the rising one from the second
+  EXPECT_NE(deck.text.find("meas tran middle1 when v(y1)=0.54 td=5e-11 fall=1\n"), std::string::npos) << deck.text;
+  EXPECT_NE(deck.text.find("meas tran start1 when v(y1)=1.07946 fall=LAST from=5e-11 to=$&middle1\n"),
+            std::string::npos);
+  auto middle = deck.text.find("meas tran middle0 ");
+  auto line = deck.text.substr(middle, deck.text.find('\n', middle) - middle);
   EXPECT_NE(line.find(" rise=1"), std::string::npos);
   double second = std::stod(line.substr(line.find("td=") + 3));
   EXPECT_GT(second, 12 * 0.0966e-9);
+  EXPECT_NE(deck.text.find(fmt::format("meas tran start0 when v(y0)=0.00054 rise=LAST from={:.12g} to=$&middle0\n", second)),
+            std::string::npos);
+
+  // every level from two steps before the start: the low cut of a rising edge, and of a
+  // falling one counted from the supply
+  EXPECT_NE(deck.text.find("let after0 = start0 - "), std::string::npos);
+  EXPECT_NE(deck.text.find("meas tran edge0_s0 when v(y0)=0.00108 td=$&after0 rise=1\n"), std::string::npos);
+  EXPECT_NE(deck.text.find("meas tran edge1_s0 when v(y1)=1.07892 td=$&after1 fall=1\n"), std::string::npos);
+
   // both copies must sit at the low rail before the second edge
   EXPECT_NE(deck.text.find(fmt::format("meas tran settle0 find v(y0) at={:.12g}", second)), std::string::npos);
   EXPECT_NE(deck.text.find(fmt::format("meas tran settle1 find v(y1) at={:.12g}", second)), std::string::npos);
@@ -91,7 +101,7 @@ TEST(WaveformDeck, ARetryDoublesTheWindow) {
   auto retry = request();
   retry.attempt = 1;
   auto tdOf = [](const std::string& text) {
-    auto at = text.find("meas tran edge0_s0 ");
+    auto at = text.find("meas tran middle0 ");
     return std::stod(text.substr(text.find("td=", at) + 3));
   };
   double lead = 50e-12;

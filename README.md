@@ -29,7 +29,8 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `/usr/bin/python3 plots/plot_study.py build/study` | U curves per cell and process, g(V) per cell and the spline error histograms per process, as PNG files in `build/study/plots/` |
 | `python3 scripts/inversion_report.py build/study` | the tables of `reports/inversion.md` in Markdown |
 | `rovit refine STUDY` | the refined grids at the study's refine corner, written into the committed file that the study names, and `build/lib/refinement.txt` |
-| `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
+| `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `driver_waveforms.csv` and `pin_capacitance.csv` beside it, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
+| `rovit waveforms STUDY` | the driver waveform search and its point-density check at every corner point; `build/lib/<corner>/driver_waveforms.csv` |
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
 | `rovit check-map STUDY` | Yosys and ABC map `tests/cases/map_small.v` onto every written library |
 | `rovit check-chain STUDY` | the sweep's chain of every characterised study cell, timed by OpenSTA on every written library, against direct chain runs; `build/checks/chain_timing.csv` and `build/checks/chain_bench.csv` |
@@ -96,7 +97,25 @@ The planted faults `minus40_as_plus40`, `kelvin` and `ss_ff_swapped` are patches
 
 ## Characterisation
 
-Arcs come from the function in the study file. Every side state of every input pin gets a timing group with `when` and `sdf_cond`, and each pin gets one group without `when` whose tables hold, point by point, the greatest value over its side states. Each table takes its own greatest, because the side state with the greatest delay often has a smaller slew than another one. The input is a straight ramp whose 20 to 80% time equals the `index_1` value, the load is a capacitor, delay is taken between the 50% points and transition between the 20% and 80% points, as the kit's header gives them.
+Arcs come from the function in the study file. Every side state of every input pin gets a timing group with `when` and `sdf_cond`, and each pin gets one group without `when` whose tables hold, point by point, the greatest value over its side states. Each table takes its own greatest, because the side state with the greatest delay often has a smaller slew than another one. The load is a capacitor, delay is taken between the 50% points and transition between the 20% and 80% points, as the kit's header gives them.
+
+### Driver waveforms
+
+The input edge of every arc deck has the shape of a gate output, because a straight ramp with the same 20-80% time drives a cell faster than a gate does. Each library carries its own edges as two `normalized_driver_waveform` groups, `driver_rise` and `driver_fall`, on the template `driver_waveform` (`input_net_transition` by `normalized_voltage`), and every input pin names them with `driver_waveform_rise` and `driver_waveform_fall`. Their slews are the seven of the kit's index, the start of every grid.
+
+`decks/waveform.sp` runs, at the library's own process, supply and temperature, an ideal 20 ps ramp into two shaping `sg13g2_inv_1` stages and the reference driver `sg13g2_inv_1`, whose output carries a capacitor. One copy of the chain is measured on its rising output edge and another on its falling one, each with its own capacitor, so the two edges are found apart. The capacitor that makes the edge's 20-80% time equal the slew is found by a secant search of at most 8 rounds that stops within 0.5% (two rounds were enough at every CI corner point). A stronger kit inverter (`sg13g2_inv_2`, `_4`, `_8`) would take over where `sg13g2_inv_1` is still too slow at the least load; at the CI corner points `sg13g2_inv_1` reaches 18.6 ps with less than 1 fF.
+
+Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 171 shares, and the library holds every other one (86 shares, closer together between 10% and 90%). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load with both point sets and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). At the CI corner points the largest change was 0.065% (`ff_1p32V_m40C`, 2.507 ns, 1 fF).
+
+An arc deck at a slew between two waveform slews uses, share by share, the linear interpolation of the two neighbouring rows in the slew, which is how a library reader interpolates the table, and all times in the decks are written with 12 significant digits. `build/lib/<corner>/driver_waveforms.csv` records each search: the slew, the edge, the inverter, its capacitor, the measured 20-80% time and the rounds. `rovit waveforms STUDY` runs only this step.
+
+### Pin capacitance and max_capacitance
+
+Each input pin's `rise_capacitance` and `fall_capacitance` are the charge drawn through the pin from the start to the end of its own input edge, divided by the swing, the greatest over the pin's side states. The Miller charge that flows after the edge, while the output still moves, does not load the driver during its own transition, so it is left out. The output is loaded like a fanout of four, with the chain's wire (`0_1k` at fanout four, 3.05 fF) and four times the pin's own value from a first pass with the wire alone. `capacitance` is the mean of the two. `build/lib/<corner>/pin_capacitance.csv` holds the side state and load of each written value.
+
+The input edge of this measurement is the fastest slew of the index, 18.6 ps (`pin_cap_slew`), for every corner point. The in-place check drives the pin from an `sg13g2_inv_1` with nothing else on the net, whose edge at the pin is 17 to 20 ps at `tt_1p20V_25C`, and a slower edge keeps more of the Miller charge inside the window. At tt, 1.20 V, 25 C the nand3 A pin read 2.66 fF rising and 2.92 fF falling at 18.6 ps, against 3.04 fF and 3.44 fF at 57.6 ps.
+
+`max_capacitance` of each output is the least load at which any of the cell's transition tables, read along any slew row with linear interpolation between loads, reaches `max_transition`, the top of the slew index, or the top of the load index where no table does. No load that the library allows then sends a slew beyond the table.
 
 Each cell starts from its index in the kit's typical library with loads of 4 and 8 fF added. At `ss_1p08V_m40C`, every interval midpoint and every cell centre is simulated and compared with bilinear interpolation, and a midpoint is inserted where the miss exceeds 2.5% or 1 ps. A centre miss is charged to the axis along which it misses its midline neighbours. Passes repeat up to four times, and the refined indexes are used at every corner point. A cell still above the bound after the fourth pass is left out of every written library, and the command fails until the study lists it.
 
@@ -110,14 +129,14 @@ A cell, pin or timing group that misses a bound is left out of the written libra
 
 `sta/chain.tcl` asks OpenSTA for the path from a rising and from a falling edge at n0 through the outputs of stages 2 and 7, and prints every point with its edge, arrival and slew at full precision. It asks for two paths per launch, because a second one would mean that an arc the constants should disable (the non-unate arcs of xor2 and mux2) is still live. The check requires exactly one path per launch edge with the deck's edge on every net, and it refuses any `Error` or `Warning` line, a missing line and an unreadable number. The delay runs from the output of stage 2 to the output of stage 7, and it is paired with the direct delay by the edge launched at n0, never by the edge at n7.
 
-The direct delay is the sweep's row where the sweep ran that cell at the library's point. Everywhere else a chain deck runs there with the 20-80% times of n3 to n7 added, one deck per cell, process and supply. The sweep's own decks carry no such measures, so their text and cache keys stay as they were. A hand-written deck, `tests/cases/chain_slews_nand3_tt_1p20V_25C.sp`, runs the nand3 chain at a 2 ps step from a faster launch ramp, and the chain run at `tt_1p20V_25C` must agree with it.
+The direct delay comes from a chain deck at the library's process, supply and temperature, one deck per cell, process and supply, with the 20-80% times of n3 to n7 added. In this deck every dummy drives its own fanout (four copies of the cell on the chain pin, side inputs tied) and the wire, as a chain net does. The sweep's dummies drive nothing, so they switch within the input edge of their net and pull their whole Miller charge during it, which no pin capacitance can represent: on the sweep's chain the nand3 falling launch at `ss_1p08V_m40C` read 1282.4 ps directly against 1112.9 ps in OpenSTA (-13.2%), and with loaded dummies 1177 ps (the hand deck runs in design review row W10). The sweep's rows are therefore not reused, and the sweep's decks keep their text and cache keys. A hand-written deck, `tests/cases/chain_slews_nand3_tt_1p20V_25C.sp`, runs the same loaded nand3 chain at a 2 ps step from a faster launch ramp, and the chain run at `tt_1p20V_25C` must agree with it.
 
 | compared | bound | study key |
 |---|---|---|
 | OpenSTA delay n2 to n7 against the direct delay, each launch edge | 10% | `[checks] chain_pct` |
 | chain run against the hand-written bench, both delays and the ten net transitions | 2% | `[checks.chain_bench] pct` |
 
-The net slews are reported beside the delays and gate nothing. `build/checks/chain_timing.csv` holds one row per library, cell and launch edge, with OpenSTA's slews of n3 to n7 and the direct ones with their errors. Where the direct delay is a sweep row, the direct slew columns say so. stderr gets a line per library and cell and the worst error per library, and `build/checks/chain/` keeps the Verilog, the constraints and the OpenSTA logs. A chain that misses is left out of its library by an `[[exclude]]` entry with its cell, corner and error, and stands on `signoff/pending` as `rovit-spec:chain_timing:<cell>/<corner>`. `.ci/run` fails while such a row stands, and an excluded cell is not timed.
+The net slews are reported beside the delays and gate nothing. `build/checks/chain_timing.csv` holds one row per library, cell and launch edge, with OpenSTA's slews of n3 to n7 and the direct ones with their errors. stderr gets a line per library and cell and the worst error per library, and `build/checks/chain/` keeps the Verilog, the constraints and the OpenSTA logs. A chain that misses is left out of its library by an `[[exclude]]` entry with its cell, corner and error, and stands on `signoff/pending` as `rovit-spec:chain_timing:<cell>/<corner>`. `.ci/run` fails while such a row stands, and an excluded cell is not timed.
 ## In-place checks
 
 Three checks drive the written libraries' cells the way a path does. Their decks, `decks/pin_in_place.sp` and `decks/arc_in_place.sp`, are written apart from the characterisation's own decks, so that a fault in an arc or pin-capacitance deck cannot hide in both. Each starts from an ideal 40 ps ramp and two shaping `sg13g2_inv_1` stages, and the reference driver is a third `sg13g2_inv_1`. The checks read `build/lib/<corner>/rovit_<corner>.lib` of every `[[corner]]` in the study, and a missing library, cell, pin, attribute or timing group fails them, as does a missing or garbled input file, a failed ngspice run or measure, and an OpenSTA error or warning. All ngspice runs go through the job pool and its cache.
