@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W13 were found while that change was built and run. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at cc1fc70. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -239,3 +239,68 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - low
      - ``sta/chain.tcl`` walks the points of ``find_timing_paths`` and prints pin, edge, arrival and slew at full precision. The chain check asks for two paths per launch and requires exactly one, with the deck's edge on every net. The mixed path should read its paths the same way.
      - ``test_chain_timing.cpp`` (``StaChain.*``, including xor2 with its side input left as a port); the mixed path waits on ``rovit-spec:methods:mixed_path``
+   * - W1
+     - A straight-ramp input drives a cell faster than a gate output of equal 20-80% time. nand3 A behind an ``sg13g2_inv_1`` with 40 fF extra and 23.4 fF on Y at ``tt_1p20V_25C``: ``cell_rise`` 136.7 ps in the library against 149.7 ps in place (-8.7%), ``rise_transition`` -10%. On the nand3 fanout-of-four chain the internal net slews read 20% fast in OpenSTA, and stage 2 to stage 7 after a falling launch 761.4 ps against 785.9 ps (-3.1%).
+     - high
+     - Driver waveforms per slew and corner in every library and arc deck, and the chain timing check (10%). After the change the record case reads ``cell_rise`` 149.2 ps against 150.7 ps (-1.0%) and ``rise_transition`` 124.0 ps against 124.6 ps (-0.5%) (``rovit arc-in-place``). On the sweep's chain the stage 2 to stage 7 delay after a falling launch reads 692.9 ps against 786.2 ps (-11.9%) and the n3 slew 93.1 ps against 126.4 ps (-26.3%), for the reason of row W10; with loaded dummies the delay reads 692.9 ps against 715.8 ps (-3.2%) and the n3 slew 93.1 ps against 108.8 ps (-14.4%).
+     - ``rovit check-arcs-in-place``, ``rovit check-chain``; W10
+   * - W2
+     - Pin capacitance integrated to the settled output holds the whole Miller charge: nand3 A reads 3.75 fF, and an ``sg13g2_inv_1`` into it is 12.4% slower than into the real pin. The small-signal check integrates the same charge and cannot fail on this.
+     - high
+     - Charge within the input edge at 18.6 ps, and the in-place driver check (3%) in place of the small-signal check, which is removed. nand3 A now reads 2.66 fF rising and 2.93 fF falling at ``tt_1p20V_25C``, and the in-place errors are +0.05% and +3.98%. 22 of the 48 pin edges of the CI libraries still miss, for the reason of row W11.
+     - ``rovit check-pin-in-place``; W11
+   * - W3
+     - The unseen-point check builds its reference decks with the characterisation's own code, so a fault in the deck cannot fail it.
+     - medium
+     - Kept for the grid and the interpolation. The chain timing and the in-place checks use decks written apart, with real drivers.
+     - ``decks/arc_in_place.sp``, ``decks/pin_in_place.sp``, ``decks/chain.sp``
+   * - W4
+     - ``max_capacitance`` was the top load index, but at ``ss_1p08V_m40C`` nand3 reaches a 3.73 ns fall transition within it, beyond ``max_transition`` (2.51 ns).
+     - low
+     - The least load at which a transition table reaches ``max_transition``. nand3 at ``ss_1p08V_m40C`` now writes 0.180362 pF, where a direct run reaches 2.50732 ns against 2.5074 ns (-0.00%).
+     - ``rovit check-maxcap``; ``test_model.cpp`` (``MaxCapacitanceOf.*``)
+   * - W5
+     - Deck times with six significant digits round each corner of an 18.6 ps edge after a doubled window by up to 0.5 ps.
+     - low
+     - Every time in the arc, pin capacitance and waveform decks is written with 12 significant digits.
+     - ``test_arc_deck.cpp`` (``InputPwl.TwelveDigitsAndBothEdges``)
+   * - W6
+     - One fanout-of-four shape scaled to every slew reads the output slew 13.6 to 14.0% off at ``ss_1p08V_m40C`` and 2.4 ns.
+     - high
+     - A waveform per kit index slew, rising and falling apart, from the reference driver at each library's own corner. The in-place arcs (96 at the CI corner points, slowest and middle slew) are within -2.13% (a21oi A1 at ``ss_1p08V_m40C``, middle slew, delay).
+     - ``rovit check-arcs-in-place``
+   * - W7
+     - A swapped edge or a fastest-for-slowest pick in ``max_capacitance`` would write 0.3 pF and pass everything.
+     - medium
+     - The one-point ``max_capacitance`` simulation against ``max_transition`` (2%), with a case just past it and a swapped-edge case.
+     - ``test_max_capacitance.cpp`` (``MaxCapacitance.SwappedEdgeFails``, ``TwoPercentInBothSigns``)
+   * - W8
+     - Measured driver edges first kick the wrong way and only approach the rail, and signoff refuses waveform points whose share does not rise strictly.
+     - low
+     - One rule: running maximum, clipped to the rails, cut at 0.1% and 99.9%, rescaled. signoff's arc decks carry the libraries' own points (1.2 V, 1.194 V, 1.188 V for the falling edge at ``tt_1p20V_25C``).
+     - ``test_waveform.cpp``; ``build/signoff/rovit/models/*/*/arcs*.sp``
+   * - W9
+     - The fast shaping stages kick the driver's input 10% above the rail, which couples a bump of 0.94% of the swing into the driver's output 50 ps before its edge (``tt_1p20V_25C``, 2.3 fF). The running maximum took the bump as the start of the edge, so the 18.6 ps rows began with a 48 ps step to 0.5% of the swing.
+     - medium
+     - An edge starts where the output last leaves its rail (0.05% of the swing) before its 50% point, in the deck and in the normalisation.
+     - ``test_waveform.cpp`` (``Waveform.BumpBeforeTheEdgeIsNotItsStart``), ``test_waveform_deck.cpp``
+   * - W10
+     - The sweep's dummies drive nothing, so each switches within the input edge of its net and pulls its whole Miller charge during it. On that chain OpenSTA read nand3 at ``ss_1p08V_m40C`` after a falling launch 1112.9 ps against 1282.4 ps (-13.2%) with pin capacitance within the edge, and with whole-charge capacitance (3.75 fF) nand3 at ``tt_1p20V_25C`` read +9.2% and +6.0%, so no single pin capacitance serves it.
+     - high
+     - The chain timing check loads every dummy with its own fanout of four cells and the wire, as a chain net is loaded, and runs its own decks instead of the sweep's rows. The sweep keeps its decks. Worst error over the CI libraries -5.73% (nand3, ``ss_1p08V_m40C``, falling launch).
+     - ``rovit check-chain``, ``test_chain_deck.cpp`` (``ChainDeck.LoadedDummiesDriveTheirOwnFanoutAndWire``), ``tests/cases/chain_slews_nand3_tt_1p20V_25C.sp``
+   * - W11
+     - Charge within the whole input edge still counts the Miller charge that flows during the edge's tail (80% to 99.9% of the swing lasts about four slews), while the receiving cell's output moves. The driver's 50% delay does not see it. With the edge at 18.6 ps, 22 of 48 pin edges miss 3%, all falling pin edges at tt and ff and every ff pin edge of ``sg13g2_inv_1`` (worst +8.15%, ``sg13g2_inv_1`` A rising at ``ff_1p32V_m40C``). A slower edge keeps more of it: at 57.6 ps 42 of 48 miss (worst +13.3%). No slew in the index meets the bound at ``ff_1p32V_m40C``.
+     - high
+     - The edge stays at 18.6 ps, the value nearest to what an ``sg13g2_inv_1`` makes at one pin. The 22 misses stand on ``signoff/pending`` by name with their errors, and the check fails on any other miss and on a row that no longer misses. A receiver model that depends on the input slew is the fix, and no Liberty group for it is written yet.
+     - ``rovit check-pin-in-place``, ``test_pin_in_place.cpp`` (``PinInPlace.OnlyUnlistedMissesAndStaleRowsFail``)
+   * - W12
+     - 31 written shares per edge moved an ``sg13g2_inv_1`` delay by 0.43% against the measured shares (``tt_1p20V_25C``, 2.507 ns, 1 fF).
+     - medium
+     - 86 shares, 2.5% apart between 10% and 90% of the swing and closer near the rails. The largest change over the CI corner points is 0.065%, and ``rovit characterize`` fails above 0.1%.
+     - ``rovit characterize`` (waveform point density)
+   * - W13
+     - The chain timing test libraries lay under ``tests/cases/chain/build``, which the ignore rule for build folders hid, so they were never committed and the tests failed on a clean tree.
+     - low
+     - Moved to ``tests/cases/chain/written``.
+     - ``test_chain_timing.cpp`` (``ChainLibraries.*``)

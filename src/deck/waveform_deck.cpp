@@ -35,7 +35,9 @@ Plan planOf(const DeckContext& context, const WaveformDeckRequest& request) {
   plan.firstEdge = kLeadSeconds;
   plan.secondEdge = plan.firstEdge + window;
   plan.step = std::min(kMaxStepSeconds, slew / kStepsPerSlew);
-  plan.stop = (std::floor((plan.secondEdge + window) / plan.step) + 0.5) * plan.step;
+  // A stop half a step past a multiple of the step can still end in a "timestep too small" abort
+  // (tt_1p20V_0C, 1.263 ns), as the chain decks found, so it lies a quarter step past one.
+  plan.stop = (std::floor((plan.secondEdge + window) / plan.step) + 0.25) * plan.step;
   return plan;
 }
 

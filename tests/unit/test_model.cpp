@@ -105,19 +105,19 @@ rovit::CellModel cellWith(const Table& rise, const Table& fall) {
 
 }  // namespace
 
-TEST(MaxCapacitance, JustBelowAtTheTopLoadGivesTheTopLoad) {
+TEST(MaxCapacitanceOf, JustBelowAtTheTopLoadGivesTheTopLoad) {
   auto cell = cellWith(transitions(2.2, 2.4999), transitions(2.1, 2.49));
   EXPECT_DOUBLE_EQ(rovit::maxCapacitanceOf(cell), 0.3);
 }
 
-TEST(MaxCapacitance, JustAboveAtTheTopLoadCrossesInTheLastInterval) {
+TEST(MaxCapacitanceOf, JustAboveAtTheTopLoadCrossesInTheLastInterval) {
   // by hand: 0.1 + (2.5 - 2.2) / (2.5001 - 2.2) * 0.2
   auto cell = cellWith(transitions(2.2, 2.5001), transitions(2.1, 2.3));
   EXPECT_NEAR(rovit::maxCapacitanceOf(cell), 0.1 + 0.3 / 0.3001 * 0.2, 1e-12);
   EXPECT_LT(rovit::maxCapacitanceOf(cell), 0.3);
 }
 
-TEST(MaxCapacitance, LeastCrossingOfEitherEdgeInBothOrders) {
+TEST(MaxCapacitanceOf, LeastCrossingOfEitherEdgeInBothOrders) {
   // rise crosses at 0.2 pF, fall at 0.1 + 0.2 * 0.5 / 0.8 = 0.225 pF
   auto early = transitions(2.0, 3.0);
   auto late = transitions(2.0, 2.8);
@@ -126,13 +126,13 @@ TEST(MaxCapacitance, LeastCrossingOfEitherEdgeInBothOrders) {
   EXPECT_NEAR(*rovit::loadReaching(late, 2.5), 0.225, 1e-12);
 }
 
-TEST(MaxCapacitance, AlreadyAboveAtTheLeastLoad) {
+TEST(MaxCapacitanceOf, AlreadyAboveAtTheLeastLoad) {
   auto table = transitions(3.0, 3.5);
   table.values[1][0] = 2.6;
   EXPECT_DOUBLE_EQ(*rovit::loadReaching(table, 2.5), 0.001);
 }
 
-TEST(MaxCapacitance, GarbledInputFails) {
+TEST(MaxCapacitanceOf, GarbledInputFails) {
   auto cell = cellWith(transitions(2.2, 2.4), transitions(2.1, 2.3));
   cell.maxTransition = 0;
   EXPECT_THROW(rovit::maxCapacitanceOf(cell), rovit::Error);
