@@ -107,13 +107,15 @@ The input edge of every arc deck has the shape of a gate output, because a strai
 
 Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 171 shares, and the library holds every other one (86 shares, closer together between 10% and 90%). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load with both point sets and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). At the CI corner points the largest change was 0.065% (`ff_1p32V_m40C`, 2.507 ns, 1 fF).
 
-An arc deck at a slew between two waveform slews uses, share by share, the linear interpolation of the two neighbouring rows in the slew, which is how a library reader interpolates the table, and all times in the decks are written with 12 significant digits. `build/lib/<corner>/driver_waveforms.csv` records each search: the slew, the edge, the inverter, its capacitor, the measured 20-80% time and the rounds. `rovit waveforms STUDY` runs only this step.
+An arc deck at a slew between two waveform slews uses, share by share, the linear interpolation of the two neighbouring rows in the slew, which is how a library reader interpolates the table, and all times in the decks are written with 12 significant digits. `build/lib/<corner>/driver_waveforms.csv` records each search: the slew, the edge, the inverter, its capacitor, the measured 20-80% time and the rounds. `rovit waveforms STUDY` runs only this step. A unit test holds both edges of the waveform deck, with 30.06 fF on each copy at `tt_1p20V_25C`, to the hand-written `tests/cases/ngspice/waveform_inv1_tt_1p20V_25C.sp` within 1%, and the two edges differ by a third there, so a swapped edge fails it.
 
 ### Pin capacitance and max_capacitance
 
 Each input pin's `rise_capacitance` and `fall_capacitance` are the charge drawn through the pin from the start to the end of its own input edge, divided by the swing, the greatest over the pin's side states. The Miller charge that flows after the edge, while the output still moves, does not load the driver during its own transition, so it is left out. The output is loaded like a fanout of four, with the chain's wire (`0_1k` at fanout four, 3.05 fF) and four times the pin's own value from a first pass with the wire alone. `capacitance` is the mean of the two. `build/lib/<corner>/pin_capacitance.csv` holds the side state and load of each written value.
 
 The input edge of this measurement is the fastest slew of the index, 18.6 ps (`pin_cap_slew`), for every corner point. The in-place check drives the pin from an `sg13g2_inv_1` with nothing else on the net, whose edge at the pin is 17 to 20 ps at `tt_1p20V_25C`, and a slower edge keeps more of the Miller charge inside the window. At tt, 1.20 V, 25 C the nand3 A pin read 2.66 fF rising and 2.92 fF falling at 18.6 ps, against 3.04 fF and 3.44 fF at 57.6 ps.
+
+signoff compares each pin capacitance with its own charge over swing within a factor of 1.35, and the values within the input edge pass that comparison on the CI libraries, so `[models] differs` names nothing. The in-place check below is the tighter test.
 
 `max_capacitance` of each output is the least load at which any of the cell's transition tables, read along any slew row with linear interpolation between loads, reaches `max_transition`, the top of the slew index, or the top of the load index where no table does. No load that the library allows then sends a slew beyond the table.
 
