@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CHAIN_COLUMNS = ["library", "cell", "launch_edge", "error_pct"]
+ARC_COLUMNS = ["corner", "cell", "pin", "input_edge", "slew_kind", "delay_ngspice_ns", "delay_sta_ns",
+               "transition_ngspice_ns", "transition_sta_ns"]
+PIN_COLUMNS = ["corner", "cell", "pin", "edge", "error_pct", "pass"]
+UNSEEN_LINE = re.compile(r"^(\S+) at (\S+) \| (\S+) \| \S+ \| \S+ \| (\S+) \| (\S+) \| (\S+)%$")
+
+
+def fail(message):
+    sys.exit(f"library_report: {message}")
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"{where}: '{text}' is not a number")
+    if value != value or value in (float("inf"), float("-inf")):
+        fail(f"{where}: '{text}' is not finite")
+    return value
+
+
+def short(cell):
+    return cell.removeprefix("sg13g2_").removesuffix("_1")
+
+
+def read_csv(folder, name, columns):
+    path = folder / name
+    if not path.is_file():
+        fail(f"{path} is missing")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        fail(f"{path} holds no rows")
+    missing = [column for column in columns if column not in rows[0]]
+    if missing:
+        fail(f"{path} lacks the columns {', '.join(missing)}")
+    for line, row in enumerate(rows, start=2):
+        if None in row or None in row.values():
+            fail(f"{path}:{line}: wrong number of fields")
+        row["where"] = f"{path}:{line}"
+    return rows
+
+
+def read_unseen(folder):
+    path = folder / "unseen.txt"
+    if not path.is_file():
+        fail(f"{path} is missing")
+    points = []
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line or line.startswith("#"):
+            continue
+        match = UNSEEN_LINE.match(line)
+        if not match:
+            fail(f"{path}:{line_number}: unreadable line")
+        arc, corner, table, sta, direct, error = match.groups()
+        where = f"{path}:{line_number}"
+        points.append({"corner": corner, "arc": arc, "table": table, "error": number(error, where),
+                       "ps": (number(sta, where) - number(direct, where)) * 1000,
+                       "direct_ps": number(direct, where) * 1000})
+    if not points:
+        fail(f"{path} holds no points")
+    return points
+
+
+def share_of_bound(error_ps, reference_ps, pct, ps):
+    return abs(error_ps) / max(pct / 100 * abs(reference_ps), ps)
+
+
+def worst(rows, key):
+    best = rows[0]
+    for row in rows[1:]:
+        if abs(key(row)) > abs(key(best)):
+            best = row
+    return best
+
+
+def main():
+    if len(sys.argv) != 3:
+        fail("usage: library_report.py CHECKS_FOLDER STUDY")
+    folder = Path(sys.argv[1])
+    try:
+        checks = tomllib.loads(Path(sys.argv[2]).read_text())["checks"]
+        pct, ps = float(checks["arc_pct"]), float(checks["arc_ps"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        fail(f"{sys.argv[2]}: no arc bound ({error})")
+    if not pct > 0 or not ps > 0:
+        fail(f"{sys.argv[2]}: the arc bound must be positive")
+    chain = read_csv(folder, "chain_timing.csv", CHAIN_COLUMNS)
+    arcs = read_csv(folder, "arcs_in_place.csv", ARC_COLUMNS)
+    pins = read_csv(folder, "pin_in_place.csv", PIN_COLUMNS)
+    unseen = read_unseen(folder)
+
+    libraries = []
+    for row in chain:
+        if row["library"] not in libraries:
+            libraries.append(row["library"])
+    for name, rows, column in (("arcs_in_place.csv", arcs, "corner"), ("pin_in_place.csv", pins, "corner"),
+                               ("unseen.txt", unseen, "corner")):
+        others = {row[column] for row in rows}
+        if others != set(libraries):
+            fail(f"{name} covers other libraries than chain_timing.csv: "
+                 f"{', '.join(sorted(others.symmetric_difference(libraries)))}")
+
+    lines = ["| library | unseen points, nearest the bound | chain timing, worst | arcs in place, nearest the bound | "
+             "pin capacitance in place, worst | pin edges above the bound |",
+             "|---|---|---|---|---|---|"]
+    for library in libraries:
+        point = worst([row for row in unseen if row["corner"] == library],
+                      lambda row: share_of_bound(row["ps"], row["direct_ps"], pct, ps))
+        chained = worst([row for row in chain if row["library"] == library],
+                        lambda row: number(row["error_pct"], row["where"]))
+        arc_errors = []
+        for row in arcs:
+            if row["corner"] != library:
+                continue
+            for kind in ("delay", "transition"):
+                direct = number(row[f"{kind}_ngspice_ns"], row["where"]) * 1000
+                model = number(row[f"{kind}_sta_ns"], row["where"]) * 1000
+                if direct <= 0:
+                    fail(f"{row['where']}: {kind} is not positive")
+                arc_errors.append(((model - direct) / direct * 100, model - direct, direct, row, kind))
+        arc = worst(arc_errors, lambda entry: share_of_bound(entry[1], entry[2], pct, ps))
+        pin_rows = [row for row in pins if row["corner"] == library]
+        for row in pin_rows:
+            if row["pass"] not in ("yes", "no"):
+                fail(f"{row['where']}: pass is '{row['pass']}'")
+        pin = worst(pin_rows, lambda row: number(row["error_pct"], row["where"]))
+        above = sum(1 for row in pin_rows if row["pass"] == "no")
+        error, error_ps, _, arc_row, kind = arc
+        lines.append(f"| `{library}` "
+              f"| {point['error']:+.2f}% ({point['ps']:+.2f} ps), `{point['arc']}` {point['table']} "
+              f"| {number(chained['error_pct'], chained['where']):+.2f}% ({short(chained['cell'])}, "
+              f"{chained['launch_edge']} launch) "
+              f"| {error:+.2f}% ({error_ps:+.2f} ps), {short(arc_row['cell'])} {arc_row['pin']}, input {arc_row['input_edge']}, "
+              f"{arc_row['slew_kind']} slew, {kind} "
+              f"| {number(pin['error_pct'], pin['where']):+.2f}% ({short(pin['cell'])} {pin['pin']}, {pin['edge']}) "
+              f"| {above} of {len(pin_rows)} |")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,3 @@
+[checks]
+arc_pct = 5
+arc_ps = 2

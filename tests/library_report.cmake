@@ -1,0 +1,25 @@
+# LIBRARY REPORT SCRIPT
+set(LIBRARY_REPORT ${CMAKE_SOURCE_DIR}/scripts/library_report.py)
+set(LIBRARY_CASES ${CMAKE_SOURCE_DIR}/tests/cases/library_report)
+
+# The reversed case holds the good rows in the opposite order within every file.
+foreach(case good reversed)
+  add_test(NAME LibraryReport.Report_${case}
+           COMMAND sh -c "python3 ${LIBRARY_REPORT} ${case} study.toml | diff - report_${case}.md"
+           WORKING_DIRECTORY ${LIBRARY_CASES})
+endforeach()
+
+foreach(bad missing_file garbled_number other_library bad_pass)
+  add_test(NAME LibraryReport.Fails_${bad}
+           COMMAND python3 ${LIBRARY_REPORT} ${bad} study.toml
+           WORKING_DIRECTORY ${LIBRARY_CASES})
+  set_tests_properties(LibraryReport.Fails_${bad} PROPERTIES WILL_FAIL TRUE)
+  add_test(NAME LibraryReport.Message_${bad}
+           COMMAND sh -c "python3 ${LIBRARY_REPORT} ${bad} study.toml 2>&1 >/dev/null | diff - ${bad}/stderr.txt"
+           WORKING_DIRECTORY ${LIBRARY_CASES})
+endforeach()
+
+add_test(NAME LibraryReport.Fails_usage COMMAND python3 ${LIBRARY_REPORT} good WORKING_DIRECTORY ${LIBRARY_CASES})
+set_tests_properties(LibraryReport.Fails_usage PROPERTIES WILL_FAIL TRUE)
+add_test(NAME LibraryReport.Fails_bound COMMAND python3 ${LIBRARY_REPORT} good zero_bound.toml WORKING_DIRECTORY ${LIBRARY_CASES})
+set_tests_properties(LibraryReport.Fails_bound PROPERTIES WILL_FAIL TRUE)
