@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W13 were found while that change was built and run. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at cc1fc70. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at cc1fc70. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -304,3 +304,8 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - low
      - Moved to ``tests/cases/chain/written``.
      - ``test_chain_timing.cpp`` (``ChainLibraries.*``)
+   * - W14
+     - Three arc decks of the default study at ``ff_1p32V_25C`` (nand3 B and C, a21oi B1 at 2.507 ns) stopped on "timestep too small" at the start of their second input edge (10.468 ns). Moving that breakpoint by 25 as cleared the abort.
+     - medium
+     - An arc or waveform deck that stops on a timestep too small runs again with doubled windows, which moves every breakpoint, at most three times like any settle retry. A deck that still fails fails the run.
+     - ``test_arc_deck.cpp`` (``SettleLimited.TimestepTooSmallAtABreakpointIsWorthARetry``); the default study run of ``reports/default_study.md``
