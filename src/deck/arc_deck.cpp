@@ -262,14 +262,10 @@ ArcPoint readArcPoint(const DeckContext& context, const ArcDeckRequest& request,
 
 bool settleLimited(const std::vector<std::string>& problems) {
   if (problems.empty()) return false;
-  // A "timestep too small" abort at a breakpoint of the input edges goes too, because longer
-  // windows move every breakpoint (ff_1p32V_25C, nand3 B at 2.507 ns, second edge at 10.468 ns).
   for (const auto& problem : problems) {
     bool noCrossing = problem.find("failed") != std::string::npos || problem.find("out of interval") != std::string::npos ||
                       problem.find("unsettled") != std::string::npos || problem.find("missing") != std::string::npos;
-    bool breakpoint = problem.find("timestep too small") != std::string::npos ||
-                      problem.find("simulation aborted") != std::string::npos;
-    if (!noCrossing && !breakpoint) return false;
+    if (!noCrossing) return false;
   }
   return true;
 }

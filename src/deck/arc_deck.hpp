@@ -82,8 +82,8 @@ ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request);
 ArcPoint readArcPoint(const DeckContext& context, const ArcDeckRequest& request, std::size_t loadIndex,
                       const std::map<std::string, double>& values);
 
-// Whether a failed arc job is worth a longer window: only unsettled outputs, measures that
-// found no crossing, and a transient that stopped on a timestep too small
+// Whether a failed arc job is worth a longer window: only unsettled outputs and measures
+// that found no crossing
 bool settleLimited(const std::vector<std::string>& problems);
 
 // PIN CAPACITANCE

@@ -323,17 +323,6 @@ TEST(SettleLimited, OnlyMissedCrossingsAreWorthARetry) {
   EXPECT_FALSE(rovit::settleLimited({}));
 }
 
-TEST(SettleLimited, TimestepTooSmallAtABreakpointIsWorthARetry) {
-  // as the parser wrote them for nand3 B at ff_1p32V_25C, 2.5074 ns
-  EXPECT_TRUE(rovit::settleLimited(
-      {"line 206: measure settle_inrise_l6 failed: meas tran settle_inrise_l6 find v(y) at=1.046798e-08 failed!",
-       "line 331: timestep too small: doAnalyses: TRAN:  Timestep too small; time = 1.0468e-08, timestep = 2.5e-23: "
-       "trouble with node \"vdd#branch\"",
-       "line 334: simulation aborted: tran simulation(s) aborted"}));
-  EXPECT_FALSE(rovit::settleLimited({"line 331: timestep too small: doAnalyses: TRAN:  Timestep too small",
-                                     "line 3: ngspice error: Error: unknown subckt: sg13g2_nand3_x"}));
-}
-
 TEST(SettleLimited, ProblemsAsTheParserWritesThem) {
   auto log = [](const std::string& name) {
     return rovit::readFile(fs::path(ROVIT_CASES_DIR) / "ngspice" / (name + ".log"));
