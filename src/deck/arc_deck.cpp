@@ -93,13 +93,15 @@ std::string inputPwl(const InputEdges& edges, double firstStart, double secondSt
 }
 
 EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double edgeFull, double load,
-                   int attempt) {
+                   int attempt, double firstEdge) {
   const auto& header = context.header;
   double span = (header.slewUpperRise - header.slewLowerRise) / 100;
   double fallSpan = (header.slewUpperFall - header.slewLowerFall) / 100;
   if (std::fabs(span - fallSpan) > 1e-9)
     throw Error("rise and fall slew thresholds differ; one input edge per slew cannot meet both");
   if (!(edgeFull > 0)) throw Error("input edge without a duration");
+  if (firstEdge < 0) firstEdge = edgeFull;
+  if (!(firstEdge > 0) || firstEdge > edgeFull) throw Error("first input edge longer than the longer edge");
 
   EdgePlan plan;
   double thresholdTime = slew * header.timeScaleSeconds() * header.slewDerate;
@@ -111,14 +113,20 @@ EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double sle
                (load * header.capacitanceScaleFarads() + kSelfLoadFarads);
   double window = (plan.edgeFull + kSettleTaus * tau + kLeadSeconds) * std::pow(2.0, attempt);
 
-  plan.firstStart = kLeadSeconds;
-  plan.secondStart = plan.firstStart + window;
-  plan.settled = plan.secondStart + window;
   // The OSDI devices give no truncation-error estimate, so the maximum step alone sets the
   // accuracy. A thirtieth of the output's time scale, and a quarter of the straight ramp of
   // the same slew, keep delays and slews within 0.35% of a run at a quarter of the step.
   double outputTime = tau + rampEquivalent / 10;
   plan.maxStep = std::clamp(std::min(outputTime / 30, rampEquivalent / 4), 0.25e-12, 20e-12);
+
+  // Across the flat stretch after the first edge ngspice takes whole and half maximum steps,
+  // and a second edge that starts a few zeptoseconds past one of them stops the run on a
+  // "timestep too small" (tt_1p50V_m40C, nand3 A, 0.174 ns). The second edge therefore starts a
+  // quarter step past a whole step from the end of the first.
+  plan.firstStart = kLeadSeconds;
+  double firstEnd = plan.firstStart + firstEdge;
+  plan.secondStart = firstEnd + (std::floor((plan.firstStart + window - firstEnd) / plan.maxStep) + 0.25) * plan.maxStep;
+  plan.settled = plan.secondStart + window;
 
   // A stop time on an exact multiple of the step can end in a step of 1e-24 s and a
   // "timestep too small" abort, so the stop lies half a step off the multiples.
@@ -151,7 +159,8 @@ ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request) 
   ArcDeck deck;
   std::string steps;
   for (std::size_t k = 0; k < request.loads.size(); ++k) {
-    EdgePlan plan = planEdges(context, cell, request.slew, request.edges.duration(), request.loads[k], request.attempt);
+    EdgePlan plan = planEdges(context, cell, request.slew, request.edges.duration(), request.loads[k], request.attempt,
+                              request.edges.rise.back());
     double capacitance = request.loads[k] * header.capacitanceScaleFarads();
     steps += fmt::format("* load {} pF\n", fmt::format("{:.6g}", request.loads[k]));
     steps += fmt::format("alter cload {}\n", seconds(capacitance));
@@ -274,7 +283,8 @@ bool settleLimited(const std::vector<std::string>& problems) {
 ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& request) {
   if (!request.cell) throw Error("pin capacitance deck without a cell");
   const auto& cell = *request.cell;
-  EdgePlan plan = planEdges(context, cell, request.slew, request.edges.duration(), request.load, request.attempt);
+  EdgePlan plan = planEdges(context, cell, request.slew, request.edges.duration(), request.load, request.attempt,
+                            request.edges.rise.back());
   double vdd = context.corner.vdd;
   double capacitance = request.load * context.header.capacitanceScaleFarads();
 

@@ -68,8 +68,9 @@ struct EdgePlan {
   double maxStep = 0;
 };
 
+// firstEdge is the duration of the first (rising) input edge, edgeFull where not given
 EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double edgeFull, double load,
-                   int attempt);
+                   int attempt, double firstEdge = -1);
 
 // PWL points of a rising input edge at firstStart and a falling one at secondStart
 std::string inputPwl(const InputEdges& edges, double firstStart, double secondStart, double vdd);

@@ -33,8 +33,9 @@ Plan planOf(const DeckContext& context, const WaveformDeckRequest& request) {
   double window = (kWindowSlews * slew + 4 * kLeadSeconds) * std::pow(2.0, request.attempt);
   Plan plan;
   plan.firstEdge = kLeadSeconds;
-  plan.secondEdge = plan.firstEdge + window;
   plan.step = std::min(kMaxStepSeconds, slew / kStepsPerSlew);
+  // a quarter step past a whole step from the end of the first ramp, as in the arc decks
+  plan.secondEdge = plan.firstEdge + kRampSeconds + (std::floor((window - kRampSeconds) / plan.step) + 0.25) * plan.step;
   // A stop half a step past a multiple of the step can still end in a "timestep too small" abort
   // (tt_1p20V_0C, 1.263 ns), as the chain decks found, so it lies a quarter step past one.
   plan.stop = (std::floor((plan.secondEdge + window) / plan.step) + 0.25) * plan.step;

@@ -141,9 +141,10 @@ PinCapDeckRequest pinCapRequest() {
 TEST(PlanEdges, StepFollowsTheStraightRampOfTheSlew) {
   // into 1 fF, the window holds the 3 ns input edge, five time constants of 7.5 kohm times
   // 6 fF and the 50 ps lead
+  // (the second edge then moves to the next quarter step, within one step)
   auto plan = rovit::planEdges(context(), nand2(), 0.6, 3e-9, 0.001, 0);
   EXPECT_DOUBLE_EQ(plan.edgeFull, 3e-9);
-  EXPECT_NEAR(plan.secondStart - plan.firstStart, 3e-9 + 5 * 7.5e3 * 6e-15 + 50e-12, 1e-18);
+  EXPECT_NEAR(plan.secondStart - plan.firstStart, 3e-9 + 5 * 7.5e3 * 6e-15 + 50e-12, plan.maxStep);
 
   // slew_derate_from_library 0.5 means the measured 20-80% time is half the library slew
   auto small = rovit::planEdges(context(), nand2(), 0.024, 3e-9, 1, 0);
@@ -156,17 +157,32 @@ TEST(PlanEdges, StepFollowsTheStraightRampOfTheSlew) {
 
 TEST(PlanEdges, SecondEdgeFollowsTheFirstWindow) {
   auto plan = rovit::planEdges(context(), nand2(), 0.6, fullRamp(0.6), 0.005, 0);
-  double window = plan.secondStart - plan.firstStart;
+  double window = plan.settled - plan.secondStart;
   EXPECT_GT(plan.firstStart, 0);
   EXPECT_GT(window, plan.edgeFull);
-  EXPECT_NEAR(plan.settled - plan.secondStart, window, 1e-18);
+  EXPECT_NEAR(plan.secondStart - plan.firstStart, window, plan.maxStep);
   EXPECT_GT(plan.stop, plan.settled);
 
   // a heavier load and a retry both lengthen the window
   auto heavy = rovit::planEdges(context(), nand2(), 0.6, fullRamp(0.6), 0.5, 0);
-  EXPECT_GT(heavy.secondStart - heavy.firstStart, window);
+  EXPECT_GT(heavy.settled - heavy.secondStart, window);
   auto retry = rovit::planEdges(context(), nand2(), 0.6, fullRamp(0.6), 0.005, 1);
-  EXPECT_NEAR(retry.secondStart - retry.firstStart, 2 * window, 1e-18);
+  EXPECT_NEAR(retry.settled - retry.secondStart, 2 * window, 1e-18);
+}
+
+TEST(PlanEdges, SecondEdgeStartsAQuarterStepPastAWholeStepFromTheFirstEnd) {
+  // tt_1p50V_m40C put the second edge of nand3 A at 0.174 ns a few zeptoseconds past a half
+  // step from the first edge's end, and ngspice stopped there on a timestep too small
+  for (double slew : {0.0186, 0.174, 2.5074})
+    for (double load : {0.001, 0.0157, 0.3})
+      for (double firstEdge : {0.5, 1.0}) {
+        double full = fullRamp(slew) * 3;
+        auto plan = rovit::planEdges(context(), nand2(), slew, full, load, 0, firstEdge * full);
+        double steps = (plan.secondStart - plan.firstStart - firstEdge * full) / plan.maxStep;
+        EXPECT_NEAR(steps - std::floor(steps), 0.25, 1e-6) << slew << " " << load << " " << firstEdge;
+        EXPECT_GT(plan.secondStart, plan.firstStart + full);
+      }
+  EXPECT_THROW(rovit::planEdges(context(), nand2(), 0.6, 1e-9, 0.005, 0, 2e-9), rovit::Error);
 }
 
 TEST(PlanEdges, StepIsClamped) {
@@ -357,7 +373,7 @@ TEST(PinCapDeck, ChargeWindowsHoldTheInputEdgeAndNoMore) {
   auto request = pinCapRequest();
   for (double& time : request.edges.fall) time *= 4.0 / 3;
   auto deck = rovit::buildPinCapDeck(context(), request);
-  auto plan = rovit::planEdges(context(), nand2(), 0.1, request.edges.duration(), 0.005, 0);
+  auto plan = rovit::planEdges(context(), nand2(), 0.1, request.edges.duration(), 0.005, 0, request.edges.rise.back());
   auto window = [&](const std::string& name) {
     auto at = deck.text.find("meas tran " + name + " integ i(vin) from=");
     EXPECT_NE(at, std::string::npos) << name;

@@ -105,8 +105,14 @@ TEST(WaveformDeck, ARetryDoublesTheWindow) {
     return std::stod(text.substr(text.find("td=", at) + 3));
   };
   double lead = 50e-12;
-  EXPECT_NEAR(tdOf(buildWaveformDeck(context(), retry).text) - lead,
-              2 * (tdOf(buildWaveformDeck(context(), first).text) - lead), 1e-20);
+  // each second edge lies a quarter step past a whole step of 2 ps from the end of the 20 ps ramp
+  double once = tdOf(buildWaveformDeck(context(), first).text) - lead;
+  double twice = tdOf(buildWaveformDeck(context(), retry).text) - lead;
+  EXPECT_NEAR(twice, 2 * once, 2 * 2e-12);
+  for (double gap : {once, twice}) {
+    double steps = (gap - 20e-12) / 2e-12;
+    EXPECT_NEAR(steps - std::floor(steps), 0.25, 1e-6);
+  }
 }
 
 TEST(WaveformDeck, RefusesBadRequests) {
