@@ -305,7 +305,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - Moved to ``tests/cases/chain/written``.
      - ``test_chain_timing.cpp`` (``ChainLibraries.*``)
    * - W14
-     - Three arc decks of the default study at ``ff_1p32V_25C`` (nand3 B and C, a21oi B1 at 2.507 ns) stopped on "timestep too small" at the start of their second input edge (10.468 ns). Moving that breakpoint by 25 as cleared the abort.
-     - medium
-     - An arc or waveform deck that stops on a timestep too small runs again with doubled windows, which moves every breakpoint, at most three times like any settle retry. A deck that still fails fails the run.
-     - ``test_arc_deck.cpp`` (``SettleLimited.TimestepTooSmallAtABreakpointIsWorthARetry``); the default study run of ``reports/default_study.md``
+     - Arc decks of the default study stopped on "timestep too small" at the start of their second input edge: three at ``ff_1p32V_25C`` (nand3 B and C, a21oi B1 at 2.507 ns, 10.468 ns) and many at ``tt_1p50V_m40C``. Across the flat stretch after the first edge ngspice takes whole and half maximum steps, and the second edge started 224.50000000025 steps after the end of the first (nand3 A at ``tt_1p50V_m40C``, 0.174 ns, 0.18 pF), so the last step before it was 5e-21 s. The same deck with the edge exactly 224.5 or 224.25 steps after the first ran through.
+     - high
+     - The second edge of every arc, pin capacitance and waveform deck starts a quarter step past a whole step from the end of the first. Every arc deck changed with it, so the CI grids were refined again and the figures of the README come from the run after this change.
+     - ``test_arc_deck.cpp`` (``PlanEdges.SecondEdgeStartsAQuarterStepPastAWholeStepFromTheFirstEnd``), ``test_waveform_deck.cpp``; the default study run of ``reports/default_study.md``
