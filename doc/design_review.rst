@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at cc1fc70. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at 45a5e6d. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -247,7 +247,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - W2
      - Pin capacitance integrated to the settled output holds the whole Miller charge: nand3 A reads 3.75 fF, and an ``sg13g2_inv_1`` into it is 12.4% slower than into the real pin. The small-signal check integrates the same charge and cannot fail on this.
      - high
-     - Charge within the input edge at 18.6 ps, and the in-place driver check (3%) in place of the small-signal check, which is removed. nand3 A now reads 2.66 fF rising and 2.93 fF falling at ``tt_1p20V_25C``, and the in-place errors are +0.05% and +3.98%. 22 of the 48 pin edges of the CI libraries still miss, for the reason of row W11.
+     - Charge within the input edge at 18.6 ps, and the in-place driver check (3%) in place of the small-signal check, which is removed. nand3 A now reads 2.66 fF rising and 2.93 fF falling at ``tt_1p20V_25C``, and the in-place errors are +0.04% and +3.98%. 22 of the 48 pin edges of the CI libraries still miss, for the reason of row W11.
      - ``rovit check-pin-in-place``; W11
    * - W3
      - The unseen-point check builds its reference decks with the characterisation's own code, so a fault in the deck cannot fail it.
@@ -290,7 +290,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - The chain timing check loads every dummy with its own fanout of four cells and the wire, as a chain net is loaded, and runs its own decks instead of the sweep's rows. The sweep keeps its decks. Worst error over the CI libraries -5.73% (nand3, ``ss_1p08V_m40C``, falling launch).
      - ``rovit check-chain``, ``test_chain_deck.cpp`` (``ChainDeck.LoadedDummiesDriveTheirOwnFanoutAndWire``), ``tests/cases/chain_slews_nand3_tt_1p20V_25C.sp``
    * - W11
-     - Charge within the whole input edge still counts the Miller charge that flows during the edge's tail (80% to 99.9% of the swing lasts about four slews), while the receiving cell's output moves. The driver's 50% delay does not see it. With the edge at 18.6 ps, 22 of 48 pin edges miss 3%, all falling pin edges at tt and ff and every ff pin edge of ``sg13g2_inv_1`` (worst +8.15%, ``sg13g2_inv_1`` A rising at ``ff_1p32V_m40C``). A slower edge keeps more of it: at 57.6 ps 42 of 48 miss (worst +13.3%). No slew in the index meets the bound at ``ff_1p32V_m40C``.
+     - Charge within the whole input edge still counts the Miller charge that flows during the edge's tail (80% to 99.9% of the swing lasts about four slews), while the receiving cell's output moves. The driver's 50% delay does not see it. With the edge at 18.6 ps, 22 of 48 pin edges miss 3%, all falling pin edges at tt and ff and every ff pin edge of ``sg13g2_inv_1`` (worst +8.14%, ``sg13g2_inv_1`` A rising at ``ff_1p32V_m40C``). A slower edge keeps more of it: at 57.6 ps 42 of 48 miss (worst +13.3%). No slew in the index meets the bound at ``ff_1p32V_m40C``.
      - high
      - The edge stays at 18.6 ps, the value nearest to what an ``sg13g2_inv_1`` makes at one pin. The 22 misses stand on ``signoff/pending`` by name with their errors, and the check fails on any other miss and on a row that no longer misses. A receiver model that depends on the input slew is the fix, and no Liberty group for it is written yet.
      - ``rovit check-pin-in-place``, ``test_pin_in_place.cpp`` (``PinInPlace.OnlyUnlistedMissesAndStaleRowsFail``)

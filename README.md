@@ -185,18 +185,18 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 ### Chain timing and in-place checks on the CI libraries
 
-`rovit check-chain`, `check-arcs-in-place`, `check-pin-in-place` and `check-maxcap` on `study/ci.toml`, run on the libraries that `rovit characterize study/ci.toml` wrote at commit cc1fc70, gave these errors. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors the driver's delay into the written capacitance against the real pin.
+`rovit check-chain`, `check-arcs-in-place`, `check-pin-in-place` and `check-maxcap` on `study/ci.toml`, run on the libraries that `rovit characterize study/ci.toml` wrote at commit 45a5e6d, gave these errors. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors the driver's delay into the written capacitance against the real pin.
 
 | corner point | chain timing, worst of 4 launch edges | arcs in place, worst of 16 | pin capacitance in place, worst of 8 | pin edges above 3% |
 |---|---|---|---|---|
 | `tt_1p20V_25C` | -3.21% (nand3, falling launch) | -1.42% (a21oi A1, input fall, middle slew, delay) | +5.29% (a21oi A1, fall) | 5 |
 | `ss_1p08V_125C` | -4.61% (nand3, falling launch) | -1.41% (a21oi A1, input fall, middle slew, delay) | +4.88% (a21oi A1, fall) | 3 |
-| `ff_1p32V_m40C` | +2.17% (nand3, rising launch) | -0.94% (a21oi A1, input fall, middle slew, delay) | +8.15% (inv A, rise) | 6 |
+| `ff_1p32V_m40C` | +2.17% (nand3, rising launch) | -0.94% (a21oi A1, input fall, middle slew, delay) | +8.14% (inv A, rise) | 6 |
 | `ss_1p08V_m40C` | -5.73% (nand3, falling launch) | -2.13% (a21oi A1, input fall, middle slew, delay) | +4.06% (a21oi A1, fall) | 1 |
 | `ff_1p32V_125C` | +1.81% (nand3, rising launch) | -0.24% (inv A, input rise, slowest slew, transition) | +7.75% (inv A, rise) | 6 |
-| `ss_1p08V_25C` | -5.43% (nand3, falling launch) | -2.08% (a21oi A1, input fall, middle slew, delay) | +4.33% (a21oi A1, fall) | 1 |
+| `ss_1p08V_25C` | -5.42% (nand3, falling launch) | -2.08% (a21oi A1, input fall, middle slew, delay) | +4.33% (a21oi A1, fall) | 1 |
 
-OpenSTA reads the internal chain net slews 12.9 to 18.0% fast against the loaded chain, which gates nothing. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180362 pF, where the direct run reaches 2.50732 ns against a `max_transition` of 2.5074 ns. signoff's arc decks drive each pin with the library's own `driver_rise` and `driver_fall` points (the falling edge at `tt_1p20V_25C` starts 1.2 V, 1.194 V, 1.188 V in `build/signoff/rovit/models/sg13g2_nand3_1/tt_1p20V_25C/arcs1-0.sp`), and its `arcs` check passed all 966 items on these libraries.
+OpenSTA reads the internal chain net slews 3.5 to 18.0% fast against the loaded chain, which gates nothing. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180362 pF, where the direct run reaches 2.50732 ns against a `max_transition` of 2.5074 ns. signoff's arc decks drive each pin with the library's own `driver_rise` and `driver_fall` points (the falling edge at `tt_1p20V_25C` starts 1.2 V, 1.194 V, 1.188 V in `build/signoff/rovit/models/sg13g2_nand3_1/tt_1p20V_25C/arcs1-0.sp`), and its `arcs` check passed all 966 items on these libraries.
 
 The figures below come from one `.ci/run` on a clean clone at commit d1ad1dd on 2026-12-20, with an empty `HOME`, pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind. It took 41 min (2458 s) and 76.4 CPU minutes (user and system time of the whole run), and ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet. Of that, signoff's three sweep faults took 574 s. The run before the inversion voltage, at b8097bf, took 31 min and 57.1 CPU minutes on the same kind of machine, so the inversion voltage of nand3 (71 chain decks, and 12 more for its direct check), the 12 decks of direct runs against the spline and the plots added about 10 min. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
 
@@ -244,7 +244,7 @@ The earlier report of the sweep alone, `reports/sweep_default.md`, holds the tab
 
 ### Libraries
 
-The figures below come from `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml` at commit cc1fc70, on the libraries with driver waveforms.
+The figures below come from `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml` at commit 45a5e6d, on the libraries with driver waveforms.
 
 | corner point | kit median error (signoff) | worst unseen-point error (seed 1) |
 |---|---|---|
