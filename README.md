@@ -2,7 +2,7 @@
 
 ROVIT measures temperature inversion in IHP SG13G2 combinational cells with ngspice and judges the corner-selection methods of the reference notes against direct transistor-level runs. It is one C++17 program, `rovit`, with SPICE deck templates in `decks/`, Tcl for OpenSTA in `sta/` and study files in `study/`. Every delay it reports comes from its own ngspice runs on the kit's plain transistor netlists, read in place under `$PDK_ROOT/ihp-sg13g2`.
 
-What is built today is Release 1, the sweep, and the characterisation engine with its first four cells. `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end, the supply at which the -40 C and 125 C delays are equal, and the error of the temperature spline against direct runs. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
+What is built today is Release 1, the sweep, and the characterisation engine with its first four cells. `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end, the supply at which the -40 C and 125 C delays are equal, and the error of the temperature spline against direct runs. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`, with driver waveforms from the kit's own inverter at that corner, and the own checks hold those libraries to direct runs between grid points, in place behind a real driver and along the sweep's chain. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The two commands below install the Debian packages they need (with `apt-get`, as
 
 | command | what it does |
 |---|---|
-| `bash scripts/study.sh` | the main job on `study/default.toml`: sweeps the six study cells (tt, ss and ff, seven supplies, 18 temperatures) with its consistency check, the inversion voltage and its direct check, draws the plots into `build/study/plots/` and the report tables into `build/study/inversion_tables.md`, refines the grids into `study/grids/default.toml`, characterises the built cells at the kit's six process and supply pairs and -40, 0, 25, 85 and 125 C (30 libraries) and runs the own checks on every library it writes |
+| `bash scripts/study.sh` | the main job on `study/default.toml`: sweeps the six study cells (tt, ss and ff, seven supplies, 18 temperatures) with its consistency check, the inversion voltage and its direct check, draws the plots into `build/study/plots/` and the report tables into `build/study/inversion_tables.md`, refines the grids into `study/grids/default.toml`, characterises the built cells at the kit's six process and supply pairs and -40, 0, 25, 85 and 125 C (30 libraries) runs the own checks on every library it writes and writes their table per library into `build/checks/library_tables.md` |
 | `bash scripts/test.sh` | builds and runs the unit tests under `ctest` |
 
 `bash scripts/study.sh study/ci.toml` runs the fixed CI sample instead, and rewrites `study/grids/ci.toml`. `.ci/run` runs the tests, sweeps `study/ci.toml` with the inversion voltage of nand3 and its direct check, draws the plots, characterises the sample on its committed grids, runs the own checks and `signoff run signoff/rovit.toml`, and prints `signoff/pending`.
