@@ -183,8 +183,11 @@ int waveformsCommand(const Common& common) {
                                corner.name, search.rising ? "rising" : "falling", search.slew, search.driver,
                                search.load, search.measured, search.rounds);
     for (const auto& entry : waves.density)
-      std::cerr << fmt::format("{} waveform points: sg13g2_inv_1 {} input at {:.6g} ns, {:.6g} pF moves {:+.4f}%\n",
-                               corner.name, entry.edge, entry.slew, entry.load, entry.changePct());
+      std::cerr << fmt::format("{} waveform points: sg13g2_inv_1 {} input at {:.6g} ns, {:.6g} pF moves {:+.4f}% "
+                               "({:.4f} ps against {:.4f} ps)\n",
+                               corner.name, entry.edge, entry.slew, entry.load, entry.changePct(),
+                               entry.written * characterizer.header().timeScaleSeconds() * 1e12,
+                               entry.fine * characterizer.header().timeScaleSeconds() * 1e12);
     waves.requireDensity(corner.name, study.waveformDensityPct);
   }
   return 0;
@@ -215,8 +218,11 @@ int characterizeCommand(const Common& common) {
     const auto& waves = characterizer.waveforms(corner);
     writeFileAtomic(build / "lib" / corner.name / "driver_waveforms.csv", formatWaveformCsv(waves));
     for (const auto& entry : waves.density)
-      std::cerr << fmt::format("{} waveform points: sg13g2_inv_1 {} input at {:.6g} ns, {:.6g} pF moves {:+.4f}%\n",
-                               corner.name, entry.edge, entry.slew, entry.load, entry.changePct());
+      std::cerr << fmt::format("{} waveform points: sg13g2_inv_1 {} input at {:.6g} ns, {:.6g} pF moves {:+.4f}% "
+                               "({:.4f} ps against {:.4f} ps)\n",
+                               corner.name, entry.edge, entry.slew, entry.load, entry.changePct(),
+                               entry.written * characterizer.header().timeScaleSeconds() * 1e12,
+                               entry.fine * characterizer.header().timeScaleSeconds() * 1e12);
     waves.requireDensity(corner.name, study.waveformDensityPct);
     WriteOptions full;
     full.applyExclusions = false;

@@ -80,20 +80,26 @@ InputEdges inputEdgesAt(const DriverWaveforms& waveforms, double slew, const Lib
 }
 
 std::string inputPwl(const InputEdges& edges, double firstStart, double secondStart, double vdd) {
-  if (edges.rise.size() != edges.shares.size() || edges.fall.size() != edges.shares.size())
+  const auto& fallShares = edges.fallShares.empty() ? edges.shares : edges.fallShares;
+  if (edges.rise.size() != edges.shares.size() || edges.fall.size() != fallShares.size())
     throw Error("input edges need one time per share");
   if (!(firstStart > 0) || !(firstStart + edges.rise.back() < secondStart))
     throw Error("input edges overlap");
+  // ngspice 45 reads an alter vector of 1000 numbers or more wrongly and runs on without a
+  // message (499 points were read, 500 were not), so a PWL stays well below that
+  if (1 + edges.rise.size() + edges.fall.size() > kMostPwlPoints)
+    throw Error(fmt::format("{} input edge points are more than the {} a PWL source may hold",
+                            1 + edges.rise.size() + edges.fall.size(), kMostPwlPoints));
   std::string out = "0 0";
   for (std::size_t k = 0; k < edges.shares.size(); ++k)
     out += fmt::format(" {} {}", seconds(firstStart + edges.rise[k]), seconds(vdd * edges.shares[k]));
-  for (std::size_t k = 0; k < edges.shares.size(); ++k)
-    out += fmt::format(" {} {}", seconds(secondStart + edges.fall[k]), seconds(vdd * (1 - edges.shares[k])));
+  for (std::size_t k = 0; k < fallShares.size(); ++k)
+    out += fmt::format(" {} {}", seconds(secondStart + edges.fall[k]), seconds(vdd * (1 - fallShares[k])));
   return out;
 }
 
 EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double edgeFull, double load,
-                   int attempt, double firstEdge) {
+                   int attempt, double firstEdge, int stepDivider) {
   const auto& header = context.header;
   double span = (header.slewUpperRise - header.slewLowerRise) / 100;
   double fallSpan = (header.slewUpperFall - header.slewLowerFall) / 100;
@@ -102,6 +108,7 @@ EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double sle
   if (!(edgeFull > 0)) throw Error("input edge without a duration");
   if (firstEdge < 0) firstEdge = edgeFull;
   if (!(firstEdge > 0) || firstEdge > edgeFull) throw Error("first input edge longer than the longer edge");
+  if (stepDivider < 1) throw Error("step divider must be at least 1");
 
   EdgePlan plan;
   double thresholdTime = slew * header.timeScaleSeconds() * header.slewDerate;
@@ -117,7 +124,7 @@ EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double sle
   // accuracy. A thirtieth of the output's time scale, and a quarter of the straight ramp of
   // the same slew, keep delays and slews within 0.35% of a run at a quarter of the step.
   double outputTime = tau + rampEquivalent / 10;
-  plan.maxStep = std::clamp(std::min(outputTime / 30, rampEquivalent / 4), 0.25e-12, 20e-12);
+  plan.maxStep = std::clamp(std::min(outputTime / 30, rampEquivalent / 4), 0.25e-12, 20e-12) / stepDivider;
 
   // Across the flat stretch after the first edge ngspice takes whole and half maximum steps,
   // and a second edge that starts a few zeptoseconds past one of them stops the run on a
@@ -160,7 +167,7 @@ ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request) 
   std::string steps;
   for (std::size_t k = 0; k < request.loads.size(); ++k) {
     EdgePlan plan = planEdges(context, cell, request.slew, request.edges.duration(), request.loads[k], request.attempt,
-                              request.edges.rise.back());
+                              request.edges.rise.back(), request.stepDivider);
     double capacitance = request.loads[k] * header.capacitanceScaleFarads();
     steps += fmt::format("* load {} pF\n", fmt::format("{:.6g}", request.loads[k]));
     steps += fmt::format("alter cload {}\n", seconds(capacitance));

@@ -27,6 +27,7 @@ struct InputEdges {
   std::vector<double> shares;
   std::vector<double> rise;
   std::vector<double> fall;
+  std::vector<double> fallShares;   // where the falling edge has other shares; empty when the same
   double duration() const;       // the longer of the two edges
 };
 
@@ -43,6 +44,7 @@ struct ArcDeckRequest {
   std::vector<double> loads;        // library units (pF)
   InputEdges edges;                 // the driver waveform at this slew
   int attempt = 0;                  // settle windows are doubled this many times
+  int stepDivider = 1;              // divides the maximum step, for runs that compare fine differences
 };
 
 struct ArcDeck {
@@ -70,9 +72,11 @@ struct EdgePlan {
 
 // firstEdge is the duration of the first (rising) input edge, edgeFull where not given
 EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double edgeFull, double load,
-                   int attempt, double firstEdge = -1);
+                   int attempt, double firstEdge = -1, int stepDivider = 1);
 
-// PWL points of a rising input edge at firstStart and a falling one at secondStart
+// PWL points of a rising input edge at firstStart and a falling one at secondStart; Error above
+// kMostPwlPoints points
+constexpr std::size_t kMostPwlPoints = 450;
 std::string inputPwl(const InputEdges& edges, double firstStart, double secondStart, double vdd);
 
 ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request);

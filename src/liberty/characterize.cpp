@@ -31,6 +31,7 @@ constexpr double kWaveformTolerance = 0.005;   // of the target slew; the edge i
 constexpr double kLeastLoad = 1e-5;            // pF
 constexpr double kMostLoad = 20;               // pF
 constexpr double kLoadPerSlew = 0.12;          // pF per ns, a first guess for sg13g2_inv_1
+constexpr int kDensityStepDivider = 8;
 
 std::string memoKey(const std::string& corner, const std::string& cell, const std::string& pin,
                     const std::string& state, double slew, double load) {
@@ -552,9 +553,11 @@ const CornerWaveforms& Characterizer::waveforms(const Corner& corner) {
   if (!probe) throw Error("the waveform point-density check drives sg13g2_inv_1, which the study does not characterise");
   auto probeGrid = startGrid(*probe);
   const auto& probeArcs = arcs(probe->name).front();
-  std::vector<ArcDeckRequest> pairs;
+  // One deck with the written points on both edges, and one each with every measured share on
+  // one edge, because both edges at every measured share would overflow a PWL source
+  std::vector<ArcDeckRequest> decks;
   for (double slew : {slews.front(), slews.back()})
-    for (bool fine : {false, true}) {
+    for (int variant = 0; variant < 3; ++variant) {
       ArcDeckRequest request;
       request.cell = probe;
       request.ports = ports(probe->name);
@@ -562,38 +565,44 @@ const CornerWaveforms& Characterizer::waveforms(const Corner& corner) {
       request.state = probeArcs.states.front();
       request.slew = slew;
       request.loads = {probeGrid.loads.front(), probeGrid.loads.back()};
-      if (fine) {
-        const auto& rise = fineEdges.at({slew, true});
-        const auto& fall = fineEdges.at({slew, false});
-        request.edges.shares = rise.shares;
-        request.edges.rise = rise.times;
-        request.edges.fall = fall.times;
-      } else {
-        request.edges = inputEdgesAt(out.waveforms, slew, header_);
+      request.edges = inputEdgesAt(out.waveforms, slew, header_);
+      // An eighth of the arc decks' step keeps the simulator's own scatter, up to 0.16% at
+      // ff_1p65V_25C with 2.5 ns into 1 fF, well below the change being measured.
+      request.stepDivider = kDensityStepDivider;
+      if (variant == 1) {
+        const auto& fine = fineEdges.at({slew, true});
+        request.edges.fallShares = request.edges.shares;
+        request.edges.shares = fine.shares;
+        request.edges.rise = fine.times;
+      } else if (variant == 2) {
+        const auto& fine = fineEdges.at({slew, false});
+        request.edges.fallShares = fine.shares;
+        request.edges.fall = fine.times;
       }
-      pairs.push_back(request);
+      decks.push_back(request);
     }
-  std::vector<std::vector<ArcPoint>> delays(pairs.size());
+  std::vector<std::vector<ArcPoint>> delays(decks.size());
   auto build = [&](std::size_t index, int attempt) {
-    auto& request = pairs[index];
+    auto& request = decks[index];
     request.attempt = attempt;
     auto deck = buildArcDeck(deckContext, request);
+    const char* names[] = {"written", "rise measured", "fall measured"};
     return Job{fmt::format("{} waveform point density slew {:.6g} {} attempt {}", corner.name, request.slew,
-                           index % 2 ? "fine" : "written", attempt),
+                           names[index % 3], attempt),
                deck.text, deck.expected, ""};
   };
   auto read = [&](std::size_t index, const JobResult& result) {
     std::vector<ArcPoint> points;
-    for (std::size_t k = 0; k < pairs[index].loads.size(); ++k)
-      points.push_back(readArcPoint(deckContext, pairs[index], k, result.values));
+    for (std::size_t k = 0; k < decks[index].loads.size(); ++k)
+      points.push_back(readArcPoint(deckContext, decks[index], k, result.values));
     delays[index] = points;
   };
-  runWithLongerWindows(pairs.size(), build, read, "waveform point-density simulations");
-  for (std::size_t p = 0; p + 1 < pairs.size(); p += 2)
-    for (std::size_t k = 0; k < pairs[p].loads.size(); ++k) {
+  runWithLongerWindows(decks.size(), build, read, "waveform point-density simulations");
+  for (std::size_t p = 0; p + 2 < decks.size(); p += 3)
+    for (std::size_t k = 0; k < decks[p].loads.size(); ++k) {
       // sg13g2_inv_1 inverts: its output falls on the rising input edge
-      out.density.push_back({pairs[p].slew, pairs[p].loads[k], "rise", delays[p][k].cellFall, delays[p + 1][k].cellFall});
-      out.density.push_back({pairs[p].slew, pairs[p].loads[k], "fall", delays[p][k].cellRise, delays[p + 1][k].cellRise});
+      out.density.push_back({decks[p].slew, decks[p].loads[k], "rise", delays[p][k].cellFall, delays[p + 1][k].cellFall});
+      out.density.push_back({decks[p].slew, decks[p].loads[k], "fall", delays[p][k].cellRise, delays[p + 2][k].cellRise});
     }
   return waveforms_.emplace(corner.name, out).first->second;
 }

@@ -40,9 +40,13 @@ double firstReach(const std::vector<double>& times, const std::vector<double>& v
 
 // SHARE SETS
 const std::vector<double>& waveformShares() {
+  // 1/160 of the swing around the middle, where an inverter driven by a slow edge switches,
+  // 1/80 out to 10% and 90%, and closer again near the rails
   static const std::vector<double> shares = [] {
     std::vector<double> out{0, 0.005, 0.01, 0.02, 0.03, 0.04, 0.05, 0.0625, 0.075, 0.0875};
-    for (int k = 8; k <= 72; ++k) out.push_back(k / 80.0);
+    for (int k = 8; k < 24; ++k) out.push_back(k / 80.0);
+    for (int k = 48; k <= 112; ++k) out.push_back(k / 160.0);
+    for (int k = 57; k <= 72; ++k) out.push_back(k / 80.0);
     for (double share : {0.9125, 0.925, 0.9375, 0.95, 0.96, 0.97, 0.98, 0.985, 0.99, 0.995, 1.0}) out.push_back(share);
     return out;
   }();

@@ -153,6 +153,12 @@ TEST(PlanEdges, StepFollowsTheStraightRampOfTheSlew) {
   EXPECT_NEAR(small.maxStep, 10e-12, 1e-24);
   EXPECT_NEAR(derated.maxStep, 5e-12, 1e-24);
   EXPECT_THROW(rovit::planEdges(context(), nand2(), 0.6, 0, 1, 0), rovit::Error);
+
+  // a divider of 8 takes an eighth of the step, after the clamp
+  auto fine = rovit::planEdges(context(), nand2(), 0.024, 3e-9, 1, 0, -1, 8);
+  EXPECT_NEAR(fine.maxStep, 10e-12 / 8, 1e-24);
+  EXPECT_NEAR(rovit::planEdges(context(), nand2(), 10, 30e-9, 1, 0, -1, 8).maxStep, 20e-12 / 8, 1e-24);
+  EXPECT_THROW(rovit::planEdges(context(), nand2(), 0.6, 3e-9, 1, 0, -1, 0), rovit::Error);
 }
 
 TEST(PlanEdges, SecondEdgeFollowsTheFirstWindow) {
@@ -410,6 +416,31 @@ TEST(InputPwl, TwelveDigitsAndBothEdges) {
   EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 90e-12, 1.2), rovit::Error);
   edges.fall.pop_back();
   EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 1234.5678901234e-12, 1.2), rovit::Error);
+
+  // a falling edge with shares of its own
+  edges.fall = {0, 20e-12};
+  edges.fallShares = {0, 1};
+  auto own = rovit::inputPwl(edges, 50e-12, 1e-9, 1.2);
+  EXPECT_NE(own.find(" 1e-09 1.2 1.02e-09 0"), std::string::npos) << own;
+  edges.fallShares = {0, 0.5, 1};
+  EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 1e-9, 1.2), rovit::Error);
+}
+
+TEST(InputPwl, StaysBelowWhatNgspiceReadsInAnAlterVector) {
+  // 1 + 2 x 224 points fit, 1 + 2 x 225 do not
+  for (std::size_t per : {224, 225}) {
+    rovit::InputEdges edges;
+    for (std::size_t k = 0; k < per; ++k) {
+      edges.shares.push_back(static_cast<double>(k) / (per - 1));
+      edges.rise.push_back(k * 1e-12);
+      edges.fall.push_back(k * 1e-12);
+    }
+    if (per == 224) EXPECT_NO_THROW(rovit::inputPwl(edges, 50e-12, 1e-9, 1.2));
+    else EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 1e-9, 1.2), rovit::Error);
+  }
+  // the written waveform shares and the fine shares on one edge both fit
+  EXPECT_LE(1 + 2 * rovit::waveformShares().size(), rovit::kMostPwlPoints);
+  EXPECT_LE(1 + rovit::waveformShares().size() + rovit::waveformFineShares().size(), rovit::kMostPwlPoints);
 }
 
 TEST(InputEdges, TableTimesComeOutInSeconds) {
