@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at 45a5e6d. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at COMMITREF. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -242,7 +242,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - W1
      - A straight-ramp input drives a cell faster than a gate output of equal 20-80% time. nand3 A behind an ``sg13g2_inv_1`` with 40 fF extra and 23.4 fF on Y at ``tt_1p20V_25C``: ``cell_rise`` 136.7 ps in the library against 149.7 ps in place (-8.7%), ``rise_transition`` -10%. On the nand3 fanout-of-four chain the internal net slews read 20% fast in OpenSTA, and stage 2 to stage 7 after a falling launch 761.4 ps against 785.9 ps (-3.1%).
      - high
-     - Driver waveforms per slew and corner in every library and arc deck, and the chain timing check (10%). After the change the record case reads ``cell_rise`` 149.2 ps against 150.7 ps (-1.0%) and ``rise_transition`` 124.0 ps against 124.6 ps (-0.5%) (``rovit arc-in-place``). On the sweep's chain the stage 2 to stage 7 delay after a falling launch reads 692.9 ps against 786.2 ps (-11.9%) and the n3 slew 93.1 ps against 126.4 ps (-26.3%), for the reason of row W10; with loaded dummies the delay reads 692.9 ps against 715.8 ps (-3.2%) and the n3 slew 93.1 ps against 108.8 ps (-14.4%).
+     - Driver waveforms per slew and corner in every library and arc deck, and the chain timing check (10%). After the change the record case reads ``cell_rise`` 149.2 ps against 150.7 ps (-1.0%) and ``rise_transition`` 124.0 ps against 124.6 ps (-0.5%) (``rovit arc-in-place``). On the sweep's chain the stage 2 to stage 7 delay after a falling launch reads 692.8 ps against 786.2 ps (-11.9%) and the n3 slew 93.1 ps against 126.4 ps (-26.3%), for the reason of row W10; with loaded dummies the delay reads 692.8 ps against 715.8 ps (-3.2%) and the n3 slew 93.1 ps against 108.8 ps (-14.4%).
      - ``rovit check-arcs-in-place``, ``rovit check-chain``; W10
    * - W2
      - Pin capacitance integrated to the settled output holds the whole Miller charge: nand3 A reads 3.75 fF, and an ``sg13g2_inv_1`` into it is 12.4% slower than into the real pin. The small-signal check integrates the same charge and cannot fail on this.
@@ -257,7 +257,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - W4
      - ``max_capacitance`` was the top load index, but at ``ss_1p08V_m40C`` nand3 reaches a 3.73 ns fall transition within it, beyond ``max_transition`` (2.51 ns).
      - low
-     - The least load at which a transition table reaches ``max_transition``. nand3 at ``ss_1p08V_m40C`` now writes 0.180362 pF, where a direct run reaches 2.50732 ns against 2.5074 ns (-0.00%).
+     - The least load at which a transition table reaches ``max_transition``. nand3 at ``ss_1p08V_m40C`` now writes 0.180361 pF, where a direct run reaches 2.50731 ns against 2.5074 ns (-0.00%).
      - ``rovit check-maxcap``; ``test_model.cpp`` (``MaxCapacitanceOf.*``)
    * - W5
      - Deck times with six significant digits round each corner of an 18.6 ps edge after a doubled window by up to 0.5 ps.
@@ -295,10 +295,10 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - The edge stays at 18.6 ps, the value nearest to what an ``sg13g2_inv_1`` makes at one pin. The 22 misses stand on ``signoff/pending`` by name with their errors, and the check fails on any other miss and on a row that no longer misses. A receiver model that depends on the input slew is the fix, and no Liberty group for it is written yet.
      - ``rovit check-pin-in-place``, ``test_pin_in_place.cpp`` (``PinInPlace.OnlyUnlistedMissesAndStaleRowsFail``)
    * - W12
-     - 31 written shares per edge moved an ``sg13g2_inv_1`` delay by 0.43% against the measured shares (``tt_1p20V_25C``, 2.507 ns, 1 fF).
+     - 31 written shares per edge moved an ``sg13g2_inv_1`` delay by 0.43% against the measured shares (``tt_1p20V_25C``, 2.507 ns, 1 fF). 86 shares still moved it by 0.179% at ``ff_1p65V_m40C`` of the default study, and with more shares the comparison deck of both edges at every measured share passed the 1000 numbers that an ngspice ``alter`` vector reads correctly, so its input was wrong without a message. The remaining changes of -0.16% to +0.08% at ``ff_1p65V`` changed sign from corner to corner, the scatter of the simulator at the arc decks' step on a 18 to 22 ps delay.
      - medium
-     - 86 shares, 2.5% apart between 10% and 90% of the swing and closer near the rails. The largest change over the CI corner points is 0.065%, and ``rovit characterize`` fails above 0.1%.
-     - ``rovit characterize`` (waveform point density)
+     - 118 shares, 1/160 of the swing between 30% and 70%. The comparison runs one edge at a time at every measured share, at an eighth of the arc decks' step, and a PWL source holds at most 450 points. The largest change is 0.034% at the CI corner points and 0.064% over the 30 of the default study, and ``rovit characterize`` fails above 0.1%.
+     - ``rovit characterize`` (waveform point density), ``test_arc_deck.cpp`` (``InputPwl.StaysBelowWhatNgspiceReadsInAnAlterVector``)
    * - W13
      - The chain timing test libraries lay under ``tests/cases/chain/build``, which the ignore rule for build folders hid, so they were never committed and the tests failed on a clean tree.
      - low

@@ -106,7 +106,7 @@ The input edge of every arc deck has the shape of a gate output, because a strai
 
 `decks/waveform.sp` runs, at the library's own process, supply and temperature, an ideal 20 ps ramp into two shaping `sg13g2_inv_1` stages and the reference driver `sg13g2_inv_1`, whose output carries a capacitor. One copy of the chain is measured on its rising output edge and another on its falling one, each with its own capacitor, so the two edges are found apart. The capacitor that makes the edge's 20-80% time equal the slew is found by a secant search of at most 8 rounds that stops within 0.5% (two rounds were enough at every CI corner point). A stronger kit inverter (`sg13g2_inv_2`, `_4`, `_8`) would take over where `sg13g2_inv_1` is still too slow at the least load; at the CI corner points `sg13g2_inv_1` reaches 18.6 ps with less than 1 fF.
 
-Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 171 shares, and the library holds every other one (86 shares, closer together between 10% and 90%). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load with both point sets and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). At the CI corner points the largest change was 0.065% (`ff_1p32V_m40C`, 2.507 ns, 1 fF).
+Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 235 shares, and the library holds every other one (118 shares: 1/160 of the swing between 30% and 70%, where an inverter driven by a slow edge switches, 1/80 out to 10% and 90%, and closer again near the rails). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load, with the written points on both edges and with every measured share on one edge at a time, at an eighth of the arc decks' step, and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). The largest change was 0.034% at the CI corner points (`ss_1p08V_125C`) and 0.064% over the 30 of the default study (`ff_1p65V_85C`, 2.507 ns into 1 fF, 19.3 ps). A PWL source holds at most 450 points, because ngspice 45 reads an `alter` vector of 1000 numbers or more wrongly and runs on.
 
 An arc deck at a slew between two waveform slews uses, share by share, the linear interpolation of the two neighbouring rows in the slew, which is how a library reader interpolates the table, and all times in the decks are written with 12 significant digits. `build/lib/<corner>/driver_waveforms.csv` records each search: the slew, the edge, the inverter, its capacitor, the measured 20-80% time and the rounds. `rovit waveforms STUDY` runs only this step. A unit test holds both edges of the waveform deck, with 30.06 fF on each copy at `tt_1p20V_25C`, to the hand-written `tests/cases/ngspice/waveform_inv1_tt_1p20V_25C.sp` within 1%, and the two edges differ by a third there, so a swapped edge fails it.
 
@@ -185,18 +185,18 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 ### Chain timing and in-place checks on the CI libraries
 
-`rovit check-chain`, `check-arcs-in-place`, `check-pin-in-place` and `check-maxcap` on `study/ci.toml`, run on the libraries that `rovit characterize study/ci.toml` wrote at commit 45a5e6d, gave these errors. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors the driver's delay into the written capacitance against the real pin.
+`rovit check-chain`, `check-arcs-in-place`, `check-pin-in-place` and `check-maxcap` on `study/ci.toml`, run on the libraries that `rovit characterize study/ci.toml` wrote at commit COMMITREF, gave these errors. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors the driver's delay into the written capacitance against the real pin.
 
 | corner point | chain timing, worst of 4 launch edges | arcs in place, worst of 16 | pin capacitance in place, worst of 8 | pin edges above 3% |
 |---|---|---|---|---|
-| `tt_1p20V_25C` | -3.21% (nand3, falling launch) | -1.42% (a21oi A1, input fall, middle slew, delay) | +5.29% (a21oi A1, fall) | 5 |
-| `ss_1p08V_125C` | -4.61% (nand3, falling launch) | -1.41% (a21oi A1, input fall, middle slew, delay) | +4.88% (a21oi A1, fall) | 3 |
+| `tt_1p20V_25C` | -3.22% (nand3, falling launch) | -1.42% (a21oi A1, input fall, middle slew, delay) | +5.29% (a21oi A1, fall) | 5 |
+| `ss_1p08V_125C` | -4.60% (nand3, falling launch) | -1.41% (a21oi A1, input fall, middle slew, delay) | +4.88% (a21oi A1, fall) | 3 |
 | `ff_1p32V_m40C` | +2.17% (nand3, rising launch) | -0.94% (a21oi A1, input fall, middle slew, delay) | +8.14% (inv A, rise) | 6 |
 | `ss_1p08V_m40C` | -5.73% (nand3, falling launch) | -2.13% (a21oi A1, input fall, middle slew, delay) | +4.06% (a21oi A1, fall) | 1 |
-| `ff_1p32V_125C` | +1.81% (nand3, rising launch) | -0.24% (inv A, input rise, slowest slew, transition) | +7.75% (inv A, rise) | 6 |
-| `ss_1p08V_25C` | -5.42% (nand3, falling launch) | -2.08% (a21oi A1, input fall, middle slew, delay) | +4.33% (a21oi A1, fall) | 1 |
+| `ff_1p32V_125C` | +1.80% (nand3, rising launch) | -0.22% (inv A, input rise, slowest slew, transition) | +7.75% (inv A, rise) | 6 |
+| `ss_1p08V_25C` | -5.43% (nand3, falling launch) | -2.07% (a21oi A1, input fall, middle slew, delay) | +4.32% (a21oi A1, fall) | 1 |
 
-OpenSTA reads the internal chain net slews 3.5 to 18.0% fast against the loaded chain, which gates nothing. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180362 pF, where the direct run reaches 2.50732 ns against a `max_transition` of 2.5074 ns. signoff's arc decks drive each pin with the library's own `driver_rise` and `driver_fall` points (the falling edge at `tt_1p20V_25C` starts 1.2 V, 1.194 V, 1.188 V in `build/signoff/rovit/models/sg13g2_nand3_1/tt_1p20V_25C/arcs1-0.sp`), and its `arcs` check passed all 966 items on these libraries.
+OpenSTA reads the internal chain net slews 3.5 to 18.0% fast against the loaded chain, which gates nothing. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180361 pF, where the direct run reaches 2.50731 ns against a `max_transition` of 2.5074 ns. signoff's arc decks drive each pin with the library's own `driver_rise` and `driver_fall` points (the falling edge at `tt_1p20V_25C` starts 1.2 V, 1.194 V, 1.188 V in `build/signoff/rovit/models/sg13g2_nand3_1/tt_1p20V_25C/arcs1-0.sp`), and its `arcs` check passed all 966 items on these libraries.
 
 The figures below come from one `.ci/run` on a clean clone at commit d1ad1dd on 2026-12-20, with an empty `HOME`, pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind. It took 41 min (2458 s) and 76.4 CPU minutes (user and system time of the whole run), and ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet. Of that, signoff's three sweep faults took 574 s. The run before the inversion voltage, at b8097bf, took 31 min and 57.1 CPU minutes on the same kind of machine, so the inversion voltage of nand3 (71 chain decks, and 12 more for its direct check), the 12 decks of direct runs against the spline and the plots added about 10 min. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
 
@@ -205,7 +205,7 @@ The figures below come from one `.ci/run` on a clean clone at commit d1ad1dd on 
 | sweep | chains of `sg13g2_nand3_1` and `sg13g2_xor2_1` at tt, ss and ff, 1.08 and 1.20 V and 18 temperatures, both launch edges (24 curves, 432 points) in CI; all six study cells at seven supplies (252 curves) in the default study |
 | cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping) |
 | timing groups | 19 per library: 9 pins without `when` and 10 side states with `when` and `sdf_cond`, all combinational and unate |
-| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (11x11 to 12x12); pin `capacitance`, `rise_capacitance`, `fall_capacitance` within the input edge; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 86 shares), named by every input pin |
+| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (11x11 to 12x12); pin `capacitance`, `rise_capacitance`, `fall_capacitance` within the input edge; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin |
 | corner points | the six of `signoff/rovit.limits.toml` in CI; 30 in the default study |
 | format | NLDM Liberty with driver waveforms, read by OpenSTA and Yosys; structural Verilog and `set_load` lines of the chain for OpenSTA; sweep, curve, inversion voltage, spline error, chain timing and in-place CSV; PNG plots |
 | own checks on the libraries | unseen points, mapping, chain timing, arcs in place, pin capacitance in place, `max_capacitance` |
@@ -244,15 +244,15 @@ The earlier report of the sweep alone, `reports/sweep_default.md`, holds the tab
 
 ### Libraries
 
-The figures below come from `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml` at commit 45a5e6d, on the libraries with driver waveforms.
+The figures below come from `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml` at commit COMMITREF, on the libraries with driver waveforms.
 
 | corner point | kit median error (signoff) | worst unseen-point error (seed 1) |
 |---|---|---|
 | `tt_1p20V_25C` | 1.10% | -1.69% (-2.55 ps), nand3 C without `when`, `cell_rise` |
 | `ss_1p08V_125C` | 1.08% | -1.51% (-4.93 ps), nand3 A without `when`, `cell_rise` |
-| `ff_1p32V_m40C` | 1.29% | -3.15% (-1.00 ps), nand2 A with B, `cell_rise` |
+| `ff_1p32V_m40C` | 1.30% | -3.15% (-1.00 ps), nand2 A with B, `cell_rise` |
 | `ss_1p08V_m40C` | not shipped by the kit | +1.88% (+0.69 ps), nand2 B with A, `rise_transition` |
-| `ff_1p32V_125C` | not shipped by the kit | -2.74% (-2.83 ps), nand3 A without `when`, `cell_rise` |
+| `ff_1p32V_125C` | not shipped by the kit | -2.75% (-2.84 ps), nand3 A without `when`, `cell_rise` |
 | `ss_1p08V_25C` | not shipped by the kit | -1.43% (-2.76 ps), nand2 B without `when`, `cell_rise` |
 
 The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists); with straight-ramp inputs it was 3.6 to 4.7% at d1ad1dd. The unseen-point bound is 5% or 2 ps, whichever is larger, and all 114 timing groups met it. signoff's `arcs` check passed 966 items and `logic` 24, and its rough comparison of pin capacitance (factor 1.35) passed. Yosys mapped `tests/cases/map_small.v` onto all six libraries. The refined grids are 11x11 to 12x12, against 11x11 to 14x16 with straight ramps.
