@@ -185,7 +185,7 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 ### Chain timing and in-place checks on the CI libraries
 
-`rovit check-chain`, `check-arcs-in-place`, `check-pin-in-place` and `check-maxcap` on `study/ci.toml`, run on the libraries that `rovit characterize study/ci.toml` wrote at commit COMMITREF, gave these errors. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors the driver's delay into the written capacitance against the real pin.
+`rovit check-chain`, `check-arcs-in-place`, `check-pin-in-place` and `check-maxcap` on `study/ci.toml`, run on the libraries that `rovit characterize study/ci.toml` wrote at commit f86e33b, gave these errors. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors the driver's delay into the written capacitance against the real pin.
 
 | corner point | chain timing, worst of 4 launch edges | arcs in place, worst of 16 | pin capacitance in place, worst of 8 | pin edges above 3% |
 |---|---|---|---|---|
@@ -244,7 +244,7 @@ The earlier report of the sweep alone, `reports/sweep_default.md`, holds the tab
 
 ### Libraries
 
-The figures below come from `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml` at commit COMMITREF, on the libraries with driver waveforms.
+The figures below come from `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml` at commit f86e33b, on the libraries with driver waveforms.
 
 | corner point | kit median error (signoff) | worst unseen-point error (seed 1) |
 |---|---|---|
