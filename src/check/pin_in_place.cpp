@@ -148,20 +148,23 @@ std::string pinPlaceItem(const PinPlaceResult& result) {
   return fmt::format("{}/{}/{}/{}", result.corner, result.cell, result.pin, result.edge);
 }
 
-PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<std::string>& listed) {
+PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<std::string>& listed,
+                            const std::set<std::string>& corners) {
   PinPlaceTally tally;
   std::set<std::string> judged;
   for (const auto& result : results) {
     auto item = pinPlaceItem(result);
     judged.insert(item);
+    if (!corners.count(result.corner)) throw Error(item + " lies at a corner point the study does not name");
     bool isListed = listed.count(item) > 0;
     if (result.pass && isListed) tally.stale.push_back(item);
     if (result.pass) continue;
     if (isListed) ++tally.listedMisses;
     else ++tally.misses;
   }
+  // rows of corner points that another study runs are left to that study
   for (const auto& item : listed)
-    if (!judged.count(item)) tally.stale.push_back(item);
+    if (!judged.count(item) && corners.count(item.substr(0, item.find('/')))) tally.stale.push_back(item);
   return tally;
 }
 
@@ -294,7 +297,9 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
   writeFileAtomic(build / "checks" / "pin_in_place.csv", csv);
 
   std::string report = fmt::format("# rovit check-pin-in-place {}\n", study.file.string());
-  auto tally = tallyPinPlace(results, listed);
+  std::set<std::string> corners;
+  for (const auto& corner : study.corners) corners.insert(corner.name);
+  auto tally = tallyPinPlace(results, listed, corners);
   for (const auto& result : results)
     report += fmt::format("{} {} {} {} pin edge ({}): {:.4f} fF lumped {:.3f} ps, real pin {:.3f} ps, {:+.2f}%{}\n",
                           result.corner, result.cell, result.pin, result.edge, result.state, result.capacitance * 1e3,

@@ -78,13 +78,15 @@ std::set<std::string> listedPinPlaceMisses(const std::string& pendingText, const
 std::string pinPlaceItem(const PinPlaceResult& result);   // <corner>/<cell>/<pin>/<edge>
 
 // A miss that a row lists is reported and does not fail; a miss that none lists fails, and so
-// does a listed row whose pin edge passes or was not judged at all
+// does a listed row of one of the study's corner points whose pin edge passed or was not judged.
+// Error: a result at a corner point outside corners.
 struct PinPlaceTally {
   int misses = 0;
   int listedMisses = 0;
   std::vector<std::string> stale;         // listed items that passed or were not run
 };
-PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<std::string>& listed);
+PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<std::string>& listed,
+                            const std::set<std::string>& corners);
 
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool, const std::filesystem::path& source,
                      const std::filesystem::path& build);

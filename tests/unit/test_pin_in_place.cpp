@@ -207,19 +207,25 @@ TEST(PinInPlace, OnlyUnlistedMissesAndStaleRowsFail) {
   pass.edge = "rise";
   std::vector<PinPlaceResult> results{miss, pass};
 
-  auto unlisted = rovit::tallyPinPlace(results, {});
+  std::set<std::string> corners{"tt_1p20V_25C", "ff_1p32V_m40C"};
+  auto unlisted = rovit::tallyPinPlace(results, {}, corners);
   EXPECT_EQ(unlisted.misses, 1);
   EXPECT_EQ(unlisted.listedMisses, 0);
 
-  auto listed = rovit::tallyPinPlace(results, {"tt_1p20V_25C/sg13g2_nand3_1/A/fall"});
+  auto listed = rovit::tallyPinPlace(results, {"tt_1p20V_25C/sg13g2_nand3_1/A/fall"}, corners);
   EXPECT_EQ(listed.misses, 0);
   EXPECT_EQ(listed.listedMisses, 1);
   EXPECT_TRUE(listed.stale.empty());
 
   // a row whose pin edge passes, or that names a pin edge the check never ran, must go
-  auto stale = rovit::tallyPinPlace(results, {"tt_1p20V_25C/sg13g2_nand3_1/A/rise", "ff_1p32V_m40C/x/A/rise"});
+  auto stale = rovit::tallyPinPlace(results, {"tt_1p20V_25C/sg13g2_nand3_1/A/rise", "ff_1p32V_m40C/x/A/rise"}, corners);
   EXPECT_EQ(stale.misses, 1);
   EXPECT_EQ(stale.stale.size(), 2U);
+
+  // unless it lies at a corner point this study does not run, and a result outside the study fails
+  auto other = rovit::tallyPinPlace(results, {"ff_1p65V_m40C/sg13g2_inv_1/A/rise"}, corners);
+  EXPECT_TRUE(other.stale.empty());
+  EXPECT_THROW(rovit::tallyPinPlace(results, {}, {"ff_1p32V_m40C"}), rovit::Error);
 }
 
 // SECOND SIMULATION

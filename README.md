@@ -165,7 +165,7 @@ Run a drives the real pin, with the side inputs tied to the state of the written
 | `capacitance_pf` | the written value, the greatest over the side states |
 | `output_load_pf` | the fanout-of-four load of the measurement |
 
-The check fails where a row is missing or where its value differs from the library's in the six significant digits the library is written with. A miss fails it too, unless `signoff/pending` lists that pin edge as `rovit-spec:pin_in_place:<corner>/<cell>/<pin>/<edge>` with its measured error. Listed misses are printed as such, and a listed row whose pin edge passes or was not run fails the check, so the list cannot go stale. 22 of the 48 pin edges of the CI libraries stand there now: the charge window of the capacitance holds the tail of the input edge, where the receiving cell's output already moves, and the driver's 50% delay does not see that charge (design review row W11). In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`), and a unit test shows that 6 fF moves the driver delay by more than 10%. The figures are in `build/checks/pin_in_place.csv`.
+The check fails where a row is missing or where its value differs from the library's in the six significant digits the library is written with. A miss fails it too, unless `signoff/pending` lists that pin edge as `rovit-spec:pin_in_place:<corner>/<cell>/<pin>/<edge>` with its measured error. Listed misses are printed as such, and a listed row whose pin edge passes or was not run fails the check, so the list cannot go stale. 22 of the 48 pin edges of the CI libraries and 142 more of the default study's stand there now, and a row of a corner point that the study being checked does not name is left alone: the charge window of the capacitance holds the tail of the input edge, where the receiving cell's output already moves, and the driver's 50% delay does not see that charge (design review row W11). In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`), and a unit test shows that 6 fF moves the driver delay by more than 10%. The figures are in `build/checks/pin_in_place.csv`.
 
 ### Arcs in place
 
@@ -198,7 +198,7 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 OpenSTA reads the internal chain net slews 3.5 to 18.0% fast against the loaded chain, which gates nothing. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180361 pF, where the direct run reaches 2.50731 ns against a `max_transition` of 2.5074 ns. signoff's arc decks drive each pin with the library's own `driver_rise` and `driver_fall` points (the falling edge at `tt_1p20V_25C` starts 1.2 V, 1.194 V, 1.188 V in `build/signoff/rovit/models/sg13g2_nand3_1/tt_1p20V_25C/arcs1-0.sp`), and its `arcs` check passed all 966 items on these libraries.
 
-The figures below come from one `.ci/run` on a clean clone at commit d1ad1dd on 2026-12-20, with an empty `HOME`, pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind. It took 41 min (2458 s) and 76.4 CPU minutes (user and system time of the whole run), and ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet. Of that, signoff's three sweep faults took 574 s. The run before the inversion voltage, at b8097bf, took 31 min and 57.1 CPU minutes on the same kind of machine, so the inversion voltage of nand3 (71 chain decks, and 12 more for its direct check), the 12 decks of direct runs against the spline and the plots added about 10 min. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
+`.ci/run` on a clean clone at commit 7fadfe3 on 2026-12-20, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 29 min 40 s (1781 s) and 54.9 CPU minutes (user and system time of the whole run). It ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet, and signoff's three sweep faults took 329 s of it. The run at d1ad1dd, before the driver waveforms and the new checks, took 41 min and 76.4 CPU minutes on the same kind of machine. The refined grids are smaller with driver waveforms (11x11 to 12x12 against up to 14x16), which saves more than the waveform searches, the in-place checks and the chain decks cost. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
 
 | what | covered |
 |---|---|
@@ -257,4 +257,4 @@ The figures below come from `rovit characterize study/ci.toml`, `rovit check-uns
 
 The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists); with straight-ramp inputs it was 3.6 to 4.7% at d1ad1dd. The unseen-point bound is 5% or 2 ps, whichever is larger, and all 114 timing groups met it. signoff's `arcs` check passed 966 items and `logic` 24, and its rough comparison of pin capacitance (factor 1.35) passed. Yosys mapped `tests/cases/map_small.v` onto all six libraries. The refined grids are 11x11 to 12x12, against 11x11 to 14x16 with straight ramps.
 
-The default study's 30 libraries are covered by the report on unseen points in `reports/default_study.md`, which names its run.
+The default study's 30 libraries are covered by `reports/default_study.md`, which names its run. There every own check met its bound on all 30 (chain timing within +5.83%, arcs in place within -2.17%), except pin capacitance in place, where 164 of the 240 pin edges missed 3%.
