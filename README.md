@@ -198,7 +198,7 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 OpenSTA reads the internal chain net slews 3.5 to 18.0% fast against the loaded chain, which gates nothing. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180361 pF, where the direct run reaches 2.50731 ns against a `max_transition` of 2.5074 ns. signoff's arc decks drive each pin with the library's own `driver_rise` and `driver_fall` points (the falling edge at `tt_1p20V_25C` starts 1.2 V, 1.194 V, 1.188 V in `build/signoff/rovit/models/sg13g2_nand3_1/tt_1p20V_25C/arcs1-0.sp`), and its `arcs` check passed all 966 items on these libraries.
 
-`.ci/run` on a clean clone at commit 7fadfe3 on 2026-12-20, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 29 min 40 s (1781 s) and 54.9 CPU minutes (user and system time of the whole run). It ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet, and signoff's three sweep faults took 329 s of it. The run at d1ad1dd, before the driver waveforms and the new checks, took 41 min and 76.4 CPU minutes on the same kind of machine. The refined grids are smaller with driver waveforms (11x11 to 12x12 against up to 14x16), which saves more than the waveform searches, the in-place checks and the chain decks cost. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
+`.ci/run` on a clean clone at commit 7fadfe3 on 2026-12-20, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 29 min 40 s (1781 s) and 54.9 CPU minutes (user and system time of the whole run). It ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet, and signoff's three sweep faults took 329 s of it. The run at d1ad1dd, before the driver waveforms and the new checks, took 41 min and 76.4 CPU minutes on the same kind of machine. The refined grids are smaller with driver waveforms (11x11 to 12x12 against up to 14x16), and the time of each step was not measured apart. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
 
 | what | covered |
 |---|---|
