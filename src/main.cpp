@@ -170,6 +170,19 @@ std::string formatWaveformCsv(const CornerWaveforms& waves) {
 }
 
 // DRIVER WAVEFORMS
+// Writes the search record beside the library, prints the point-density changes and fails
+// above the study's bound
+void recordWaveforms(const CornerWaveforms& waves, const Corner& corner, const LibertyHeader& header,
+                     const Study& study, const fs::path& build) {
+  writeFileAtomic(build / "lib" / corner.name / "driver_waveforms.csv", formatWaveformCsv(waves));
+  for (const auto& entry : waves.density)
+    std::cerr << fmt::format("{} waveform points: sg13g2_inv_1 {} input at {:.6g} ns, {:.6g} pF moves {:+.4f}% "
+                             "({:.4f} ps against {:.4f} ps)\n",
+                             corner.name, entry.edge, entry.slew, entry.load, entry.changePct(),
+                             entry.written * header.timeScaleSeconds() * 1e12, entry.fine * header.timeScaleSeconds() * 1e12);
+  waves.requireDensity(corner.name, study.waveformDensityPct);
+}
+
 int waveformsCommand(const Common& common) {
   auto study = loadStudy(common.study);
   auto kit = openKit(study);
@@ -177,18 +190,11 @@ int waveformsCommand(const Common& common) {
   Characterizer characterizer(study, kit, poolOptions(common, kit, "waveforms"), sourceRoot() / "decks");
   for (const auto& corner : study.corners) {
     const auto& waves = characterizer.waveforms(corner);
-    writeFileAtomic(build / "lib" / corner.name / "driver_waveforms.csv", formatWaveformCsv(waves));
     for (const auto& search : waves.searches)
       std::cerr << fmt::format("{} {} edge of {:.6g} ns: {} into {:.6g} pF gives {:.6g} ns after {} rounds\n",
                                corner.name, search.rising ? "rising" : "falling", search.slew, search.driver,
                                search.load, search.measured, search.rounds);
-    for (const auto& entry : waves.density)
-      std::cerr << fmt::format("{} waveform points: sg13g2_inv_1 {} input at {:.6g} ns, {:.6g} pF moves {:+.4f}% "
-                               "({:.4f} ps against {:.4f} ps)\n",
-                               corner.name, entry.edge, entry.slew, entry.load, entry.changePct(),
-                               entry.written * characterizer.header().timeScaleSeconds() * 1e12,
-                               entry.fine * characterizer.header().timeScaleSeconds() * 1e12);
-    waves.requireDensity(corner.name, study.waveformDensityPct);
+    recordWaveforms(waves, corner, characterizer.header(), study, build);
   }
   return 0;
 }
@@ -215,15 +221,7 @@ int characterizeCommand(const Common& common) {
     auto model = characterizer.characterize(corner, grids);
     auto fileName = fmt::format("rovit_{}.lib", corner.name);
     writeFileAtomic(build / "lib" / corner.name / "pin_capacitance.csv", formatPinCapacitanceCsv(model));
-    const auto& waves = characterizer.waveforms(corner);
-    writeFileAtomic(build / "lib" / corner.name / "driver_waveforms.csv", formatWaveformCsv(waves));
-    for (const auto& entry : waves.density)
-      std::cerr << fmt::format("{} waveform points: sg13g2_inv_1 {} input at {:.6g} ns, {:.6g} pF moves {:+.4f}% "
-                               "({:.4f} ps against {:.4f} ps)\n",
-                               corner.name, entry.edge, entry.slew, entry.load, entry.changePct(),
-                               entry.written * characterizer.header().timeScaleSeconds() * 1e12,
-                               entry.fine * characterizer.header().timeScaleSeconds() * 1e12);
-    waves.requireDensity(corner.name, study.waveformDensityPct);
+    recordWaveforms(characterizer.waveforms(corner), corner, characterizer.header(), study, build);
     WriteOptions full;
     full.applyExclusions = false;
     full.generator = "rovit characterize " + common.study;

@@ -16,18 +16,6 @@ namespace {
 
 constexpr int kStages = 8;
 
-std::vector<std::string> splitOn(const std::string& text, char separator) {
-  std::vector<std::string> parts;
-  std::size_t start = 0;
-  while (true) {
-    auto end = text.find(separator, start);
-    parts.push_back(text.substr(start, end == std::string::npos ? std::string::npos : end - start));
-    if (end == std::string::npos) break;
-    start = end + 1;
-  }
-  return parts;
-}
-
 bool near(double value, double wanted, double relative) {
   return std::fabs(value - wanted) <= relative * std::fabs(wanted);
 }
@@ -269,12 +257,5 @@ StaChain parseStaChain(const std::string& output, const ChainNetlist& netlist, c
   return chain;
 }
 
-void refuseStaMessages(const std::string& output, const std::string& source) {
-  for (const auto& raw : splitOn(output, '\n')) {
-    auto line = trim(raw);
-    if (line.rfind("Error", 0) == 0 || line.rfind("Warning", 0) == 0)
-      throw Error(fmt::format("OpenSTA reported on {}: {}", source, line));
-  }
-}
 
 }  // namespace rovit

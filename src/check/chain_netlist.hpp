@@ -71,7 +71,4 @@ struct StaExpectation {
 // transition other than expected.
 StaChain parseStaChain(const std::string& output, const ChainNetlist& netlist, const StaExpectation& expected);
 
-// Throws Error on any line of an OpenSTA log that starts with Error or Warning
-void refuseStaMessages(const std::string& output, const std::string& source);
-
 }  // namespace rovit

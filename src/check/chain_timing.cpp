@@ -11,6 +11,7 @@
 #include <fmt/format.h>
 
 #include "analysis/extremes.hpp"
+#include "check/sta_run.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "sweep/chain_runs.hpp"
@@ -31,17 +32,14 @@ std::string runSta(const std::filesystem::path& script, const std::filesystem::p
                    const ChainNetlist& netlist, const std::filesystem::path& log) {
   std::string nets;
   for (const auto& net : netlist.loadedNets) nets += (nets.empty() ? "" : " ") + net;
-  std::string command = fmt::format(
-      "ROVIT_LIBERTY='{}' ROVIT_VERILOG='{}' ROVIT_SDC='{}' ROVIT_NETS='{}' ROVIT_FIRST='{}' ROVIT_LAST='{}' "
-      "sta -no_init -exit '{}' > '{}' 2>&1",
-      liberty.string(), verilog.string(), constraints.string(), nets, netlist.driverPin(2), netlist.driverPin(7),
-      script.string(), log.string());
-  int status = std::system(command.c_str());
-  if (status != 0)
-    throw Error(fmt::format("OpenSTA failed on {} (status {}), see {}", liberty.string(), status, log.string()));
-  auto output = readFile(log);
-  refuseStaMessages(output, liberty.string() + " (" + netlist.chain.cell->name + " chain)");
-  return output;
+  return runStaScript(script,
+                      {{"ROVIT_LIBERTY", liberty.string()},
+                       {"ROVIT_VERILOG", verilog.string()},
+                       {"ROVIT_SDC", constraints.string()},
+                       {"ROVIT_NETS", nets},
+                       {"ROVIT_FIRST", netlist.driverPin(2)},
+                       {"ROVIT_LAST", netlist.driverPin(7)}},
+                      log, liberty.string() + " (" + netlist.chain.cell->name + " chain)");
 }
 
 std::string slewSummary(const std::vector<ChainComparison>& pair) {

@@ -9,6 +9,7 @@
 
 #include <fmt/format.h>
 
+#include "check/sta_run.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/characterize.hpp"
@@ -22,18 +23,6 @@ namespace {
 
 double unitInterval(std::mt19937& generator) {
   return static_cast<double>(generator()) / 4294967296.0;
-}
-
-std::vector<std::string> splitOn(const std::string& text, char separator) {
-  std::vector<std::string> parts;
-  std::size_t start = 0;
-  while (true) {
-    auto end = text.find(separator, start);
-    parts.push_back(text.substr(start, end == std::string::npos ? std::string::npos : end - start));
-    if (end == std::string::npos) break;
-    start = end + 1;
-  }
-  return parts;
 }
 
 int wholeNumber(const std::string& text, const std::string& what, const std::string& line) {
@@ -61,15 +50,9 @@ struct Group {
 std::string runSta(const std::filesystem::path& script, const std::filesystem::path& liberty,
                    const std::filesystem::path& verilog, const std::filesystem::path& points,
                    const std::filesystem::path& log) {
-  std::string command = fmt::format("ROVIT_LIBERTY='{}' ROVIT_VERILOG='{}' ROVIT_POINTS='{}' sta -no_init -exit '{}' > '{}' 2>&1",
-                                    liberty.string(), verilog.string(), points.string(), script.string(), log.string());
-  int status = std::system(command.c_str());
-  std::string output = readFile(log);
-  if (status != 0) throw Error(fmt::format("OpenSTA failed on {} (status {}), see {}", liberty.string(), status, log.string()));
-  for (const auto& line : splitOn(output, '\n'))
-    if (line.rfind("Error", 0) == 0 || line.rfind("Warning", 0) == 0)
-      throw Error(fmt::format("OpenSTA reported on {}: {}", liberty.string(), line));
-  return output;
+  return runStaScript(
+      script, {{"ROVIT_LIBERTY", liberty.string()}, {"ROVIT_VERILOG", verilog.string()}, {"ROVIT_POINTS", points.string()}},
+      log, liberty.string());
 }
 
 std::string staNetlist(const std::vector<StudyCell>& cells, const std::map<std::string, std::vector<std::string>>& ports) {

@@ -73,6 +73,18 @@ std::string formatNumber(double value, int significant) {
   return buffer;
 }
 
+std::vector<std::string> splitOn(const std::string& text, char separator) {
+  std::vector<std::string> parts;
+  std::size_t start = 0;
+  while (true) {
+    auto end = text.find(separator, start);
+    parts.push_back(text.substr(start, end == std::string::npos ? std::string::npos : end - start));
+    if (end == std::string::npos) break;
+    start = end + 1;
+  }
+  return parts;
+}
+
 std::vector<std::string> splitComma(const std::string& line) {
   std::vector<std::string> fields;
   std::string field;

@@ -13,6 +13,7 @@ void writeFileAtomic(const std::filesystem::path& path, const std::string& text)
 std::string trim(const std::string& text);
 std::vector<std::string> splitWhitespace(const std::string& text);
 std::vector<std::string> splitComma(const std::string& line);  // a trailing comma gives an empty last field
+std::vector<std::string> splitOn(const std::string& text, char separator);  // every field, empty ones too; "" gives one
 
 // Calls row with the fields and "source:line" of every non-blank line after the header.
 // Error: a first line other than header, a line with another field count, no rows; what names

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.hpp"
+
 #include <cmath>
 #include <filesystem>
 #include <map>
@@ -29,23 +31,7 @@ std::string deckText(const std::string& name) {
 DeckContext context(double derate = 1) {
   DeckContext context;
   context.corner = {"tt_1p20V_25C", "tt", 1.2, 25};
-  auto& header = context.header;
-  header.timeUnit = "1ns";
-  header.voltageUnit = "1V";
-  header.currentUnit = "1uA";
-  header.leakagePowerUnit = "1pW";
-  header.pullingResistanceUnit = "1kohm";
-  header.capacitiveLoadScale = 1;
-  header.capacitiveLoadUnit = "pf";
-  header.inputThresholdRise = 50;
-  header.inputThresholdFall = 50;
-  header.outputThresholdRise = 50;
-  header.outputThresholdFall = 50;
-  header.slewLowerRise = 20;
-  header.slewLowerFall = 20;
-  header.slewUpperRise = 80;
-  header.slewUpperFall = 80;
-  header.slewDerate = derate;
+  context.header = rovit::test::kitLikeHeader(derate);
   context.digest = "0123abcd";
   context.ngspiceVersion = "ngspice-44";
   context.arcTemplate = deckText("arc.sp");

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.hpp"
+
 #include <fmt/format.h>
 
 #include <cmath>
@@ -21,6 +23,9 @@ using namespace rovit;
 
 namespace {
 
+LibertyHeader header() { return test::kitLikeHeader(); }
+ChainContext context() { return test::chainContext(); }
+
 StudyCell swept(const std::string& name, const std::string& output, const std::string& function,
                 const std::string& pin, double risePs = 160, double fallPs = 160) {
   StudyCell cell{name, output, function, "study", 1, true, "", 0, 0};
@@ -32,37 +37,7 @@ StudyCell swept(const std::string& name, const std::string& output, const std::s
 
 std::vector<std::string> ports(const std::string& text) { return splitWhitespace(text); }
 
-LibertyHeader header() {
-  LibertyHeader header;
-  header.timeUnit = "1ns";
-  header.capacitiveLoadScale = 1;
-  header.capacitiveLoadUnit = "pf";
-  header.outputThresholdRise = 50;
-  header.outputThresholdFall = 50;
-  header.slewLowerRise = 20;
-  header.slewLowerFall = 20;
-  header.slewUpperRise = 80;
-  header.slewUpperFall = 80;
-  header.slewDerate = 1;
-  WireLoad wire;
-  wire.name = "0_1k";
-  wire.capacitance = 0.0001;
-  wire.slope = 7.387;
-  wire.fanoutLength = {{1, 6.43}, {5, 38.56}, {20, 146.8}};
-  header.wireLoads.push_back(wire);
-  return header;
-}
 
-ChainContext context() {
-  ChainContext context;
-  context.header = header();
-  context.digest = "0123abcd";
-  context.ngspiceVersion = "ngspice-45";
-  context.chainTemplate = readFile(fs::path(ROVIT_CASES_DIR) / ".." / ".." / "decks" / "chain.sp");
-  context.wireCap = wireCapacitance(context.header, "0_1k", 4);
-  context.fanout = 4;
-  return context;
-}
 
 std::vector<std::string> splitLines(const std::string& text) {
   std::vector<std::string> lines;

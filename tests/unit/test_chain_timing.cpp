@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.hpp"
+
 #include <fmt/format.h>
 
 #include <cmath>
@@ -11,6 +13,7 @@
 #include <vector>
 
 #include "check/chain_netlist.hpp"
+#include "check/sta_run.hpp"
 #include "check/chain_timing.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -20,6 +23,9 @@ namespace fs = std::filesystem;
 using namespace rovit;
 
 namespace {
+
+LibertyHeader header() { return test::kitLikeHeader(); }
+ChainContext context() { return test::chainContext(); }
 
 // CELLS AND CONTEXT
 const StudyCell& studyCell(const std::string& name) {
@@ -43,37 +49,7 @@ ChainCell chainOf(const std::string& name) {
 
 constexpr double kWire = 0.00305275;   // pF, 0_1k at fanout 4
 
-LibertyHeader header() {
-  LibertyHeader header;
-  header.timeUnit = "1ns";
-  header.capacitiveLoadScale = 1;
-  header.capacitiveLoadUnit = "pf";
-  header.outputThresholdRise = 50;
-  header.outputThresholdFall = 50;
-  header.slewLowerRise = 20;
-  header.slewLowerFall = 20;
-  header.slewUpperRise = 80;
-  header.slewUpperFall = 80;
-  header.slewDerate = 1;
-  WireLoad wire;
-  wire.name = "0_1k";
-  wire.capacitance = 0.0001;
-  wire.slope = 7.387;
-  wire.fanoutLength = {{1, 6.43}, {5, 38.56}, {20, 146.8}};
-  header.wireLoads.push_back(wire);
-  return header;
-}
 
-ChainContext context() {
-  ChainContext context;
-  context.header = header();
-  context.digest = "0123abcd";
-  context.ngspiceVersion = "ngspice-45";
-  context.chainTemplate = readFile(fs::path(ROVIT_CASES_DIR) / ".." / ".." / "decks" / "chain.sp");
-  context.wireCap = wireCapacitance(context.header, "0_1k", 4);
-  context.fanout = 4;
-  return context;
-}
 
 std::vector<std::string> lines(const std::string& text) {
   std::vector<std::string> out;

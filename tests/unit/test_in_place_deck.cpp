@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.hpp"
+
 #include <filesystem>
 #include <map>
 #include <string>
@@ -25,19 +27,7 @@ std::string deckText(const std::string& name) {
 PlaceContext context(double derate = 1) {
   PlaceContext context;
   context.corner = {"tt_1p20V_25C", "tt", 1.2, 25};
-  auto& header = context.header;
-  header.timeUnit = "1ns";
-  header.capacitiveLoadScale = 1;
-  header.capacitiveLoadUnit = "pf";
-  header.inputThresholdRise = 50;
-  header.inputThresholdFall = 50;
-  header.outputThresholdRise = 50;
-  header.outputThresholdFall = 50;
-  header.slewLowerRise = 20;
-  header.slewLowerFall = 20;
-  header.slewUpperRise = 80;
-  header.slewUpperFall = 80;
-  header.slewDerate = derate;
+  context.header = rovit::test::kitLikeHeader(derate);
   context.digest = "0123abcd";
   context.ngspiceVersion = "ngspice-45";
   context.pinTemplate = deckText("pin_in_place.sp");

@@ -1,0 +1,55 @@
+#pragma once
+
+#include <filesystem>
+
+#include "common/text.hpp"
+#include "deck/chain_deck.hpp"
+#include "kit/liberty_header.hpp"
+
+namespace rovit::test {
+
+// The kit's units and thresholds (50% delay, 20-80% slew) and its 0_1k wire-load model
+inline LibertyHeader kitLikeHeader(double derate = 1) {
+  LibertyHeader header;
+  header.timeUnit = "1ns";
+  header.voltageUnit = "1V";
+  header.currentUnit = "1uA";
+  header.leakagePowerUnit = "1pW";
+  header.pullingResistanceUnit = "1kohm";
+  header.capacitiveLoadScale = 1;
+  header.capacitiveLoadUnit = "pf";
+  header.inputThresholdRise = 50;
+  header.inputThresholdFall = 50;
+  header.outputThresholdRise = 50;
+  header.outputThresholdFall = 50;
+  header.slewLowerRise = 20;
+  header.slewLowerFall = 20;
+  header.slewUpperRise = 80;
+  header.slewUpperFall = 80;
+  header.slewDerate = derate;
+  WireLoad wire;
+  wire.name = "0_1k";
+  wire.capacitance = 0.0001;
+  wire.slope = 7.387;
+  wire.fanoutLength = {{1, 6.43}, {5, 38.56}, {20, 146.8}};
+  header.wireLoads.push_back(wire);
+  return header;
+}
+
+inline std::string deckTemplate(const std::string& name) {
+  return readFile(std::filesystem::path(ROVIT_CASES_DIR) / ".." / ".." / "decks" / name);
+}
+
+// The sweep's chain at fanout four on the 0_1k wire
+inline ChainContext chainContext() {
+  ChainContext context;
+  context.header = kitLikeHeader();
+  context.digest = "0123abcd";
+  context.ngspiceVersion = "ngspice-45";
+  context.chainTemplate = deckTemplate("chain.sp");
+  context.wireCap = wireCapacitance(context.header, "0_1k", 4);
+  context.fanout = 4;
+  return context;
+}
+
+}  // namespace rovit::test
