@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <memory>
 #include <set>
 #include <thread>
 
@@ -19,7 +20,9 @@
 #include "check/pin_in_place.hpp"
 #include "check/sweep_check.hpp"
 #include "check/unseen.hpp"
+#include "common/build_lock.hpp"
 #include "common/error.hpp"
+#include "common/process.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "liberty/characterize.hpp"
@@ -310,6 +313,7 @@ int sweepCommand(const Common& common, const SweepFilter& filter) {
 }  // namespace
 
 int main(int argc, char** argv) {
+  installStopSignals();
   CLI::App app{"rovit: temperature inversion and corner methods for IHP SG13G2 cells"};
   app.require_subcommand(1);
 
@@ -381,7 +385,22 @@ int main(int argc, char** argv) {
 
   CLI11_PARSE(app, argc, argv);
 
+  // BUILD FOLDER
+  std::string commandLine;
+  for (int i = 0; i < argc; ++i) commandLine += (i ? " " : "") + std::string(argv[i]);
+  std::vector<std::pair<CLI::App*, Common*>> commands = {
+      {refineApp, &refine},         {characterizeApp, &characterize}, {waveformsApp, &waveforms},
+      {unseenApp, &unseen},         {mappingApp, &mapping},           {pinPlaceApp, &pinPlace},
+      {arcsPlaceApp, &arcsPlace},   {maxCapApp, &maxCap},             {arcPlaceApp, &arcPlace},
+      {chainApp, &chain},           {sweepApp, &sweep},               {sweepCheckApp, &sweepCheck},
+      {inversionCheckApp, &inversionCheck}};
+  std::unique_ptr<BuildLock> lock;
+
   try {
+    for (const auto& [command, common] : commands)
+      if (command->parsed()) lock = std::make_unique<BuildLock>(common->build, commandLine);
+    if (!lock) throw Error("no subcommand to run");
+
     if (refineApp->parsed()) return refineCommand(refine);
     if (characterizeApp->parsed()) return characterizeCommand(characterize);
     if (waveformsApp->parsed()) return waveformsCommand(waveforms);

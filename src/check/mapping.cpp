@@ -1,11 +1,11 @@
 #include "check/mapping.hpp"
 
-#include <cstdlib>
 #include <iostream>
 
 #include <fmt/format.h>
 
 #include "common/error.hpp"
+#include "common/process.hpp"
 #include "common/text.hpp"
 
 namespace rovit {
@@ -43,11 +43,21 @@ MappingResult mapOntoLibrary(const std::filesystem::path& design, const std::fil
   writeFileAtomic(script, text);
 
   // abc hangs where TMPDIR is long, so it is set short
-  std::string command = fmt::format("TMPDIR=/tmp yosys -q -l '{}' -s '{}' > /dev/null 2>&1", log.string(), script.string());
-  int status = std::system(command.c_str());
+  ProgramRun run;
+  run.arguments = {"yosys", "-q", "-l", log.string(), "-s", script.string()};
+  run.variables = {{"TMPDIR", "/tmp"}};
+  run.output = "/dev/null";
+  run.tool = "Yosys (yosys)";
+  ProgramResult ran;
+  try {
+    ran = runProgram(run);
+  } catch (const Error& error) {
+    result.message = error.what();
+    return result;
+  }
   std::string output = std::filesystem::exists(log) ? readFile(log) : "";
-  if (status != 0) {
-    result.message = fmt::format("Yosys failed (status {}), see {}", status, log.string());
+  if (!ran.ok()) {
+    result.message = fmt::format("{}, see {}", ran.describe(run.tool), log.string());
     return result;
   }
   if (output.find("ERROR") != std::string::npos) {

@@ -1,10 +1,9 @@
 #include "check/sta_run.hpp"
 
-#include <cstdlib>
-
 #include <fmt/format.h>
 
 #include "common/error.hpp"
+#include "common/process.hpp"
 #include "common/text.hpp"
 
 namespace rovit {
@@ -12,11 +11,13 @@ namespace rovit {
 std::string runStaScript(const std::filesystem::path& script,
                          const std::vector<std::pair<std::string, std::string>>& variables,
                          const std::filesystem::path& log, const std::string& what) {
-  std::string command;
-  for (const auto& [name, value] : variables) command += fmt::format("{}='{}' ", name, value);
-  command += fmt::format("sta -no_init -exit '{}' > '{}' 2>&1", script.string(), log.string());
-  int status = std::system(command.c_str());
-  if (status != 0) throw Error(fmt::format("OpenSTA failed on {} (status {}), see {}", what, status, log.string()));
+  ProgramRun run;
+  run.arguments = {"sta", "-no_init", "-exit", script.string()};
+  run.variables = variables;
+  run.output = log;
+  run.tool = "OpenSTA (sta)";
+  auto result = runProgram(run);
+  if (!result.ok()) throw Error(fmt::format("{} on {}, see {}", result.describe(run.tool), what, log.string()));
   auto output = readFile(log);
   refuseStaMessages(output, what);
   return output;

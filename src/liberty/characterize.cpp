@@ -10,6 +10,7 @@
 #include <fmt/format.h>
 
 #include "common/error.hpp"
+#include "common/process.hpp"
 #include "common/sha256.hpp"
 #include "common/text.hpp"
 #include "analysis/secant.hpp"
@@ -86,14 +87,12 @@ std::string tableKey(const std::string& pin, const std::string& stateLabel, cons
 }
 
 std::string ngspiceVersion(const std::string& ngspice) {
-  std::string command = ngspice + " -v 2>&1";
-  FILE* pipe = ::popen(command.c_str(), "r");
-  if (!pipe) throw Error("cannot run " + ngspice + " -v");
-  std::string output;
-  char buffer[512];
-  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  int status = ::pclose(pipe);
-  if (status != 0) throw Error(fmt::format("{} -v exited with status {}", ngspice, status));
+  ProgramRun run;
+  run.arguments = {ngspice, "-v"};
+  run.tool = ngspice;
+  auto result = runProgram(run);
+  if (!result.ok()) throw Error(fmt::format("{} -v: {}", ngspice, result.describe(ngspice)));
+  const auto& output = result.captured;
   auto at = output.find("ngspice-");
   if (at != std::string::npos) return output.substr(at, output.find_first_of(" \n", at) - at);
   throw Error(ngspice + " -v printed no version");

@@ -28,13 +28,19 @@ Cache::Cache(std::filesystem::path root) : root_(std::move(root)) {}
 
 std::string Cache::keyOf(const std::string& deckText) { return sha256Hex(deckText); }
 
+std::string Cache::titleOf(const std::string& deckText) {
+  auto line = deckText.substr(0, deckText.find('\n'));
+  if (!line.empty() && line.back() == '\r') line.pop_back();
+  return line;
+}
+
 std::filesystem::path Cache::entryPath(const std::string& key) const {
   if (key.size() < 3 || key.find_first_of("/\\. \t\n") != std::string::npos)
     throw Error("cache key '" + key + "' is not a digest");
   return root_ / key.substr(0, 2) / (key + ".meas");
 }
 
-std::optional<std::map<std::string, double>> Cache::get(const std::string& key) const {
+std::optional<std::map<std::string, double>> Cache::get(const std::string& key, const std::string& title) const {
   auto path = entryPath(key);
   std::error_code code;
   if (!std::filesystem::exists(path, code)) {
@@ -43,14 +49,23 @@ std::optional<std::map<std::string, double>> Cache::get(const std::string& key) 
   }
 
   auto text = readFile(path);
-  auto damaged = [&](const std::string& why) { return Error("damaged cache entry " + path.string() + ": " + why); };
+  auto damaged = [&](const std::string& why) {
+    return CacheEntryRejected("cache entry " + path.string() + " rejected: " + why);
+  };
   if (text.empty() || text.back() != '\n') throw damaged("does not end with a complete line");
+
+  // RECORD OF KEY AND DECK
+  std::istringstream in(text);
+  std::string line;
+  std::getline(in, line);
+  if (line.rfind("key ", 0) != 0) throw damaged("line 1 is not the key line");
+  if (line.substr(4) != key) throw damaged("it records key " + line.substr(4) + ", not its own");
+  if (!std::getline(in, line) || line.rfind("title ", 0) != 0) throw damaged("line 2 is not the title line");
+  if (line.substr(6) != title) throw damaged("it records deck '" + line.substr(6) + "', not '" + title + "'");
 
   // ENTRY LINES
   std::map<std::string, double> values;
-  std::istringstream in(text);
-  std::string line;
-  int lineNumber = 0;
+  int lineNumber = 2;
   bool ended = false;
   while (std::getline(in, line)) {
     ++lineNumber;
@@ -84,8 +99,10 @@ std::optional<std::map<std::string, double>> Cache::get(const std::string& key) 
   return values;
 }
 
-void Cache::put(const std::string& key, const std::map<std::string, double>& values) const {
-  std::string text;
+void Cache::put(const std::string& key, const std::string& title,
+                const std::map<std::string, double>& values) const {
+  if (title.find_first_of("\r\n") != std::string::npos) throw Error("deck title '" + title + "' is not one line");
+  std::string text = "key " + key + "\ntitle " + title + "\n";
   char number[64];
   for (const auto& [name, value] : values) {
     if (name.empty() || name == "end" || name.find_first_of(" \t\r\n") != std::string::npos)

@@ -5,24 +5,21 @@
 #include <cerrno>
 #include <cstdio>
 #include <exception>
-#include <fcntl.h>
 #include <fstream>
 #include <map>
 #include <mutex>
-#include <spawn.h>
+#include <optional>
 #include <sstream>
-#include <sys/wait.h>
 #include <system_error>
 #include <thread>
 #include <unistd.h>
 #include <utility>
 
 #include "common/error.hpp"
+#include "common/process.hpp"
 #include "common/text.hpp"
 #include "pool/cache.hpp"
 #include "pool/measure_parser.hpp"
-
-extern char** environ;
 
 namespace rovit {
 
@@ -30,68 +27,33 @@ namespace {
 
 constexpr int kTailLines = 15;
 
-// CHILD ENVIRONMENT
-std::vector<std::string> childEnvironment(const std::filesystem::path& pdkRoot) {
-  std::vector<std::string> entries;
-  for (char** entry = environ; entry && *entry; ++entry) {
-    std::string text = *entry;
-    auto name = text.substr(0, text.find('='));
-    if (name == "PDK" || name == "PDK_ROOT" || name == "OMP_NUM_THREADS") continue;
-    entries.push_back(text);
-  }
-  entries.push_back("PDK=ihp-sg13g2");
-  entries.push_back("PDK_ROOT=" + pdkRoot.string());
-  entries.push_back("OMP_NUM_THREADS=1");
-  return entries;
-}
-
 struct Launch {
   bool started = false;
   std::string problem;  // empty when ngspice ran and exited with status 0
 };
 
+// The two streams go to separate files because ngspice's unbuffered stderr notes otherwise land
+// in the middle of buffered measurement lines.
 Launch runNgspice(const std::string& program, const std::filesystem::path& folder,
-                  const std::vector<std::string>& environment) {
+                  const std::filesystem::path& pdkRoot) {
+  ProgramRun run;
+  run.arguments = {program, "-b", "deck.sp"};
+  run.folder = folder;
+  run.variables = {{"PDK", "ihp-sg13g2"}, {"PDK_ROOT", pdkRoot.string()}, {"OMP_NUM_THREADS", "1"}};
+  run.output = folder / "deck.out";
+  run.errors = folder / "deck.err";
+  run.tool = program;
+
   Launch launch;
-  std::vector<std::string> arguments = {program, "-b", "deck.sp"};
-  std::vector<char*> argv;
-  for (auto& argument : arguments) argv.push_back(argument.data());
-  argv.push_back(nullptr);
-  std::vector<std::string> variables = environment;
-  std::vector<char*> envp;
-  for (auto& variable : variables) envp.push_back(variable.data());
-  envp.push_back(nullptr);
-
-  // The file actions run in order, so the logs are opened inside the worker folder. The two
-  // streams go to separate files because ngspice's unbuffered stderr notes otherwise land in
-  // the middle of buffered measurement lines.
-  posix_spawn_file_actions_t actions;
-  posix_spawn_file_actions_init(&actions);
-  posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
-  posix_spawn_file_actions_addopen(&actions, STDIN_FILENO, "/dev/null", O_RDONLY, 0);
-  posix_spawn_file_actions_addopen(&actions, STDOUT_FILENO, "deck.out", O_WRONLY | O_CREAT | O_TRUNC, 0644);
-  posix_spawn_file_actions_addopen(&actions, STDERR_FILENO, "deck.err", O_WRONLY | O_CREAT | O_TRUNC, 0644);
-
-  pid_t pid = 0;
-  int code = posix_spawnp(&pid, program.c_str(), &actions, nullptr, argv.data(), envp.data());
-  posix_spawn_file_actions_destroy(&actions);
-  if (code != 0) {
-    launch.problem = "cannot start " + program + ": " + std::error_code(code, std::generic_category()).message();
+  ProgramResult result;
+  try {
+    result = runProgram(run);
+  } catch (const Error& error) {
+    launch.problem = error.what();
     return launch;
   }
   launch.started = true;
-
-  int status = 0;
-  while (waitpid(pid, &status, 0) < 0) {
-    if (errno != EINTR) {
-      launch.problem = "lost ngspice process " + std::to_string(pid);
-      return launch;
-    }
-  }
-  if (WIFSIGNALED(status))
-    launch.problem = "ngspice was killed by signal " + std::to_string(WTERMSIG(status));
-  else if (WIFEXITED(status) && WEXITSTATUS(status) != 0)
-    launch.problem = "ngspice exited with status " + std::to_string(WEXITSTATUS(status));
+  if (!result.ok()) launch.problem = result.describe(program);
   return launch;
 }
 
@@ -167,7 +129,7 @@ struct RunContext {
   const PoolOptions& options;
   const Cache& cache;
   std::string program;
-  std::vector<std::string> environment;
+  std::filesystem::path pdkRoot;
   std::filesystem::path failedRoot;
 };
 
@@ -181,7 +143,7 @@ JobResult runJob(const RunContext& context, const Job& job, const std::string& k
   std::filesystem::remove(outPath);
   std::filesystem::remove(errPath);
   writePlain(folder / "deck.sp", job.deck);
-  auto launch = runNgspice(context.program, folder, context.environment);
+  auto launch = runNgspice(context.program, folder, context.pdkRoot);
 
   // standard output first, then the error stream
   std::string out, err;
@@ -204,7 +166,7 @@ JobResult runJob(const RunContext& context, const Job& job, const std::string& k
   result.ok = result.problems.empty();
 
   if (result.ok) {
-    context.cache.put(key, result.values);
+    context.cache.put(key, Cache::titleOf(job.deck), result.values);
     return result;
   }
 
@@ -254,8 +216,19 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
   for (std::size_t i = 0; i < jobs.size(); ++i) {
     // A hand-written deck carries no digest line, so its job names the kit and simulator here.
     keys[i] = Cache::keyOf(jobs[i].keyNote.empty() ? jobs[i].deck : jobs[i].deck + "\n" + jobs[i].keyNote);
-    auto hit = cache.get(keys[i]);
-    if (hit && coversExpected(*hit, jobs[i].expected)) {
+    // A rejected or short entry is rerun, and the new entry replaces it.
+    std::optional<std::map<std::string, double>> hit;
+    try {
+      hit = cache.get(keys[i], Cache::titleOf(jobs[i].deck));
+    } catch (const CacheEntryRejected& rejected) {
+      std::fprintf(stderr, "%s; running %s again\n", rejected.what(), jobs[i].label.c_str());
+    }
+    if (hit && !coversExpected(*hit, jobs[i].expected)) {
+      std::fprintf(stderr, "cache entry %s lacks a measure of %s; running it again\n",
+                   cache.entryPath(keys[i]).string().c_str(), jobs[i].label.c_str());
+      hit.reset();
+    }
+    if (hit) {
       results[i].ok = true;
       results[i].cacheHit = true;
       for (const auto& name : jobs[i].expected) results[i].values[name] = hit->at(name);
@@ -288,7 +261,7 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
   std::string program = options_.ngspice;
   if (program.find('/') != std::string::npos) program = std::filesystem::absolute(program).string();
   auto pdkRoot = options_.pdkRoot.empty() ? options_.pdkRoot : std::filesystem::absolute(options_.pdkRoot);
-  RunContext context{options_, cache, program, childEnvironment(pdkRoot), failedRoot};
+  RunContext context{options_, cache, program, pdkRoot, failedRoot};
 
   // WORKERS
   std::atomic<std::size_t> next{0};

@@ -162,8 +162,8 @@ TEST(Pool, FailingDeckIsKeptAndCachesNothing) {
   EXPECT_LE(countLines(failed.logTail), 31) << failed.logTail;
 
   Cache cache(options.cacheRoot);
-  EXPECT_FALSE(cache.get(key).has_value());
-  EXPECT_TRUE(cache.get(Cache::keyOf(jobs[0].deck)).has_value());
+  EXPECT_FALSE(cache.get(key, Cache::titleOf(bad.deck)).has_value());
+  EXPECT_TRUE(cache.get(Cache::keyOf(jobs[0].deck), Cache::titleOf(jobs[0].deck)).has_value());
 
   auto report = rovit::describeFailures(jobs, results);
   EXPECT_NE(report.find(bad.label), std::string::npos) << report;
@@ -190,10 +190,10 @@ TEST(Pool, MissingNgspiceFailsEveryJobWithoutThrowing) {
   for (std::size_t i = 0; i < jobs.size(); ++i) {
     EXPECT_FALSE(results[i].ok);
     ASSERT_FALSE(results[i].problems.empty());
-    EXPECT_NE(results[i].problems[0].find("cannot start rovit-missing-ngspice"), std::string::npos)
+    EXPECT_NE(results[i].problems[0].find("rovit-missing-ngspice was not found on PATH"), std::string::npos)
         << results[i].problems[0];
     EXPECT_TRUE(fs::exists(results[i].deckPath));
-    EXPECT_FALSE(cache.get(Cache::keyOf(jobs[i].deck)).has_value());
+    EXPECT_FALSE(cache.get(Cache::keyOf(jobs[i].deck), Cache::titleOf(jobs[i].deck)).has_value());
   }
 }
 
@@ -208,7 +208,7 @@ TEST(Pool, NonZeroExitFailsCleanOutput) {
   ASSERT_EQ(results[0].problems.size(), 1u);
   EXPECT_NE(results[0].problems[0].find("status 3"), std::string::npos) << results[0].problems[0];
   EXPECT_EQ(results[0].logTail, "t_out = 1.5e-10\n");
-  EXPECT_FALSE(Cache(options.cacheRoot).get(Cache::keyOf(job.deck)).has_value());
+  EXPECT_FALSE(Cache(options.cacheRoot).get(Cache::keyOf(job.deck), Cache::titleOf(job.deck)).has_value());
 }
 
 TEST(Pool, KilledProcessFails) {
@@ -220,8 +220,8 @@ TEST(Pool, KilledProcessFails) {
   auto results = Pool(options).run({job});
   EXPECT_FALSE(results[0].ok);
   ASSERT_EQ(results[0].problems.size(), 1u);
-  EXPECT_NE(results[0].problems[0].find("signal 9"), std::string::npos) << results[0].problems[0];
-  EXPECT_FALSE(Cache(options.cacheRoot).get(Cache::keyOf(job.deck)).has_value());
+  EXPECT_NE(results[0].problems[0].find("killed by SIGKILL (signal 9)"), std::string::npos) << results[0].problems[0];
+  EXPECT_FALSE(Cache(options.cacheRoot).get(Cache::keyOf(job.deck), Cache::titleOf(job.deck)).has_value());
 }
 
 TEST(Pool, LogTailKeepsLastFifteenLines) {
@@ -335,4 +335,70 @@ TEST(Pool, StderrNoteInsideAMeasurementLineIsHarmless) {
   auto results = Pool(options).run({textJob("interleaved", "", {"t_out"})});
   ASSERT_TRUE(results[0].ok) << results[0].logTail;
   EXPECT_DOUBLE_EQ(results[0].values.at("t_out"), 1e-10);
+}
+
+// CACHE ENTRIES THAT CANNOT BE TRUSTED
+TEST(Pool, EntryOfAnotherDeckIsRerunAndReplaced) {
+  auto folder = freshFolder("swapped_entry");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "exit 0").string();
+  std::vector<Job> jobs = {textJob("first", "t_out = 1e-10\n", {"t_out"}), textJob("second", "t_out = 2e-10\n", {"t_out"})};
+  Pool(options).run(jobs);
+
+  Cache cache(options.cacheRoot);
+  auto firstEntry = cache.entryPath(Cache::keyOf(jobs[0].deck));
+  auto secondEntry = cache.entryPath(Cache::keyOf(jobs[1].deck));
+  fs::copy_file(firstEntry, secondEntry, fs::copy_options::overwrite_existing);
+
+  testing::internal::CaptureStderr();
+  auto results = Pool(options).run(jobs);
+  auto said = testing::internal::GetCapturedStderr();
+  ASSERT_TRUE(results[0].ok && results[1].ok);
+  EXPECT_TRUE(results[0].cacheHit);
+  EXPECT_FALSE(results[1].cacheHit);
+  EXPECT_DOUBLE_EQ(results[1].values.at("t_out"), 2e-10);
+  EXPECT_NE(said.find(secondEntry.string() + " rejected"), std::string::npos) << said;
+  EXPECT_NE(said.find("running second again"), std::string::npos) << said;
+  EXPECT_EQ(countLines(rovit::readFile(folder / "runs.txt")), 3);
+  auto replaced = cache.get(Cache::keyOf(jobs[1].deck), Cache::titleOf(jobs[1].deck));
+  ASSERT_TRUE(replaced.has_value());
+  EXPECT_DOUBLE_EQ(replaced->at("t_out"), 2e-10);
+}
+
+TEST(Pool, DamagedEntryIsRerunRatherThanStopping) {
+  auto folder = freshFolder("damaged_entry");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "exit 0").string();
+  auto job = textJob("only", "t_out = 1e-10\n", {"t_out"});
+  Pool(options).run({job});
+  auto entry = Cache(options.cacheRoot).entryPath(Cache::keyOf(job.deck));
+  auto text = rovit::readFile(entry);
+  std::ofstream(entry, std::ios::trunc) << text.substr(0, text.size() - 3);
+
+  testing::internal::CaptureStderr();
+  std::vector<JobResult> results;
+  ASSERT_NO_THROW(results = Pool(options).run({job}));
+  auto said = testing::internal::GetCapturedStderr();
+  ASSERT_TRUE(results[0].ok);
+  EXPECT_FALSE(results[0].cacheHit);
+  EXPECT_NE(said.find("rejected"), std::string::npos) << said;
+  EXPECT_EQ(rovit::readFile(entry), text);
+}
+
+TEST(Pool, EntryLackingAMeasureIsRerun) {
+  auto folder = freshFolder("short_entry");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "exit 0").string();
+  auto job = textJob("pair", "t_out = 1e-10\nt_two = 2e-10\n", {"t_out"});
+  Pool(options).run({job});
+  job.expected = {"t_out", "t_two"};
+  Cache(options.cacheRoot).put(Cache::keyOf(job.deck), Cache::titleOf(job.deck), {{"t_out", 1e-10}});
+
+  testing::internal::CaptureStderr();
+  auto results = Pool(options).run({job});
+  auto said = testing::internal::GetCapturedStderr();
+  ASSERT_TRUE(results[0].ok);
+  EXPECT_FALSE(results[0].cacheHit);
+  EXPECT_DOUBLE_EQ(results[0].values.at("t_two"), 2e-10);
+  EXPECT_NE(said.find("lacks a measure of pair"), std::string::npos) << said;
 }
