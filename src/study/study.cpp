@@ -9,6 +9,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "liberty/function.hpp"
 
 namespace rovit {
 
@@ -112,6 +113,31 @@ bool contains(const std::vector<double>& values, double wanted) {
   return false;
 }
 
+// MODEL RANGE
+void checkSupply(double supply, const std::string& what, const std::string& where) {
+  if (supply < kModelSupplyLow - 1e-9 || supply > kModelSupplyHigh + 1e-9)
+    throw Error(fmt::format("{}: {} {} V lies outside {:.2f} V to {:.2f} V, the supply range of the models", where,
+                            what, supply, kModelSupplyLow, kModelSupplyHigh));
+}
+
+void checkHotTemp(double temp, const std::string& what, bool allowExtrapolation, const std::string& where) {
+  if (temp > kSweepTempLimit + 1e-9)
+    throw Error(fmt::format("{}: {} {} C lies beyond {} C, the last temperature a study accepts", where, what, temp,
+                            kSweepTempLimit));
+  if (temp > kModelTempHigh + 1e-9 && !allowExtrapolation)
+    throw Error(fmt::format("{}: {} {} C lies above {} C, the top of the models' range, and needs "
+                            "allow_extrapolation = true",
+                            where, what, temp, kModelTempHigh));
+}
+
+// The parser's message without its own copy of the function text
+std::string parseFailure(const Error& error, const std::string& function) {
+  std::string reason = error.what();
+  std::string prefix = "function \"" + function + "\": ";
+  if (reason.rfind(prefix, 0) == 0) reason.erase(0, prefix.size());
+  return reason;
+}
+
 const std::vector<double> kDefaultSupplies{0.90, 1.08, 1.20, 1.32, 1.35, 1.50, 1.65};
 
 std::vector<double> defaultTemperatures() {
@@ -122,7 +148,8 @@ std::vector<double> defaultTemperatures() {
 }
 
 // SWEEP SECTION
-Sweep parseSweep(const toml::table& table, const std::vector<StudyCell>& cells, const std::string& source) {
+Sweep parseSweep(const toml::table& table, const std::vector<StudyCell>& cells, bool allowExtrapolation,
+                 const std::string& source) {
   std::string where = source + " [sweep]";
   rejectUnknown(table,
                 {"cells", "processes", "supplies", "temperatures", "wire_load", "fanout", "resolution_supply",
@@ -158,6 +185,7 @@ Sweep parseSweep(const toml::table& table, const std::vector<StudyCell>& cells, 
                                               : kDefaultSupplies;
   for (std::size_t i = 0; i < sweep.supplies.size(); ++i) {
     if (sweep.supplies[i] <= 0) throw Error(where + ": supplies must be positive");
+    checkSupply(sweep.supplies[i], "supplies entry", where);
     if (i > 0 && sweep.supplies[i] <= sweep.supplies[i - 1] + 1e-9)
       throw Error(where + ": supplies must be strictly ascending");
   }
@@ -171,9 +199,7 @@ Sweep parseSweep(const toml::table& table, const std::vector<StudyCell>& cells, 
     if (temps[i] <= temps[i - 1] + 1e-9) throw Error(where + ": temperatures must be strictly ascending");
   if (std::fabs(temps.front() - kModelTempLow) > 1e-9 || !contains(temps, kModelTempHigh))
     throw Error(fmt::format("{}: temperatures must start at {} C and hold {} C", where, kModelTempLow, kModelTempHigh));
-  if (temps.back() > kSweepTempLimit + 1e-9)
-    throw Error(fmt::format("{}: {} C lies beyond {} C, the last temperature the sweep accepts", where, temps.back(),
-                            kSweepTempLimit));
+  for (double temp : temps) checkHotTemp(temp, "temperatures entry", allowExtrapolation, where);
   // The consistency check judges each point against three neighbours on one side.
   if (std::count_if(temps.begin(), temps.end(), [](double t) { return t <= kModelTempHigh + 1e-9; }) < 6)
     throw Error(where + ": a curve needs at least six temperatures from -40 C to 125 C");
@@ -229,6 +255,7 @@ Sweep parseSweep(const toml::table& table, const std::vector<StudyCell>& cells, 
   if (scan.size() < 2) throw Error(where + ": inversion_supplies needs at least two supplies");
   for (std::size_t i = 0; i < scan.size(); ++i) {
     if (scan[i] <= 0) throw Error(where + ": inversion_supplies must be positive");
+    checkSupply(scan[i], "inversion_supplies entry", where);
     if (i > 0 && scan[i] <= scan[i - 1] + 1e-9) throw Error(where + ": inversion_supplies must be strictly ascending");
   }
 
@@ -256,6 +283,8 @@ const StudyCell& Sweep::cell(const std::string& wanted) const {
     if (entry.name == wanted) return entry;
   throw Error("the sweep has no cell " + wanted);
 }
+
+bool extrapolated(const Corner& corner) { return corner.temp > kModelTempHigh + 1e-9; }
 
 std::string cornerName(const std::string& process, double vdd, double temp) {
   long millivolts = std::lround(vdd * 1000);
@@ -299,11 +328,14 @@ Study parseStudy(const std::string& text, const std::string& source) {
 
   Study study;
   study.file = source;
-  rejectUnknown(root, {"name", "kit", "refine_corner", "grid", "checks", "cell", "corner", "exclude", "sweep"},
+  rejectUnknown(root,
+                {"name", "kit", "refine_corner", "allow_extrapolation", "grid", "checks", "cell", "corner", "exclude",
+                 "sweep"},
                 source);
   study.name = needString(root, "name", source);
   study.kit = needString(root, "kit", source);
   study.refineCorner = needString(root, "refine_corner", source);
+  study.allowExtrapolation = optionalBool(root, "allow_extrapolation", false, source);
 
   // GRID
   const auto& grid = needTable(root, "grid", source);
@@ -377,6 +409,12 @@ Study parseStudy(const std::string& text, const std::string& source) {
     where += " " + cell.name;
     cell.output = needString(*table, "output", where);
     cell.function = needString(*table, "function", where);
+    try {
+      BoolFunction::parse(cell.function);
+    } catch (const Error& error) {
+      throw Error(fmt::format("{}: function '{}' does not parse: {}", where, cell.function,
+                              parseFailure(error, cell.function)));
+    }
     cell.role = needString(*table, "role", where);
     if (cell.role != "study" && cell.role != "mapping") throw Error(where + ": role must be study or mapping");
     cell.drive = needNumber(*table, "drive", where);
@@ -411,6 +449,11 @@ Study parseStudy(const std::string& text, const std::string& source) {
     corner.vdd = needNumber(*table, "vdd", where);
     corner.temp = needNumber(*table, "temp", where);
     if (corner.vdd <= 0) throw Error(where + ": vdd must be positive");
+    checkSupply(corner.vdd, "vdd", where);
+    if (corner.temp < kModelTempLow - 1e-9)
+      throw Error(fmt::format("{}: temp {} C lies below {} C, the bottom of the models' range", where, corner.temp,
+                              kModelTempLow));
+    checkHotTemp(corner.temp, "temp", study.allowExtrapolation, where);
     if (cornerName(corner.process, corner.vdd, corner.temp) != corner.name)
       throw Error(fmt::format("{}: name does not match process, vdd and temp (expected {})", where,
                               cornerName(corner.process, corner.vdd, corner.temp)));
@@ -421,7 +464,7 @@ Study parseStudy(const std::string& text, const std::string& source) {
   if (root.contains("sweep")) {
     const auto* table = root.get("sweep")->as_table();
     if (!table) throw Error(source + ": [sweep] must be a table");
-    study.sweep = parseSweep(*table, allCells, source);
+    study.sweep = parseSweep(*table, allCells, study.allowExtrapolation, source);
   }
   for (const auto& cell : allCells) {
     bool swept = study.sweep && std::any_of(study.sweep->cells.begin(), study.sweep->cells.end(),

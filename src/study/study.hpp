@@ -82,10 +82,17 @@ struct PinPlaceBench {
   double pct = 0;
 };
 
-// Temperatures above this are outside the models' range and labelled as extrapolation
+// Temperatures above kModelTempHigh are outside the models' range and labelled as extrapolation.
+// A study reaches them only with allow_extrapolation, and never beyond kSweepTempLimit.
 constexpr double kModelTempHigh = 125;
 constexpr double kModelTempLow = -40;
 constexpr double kSweepTempLimit = 150;
+
+// Supply range of the models. The kit characterises its own cells up to 1.65 V with these models
+// (its fast 1.65 V library), 10% above the 1.5 V drain-source maximum of the model card. 0.90 V is
+// the lowest supply at which the sweep's neighbour check and spline check have run on them.
+constexpr double kModelSupplyLow = 0.90;
+constexpr double kModelSupplyHigh = 1.65;
 
 struct Study {
   std::filesystem::path file;
@@ -114,6 +121,7 @@ struct Study {
   std::string maxCapCorner;
   double maxCapPct = 0;
   int stopTimeDoublings = 0;
+  bool allowExtrapolation = false;         // corner and sweep temperatures above 125 C
   std::vector<Exclusion> exclusions;
   std::optional<Sweep> sweep;
 
@@ -126,6 +134,9 @@ struct Study {
 // Throws Error on a missing key, an unknown key, a wrong type or a duplicated name
 Study loadStudy(const std::filesystem::path& file);
 Study parseStudy(const std::string& text, const std::string& source);
+
+// Above 125 C, outside the models' range
+bool extrapolated(const Corner& corner);
 
 // Corner name from process, supply and temperature: ss_1p08V_m40C
 std::string cornerName(const std::string& process, double vdd, double temp);

@@ -97,6 +97,8 @@ TEST(Study, RealStudiesParse) {
   EXPECT_EQ(full.name, "default");
   EXPECT_EQ(full.corners.size(), 30U);
   EXPECT_NO_THROW(full.corner("ff_1p65V_125C"));
+  EXPECT_FALSE(ci.allowExtrapolation);
+  EXPECT_FALSE(full.allowExtrapolation);
 }
 
 // MISSING AND UNKNOWN KEYS
@@ -463,4 +465,143 @@ TEST(StudySweep, BadInversionAndErrorKeysFail) {
     auto text = editLine(goodText(), "bench_pct = 0.5", std::string("bench_pct = 0.5\n") + line);
     EXPECT_THROW(rovit::parseStudy(text, "good.toml"), rovit::Error) << line;
   }
+}
+
+// FUNCTIONS
+TEST(Study, FunctionThatDoesNotParseNamesFileTableAndCell) {
+  auto message = errorOf(editLine(goodText(), "function = \"!A\"", "function = \"!(A\""));
+  EXPECT_EQ(message, "good.toml [[cell]] sg13g2_inv_1: function '!(A' does not parse: missing ')' at column 4");
+  auto juxtaposed = errorOf(editLine(goodText(), "function = \"!(A*B*C)\"", "function = \"!(A B*C)\""));
+  EXPECT_EQ(juxtaposed.rfind("good.toml [[cell]] sg13g2_nand3_1: function '!(A B*C)' does not parse: ", 0), 0U)
+      << juxtaposed;
+}
+
+// MODEL RANGE
+namespace {
+
+const std::string kFlagLine = "allow_extrapolation = true   # the sweep reaches 150 C";
+const std::string kTempsLine = "temperatures = [-40, -10, 20, 50, 80, 110, 125, 150]";
+
+// The good study without the flag and without its 150 C sweep point
+std::string inRangeText() {
+  return editLine(editLine(goodText(), kFlagLine, ""), kTempsLine, "temperatures = [-40, -10, 20, 50, 80, 110, 125]");
+}
+
+// One more tt corner, named from its conditions
+std::string withCorner(const std::string& text, const std::string& vdd, const std::string& temp) {
+  auto name = rovit::cornerName("tt", std::stod(vdd), std::stod(temp));
+  return text + "\n[[corner]]\nname = \"" + name + "\"\nprocess = \"tt\"\nvdd = " + vdd + "\ntemp = " + temp + "\n";
+}
+
+std::string withSweepLine(const std::string& text, const std::string& line) {
+  return editLine(text, "bench_pct = 0.5", "bench_pct = 0.5\n" + line);
+}
+
+bool mentions(const std::string& message, const std::vector<std::string>& parts) {
+  for (const auto& part : parts)
+    if (message.find(part) == std::string::npos) return false;
+  return true;
+}
+
+}  // namespace
+
+TEST(StudyRange, CornerSupplyLimits) {
+  for (const char* vdd : {"0.90", "1.65"}) {
+    auto study = rovit::parseStudy(withCorner(goodText(), vdd, "25"), "good.toml");
+    EXPECT_DOUBLE_EQ(study.corners.back().vdd, std::stod(vdd));
+  }
+  const std::vector<std::pair<std::string, std::string>> outside = {
+      {"0.899", "tt_0p89V_25C"}, {"1.651", "tt_1p65V_25C"}, {"12", "tt_12p00V_25C"}};
+  for (const auto& [vdd, name] : outside) {
+    auto message = errorOf(withCorner(goodText(), vdd, "25"));
+    EXPECT_TRUE(mentions(message, {"good.toml [[corner]] " + name + ":", "vdd " + vdd + " V", "0.90 V to 1.65 V"}))
+        << vdd << ": " << message;
+  }
+}
+
+TEST(StudyRange, SweepSupplyLimits) {
+  for (const char* line : {"supplies = [0.90, 1.2]", "supplies = [0.9, 1.2, 1.65]"}) {
+    auto text = editLine(goodText(), "supplies = [0.9, 1.2]", line);
+    EXPECT_NO_THROW(rovit::parseStudy(text, "good.toml")) << line;
+  }
+  for (const char* value : {"0.899", "1.651", "12"}) {
+    std::string list = std::string(value) == "0.899" ? "[0.899, 1.2]" : std::string("[0.9, 1.2, ") + value + "]";
+    auto message = errorOf(editLine(goodText(), "supplies = [0.9, 1.2]", "supplies = " + list));
+    EXPECT_TRUE(mentions(message, {"good.toml [sweep]:", "supplies entry " + std::string(value) + " V",
+                                   "0.90 V to 1.65 V"}))
+        << value << ": " << message;
+  }
+}
+
+TEST(StudyRange, InversionSupplyLimits) {
+  for (const char* line : {"inversion_supplies = [0.90, 1.2]", "inversion_supplies = [1.2, 1.65]"}) {
+    auto sweep = *rovit::parseStudy(withSweepLine(goodText(), line), "good.toml").sweep;
+    EXPECT_EQ(sweep.inversionSupplies.size(), 2U) << line;
+  }
+  for (const char* value : {"0.899", "1.651", "12"}) {
+    std::string list = std::string(value) == "0.899" ? "[0.899, 1.2]" : std::string("[1.2, ") + value + "]";
+    auto message = errorOf(withSweepLine(goodText(), "inversion_supplies = " + list));
+    EXPECT_TRUE(mentions(message, {"good.toml [sweep]:", "inversion_supplies entry " + std::string(value) + " V",
+                                   "0.90 V to 1.65 V"}))
+        << value << ": " << message;
+  }
+}
+
+TEST(StudyRange, CornerTemperatureLowLimit) {
+  auto study = rovit::parseStudy(withCorner(inRangeText(), "1.2", "-40"), "good.toml");
+  EXPECT_DOUBLE_EQ(study.corner("tt_1p20V_m40C").temp, -40);
+  auto message = errorOf(withCorner(goodText(), "1.2", "-40.1"));
+  EXPECT_TRUE(mentions(message, {"good.toml [[corner]] tt_1p20V_m40C:", "temp -40.1 C", "-40 C"})) << message;
+}
+
+TEST(StudyRange, CornerAbove125CNeedsTheFlag) {
+  auto plain = rovit::parseStudy(withCorner(inRangeText(), "1.2", "125"), "good.toml");
+  EXPECT_FALSE(plain.allowExtrapolation);
+  EXPECT_FALSE(rovit::extrapolated(plain.corner("tt_1p20V_125C")));
+
+  auto message = errorOf(withCorner(inRangeText(), "1.2", "125.5"));
+  EXPECT_TRUE(mentions(message, {"good.toml [[corner]] tt_1p20V_126C:", "temp 125.5 C", "125 C",
+                                 "allow_extrapolation"}))
+      << message;
+
+  auto flagged = rovit::parseStudy(withCorner(goodText(), "1.2", "125.5"), "good.toml");
+  EXPECT_TRUE(flagged.allowExtrapolation);
+  EXPECT_TRUE(rovit::extrapolated(flagged.corner("tt_1p20V_126C")));
+}
+
+TEST(StudyRange, CornerNeverAbove150C) {
+  auto study = rovit::parseStudy(withCorner(goodText(), "1.2", "150"), "good.toml");
+  EXPECT_TRUE(rovit::extrapolated(study.corner("tt_1p20V_150C")));
+  auto message = errorOf(withCorner(goodText(), "1.2", "150.5"));
+  EXPECT_TRUE(mentions(message, {"good.toml [[corner]] tt_1p20V_151C:", "temp 150.5 C", "150 C"})) << message;
+}
+
+TEST(StudyRange, Sweep150CNeedsTheFlag) {
+  auto message = errorOf(editLine(goodText(), kFlagLine, ""));
+  EXPECT_TRUE(mentions(message, {"good.toml [sweep]:", "temperatures entry 150 C", "allow_extrapolation"})) << message;
+
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  EXPECT_DOUBLE_EQ(study.sweep->temperatures.back(), 150);
+  EXPECT_NE(errorOf(editLine(goodText(), kTempsLine, "temperatures = [-40, -10, 20, 50, 80, 110, 125, 150.5]")), "");
+
+  auto plain = rovit::parseStudy(inRangeText(), "good.toml");
+  EXPECT_FALSE(plain.allowExtrapolation);
+  EXPECT_DOUBLE_EQ(plain.sweep->temperatures.back(), 125);
+}
+
+TEST(StudyRange, FlagMustBeBoolean) {
+  for (const char* value : {"\"yes\"", "1"}) {
+    auto message = errorOf(editLine(goodText(), kFlagLine, std::string("allow_extrapolation = ") + value));
+    EXPECT_TRUE(mentions(message, {"good.toml:", "'allow_extrapolation' must be true or false"}))
+        << value << ": " << message;
+  }
+  auto off = editLine(editLine(goodText(), kFlagLine, "allow_extrapolation = false"), kTempsLine,
+                      "temperatures = [-40, -10, 20, 50, 80, 110, 125]");
+  EXPECT_FALSE(rovit::parseStudy(off, "good.toml").allowExtrapolation);
+}
+
+TEST(StudyRange, ExtrapolatedAbove125C) {
+  EXPECT_FALSE(rovit::extrapolated({"tt_1p20V_125C", "tt", 1.2, 125}));
+  EXPECT_TRUE(rovit::extrapolated({"tt_1p20V_125C", "tt", 1.2, 125.001}));
+  EXPECT_FALSE(rovit::extrapolated({"tt_1p20V_m40C", "tt", 1.2, -40}));
 }

@@ -1,6 +1,7 @@
 name = "small"
 kit = "ihp-sg13g2"
 refine_corner = "ss_1p08V_m40C"
+allow_extrapolation = true   # the sweep reaches 150 C
 
 [grid]
 extra_loads = [0.004, 0.008]

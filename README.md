@@ -42,6 +42,8 @@ Every library package that the specification names was served by Debian: CLI11, 
 
 `-j N` sets the number of ngspice workers (default: the cores), and `--build DIR` the build folder (default `build`). The seed of `check-unseen` is fixed at 1 for the gate, and another seed draws new points as a score.
 
+Every subcommand reads the study file before it runs anything, and a cell function that does not parse is refused there with the file, the table and the cell named. Every supply of the study (`[[corner]]` `vdd`, `[sweep] supplies` and `inversion_supplies`) must lie from 0.90 to 1.65 V. The kit characterises its own cells with these models up to 1.65 V, 10% above the 1.5 V drain-source maximum of the model card, and 0.90 V is the lowest supply at which the sweep's own checks have run on them. Corner points and sweep temperatures must lie from -40 to 125 C, the range of the models. A study that sets `allow_extrapolation = true` may go up to 150 C, and the library of a corner point above 125 C says in its `comment` that its temperature is an extrapolation of the models.
+
 ## Sweep
 
 A curve is the chain delay of one launch edge of one cell at one process corner and supply, over the sweep temperatures (-40 to 120 C in 10 C steps, and 125 C). `decks/chain.sp` holds eight copies of the cell in series through its chain pin. Each net carries the next stage, three dummy copies of the cell on the same pin and the wire capacitance of the kit's `0_1k` wire-load model at fanout four (0.0001 pF per unit times 30.53 units, 3.05 fF). Stage 8 has a fourth dummy in place of a ninth stage. Stages 1 and 2 shape the edge from an ideal ramp, and the delay is taken from the output of stage 2 to the output of stage 7 at the header's output thresholds. Each deck launches a rising and then a falling edge, so every temperature gives two curves' points.
@@ -61,7 +63,7 @@ One deck covers one curve. Its `.control` block sets `option temp` and runs one 
 
 The resolution of the sweep is measured in every run. For each cell and process, the deck at 1.20 V and 20 C runs again at half the step, and the larger relative change of the two delays, at least 0.1%, is that cell's and process's resolution.
 
-The analysis of a curve follows the architecture. A natural cubic spline runs through the points. The inversion point is the spline's minimum in the intervals beside the least grid point, with the span of temperatures whose delay lies within the resolution of that minimum. A minimum at -40 C is `none` (no inversion in range) and one at 125 C is `whole_range` (the delay falls over the whole range). An interior minimum is `interior` only where the -40 C delay lies more than the resolution above it, and `none` otherwise. The worse end is the greater of the -40 C and 125 C delays, or `tie` where they differ by less than the resolution. Rows above 125 C, which the study may request up to 150 C, are labelled an extrapolation of the models and left out of the analysis.
+The analysis of a curve follows the architecture. A natural cubic spline runs through the points. The inversion point is the spline's minimum in the intervals beside the least grid point, with the span of temperatures whose delay lies within the resolution of that minimum. A minimum at -40 C is `none` (no inversion in range) and one at 125 C is `whole_range` (the delay falls over the whole range). An interior minimum is `interior` only where the -40 C delay lies more than the resolution above it, and `none` otherwise. The worse end is the greater of the -40 C and 125 C delays, or `tie` where they differ by less than the resolution. Rows above 125 C, which a study with `allow_extrapolation` may request up to 150 C, are labelled an extrapolation of the models and left out of the analysis.
 
 | file | one row per | columns |
 |---|---|---|
