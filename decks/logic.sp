@@ -1,0 +1,18 @@
+* rovit logic {{cell}} at {{process}} {{vdd}} V
+* models {{digest}} ngspice {{ngspice_version}}
+.lib cornerMOSlv.lib mos_{{process}}
+.include sg13g2_stdcell.spice
+.param vdd={{vdd}}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* ONE CELL PER INPUT STATE, OUTPUTS UNLOADED
+{{instances}}
+
+* ONE OPERATING POINT PER TEMPERATURE
+.control
+set num_threads=1
+{{temperature_runs}}
+.endc
+.end
