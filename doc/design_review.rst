@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -309,3 +309,38 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - high
      - The second edge of every arc, pin capacitance and waveform deck starts a quarter step past a whole step from the end of the first. Every arc deck changed with it, so the CI grids were refined again and the figures of the README come from the run after this change.
      - ``test_arc_deck.cpp`` (``PlanEdges.SecondEdgeStartsAQuarterStepPastAWholeStepFromTheFirstEnd``), ``test_waveform_deck.cpp``; the default study run of ``reports/default_study.md``
+   * - J1
+     - Two ``rovit characterize`` runs on one build folder at the same time shared ``build/runs/worker-N``, read each other's decks and outputs, and failed. With a 0.3 s delay before each ngspice start, one cache entry of an ff deck held the entry of a tt deck byte for byte.
+     - high
+     - Every subcommand takes an exclusive lock on ``build/.lock`` before it runs anything and holds it to the end. A second run on the same folder stops at once, naming the holder's process and command. The lock is closed on exec, so no tool that ``rovit`` starts holds it.
+     - ``StopAndLock.INT`` and ``StopAndLock.TERM`` (two ``rovit`` processes on one folder), ``test_process.cpp`` (``BuildLock.*``)
+   * - J2
+     - A cache entry of another deck, copied over an entry with the same measure names, was used without a word, and four table rows of the written library changed.
+     - medium
+     - Each entry records its key and the deck's title line. An entry whose record does not match its file name or deck, or that is cut short or garbled, is rejected with a line that names it, and the deck is run again and replaces it. An entry that lacks an expected measure is rerun the same way.
+     - ``test_cache.cpp`` (``Cache.EntryOfAnotherDeckCopiedOverIsRejected``, ``Cache.EntryOfAnotherTitleIsRejected``, ``Cache.EntryWithoutKeyOrTitleLineIsRejected``), ``test_pool.cpp`` (``Pool.EntryOfAnotherDeckIsRerunAndReplaced``, ``Pool.DamagedEntryIsRerunRatherThanStopping``, ``Pool.EntryLackingAMeasureIsRerun``)
+   * - J3
+     - With ``ngspice`` or ``sta`` not on PATH the messages read "ngspice -v exited with status 32512" and "OpenSTA failed (status 32512)", with the cause only in a log.
+     - low
+     - ngspice, OpenSTA and Yosys start through one runner that looks the program up on PATH first ("ngspice was not found on PATH") and decodes the wait status (exit status, 127 and 126, or the signal by name).
+     - ``test_process.cpp`` (``Process.MissingNgspiceStaAndYosysAreNamed``, ``Process.WaitStatusIsDecoded``, ``Process.ToolThatFailsIsDecoded``, ``Process.SignalIsNamed``)
+   * - J4
+     - A cell function with a syntax error (``"!(A"``) failed with "missing ')' at column 4", naming neither the study file nor the cell.
+     - low
+     - Every ``[[cell]]`` function is parsed when the study is read, and the message names the file, the table and the cell.
+     - ``test_study.cpp`` (``Study.FunctionThatDoesNotParseNamesFileTableAndCell``)
+   * - J5
+     - A function of the wrong sense (``"A"`` for ``sg13g2_inv_1``) ran 52 ngspice decks and printed 968 lines of failed measures before exit 1, and the function was never named.
+     - low
+     - A DC check, ``decks/logic.sp``, runs before any transient in every command that simulates cells: each cell in every input state at each process, supply and temperature to be used, with a 1 at or above 90% of the supply and a 0 at or below 10%. A mismatch stops the command with the study file, the cell, the point, the state and the voltage. On the CI study it is 22 decks through the pool and its cache.
+     - ``test_logic.cpp`` (``LogicRun.InverterAtTypical``, ``LogicRun.Nand2AtTypical``, ``LogicRun.WholeStudyWithAWrongSense``, ``LogicJudge.*``)
+   * - J6
+     - SIGINT sent to the ``rovit`` process alone made it exit 130 while its ngspice children ran on for 1 to 2 s, writing into the run folders.
+     - low
+     - The stop signals are blocked in every thread and taken by one watcher thread. Every tool runs in a process group of its own, which the watcher kills. It then waits until the threads that started them have reaped them, and exits with 128 plus the signal number. A killed run caches nothing, and every result file is written to a temporary name and renamed.
+     - ``StopAndLock.INT`` and ``StopAndLock.TERM`` (exit 130 and 143, both stand-in ngspice runs gone, no cache entry)
+   * - J7
+     - ``vdd = 12`` failed late inside ngspice, and ``temp = 200`` ran to exit 0 with no word that 200 C lies outside the models' range.
+     - low
+     - Supplies must lie from 0.90 to 1.65 V and temperatures from -40 to 125 C, when the study is read. A study that sets ``allow_extrapolation = true`` may go to 150 C, and such points are labelled an extrapolation of the models in the sweep's CSV and in the written library's ``comment``.
+     - ``test_study.cpp`` (``StudyRange.*``), ``test_writer.cpp`` (``Writer.CornerAbove125CIsLabelled``, ``Writer.OpenStaReadsALabelledLibrary``)

@@ -15,6 +15,7 @@
 #include "check/chain_timing.hpp"
 #include "check/arcs_in_place.hpp"
 #include "check/inversion_check.hpp"
+#include "check/logic.hpp"
 #include "check/mapping.hpp"
 #include "check/max_capacitance.hpp"
 #include "check/pin_in_place.hpp"
@@ -48,10 +49,17 @@ void addCommon(CLI::App* command, Common& common) {
   command->add_option("--build", common.build, "build folder");
 }
 
-Kit openKit(const Study& study) {
+PoolOptions poolOptions(const Common& common, const Kit& kit, const std::string& stage);
+fs::path sourceRoot();
+
+// The DC check of every cell's function runs before any transient, because a function of the
+// wrong sense otherwise shows only as failed measures of every arc deck.
+Kit openKit(const Study& study, const Common& common) {
   const char* root = std::getenv("PDK_ROOT");
   if (!root || !*root) throw Error("PDK_ROOT is not set");
-  return Kit::open(root, study.kit);
+  auto kit = Kit::open(root, study.kit);
+  requireCellLogic(study, kit, poolOptions(common, kit, "logic"), sourceRoot() / "decks");
+  return kit;
 }
 
 PoolOptions poolOptions(const Common& common, const Kit& kit, const std::string& stage) {
@@ -131,7 +139,7 @@ RefinedGrids committedGrids(const Study& study, Characterizer& characterizer) {
 int refineCommand(const Common& common) {
   auto study = loadStudy(common.study);
   if (study.committedGrids.empty()) throw Error(common.study + ": [grid] names no committed file to refine into");
-  auto kit = openKit(study);
+  auto kit = openKit(study, common);
   Characterizer characterizer(study, kit, poolOptions(common, kit, "refine"), sourceRoot() / "decks");
   CommittedGrids record;
   record.study = common.study;
@@ -188,7 +196,7 @@ void recordWaveforms(const CornerWaveforms& waves, const Corner& corner, const L
 
 int waveformsCommand(const Common& common) {
   auto study = loadStudy(common.study);
-  auto kit = openKit(study);
+  auto kit = openKit(study, common);
   fs::path build = common.build;
   Characterizer characterizer(study, kit, poolOptions(common, kit, "waveforms"), sourceRoot() / "decks");
   for (const auto& corner : study.corners) {
@@ -205,7 +213,7 @@ int waveformsCommand(const Common& common) {
 // CHARACTERIZE
 int characterizeCommand(const Common& common) {
   auto study = loadStudy(common.study);
-  auto kit = openKit(study);
+  auto kit = openKit(study, common);
   fs::path build = common.build;
   Characterizer characterizer(study, kit, poolOptions(common, kit, "characterize"), sourceRoot() / "decks");
 
@@ -252,7 +260,7 @@ int characterizeCommand(const Common& common) {
 // SWEEP
 int sweepCommand(const Common& common, const SweepFilter& filter) {
   auto study = loadStudy(common.study);
-  auto kit = openKit(study);
+  auto kit = openKit(study, common);
   fs::path folder = fs::path(common.build) / "study";
   auto outcome = runSweep(study, kit, poolOptions(common, kit, "sweep"), sourceRoot() / "decks", filter);
   writeFileAtomic(folder / "sweep.csv", formatSweepCsv(outcome.rows));
@@ -406,7 +414,7 @@ int main(int argc, char** argv) {
     if (waveformsApp->parsed()) return waveformsCommand(waveforms);
     if (unseenApp->parsed()) {
       auto study = loadStudy(unseen.study);
-      auto kit = openKit(study);
+      auto kit = openKit(study, unseen);
       return runUnseenCheck(study, kit, poolOptions(unseen, kit, "unseen"), sourceRoot(), unseen.build, seed);
     }
     if (mappingApp->parsed()) {
@@ -415,40 +423,40 @@ int main(int argc, char** argv) {
     }
     if (pinPlaceApp->parsed()) {
       auto study = loadStudy(pinPlace.study);
-      auto kit = openKit(study);
+      auto kit = openKit(study, pinPlace);
       return runPinPlaceCheck(study, kit, poolOptions(pinPlace, kit, "pin in place"), sourceRoot(), pinPlace.build);
     }
     if (arcsPlaceApp->parsed()) {
       auto study = loadStudy(arcsPlace.study);
-      auto kit = openKit(study);
+      auto kit = openKit(study, arcsPlace);
       return runArcPlaceCheck(study, kit, poolOptions(arcsPlace, kit, "arcs in place"), sourceRoot(), arcsPlace.build);
     }
     if (maxCapApp->parsed()) {
       auto study = loadStudy(maxCap.study);
-      auto kit = openKit(study);
+      auto kit = openKit(study, maxCap);
       return runMaxCapCheck(study, kit, poolOptions(maxCap, kit, "max_capacitance"), sourceRoot(), maxCap.build);
     }
     if (arcPlaceApp->parsed()) {
       auto study = loadStudy(arcPlace.study);
-      auto kit = openKit(study);
+      auto kit = openKit(study, arcPlace);
       return runArcPlaceMeasurement(study, kit, poolOptions(arcPlace, kit, "arc in place"), sourceRoot(),
                                     arcPlace.build, arcPlaceCorner, arcPlaceCell, driverLoad, outputLoad);
     }
     if (chainApp->parsed()) {
       auto study = loadStudy(chain.study);
-      auto kit = openKit(study);
+      auto kit = openKit(study, chain);
       return runChainTimingCheck(study, kit, poolOptions(chain, kit, "chain check"), sourceRoot(), chain.build);
     }
     if (sweepApp->parsed()) return sweepCommand(sweep, sweepFilter);
     if (inversionCheckApp->parsed()) {
       auto study = loadStudy(inversionCheck.study);
-      auto kit = openKit(study);
+      auto kit = openKit(study, inversionCheck);
       return runInversionCheck(study, kit, poolOptions(inversionCheck, kit, "inversion check"), sourceRoot() / "decks",
                                inversionCheck.build);
     }
     if (sweepCheckApp->parsed()) {
       auto study = loadStudy(sweepCheck.study);
-      auto kit = openKit(study);
+      auto kit = openKit(study, sweepCheck);
       return runSweepCheck(study, kit, poolOptions(sweepCheck, kit, "sweep check"), sourceRoot(), sweepCheck.build);
     }
   } catch (const Error& error) {

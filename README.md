@@ -44,6 +44,16 @@ Every library package that the specification names was served by Debian: CLI11, 
 
 Every subcommand reads the study file before it runs anything, and a cell function that does not parse is refused there with the file, the table and the cell named. Every supply of the study (`[[corner]]` `vdd`, `[sweep] supplies` and `inversion_supplies`) must lie from 0.90 to 1.65 V. The kit characterises its own cells with these models up to 1.65 V, 10% above the 1.5 V drain-source maximum of the model card, and 0.90 V is the lowest supply at which the sweep's own checks have run on them. Corner points and sweep temperatures must lie from -40 to 125 C, the range of the models. A study that sets `allow_extrapolation = true` may go up to 150 C, and the library of a corner point above 125 C says in its `comment` that its temperature is an extrapolation of the models.
 
+## Job pool and cache
+
+Every ngspice run goes through one job pool. `rovit` runs `ngspice -b deck.sp` in a run folder per worker, `build/runs/worker-N/`, which holds a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2`, `PDK_ROOT` and `OMP_NUM_THREADS=1` set. One `rovit` process owns a build folder at a time. It holds a lock on `build/.lock`, which records its process id and command, and a second run on the same folder stops before it starts anything, with the holder named. Two runs in parallel need two `--build` folders.
+
+A finished job writes its measurements to `build/cache/<first two hex digits>/<key>.meas`, where the key is the SHA-256 of the full deck text. The entry begins with its key and the deck's title line, and ends with a count of its values. An entry that records another key or title, or is cut short or garbled, is rejected with a line that names it, and the deck runs again and replaces it. A failed job writes nothing to the cache, and its deck and log are kept in `build/failed/`.
+
+Before any transient, every command that simulates cells runs a DC check of each cell's function, `decks/logic.sp`. One deck per cell, process and supply places the cell once per input state and runs an operating point at each temperature to be used: the study's corner points for characterised cells, and -40 and 125 C at each sweep process and supply for swept cells. An output must settle at or above 90% of the supply where the function gives 1, and at or below 10% where it gives 0, else the command stops with the study file, the cell, the point, the input state and the voltage named. The CI study's 22 decks take about 2 s on eight cores, and later commands read them from the cache.
+
+ngspice, OpenSTA and Yosys are each looked up on PATH before they start, so a missing tool is named as such. A non-zero exit is reported with its status, and a run ended by a signal with the signal's name. Each tool runs in a process group of its own. SIGINT, SIGTERM or SIGHUP sent to `rovit` ends every tool it started, waits for them, and exits with 128 plus the signal number, so a stopped run leaves no cache entry and no half-written file under its final name.
+
 ## Sweep
 
 A curve is the chain delay of one launch edge of one cell at one process corner and supply, over the sweep temperatures (-40 to 120 C in 10 C steps, and 125 C). `decks/chain.sp` holds eight copies of the cell in series through its chain pin. Each net carries the next stage, three dummy copies of the cell on the same pin and the wire capacitance of the kit's `0_1k` wire-load model at fanout four (0.0001 pF per unit times 30.53 units, 3.05 fF). Stage 8 has a fourth dummy in place of a ninth stage. Stages 1 and 2 shape the edge from an ideal ramp, and the delay is taken from the output of stage 2 to the output of stage 7 at the header's output thresholds. Each deck launches a rising and then a falling edge, so every temperature gives two curves' points.
