@@ -14,11 +14,25 @@ Vin {{pin_node}} 0 pwl({{ramp}})
 Xdut {{connections}} {{cell}}
 Cload {{output_node}} 0 {{load}}
 
+* CHARGE DRAWN THROUGH VIN, 1 V PER FC
+* The charge is integrated by the solver itself, because meas integ on i(vin) takes a trapezoid
+* across each breakpoint of the PWL edge, where the current steps, and reads a linear capacitor
+* about 1% low at an 18.6 ps edge.
+Fcharge 0 charge Vin 1
+Ccharge charge 0 1e-15
+Rcharge charge 0 1e15
+
 .control
 set num_threads=1
 tran {{step}} {{stop}} 0 {{step}}
-meas tran charge_rise integ i(vin) from={{rise_from}} to={{rise_to}}
-meas tran charge_fall integ i(vin) from={{fall_from}} to={{fall_to}}
+meas tran q_rise_start find v(charge) at={{rise_from}}
+meas tran q_rise_end find v(charge) at={{rise_to}}
+meas tran q_fall_start find v(charge) at={{fall_from}}
+meas tran q_fall_end find v(charge) at={{fall_to}}
+let charge_rise = (q_rise_end - q_rise_start) * 1e-15
+let charge_fall = (q_fall_end - q_fall_start) * 1e-15
+print charge_rise
+print charge_fall
 meas tran settle_rise find v({{output_node}}) at={{rise_settled}}
 meas tran settle_fall find v({{output_node}}) at={{fall_settled}}
 .endc

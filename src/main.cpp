@@ -6,7 +6,6 @@
 #include <map>
 #include <memory>
 #include <set>
-#include <thread>
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
@@ -64,7 +63,7 @@ Kit openKit(const Study& study, const Common& common) {
 
 PoolOptions poolOptions(const Common& common, const Kit& kit, const std::string& stage) {
   PoolOptions options;
-  options.workers = common.workers > 0 ? common.workers : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+  options.workers = common.workers > 0 ? common.workers : usableCores();
   fs::path build = common.build;
   options.runRoot = build / "runs";
   options.cacheRoot = build / "cache";

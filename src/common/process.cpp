@@ -1,5 +1,6 @@
 #include "common/process.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <condition_variable>
 #include <csignal>
@@ -9,6 +10,7 @@
 #include <fcntl.h>
 #include <mutex>
 #include <pthread.h>
+#include <sched.h>
 #include <set>
 #include <spawn.h>
 #include <sys/wait.h>
@@ -213,6 +215,13 @@ ProgramResult runProgram(const ProgramRun& run) {
   if (waited < 0) throw Error(fmt::format("lost {} process {}", tool, pid));
   result.status = status;
   return result;
+}
+
+int usableCores() {
+  cpu_set_t set;
+  CPU_ZERO(&set);
+  if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
+  return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
 }
 
 // STOP SIGNALS

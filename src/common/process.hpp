@@ -35,6 +35,10 @@ std::string describeWaitStatus(int status);
 // Path of the program that PATH gives, empty when there is none
 std::filesystem::path findOnPath(const std::string& program);
 
+// Cores this process may run on (its affinity mask), so that taskset or a container's limit
+// sets the default worker count
+int usableCores();
+
 // SIGINT, SIGTERM and SIGHUP end the running programs, and the process then exits with 128 plus
 // the signal number. Call first in main, before any thread starts.
 void installStopSignals();

@@ -287,6 +287,19 @@ bool settleLimited(const std::vector<std::string>& problems) {
 }
 
 // PIN CAPACITANCE
+double timeAtShare(const std::vector<double>& shares, const std::vector<double>& times, double share) {
+  if (shares.size() != times.size() || shares.size() < 2) throw Error("an edge needs one time per share, two at least");
+  for (std::size_t k = 1; k < shares.size(); ++k)
+    if (!(shares[k] > shares[k - 1]) || times[k] < times[k - 1])
+      throw Error("edge shares must rise strictly and their times must not fall");
+  if (!(share >= shares.front() && share <= shares.back()))
+    throw Error(fmt::format("share {} lies outside the edge, {} to {}", share, shares.front(), shares.back()));
+  std::size_t k = 1;
+  while (shares[k] < share) ++k;
+  double fraction = (share - shares[k - 1]) / (shares[k] - shares[k - 1]);
+  return times[k - 1] + fraction * (times[k] - times[k - 1]);
+}
+
 ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& request) {
   if (!request.cell) throw Error("pin capacitance deck without a cell");
   const auto& cell = *request.cell;
@@ -295,12 +308,15 @@ ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& req
   double vdd = context.corner.vdd;
   double capacitance = request.load * context.header.capacitanceScaleFarads();
 
-  // Each window holds its input edge and no more, because the Miller charge that flows while
-  // the output still moves does not load the driver during the driver's own transition.
+  // Each window ends where the pin's own edge reaches the share, because the Miller charge that
+  // flows later, while the output already moves, does not load the driver before its 50% point.
+  if (!(request.share > 0) || request.share > 1)
+    throw Error(fmt::format("pin capacitance share {} must lie above 0 and at most 1", request.share));
+  const auto& fallShares = request.edges.fallShares.empty() ? request.edges.shares : request.edges.fallShares;
   double riseFrom = plan.firstStart;
-  double riseTo = plan.firstStart + request.edges.rise.back();
+  double riseTo = plan.firstStart + timeAtShare(request.edges.shares, request.edges.rise, request.share);
   double fallFrom = plan.secondStart;
-  double fallTo = plan.secondStart + request.edges.fall.back();
+  double fallTo = plan.secondStart + timeAtShare(fallShares, request.edges.fall, request.share);
   std::string ramp = inputPwl(request.edges, plan.firstStart, plan.secondStart, vdd);
 
   std::map<std::string, std::string> fields{
@@ -352,8 +368,9 @@ PinCapacitance readPinCap(const DeckContext& context, const PinCapDeckRequest& r
   // the source delivers charge out of its positive node on the rising edge, so i(vin) integrates negative
   double toLibrary = 1.0 / context.header.capacitanceScaleFarads();
   PinCapacitance result;
-  result.rise = -get("charge_rise") / vdd * toLibrary;
-  result.fall = get("charge_fall") / vdd * toLibrary;
+  double swing = request.share * vdd;
+  result.rise = -get("charge_rise") / swing * toLibrary;
+  result.fall = get("charge_fall") / swing * toLibrary;
   if (!(result.rise > 0) || !(result.fall > 0))
     throw Error(fmt::format("pin capacitance of {} {} has the wrong sign: rise {:.4g}, fall {:.4g}",
                             request.cell->name, request.pin, result.rise, result.fall));

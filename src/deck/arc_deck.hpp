@@ -99,9 +99,14 @@ struct PinCapDeckRequest {
   SideState state;
   double slew = 0;       // library units
   double load = 0;       // library units
+  double share = 1;      // of the swing, where the charge window ends
   InputEdges edges;
   int attempt = 0;
 };
+
+// Time within an edge at which it has travelled a share of the swing, linear between points as
+// the PWL source is. Throws Error for a share outside the edge or a garbled edge.
+double timeAtShare(const std::vector<double>& shares, const std::vector<double>& times, double share);
 
 ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& request);
 

@@ -331,6 +331,7 @@ std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitance
       entry.pin = pin.pin;
       entry.state = state;
       entry.slew = study_.pinCapSlew;
+      entry.share = study_.pinCapShare;
       entry.load = loads.at(pin.pin);
       entry.edges = edges;
       entries.push_back(entry);

@@ -342,7 +342,7 @@ Study parseStudy(const std::string& text, const std::string& source) {
   std::string gridWhere = source + " [grid]";
   rejectUnknown(grid,
                 {"extra_loads", "refine_pct", "refine_ps", "refine_passes", "stop_time_doublings", "committed",
-                 "pin_cap_slew", "waveform_density_pct"},
+                 "pin_cap_slew", "pin_cap_share", "waveform_density_pct"},
                 gridWhere);
   for (const auto& node : needArray(grid, "extra_loads", gridWhere)) {
     auto value = node.value<double>();
@@ -357,6 +357,9 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.committedGrids = optionalString(grid, "committed", gridWhere);
   study.pinCapSlew = needNumber(grid, "pin_cap_slew", gridWhere);
   if (!(study.pinCapSlew > 0)) throw Error(gridWhere + ": pin_cap_slew must be positive");
+  study.pinCapShare = needNumber(grid, "pin_cap_share", gridWhere);
+  if (!(study.pinCapShare > 0) || study.pinCapShare > 1)
+    throw Error(fmt::format("{}: pin_cap_share {} must lie above 0 and at most 1", gridWhere, study.pinCapShare));
   study.waveformDensityPct = needNumber(grid, "waveform_density_pct", gridWhere);
   if (!(study.waveformDensityPct > 0)) throw Error(gridWhere + ": waveform_density_pct must be positive");
 

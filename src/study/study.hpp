@@ -107,6 +107,7 @@ struct Study {
   int refinePasses = 0;
   std::filesystem::path committedGrids;    // refined grids kept in the repository; empty: refine in every run
   double pinCapSlew = 0;                   // ns, the input edge of the pin capacitance measurement
+  double pinCapShare = 0;                  // share of the pin's own edge at which the charge window ends
   double waveformDensityPct = 0;           // largest delay change from the written waveform points
   double arcPct = 0;                       // unseen-point bound
   double arcPs = 0;

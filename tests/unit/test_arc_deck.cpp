@@ -349,7 +349,8 @@ TEST(PinCapDeck, FillsTheTemplate) {
   auto deck = rovit::buildPinCapDeck(context(), pinCapRequest());
   EXPECT_EQ(deck.expected, (std::vector<std::string>{"charge_rise", "charge_fall", "settle_rise", "settle_fall"}));
   EXPECT_NE(deck.text.find("Cload y 0 5e-15"), std::string::npos) << deck.text;
-  EXPECT_NE(deck.text.find("meas tran charge_rise integ i(vin) from="), std::string::npos);
+  EXPECT_NE(deck.text.find("meas tran q_rise_start find v(charge) at="), std::string::npos);
+  EXPECT_NE(deck.text.find("let charge_rise = (q_rise_end - q_rise_start) * 1e-15"), std::string::npos);
   EXPECT_EQ(deck.text.find("{{"), std::string::npos);
 
   auto extra = context();
@@ -366,22 +367,69 @@ TEST(PinCapDeck, ChargeWindowsHoldTheInputEdgeAndNoMore) {
   for (double& time : request.edges.fall) time *= 4.0 / 3;
   auto deck = rovit::buildPinCapDeck(context(), request);
   auto plan = rovit::planEdges(context(), nand2(), 0.1, request.edges.duration(), 0.005, 0, request.edges.rise.back());
-  auto window = [&](const std::string& name) {
-    auto at = deck.text.find("meas tran " + name + " integ i(vin) from=");
-    EXPECT_NE(at, std::string::npos) << name;
-    auto line = deck.text.substr(at, deck.text.find('\n', at) - at);
-    auto from = std::stod(line.substr(line.find("from=") + 5));
-    auto to = std::stod(line.substr(line.find("to=") + 3));
-    return std::make_pair(from, to);
+  auto window = [&](const std::string& edge) {
+    auto at = [&](const std::string& name) {
+      auto found = deck.text.find("meas tran " + name + " find v(charge) at=");
+      EXPECT_NE(found, std::string::npos) << name;
+      auto line = deck.text.substr(found, deck.text.find('\n', found) - found);
+      return std::stod(line.substr(line.find("at=") + 3));
+    };
+    return std::make_pair(at("q_" + edge + "_start"), at("q_" + edge + "_end"));
   };
-  auto rise = window("charge_rise");
-  auto fall = window("charge_fall");
+  auto rise = window("rise");
+  auto fall = window("fall");
   EXPECT_NEAR(rise.first, plan.firstStart, 1e-20);
   EXPECT_NEAR(rise.second - rise.first, fullRamp(0.1), 1e-20);
   EXPECT_NEAR(fall.first, plan.secondStart, 1e-20);
   EXPECT_NEAR(fall.second - fall.first, fullRamp(0.1) * 4 / 3, 1e-20);
   // the settle measures wait for the next edge, after the window
   EXPECT_NE(deck.text.find("settle_rise find v(y) at=" + fmt::format("{:.12g}", plan.secondStart)), std::string::npos);
+}
+
+TEST(PinCapDeck, WindowEndsWhereEachEdgeReachesTheShare) {
+  // the falling edge is a third longer, so its window end moves with it
+  auto request = pinCapRequest();
+  request.share = 0.5;
+  for (double& time : request.edges.fall) time *= 4.0 / 3;
+  auto deck = rovit::buildPinCapDeck(context(), request);
+  auto plan = rovit::planEdges(context(), nand2(), 0.1, request.edges.duration(), 0.005, 0, request.edges.rise.back());
+  auto end = [&](const std::string& name) {
+    auto at = deck.text.find("meas tran " + name + " find v(charge) at=");
+    auto line = deck.text.substr(at, deck.text.find('\n', at) - at);
+    return std::stod(line.substr(line.find("at=") + 3));
+  };
+  EXPECT_NEAR(end("q_rise_end"), plan.firstStart + fullRamp(0.1) / 2, 1e-20);
+  EXPECT_NEAR(end("q_fall_end"), plan.secondStart + fullRamp(0.1) * 2 / 3, 1e-20);
+
+  for (double share : {0.0, -0.1, 1.0001}) {
+    request.share = share;
+    EXPECT_THROW(rovit::buildPinCapDeck(context(), request), rovit::Error) << share;
+  }
+}
+
+TEST(TimeAtShare, OnAndBetweenPointsAndAroundTheMiddle) {
+  // unequal steps, so an interpolation on the wrong interval shows
+  const std::vector<double> shares = {0, 0.2, 0.5, 0.8, 1};
+  const std::vector<double> times = {0, 4e-12, 10e-12, 19e-12, 31e-12};
+  EXPECT_DOUBLE_EQ(rovit::timeAtShare(shares, times, 0.5), 10e-12);
+  EXPECT_DOUBLE_EQ(rovit::timeAtShare(shares, times, 1), 31e-12);
+  EXPECT_DOUBLE_EQ(rovit::timeAtShare(shares, times, 0), 0);
+  EXPECT_NEAR(rovit::timeAtShare(shares, times, 0.35), 7e-12, 1e-24);
+  EXPECT_NEAR(rovit::timeAtShare(shares, times, 0.9), 25e-12, 1e-24);
+  // just inside and just past the middle: 2e-12 s per 0.1 below it, 3e-12 s per 0.1 above
+  EXPECT_NEAR(rovit::timeAtShare(shares, times, 0.5 - 1e-6), 10e-12 - 2e-17, 1e-24);
+  EXPECT_NEAR(rovit::timeAtShare(shares, times, 0.5 + 1e-6), 10e-12 + 3e-17, 1e-24);
+}
+
+TEST(TimeAtShare, OutsideOrGarbledFails) {
+  const std::vector<double> shares = {0, 0.5, 1};
+  const std::vector<double> times = {0, 10e-12, 30e-12};
+  EXPECT_THROW(rovit::timeAtShare(shares, times, 1.0001), rovit::Error);
+  EXPECT_THROW(rovit::timeAtShare(shares, times, -0.0001), rovit::Error);
+  EXPECT_THROW(rovit::timeAtShare(shares, {0, 10e-12}, 0.5), rovit::Error);
+  EXPECT_THROW(rovit::timeAtShare({0, 0.5, 0.5}, times, 0.5), rovit::Error);
+  EXPECT_THROW(rovit::timeAtShare(shares, {0, 30e-12, 10e-12}, 0.5), rovit::Error);
+  EXPECT_THROW(rovit::timeAtShare({0}, {0}, 0), rovit::Error);
 }
 
 // INPUT EDGES
@@ -453,6 +501,17 @@ TEST(PinCap, ChargeOverSwing) {
   auto capacitance = rovit::readPinCap(context(), pinCapRequest(), values);
   EXPECT_DOUBLE_EQ(capacitance.rise, 0.003);
   EXPECT_DOUBLE_EQ(capacitance.fall, 0.004);
+}
+
+TEST(PinCap, ChargeOverTheShareOfTheSwing) {
+  // 1.8 fC over half of 1.2 V is 3 fF; with the whole swing it would read 1.5 fF
+  auto request = pinCapRequest();
+  request.share = 0.5;
+  std::map<std::string, double> values{
+      {"charge_rise", -1.8e-15}, {"charge_fall", 2.88e-15}, {"settle_rise", 0}, {"settle_fall", 1.2}};
+  auto capacitance = rovit::readPinCap(context(), request, values);
+  EXPECT_DOUBLE_EQ(capacitance.rise, 0.003);
+  EXPECT_DOUBLE_EQ(capacitance.fall, 0.0048);
 }
 
 TEST(PinCap, WrongSignThrows) {

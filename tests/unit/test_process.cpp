@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <csignal>
+#include <sched.h>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -148,4 +149,20 @@ TEST(BuildLock, FolderThatCannotBeMadeFails) {
   auto folder = freshFolder("lock_blocked");
   std::ofstream(folder / "plain") << "a file\n";
   EXPECT_THROW(rovit::BuildLock(folder / "plain" / "build", "rovit"), rovit::Error);
+}
+
+// WORKER COUNT
+TEST(Process, UsableCoresFollowTheAffinityMask) {
+  cpu_set_t saved;
+  ASSERT_EQ(sched_getaffinity(0, sizeof saved, &saved), 0);
+  EXPECT_EQ(rovit::usableCores(), CPU_COUNT(&saved));
+
+  int first = 0;
+  while (!CPU_ISSET(first, &saved)) ++first;
+  cpu_set_t one;
+  CPU_ZERO(&one);
+  CPU_SET(first, &one);
+  ASSERT_EQ(sched_setaffinity(0, sizeof one, &one), 0);
+  EXPECT_EQ(rovit::usableCores(), 1);
+  ASSERT_EQ(sched_setaffinity(0, sizeof saved, &saved), 0);
 }

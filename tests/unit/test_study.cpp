@@ -113,6 +113,7 @@ TEST(Study, EachMissingRequiredKeyFails) {
       {"refine_passes = 4", "refine_passes"},
       {"stop_time_doublings = 3", "stop_time_doublings"},
       {"pin_cap_slew = 0.0576", "pin_cap_slew"},
+      {"pin_cap_share = 0.5", "pin_cap_share"},
       {"waveform_density_pct = 0.1", "waveform_density_pct"},
       {"arc_pct = 5", "arc_pct"},
       {"arc_ps = 2", "arc_ps"},
@@ -604,4 +605,18 @@ TEST(StudyRange, ExtrapolatedAbove125C) {
   EXPECT_FALSE(rovit::extrapolated({"tt_1p20V_125C", "tt", 1.2, 125}));
   EXPECT_TRUE(rovit::extrapolated({"tt_1p20V_125C", "tt", 1.2, 125.001}));
   EXPECT_FALSE(rovit::extrapolated({"tt_1p20V_m40C", "tt", 1.2, -40}));
+}
+
+// PIN CAPACITANCE WINDOW
+TEST(Study, PinCapShareLiesAboveZeroAndAtMostOne) {
+  for (const char* value : {"1", "1.0", "0.5", "0.0001"}) {
+    auto study = rovit::parseStudy(editLine(goodText(), "pin_cap_share = 0.5", std::string("pin_cap_share = ") + value),
+                                   "good.toml");
+    EXPECT_DOUBLE_EQ(study.pinCapShare, std::stod(value)) << value;
+  }
+  for (const char* value : {"0", "-0.5", "1.0001", "\"half\""}) {
+    auto message = errorOf(editLine(goodText(), "pin_cap_share = 0.5", std::string("pin_cap_share = ") + value));
+    EXPECT_NE(message.find("good.toml [grid]"), std::string::npos) << value << ": " << message;
+    EXPECT_NE(message.find("pin_cap_share"), std::string::npos) << value << ": " << message;
+  }
 }

@@ -10,6 +10,7 @@ refine_ps = 1.0
 refine_passes = 4
 stop_time_doublings = 3
 pin_cap_slew = 0.0576
+pin_cap_share = 0.5
 waveform_density_pct = 0.1
 
 [checks]
