@@ -19,7 +19,7 @@ Xdriver pin shape2 vdd 0 sg13g2_inv_1
 * capacitance of that pin alone.
 {{driver_load}}
 
-* DRIVER DELAY, FALLING PIN EDGE FIRST
+* DRIVER DELAY AND PIN SLEW, FALLING PIN EDGE FIRST
 .control
 set num_threads=1
 tran {{step}} {{stop}} 0 {{step}}

@@ -292,8 +292,8 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - W11
      - Charge within the whole input edge still counts the Miller charge that flows during the edge's tail (80% to 99.9% of the swing lasts about four slews), while the receiving cell's output moves. The driver's 50% delay does not see it. With the edge at 18.6 ps, 22 of 48 pin edges miss 3%, all falling pin edges at tt and ff and every ff pin edge of ``sg13g2_inv_1`` (worst +8.14%, ``sg13g2_inv_1`` A rising at ``ff_1p32V_m40C``). A slower edge keeps more of it: at 57.6 ps 42 of 48 miss (worst +13.3%). No slew in the index meets the bound at ``ff_1p32V_m40C``.
      - high
-     - The edge stays at 18.6 ps, the value nearest to what an ``sg13g2_inv_1`` makes at one pin. The 22 misses, and the 142 of the default study's other corner points (worst +11.82% at ``ff_1p65V_m40C``), stand on ``signoff/pending`` by name with their errors, and the check fails on any other miss and on a row of its study's corner points that no longer misses. A receiver model that depends on the input slew is the fix, and no Liberty group for it is written yet.
-     - ``rovit check-pin-in-place``, ``test_pin_in_place.cpp`` (``PinInPlace.OnlyUnlistedMissesAndStaleRowsFail``)
+     - The edge stays at 18.6 ps, the value nearest to what an ``sg13g2_inv_1`` makes at one pin. The 22 misses, and the 142 of the default study's other corner points (worst +11.82% at ``ff_1p65V_m40C``), are open. The check also holds the pin slew (5% or 2 ps), fails on every miss of delay or slew and reads no list of known misses, so it fails on these libraries. A receiver model that depends on the input slew is the fix, and no Liberty group for it is written yet.
+     - ``rovit check-pin-in-place``, ``test_pin_in_place.cpp`` (``PinInPlace.EachQuantityFailsThePinEdge``)
    * - W12
      - 31 written shares per edge moved an ``sg13g2_inv_1`` delay by 0.43% against the measured shares (``tt_1p20V_25C``, 2.507 ns, 1 fF). 86 shares still moved it by 0.179% at ``ff_1p65V_m40C`` of the default study, and with more shares the comparison deck of both edges at every measured share passed the 1000 numbers that an ngspice ``alter`` vector reads correctly, so its input was wrong without a message. The remaining changes of -0.16% to +0.08% at ``ff_1p65V`` changed sign from corner to corner, the scatter of the simulator at the arc decks' step on a 18 to 22 ps delay.
      - medium

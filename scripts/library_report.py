@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -8,7 +9,8 @@ from pathlib import Path
 CHAIN_COLUMNS = ["library", "cell", "launch_edge", "error_pct"]
 ARC_COLUMNS = ["corner", "cell", "pin", "input_edge", "slew_kind", "delay_ngspice_ns", "delay_sta_ns",
                "transition_ngspice_ns", "transition_sta_ns"]
-PIN_COLUMNS = ["corner", "cell", "pin", "edge", "error_pct", "pass"]
+PIN_COLUMNS = ["corner", "cell", "pin", "edge", "delay_error_pct", "delay_bound_pct", "delay_pass", "slew_real_ps",
+               "slew_error_pct", "slew_error_ps", "slew_bound_pct", "slew_bound_ps", "slew_pass", "pass"]
 UNSEEN_LINE = re.compile(r"^(\S+) at (\S+) \| (\S+) \| \S+ \| \S+ \| (\S+) \| (\S+) \| (\S+)%$")
 
 
@@ -73,6 +75,35 @@ def share_of_bound(error_ps, reference_ps, pct, ps):
     return abs(error_ps) / max(pct / 100 * abs(reference_ps), ps)
 
 
+def verdict(row, column):
+    if row[column] not in ("yes", "no"):
+        fail(f"{row['where']}: {column} is '{row[column]}'")
+    return row[column] == "yes"
+
+
+def pin_shares(row, pct, ps):
+    where = row["where"]
+    slew_pct, slew_ps = number(row["slew_bound_pct"], where), number(row["slew_bound_ps"], where)
+    if not (math.isclose(slew_pct, pct, rel_tol=1e-5) and math.isclose(slew_ps, ps, rel_tol=1e-5)):
+        fail(f"{where}: slew bound {row['slew_bound_pct']}% or {row['slew_bound_ps']} ps, "
+             f"the study's arc bound is {pct:g}% or {ps:g} ps")
+    delay_bound = number(row["delay_bound_pct"], where)
+    slew_real = number(row["slew_real_ps"], where)
+    if delay_bound <= 0 or slew_real <= 0:
+        fail(f"{where}: delay bound or real slew is not positive")
+    if verdict(row, "pass") != (verdict(row, "delay_pass") and verdict(row, "slew_pass")):
+        fail(f"{where}: pass is '{row['pass']}' with delay_pass '{row['delay_pass']}' "
+             f"and slew_pass '{row['slew_pass']}'")
+    delay_error = number(row["delay_error_pct"], where)
+    number(row["slew_error_pct"], where)
+    slew_error_ps = number(row["slew_error_ps"], where)
+    return abs(delay_error) / delay_bound, share_of_bound(slew_error_ps, slew_real, pct, ps)
+
+
+def spread(errors):
+    return sum(errors) / len(errors), min(errors), max(errors)
+
+
 def worst(rows, key):
     best = rows[0]
     for row in rows[1:]:
@@ -108,14 +139,16 @@ def main():
             fail(f"{name} covers other libraries than chain_timing.csv: "
                  f"{', '.join(sorted(others.symmetric_difference(libraries)))}")
 
-    lines = ["| library | unseen points, nearest the bound | chain timing, worst | arcs in place, nearest the bound | "
-             "pin capacitance in place, worst | pin edges above the bound |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| library | unseen points, nearest the bound | chain timing, worst | chain timing, mean and range | "
+             "arcs in place, nearest the bound | pin capacitance in place, nearest the bound | "
+             "pin edges above the bound |",
+             "|---|---|---|---|---|---|---|"]
     for library in libraries:
         point = worst([row for row in unseen if row["corner"] == library],
                       lambda row: share_of_bound(row["ps"], row["direct_ps"], pct, ps))
-        chained = worst([row for row in chain if row["library"] == library],
-                        lambda row: number(row["error_pct"], row["where"]))
+        chain_rows = [row for row in chain if row["library"] == library]
+        chained = worst(chain_rows, lambda row: number(row["error_pct"], row["where"]))
+        mean, least, greatest = spread([number(row["error_pct"], row["where"]) for row in chain_rows])
         arc_errors = []
         for row in arcs:
             if row["corner"] != library:
@@ -127,21 +160,26 @@ def main():
                     fail(f"{row['where']}: {kind} is not positive")
                 arc_errors.append(((model - direct) / direct * 100, model - direct, direct, row, kind))
         arc = worst(arc_errors, lambda entry: share_of_bound(entry[1], entry[2], pct, ps))
-        pin_rows = [row for row in pins if row["corner"] == library]
-        for row in pin_rows:
-            if row["pass"] not in ("yes", "no"):
-                fail(f"{row['where']}: pass is '{row['pass']}'")
-        pin = worst(pin_rows, lambda row: number(row["error_pct"], row["where"]))
-        above = sum(1 for row in pin_rows if row["pass"] == "no")
+        pin_entries = []
+        for row in pins:
+            if row["corner"] != library:
+                continue
+            delay_share, slew_share = pin_shares(row, pct, ps)
+            quantity = "slew" if slew_share > delay_share else "delay"
+            pin_entries.append((max(delay_share, slew_share), quantity, row))
+        _, quantity, pin = worst(pin_entries, lambda entry: entry[0])
+        above = sum(1 for _, _, row in pin_entries if row["pass"] == "no")
         error, error_ps, _, arc_row, kind = arc
         lines.append(f"| `{library}` "
               f"| {point['error']:+.2f}% ({point['ps']:+.2f} ps), `{point['arc']}` {point['table']} "
               f"| {number(chained['error_pct'], chained['where']):+.2f}% ({short(chained['cell'])}, "
               f"{chained['launch_edge']} launch) "
+              f"| {mean:+.1f}%, {least:+.1f} to {greatest:+.1f}% "
               f"| {error:+.2f}% ({error_ps:+.2f} ps), {short(arc_row['cell'])} {arc_row['pin']}, input {arc_row['input_edge']}, "
               f"{arc_row['slew_kind']} slew, {kind} "
-              f"| {number(pin['error_pct'], pin['where']):+.2f}% ({short(pin['cell'])} {pin['pin']}, {pin['edge']}) "
-              f"| {above} of {len(pin_rows)} |")
+              f"| {number(pin[quantity + '_error_pct'], pin['where']):+.2f}% "
+              f"({short(pin['cell'])} {pin['pin']}, {pin['edge']}, {quantity}) "
+              f"| {above} of {len(pin_entries)} |")
     print("\n".join(lines))
 
 

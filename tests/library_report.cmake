@@ -2,14 +2,17 @@
 set(LIBRARY_REPORT ${CMAKE_SOURCE_DIR}/scripts/library_report.py)
 set(LIBRARY_CASES ${CMAKE_SOURCE_DIR}/tests/cases/library_report)
 
-# The reversed case holds the good rows in the opposite order within every file.
-foreach(case good reversed)
+# The reversed case holds the good rows in the opposite order within every file. In the
+# chain_signs case every chain error of one library is negative and those of the other straddle
+# zero.
+foreach(case good reversed chain_signs)
   add_test(NAME LibraryReport.Report_${case}
            COMMAND sh -c "python3 ${LIBRARY_REPORT} ${case} study.toml | diff - report_${case}.md"
            WORKING_DIRECTORY ${LIBRARY_CASES})
 endforeach()
 
-foreach(bad missing_file garbled_number other_library bad_pass)
+foreach(bad missing_file garbled_number other_library bad_pass bad_slew_pass inconsistent_pass garbled_slew
+            other_slew_bound old_pin_columns)
   add_test(NAME LibraryReport.Fails_${bad}
            COMMAND python3 ${LIBRARY_REPORT} ${bad} study.toml
            WORKING_DIRECTORY ${LIBRARY_CASES})

@@ -102,6 +102,20 @@ std::size_t worstChainComparison(const std::vector<ChainComparison>& comparisons
   return argmax(magnitudes);
 }
 
+ChainSpread chainSpread(const std::vector<ChainComparison>& comparisons) {
+  if (comparisons.empty()) throw Error("no launch edge to take the mean and range of");
+  std::vector<double> errors;
+  for (const auto& entry : comparisons) errors.push_back(entry.errorPct);
+  ChainSpread spread;
+  spread.leastPct = errors.at(argmin(errors));
+  spread.greatestPct = errors.at(argmax(errors));
+  double sum = 0;
+  for (double error : errors) sum += error;
+  spread.meanPct = sum / errors.size();
+  spread.edges = errors.size();
+  return spread;
+}
+
 // BENCH
 std::vector<std::string> chainBenchMeasures() {
   std::vector<std::string> names{"delay_rise_l1", "delay_fall_l2"};
@@ -376,8 +390,11 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
       if (entry.library == corner.name) mine.push_back(entry);
     if (mine.empty()) continue;
     const auto& worst = mine[worstChainComparison(mine)];
-    std::cerr << fmt::format("worst on {}: {:+.2f}% ({}, {})\n", corner.name, worst.errorPct, worst.cell,
-                             launchWords(worst.launch));
+    auto spread = chainSpread(mine);
+    std::cerr << fmt::format("worst on {}: {:+.2f}% ({}, {}); mean {:+.2f}%, range {:+.2f} to {:+.2f}% over {} launch "
+                             "edges\n",
+                             corner.name, worst.errorPct, worst.cell, launchWords(worst.launch), spread.meanPct,
+                             spread.leastPct, spread.greatestPct, spread.edges);
   }
   std::vector<double> benchErrors;
   for (const auto& entry : benchComparisons) benchErrors.push_back(std::fabs(entry.errorPct));

@@ -44,6 +44,17 @@ std::vector<ChainComparison> compareByLaunch(const StaChain& sta, const ChainDel
 // Greatest error magnitude; the first on a tie. Throws Error on an empty list.
 std::size_t worstChainComparison(const std::vector<ChainComparison>& comparisons);
 
+// Mean and range of the signed errors of a set of launch edges, in percent
+struct ChainSpread {
+  double meanPct = 0;
+  double leastPct = 0;
+  double greatestPct = 0;
+  std::size_t edges = 0;
+};
+
+// Throws Error on an empty list or an error that is not finite
+ChainSpread chainSpread(const std::vector<ChainComparison>& comparisons);
+
 // One delay or net transition of the chain check's own run against the hand-written bench
 struct BenchComparison {
   std::string quantity;     // delay_rise, slew_fall_n4 (the launch edge, then the net)

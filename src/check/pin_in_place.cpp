@@ -1,13 +1,13 @@
 #include "check/pin_in_place.hpp"
 
 #include <algorithm>
-#include <sstream>
 #include <cmath>
 #include <iostream>
 #include <set>
 
 #include <fmt/format.h>
 
+#include "analysis/extremes.hpp"
 #include "check/place_common.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -108,66 +108,63 @@ bool agreesWithLibrary(double fileValue, double libraryValue) {
 }
 
 // JUDGEMENT
-void judgePinPlace(PinPlaceResult& result, double pct) {
-  result.errorPct = missOf(result.lumped, result.real).relative * 100;
-  result.pass = withinBound(result.lumped, result.real, pct, 0);
+void judgePinPlace(PinPlaceResult& result, const PinPlaceBounds& bounds) {
+  for (double value : {result.delayRealPs, result.delayLumpedPs, result.slewRealPs, result.slewLumpedPs})
+    if (!(value > 0) || !std::isfinite(value))
+      throw Error(fmt::format("{} {} {} {}: a delay or slew of {} ps cannot be judged", result.corner, result.cell,
+                              result.pin, result.edge, value));
+  if (!(bounds.delayPct > 0) || !(bounds.slewPct > 0) || !(bounds.slewPs >= 0))
+    throw Error(fmt::format("pin bounds of {}% and {}% or {} ps are not usable", bounds.delayPct, bounds.slewPct,
+                            bounds.slewPs));
+
+  result.delayErrorPct = missOf(result.delayLumpedPs, result.delayRealPs).relative * 100;
+  result.slewErrorPct = missOf(result.slewLumpedPs, result.slewRealPs).relative * 100;
+  result.delayPass = withinBound(result.delayLumpedPs, result.delayRealPs, bounds.delayPct, 0);
+  result.slewPass = withinBound(result.slewLumpedPs, result.slewRealPs, bounds.slewPct, bounds.slewPs);
+  result.pass = result.delayPass && result.slewPass;
+
+  result.delayShare = std::fabs(result.delayLumpedPs - result.delayRealPs) / (bounds.delayPct * result.delayRealPs / 100);
+  result.slewShare = std::fabs(result.slewLumpedPs - result.slewRealPs) /
+                     std::max(bounds.slewPct * result.slewRealPs / 100, bounds.slewPs);
 }
+
+std::string missedQuantities(const PinPlaceResult& result) {
+  if (!result.delayPass && !result.slewPass) return "delay and slew";
+  if (!result.delayPass) return "delay";
+  if (!result.slewPass) return "slew";
+  return "";
+}
+
+bool slewIsWorse(const PinPlaceResult& result) { return result.slewShare > result.delayShare; }
 
 std::size_t worstPinPlace(const std::vector<PinPlaceResult>& results) {
   if (results.empty()) throw Error("no pin result to pick the worst of");
-  std::size_t worst = 0;
-  for (std::size_t n = 1; n < results.size(); ++n)
-    if (std::fabs(results[n].errorPct) > std::fabs(results[worst].errorPct)) worst = n;
-  return worst;
+  std::vector<double> shares;
+  for (const auto& result : results) shares.push_back(std::max(result.delayShare, result.slewShare));
+  return argmax(shares);
+}
+
+// CSV
+const char* const kPinPlaceCsvHeader =
+    "corner,cell,pin,edge,state,capacitance_pf,output_load_pf,"
+    "delay_real_ps,delay_lumped_ps,delay_error_pct,delay_bound_pct,delay_pass,"
+    "slew_real_ps,slew_lumped_ps,slew_error_pct,slew_error_ps,slew_bound_pct,slew_bound_ps,slew_pass,pass";
+
+std::string formatPinPlaceCsv(const std::vector<PinPlaceResult>& results, const PinPlaceBounds& bounds) {
+  auto yes = [](bool pass) { return pass ? "yes" : "no"; };
+  std::string csv = std::string(kPinPlaceCsvHeader) + "\n";
+  for (const auto& result : results)
+    csv += fmt::format("{},{},{},{},{},{:.6g},{:.6g},{:.4f},{:.4f},{:+.3f},{:g},{},{:.4f},{:.4f},{:+.3f},{:+.4f},{:g},"
+                       "{:g},{},{}\n",
+                       result.corner, result.cell, result.pin, result.edge, result.state, result.capacitance,
+                       result.outputLoad, result.delayRealPs, result.delayLumpedPs, result.delayErrorPct,
+                       bounds.delayPct, yes(result.delayPass), result.slewRealPs, result.slewLumpedPs,
+                       result.slewErrorPct, result.slewLumpedPs - result.slewRealPs, bounds.slewPct, bounds.slewPs,
+                       yes(result.slewPass), yes(result.pass));
+  return csv;
 }
 
 // CHECK
-// KNOWN MISSES
-std::set<std::string> listedPinPlaceMisses(const std::string& pendingText, const std::string& source) {
-  const std::string prefix = "rovit-spec:pin_in_place:";
-  std::set<std::string> items;
-  std::istringstream lines(pendingText);
-  std::string line;
-  int number = 0;
-  while (std::getline(lines, line)) {
-    ++number;
-    std::istringstream words(line);
-    std::string key, reason;
-    words >> key;
-    if (key.rfind(prefix, 0) != 0) continue;
-    std::getline(words, reason);
-    auto item = key.substr(prefix.size());
-    if (item.empty() || trim(reason).empty())
-      throw Error(fmt::format("{}:{}: a pin-in-place row needs an item and its measured error", source, number));
-    items.insert(item);
-  }
-  return items;
-}
-
-std::string pinPlaceItem(const PinPlaceResult& result) {
-  return fmt::format("{}/{}/{}/{}", result.corner, result.cell, result.pin, result.edge);
-}
-
-PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<std::string>& listed,
-                            const std::set<std::string>& corners) {
-  PinPlaceTally tally;
-  std::set<std::string> judged;
-  for (const auto& result : results) {
-    auto item = pinPlaceItem(result);
-    judged.insert(item);
-    if (!corners.count(result.corner)) throw Error(item + " lies at a corner point the study does not name");
-    bool isListed = listed.count(item) > 0;
-    if (result.pass && isListed) tally.stale.push_back(item);
-    if (result.pass) continue;
-    if (isListed) ++tally.listedMisses;
-    else ++tally.misses;
-  }
-  // rows of corner points that another study runs are left to that study
-  for (const auto& item : listed)
-    if (!judged.count(item) && corners.count(item.substr(0, item.find('/')))) tally.stale.push_back(item);
-  return tally;
-}
-
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& poolOptions,
                      const std::filesystem::path& source, const std::filesystem::path& build) {
   PlaceSetup setup(kit, poolOptions, source, build);
@@ -177,7 +174,7 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
   struct Run {
     const PlaceContext* context = nullptr;
     PinPlaceRequest request;
-    DriverDelays delays;
+    DriverEdges edges;
   };
   std::vector<Run> runs;
   std::map<std::string, std::size_t> runOfDeck;
@@ -259,68 +256,76 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
                    deck.text, deck.expected, ""};
       },
       [&](std::size_t index, const JobResult& result) {
-        runs[index].delays = readPinPlace(*runs[index].context, runs[index].request, result.values);
+        runs[index].edges = readPinPlace(*runs[index].context, runs[index].request, result.values);
       },
       settleLimited, "in-place pin runs");
 
-  auto benchDelays = setup.runBench(bench.deck, {"delay_rise", "delay_fall"});
+  auto benchValues = setup.runBench(bench.deck, {"delay_rise", "delay_fall", "slew_rise", "slew_fall"});
   std::vector<std::string> benchLines;
+  int benchMisses = 0;
   for (const std::string edge : {"rise", "fall"}) {
-    double own = edge == "rise" ? runs[benchRun].delays.rise : runs[benchRun].delays.fall;
-    double hand = benchDelays.at("delay_" + edge);
-    bool pass = withinBound(own, hand, bench.pct, 0);
-    if (!pass) problems.push_back(fmt::format("lumped run against {}", bench.deck.string()));
-    benchLines.push_back(fmt::format("bench {} at {}, {} fF, {} pin edge: lumped run {:.3f} ps, bench {:.3f} ps, "
-                                     "{:+.3f}% (bound {}%){}",
-                                     bench.deck.string(), bench.corner, bench.capacitance * 1e3, edge, own * 1e12,
-                                     hand * 1e12, missOf(own, hand).relative * 100, bench.pct, pass ? "" : " MISS"));
+    const auto& own = runs[benchRun].edges.of(edge);
+    for (const std::string quantity : {"delay", "slew"}) {
+      double ownValue = quantity == "delay" ? own.delay : own.slew;
+      double hand = benchValues.at(quantity + "_" + edge);
+      bool pass = withinBound(ownValue, hand, bench.pct, 0);
+      if (!pass) ++benchMisses;
+      benchLines.push_back(fmt::format("bench {} at {}, {} fF, {} pin edge, {}: lumped run {:.3f} ps, bench {:.3f} ps, "
+                                       "{:+.3f}% (bound {}%){}",
+                                       bench.deck.string(), bench.corner, bench.capacitance * 1e3, edge, quantity,
+                                       ownValue * 1e12, hand * 1e12, missOf(ownValue, hand).relative * 100, bench.pct,
+                                       pass ? "" : " MISS"));
+    }
   }
 
   // RESULTS
+  PinPlaceBounds bounds{study.pinPlacePct, study.arcPct, study.arcPs};
   std::vector<PinPlaceResult> results;
-  std::string csv = "corner,cell,pin,edge,state,capacitance_pf,output_load_pf,delay_real_ps,delay_lumped_ps,error_pct,"
-                    "bound_pct,pass\n";
-  auto pendingPath = source / "signoff" / "pending";
-  auto listed = listedPinPlaceMisses(readFile(pendingPath), pendingPath.string());
   for (auto& entry : pending) {
     auto& result = entry.result;
-    const auto& real = runs[entry.real].delays;
-    const auto& lumped = runs[entry.lumped].delays;
-    result.real = result.edge == "rise" ? real.rise : real.fall;
-    result.lumped = result.edge == "rise" ? lumped.rise : lumped.fall;
-    judgePinPlace(result, study.pinPlacePct);
-    csv += fmt::format("{},{},{},{},{},{:.6g},{:.6g},{:.4f},{:.4f},{:.3f},{},{}\n", result.corner, result.cell,
-                       result.pin, result.edge, result.state, result.capacitance, result.outputLoad, result.real * 1e12,
-                       result.lumped * 1e12, result.errorPct, study.pinPlacePct, result.pass ? "yes" : "no");
-    results.push_back(result);
+    const auto& real = runs[entry.real].edges.of(result.edge);
+    const auto& lumped = runs[entry.lumped].edges.of(result.edge);
+    result.delayRealPs = real.delay * 1e12;
+    result.delayLumpedPs = lumped.delay * 1e12;
+    result.slewRealPs = real.slew * 1e12;
+    result.slewLumpedPs = lumped.slew * 1e12;
+    try {
+      judgePinPlace(result, bounds);
+      results.push_back(result);
+    } catch (const Error& error) {
+      problems.push_back(error.what());
+    }
   }
-  writeFileAtomic(build / "checks" / "pin_in_place.csv", csv);
+  writeFileAtomic(build / "checks" / "pin_in_place.csv", formatPinPlaceCsv(results, bounds));
 
+  // REPORT
   std::string report = fmt::format("# rovit check-pin-in-place {}\n", study.file.string());
-  std::set<std::string> corners;
-  for (const auto& corner : study.corners) corners.insert(corner.name);
-  auto tally = tallyPinPlace(results, listed, corners);
-  for (const auto& result : results)
-    report += fmt::format("{} {} {} {} pin edge ({}): {:.4f} fF lumped {:.3f} ps, real pin {:.3f} ps, {:+.2f}%{}\n",
+  int misses = 0;
+  for (const auto& result : results) {
+    auto missed = missedQuantities(result);
+    if (!missed.empty()) ++misses;
+    report += fmt::format("{} {} {} {} pin edge ({}): {:.4f} fF, delay lumped {:.3f} ps, real pin {:.3f} ps, {:+.2f}%; "
+                          "slew lumped {:.3f} ps, real pin {:.3f} ps, {:+.2f}%{}\n",
                           result.corner, result.cell, result.pin, result.edge, result.state, result.capacitance * 1e3,
-                          result.lumped * 1e12, result.real * 1e12, result.errorPct,
-                          result.pass ? "" : listed.count(pinPlaceItem(result)) ? " listed miss" : " MISS");
-  for (const auto& item : tally.stale)
-    report += fmt::format("FAILED signoff/pending lists {} as a miss, but it passed or was not run\n", item);
+                          result.delayLumpedPs, result.delayRealPs, result.delayErrorPct, result.slewLumpedPs,
+                          result.slewRealPs, result.slewErrorPct, missed.empty() ? "" : " MISS " + missed);
+  }
   for (const auto& line : benchLines) report += line + "\n";
   for (const auto& problem : problems) report += "FAILED " + problem + "\n";
   if (!results.empty()) {
     const auto& worst = results[worstPinPlace(results)];
-    report += fmt::format("worst {:+.2f}% at {} {} {} {}\n", worst.errorPct, worst.corner, worst.cell, worst.pin,
+    bool slew = slewIsWorse(worst);
+    report += fmt::format("nearest the bound: {} {:+.2f}% at {} {} {} {}\n", slew ? "slew" : "delay",
+                          slew ? worst.slewErrorPct : worst.delayErrorPct, worst.corner, worst.cell, worst.pin,
                           worst.edge);
   }
-  report += fmt::format("pin capacitance in place: {} pin edges, bound {}%: {} missed, {} listed misses, {} stale "
-                        "rows, {} could not be judged\n",
-                        results.size(), study.pinPlacePct, tally.misses, tally.listedMisses, tally.stale.size(),
-                        problems.size());
+  report += fmt::format("pin capacitance in place: {} pin edges, delay bound {}%, slew bound {}% or {} ps: {} missed, "
+                        "{} could not be judged, {} of {} bench values missed\n",
+                        results.size(), bounds.delayPct, bounds.slewPct, bounds.slewPs, misses, problems.size(),
+                        benchMisses, benchLines.size());
   writeFileAtomic(build / "checks" / "pin_in_place.txt", report);
   std::cout << report;
-  return tally.misses == 0 && tally.stale.empty() && problems.empty() ? 0 : 1;
+  return misses == 0 && problems.empty() && benchMisses == 0 ? 0 : 1;
 }
 
 }  // namespace rovit

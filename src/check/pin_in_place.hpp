@@ -2,7 +2,6 @@
 
 #include <filesystem>
 #include <map>
-#include <set>
 #include <string>
 #include <vector>
 
@@ -58,36 +57,45 @@ struct PinPlaceResult {
   std::string state;
   double capacitance = 0;                 // pF, as written
   double outputLoad = 0;                  // pF
-  double real = 0;                        // driver delay into the real pin, s
-  double lumped = 0;                      // driver delay into the written capacitance, s
-  double errorPct = 0;                    // lumped against real
-  bool pass = false;
+  double delayRealPs = 0;                 // driver delay into the real pin
+  double delayLumpedPs = 0;               // driver delay into the written capacitance
+  double slewRealPs = 0;                  // 20-80% time of the pin's edge
+  double slewLumpedPs = 0;
+  double delayErrorPct = 0;               // lumped against real
+  double slewErrorPct = 0;
+  double delayShare = 0;                  // error over its bound, 1 on the bound
+  double slewShare = 0;
+  bool delayPass = false;
+  bool slewPass = false;
+  bool pass = false;                      // delay and slew
 };
 
-// Fills errorPct and pass: the lumped delay within pct percent of the real one
-void judgePinPlace(PinPlaceResult& result, double pct);
+struct PinPlaceBounds {
+  double delayPct = 0;                    // [checks] pin_place_pct
+  double slewPct = 0;                     // [checks] arc_pct
+  double slewPs = 0;                      // [checks] arc_ps
+};
 
-// The result with the greatest error magnitude; the first on a tie. Throws Error when empty.
+// Fills the errors, shares and verdicts: the lumped delay within delayPct percent of the real
+// one, and the lumped slew within slewPct percent or slewPs, whichever is larger. Throws Error
+// on a value that is not positive and finite.
+void judgePinPlace(PinPlaceResult& result, const PinPlaceBounds& bounds);
+
+// "delay", "slew", "delay and slew", or empty where both pass
+std::string missedQuantities(const PinPlaceResult& result);
+
+// The quantity nearer its bound, delay on a tie
+bool slewIsWorse(const PinPlaceResult& result);
+
+// The result whose delay or slew lies nearest its bound, or farthest past it; the first on a
+// tie. Throws Error when empty.
 std::size_t worstPinPlace(const std::vector<PinPlaceResult>& results);
 
-// KNOWN MISSES
-// Items of signoff/pending rows keyed rovit-spec:pin_in_place:<corner>/<cell>/<pin>/<edge>.
-// Throws Error on such a row without an item or without a reason.
-std::set<std::string> listedPinPlaceMisses(const std::string& pendingText, const std::string& source);
+extern const char* const kPinPlaceCsvHeader;
+std::string formatPinPlaceCsv(const std::vector<PinPlaceResult>& results, const PinPlaceBounds& bounds);
 
-std::string pinPlaceItem(const PinPlaceResult& result);   // <corner>/<cell>/<pin>/<edge>
-
-// A miss that a row lists is reported and does not fail; a miss that none lists fails, and so
-// does a listed row of one of the study's corner points whose pin edge passed or was not judged.
-// Error: a result at a corner point outside corners.
-struct PinPlaceTally {
-  int misses = 0;
-  int listedMisses = 0;
-  std::vector<std::string> stale;         // listed items that passed or were not run
-};
-PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<std::string>& listed,
-                            const std::set<std::string>& corners);
-
+// Exits 1 on any miss of delay or slew, any pin edge that could not be judged and a miss of
+// the hand-written bench
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool, const std::filesystem::path& source,
                      const std::filesystem::path& build);
 

@@ -149,12 +149,18 @@ PlaceDeck buildPinPlaceDeck(const PlaceContext& context, const PinPlaceRequest& 
   measures += fmt::format("meas tran delay_fall trig v(shape2) val={} rise=1 targ v(pin) val={} fall=1\n",
                           voltText(volts(context, header.inputThresholdRise)),
                           voltText(volts(context, header.outputThresholdFall)));
+  measures += fmt::format("meas tran slew_fall trig v(pin) val={} fall=1 targ v(pin) val={} fall=1\n",
+                          voltText(volts(context, header.slewUpperFall)),
+                          voltText(volts(context, header.slewLowerFall)));
   measures += fmt::format("meas tran pin_end_fall find v(pin) at={}\n", second);
   measures += fmt::format("meas tran delay_rise trig v(shape2) val={} td={} fall=1 targ v(pin) val={} td={} rise=1\n",
                           voltText(volts(context, header.inputThresholdFall)), second,
                           voltText(volts(context, header.outputThresholdRise)), second);
+  measures += fmt::format("meas tran slew_rise trig v(pin) val={} td={} rise=1 targ v(pin) val={} td={} rise=1\n",
+                          voltText(volts(context, header.slewLowerRise)), second,
+                          voltText(volts(context, header.slewUpperRise)), second);
   measures += fmt::format("meas tran pin_end_rise find v(pin) at={}", settled);
-  deck.expected = {"delay_fall", "pin_end_fall", "delay_rise", "pin_end_rise"};
+  deck.expected = {"delay_fall", "slew_fall", "pin_end_fall", "delay_rise", "slew_rise", "pin_end_rise"};
   if (!request.lumped) {
     measures += fmt::format("\nmeas tran out_end_fall find v(out) at={}\nmeas tran out_end_rise find v(out) at={}",
                             second, settled);
@@ -172,8 +178,14 @@ PlaceDeck buildPinPlaceDeck(const PlaceContext& context, const PinPlaceRequest& 
   return deck;
 }
 
-DriverDelays readPinPlace(const PlaceContext& context, const PinPlaceRequest& request,
-                          const std::map<std::string, double>& values) {
+const DriverEdge& DriverEdges::of(const std::string& pinEdge) const {
+  if (pinEdge == "rise") return rise;
+  if (pinEdge == "fall") return fall;
+  throw Error("unknown pin edge " + pinEdge);
+}
+
+DriverEdges readPinPlace(const PlaceContext& context, const PinPlaceRequest& request,
+                         const std::map<std::string, double>& values) {
   double vdd = context.corner.vdd;
   requireRail(get(values, "pin_end_fall"), false, vdd, "pin after its falling edge");
   requireRail(get(values, "pin_end_rise"), true, vdd, "pin after its rising edge");
@@ -183,12 +195,16 @@ DriverDelays readPinPlace(const PlaceContext& context, const PinPlaceRequest& re
     requireRail(get(values, "out_end_rise"), !high, vdd, "output after the rising pin edge");
   }
 
-  DriverDelays delays;
-  delays.rise = get(values, "delay_rise");
-  delays.fall = get(values, "delay_fall");
-  if (!(delays.rise > 0) || !(delays.fall > 0))
-    throw Error(fmt::format("driver delay that is not positive: rise {:.4g} s, fall {:.4g} s", delays.rise, delays.fall));
-  return delays;
+  DriverEdges edges;
+  for (const std::string edge : {"rise", "fall"}) {
+    DriverEdge& out = edge == "rise" ? edges.rise : edges.fall;
+    out.delay = get(values, "delay_" + edge);
+    out.slew = get(values, "slew_" + edge);
+    if (!(out.delay > 0) || !(out.slew > 0) || !std::isfinite(out.delay) || !std::isfinite(out.slew))
+      throw Error(fmt::format("{} pin edge: driver delay {:.4g} s or pin slew {:.4g} s is not positive", edge, out.delay,
+                              out.slew));
+  }
+  return edges;
 }
 
 // ARC IN PLACE

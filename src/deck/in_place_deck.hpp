@@ -55,17 +55,23 @@ struct PinPlaceRequest {
 
 PlaceDeck buildPinPlaceDeck(const PlaceContext& context, const PinPlaceRequest& request);
 
-// Driver delay from the driver's input threshold to its output threshold, in seconds, by the
-// edge at the pin
-struct DriverDelays {
-  double rise = 0;
-  double fall = 0;
+// One edge at the pin, in seconds: the driver delay from its input threshold to its output
+// threshold, and the pin's own time between the slew thresholds
+struct DriverEdge {
+  double delay = 0;
+  double slew = 0;
+};
+
+struct DriverEdges {
+  DriverEdge rise;            // by the edge at the pin
+  DriverEdge fall;
+  const DriverEdge& of(const std::string& pinEdge) const;   // "rise" or "fall"
 };
 
 // Throws Error on a missing measure, a pin or output that has not settled on its rail before
-// the next edge, or a delay that is not positive
-DriverDelays readPinPlace(const PlaceContext& context, const PinPlaceRequest& request,
-                          const std::map<std::string, double>& values);
+// the next edge, or a delay or slew that is not positive
+DriverEdges readPinPlace(const PlaceContext& context, const PinPlaceRequest& request,
+                         const std::map<std::string, double>& values);
 
 // ARC IN PLACE
 struct ArcPlaceRequest {

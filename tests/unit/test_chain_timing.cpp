@@ -471,6 +471,38 @@ TEST(ChainCompare, WorstInEveryOrder) {
   EXPECT_THROW(worstChainComparison({}), Error);
 }
 
+// MEAN AND RANGE
+TEST(ChainSpread, MeanAndRangeOfSignedErrorsInBothOrders) {
+  auto fastest = comparison("fastest", -9.1);
+  auto fast = comparison("fast", -5.4);
+  auto slow = comparison("slow", 2.3);
+  for (const auto& order : {std::vector<ChainComparison>{fastest, fast, slow}, {slow, fast, fastest}}) {
+    auto spread = chainSpread(order);
+    EXPECT_NEAR(spread.meanPct, (-9.1 - 5.4 + 2.3) / 3, 1e-12);
+    EXPECT_DOUBLE_EQ(spread.leastPct, -9.1);
+    EXPECT_DOUBLE_EQ(spread.greatestPct, 2.3);
+    EXPECT_EQ(spread.edges, 3U);
+  }
+
+  // all fast: the greatest stays negative and the magnitudes do not stand in for the signs
+  for (const auto& order : {std::vector<ChainComparison>{fastest, fast}, {fast, fastest}}) {
+    auto spread = chainSpread(order);
+    EXPECT_NEAR(spread.meanPct, -7.25, 1e-12);
+    EXPECT_DOUBLE_EQ(spread.leastPct, -9.1);
+    EXPECT_DOUBLE_EQ(spread.greatestPct, -5.4);
+  }
+
+  auto one = chainSpread({slow});
+  EXPECT_DOUBLE_EQ(one.meanPct, 2.3);
+  EXPECT_DOUBLE_EQ(one.leastPct, 2.3);
+  EXPECT_DOUBLE_EQ(one.greatestPct, 2.3);
+}
+
+TEST(ChainSpread, EmptyOrUnusableSetFails) {
+  EXPECT_THROW(chainSpread({}), Error);
+  EXPECT_THROW(chainSpread({comparison("a", 1.0), comparison("b", NAN)}), Error);
+}
+
 // SWEEP ROWS
 // LIBRARIES
 namespace {

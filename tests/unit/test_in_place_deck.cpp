@@ -90,8 +90,8 @@ bool hasLineStarting(const std::string& text, const std::string& start) {
 }
 
 std::map<std::string, double> settledPinValues(bool outputHighAfterFall, bool withOutput) {
-  std::map<std::string, double> values{
-      {"delay_fall", 27.9e-12}, {"pin_end_fall", 0.001}, {"delay_rise", 27.5e-12}, {"pin_end_rise", 1.199}};
+  std::map<std::string, double> values{{"delay_fall", 27.9e-12}, {"slew_fall", 15.2e-12}, {"pin_end_fall", 0.001},
+                                       {"delay_rise", 27.5e-12}, {"slew_rise", 18.4e-12}, {"pin_end_rise", 1.199}};
   if (withOutput) {
     values["out_end_fall"] = outputHighAfterFall ? 1.2 : 0;
     values["out_end_rise"] = outputHighAfterFall ? 0 : 1.2;
@@ -141,11 +141,14 @@ TEST(InPlaceDeck, RealPinRunDrivesTheCellWithItsLoad) {
   EXPECT_TRUE(hasLine(deck.text, "meas tran delay_fall trig v(shape2) val=0.6 rise=1 targ v(pin) val=0.6 fall=1"));
   EXPECT_TRUE(hasLineStarting(deck.text, "meas tran delay_rise trig v(shape2) val=0.6 td="));
   EXPECT_NE(deck.text.find(" fall=1 targ v(pin) val=0.6 td="), std::string::npos);
+  EXPECT_TRUE(hasLine(deck.text, "meas tran slew_fall trig v(pin) val=0.96 fall=1 targ v(pin) val=0.24 fall=1"));
+  EXPECT_TRUE(hasLineStarting(deck.text, "meas tran slew_rise trig v(pin) val=0.24 td="));
+  EXPECT_NE(deck.text.find(" rise=1 targ v(pin) val=0.96 td="), std::string::npos);
   EXPECT_TRUE(hasLineStarting(deck.text, "meas tran out_end_fall find v(out) at="));
   EXPECT_TRUE(hasLineStarting(deck.text, "Vramp ramp 0 pwl(0 0 1e-10 0 1.4e-10 1.2 "));
   EXPECT_EQ(deck.expected,
-            (std::vector<std::string>{"delay_fall", "pin_end_fall", "delay_rise", "pin_end_rise", "out_end_fall",
-                                      "out_end_rise"}));
+            (std::vector<std::string>{"delay_fall", "slew_fall", "pin_end_fall", "delay_rise", "slew_rise",
+                                      "pin_end_rise", "out_end_fall", "out_end_rise"}));
 }
 
 TEST(InPlaceDeck, LumpedRunHoldsOnlyTheWrittenCapacitance) {
@@ -159,7 +162,8 @@ TEST(InPlaceDeck, LumpedRunHoldsOnlyTheWrittenCapacitance) {
   EXPECT_TRUE(hasLine(deck.text, "Cpin pin 0 3.56875e-15"));
   EXPECT_FALSE(hasLineStarting(deck.text, "Xdut"));
   EXPECT_FALSE(hasLineStarting(deck.text, "Cout"));
-  EXPECT_EQ(deck.expected, (std::vector<std::string>{"delay_fall", "pin_end_fall", "delay_rise", "pin_end_rise"}));
+  EXPECT_EQ(deck.expected, (std::vector<std::string>{"delay_fall", "slew_fall", "pin_end_fall", "delay_rise",
+                                                      "slew_rise", "pin_end_rise"}));
 
   request.capacitance = 0;
   EXPECT_THROW(rovit::buildPinPlaceDeck(context(), request), rovit::Error);
@@ -200,9 +204,13 @@ TEST(InPlaceDeck, ReadsDriverDelaysByPinEdge) {
   PinPlaceRequest request;
   request.target = a21oiA1();
   request.outputLoad = 0.015;
-  auto delays = rovit::readPinPlace(context(), request, settledPinValues(true, true));
-  EXPECT_DOUBLE_EQ(delays.rise, 27.5e-12);
-  EXPECT_DOUBLE_EQ(delays.fall, 27.9e-12);
+  auto edges = rovit::readPinPlace(context(), request, settledPinValues(true, true));
+  EXPECT_DOUBLE_EQ(edges.rise.delay, 27.5e-12);
+  EXPECT_DOUBLE_EQ(edges.fall.delay, 27.9e-12);
+  EXPECT_DOUBLE_EQ(edges.rise.slew, 18.4e-12);
+  EXPECT_DOUBLE_EQ(edges.fall.slew, 15.2e-12);
+  EXPECT_DOUBLE_EQ(edges.of("rise").slew, 18.4e-12);
+  EXPECT_THROW(edges.of("up"), rovit::Error);
 
   request.lumped = true;
   request.capacitance = 0.003;
@@ -228,6 +236,12 @@ TEST(InPlaceDeck, UnsettledMissingOrNegativePinResultsFail) {
   auto negative = settledPinValues(true, true);
   negative["delay_fall"] = -1e-12;
   EXPECT_THROW(rovit::readPinPlace(context(), request, negative), rovit::Error);
+  auto noSlew = settledPinValues(true, true);
+  noSlew.erase("slew_rise");
+  EXPECT_THROW(rovit::readPinPlace(context(), request, noSlew), rovit::Error);
+  auto zeroSlew = settledPinValues(true, true);
+  zeroSlew["slew_fall"] = 0;
+  EXPECT_THROW(rovit::readPinPlace(context(), request, zeroSlew), rovit::Error);
 }
 
 // ARC DECK

@@ -1,10 +1,9 @@
-#include <set>
-
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -48,10 +47,24 @@ const rovit::PinArcs& nand3A() {
   return arcs.front();
 }
 
-PinPlaceResult result(double real, double lumped) {
+const rovit::PinPlaceBounds kBounds{3, 5, 2};
+
+// Delays and slews in ps
+PinPlaceResult result(double delayReal, double delayLumped, double slewReal = 100, double slewLumped = 100) {
   PinPlaceResult entry;
-  entry.real = real;
-  entry.lumped = lumped;
+  entry.corner = "tt_1p20V_25C";
+  entry.cell = "sg13g2_inv_1";
+  entry.pin = "A";
+  entry.edge = "rise";
+  entry.delayRealPs = delayReal;
+  entry.delayLumpedPs = delayLumped;
+  entry.slewRealPs = slewReal;
+  entry.slewLumpedPs = slewLumped;
+  return entry;
+}
+
+PinPlaceResult judged(PinPlaceResult entry) {
+  rovit::judgePinPlace(entry, kBounds);
   return entry;
 }
 
@@ -147,90 +160,131 @@ TEST(PinInPlace, FileAgainstLibraryToSixDigits) {
   EXPECT_FALSE(rovit::agreesWithLibrary(0.0375, 0.00375));
 }
 
-// BOUND
-TEST(PinInPlace, ThreePercentInBothSigns) {
+// DELAY BOUND
+TEST(PinInPlace, DelayThreePercentInBothSigns) {
   for (auto [lumped, pass] : {std::pair<double, bool>{103.001, false}, {102.999, true}, {96.999, false}, {97.001, true},
                               {100, true}}) {
-    auto entry = result(100, lumped);
-    rovit::judgePinPlace(entry, 3);
+    auto entry = judged(result(100, lumped));
+    EXPECT_EQ(entry.delayPass, pass) << lumped;
+    EXPECT_TRUE(entry.slewPass) << lumped;
     EXPECT_EQ(entry.pass, pass) << lumped;
-    EXPECT_NEAR(entry.errorPct, lumped - 100, 1e-9) << lumped;
+    EXPECT_NEAR(entry.delayErrorPct, lumped - 100, 1e-9) << lumped;
+    EXPECT_EQ(rovit::missedQuantities(entry), pass ? "" : "delay") << lumped;
   }
 
   // the real pin is the reference: 12.4% slow into the lumped value is not 11.0% fast
-  auto slow = result(46.9, 52.8);
-  rovit::judgePinPlace(slow, 3);
-  EXPECT_NEAR(slow.errorPct, (52.8 / 46.9 - 1) * 100, 1e-9);
+  auto slow = judged(result(46.9, 52.8));
+  EXPECT_NEAR(slow.delayErrorPct, (52.8 / 46.9 - 1) * 100, 1e-9);
   EXPECT_FALSE(slow.pass);
 }
 
-TEST(PinInPlace, UnusableDelaysFail) {
-  auto zero = result(0, 1e-11);
-  EXPECT_THROW(rovit::judgePinPlace(zero, 3), rovit::Error);
-  auto notFinite = result(1e-11, std::nan(""));
-  EXPECT_THROW(rovit::judgePinPlace(notFinite, 3), rovit::Error);
+// SLEW BOUND
+TEST(PinInPlace, SlewFivePercentInBothSigns) {
+  // at 100 ps, 5% is 5 ps and the 2 ps floor does not count
+  for (auto [lumped, pass] : {std::pair<double, bool>{105.001, false}, {104.999, true}, {94.999, false}, {95.001, true}}) {
+    auto entry = judged(result(20, 20, 100, lumped));
+    EXPECT_EQ(entry.slewPass, pass) << lumped;
+    EXPECT_TRUE(entry.delayPass) << lumped;
+    EXPECT_EQ(entry.pass, pass) << lumped;
+    EXPECT_NEAR(entry.slewErrorPct, lumped - 100, 1e-9) << lumped;
+    EXPECT_EQ(rovit::missedQuantities(entry), pass ? "" : "slew") << lumped;
+  }
 }
 
+TEST(PinInPlace, SlewTwoPicosecondFloor) {
+  // at 18 ps, 5% is 0.9 ps: 1.999 ps passes on the floor, 2.001 ps misses both
+  for (auto [lumped, pass] : {std::pair<double, bool>{19.999, true}, {16.001, true}, {20.001, false}, {15.999, false}}) {
+    auto entry = judged(result(20, 20, 18, lumped));
+    EXPECT_GT(std::fabs(entry.slewErrorPct), 5) << lumped;
+    EXPECT_EQ(entry.slewPass, pass) << lumped;
+    EXPECT_EQ(entry.pass, pass) << lumped;
+  }
+}
+
+TEST(PinInPlace, EachQuantityFailsThePinEdge) {
+  auto slewMisses = judged(result(100, 102, 18, 20.5));
+  EXPECT_TRUE(slewMisses.delayPass);
+  EXPECT_FALSE(slewMisses.slewPass);
+  EXPECT_FALSE(slewMisses.pass);
+  EXPECT_EQ(rovit::missedQuantities(slewMisses), "slew");
+
+  auto delayMisses = judged(result(100, 103.5, 18, 19));
+  EXPECT_FALSE(delayMisses.delayPass);
+  EXPECT_TRUE(delayMisses.slewPass);
+  EXPECT_FALSE(delayMisses.pass);
+  EXPECT_EQ(rovit::missedQuantities(delayMisses), "delay");
+
+  auto both = judged(result(100, 96.5, 18, 15.5));
+  EXPECT_FALSE(both.pass);
+  EXPECT_EQ(rovit::missedQuantities(both), "delay and slew");
+
+  auto neither = judged(result(100, 101, 18, 19));
+  EXPECT_TRUE(neither.pass);
+  EXPECT_EQ(rovit::missedQuantities(neither), "");
+}
+
+TEST(PinInPlace, UnusableValuesOrBoundsFail) {
+  for (auto entry : {result(0, 10), result(10, std::nan("")), result(10, 10, -1, 10), result(10, 10, 10, 0),
+                     result(10, 10, 10, std::numeric_limits<double>::infinity())})
+    EXPECT_THROW(rovit::judgePinPlace(entry, kBounds), rovit::Error);
+  auto entry = result(10, 10);
+  EXPECT_THROW(rovit::judgePinPlace(entry, {0, 5, 2}), rovit::Error);
+  EXPECT_THROW(rovit::judgePinPlace(entry, {3, 0, 2}), rovit::Error);
+  EXPECT_THROW(rovit::judgePinPlace(entry, {3, 5, -1}), rovit::Error);
+}
+
+// WORST
 TEST(PinInPlace, WorstInBothOrders) {
-  std::vector<PinPlaceResult> results{result(100, 102), result(100, 95.5), result(100, 104)};
-  for (auto& entry : results) rovit::judgePinPlace(entry, 3);
-  EXPECT_EQ(rovit::worstPinPlace(results), 1U);
-  std::swap(results[0], results[1]);
-  EXPECT_EQ(rovit::worstPinPlace(results), 0U);
-  std::vector<PinPlaceResult> tie{result(100, 104), result(100, 96)};
-  for (auto& entry : tie) rovit::judgePinPlace(entry, 3);
-  EXPECT_EQ(rovit::worstPinPlace(tie), 0U);
+  // shares of the bound: 0.67 (delay), 0.80 (slew, 4 ps of 5 ps), 1.5 (delay)
+  auto delayNear = judged(result(100, 102));
+  auto slewNearer = judged(result(100, 100, 100, 104));
+  auto delayPast = judged(result(100, 95.5));
+  EXPECT_FALSE(rovit::slewIsWorse(delayNear));
+  EXPECT_TRUE(rovit::slewIsWorse(slewNearer));
+
+  EXPECT_EQ(rovit::worstPinPlace({delayNear, slewNearer}), 1U);
+  EXPECT_EQ(rovit::worstPinPlace({slewNearer, delayNear}), 0U);
+  EXPECT_EQ(rovit::worstPinPlace({delayNear, slewNearer, delayPast}), 2U);
+  EXPECT_EQ(rovit::worstPinPlace({delayPast, slewNearer, delayNear}), 0U);
+
+  // a slew error on the floor: 1.6 ps at 18 ps is 0.8 of the 2 ps bound, not 1.78 of 5%
+  auto floorSlew = judged(result(100, 102.5, 18, 19.6));
+  EXPECT_FALSE(rovit::slewIsWorse(floorSlew));
+  auto floorSlewWorse = judged(result(100, 102, 18, 19.6));
+  EXPECT_TRUE(rovit::slewIsWorse(floorSlewWorse));
+
+  // on equal shares the first, and delay before slew
+  auto fast = judged(result(100, 96));
+  auto slow = judged(result(100, 104));
+  EXPECT_EQ(rovit::worstPinPlace({slow, fast}), 0U);
+  EXPECT_EQ(rovit::worstPinPlace({fast, slow}), 0U);
+  EXPECT_FALSE(rovit::slewIsWorse(judged(result(100, 103, 100, 105))));
   EXPECT_THROW(rovit::worstPinPlace({}), rovit::Error);
 }
 
-// KNOWN MISSES
-TEST(PinInPlace, ListedMissesFromThePendingList) {
-  auto listed = rovit::listedPinPlaceMisses(
-      "# comment\nrovit-spec:other:x  something\n"
-      "rovit-spec:pin_in_place:tt_1p20V_25C/sg13g2_nand3_1/A/fall  +3.97%, the window holds the tail\n",
-      "pending");
-  EXPECT_EQ(listed, (std::set<std::string>{"tt_1p20V_25C/sg13g2_nand3_1/A/fall"}));
-  EXPECT_THROW(rovit::listedPinPlaceMisses("rovit-spec:pin_in_place:  +3.97%\n", "pending"), rovit::Error);
-  EXPECT_THROW(rovit::listedPinPlaceMisses("rovit-spec:pin_in_place:tt/x/A/fall\n", "pending"), rovit::Error);
-}
-
-TEST(PinInPlace, OnlyUnlistedMissesAndStaleRowsFail) {
-  auto miss = result(100, 104);
-  auto pass = result(100, 101);
-  for (auto* entry : {&miss, &pass}) {
-    entry->corner = "tt_1p20V_25C";
-    entry->cell = "sg13g2_nand3_1";
-    entry->pin = "A";
-    rovit::judgePinPlace(*entry, 3);
-  }
-  miss.edge = "fall";
-  pass.edge = "rise";
-  std::vector<PinPlaceResult> results{miss, pass};
-
-  std::set<std::string> corners{"tt_1p20V_25C", "ff_1p32V_m40C"};
-  auto unlisted = rovit::tallyPinPlace(results, {}, corners);
-  EXPECT_EQ(unlisted.misses, 1);
-  EXPECT_EQ(unlisted.listedMisses, 0);
-
-  auto listed = rovit::tallyPinPlace(results, {"tt_1p20V_25C/sg13g2_nand3_1/A/fall"}, corners);
-  EXPECT_EQ(listed.misses, 0);
-  EXPECT_EQ(listed.listedMisses, 1);
-  EXPECT_TRUE(listed.stale.empty());
-
-  // a row whose pin edge passes, or that names a pin edge the check never ran, must go
-  auto stale = rovit::tallyPinPlace(results, {"tt_1p20V_25C/sg13g2_nand3_1/A/rise", "ff_1p32V_m40C/x/A/rise"}, corners);
-  EXPECT_EQ(stale.misses, 1);
-  EXPECT_EQ(stale.stale.size(), 2U);
-
-  // unless it lies at a corner point this study does not run, and a result outside the study fails
-  auto other = rovit::tallyPinPlace(results, {"ff_1p65V_m40C/sg13g2_inv_1/A/rise"}, corners);
-  EXPECT_TRUE(other.stale.empty());
-  EXPECT_THROW(rovit::tallyPinPlace(results, {}, {"ff_1p32V_m40C"}), rovit::Error);
+// CSV
+TEST(PinInPlace, CsvSaysWhichQuantityMissed) {
+  auto delayMisses = judged(result(26.6367, 27.698, 15.1, 15.3));
+  auto slewMisses = judged(result(26.4, 26.5, 15.1, 17.4));
+  slewMisses.edge = "fall";
+  auto csv = rovit::formatPinPlaceCsv({delayMisses, slewMisses}, kBounds);
+  auto rows = rovit::splitOn(csv, '\n');
+  ASSERT_EQ(rows.size(), 4U);
+  EXPECT_EQ(rows[3], "");
+  EXPECT_EQ(rows[0],
+            "corner,cell,pin,edge,state,capacitance_pf,output_load_pf,"
+            "delay_real_ps,delay_lumped_ps,delay_error_pct,delay_bound_pct,delay_pass,"
+            "slew_real_ps,slew_lumped_ps,slew_error_pct,slew_error_ps,slew_bound_pct,slew_bound_ps,slew_pass,pass");
+  EXPECT_EQ(rows[1], "tt_1p20V_25C,sg13g2_inv_1,A,rise,,0,0,26.6367,27.6980,+3.984,3,no,15.1000,15.3000,+1.325,+0.2000,"
+                     "5,2,yes,no");
+  EXPECT_EQ(rows[2], "tt_1p20V_25C,sg13g2_inv_1,A,fall,,0,0,26.4000,26.5000,+0.379,3,yes,15.1000,17.4000,+15.232,"
+                     "+2.3000,5,2,no,no");
 }
 
 // SECOND SIMULATION
 // The lumped run against the hand-written deck of the same circuit. A factor of 2 in the
-// capacitor moves the driver delay by far more than the 0.5% the two must agree to.
+// capacitor moves the driver delay and the pin slew by far more than the 0.5% the two must
+// agree to.
 TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
   const char* root = std::getenv("PDK_ROOT");
   ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
@@ -245,9 +299,11 @@ TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
   context.pinTemplate = rovit::readFile(decks / "pin_in_place.sp");
   context.arcTemplate = rovit::readFile(decks / "arc_in_place.sp");
 
-  rovit::StudyCell nand3{"sg13g2_nand3_1", "Y", "!(A*B*C)", "study", 1, true, "A", 161, 157};
+  // a lumped deck holds no copy of the cell it names
+  rovit::StudyCell inv{"sg13g2_inv_1", "Y", "!A", "mapping", 1, true, "", 0, 0};
+  auto invArcs = rovit::deriveArcs(rovit::BoolFunction::parse("!A"), {"A"});
   rovit::PinPlaceRequest request;
-  request.target = {&nand3, {"Y", "A", "B", "C", "VDD", "VSS"}, "A", nand3A().states.front()};
+  request.target = {&inv, {"Y", "A", "VDD", "VSS"}, "A", invArcs.front().states.front()};
   request.lumped = true;
   std::vector<rovit::Job> jobs;
   for (double capacitance : {0.003, 0.006}) {
@@ -258,7 +314,7 @@ TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
   rovit::Job bench;
   bench.label = "bench";
   bench.deck = rovit::readFile(fs::path(ROVIT_CASES_DIR) / "pin_in_place" / "lumped_tt_1p20V_25C.sp");
-  bench.expected = {"delay_rise", "delay_fall"};
+  bench.expected = {"delay_rise", "delay_fall", "slew_rise", "slew_fall"};
   jobs.push_back(bench);
 
   auto folder = fs::path(testing::TempDir()) / "rovit_pin_in_place_bench";
@@ -274,15 +330,17 @@ TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
   auto results = rovit::Pool(options).run(jobs);
   ASSERT_EQ(rovit::describeFailures(jobs, results), "");
 
-  std::vector<rovit::DriverDelays> delays;
+  std::vector<rovit::DriverEdges> edges;
   for (std::size_t n = 0; n < 2; ++n) {
     request.capacitance = n == 0 ? 0.003 : 0.006;
-    delays.push_back(rovit::readPinPlace(context, request, results[n].values));
+    edges.push_back(rovit::readPinPlace(context, request, results[n].values));
   }
-  double rise = results[2].values.at("delay_rise");
-  double fall = results[2].values.at("delay_fall");
-  EXPECT_NEAR(delays[0].rise, rise, 0.005 * rise);
-  EXPECT_NEAR(delays[0].fall, fall, 0.005 * fall);
-  EXPECT_GT(delays[1].rise, 1.1 * rise);
-  EXPECT_GT(delays[1].fall, 1.1 * fall);
+  for (const std::string edge : {"rise", "fall"}) {
+    double delay = results[2].values.at("delay_" + edge);
+    double slew = results[2].values.at("slew_" + edge);
+    EXPECT_NEAR(edges[0].of(edge).delay, delay, 0.005 * delay) << edge;
+    EXPECT_NEAR(edges[0].of(edge).slew, slew, 0.005 * slew) << edge;
+    EXPECT_GT(edges[1].of(edge).delay, 1.1 * delay) << edge;
+    EXPECT_GT(edges[1].of(edge).slew, 1.1 * slew) << edge;
+  }
 }

@@ -19,7 +19,7 @@ Xdriver pin shape2 vdd 0 sg13g2_inv_1
 * LOAD
 Cpin pin 0 3f
 
-* DRIVER DELAY AT HALF THE SUPPLY
+* DRIVER DELAY AT HALF THE SUPPLY, PIN SLEW FROM 20% TO 80%
 * The pin falls after the first ramp edge and rises after the second.
 * A 0.1 ps step is half the one the check renders.
 .control
@@ -27,6 +27,8 @@ set num_threads=1
 tran 0.1p 2.10005n 0 0.1p
 meas tran delay_fall trig v(shape2) val=0.6 rise=1 targ v(pin) val=0.6 fall=1
 meas tran delay_rise trig v(shape2) val=0.6 fall=1 targ v(pin) val=0.6 rise=1
+meas tran slew_fall trig v(pin) val=0.96 fall=1 targ v(pin) val=0.24 fall=1
+meas tran slew_rise trig v(pin) val=0.24 rise=1 targ v(pin) val=0.96 rise=1
 .endc
 
 .end

@@ -28,14 +28,14 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `rovit check-inversion STUDY` | direct runs at -40 C and 125 C at every inversion voltage; `build/checks/inversion_voltage.csv` |
 | `/usr/bin/python3 plots/plot_study.py build/study` | U curves per cell and process, g(V) per cell and the spline error histograms per process, as PNG files in `build/study/plots/` |
 | `python3 scripts/inversion_report.py build/study` | the tables of `reports/inversion.md` in Markdown |
-| `python3 scripts/library_report.py build/checks STUDY` | one row per written library with the worst unseen-point, chain timing, in-place arc and in-place pin errors, the table of `reports/default_study.md`; fails on a missing, garbled or inconsistent input |
+| `python3 scripts/library_report.py build/checks STUDY` | one row per written library with the worst unseen-point error, the worst chain timing error and the mean and range of the signed ones, and the in-place arc and pin errors nearest their bounds, the table of `reports/default_study.md`; fails on a missing, garbled or inconsistent input |
 | `rovit refine STUDY` | the refined grids at the study's refine corner, written into the committed file that the study names, and `build/lib/refinement.txt` |
 | `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `driver_waveforms.csv` and `pin_capacitance.csv` beside it, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
 | `rovit waveforms STUDY` | the driver waveform search and its point-density check at every corner point; `build/lib/<corner>/driver_waveforms.csv` |
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
 | `rovit check-map STUDY` | Yosys and ABC map `tests/cases/map_small.v` onto every written library |
 | `rovit check-chain STUDY` | the sweep's chain of every characterised study cell, timed by OpenSTA on every written library, against direct chain runs; `build/checks/chain_timing.csv` and `build/checks/chain_bench.csv` |
-| `rovit check-pin-in-place STUDY` | driver delay into the real pin against the written capacitance; `build/checks/pin_in_place.csv` and `pin_in_place.txt` |
+| `rovit check-pin-in-place STUDY` | driver delay and pin slew into the real pin against the written capacitance, failing on any miss; `build/checks/pin_in_place.csv` and `pin_in_place.txt` |
 | `rovit check-arcs-in-place STUDY` | one arc of each built cell at two slews, driven in place, against OpenSTA; `build/checks/arcs_in_place.csv` and `arcs_in_place.txt` |
 | `rovit check-maxcap STUDY` | the slowest output transition of one cell at its written `max_capacitance` against `max_transition`; `build/checks/max_capacitance.csv` and `max_capacitance.txt` |
 | `rovit arc-in-place STUDY --corner C --cell X --driver-load PF --load PF` | one in-place deck at a fixed driver load, both pin edges against OpenSTA, printed |
@@ -151,7 +151,7 @@ The direct delay comes from a chain deck at the library's process, supply and te
 | OpenSTA delay n2 to n7 against the direct delay, each launch edge | 10% | `[checks] chain_pct` |
 | chain run against the hand-written bench, both delays and the ten net transitions | 2% | `[checks.chain_bench] pct` |
 
-The net slews are reported beside the delays and gate nothing. `build/checks/chain_timing.csv` holds one row per library, cell and launch edge, with OpenSTA's slews of n3 to n7 and the direct ones with their errors. stderr gets a line per library and cell and the worst error per library, and `build/checks/chain/` keeps the Verilog, the constraints and the OpenSTA logs. A chain that misses is left out of its library by an `[[exclude]]` entry with its cell, corner and error, and stands on `signoff/pending` as `rovit-spec:chain_timing:<cell>/<corner>`. `.ci/run` fails while such a row stands, and an excluded cell is not timed.
+The net slews are reported beside the delays and gate nothing. `build/checks/chain_timing.csv` holds one row per library, cell and launch edge, with OpenSTA's slews of n3 to n7 and the direct ones with their errors. stderr gets a line per library and cell, and per library the worst error with the mean and range (least to greatest) of the signed errors of its launch edges, so a library whose paths all read fast shows as such. The check writes no summary file of its own, and `scripts/library_report.py` takes the same mean and range from the signed `error_pct` of `chain_timing.csv`. `build/checks/chain/` keeps the Verilog, the constraints and the OpenSTA logs. A chain that misses is left out of its library by an `[[exclude]]` entry with its cell, corner and error, and stands on `signoff/pending` as `rovit-spec:chain_timing:<cell>/<corner>`. `.ci/run` fails while such a row stands, and an excluded cell is not timed.
 ## In-place checks
 
 Three checks drive the written libraries' cells the way a path does. Their decks, `decks/pin_in_place.sp` and `decks/arc_in_place.sp`, are written apart from the characterisation's own decks, so that a fault in an arc or pin-capacitance deck cannot hide in both. Each starts from an ideal 40 ps ramp and two shaping `sg13g2_inv_1` stages, and the reference driver is a third `sg13g2_inv_1`. The checks read `build/lib/<corner>/rovit_<corner>.lib` of every `[[corner]]` in the study, and a missing library, cell, pin, attribute or timing group fails them, as does a missing or garbled input file, a failed ngspice run or measure, and an OpenSTA error or warning. All ngspice runs go through the job pool and its cache.
@@ -160,13 +160,14 @@ The pin and arc checks drive one pin of each built cell. It is the chain pin whe
 
 | check | compared | bound | study key |
 |---|---|---|---|
-| pin capacitance in place | driver delay into the real pin against the same driver into the written `rise_capacitance` (rising pin edge) or `fall_capacitance` (falling pin edge) | 3% | `pin_place_pct` |
+| pin capacitance in place, delay | driver delay into the real pin against the same driver into the written `rise_capacitance` (rising pin edge) or `fall_capacitance` (falling pin edge) | 3% | `pin_place_pct` |
+| pin capacitance in place, slew | 20-80% time of the pin's edge in the same two runs | 5% or 2 ps, whichever is larger | `arc_pct`, `arc_ps` |
 | arcs in place | delay and output transition of the in-place run against OpenSTA at the measured pin slew | 5% or 2 ps, whichever is larger | `arc_pct`, `arc_ps` |
 | `max_capacitance` | slowest output transition at `max_capacitance` and the slowest slew against `max_transition` | 2% | `max_cap_pct` |
 
 ### Pin capacitance in place
 
-Run a drives the real pin, with the side inputs tied to the state of the written value and the output loaded by the capacitor that the capacitance measurement used. Run b drives a capacitor of the written value. The driver delay is taken from 50% of the driver's input to 50% of the pin, and run b must lie within 3% of run a for both pin edges at every corner point. The side state and output load of each value come from `build/lib/<corner>/pin_capacitance.csv`, which the characterisation writes beside each library.
+Run a drives the real pin, with the side inputs tied to the state of the written value and the output loaded by the capacitor that the capacitance measurement used. Run b drives a capacitor of the written value. The written capacitance sets the transition that OpenSTA gives the driver as well as its delay, so both are measured. The driver delay is taken from 50% of the driver's input to 50% of the pin, and the pin slew between the 20% and 80% points of the pin's own edge, at the thresholds of the library's header. For both pin edges at every corner point, run b's delay must lie within 3% of run a's and its slew within 5% or 2 ps of run a's, whichever is larger. A pin edge passes only where both do. The side state and output load of each value come from `build/lib/<corner>/pin_capacitance.csv`, which the characterisation writes beside each library.
 
 | column | content |
 |---|---|
@@ -177,7 +178,19 @@ Run a drives the real pin, with the side inputs tied to the state of the written
 | `capacitance_pf` | the written value, the greatest over the side states |
 | `output_load_pf` | the fanout-of-four load of the measurement |
 
-The check fails where a row is missing or where its value differs from the library's in the six significant digits the library is written with. A miss fails it too, unless `signoff/pending` lists that pin edge as `rovit-spec:pin_in_place:<corner>/<cell>/<pin>/<edge>` with its measured error. Listed misses are printed as such, and a listed row whose pin edge passes or was not run fails the check, so the list cannot go stale. 22 of the 48 pin edges of the CI libraries and 142 more of the default study's stand there now, and a row of a corner point that the study being checked does not name is left alone: the charge window of the capacitance holds the tail of the input edge, where the receiving cell's output already moves, and the driver's 50% delay does not see that charge (design review row W11). In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`), and a unit test shows that 6 fF moves the driver delay by more than 10%. The figures are in `build/checks/pin_in_place.csv`.
+The check fails where a row is missing or where its value differs from the library's in the six significant digits the library is written with, and `rovit check-pin-in-place` exits with 1 on any miss of delay or slew, on any pin edge that cannot be judged and on a miss of the bench below. It does not read `signoff/pending`, because an accuracy check never stands on that list. In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`) in both delays and both slews, and a unit test shows that 6 fF moves each of them by more than 10%.
+
+`build/checks/pin_in_place.csv` holds one row per corner point, cell and pin edge, and `pin_in_place.txt` one line per pin edge that names the quantity that missed, the bench comparisons and the pin edge nearest its bound.
+
+| column | content |
+|---|---|
+| `delay_real_ps`, `delay_lumped_ps`, `delay_error_pct` | driver delay into the real pin and into the written capacitance, and the error of the second against the first |
+| `delay_bound_pct`, `delay_pass` | the delay bound and its verdict (`yes` or `no`) |
+| `slew_real_ps`, `slew_lumped_ps`, `slew_error_pct`, `slew_error_ps` | 20-80% time of the pin's edge in both runs, and the error in percent and in ps |
+| `slew_bound_pct`, `slew_bound_ps`, `slew_pass` | the slew bound and its verdict |
+| `pass` | `yes` where delay and slew both pass |
+
+The delay misses come from the charge window of the capacitance, which holds the tail of the input edge, where the receiving cell's output already moves, and the driver's 50% delay does not see that charge (design review row W11). On the CI libraries at f86e33b, 22 of the 48 pin edges missed the delay bound, and 142 of the default study's other pin edges did, so the check fails on those libraries until the capacitance is measured otherwise. The slew has been run on one sample only, the libraries that `rovit characterize` wrote at e813863 for `study/ci.toml` cut down to `sg13g2_nand3_1` and `sg13g2_inv_1` at `tt_1p20V_25C` (a study file kept out of the repository). There the slews into the written capacitance were 1.9 to 7.0% (0.38 to 1.41 ps) slower than into the real pin and all four passed, while three of the four pin edges missed on delay (worst +5.15%, `sg13g2_inv_1` A rising). At pin slews below 40 ps the 2 ps floor sets the slew bound. The CI libraries and the default study have not been checked for slew yet.
 
 ### Arcs in place
 
