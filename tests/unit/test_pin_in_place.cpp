@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -317,7 +319,8 @@ TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
   bench.expected = {"delay_rise", "delay_fall", "slew_rise", "slew_fall"};
   jobs.push_back(bench);
 
-  auto folder = fs::path(testing::TempDir()) / "rovit_pin_in_place_bench";
+  // one folder per process, because worktrees beside this one run the same test
+  auto folder = fs::path(testing::TempDir()) / ("rovit_pin_in_place_bench_" + std::to_string(::getpid()));
   fs::remove_all(folder);
   rovit::PoolOptions options;
   options.workers = 2;
@@ -343,4 +346,5 @@ TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
     EXPECT_GT(edges[1].of(edge).delay, 1.1 * delay) << edge;
     EXPECT_GT(edges[1].of(edge).slew, 1.1 * slew) << edge;
   }
+  fs::remove_all(folder);
 }
