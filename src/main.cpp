@@ -349,7 +349,7 @@ int main(int argc, char** argv) {
   mappingApp->add_option("--design", design, "Verilog design to map");
 
   Common pinPlace;
-  auto* pinPlaceApp = app.add_subcommand("check-pin-in-place", "driver delay into the real pin against the written capacitance");
+  auto* pinPlaceApp = app.add_subcommand("check-pin-in-place", "driver delay and pin slew into the real pin against the written capacitance");
   addCommon(pinPlaceApp, pinPlace);
 
   Common arcsPlace;
