@@ -33,7 +33,17 @@ done
 [ "$(ls started | wc -l)" -eq 2 ] || fail "the first run did not start two ngspice runs"
 
 # SECOND RUN ON THE SAME FOLDER
-"$rovit" sweep "$study" --build build -j 2 2> second.err
+"$rovit" sweep "$study" --build build -j 2 2> second.err &
+second=$!
+for _ in $(seq 1 100); do
+  kill -0 "$second" 2> /dev/null || break
+  sleep 0.1
+done
+if kill -0 "$second" 2> /dev/null; then
+  kill -KILL "$second"
+  fail "the second run did not stop"
+fi
+wait "$second"
 status=$?
 [ "$status" -eq 1 ] || fail "second run ended with status $status, not 1"
 grep -q "is in use by another rovit run" second.err || fail "second run does not name the lock"
