@@ -8,7 +8,13 @@ signal=$3
 expected=$4
 
 work=$(mktemp -d)
-trap 'for f in "$work"/started/*; do kill -KILL "$(cat "$f")" 2> /dev/null; done; rm -rf "$work"' EXIT
+first=""
+cleanup() {
+  [ -n "$first" ] && kill -KILL "$first" 2> /dev/null
+  for file in "$work"/started/*; do kill -KILL "$(cat "$file")" 2> /dev/null; done
+  rm -rf "$work"
+}
+trap cleanup EXIT
 fail() { echo "stop_and_lock: $*" >&2; for f in "$work"/*.err; do echo "== $f" >&2; cat "$f" >&2; done; exit 1; }
 
 # STAND-IN NGSPICE
