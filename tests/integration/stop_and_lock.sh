@@ -23,7 +23,7 @@ cat > "$work/bin/ngspice" <<EOF
 #!/bin/sh
 if [ "\$1" = -v ]; then echo "** ngspice-45 : stand-in"; exit 0; fi
 echo \$\$ > "$work/started/\$\$"
-exec sleep 600
+exec sleep 30
 EOF
 chmod +x "$work/bin/ngspice"
 export PATH="$work/bin:$PATH"
