@@ -8,6 +8,7 @@
 #include <fmt/format.h>
 
 #include "analysis/extremes.hpp"
+#include "analysis/secant.hpp"
 #include "check/place_common.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -164,6 +165,41 @@ std::string formatPinPlaceCsv(const std::vector<PinPlaceResult>& results, const 
   return csv;
 }
 
+bool pinCapBenchPass(double written, double bench, double pct) { return withinBound(written, bench, pct, 0); }
+
+PinDelayMatch matchPinDelay(PlaceSetup& setup, PinPlaceRequest request, const PlaceContext& context, double target,
+                            double writtenDelay, const std::string& edge, int rounds) {
+  if (!(target > 0) || !(writtenDelay > 0) || !(request.capacitance > 0))
+    throw Error("the delay match needs a positive delay and capacitance to start from");
+  PinDelayMatch match;
+  match.target = target;
+  std::vector<SearchPoint> points{{request.capacitance, writtenDelay}};
+  match.capacitance = request.capacitance;
+  match.delay = writtenDelay;
+  double least = request.capacitance / 4, most = request.capacitance * 4;
+
+  // the first guess scales the capacitance with the delay, the later ones follow the secant
+  double guess = request.capacitance * target / writtenDelay;
+  for (int round = 0; round < rounds && !withinRelative(match.delay, target, kPinMatchPct / 100); ++round) {
+    request.capacitance = std::clamp(guess, least, most);
+    auto deck = buildPinPlaceDeck(context, request);
+    Job job{fmt::format("{} {} {} delay match {:.6g} pF", context.corner.name, request.target.cell->name,
+                        request.target.pin, request.capacitance),
+            deck.text, deck.expected, ""};
+    auto results = setup.pool().run({job});
+    auto failures = describeFailures({job}, results);
+    if (!failures.empty()) throw Error("delay match run failed:\n" + failures);
+    double delay = readPinPlace(context, request, results.front().values).of(edge).delay;
+    points.push_back({request.capacitance, delay});
+    match.capacitance = request.capacitance;
+    match.delay = delay;
+    ++match.runs;
+    if (points.size() >= 2) guess = nextSecantGuess(points, target, least, most);
+  }
+  match.found = withinRelative(match.delay, target, kPinMatchPct / 100);
+  return match;
+}
+
 // CHECK
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& poolOptions,
                      const std::filesystem::path& source, const std::filesystem::path& build) {
@@ -278,6 +314,54 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
     }
   }
 
+  // THE CAPACITANCE AGAINST ITS HAND-WRITTEN BENCH
+  const auto& capBench = study.pinCapBench;
+  std::vector<std::string> capLines;
+  int capMisses = 0;
+  try {
+    auto capPath = build / "lib" / capBench.corner / "pin_capacitance.csv";
+    const auto capRows = parsePinCapacitanceCsv(readFile(capPath), capPath.string());
+    const auto& capRow = findPinCapRow(capRows, capBench.cell, capBench.pin, capBench.edge);
+    double toLibrary = 1 / setup.context(study.corner(capBench.corner)).header.capacitanceScaleFarads();
+    auto capValues = setup.runBench(capBench.deck, {"cap_window", "cap_whole"});
+    double hand = capValues.at("cap_window") * toLibrary;
+    bool pass = pinCapBenchPass(capRow.capacitance, hand, capBench.pct);
+    if (!pass) ++capMisses;
+    capLines.push_back(fmt::format("capacitance bench {} at {}, {} {} {}: written {:.4f} fF, bench {:.4f} fF, {:+.3f}% "
+                                   "(bound {}%); the whole edge reads {:.4f} fF{}",
+                                   capBench.deck.string(), capBench.corner, capBench.cell, capBench.pin, capBench.edge,
+                                   capRow.capacitance * 1e3, hand * 1e3,
+                                   missOf(capRow.capacitance, hand).relative * 100, capBench.pct,
+                                   capValues.at("cap_whole") * toLibrary * 1e3, pass ? "" : " MISS"));
+  } catch (const Error& error) {
+    problems.push_back(fmt::format("capacitance bench {}: {}", capBench.deck.string(), error.what()));
+  }
+
+  // DELAY-MATCHED CAPACITANCE
+  // The lumped capacitor that gives the driver the real pin's delay at the bench point, as the
+  // reference that the written value is read against. It is a figure and gates nothing.
+  for (const auto& entry : pending) {
+    const auto& result = entry.result;
+    if (result.corner != capBench.corner || result.cell != capBench.cell || result.pin != capBench.pin ||
+        result.edge != capBench.edge)
+      continue;
+    try {
+      auto match = matchPinDelay(setup, runs[entry.lumped].request, *runs[entry.lumped].context,
+                                 runs[entry.real].edges.of(result.edge).delay,
+                                 runs[entry.lumped].edges.of(result.edge).delay, result.edge,
+                                 study.placeSearchRounds);
+      capLines.push_back(
+          fmt::format("delay-matched capacitance at {} {} {} {}: {:.4f} fF after {} runs, lumped delay {:.3f} ps "
+                      "against the real pin {:.3f} ps{}; the written {:.4f} fF is {:+.2f}% from it",
+                      result.corner, result.cell, result.pin, result.edge, match.capacitance * 1e3, match.runs,
+                      match.delay * 1e12, match.target * 1e12,
+                      match.found ? "" : fmt::format(", not within {}% after the last run", kPinMatchPct),
+                      result.capacitance * 1e3, missOf(result.capacitance, match.capacitance).relative * 100));
+    } catch (const Error& error) {
+      problems.push_back(fmt::format("delay-matched capacitance: {}", error.what()));
+    }
+  }
+
   // RESULTS
   PinPlaceBounds bounds{study.pinPlacePct, study.arcPct, study.arcPs};
   std::vector<PinPlaceResult> results;
@@ -311,6 +395,7 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
                           result.slewRealPs, result.slewErrorPct, missed.empty() ? "" : " MISS " + missed);
   }
   for (const auto& line : benchLines) report += line + "\n";
+  for (const auto& line : capLines) report += line + "\n";
   for (const auto& problem : problems) report += "FAILED " + problem + "\n";
   if (!results.empty()) {
     const auto& worst = results[worstPinPlace(results)];
@@ -320,12 +405,12 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
                           worst.edge);
   }
   report += fmt::format("pin capacitance in place: {} pin edges, delay bound {}%, slew bound {}% or {} ps: {} missed, "
-                        "{} could not be judged, {} of {} bench values missed\n",
+                        "{} could not be judged, {} of {} bench values missed, {} capacitance bench missed\n",
                         results.size(), bounds.delayPct, bounds.slewPct, bounds.slewPs, misses, problems.size(),
-                        benchMisses, benchLines.size());
+                        benchMisses, benchLines.size(), capMisses);
   writeFileAtomic(build / "checks" / "pin_in_place.txt", report);
   std::cout << report;
-  return misses == 0 && problems.empty() && benchMisses == 0 ? 0 : 1;
+  return misses == 0 && problems.empty() && benchMisses == 0 && capMisses == 0 ? 0 : 1;
 }
 
 }  // namespace rovit

@@ -368,7 +368,8 @@ Study parseStudy(const std::string& text, const std::string& source) {
   std::string checksWhere = source + " [checks]";
   rejectUnknown(checks,
                 {"arc_pct", "arc_ps", "unseen_per_arc", "chain_pct", "chain_bench", "pin_place_pct", "pin_place_bench",
-                 "place_search_rounds", "place_search_pct", "max_cap_cell", "max_cap_corner", "max_cap_pct"},
+                 "place_search_rounds", "place_search_pct", "max_cap_cell", "max_cap_corner", "max_cap_pct",
+                 "pin_cap_bench"},
                 checksWhere);
   study.arcPct = needNumber(checks, "arc_pct", checksWhere);
   study.arcPs = needNumber(checks, "arc_ps", checksWhere);
@@ -397,6 +398,18 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.pinPlaceBench.corner = needString(placeBench, "corner", placeWhere);
   study.pinPlaceBench.capacitance = needPositive(placeBench, "capacitance_pf", placeWhere);
   study.pinPlaceBench.pct = needPositive(placeBench, "pct", placeWhere);
+
+  const auto& capBench = needTable(checks, "pin_cap_bench", checksWhere);
+  std::string capWhere = source + " [checks.pin_cap_bench]";
+  rejectUnknown(capBench, {"deck", "corner", "cell", "pin", "edge", "pct"}, capWhere);
+  study.pinCapBench.deck = needString(capBench, "deck", capWhere);
+  study.pinCapBench.corner = needString(capBench, "corner", capWhere);
+  study.pinCapBench.cell = needString(capBench, "cell", capWhere);
+  study.pinCapBench.pin = needString(capBench, "pin", capWhere);
+  study.pinCapBench.edge = needString(capBench, "edge", capWhere);
+  if (study.pinCapBench.edge != "rise" && study.pinCapBench.edge != "fall")
+    throw Error(capWhere + ": edge must be rise or fall");
+  study.pinCapBench.pct = needPositive(capBench, "pct", capWhere);
 
   // CELLS
   std::set<std::string> cellNames;
@@ -481,6 +494,11 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.cell(study.chainBench.cell);
   study.corner(study.maxCapCorner);
   study.corner(study.pinPlaceBench.corner);
+  study.corner(study.pinCapBench.corner);
+  if (std::none_of(study.cells.begin(), study.cells.end(),
+                   [&](const StudyCell& cell) { return cell.name == study.pinCapBench.cell; }))
+    throw Error(fmt::format("{} [checks.pin_cap_bench]: cell {} is not a characterised cell", source,
+                            study.pinCapBench.cell));
   if (std::none_of(study.cells.begin(), study.cells.end(),
                    [&](const StudyCell& cell) { return cell.name == study.maxCapCell; }))
     throw Error(fmt::format("{} [checks]: max_cap_cell {} is not a characterised cell", source, study.maxCapCell));

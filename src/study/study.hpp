@@ -94,6 +94,17 @@ constexpr double kSweepTempLimit = 150;
 constexpr double kModelSupplyLow = 0.90;
 constexpr double kModelSupplyHigh = 1.65;
 
+// A hand-written deck that integrates the charge of one pin edge over the same window, held
+// against the written capacitance at one corner point
+struct PinCapBench {
+  std::filesystem::path deck;   // relative to the repository
+  std::string corner;
+  std::string cell;
+  std::string pin;
+  std::string edge;             // rise or fall
+  double pct = 0;
+};
+
 struct Study {
   std::filesystem::path file;
   std::string name;
@@ -116,6 +127,7 @@ struct Study {
   ChainBench chainBench;
   double pinPlacePct = 0;                  // driver delay, real pin against the written capacitance
   PinPlaceBench pinPlaceBench;
+  PinCapBench pinCapBench;
   int placeSearchRounds = 0;               // driver load search of the in-place arcs
   double placeSearchPct = 0;
   std::string maxCapCell;                  // max_capacitance against max_transition

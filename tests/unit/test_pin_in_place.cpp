@@ -348,3 +348,14 @@ TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
   }
   fs::remove_all(folder);
 }
+
+// CAPACITANCE BENCH
+TEST(PinCapBench, OnePercentJustInsideAndJustPastInBothOrders) {
+  EXPECT_TRUE(rovit::pinCapBenchPass(2.5 * 1.0099, 2.5, 1));
+  EXPECT_FALSE(rovit::pinCapBenchPass(2.5 * 1.0101, 2.5, 1));
+  EXPECT_TRUE(rovit::pinCapBenchPass(2.5 * 0.9901, 2.5, 1));
+  EXPECT_FALSE(rovit::pinCapBenchPass(2.5 * 0.9899, 2.5, 1));
+  // a capacitance read over the whole swing instead of half of it is twice the bench's
+  EXPECT_FALSE(rovit::pinCapBenchPass(5.0, 2.5, 1));
+  EXPECT_FALSE(rovit::pinCapBenchPass(2.5, 5.0, 1));
+}

@@ -620,3 +620,31 @@ TEST(Study, PinCapShareLiesAboveZeroAndAtMostOne) {
     EXPECT_NE(message.find("pin_cap_share"), std::string::npos) << value << ": " << message;
   }
 }
+
+TEST(Study, PinCapBenchIsReadStrictly) {
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  EXPECT_EQ(study.pinCapBench.cell, "sg13g2_nand3_1");
+  EXPECT_EQ(study.pinCapBench.edge, "fall");
+  EXPECT_DOUBLE_EQ(study.pinCapBench.pct, 1);
+
+  const std::vector<std::pair<std::string, std::string>> bad = {
+      {"edge = \"fall\"", "edge = \"down\""},
+      {"pin = \"A\"", "pin = \"A\"\nextra = 1"},
+      {"pct = 1", "pct = 0"},
+      {"cell = \"sg13g2_nand3_1\"\npin = \"A\"", "cell = \"sg13g2_nokit_1\"\npin = \"A\""},
+  };
+  auto text = goodText();
+  auto at = text.find("[checks.pin_cap_bench]");
+  ASSERT_NE(at, std::string::npos);
+  for (const auto& [line, replacement] : bad) {
+    auto head = text.substr(0, at);
+    auto tail = text.substr(at);
+    auto found = tail.find(line);
+    ASSERT_NE(found, std::string::npos) << line;
+    tail.replace(found, line.size(), replacement);
+    auto message = errorOf(head + tail);
+    EXPECT_NE(message.find("pin_cap_bench"), std::string::npos) << replacement << ": " << message;
+  }
+  auto missing = text.substr(0, at) + text.substr(text.find("# CELLS", at));
+  EXPECT_NE(errorOf(missing).find("missing key 'pin_cap_bench'"), std::string::npos) << errorOf(missing);
+}

@@ -30,6 +30,14 @@ corner = "tt_1p20V_25C"
 capacitance_pf = 0.003
 pct = 0.5
 
+[checks.pin_cap_bench]   # the charge window integrated by a hand-written deck
+deck = "tests/cases/pin_cap/nand3_A_fall_tt_1p20V_25C.sp"
+corner = "tt_1p20V_25C"
+cell = "sg13g2_nand3_1"
+pin = "A"
+edge = "fall"
+pct = 1
+
 [checks.chain_bench]
 deck = "tests/cases/chain_slews_nand3_tt_1p20V_25C.sp"
 cell = "sg13g2_nand3_1"

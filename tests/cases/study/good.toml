@@ -37,6 +37,14 @@ corner = "tt_1p20V_25C"
 capacitance_pf = 0.003
 pct = 0.5
 
+[checks.pin_cap_bench]
+deck = "tests/cases/pin_cap/nand3_A_fall_tt_1p20V_25C.sp"
+corner = "tt_1p20V_25C"
+cell = "sg13g2_nand3_1"
+pin = "A"
+edge = "fall"
+pct = 1
+
 # CELLS
 [[cell]]
 name = "sg13g2_nand3_1"
