@@ -17,10 +17,12 @@ Cload {{output_node}} 0 {{load}}
 * CHARGE DRAWN THROUGH VIN, 1 V PER FC
 * The charge is integrated by the solver itself, because meas integ on i(vin) takes a trapezoid
 * across each breakpoint of the PWL edge, where the current steps, and reads a linear capacitor
-* about 1% low at an 18.6 ps edge.
+* about 1% low at an 18.6 ps edge. Rcharge is kept low, because the DC gate leakage through vin
+* sets an offset of its current times Rcharge that would take the digits of the charge, and the
+* 1 us it gives is far longer than any window.
 Fcharge 0 charge Vin 1
 Ccharge charge 0 1e-15
-Rcharge charge 0 1e15
+Rcharge charge 0 1e9
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <regex>
 #include <string>
+#include <unistd.h>
 
 #include "common/text.hpp"
 #include "deck/arc_deck.hpp"
@@ -34,7 +35,8 @@ rovit::InputEdges curvedEdges() {
 
 // A linear capacitor draws a charge in proportion to the swing it has seen, so every share of the
 // window must read its value. The cell is replaced by the capacitor and an ideal inverting source
-// that keeps the settle measures on the rails.
+// that keeps the settle measures on the rails. A 100 Gohm leak to vdd draws 12 pA at the operating
+// point, as a gate's leakage does, and must cost the reading no digits.
 TEST(PinCapWindow, LinearCapacitorReadsItsValueAtEveryShare) {
   const char* root = std::getenv("PDK_ROOT");
   ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
@@ -73,7 +75,7 @@ TEST(PinCapWindow, LinearCapacitorReadsItsValueAtEveryShare) {
     request.share = share;
     request.edges = curvedEdges();
     auto deck = rovit::buildPinCapDeck(context, request);
-    auto text = std::regex_replace(deck.text, std::regex("\nXdut [^\n]*\n"), "\nClinear a 0 2.5e-15\nEout y 0 vdd a 1\n");
+    auto text = std::regex_replace(deck.text, std::regex("\nXdut [^\n]*\n"), "\nClinear a 0 2.5e-15\nRleak a vdd 1e11\nEout y 0 vdd a 1\n");
     ASSERT_NE(text, deck.text) << "the deck has no Xdut line to replace";
     jobs.push_back({"linear capacitor at share " + std::to_string(share), text, deck.expected, ""});
     requests.push_back(request);
@@ -83,7 +85,72 @@ TEST(PinCapWindow, LinearCapacitorReadsItsValueAtEveryShare) {
   for (std::size_t i = 0; i < shares.size(); ++i) {
     ASSERT_TRUE(results[i].ok) << rovit::describeFailures(jobs, results);
     auto capacitance = rovit::readPinCap(context, requests[i], results[i].values);
-    EXPECT_NEAR(capacitance.rise, 0.0025, 0.0025 * 0.001) << "share " << shares[i];
-    EXPECT_NEAR(capacitance.fall, 0.0025, 0.0025 * 0.001) << "share " << shares[i];
+    EXPECT_NEAR(capacitance.rise, 0.0025, 0.0025 * 0.0005) << "share " << shares[i];
+    EXPECT_NEAR(capacitance.fall, 0.0025, 0.0025 * 0.0005) << "share " << shares[i];
   }
+}
+
+// With a real gate the charge node must agree with meas integ at a 0.02 ps step, fine enough for
+// its trapezoids. The gate's DC leakage through vin sets an offset on the charge node, which cost the
+// reading 0.2% at nand3 A when Rcharge was 1e15 ohm.
+TEST(PinCapWindow, ChargeNodeAgreesWithAFineStepIntegralOnAGate) {
+  const char* root = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+  auto kit = rovit::Kit::open(root);
+
+  rovit::DeckContext context;
+  context.corner = {"tt_1p20V_25C", "tt", 1.2, 25};
+  context.header = rovit::test::kitLikeHeader();
+  context.digest = "fine step";
+  context.ngspiceVersion = "ngspice-45";
+  context.pinCapTemplate = rovit::test::deckTemplate("pin_cap.sp");
+
+  auto folder = fs::path(testing::TempDir()) / ("rovit_pin_cap_fine_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  rovit::PoolOptions options;
+  options.workers = 2;
+  options.runRoot = folder / "runs";
+  options.cacheRoot = folder / "cache";
+  options.failedRoot = folder / "failed";
+  options.spiceinit = kit.spiceinit();
+  options.pdkRoot = root;
+  options.progress = false;
+
+  rovit::PinCapDeckRequest request;
+  request.cell = &inverter();
+  request.ports = kit.ports("sg13g2_inv_1");
+  request.pin = "A";
+  request.state.sense = rovit::Sense::Negative;
+  request.state.label = "all";
+  request.slew = 0.0186;
+  request.load = 0.013;
+  request.share = 0.5;
+  request.edges = curvedEdges();
+  auto deck = rovit::buildPinCapDeck(context, request);
+
+  // the same deck at a 0.02 ps step, with meas integ over the same windows
+  auto at = [&](const std::string& name) {
+    auto found = deck.text.find("meas tran " + name + " find v(charge) at=");
+    EXPECT_NE(found, std::string::npos) << name;
+    auto line = deck.text.substr(found, deck.text.find('\n', found) - found);
+    return line.substr(line.find("at=") + 3);
+  };
+  std::smatch tran;
+  ASSERT_TRUE(std::regex_search(deck.text, tran, std::regex("\ntran (\\S+) (\\S+) 0 (\\S+)\n")));
+  auto fine = std::regex_replace(deck.text, std::regex("\ntran [^\n]*\n"),
+                                 "\ntran 0.02p " + tran[2].str() + " 0 0.02p\n");
+  fine = std::regex_replace(fine, std::regex("\n\\.endc"),
+                            "\nmeas tran fine_rise integ i(vin) from=" + at("q_rise_start") + " to=" + at("q_rise_end") +
+                                "\nmeas tran fine_fall integ i(vin) from=" + at("q_fall_start") + " to=" +
+                                at("q_fall_end") + "\n.endc");
+  ASSERT_NE(fine.find("tran 0.02p"), std::string::npos);
+  std::vector<rovit::Job> jobs = {{"deck step", deck.text, deck.expected, ""},
+                                  {"fine step", fine, {"fine_rise", "fine_fall"}, ""}};
+  auto results = rovit::Pool(options).run(jobs);
+  ASSERT_TRUE(results[0].ok && results[1].ok) << rovit::describeFailures(jobs, results);
+
+  auto capacitance = rovit::readPinCap(context, request, results[0].values);
+  double swing = 0.5 * 1.2 * 1e-12;
+  EXPECT_NEAR(capacitance.rise, -results[1].values.at("fine_rise") / swing, capacitance.rise * 5e-4);
+  EXPECT_NEAR(capacitance.fall, results[1].values.at("fine_fall") / swing, capacitance.fall * 5e-4);
 }
