@@ -6,6 +6,7 @@
 #include <string>
 #include <unistd.h>
 
+#include "check/pin_in_place.hpp"
 #include "common/text.hpp"
 #include "deck/arc_deck.hpp"
 #include "kit/kit.hpp"
@@ -153,4 +154,76 @@ TEST(PinCapWindow, ChargeNodeAgreesWithAFineStepIntegralOnAGate) {
   double swing = 0.5 * 1.2 * 1e-12;
   EXPECT_NEAR(capacitance.rise, -results[1].values.at("fine_rise") / swing, capacitance.rise * 5e-4);
   EXPECT_NEAR(capacitance.fall, results[1].values.at("fine_fall") / swing, capacitance.fall * 5e-4);
+}
+
+// THE HAND-WRITTEN CAPACITANCE BENCH
+namespace {
+
+std::vector<double> numbersIn(const std::string& text) {
+  std::vector<double> out;
+  std::regex number("[-+]?[0-9]*\\.?[0-9]+(e[-+]?[0-9]+)?n?");
+  for (auto it = std::sregex_iterator(text.begin(), text.end(), number); it != std::sregex_iterator(); ++it) {
+    auto word = it->str();
+    double scale = word.back() == 'n' ? 1e-9 : 1;
+    if (word.back() == 'n') word.pop_back();
+    out.push_back(std::stod(word) * scale);
+  }
+  return out;
+}
+
+}  // namespace
+
+// The bench's edge must be the committed library's first driver_fall row, point by point
+TEST(PinCapBenchDeck, EdgeIsTheCommittedLibrarysFastestDriverFall) {
+  auto deck = rovit::readFile(fs::path(ROVIT_CASES_DIR) / "pin_cap" / "nand3_A_fall_tt_1p20V_25C.sp");
+  auto library = rovit::readFile(fs::path(ROVIT_CASES_DIR) / ".." / ".." / "liberty" / "rovit_tt_1p20V_25C.lib");
+
+  auto group = library.substr(library.find("driver_waveform_name : \"driver_fall\""));
+  std::smatch match;
+  ASSERT_TRUE(std::regex_search(group, match, std::regex("index_2 \\(\"([^\"]+)\"\\)")));
+  auto shares = numbersIn(match[1].str());
+  ASSERT_TRUE(std::regex_search(group, match, std::regex("values \\( \\\\\\n\\s*\"([^\"]+)\"")));
+  auto times = numbersIn(match[1].str());
+  ASSERT_EQ(shares.size(), times.size());
+
+  auto start = deck.find("pwl(");
+  ASSERT_NE(start, std::string::npos);
+  auto points = numbersIn(deck.substr(start + 4, deck.find(')', start) - start - 4));
+  ASSERT_EQ(points.size(), 2 + 2 * shares.size());
+  EXPECT_DOUBLE_EQ(points[0], 0);
+  EXPECT_DOUBLE_EQ(points[1], 1.2);
+  for (std::size_t k = 0; k < shares.size(); ++k) {
+    EXPECT_NEAR(points[2 + 2 * k], 0.1e-9 + times[k] * 1e-9, 1e-21) << "point " << k;
+    EXPECT_NEAR(points[3 + 2 * k], 1.2 * (1 - shares[k]), 1e-12) << "point " << k;
+  }
+}
+
+// The whole edge holds the Miller charge of its tail and misses the window's value by far more
+// than the bench's 1%, so a measurement that integrated it would fail the bench
+TEST(PinCapBenchDeck, WholeEdgeFailsTheBench) {
+  const char* root = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+  auto kit = rovit::Kit::open(root);
+  auto folder = fs::path(testing::TempDir()) / ("rovit_pin_cap_bench_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  rovit::PoolOptions options;
+  options.workers = 1;
+  options.runRoot = folder / "runs";
+  options.cacheRoot = folder / "cache";
+  options.failedRoot = folder / "failed";
+  options.spiceinit = kit.spiceinit();
+  options.pdkRoot = root;
+  options.progress = false;
+
+  rovit::Job job{"capacitance bench",
+                 rovit::readFile(fs::path(ROVIT_CASES_DIR) / "pin_cap" / "nand3_A_fall_tt_1p20V_25C.sp"),
+                 {"cap_window", "cap_whole"}, ""};
+  auto results = rovit::Pool(options).run({job});
+  ASSERT_TRUE(results[0].ok) << rovit::describeFailures({job}, results);
+  double window = results[0].values.at("cap_window");
+  double whole = results[0].values.at("cap_whole");
+  EXPECT_GT(window, 2e-15);
+  EXPECT_LT(window, 3.5e-15);
+  EXPECT_TRUE(rovit::pinCapBenchPass(window * 1.009, window, 1));
+  EXPECT_FALSE(rovit::pinCapBenchPass(whole, window, 1)) << whole << " against " << window;
 }
