@@ -6,12 +6,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-CHAIN_COLUMNS = ["library", "cell", "launch_edge", "error_pct"]
+CHAIN_COLUMNS = ["library", "cell", "launch_edge", "error_pct", "bound_pct"]
 ARC_COLUMNS = ["corner", "cell", "pin", "input_edge", "slew_kind", "delay_ngspice_ns", "delay_sta_ns",
                "transition_ngspice_ns", "transition_sta_ns"]
 PIN_COLUMNS = ["corner", "cell", "pin", "edge", "delay_error_pct", "delay_bound_pct", "delay_pass", "slew_real_ps",
                "slew_error_pct", "slew_error_ps", "slew_bound_pct", "slew_bound_ps", "slew_pass", "pass"]
 UNSEEN_LINE = re.compile(r"^(\S+) at (\S+) \| (\S+) \| \S+ \| \S+ \| (\S+) \| (\S+) \| (\S+)%$")
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 
 
 def fail(message):
@@ -112,6 +113,45 @@ def worst(rows, key):
     return best
 
 
+def edge_words(row, column):
+    if row[column] not in EDGE_WORDS:
+        fail(f"{row['where']}: {column} is '{row[column]}'")
+    return EDGE_WORDS[row[column]]
+
+
+def margins(chain, pins):
+    items = []
+    for row in chain:
+        where = row["where"]
+        error, bound = number(row["error_pct"], where), number(row["bound_pct"], where)
+        items.append((bound - abs(error), f"chain timing, {row['library']}, {short(row['cell'])}, "
+                      f"{edge_words(row, 'launch_edge')} launch, {error:+.2f}% against {bound:g}%"))
+    for row in pins:
+        where = row["where"]
+        name = f"{row['corner']}, {short(row['cell'])} {row['pin']}, {edge_words(row, 'edge')} edge"
+        error, bound = number(row["delay_error_pct"], where), number(row["delay_bound_pct"], where)
+        items.append((bound - abs(error), f"pin delay, {name}, {error:+.2f}% against {bound:g}%"))
+
+        error, bound = number(row["slew_error_pct"], where), number(row["slew_bound_pct"], where)
+        floor_ps = number(row["slew_bound_ps"], where)
+        floor = 100 * floor_ps / number(row["slew_real_ps"], where)
+        held = f"{bound:g}%"
+        if floor > bound:
+            bound, held = floor, f"{floor:.2f}% ({floor_ps:g} ps)"
+        items.append((bound - abs(error), f"pin slew, {name}, {error:+.2f}% against {held}"))
+    return items
+
+
+def least_margin(items):
+    least = items[0]
+    for item in items[1:]:
+        # A later item wins only when lower by more than 1e-9 points, because equal margins taken from
+        # decimal text can differ in the last bit and a tie must keep the earlier item.
+        if item[0] < least[0] - 1e-9:
+            least = item
+    return least
+
+
 def main():
     if len(sys.argv) != 3:
         fail("usage: library_report.py CHECKS_FOLDER STUDY")
@@ -180,6 +220,10 @@ def main():
               f"| {number(pin[quantity + '_error_pct'], pin['where']):+.2f}% "
               f"({short(pin['cell'])} {pin['pin']}, {pin['edge']}, {quantity}) "
               f"| {above} of {len(pin_entries)} |")
+
+    # LEAST MARGIN
+    margin, item = least_margin(margins(chain, pins))
+    lines += ["", f"least margin to the pin and chain bounds: {margin:.2f} points ({item})"]
     print("\n".join(lines))
 
 

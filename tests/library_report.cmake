@@ -4,15 +4,19 @@ set(LIBRARY_CASES ${CMAKE_SOURCE_DIR}/tests/cases/library_report)
 
 # The reversed case holds the good rows in the opposite order within every file. In the
 # chain_signs case every chain error of one library is negative and those of the other straddle
-# zero.
-foreach(case good reversed chain_signs)
+# zero. Each least_* pair places the least margin in the first and in the last row of its file,
+# with the next one 0.001 or a few tenths of a point above it. The slew cases sit on the 2 ps
+# floor, except least_slew_percent at a 48 ps slew. In the tie case a chain edge and a later pin
+# delay both hold 0.39 points, the pin delay being lower in the last bit of the float.
+foreach(case good reversed chain_signs least_delay_first least_delay_last least_slew_first least_slew_last
+             least_slew_percent least_chain_first least_chain_last tie margin_inside margin_outside)
   add_test(NAME LibraryReport.Report_${case}
            COMMAND sh -c "python3 ${LIBRARY_REPORT} ${case} study.toml | diff - report_${case}.md"
            WORKING_DIRECTORY ${LIBRARY_CASES})
 endforeach()
 
 foreach(bad missing_file garbled_number other_library bad_pass bad_slew_pass inconsistent_pass garbled_slew
-            other_slew_bound old_pin_columns)
+            other_slew_bound old_pin_columns missing_bound garbled_bound garbled_edge)
   add_test(NAME LibraryReport.Fails_${bad}
            COMMAND python3 ${LIBRARY_REPORT} ${bad} study.toml
            WORKING_DIRECTORY ${LIBRARY_CASES})

@@ -28,7 +28,7 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `rovit check-inversion STUDY` | direct runs at -40 C and 125 C at every inversion voltage; `build/checks/inversion_voltage.csv` |
 | `/usr/bin/python3 plots/plot_study.py build/study` | U curves per cell and process, g(V) per cell and the spline error histograms per process, as PNG files in `build/study/plots/` |
 | `python3 scripts/inversion_report.py build/study` | the tables of `reports/inversion.md` in Markdown |
-| `python3 scripts/library_report.py build/checks STUDY` | one row per written library with the worst unseen-point error, the worst chain timing error and the mean and range of the signed ones, and the in-place arc and pin errors nearest their bounds, the table of `reports/default_study.md`; fails on a missing, garbled or inconsistent input |
+| `python3 scripts/library_report.py build/checks STUDY` | one row per written library with the worst unseen-point error, the worst chain timing error and the mean and range of the signed ones, and the in-place arc and pin errors nearest their bounds, the table of `reports/default_study.md`, and after it one line with the least margin in points to the pin delay, pin slew and chain timing bounds over every library (on a tie the earlier row wins, chain rows ahead of pin rows); fails on a missing, garbled or inconsistent input |
 | `rovit refine STUDY` | the refined grids at the study's refine corner, written into the committed file that the study names, and `build/lib/refinement.txt` |
 | `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `driver_waveforms.csv` and `pin_capacitance.csv` beside it, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
 | `rovit waveforms STUDY` | the driver waveform search and its point-density check at every corner point; `build/lib/<corner>/driver_waveforms.csv` |
