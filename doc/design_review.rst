@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -292,8 +292,8 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - W11
      - Charge within the whole input edge still counts the Miller charge that flows during the edge's tail (80% to 99.9% of the swing lasts about four slews), while the receiving cell's output moves. The driver's 50% delay does not see it. With the edge at 18.6 ps, 22 of 48 pin edges miss 3%, all falling pin edges at tt and ff and every ff pin edge of ``sg13g2_inv_1`` (worst +8.14%, ``sg13g2_inv_1`` A rising at ``ff_1p32V_m40C``). A slower edge keeps more of it: at 57.6 ps 42 of 48 miss (worst +13.3%). No slew in the index meets the bound at ``ff_1p32V_m40C``.
      - high
-     - The edge stays at 18.6 ps, the value nearest to what an ``sg13g2_inv_1`` makes at one pin. The 22 misses, and the 142 of the default study's other corner points (worst +11.82% at ``ff_1p65V_m40C``), are open. The check also holds the pin slew (5% or 2 ps), fails on every miss of delay or slew and reads no list of known misses, so it fails on these libraries. A receiver model that depends on the input slew is the fix, and no Liberty group for it is written yet.
-     - ``rovit check-pin-in-place``, ``test_pin_in_place.cpp`` (``PinInPlace.EachQuantityFailsThePinEdge``)
+     - The window ends where the pin's own edge has travelled ``pin_cap_share`` of the swing, 0.6, and the charge is divided by that share of the swing (row P1). No pin edge of either study misses: the worst driver delay is +2.15% and the worst pin slew -9.16% (-1.19 ps) over the 288 pin edges.
+     - ``rovit check-pin-in-place`` on both studies, ``test_arc_deck.cpp`` (``PinCapDeck.WindowEndsWhereEachEdgeReachesTheShare``, ``TimeAtShare.*``), ``test_pin_cap_window.cpp``
    * - W12
      - 31 written shares per edge moved an ``sg13g2_inv_1`` delay by 0.43% against the measured shares (``tt_1p20V_25C``, 2.507 ns, 1 fF). 86 shares still moved it by 0.179% at ``ff_1p65V_m40C`` of the default study, and with more shares the comparison deck of both edges at every measured share passed the 1000 numbers that an ngspice ``alter`` vector reads correctly, so its input was wrong without a message. The remaining changes of -0.16% to +0.08% at ``ff_1p65V`` changed sign from corner to corner, the scatter of the simulator at the arc decks' step on a 18 to 22 ps delay.
      - medium
@@ -344,3 +344,33 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - low
      - Supplies must lie from 0.90 to 1.65 V and temperatures from -40 to 125 C, when the study is read. A study that sets ``allow_extrapolation = true`` may go to 150 C, and such points are labelled an extrapolation of the models in the sweep's CSV and in the written library's ``comment``.
      - ``test_study.cpp`` (``StudyRange.*``), ``test_writer.cpp`` (``Writer.CornerAbove125CIsLabelled``, ``Writer.OpenStaReadsALabelledLibrary``)
+   * - P1
+     - Charge over the whole input edge (to 99.9%) holds the Miller charge of the edge's tail. An ``sg13g2_inv_1`` into the lumped value reads +8.1% slow at ``ff_1p32V_m40C`` and +11.8% at ``ff_1p65V_m40C``, and 164 pin edges of the two studies stood on ``signoff/pending`` as listed misses of an accuracy check.
+     - high
+     - The window ends at a share of the pin's own edge, one study setting for every cell and corner. The check fails on every miss, reads no list, and ``pin_in_place`` is one of the accuracy patterns of ``.ci/run``. A hand-written deck holds the written value of nand3 A falling at ``tt_1p20V_25C`` within 1% (2.5700 fF against 2.5698 fF), and the capacitor that gives the driver the real pin's delay there is 2.5289 fF.
+     - ``rovit check-pin-in-place`` (``[checks.pin_cap_bench]`` and the delay-matched search), ``test_pin_cap_window.cpp`` (``PinCapBenchDeck.WholeEdgeFailsTheBench``)
+   * - P2
+     - A share chosen on delay alone reads the pin's edge fast: with the window at 0.5 a review probe read the slew 5.8% fast on one pin and 15.5% fast on four a21oi A1 pins at tt, and no gate looked at it.
+     - medium
+     - The in-place check also holds the 20-80% time at the pin within 5% or 2 ps, and the share is chosen by the least margin to both. At 0.6 the worst pin slew is -9.16% (-1.19 ps, inside the 2 ps floor) at ``ff_1p65V_125C``.
+     - ``rovit check-pin-in-place``, ``test_pin_in_place.cpp`` (``PinInPlace.EachQuantityFailsThePinEdge``)
+   * - P7
+     - The pool started as many ngspice runs as the machine has cores, not as the process may use, so under ``taskset -c 0,1`` eight runs shared two cores.
+     - low
+     - The default worker count is the size of the process's affinity mask.
+     - ``test_process.cpp`` (``Process.UsableCoresFollowTheAffinityMask``)
+   * - P8
+     - Any share from 0.5 to 0.7 passes both checks on the CI libraries, but every chain then reads fast (mean -7.1% at 0.6), against a mean of -2.0% with the whole edge, whose slow drivers cancelled part of the receivers' error from net slews that OpenSTA reads 10 to 14% fast. A share picked on the CI libraries alone could miss the default study: 0.7 misses the pin check at the five ``ff_1p65V`` points.
+     - medium
+     - The share was scanned at 0.5, 0.6 and 0.7 with the project's own code on all 36 corner points of both studies, and the largest least margin to the pin and chain bounds wins: 0.64 points at 0.5, 0.69 at 0.6 and -0.73 at 0.7 (5 pin edges of a21oi A1 falling at ``ff_1p65V`` miss, up to +3.73%). The chain check reports the mean and range of its signed errors per library, and the library report the least margin. At 0.6 the chain errors run from -9.31% to -5.71% (mean -7.0%), so the net slew error of one capacitance per pin edge is the next design step (row P9 of the review).
+     - the scan table in the README (runs of the program of commit de955b0), ``rovit check-chain``, ``scripts/library_report.py``
+   * - K1
+     - ``meas integ`` on the pin's source current takes a trapezoid across every breakpoint of the PWL edge, where the current steps, and read a 2.5 fF linear capacitor 0.6 to 2.2% low with windows ending at 0.3 to 0.8 of an 18.6 ps edge.
+     - medium
+     - A current-controlled source copies the current into a 1 fF node, which the solver integrates with the circuit, and the deck reads that node at both ends of the window. The linear capacitor then reads its value within 0.05% at every share.
+     - ``test_pin_cap_window.cpp`` (``PinCapWindow.LinearCapacitorReadsItsValueAtEveryShare``)
+   * - K2
+     - With a 1e15 ohm shunt on that node, the DC gate leakage through the source (21 pA at nand3 A) set an offset of about 2e4 V, and the difference of two readings kept only three digits of the charge: with the window at 0.5 every written capacitance was a multiple of 1/60000 pF, 0.2% off at nand3 A. A linear capacitor cannot show this, since the node is then solved exactly.
+     - medium
+     - The shunt is 1 Gohm, which puts the offset near 20 mV and the node's time constant at 1 us, far longer than any window.
+     - ``test_pin_cap_window.cpp`` (``PinCapWindow.ChargeNodeAgreesWithAFineStepIntegralOnAGate``, which fails with the 1e15 ohm shunt)

@@ -124,11 +124,23 @@ An arc deck at a slew between two waveform slews uses, share by share, the linea
 
 ### Pin capacitance and max_capacitance
 
-Each input pin's `rise_capacitance` and `fall_capacitance` are the charge drawn through the pin from the start to the end of its own input edge, divided by the swing, the greatest over the pin's side states. The Miller charge that flows after the edge, while the output still moves, does not load the driver during its own transition, so it is left out. The output is loaded like a fanout of four, with the chain's wire (`0_1k` at fanout four, 3.05 fF) and four times the pin's own value from a first pass with the wire alone. `capacitance` is the mean of the two. `build/lib/<corner>/pin_capacitance.csv` holds the side state and load of each written value.
+Each input pin's `rise_capacitance` and `fall_capacitance` are the charge drawn through the pin from the start of its own input edge to the point where that edge has travelled a share of the swing (`pin_cap_share`, 0.6 in both studies), divided by that share of the swing, and the greatest over the pin's side states. OpenSTA loads a driver with this one number per edge, so it must give the driver its delay and the transition at the pin. Charge that flows late in the edge, while the receiving output already moves, never reaches the driver's 50% point, and a window over the whole edge read the driver 4 to 12% slow (design review W11). A window that ends at the 50% point reads the delay right but the pin's edge fast, because that late Miller charge still slows the real net. The output is loaded like a fanout of four, with the chain's wire (`0_1k` at fanout four, 3.05 fF) and four times the pin's own value from a first pass with the wire alone. `capacitance` is the mean of the two. `build/lib/<corner>/pin_capacitance.csv` holds the side state and load of each written value.
 
-The input edge of this measurement is the fastest slew of the index, 18.6 ps (`pin_cap_slew`), for every corner point. The in-place check drives the pin from an `sg13g2_inv_1` with nothing else on the net, whose edge at the pin is 17 to 20 ps at `tt_1p20V_25C`, and a slower edge keeps more of the Miller charge inside the window. At tt, 1.20 V, 25 C the nand3 A pin read 2.66 fF rising and 2.92 fF falling at 18.6 ps, against 3.04 fF and 3.44 fF at 57.6 ps.
+The charge is integrated by the solver itself. `decks/pin_cap.sp` copies the current of the pin's source into a 1 fF node through a current-controlled source, and the deck reads that node at both ends of the window. `meas integ` on the source current takes a trapezoid across every breakpoint of the PWL edge, where the current steps, and read a linear capacitor 0.6 to 2.2% low. The node has a 1 Gohm shunt, because the gate's DC leakage sets an offset on it of its current times the shunt, and with 1e15 ohm that offset took the digits of the charge (0.2% at nand3 A). Unit tests hold a linear capacitor to its value at shares 0.3, 0.5, 0.8 and 1 within 0.05%, and the node on `sg13g2_inv_1` to `meas integ` at a 0.02 ps step within 0.05%.
 
-signoff compares each pin capacitance with its own charge over swing within a factor of 1.35, and the values within the input edge pass that comparison on the CI libraries, so `[models] differs` names nothing. The in-place check below is the tighter test.
+The share was chosen by a scan of 0.5, 0.6 and 0.7 with this code on every corner point of both studies. The margin of a check is its bound less the error, in percentage points, and the share with the largest least margin over the pin check (delay and slew) and the chain timing check of both studies is 0.6. The runs were `rovit characterize`, `check-pin-in-place` and `check-chain` with the program of commit de955b0, on copies of the two study files that differ only in the share.
+
+| share | worst pin delay error (3%) | worst pin slew error (5% or 2 ps) | pin edges that miss | worst chain error (10%) | chain errors, mean and range | least margin |
+|---|---|---|---|---|---|---|
+| 0.5 | +0.75% (`ff_1p65V_m40C`, a21oi A1 falling) | -10.73% = -1.39 ps (`ff_1p65V_125C`, a21oi A1 falling) | 0 of 288 | -9.36% (`ss_1p08V_m40C`, nand3 falling launch) | -7.7%, -9.4 to -6.2% | 0.64 points (chain) |
+| 0.6 | +2.15% (`ff_1p65V_m40C`, a21oi A1 falling) | -9.16% = -1.19 ps (`ff_1p65V_125C`, a21oi A1 falling) | 0 of 288 | -9.31% (`ss_1p08V_m40C`, nand3 falling launch) | -7.0%, -9.3 to -5.7% | 0.69 points (chain) |
+| 0.7 | +3.73% (`ff_1p65V_m40C`, a21oi A1 falling) | -7.40% = -0.96 ps (`ff_1p65V_125C`, a21oi A1 falling) | 5 of 288 | -9.46% (`ss_1p08V_m40C`, nand3 falling launch) | -6.4%, -9.5 to -4.6% | -0.73 points (pin delay) |
+
+The CI libraries are six of the thirty, so the table covers both studies. Every chain reads fast at every share, by 4.6 to 9.5%, because OpenSTA gives the nets a 20-80% time that is 10 to 18% short once the driver's delay is right (design review P8 and P9). The share moves the chain's mean by about one point, and its worst edge not at all.
+
+The input edge of this measurement is the fastest slew of the index, 18.6 ps (`pin_cap_slew`), for every corner point. The in-place check drives the pin from an `sg13g2_inv_1` with nothing else on the net, whose edge at the pin is 17 to 20 ps at `tt_1p20V_25C`. At tt, 1.20 V, 25 C the nand3 A pin reads 2.650 fF rising and 2.570 fF falling. The hand-written `tests/cases/pin_cap/nand3_A_fall_tt_1p20V_25C.sp` integrates the falling edge's charge with `meas integ` at a 0.02 ps step to the point where the pin has fallen by 60% of the supply and reads 2.5698 fF, and `rovit check-pin-in-place` holds the written value to it within 1% (`[checks.pin_cap_bench]`). The whole edge reads 2.980 fF there, 16% more, and a unit test holds that a value read over it fails the bench. The same check searches, in at most `place_search_rounds` runs of the lumped deck, for the capacitor that gives the `sg13g2_inv_1` the real pin's delay: 2.5289 fF at that pin edge, so the written 2.570 fF lies 1.6% above the delay-matched value, which the 0.6 share gives up for the pin's transition.
+
+signoff compares each pin capacitance with its own charge over swing within a factor of 1.35, and the values of the window pass that comparison on the CI libraries, so `[models] differs` names nothing. The in-place check below is the tighter test.
 
 `max_capacitance` of each output is the least load at which any of the cell's transition tables, read along any slew row with linear interpolation between loads, reaches `max_transition`, the top of the slew index, or the top of the load index where no table does. No load that the library allows then sends a slew beyond the table.
 
