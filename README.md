@@ -202,7 +202,7 @@ The check fails where a row is missing or where its value differs from the libra
 | `slew_bound_pct`, `slew_bound_ps`, `slew_pass` | the slew bound and its verdict |
 | `pass` | `yes` where delay and slew both pass |
 
-The delay misses come from the charge window of the capacitance, which holds the tail of the input edge, where the receiving cell's output already moves, and the driver's 50% delay does not see that charge (design review row W11). On the CI libraries at f86e33b, 22 of the 48 pin edges missed the delay bound, and 142 of the default study's other pin edges did, so the check fails on those libraries until the capacitance is measured otherwise. The slew has been run on one sample only, the libraries that `rovit characterize` wrote at e813863 for `study/ci.toml` cut down to `sg13g2_nand3_1` and `sg13g2_inv_1` at `tt_1p20V_25C` (a study file kept out of the repository). There the slews into the written capacitance were 1.9 to 7.0% (0.38 to 1.41 ps) slower than into the real pin and all four passed, while three of the four pin edges missed on delay (worst +5.15%, `sg13g2_inv_1` A rising). At pin slews below 40 ps the 2 ps floor sets the slew bound. The CI libraries and the default study have not been checked for slew yet.
+With the window ending at 0.6 of the pin's edge no pin edge of either study misses. In the scan runs named under "Pin capacitance and max_capacitance" the worst driver delay over the 288 pin edges was +2.15% (`sg13g2_a21oi_1` A1 falling at `ff_1p65V_m40C`) and the worst pin slew -9.16%, or -1.19 ps, inside the 2 ps floor (the same pin edge at `ff_1p65V_125C`). At pin slews below 40 ps the 2 ps floor sets the slew bound. The check also runs the capacitance bench and the delay-matched search described there, and fails on a miss of the bench.
 
 ### Arcs in place
 
@@ -294,4 +294,4 @@ The figures below come from `rovit characterize study/ci.toml`, `rovit check-uns
 
 The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists); with straight-ramp inputs it was 3.6 to 4.7% at d1ad1dd. The unseen-point bound is 5% or 2 ps, whichever is larger, and all 114 timing groups met it. signoff's `arcs` check passed 966 items and `logic` 24, and its rough comparison of pin capacitance (factor 1.35) passed. Yosys mapped `tests/cases/map_small.v` onto all six libraries. The refined grids are 11x11 to 12x12, against 11x11 to 14x16 with straight ramps.
 
-The default study's 30 libraries are covered by `reports/default_study.md`, which names its run. There every own check met its bound on all 30 (chain timing within +5.83%, arcs in place within -2.17%), except pin capacitance in place, where 164 of the 240 pin edges missed 3%.
+The default study's 30 libraries are covered by `reports/default_study.md`, which names its run at ad2e15b. There every own check met its bound on all 30 libraries: chain timing within -9.31%, every chain reading fast, arcs in place within -2.17%, and the pin check on all 240 pin edges within +2.15% on delay and -9.16% (-1.19 ps) on slew.
