@@ -2,7 +2,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-packages=(cmake g++ make pkg-config libcli11-dev libtomlplusplus-dev libgtest-dev libssl-dev libfmt-dev libgsl-dev
+packages=(cmake g++ make pkg-config ccache libcli11-dev libtomlplusplus-dev libgtest-dev libssl-dev libfmt-dev libgsl-dev
           python3-matplotlib)
 if [ "$(id -u)" -eq 0 ]; then sudo=""; else sudo="sudo"; fi
 $sudo apt-get update -qq

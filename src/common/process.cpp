@@ -13,6 +13,7 @@
 #include <sched.h>
 #include <set>
 #include <spawn.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <system_error>
 #include <thread>
@@ -205,7 +206,8 @@ ProgramResult runProgram(const ProgramRun& run) {
   }
   int status = 0;
   pid_t waited = 0;
-  while ((waited = ::waitpid(pid, &status, 0)) < 0 && errno == EINTR) {
+  struct rusage usage {};
+  while ((waited = ::wait4(pid, &status, 0, &usage)) < 0 && errno == EINTR) {
   }
   {
     std::lock_guard<std::mutex> lock(running.mutex);
@@ -214,6 +216,8 @@ ProgramResult runProgram(const ProgramRun& run) {
   running.idle.notify_all();
   if (waited < 0) throw Error(fmt::format("lost {} process {}", tool, pid));
   result.status = status;
+  result.cpuSeconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+                      static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec) * 1e-6;
   return result;
 }
 

@@ -20,6 +20,7 @@ struct ProgramRun {
 struct ProgramResult {
   int status = 0;           // as waitpid gives it
   std::string captured;     // stdout and stderr when ProgramRun::output is empty
+  double cpuSeconds = 0;    // user and system time of the program and what it waited for
   bool ok() const;          // exited with status 0
   std::string describe(const std::string& tool) const;   // "OpenSTA (sta) exited with status 1"
 };

@@ -30,6 +30,7 @@ constexpr int kTailLines = 15;
 struct Launch {
   bool started = false;
   std::string problem;  // empty when ngspice ran and exited with status 0
+  double cpuSeconds = 0;
 };
 
 // The two streams go to separate files because ngspice's unbuffered stderr notes otherwise land
@@ -53,6 +54,7 @@ Launch runNgspice(const std::string& program, const std::filesystem::path& folde
     return launch;
   }
   launch.started = true;
+  launch.cpuSeconds = result.cpuSeconds;
   if (!result.ok()) launch.problem = result.describe(program);
   return launch;
 }
@@ -164,6 +166,7 @@ JobResult runJob(const RunContext& context, const Job& job, const std::string& k
     result.problems.push_back(launch.problem);
   }
   result.ok = result.problems.empty();
+  result.cpuSeconds = launch.cpuSeconds;
 
   if (result.ok) {
     context.cache.put(key, Cache::titleOf(job.deck), result.values);
@@ -298,6 +301,14 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
   for (auto& thread : threads) thread.join();
 
   if (fault) std::rethrow_exception(fault);
+
+  // CPU OF THE BATCH
+  if (options_.progress) {
+    double cpu = 0;
+    for (auto index : pending) cpu += results[index].cpuSeconds;
+    std::string prefix = options_.stage.empty() ? "" : options_.stage + ": ";
+    std::fprintf(stderr, "%s%zu ngspice runs took %.1f s of CPU\n", prefix.c_str(), pending.size(), cpu);
+  }
   return results;
 }
 

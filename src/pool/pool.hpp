@@ -23,6 +23,7 @@ struct JobResult {
   std::vector<std::string> failedMeasures;
   std::filesystem::path deckPath;       // the kept copy of a failed deck
   std::string logTail;                  // last lines of ngspice's output of a failed run
+  double cpuSeconds = 0;                // of the ngspice run; 0 for a cache hit
 };
 
 struct PoolOptions {

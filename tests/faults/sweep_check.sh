@@ -5,8 +5,10 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-# build/cmake names the folder it was configured from, so this copy gets a build of its own.
-cmake -S . -B build/fault-cmake -DCMAKE_BUILD_TYPE=None > /dev/null
+# build/cmake names the folder it was configured from, so this copy gets a build of its own. It
+# lies as deep as build/cmake and takes the same build type, so ccache serves every object that
+# the patch leaves alone.
+cmake -S . -B build/fault-cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 cmake --build build/fault-cmake -j "$(nproc)" --target rovit > /dev/null
 
 build/fault-cmake/rovit sweep study/ci.toml --cell sg13g2_nand3_1 --supply 1.2

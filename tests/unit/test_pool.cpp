@@ -280,7 +280,8 @@ TEST(Pool, ProgressLinesEveryFivePercentAndAtTheEnd) {
   testing::internal::CaptureStderr();
   Pool(options).run(jobs);
   auto firstLines = testing::internal::GetCapturedStderr();
-  EXPECT_EQ(countLines(firstLines), 20) << firstLines;
+  EXPECT_EQ(countLines(firstLines), 21) << firstLines;
+  EXPECT_NE(firstLines.find("arcs: 40 ngspice runs took "), std::string::npos) << firstLines;
   EXPECT_NE(firstLines.find("arcs: 2/40 jobs, 0 cached, "), std::string::npos) << firstLines;
   EXPECT_NE(firstLines.find("arcs: 40/40 jobs, 0 cached, 1 failed\n"), std::string::npos) << firstLines;
 
@@ -401,4 +402,18 @@ TEST(Pool, EntryLackingAMeasureIsRerun) {
   EXPECT_FALSE(results[0].cacheHit);
   EXPECT_DOUBLE_EQ(results[0].values.at("t_two"), 2e-10);
   EXPECT_NE(said.find("lacks a measure of pair"), std::string::npos) << said;
+}
+
+// CPU TIME
+TEST(Pool, RunsReportTheirCpuAndCacheHitsNone) {
+  auto folder = freshFolder("cpu");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done").string();
+  auto job = textJob("busy", "t_out = 1e-10\n", {"t_out"});
+  auto first = Pool(options).run({job});
+  ASSERT_TRUE(first[0].ok);
+  EXPECT_GT(first[0].cpuSeconds, 0.05);
+  auto second = Pool(options).run({job});
+  ASSERT_TRUE(second[0].cacheHit);
+  EXPECT_EQ(second[0].cpuSeconds, 0);
 }
