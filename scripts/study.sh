@@ -22,6 +22,7 @@ $rovit check-map "$study" || status=1
 $rovit check-pin-in-place "$study" || status=1
 $rovit check-arcs-in-place "$study" || status=1
 $rovit check-maxcap "$study" || status=1
+$rovit check-leakage "$study" || status=1
 $rovit check-chain "$study" || status=1
 python3 scripts/library_report.py build/checks "$study" > build/checks/library_tables.md || status=1
 exit $status

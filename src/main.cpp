@@ -14,6 +14,7 @@
 #include "check/chain_timing.hpp"
 #include "check/arcs_in_place.hpp"
 #include "check/inversion_check.hpp"
+#include "check/leakage.hpp"
 #include "check/logic.hpp"
 #include "check/mapping.hpp"
 #include "check/max_capacitance.hpp"
@@ -360,6 +361,10 @@ int main(int argc, char** argv) {
   auto* maxCapApp = app.add_subcommand("check-maxcap", "slowest output transition at max_capacitance against max_transition");
   addCommon(maxCapApp, maxCap);
 
+  Common leakage;
+  auto* leakageApp = app.add_subcommand("check-leakage", "a transient run of one cell state against its written leakage_power");
+  addCommon(leakageApp, leakage);
+
   Common arcPlace;
   std::string arcPlaceCorner, arcPlaceCell;
   double driverLoad = 0, outputLoad = 0;
@@ -398,9 +403,9 @@ int main(int argc, char** argv) {
   std::vector<std::pair<CLI::App*, Common*>> commands = {
       {refineApp, &refine},         {characterizeApp, &characterize}, {waveformsApp, &waveforms},
       {unseenApp, &unseen},         {mappingApp, &mapping},           {pinPlaceApp, &pinPlace},
-      {arcsPlaceApp, &arcsPlace},   {maxCapApp, &maxCap},             {arcPlaceApp, &arcPlace},
-      {chainApp, &chain},           {sweepApp, &sweep},               {sweepCheckApp, &sweepCheck},
-      {inversionCheckApp, &inversionCheck}};
+      {arcsPlaceApp, &arcsPlace},   {maxCapApp, &maxCap},             {leakageApp, &leakage},
+      {arcPlaceApp, &arcPlace},     {chainApp, &chain},               {sweepApp, &sweep},
+      {sweepCheckApp, &sweepCheck}, {inversionCheckApp, &inversionCheck}};
   std::unique_ptr<BuildLock> lock;
 
   try {
@@ -434,6 +439,11 @@ int main(int argc, char** argv) {
       auto study = loadStudy(maxCap.study);
       auto kit = openKit(study, maxCap);
       return runMaxCapCheck(study, kit, poolOptions(maxCap, kit, "max_capacitance"), sourceRoot(), maxCap.build);
+    }
+    if (leakageApp->parsed()) {
+      auto study = loadStudy(leakage.study);
+      auto kit = openKit(study, leakage);
+      return runLeakageCheck(study, kit, poolOptions(leakage, kit, "leakage"), sourceRoot(), leakage.build);
     }
     if (arcPlaceApp->parsed()) {
       auto study = loadStudy(arcPlace.study);

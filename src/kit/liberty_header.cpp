@@ -247,6 +247,26 @@ double capacitanceScale(double scale, const std::string& unit, const std::string
   return scale * step;
 }
 
+// The prefix is read as written, because a lowered "MW" would read as milliwatts.
+double powerScale(const std::string& unit, const std::string& what) {
+  static const std::map<char, double> prefixes{{'m', 1e-3}, {'u', 1e-6}, {'n', 1e-9}, {'p', 1e-12}, {'f', 1e-15}};
+  auto text = trim(unit);
+  if (text.size() < 2 || (text.back() != 'W' && text.back() != 'w'))
+    throw Error(what + ": '" + unit + "' is not a power in W, mW, uW, nW, pW or fW");
+  text.pop_back();
+  double step = 1;
+  auto prefix = prefixes.find(text.back());
+  if (prefix != prefixes.end()) {
+    step = prefix->second;
+    text.pop_back();
+  }
+  if (text.empty() || !std::isdigit(static_cast<unsigned char>(text.front())))
+    throw Error(what + ": '" + unit + "' is not a power in W, mW, uW, nW, pW or fW");
+  double scale = parseNumber(text, what);
+  if (!(scale > 0)) throw Error(what + ": '" + unit + "' is not a positive power");
+  return scale * step;
+}
+
 // HEADER ATTRIBUTES
 class Attributes {
  public:
@@ -389,6 +409,10 @@ const WireLoad& LibertyHeader::wireLoad(const std::string& name) const {
 double LibertyHeader::timeScaleSeconds() const { return timeScale(timeUnit, "time_unit"); }
 
 double LibertyHeader::picoseconds(double value) const { return value * 1e-12 / timeScaleSeconds(); }
+
+double LibertyHeader::leakagePowerScaleWatts() const {
+  return powerScale(leakagePowerUnit, "leakage_power_unit");
+}
 
 double LibertyHeader::capacitanceScaleFarads() const {
   return capacitanceScale(capacitiveLoadScale, capacitiveLoadUnit, "capacitive_load_unit");

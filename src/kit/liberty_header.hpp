@@ -42,6 +42,7 @@ struct LibertyHeader {
   double timeScaleSeconds() const;      // 1e-9 for "1ns"
   double picoseconds(double value) const;  // a time in ps, in library time units
   double capacitanceScaleFarads() const; // 1e-12 for (1,pf)
+  double leakagePowerScaleWatts() const; // 1e-12 for "1pW"; throws Error on a unit it cannot read
 
   // Thresholds, derate and units; wire loads are not compared
   bool sameThresholdsAndUnits(const LibertyHeader& other, std::string* difference) const;

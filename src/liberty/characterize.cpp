@@ -15,6 +15,7 @@
 #include "common/text.hpp"
 #include "analysis/secant.hpp"
 #include "analysis/extremes.hpp"
+#include "deck/leakage_deck.hpp"
 #include "deck/waveform_deck.hpp"
 #include "pool/retry.hpp"
 
@@ -107,6 +108,7 @@ Characterizer::Characterizer(const Study& study, const Kit& kit, PoolOptions poo
   arcTemplate_ = readFile(decks / "arc.sp");
   pinCapTemplate_ = readFile(decks / "pin_cap.sp");
   waveformTemplate_ = readFile(decks / "waveform.sp");
+  leakageTemplate_ = readFile(decks / "leakage.sp");
 
   for (const auto& corner : study.corners) kit.requireSection("mos_" + corner.process);
   for (const auto& cell : study.cells) {
@@ -607,6 +609,29 @@ const CornerWaveforms& Characterizer::waveforms(const Corner& corner) {
   return waveforms_.emplace(corner.name, out).first->second;
 }
 
+// LEAKAGE
+std::map<std::string, std::vector<LeakageState>> Characterizer::leakage(const Corner& corner) {
+  LeakageContext leakageContext;
+  leakageContext.digest = digest_;
+  leakageContext.ngspiceVersion = version_;
+  leakageContext.leakageTemplate = leakageTemplate_;
+
+  std::vector<LeakageDeck> decks;
+  std::vector<Job> jobs;
+  for (const auto& cell : study_.cells) {
+    decks.push_back(buildLeakageDeck(leakageContext, cell, ports(cell.name), corner));
+    jobs.push_back(Job{fmt::format("{} {} leakage", corner.name, cell.name), decks.back().text, decks.back().expected, ""});
+  }
+  auto results = pool_.run(jobs);
+  auto failures = describeFailures(jobs, results);
+  if (!failures.empty()) throw Error("leakage decks failed:\n" + failures);
+
+  std::map<std::string, std::vector<LeakageState>> out;
+  for (std::size_t k = 0; k < jobs.size(); ++k)
+    out[study_.cells[k].name] = readLeakage(decks[k], results[k].values, study_.cells[k], corner);
+  return out;
+}
+
 // CHARACTERISATION
 CornerModel Characterizer::characterize(const Corner& corner, const std::map<std::string, Grid>& grids) {
   std::vector<PointRequest> requests;
@@ -618,6 +643,7 @@ CornerModel Characterizer::characterize(const Corner& corner, const std::map<std
           for (double load : grid.loads) requests.push_back({&cell, pin.pin, state, slew, load});
   }
   auto results = simulate(corner, requests);
+  auto leakagePowers = leakage(corner);
 
   CornerModel model;
   model.corner = corner;
@@ -662,6 +688,7 @@ CornerModel Characterizer::characterize(const Corner& corner, const std::map<std
       cellModel.pins.push_back(pinModel);
     }
     cellModel.maxCapacitance = maxCapacitanceOf(cellModel);
+    cellModel.leakage = leakagePowers.at(cell.name);
     model.cells.push_back(cellModel);
   }
   model.waveforms = waveforms(corner).waveforms;

@@ -69,6 +69,10 @@ class Characterizer {
 
   CornerModel characterize(const Corner& corner, const std::map<std::string, Grid>& grids);
 
+  // Supply power of every input state of every cell at a corner, one DC deck per cell, all in
+  // one pool batch
+  std::map<std::string, std::vector<LeakageState>> leakage(const Corner& corner);
+
   // SHA-256 over the arc decks that characterise every cell on its grid at the refine corner,
   // without running them: a committed grid is stale when this differs from its record
   std::string refinementDigest(const std::map<std::string, Grid>& grids);
@@ -120,6 +124,7 @@ class Characterizer {
   std::string arcTemplate_;
   std::string pinCapTemplate_;
   std::string waveformTemplate_;
+  std::string leakageTemplate_;
   std::map<std::string, CornerWaveforms> waveforms_;
   std::map<std::string, DeckContext> contexts_;
   std::map<std::string, std::vector<PinArcs>> arcs_;

@@ -134,6 +134,13 @@ LibertyLibrary readLibertyLibrary(const std::string& text, const std::string& so
     cell.name = group.arguments[0];
     if (!cellNames.insert(cell.name).second) throw Error(at(source, group) + ": cell " + cell.name + " given twice");
 
+    for (const auto& child : group.children) {
+      if (child.simple && !cell.attributes.emplace(child.name, child.value).second)
+        throw Error(at(source, child) + ": " + child.name + " given twice in cell " + cell.name);
+      if (child.group && child.name == "leakage_power")
+        cell.leakage.push_back({simpleValue(child, "when", source), simpleValue(child, "value", source), child.line});
+    }
+
     std::set<std::string> pinNames;
     for (const auto& pinGroup : group.children) {
       if (!pinGroup.group || pinGroup.name != "pin") continue;

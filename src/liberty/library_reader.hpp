@@ -32,15 +32,25 @@ struct LibertyPin {
   double number(const std::string& attribute) const;
 };
 
+// One leakage_power group, its attributes as written
+struct LibertyLeakage {
+  std::string when;      // empty where the group has none
+  std::string value;     // empty where the group has none
+  int line = 0;
+};
+
 struct LibertyCell {
   std::string name;
+  std::map<std::string, std::string> attributes;   // simple attributes of the cell group as written
   std::vector<LibertyPin> pins;
+  std::vector<LibertyLeakage> leakage;
 
   const LibertyPin& pin(const std::string& name) const;    // throws Error when absent
 };
 
-// The parts of a written library that the own checks read: the header, and per cell its pins'
-// simple attributes and the indexes of its timing tables. Table values are not read.
+// The parts of a written library that the own checks read: the header, and per cell its simple
+// attributes, its leakage_power groups, its pins' simple attributes and the indexes of its timing
+// tables. Table values are not read.
 struct LibertyLibrary {
   std::string source;
   LibertyHeader header;

@@ -1,6 +1,9 @@
 #include "liberty/model.hpp"
 
 #include <algorithm>
+#include <cmath>
+
+#include <fmt/format.h>
 
 #include "common/error.hpp"
 
@@ -26,6 +29,17 @@ ArcTables slowestOf(const std::vector<StateModel>& states) {
   out.riseTransition = greatest(&ArcTables::riseTransition);
   out.fallTransition = greatest(&ArcTables::fallTransition);
   return out;
+}
+
+double cellLeakagePower(const CellModel& cell) {
+  if (cell.leakage.empty()) throw Error(cell.cell.name + " has no leakage state");
+  double sum = 0;
+  for (const auto& state : cell.leakage) {
+    if (!(state.power > 0) || !std::isfinite(state.power))
+      throw Error(fmt::format("{}: leakage power {} W when {} is not positive", cell.cell.name, state.power, state.when));
+    sum += state.power;
+  }
+  return sum / static_cast<double>(cell.leakage.size());
 }
 
 std::optional<double> loadReaching(const Table& table, double limit) {

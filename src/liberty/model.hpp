@@ -2,6 +2,7 @@
 
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "liberty/arcs.hpp"
@@ -36,6 +37,13 @@ struct PinModel {
   double capacitanceLoad = 0;     // output load of that measurement, pF
 };
 
+// DC supply power of the cell in one input state
+struct LeakageState {
+  std::vector<std::pair<std::string, bool>> state;   // every input, in .subckt order
+  std::string when;                                  // Liberty form, "A&!B"
+  double power = 0;                                  // W
+};
+
 struct CellModel {
   StudyCell cell;
   double area = 0;
@@ -43,6 +51,7 @@ struct CellModel {
   std::vector<PinModel> pins;     // input pins in port order
   double maxCapacitance = 0;
   double maxTransition = 0;
+  std::vector<LeakageState> leakage;   // every input state, ascending binary order
 };
 
 struct CornerModel {
@@ -59,6 +68,10 @@ ArcTables slowestOf(const std::vector<StateModel>& states);
 // The least load at which an output transition of the cell, read from its tables as a library
 // reader interpolates them, reaches max_transition; the top of the load index where none does
 double maxCapacitanceOf(const CellModel& cell);
+
+// Mean leakage power over the cell's input states, W. Throws Error when there is no state or a
+// state's power is not finite and positive.
+double cellLeakagePower(const CellModel& cell);
 
 // The least load at which one table's transition reaches limit along any slew row, by linear
 // interpolation between loads; nothing where no row does

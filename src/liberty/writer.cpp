@@ -146,6 +146,7 @@ std::string writeLiberty(const CornerModel& model, const LibertyHeader& header, 
   }
 
   // CELLS
+  double leakageUnit = header.leakagePowerScaleWatts();
   for (const auto& cell : model.cells) {
     const auto& name = cell.cell.name;
     if (excluded(name, "", "")) {
@@ -155,6 +156,17 @@ std::string writeLiberty(const CornerModel& model, const LibertyHeader& header, 
     auto templ = templateName(name);
     out += fmt::format("  cell ({}) {{\n", name);
     out += fmt::format("    area : {};\n", number(cell.area));
+
+    // LEAKAGE
+    if (cell.leakage.size() != std::size_t(1) << cell.pins.size())
+      throw Error(fmt::format("{}: {} leakage states for {} inputs", name, cell.leakage.size(), cell.pins.size()));
+    out += fmt::format("    cell_leakage_power : {};\n", number(cellLeakagePower(cell) / leakageUnit));
+    for (const auto& state : cell.leakage) {
+      out += "    leakage_power () {\n";
+      out += fmt::format("      value : {};\n", number(state.power / leakageUnit));
+      out += fmt::format("      when : \"{}\";\n", state.when);
+      out += "    }\n";
+    }
 
     out += fmt::format("    pin ({}) {{\n", cell.cell.output);
     out += "      direction : output;\n";

@@ -369,7 +369,7 @@ Study parseStudy(const std::string& text, const std::string& source) {
   rejectUnknown(checks,
                 {"arc_pct", "arc_ps", "unseen_per_arc", "chain_pct", "chain_bench", "pin_place_pct", "pin_place_bench",
                  "place_search_rounds", "place_search_pct", "max_cap_cell", "max_cap_corner", "max_cap_pct",
-                 "pin_cap_bench"},
+                 "pin_cap_bench", "leakage_bench"},
                 checksWhere);
   study.arcPct = needNumber(checks, "arc_pct", checksWhere);
   study.arcPs = needNumber(checks, "arc_ps", checksWhere);
@@ -503,6 +503,26 @@ Study parseStudy(const std::string& text, const std::string& source) {
                    [&](const StudyCell& cell) { return cell.name == study.maxCapCell; }))
     throw Error(fmt::format("{} [checks]: max_cap_cell {} is not a characterised cell", source, study.maxCapCell));
 
+  // LEAKAGE BENCH
+  const auto& leakageBench = needTable(checks, "leakage_bench", checksWhere);
+  std::string leakageWhere = source + " [checks.leakage_bench]";
+  rejectUnknown(leakageBench, {"cell", "corner", "state", "pct"}, leakageWhere);
+  study.leakageBench.cell = needString(leakageBench, "cell", leakageWhere);
+  study.leakageBench.corner = needString(leakageBench, "corner", leakageWhere);
+  study.leakageBench.state = needString(leakageBench, "state", leakageWhere);
+  study.leakageBench.pct = needPositive(leakageBench, "pct", leakageWhere);
+  auto benchCell = std::find_if(study.cells.begin(), study.cells.end(),
+                                [&](const StudyCell& cell) { return cell.name == study.leakageBench.cell; });
+  if (benchCell == study.cells.end())
+    throw Error(fmt::format("{}: cell {} is not a characterised cell", leakageWhere, study.leakageBench.cell));
+  if (std::none_of(study.corners.begin(), study.corners.end(),
+                   [&](const Corner& corner) { return corner.name == study.leakageBench.corner; }))
+    throw Error(fmt::format("{}: the study has no corner '{}'", leakageWhere, study.leakageBench.corner));
+  study.leakageBench.values = parseInputState(study.leakageBench.state,
+                                              BoolFunction::parse(benchCell->function).inputs(),
+                                              fmt::format("{}: state '{}' of {}", leakageWhere,
+                                                          study.leakageBench.state, benchCell->name));
+
   // EXCLUSIONS
   if (root.contains("exclude")) {
     const auto* array = root.get("exclude")->as_array();
@@ -524,6 +544,24 @@ Study parseStudy(const std::string& text, const std::string& source) {
     }
   }
   return study;
+}
+
+std::map<std::string, bool> parseInputState(const std::string& text, const std::vector<std::string>& inputs,
+                                            const std::string& where) {
+  std::map<std::string, bool> values;
+  for (const auto& item : splitWhitespace(text)) {
+    auto equals = item.find('=');
+    auto pin = item.substr(0, equals);
+    auto level = equals == std::string::npos ? "" : item.substr(equals + 1);
+    if (pin.empty() || (level != "0" && level != "1"))
+      throw Error(fmt::format("{}: '{}' is not PIN=0 or PIN=1", where, item));
+    if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
+      throw Error(fmt::format("{}: {} is no input of the cell", where, pin));
+    if (!values.emplace(pin, level == "1").second) throw Error(fmt::format("{}: {} is given twice", where, pin));
+  }
+  for (const auto& input : inputs)
+    if (!values.count(input)) throw Error(fmt::format("{}: input {} has no level", where, input));
+  return values;
 }
 
 Study loadStudy(const std::filesystem::path& file) {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -105,6 +106,15 @@ struct PinCapBench {
   double pct = 0;
 };
 
+// A transient run of one cell in one input state, held against the written leakage_power
+struct LeakageBench {
+  std::string cell;
+  std::string corner;
+  std::string state;                      // as written, "A=1 B=0"
+  std::map<std::string, bool> values;     // every input of the cell's function
+  double pct = 0;
+};
+
 struct Study {
   std::filesystem::path file;
   std::string name;
@@ -128,6 +138,7 @@ struct Study {
   double pinPlacePct = 0;                  // driver delay, real pin against the written capacitance
   PinPlaceBench pinPlaceBench;
   PinCapBench pinCapBench;
+  LeakageBench leakageBench;
   int placeSearchRounds = 0;               // driver load search of the in-place arcs
   double placeSearchPct = 0;
   std::string maxCapCell;                  // max_capacitance against max_transition
@@ -147,6 +158,11 @@ struct Study {
 // Throws Error on a missing key, an unknown key, a wrong type or a duplicated name
 Study loadStudy(const std::filesystem::path& file);
 Study parseStudy(const std::string& text, const std::string& source);
+
+// "A=1 B=0": every name of inputs exactly once, each at 0 or 1, separated by spaces. Throws Error
+// starting with where otherwise.
+std::map<std::string, bool> parseInputState(const std::string& text, const std::vector<std::string>& inputs,
+                                            const std::string& where);
 
 // Above 125 C, outside the models' range
 bool extrapolated(const Corner& corner);

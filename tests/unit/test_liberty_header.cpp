@@ -233,6 +233,22 @@ TEST(LibertyHeader, CapacitanceScales) {
   EXPECT_THROW(header.capacitanceScaleFarads(), Error);
 }
 
+TEST(LibertyHeader, LeakagePowerScales) {
+  LibertyHeader header;
+  const std::pair<const char*, double> units[] = {{"1pW", 1e-12}, {"1nW", 1e-9},  {"10pW", 1e-11}, {"100nW", 1e-7},
+                                                  {"1uW", 1e-6},  {"1mW", 1e-3},  {"1fW", 1e-15},  {" 1pW ", 1e-12},
+                                                  {"1W", 1},      {"2.5pw", 2.5e-12}};
+  for (const auto& [unit, watts] : units) {
+    header.leakagePowerUnit = unit;
+    EXPECT_DOUBLE_EQ(header.leakagePowerScaleWatts(), watts) << unit;
+  }
+
+  for (const char* bad : {"", "pW", "1p", "1pV", "0pW", "-1pW", "xpW", "1kW", "1MW", "1e-3W3", "W", "1ppW"}) {
+    header.leakagePowerUnit = bad;
+    EXPECT_THROW(header.leakagePowerScaleWatts(), Error) << bad;
+  }
+}
+
 // WIRE LOAD LENGTHS
 TEST(WireLoad, LengthsOfTheCaseTable) {
   auto header = parseLibertyHeader(goodText(), "header_good.lib");

@@ -108,3 +108,26 @@ TEST(LibraryReader, GarbledTextFails) {
                rovit::Error);
   EXPECT_THROW(readLibertyLibrary(replaced(text, "slew_derate_from_library : 1;", ""), "no_derate.lib"), rovit::Error);
 }
+
+// LEAKAGE
+TEST(LibraryReader, LeakageGroupsAndCellAttributes) {
+  auto library = readLibertyLibrary(writtenText(), "written_nand2.lib");
+  const auto& cell = library.cell("sg13g2_nand2_1");
+  EXPECT_EQ(cell.attributes.at("area"), "7.2576");
+  EXPECT_EQ(cell.attributes.at("cell_leakage_power"), "77.3712");
+  ASSERT_EQ(cell.leakage.size(), 4U);
+  EXPECT_EQ(cell.leakage[0].when, "!A&!B");
+  EXPECT_EQ(cell.leakage[0].value, "47.1808");
+  EXPECT_EQ(cell.leakage[3].when, "A&B");
+  EXPECT_EQ(cell.leakage[3].value, "159.057");
+  EXPECT_GT(cell.leakage[3].line, cell.leakage[0].line);
+
+  auto noValue = readLibertyLibrary(replaced(writtenText(), "value : 159.057;", ""), "no_value.lib");
+  EXPECT_EQ(noValue.cell("sg13g2_nand2_1").leakage[3].value, "");
+  EXPECT_THROW(readLibertyLibrary(replaced(writtenText(), "value : 159.057;", "value : 159.057;\n      value : 1;"),
+                                  "value_twice.lib"),
+               rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(writtenText(), "area : 7.2576;", "area : 7.2576;\n    area : 8;"),
+                                  "area_twice.lib"),
+               rovit::Error);
+}

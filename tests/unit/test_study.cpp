@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -647,4 +648,92 @@ TEST(Study, PinCapBenchIsReadStrictly) {
   }
   auto missing = text.substr(0, at) + text.substr(text.find("# CELLS", at));
   EXPECT_NE(errorOf(missing).find("missing key 'pin_cap_bench'"), std::string::npos) << errorOf(missing);
+}
+
+// LEAKAGE BENCH
+namespace {
+
+// The study text with one line of [checks.leakage_bench] replaced, or dropped where replacement is empty
+std::string withLeakageLine(const std::string& line, const std::string& replacement) {
+  auto text = goodText();
+  auto at = text.find("[checks.leakage_bench]\n");
+  if (at == std::string::npos) throw std::logic_error("case text lacks [checks.leakage_bench]");
+  auto found = text.find(line + "\n", at);
+  if (found == std::string::npos || found > text.find("# CELLS", at))
+    throw std::logic_error("[checks.leakage_bench] lacks line: " + line);
+  return text.replace(found, line.size() + 1, replacement.empty() ? "" : replacement + "\n");
+}
+
+}  // namespace
+
+TEST(Study, LeakageBenchIsRead) {
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  EXPECT_EQ(study.leakageBench.cell, "sg13g2_a21oi_1");
+  EXPECT_EQ(study.leakageBench.corner, "tt_1p20V_25C");
+  EXPECT_EQ(study.leakageBench.state, "A1=1 A2=0 B1=0");
+  EXPECT_EQ(study.leakageBench.values, (std::map<std::string, bool>{{"A1", true}, {"A2", false}, {"B1", false}}));
+  EXPECT_DOUBLE_EQ(study.leakageBench.pct, 5);
+
+  auto reordered = rovit::parseStudy(withLeakageLine("state = \"A1=1 A2=0 B1=0\"", "state = \"B1=0  A2=0 A1=1\""),
+                                     "good.toml");
+  EXPECT_EQ(reordered.leakageBench.values, study.leakageBench.values);
+
+  auto folder = fs::path(ROVIT_CASES_DIR) / ".." / ".." / "study";
+  for (const char* file : {"ci.toml", "default.toml"}) {
+    auto real = rovit::loadStudy(folder / file);
+    EXPECT_EQ(real.leakageBench.cell, "sg13g2_nand2_1") << file;
+    EXPECT_EQ(real.leakageBench.values, (std::map<std::string, bool>{{"A", true}, {"B", true}})) << file;
+    EXPECT_DOUBLE_EQ(real.leakageBench.pct, 5) << file;
+  }
+}
+
+TEST(Study, LeakageBenchIsReadStrictly) {
+  const std::vector<std::pair<std::string, std::string>> bad = {
+      {"pct = 5", "pct = 5\nwindow_s = 1"},
+      {"cell = \"sg13g2_a21oi_1\"", ""},
+      {"corner = \"tt_1p20V_25C\"", ""},
+      {"state = \"A1=1 A2=0 B1=0\"", ""},
+      {"pct = 5", ""},
+      {"pct = 5", "pct = 0"},
+      {"pct = 5", "pct = -5"},
+      {"pct = 5", "pct = \"5\""},
+      {"cell = \"sg13g2_a21oi_1\"", "cell = \"sg13g2_o21ai_1\""},
+      {"cell = \"sg13g2_a21oi_1\"", "cell = \"sg13g2_nor2_1\""},
+      {"corner = \"tt_1p20V_25C\"", "corner = \"tt_1p20V_m40C\""},
+      {"state = \"A1=1 A2=0 B1=0\"", "state = \"\""},
+      {"state = \"A1=1 A2=0 B1=0\"", "state = \"A1=1 A2=0\""},
+      {"state = \"A1=1 A2=0 B1=0\"", "state = \"A1=1 A2=0 B1=0 C=1\""},
+      {"state = \"A1=1 A2=0 B1=0\"", "state = \"A1=1 A1=0 A2=0 B1=0\""},
+      {"state = \"A1=1 A2=0 B1=0\"", "state = \"A1=2 A2=0 B1=0\""},
+      {"state = \"A1=1 A2=0 B1=0\"", "state = \"A1 A2=0 B1=0\""},
+      {"state = \"A1=1 A2=0 B1=0\"", "state = \"A1=1,A2=0,B1=0\""},
+      {"state = \"A1=1 A2=0 B1=0\"", "state = \"a1=1 A2=0 B1=0\""},
+      {"state = \"A1=1 A2=0 B1=0\"", "state = \"A1=1 A2=0 =0\""},
+  };
+  for (const auto& [line, replacement] : bad) {
+    auto message = errorOf(withLeakageLine(line, replacement));
+    EXPECT_EQ(message.rfind("good.toml [checks.leakage_bench]: ", 0), 0U) << replacement << ": " << message;
+  }
+  EXPECT_NE(errorOf(withLeakageLine("pct = 5", "")).find("missing key 'pct'"), std::string::npos);
+  EXPECT_NE(errorOf(withLeakageLine("corner = \"tt_1p20V_25C\"", "corner = \"tt_1p20V_m40C\"")).find("tt_1p20V_m40C"),
+            std::string::npos);
+  EXPECT_NE(errorOf(withLeakageLine("cell = \"sg13g2_a21oi_1\"", "cell = \"sg13g2_o21ai_1\""))
+                .find("not a characterised cell"),
+            std::string::npos);
+  EXPECT_NE(errorOf(withLeakageLine("state = \"A1=1 A2=0 B1=0\"", "state = \"A1=1 A2=0\"")).find("B1"),
+            std::string::npos);
+
+  auto text = goodText();
+  auto at = text.find("[checks.leakage_bench]");
+  auto missing = text.substr(0, at) + text.substr(text.find("# CELLS", at));
+  EXPECT_NE(errorOf(missing).find("missing key 'leakage_bench'"), std::string::npos) << errorOf(missing);
+}
+
+TEST(Study, InputStateOfEveryInputOnce) {
+  EXPECT_EQ(rovit::parseInputState("A=1 B=0", {"A", "B"}, "here"),
+            (std::map<std::string, bool>{{"A", true}, {"B", false}}));
+  EXPECT_EQ(rovit::parseInputState("B=0 A=1", {"A", "B"}, "here"),
+            (std::map<std::string, bool>{{"A", true}, {"B", false}}));
+  for (const char* bad : {"", "A=1", "A=1 B=0 C=0", "A=1 A=1 B=0", "A=1 B=x", "A=1 B", "A=1 B=01", "=1 A=1 B=0"})
+    EXPECT_THROW(rovit::parseInputState(bad, {"A", "B"}, "here"), rovit::Error) << bad;
 }

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <sstream>
@@ -91,6 +92,10 @@ rovit::CornerModel cornerModel() {
   xor2.pins = {xorPin("A", "B", 0), xorPin("B", "A", 0.2)};
   xor2.maxCapacitance = 0.05;
   xor2.maxTransition = 0.3;
+  xor2.leakage = {{{{"A", false}, {"B", false}}, "!A&!B", 10e-12},
+                  {{{"A", false}, {"B", true}}, "!A&B", 20e-12},
+                  {{{"A", true}, {"B", false}}, "A&!B", 35e-12},
+                  {{{"A", true}, {"B", true}}, "A&B", 55e-12}};
   model.cells.push_back(xor2);
 
   rovit::CellModel inv;
@@ -110,6 +115,7 @@ rovit::CornerModel cornerModel() {
   inv.pins = {pin};
   inv.maxCapacitance = 0.05;
   inv.maxTransition = 0.3;
+  inv.leakage = {{{{"A", false}}, "!A", 43.5e-12}, {{{"A", true}}, "A", 82.5e-12}};
   model.cells.push_back(inv);
 
   for (auto* waveform : {&model.waveforms.rise, &model.waveforms.fall}) {
@@ -304,6 +310,59 @@ TEST(Writer, InverterWritesOneGroup) {
   EXPECT_EQ(groups[0].find("when"), std::string::npos);
   EXPECT_NE(groups[0].find("timing_sense : negative_unate;"), std::string::npos);
   EXPECT_NE(inverter.find("function : \"!A\";"), std::string::npos);
+}
+
+// LEAKAGE
+// The mean of 10, 20, 35 and 55 pW is 30 pW, and of 43.5 and 82.5 pW 63 pW.
+TEST(Writer, LeakageOfEveryStateAndTheirMean) {
+  auto text = write(study());
+  auto xor2 = cellText(text, "sg13g2_xor2_1");
+  EXPECT_NE(xor2.find("    area : 14.5152;\n"
+                      "    cell_leakage_power : 30;\n"
+                      "    leakage_power () {\n      value : 10;\n      when : \"!A&!B\";\n    }\n"
+                      "    leakage_power () {\n      value : 20;\n      when : \"!A&B\";\n    }\n"
+                      "    leakage_power () {\n      value : 35;\n      when : \"A&!B\";\n    }\n"
+                      "    leakage_power () {\n      value : 55;\n      when : \"A&B\";\n    }\n"
+                      "    pin (X) {\n"),
+            std::string::npos)
+      << xor2;
+  auto inverter = cellText(text, "sg13g2_inv_1");
+  EXPECT_EQ(count(inverter, "leakage_power () {"), 2U);
+  EXPECT_NE(inverter.find("    cell_leakage_power : 63;\n"), std::string::npos) << inverter;
+  EXPECT_NE(inverter.find("      value : 43.5;\n      when : \"!A\";\n"), std::string::npos);
+  EXPECT_NE(inverter.find("      value : 82.5;\n      when : \"A\";\n"), std::string::npos);
+
+  // the order of the states does not move the mean
+  auto model = cornerModel();
+  std::swap(model.cells[0].leakage[0], model.cells[0].leakage[3]);
+  EXPECT_NE(write(model).find("    cell_leakage_power : 30;\n"), std::string::npos);
+}
+
+TEST(Writer, LeakageInTheLibraryUnit) {
+  auto nano = header();
+  nano.leakagePowerUnit = "1nW";
+  auto text = rovit::writeLiberty(cornerModel(), nano, study(), {}, nullptr);
+  EXPECT_NE(text.find("  leakage_power_unit : \"1nW\";\n"), std::string::npos);
+  EXPECT_NE(cellText(text, "sg13g2_xor2_1").find("    cell_leakage_power : 0.03;\n"), std::string::npos);
+  EXPECT_NE(cellText(text, "sg13g2_inv_1").find("      value : 0.0825;\n      when : \"A\";\n"), std::string::npos);
+
+  auto garbled = header();
+  garbled.leakagePowerUnit = "1pV";
+  EXPECT_THROW(rovit::writeLiberty(cornerModel(), garbled, study(), {}, nullptr), rovit::Error);
+}
+
+TEST(Writer, MissingOrUnusableLeakageThrows) {
+  auto model = cornerModel();
+  model.cells[0].leakage.pop_back();
+  EXPECT_THROW(write(model), rovit::Error);
+  model = cornerModel();
+  model.cells[1].leakage.clear();
+  EXPECT_THROW(write(model), rovit::Error);
+  for (double power : {0.0, -1e-12, std::nan("")}) {
+    model = cornerModel();
+    model.cells[1].leakage[0].power = power;
+    EXPECT_THROW(write(model), rovit::Error) << power;
+  }
 }
 
 // EXCLUSIONS

@@ -44,6 +44,12 @@ cell = "sg13g2_nand3_1"
 corner = "tt_1p20V_25C"
 pct = 2
 
+[checks.leakage_bench]
+cell = "sg13g2_nand3_1"
+corner = "tt_1p20V_25C"
+state = "A=1 B=1 C=1"
+pct = 5
+
 # CELLS
 [[cell]]
 name = "sg13g2_nand3_1"

@@ -29,6 +29,23 @@ library (rovit_tt_1p20V_25C) {
   }
   cell (sg13g2_nand2_1) {
     area : 7.2576;
+    cell_leakage_power : 77.3712;
+    leakage_power () {
+      value : 47.1808;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 64.9355;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 38.3106;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 159.057;
+      when : "A&B";
+    }
     pin (Y) {
       direction : output;
       function : "!(A*B)";

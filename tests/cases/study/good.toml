@@ -45,6 +45,12 @@ pin = "A"
 edge = "fall"
 pct = 1
 
+[checks.leakage_bench]
+cell = "sg13g2_a21oi_1"
+corner = "tt_1p20V_25C"
+state = "A1=1 A2=0 B1=0"
+pct = 5
+
 # CELLS
 [[cell]]
 name = "sg13g2_nand3_1"
