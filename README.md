@@ -38,6 +38,7 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `rovit check-pin-in-place STUDY` | driver delay and pin slew into the real pin against the written capacitance, failing on any miss; `build/checks/pin_in_place.csv` and `pin_in_place.txt` |
 | `rovit check-arcs-in-place STUDY` | one arc of each built cell at two slews, driven in place, against OpenSTA; `build/checks/arcs_in_place.csv` and `arcs_in_place.txt` |
 | `rovit check-maxcap STUDY` | the slowest output transition of one cell at its written `max_capacitance` against `max_transition`; `build/checks/max_capacitance.csv` and `max_capacitance.txt` |
+| `rovit check-leakage STUDY` | a transient run of one cell in one input state (`[checks.leakage_bench]`) against its written `leakage_power`; `build/checks/leakage.txt` |
 | `rovit arc-in-place STUDY --corner C --cell X --driver-load PF --load PF` | one in-place deck at a fixed driver load, both pin edges against OpenSTA, printed |
 
 `-j N` sets the number of ngspice workers (default: the cores), and `--build DIR` the build folder (default `build`). The seed of `check-unseen` is fixed at 1 for the gate, and another seed draws new points as a score.
@@ -150,6 +151,23 @@ The refined grids are committed in `study/grids/<study>.toml`, written by `rovit
 
 A cell, pin or timing group that misses a bound is left out of the written libraries through an `[[exclude]]` entry in the study file, which carries its measured error, and stands on `signoff/pending` by name.
 
+### Leakage
+
+Every written cell carries one `leakage_power` group per input state, with `when` in the form of the timing groups (`A&!B`), and `cell_leakage_power`, the mean over its states. The values are in the library's `leakage_power_unit`, which is copied from the kit (1pW), and a unit that does not read as a power stops the writer. `decks/leakage.sp` places one instance of the cell per input state at the library's process, supply and temperature, each on a supply source of its own, with every input tied to that source or to 0 and the output unloaded, and runs one operating point. The leakage of a state is the supply voltage times the current drawn from its source, so the gate leakage of the inputs held at 1 is included. A current that is missing, not finite or not positive stops the characterisation. The decks of a corner point, one per cell, run in one pool batch after its arc decks.
+
+`rovit check-leakage` holds one state of one library to a second simulation. `decks/leakage_bench.sp` places the cell once, held in the state of `[checks.leakage_bench]`, and ramps its supply from 0 V within 1 ns, so the state is reached by the transient itself and not taken from an operating point. The run lasts 1 s, and `meas avg` takes the mean supply current over the whole of it. That mean times the supply must lie within `pct` of the written `leakage_power` of the state in `build/lib/<corner>/rovit_<corner>.lib`. This is the tighter test, because signoff compares three states only within a factor of 1.35. The command exits with 1 on a miss, on a missing library, cell or state, on a missing or garbled value or unit, and on a failed run. `build/checks/leakage.txt` also gives the mean over the second half of the run, which shows how much the rise of the supply adds, and the written value of every other state.
+
+| key | CI and default study |
+|---|---|
+| `cell` | `sg13g2_nand2_1` |
+| `corner` | `tt_1p20V_25C` |
+| `state` | `A=1 B=1` |
+| `pct` | 5 |
+
+With both inputs at 1 both pull-up devices are off and leak in parallel, and the state draws 2.45 times the leakage of its neighbour A=0 B=1 and 4.15 times that of A=1 B=0 (159.06 pW against 64.94 and 38.31 pW). A library that gave this state its neighbour's value would therefore miss by +145% or more, and one off by a factor of 2 by -50% or +100%.
+
+These figures come from `rovit characterize study/ci.toml` and `rovit check-leakage study/ci.toml` with the program of commit ade39ee. The bench read 159.063 pW over the whole second and 159.057 pW over its second half, +0.004% from the written value. The same bench on copies of the study that name other cells, states and corners read within 0.13% of the written value. These were `sg13g2_nand2_1` A=1 B=1 (3.87 pW), `sg13g2_inv_1` A=1 (1.93 pW) and `sg13g2_nand3_1` A=0 B=0 C=1 (7.37 pW) at `ss_1p08V_m40C`, and `sg13g2_a21oi_1` A1=0 A2=1 B1=1 (22.7 nW) and `sg13g2_nand3_1` A=1 B=1 C=1 (66.7 nW) at `ff_1p32V_125C`. Over the six CI libraries the written states range from 1.93 pW (`sg13g2_inv_1` A=1 at `ss_1p08V_m40C`) to 66.7 nW (`sg13g2_nand3_1` A=1 B=1 C=1 at `ff_1p32V_125C`). OpenSTA (`sta -no_init -exit`) read all six libraries without a warning, and `rovit check-map` mapped onto them with Yosys. The kit's typical library, read for comparison only, gives 164.8, 67.8 and 43.4 pW for the three nand2 states above and 82.5 and 43.5 pW for `sg13g2_inv_1`, where the written `tt_1p20V_25C` values are 159.1, 64.9, 38.3, 79.5 and 40.7 pW. `check-leakage` was not run on `study/default.toml`, and `.ci/run` does not run it, whereas `scripts/study.sh` does.
+
 ### Chain timing
 
 `rovit check-chain` times the sweep's chain of every characterised study cell with OpenSTA on every written library and holds it against a direct chain run at that library's process, supply and temperature. The netlist comes from the same chain description as `decks/chain.sp`: eight stages through the chain pin, three dummies on every stage output with the side inputs tied as the sweep ties them, a last cell on n8, and the `0_1k` wire at fanout four. We write it as structural Verilog with the side inputs as constants, plus a `set_load` of the wire on n1 to n8, so every net carries its pins and its wire in both runs. The input port gets the 20-80% time of the deck's ideal launch ramp as its transition, and stages 1 and 2 shape the edge on both sides.
@@ -242,10 +260,10 @@ OpenSTA reads the internal chain net slews 3.5 to 18.0% fast against the loaded 
 | sweep | chains of `sg13g2_nand3_1` and `sg13g2_xor2_1` at tt, ss and ff, 1.08 and 1.20 V and 18 temperatures, both launch edges (24 curves, 432 points) in CI; all six study cells at seven supplies (252 curves) in the default study |
 | cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping) |
 | timing groups | 19 per library: 9 pins without `when` and 10 side states with `when` and `sdf_cond`, all combinational and unate |
-| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (11x11 to 12x12); pin `capacitance`, `rise_capacitance`, `fall_capacitance` within the input edge; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin |
+| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (11x11 to 12x12); pin `capacitance`, `rise_capacitance`, `fall_capacitance` within the input edge; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin; `cell_leakage_power` and one `leakage_power` per input state |
 | corner points | the six of `signoff/rovit.limits.toml` in CI; 30 in the default study |
 | format | NLDM Liberty with driver waveforms, read by OpenSTA and Yosys; structural Verilog and `set_load` lines of the chain for OpenSTA; sweep, curve, inversion voltage, spline error, chain timing and in-place CSV; PNG plots |
-| own checks on the libraries | unseen points, mapping, chain timing, arcs in place, pin capacitance in place, `max_capacitance` |
+| own checks on the libraries | unseen points, mapping, chain timing, arcs in place, pin capacitance in place, `max_capacitance`, leakage of one state |
 
 ### Sweep of the CI sample
 
