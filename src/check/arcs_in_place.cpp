@@ -36,8 +36,6 @@ double libraryPerLoad(const Corner& corner, double capacitanceScaleFarads, doubl
   return rate * capacitanceScaleFarads / timeScaleSeconds;
 }
 
-bool outputRises(const SideState& state, bool inputRise) { return (state.sense == Sense::Positive) == inputRise; }
-
 // The pin, its first side state and the timing group of that state in the written library
 struct ArcChoice {
   PlaceCell target;
@@ -63,6 +61,7 @@ ArcChoice chooseArc(PlaceSetup& setup, const StudyCell& cell, const LibertyLibra
   }
   if (!choice.timing)
     throw Error(fmt::format("{}: no timing group of {} {} with state {}", library.source, cell.name, pin, state.label));
+  requireGroupSense(*choice.timing, arcs, state);
   return choice;
 }
 
@@ -123,6 +122,14 @@ const StaArc& pickStaArc(const std::vector<StaArc>& arcs, const SideState& state
   if (!found)
     throw Error(fmt::format("OpenSTA lists no {} arc for state {}", inputRise ? "rising" : "falling", state.label));
   return *found;
+}
+
+void requireGroupSense(const LibertyTiming& timing, const PinArcs& pin, const SideState& state) {
+  auto expected = state.when.empty() ? pin.timingSense : senseName(state.sense);
+  if (timing.timingSense != expected)
+    throw Error(fmt::format("the timing group of {}{} is {}, where side state {} makes it {}", timing.relatedPin,
+                            timing.when.empty() ? " without when" : " when " + timing.when, timing.timingSense,
+                            state.label, expected));
 }
 
 // JUDGEMENT
@@ -186,7 +193,7 @@ int runArcPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
     for (const auto& cell : study.cells) {
       auto choice = chooseArc(setup, cell, library);
       for (bool inputRise : {true, false}) {
-        std::string outputEdge = outputRises(choice.target.state, inputRise) ? "rise" : "fall";
+        std::string outputEdge = pairedEdgeRises(choice.target.state, inputRise) ? "rise" : "fall";
         const auto& index = choice.timing->table("cell_" + outputEdge);
         choice.timing->table(outputEdge + "_transition");  // OpenSTA needs it too
         auto targets = slewTargets(index);

@@ -39,6 +39,10 @@ int convergedPoint(const std::vector<SearchPoint>& points, double target, double
 // where the state has no when) and input edge. Throws Error on none or more than one.
 const StaArc& pickStaArc(const std::vector<StaArc>& arcs, const SideState& state, bool inputRise);
 
+// The written group of a side state (the group without when where the state has no when) must
+// carry the state's sense, and a group without when the pin's. Throws Error otherwise.
+void requireGroupSense(const LibertyTiming& timing, const PinArcs& pin, const SideState& state);
+
 // JUDGEMENT
 struct ArcPlaceResult {
   std::string corner;

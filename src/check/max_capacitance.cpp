@@ -16,9 +16,8 @@ namespace rovit {
 
 namespace {
 
-// Input edge that makes an output edge in a side state
 std::string inputEdgeOf(const SideState& state, bool outputRise) {
-  return (state.sense == Sense::Positive) == outputRise ? "rise" : "fall";
+  return pairedEdgeRises(state, outputRise) ? "rise" : "fall";
 }
 
 }  // namespace
@@ -45,6 +44,19 @@ MaxCapVerdict judgeMaxCapacitance(const std::vector<MaxCapRun>& runs, double max
   verdict.errorPct = missOf(verdict.slowest, maxTransition).relative * 100;
   verdict.pass = withinBound(verdict.slowest, maxTransition, pct, 0);
   return verdict;
+}
+
+std::string formatMaxCapCsv(const std::string& corner, const std::string& cell, const std::vector<MaxCapRun>& runs,
+                            double slew, double load, double maxTransition) {
+  std::string csv = "corner,cell,pin,state,input_edge,output_edge,slew,load,transition,max_transition,error_pct\n";
+  for (const auto& run : runs)
+    for (bool outputRise : {true, false}) {
+      double value = outputRise ? run.point.riseTransition : run.point.fallTransition;
+      csv += fmt::format("{},{},{},{},{},{},{:.6g},{:.6g},{:.6g},{:.6g},{:.3f}\n", corner, cell, run.pin,
+                         run.state.label, inputEdgeOf(run.state, outputRise), outputRise ? "rise" : "fall", slew, load,
+                         value, maxTransition, missOf(value, maxTransition).relative * 100);
+    }
+  return csv;
 }
 
 double slowestIndexSlew(const LibertyCell& cell) {
@@ -86,15 +98,8 @@ int runMaxCapCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
   for (std::size_t n = 0; n < runs.size(); ++n) runs[n].point = points[n];
   auto verdict = judgeMaxCapacitance(runs, maxTransition, study.maxCapPct);
 
-  std::string csv = "corner,cell,pin,state,input_edge,output_edge,slew,load,transition,max_transition,error_pct\n";
-  for (const auto& run : runs)
-    for (bool outputRise : {true, false}) {
-      double value = outputRise ? run.point.riseTransition : run.point.fallTransition;
-      csv += fmt::format("{},{},{},{},{},{},{:.6g},{:.6g},{:.6g},{:.6g},{:.3f}\n", corner.name, cell.name, run.pin,
-                         run.state.label, inputEdgeOf(run.state, outputRise), outputRise ? "rise" : "fall", slew,
-                         maxCapacitance, value, maxTransition, missOf(value, maxTransition).relative * 100);
-    }
-  writeFileAtomic(build / "checks" / "max_capacitance.csv", csv);
+  writeFileAtomic(build / "checks" / "max_capacitance.csv",
+                  formatMaxCapCsv(corner.name, cell.name, runs, slew, maxCapacitance, maxTransition));
 
   const auto& worst = runs[verdict.run];
   std::string report = fmt::format("# rovit check-maxcap {}\n", study.file.string());

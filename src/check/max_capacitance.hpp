@@ -37,6 +37,11 @@ MaxCapVerdict judgeMaxCapacitance(const std::vector<MaxCapRun>& runs, double max
 // the cell has no table
 double slowestIndexSlew(const LibertyCell& cell);
 
+// One row per run and output edge, with the input edge that makes that output edge in the run's
+// side state
+std::string formatMaxCapCsv(const std::string& corner, const std::string& cell, const std::vector<MaxCapRun>& runs,
+                            double slew, double load, double maxTransition);
+
 int runMaxCapCheck(const Study& study, const Kit& kit, const PoolOptions& pool, const std::filesystem::path& source,
                    const std::filesystem::path& build);
 

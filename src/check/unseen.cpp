@@ -154,11 +154,12 @@ bool condMatches(const std::string& cond, const SideState& state) {
   return true;
 }
 
-DirectValue directValueFor(const std::vector<std::pair<Sense, ArcPoint>>& runs, bool inputRise, bool outputRise) {
+DirectValue directValueFor(const std::vector<std::pair<Sense, ArcPoint>>& runs, bool inputRise, bool outputRise,
+                           bool nonUnate) {
   bool found = false;
   DirectValue value;
   for (const auto& [sense, point] : runs) {
-    if ((sense == Sense::Positive) != (inputRise == outputRise)) continue;
+    if (!nonUnate && (sense == Sense::Positive) != (inputRise == outputRise)) continue;
     double delay = outputRise ? point.cellRise : point.cellFall;
     double slew = outputRise ? point.riseTransition : point.fallTransition;
     value.delay = found ? std::max(value.delay, delay) : delay;
@@ -278,8 +279,9 @@ int runUnseenCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
         if (!mine) continue;
         ++found;
         DirectValue reference;
+        bool nonUnate = !item.group.state && item.group.pin->timingSense == "non_unate";
         try {
-          reference = directValueFor(runs, sta.inputRise, sta.outputRise);
+          reference = directValueFor(runs, sta.inputRise, sta.outputRise, nonUnate);
         } catch (const Error& error) {
           throw Error(fmt::format("{}: OpenSTA lists an arc that no side state has: {}", arcName, error.what()));
         }

@@ -54,11 +54,15 @@ struct ArcComparison {
 // gives this pair of edges, the greatest delay and the greatest slew, as the group without
 // when holds them. Delays may be negative (a slow ramp into a light load). Throws Error
 // when no run has that sense.
+// The group without when of a non-unate pin (nonUnate) holds one table per output edge, the
+// greatest over every side state whichever input edge made it, and OpenSTA reads it after
+// either input edge. Every run then counts, each with the output edge of its own input edge.
 struct DirectValue {
   double delay = 0;
   double slew = 0;
 };
-DirectValue directValueFor(const std::vector<std::pair<Sense, ArcPoint>>& runs, bool inputRise, bool outputRise);
+DirectValue directValueFor(const std::vector<std::pair<Sense, ArcPoint>>& runs, bool inputRise, bool outputRise,
+                           bool nonUnate = false);
 
 // Worst comparison by the ratio of the miss to its allowed miss; the first on a tie
 std::size_t worstComparison(const std::vector<ArcComparison>& comparisons, double pct, double abs);

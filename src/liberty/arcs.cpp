@@ -43,6 +43,10 @@ SideState describeState(const std::vector<std::string>& others, const std::map<s
 
 }  // namespace
 
+std::string senseName(Sense sense) { return sense == Sense::Positive ? "positive_unate" : "negative_unate"; }
+
+bool pairedEdgeRises(const SideState& state, bool edgeRises) { return (state.sense == Sense::Positive) == edgeRises; }
+
 std::vector<PinArcs> deriveArcs(const BoolFunction& function, const std::vector<std::string>& pinOrder) {
   checkPinOrder(function, pinOrder);
   if (pinOrder.size() > 16) throw Error("function \"" + function.text() + "\" has too many inputs");

@@ -25,6 +25,13 @@ struct PinArcs {
   std::string timingSense;              // positive_unate, negative_unate or non_unate
 };
 
+// Liberty timing_sense of a side state's own timing group
+std::string senseName(Sense sense);
+
+// The output edge that an input edge makes in a side state, and likewise the input edge that
+// makes an output edge: the same edge in a positive state, the other one in a negative state
+bool pairedEdgeRises(const SideState& state, bool edgeRises);
+
 // Every input pin of the function, in the order given, with all its side states.
 // Throws Error when an input has no side state (the output never depends on it) or
 // when pinOrder does not name exactly the function's inputs.

@@ -13,6 +13,7 @@ namespace rovit {
 namespace {
 
 const std::set<std::string> kTableNames{"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+const std::set<std::string> kSenses{"positive_unate", "negative_unate", "non_unate"};
 
 std::string at(const std::string& source, const LibertyStatement& statement) {
   return fmt::format("{}:{}", source, statement.line);
@@ -67,6 +68,15 @@ LibertyTiming readTiming(const LibertyStatement& group, const std::map<std::stri
   timing.relatedPin = simpleValue(group, "related_pin", source);
   if (timing.relatedPin.empty()) throw Error(at(source, group) + ": timing group without related_pin");
   timing.when = simpleValue(group, "when", source);
+  timing.sdfCond = simpleValue(group, "sdf_cond", source);
+  timing.timingSense = simpleValue(group, "timing_sense", source);
+  auto name = timing.relatedPin + (timing.when.empty() ? "" : " when " + timing.when);
+  if (!kSenses.count(timing.timingSense))
+    throw Error(fmt::format("{}: timing group of {} has timing_sense '{}', not positive_unate, negative_unate or non_unate",
+                            at(source, group), name, timing.timingSense));
+  if (timing.when.empty() != timing.sdfCond.empty())
+    throw Error(fmt::format("{}: timing group of {} has {} without {}", at(source, group), name,
+                            timing.when.empty() ? "sdf_cond" : "when", timing.when.empty() ? "when" : "sdf_cond"));
   for (const auto& child : group.children) {
     if (!child.group || !kTableNames.count(child.name)) continue;
     auto where = at(source, child);

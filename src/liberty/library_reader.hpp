@@ -17,6 +17,8 @@ struct TableIndex {
 struct LibertyTiming {
   std::string relatedPin;
   std::string when;                              // empty for the group without when
+  std::string sdfCond;                           // given exactly where when is
+  std::string timingSense;                       // positive_unate, negative_unate or non_unate
   std::map<std::string, TableIndex> tables;      // cell_rise, rise_transition ...
 
   const TableIndex& table(const std::string& name) const;   // throws Error when absent
@@ -49,8 +51,9 @@ struct LibertyLibrary {
   const LibertyCell& cell(const std::string& name) const;  // throws Error when absent
 };
 
-// Throws Error on a garbled text, a cell or pin given twice, or a table without an index
-// of its own or from a template
+// Throws Error on a garbled text, a cell or pin given twice, a table without an index of its
+// own or from a template, a timing group without a known timing_sense, and a when without its
+// sdf_cond or the reverse
 LibertyLibrary readLibertyLibrary(const std::string& text, const std::string& source);
 
 }  // namespace rovit

@@ -51,8 +51,6 @@ void writeTiming(std::string& out, const std::string& pin, const std::string& se
   out += "      }\n";
 }
 
-std::string senseOf(Sense sense) { return sense == Sense::Positive ? "positive_unate" : "negative_unate"; }
-
 }  // namespace
 
 std::string libraryName(const std::string& corner) { return "rovit_" + corner; }
@@ -173,7 +171,7 @@ std::string writeLiberty(const CornerModel& model, const LibertyHeader& header, 
           note(fmt::format("{}/{}/{}/{}", name, pin.pin, state.state.when, corner.name));
           continue;
         }
-        writeTiming(out, pin.pin, senseOf(state.state.sense), &state.state, state.tables, templ);
+        writeTiming(out, pin.pin, senseName(state.state.sense), &state.state, state.tables, templ);
       }
     }
     out += "    }\n";

@@ -130,6 +130,99 @@ TEST(DeriveArcs, Mux2Select) {
   EXPECT_EQ(select.timingSense, "non_unate");
 }
 
+// NON-UNATE PINS OF THE STUDY CELLS
+TEST(DeriveArcs, Xor2EveryStateWithItsOwnSense) {
+  auto arcs = deriveArcs(BoolFunction::parse("(A^B)"), {"A", "B"});
+  ASSERT_EQ(arcs.size(), 2U);
+  for (std::size_t p = 0; p < 2; ++p) {
+    const auto& pin = arcs[p];
+    std::string other = p == 0 ? "B" : "A";
+    EXPECT_EQ(pin.pin, p == 0 ? "A" : "B");
+    EXPECT_EQ(pin.timingSense, "non_unate");
+    ASSERT_EQ(pin.states.size(), 2U);
+
+    const auto& low = pin.states[0];
+    EXPECT_EQ(low.values, (std::map<std::string, bool>{{other, false}}));
+    EXPECT_EQ(low.sense, Sense::Positive);
+    EXPECT_EQ(low.when, "!" + other);
+    EXPECT_EQ(low.sdfCond, other + " == 1'b0");
+    EXPECT_EQ(low.label, other + "_0");
+
+    const auto& high = pin.states[1];
+    EXPECT_EQ(high.values, (std::map<std::string, bool>{{other, true}}));
+    EXPECT_EQ(high.sense, Sense::Negative);
+    EXPECT_EQ(high.when, other);
+    EXPECT_EQ(high.sdfCond, other + " == 1'b1");
+    EXPECT_EQ(high.label, other + "_1");
+  }
+}
+
+TEST(DeriveArcs, Mux2EveryPinWithItsStates) {
+  auto arcs = deriveArcs(BoolFunction::parse("(!S*A0)+(S*A1)"), {"A0", "A1", "S"});
+  ASSERT_EQ(arcs.size(), 3U);
+
+  // each data input follows where S selects it, whatever the other data input holds
+  const auto& a0 = arcs[0];
+  EXPECT_EQ(a0.timingSense, "positive_unate");
+  ASSERT_EQ(a0.states.size(), 2U);
+  EXPECT_EQ(a0.states[0].label, "A1_0_S_0");
+  EXPECT_EQ(a0.states[0].sdfCond, "A1 == 1'b0 && S == 1'b0");
+  EXPECT_EQ(a0.states[1].label, "A1_1_S_0");
+  EXPECT_EQ(a0.states[1].when, "A1&!S");
+  EXPECT_EQ(a0.states[1].sdfCond, "A1 == 1'b1 && S == 1'b0");
+
+  const auto& a1 = arcs[1];
+  EXPECT_EQ(a1.pin, "A1");
+  EXPECT_EQ(a1.timingSense, "positive_unate");
+  ASSERT_EQ(a1.states.size(), 2U);
+  EXPECT_EQ(a1.states[0].when, "!A0&S");
+  EXPECT_EQ(a1.states[0].sdfCond, "A0 == 1'b0 && S == 1'b1");
+  EXPECT_EQ(a1.states[0].label, "A0_0_S_1");
+  EXPECT_EQ(a1.states[1].when, "A0&S");
+  EXPECT_EQ(a1.states[1].label, "A0_1_S_1");
+  for (const auto* pin : {&a0, &a1})
+    for (const auto& state : pin->states) EXPECT_EQ(state.sense, Sense::Positive) << pin->pin << " " << state.label;
+
+  // S moves the output only where A0 and A1 differ, positively where A1 is high
+  const auto& select = arcs[2];
+  ASSERT_EQ(select.states.size(), 2U);
+  EXPECT_EQ(select.states[0].when, "!A0&A1");
+  EXPECT_EQ(select.states[0].sdfCond, "A0 == 1'b0 && A1 == 1'b1");
+  EXPECT_EQ(select.states[0].sense, Sense::Positive);
+  EXPECT_EQ(select.states[1].when, "A0&!A1");
+  EXPECT_EQ(select.states[1].label, "A0_1_A1_0");
+  EXPECT_EQ(select.states[1].sense, Sense::Negative);
+}
+
+TEST(DeriveArcs, O21aiChainPinHasOneInvertingState) {
+  auto arcs = deriveArcs(BoolFunction::parse("!((A1+A2)*B1)"), {"A1", "A2", "B1"});
+  ASSERT_EQ(arcs.size(), 3U);
+  ASSERT_EQ(arcs[0].states.size(), 1U);
+  EXPECT_EQ(arcs[0].states[0].when, "!A2&B1");
+  EXPECT_EQ(arcs[0].states[0].sdfCond, "A2 == 1'b0 && B1 == 1'b1");
+  EXPECT_EQ(arcs[0].states[0].label, "A2_0_B1_1");
+  ASSERT_EQ(arcs[2].states.size(), 3U);
+  EXPECT_EQ(arcs[2].states[0].when, "!A1&A2");
+  EXPECT_EQ(arcs[2].states[2].when, "A1&A2");
+  for (const auto& pin : arcs) {
+    EXPECT_EQ(pin.timingSense, "negative_unate") << pin.pin;
+    for (const auto& state : pin.states) EXPECT_EQ(state.sense, Sense::Negative) << state.label;
+  }
+}
+
+// EDGES OF A SIDE STATE
+TEST(SideStateEdges, PositiveKeepsTheEdgeAndNegativeTurnsIt) {
+  auto arcs = deriveArcs(BoolFunction::parse("(A^B)"), {"A", "B"});
+  const auto& positive = arcs[0].states[0];
+  const auto& negative = arcs[0].states[1];
+  EXPECT_TRUE(rovit::pairedEdgeRises(positive, true));
+  EXPECT_FALSE(rovit::pairedEdgeRises(positive, false));
+  EXPECT_FALSE(rovit::pairedEdgeRises(negative, true));
+  EXPECT_TRUE(rovit::pairedEdgeRises(negative, false));
+  EXPECT_EQ(rovit::senseName(positive.sense), "positive_unate");
+  EXPECT_EQ(rovit::senseName(negative.sense), "negative_unate");
+}
+
 // BAD PIN ORDERS AND DEAD INPUTS
 TEST(DeriveArcs, PinOrderMustMatchInputs) {
   auto function = BoolFunction::parse("!(A*B)");

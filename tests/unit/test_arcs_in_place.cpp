@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <string>
@@ -7,6 +8,8 @@
 
 #include "check/arcs_in_place.hpp"
 #include "common/error.hpp"
+#include "liberty/arcs.hpp"
+#include "liberty/function.hpp"
 
 using rovit::ArcPlaceResult;
 using rovit::SearchPoint;
@@ -104,6 +107,60 @@ TEST(ArcsInPlace, PicksTheArcOfTheStateAndEdge) {
   arcs.push_back(staArc("C&B", true, 5));
   EXPECT_THROW(rovit::pickStaArc(arcs, withBC, true), rovit::Error);
   EXPECT_THROW(rovit::pickStaArc({}, withBC, true), rovit::Error);
+}
+
+// OpenSTA's arcs of xor2 A: four from the non_unate group without when, two from each state
+TEST(ArcsInPlace, PicksTheOutputEdgeOfEachXor2State) {
+  auto pin = rovit::deriveArcs(rovit::BoolFunction::parse("(A^B)"), {"A", "B"}).front();
+  auto edge = [](const std::string& cond, bool inputRise, bool outputRise, double delay) {
+    StaArc entry;
+    entry.cond = cond;
+    entry.inputRise = inputRise;
+    entry.outputRise = outputRise;
+    entry.delay = delay;
+    return entry;
+  };
+  std::vector<StaArc> arcs{edge("", true, true, 1),    edge("", true, false, 2),  edge("", false, true, 3),
+                           edge("", false, false, 4),  edge("!B", true, true, 5), edge("!B", false, false, 6),
+                           edge("B", true, false, 7),  edge("B", false, true, 8)};
+  for (bool reversed : {false, true}) {
+    if (reversed) std::reverse(arcs.begin(), arcs.end());
+    for (const auto& state : pin.states)
+      for (bool inputRise : {true, false}) {
+        const auto& picked = rovit::pickStaArc(arcs, state, inputRise);
+        EXPECT_EQ(picked.inputRise, inputRise);
+        EXPECT_EQ(picked.outputRise, rovit::pairedEdgeRises(state, inputRise)) << state.label << " " << inputRise;
+        double expected = state.sense == rovit::Sense::Positive ? (inputRise ? 5 : 6) : (inputRise ? 7 : 8);
+        EXPECT_DOUBLE_EQ(picked.delay, expected) << state.label << " " << inputRise;
+      }
+  }
+
+  // the negative state rises after an input fall, the positive after an input rise
+  EXPECT_TRUE(rovit::pairedEdgeRises(pin.states[0], true));
+  EXPECT_TRUE(rovit::pairedEdgeRises(pin.states[1], false));
+}
+
+TEST(ArcsInPlace, WrittenSenseMustBeTheStates) {
+  auto xorPin = rovit::deriveArcs(rovit::BoolFunction::parse("(A^B)"), {"A", "B"}).front();
+  auto group = [](const std::string& when, const std::string& sense) {
+    rovit::LibertyTiming timing;
+    timing.relatedPin = "A";
+    timing.when = when;
+    timing.timingSense = sense;
+    return timing;
+  };
+  EXPECT_NO_THROW(rovit::requireGroupSense(group("!B", "positive_unate"), xorPin, xorPin.states[0]));
+  EXPECT_NO_THROW(rovit::requireGroupSense(group("B", "negative_unate"), xorPin, xorPin.states[1]));
+  EXPECT_THROW(rovit::requireGroupSense(group("!B", "negative_unate"), xorPin, xorPin.states[0]), rovit::Error);
+  EXPECT_THROW(rovit::requireGroupSense(group("B", "positive_unate"), xorPin, xorPin.states[1]), rovit::Error);
+  EXPECT_THROW(rovit::requireGroupSense(group("!B", "non_unate"), xorPin, xorPin.states[0]), rovit::Error);
+  EXPECT_THROW(rovit::requireGroupSense(group("!B", ""), xorPin, xorPin.states[0]), rovit::Error);
+
+  // a single input has one state without when, whose group is the pin's
+  auto bufferPin = rovit::deriveArcs(rovit::BoolFunction::parse("A"), {"A"}).front();
+  EXPECT_NO_THROW(rovit::requireGroupSense(group("", "positive_unate"), bufferPin, bufferPin.states[0]));
+  EXPECT_THROW(rovit::requireGroupSense(group("", "negative_unate"), bufferPin, bufferPin.states[0]), rovit::Error);
+  EXPECT_THROW(rovit::requireGroupSense(group("", "non_unate"), bufferPin, bufferPin.states[0]), rovit::Error);
 }
 
 // BOUND

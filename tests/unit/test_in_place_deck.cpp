@@ -244,6 +244,41 @@ TEST(InPlaceDeck, UnsettledMissingOrNegativePinResultsFail) {
   EXPECT_THROW(rovit::readPinPlace(context(), request, zeroSlew), rovit::Error);
 }
 
+// xor2 A drives its output the same way with B low and the other way with B high, so the rails
+// that each state's runs must settle on are swapped
+TEST(InPlaceDeck, EachXor2StateSettlesOnItsOwnRails) {
+  static const rovit::StudyCell xor2{"sg13g2_xor2_1", "X", "(A^B)", "study", 1, true, "A", 292, 176};
+  SideState low;
+  low.values = {{"B", false}};
+  low.sense = rovit::Sense::Positive;
+  low.when = "!B";
+  low.label = "B_0";
+  SideState high = low;
+  high.values = {{"B", true}};
+  high.sense = rovit::Sense::Negative;
+  high.when = "B";
+  high.label = "B_1";
+  EXPECT_FALSE(rovit::outputHighAfterPinFall(low));
+  EXPECT_TRUE(rovit::outputHighAfterPinFall(high));
+
+  for (const auto& state : {low, high}) {
+    bool outputHigh = state.sense == rovit::Sense::Negative;
+    PinPlaceRequest pin;
+    pin.target = {&xor2, {"A", "B", "VDD", "VSS", "X"}, "A", state};
+    pin.outputLoad = 0.012;
+    EXPECT_NO_THROW(rovit::readPinPlace(context(), pin, settledPinValues(outputHigh, true))) << state.label;
+    EXPECT_THROW(rovit::readPinPlace(context(), pin, settledPinValues(!outputHigh, true)), rovit::Error) << state.label;
+
+    ArcPlaceRequest arc;
+    arc.target = pin.target;
+    arc.driverLoad = 0.02;
+    arc.load = 0.0234;
+    arc.slew = 0.3;
+    EXPECT_NO_THROW(rovit::readArcPlace(context(), arc, settledArcValues(outputHigh))) << state.label;
+    EXPECT_THROW(rovit::readArcPlace(context(), arc, settledArcValues(!outputHigh)), rovit::Error) << state.label;
+  }
+}
+
 // ARC DECK
 TEST(InPlaceDeck, ArcDeckOfAnInvertingArc) {
   ArcPlaceRequest request;

@@ -108,3 +108,41 @@ TEST(LibraryReader, GarbledTextFails) {
                rovit::Error);
   EXPECT_THROW(readLibertyLibrary(replaced(text, "slew_derate_from_library : 1;", ""), "no_derate.lib"), rovit::Error);
 }
+
+// SENSE AND CONDITION
+TEST(LibraryReader, EachGroupKeepsItsSenseAndSdfCond) {
+  auto library = readLibertyLibrary(writtenText(), "written_nand2.lib");
+  const auto& output = library.cell("sg13g2_nand2_1").pin("Y");
+  EXPECT_EQ(timingOf(output, "").timingSense, "negative_unate");
+  EXPECT_EQ(timingOf(output, "").sdfCond, "");
+  EXPECT_EQ(timingOf(output, "B").timingSense, "negative_unate");
+  EXPECT_EQ(timingOf(output, "B").sdfCond, "B == 1'b1");
+
+  auto text = replaced(replaced(writtenText(), "timing_sense : negative_unate;", "timing_sense : non_unate;"),
+                       "        timing_sense : negative_unate;", "        timing_sense : positive_unate;");
+  auto flippedLibrary = readLibertyLibrary(text, "flipped.lib");
+  const auto& flipped = flippedLibrary.cell("sg13g2_nand2_1").pin("Y");
+  EXPECT_EQ(timingOf(flipped, "").timingSense, "non_unate");
+  EXPECT_EQ(timingOf(flipped, "B").timingSense, "positive_unate");
+}
+
+TEST(LibraryReader, MissingOrUnknownSenseFails) {
+  const std::string line = "        timing_sense : negative_unate;\n";
+  EXPECT_THROW(readLibertyLibrary(replaced(writtenText(), line, ""), "no_sense.lib"), rovit::Error);
+  for (const char* sense : {"negative", "\"\"", "nonunate", "non_unate_"}) {
+    auto garbled = replaced(writtenText(), line, std::string("        timing_sense : ") + sense + ";\n");
+    EXPECT_THROW(readLibertyLibrary(garbled, "sense.lib"), rovit::Error) << sense;
+  }
+}
+
+TEST(LibraryReader, WhenAndSdfCondComeTogether) {
+  auto text = writtenText();
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "        sdf_cond : \"B == 1'b1\";\n", ""), "no_sdf.lib"),
+               rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "        when : \"B\";\n", ""), "no_when.lib"), rovit::Error);
+  EXPECT_THROW(readLibertyLibrary(replaced(text, "        when : \"B\";\n        sdf_cond : \"B == 1'b1\";\n",
+                                           "        when : \"B\";\n        sdf_cond : \"B == 1'b1\";\n"
+                                           "        sdf_cond : \"B == 1'b1\";\n"),
+                                  "sdf_twice.lib"),
+               rovit::Error);
+}

@@ -89,6 +89,31 @@ TEST(MaxCapacitance, UnusableInputsFail) {
   EXPECT_THROW(rovit::judgeMaxCapacitance({run("A", 1, 1)}, 0, 2), rovit::Error);
 }
 
+// A positive state's output edges come from the same input edges, a negative state's from the others
+TEST(MaxCapacitance, Xor2RowsNameTheInputEdgeOfEachState) {
+  auto following = run("A", 2.41, 2.38);
+  following.state.label = "B_0";
+  following.state.sense = rovit::Sense::Positive;
+  auto turning = run("A", 2.45, 2.36);
+  turning.state.label = "B_1";
+  auto csv = rovit::formatMaxCapCsv("ss_1p08V_m40C", "sg13g2_xor2_1", {following, turning}, 2.5074, 0.16, kMaxTransition);
+  auto lines = rovit::splitOn(csv, '\n');
+  ASSERT_GE(lines.size(), 5U);
+  EXPECT_EQ(lines[0], "corner,cell,pin,state,input_edge,output_edge,slew,load,transition,max_transition,error_pct");
+  EXPECT_EQ(lines[1].rfind("ss_1p08V_m40C,sg13g2_xor2_1,A,B_0,rise,rise,2.5074,0.16,2.41,2.5074,", 0), 0U) << lines[1];
+  EXPECT_EQ(lines[2].rfind("ss_1p08V_m40C,sg13g2_xor2_1,A,B_0,fall,fall,2.5074,0.16,2.38,", 0), 0U) << lines[2];
+  EXPECT_EQ(lines[3].rfind("ss_1p08V_m40C,sg13g2_xor2_1,A,B_1,fall,rise,2.5074,0.16,2.45,", 0), 0U) << lines[3];
+  EXPECT_EQ(lines[4].rfind("ss_1p08V_m40C,sg13g2_xor2_1,A,B_1,rise,fall,2.5074,0.16,2.36,", 0), 0U) << lines[4];
+
+  // the slowest is the negative state's rising output, made by a falling input
+  auto verdict = rovit::judgeMaxCapacitance({following, turning}, kMaxTransition, 2);
+  EXPECT_EQ(verdict.run, 1U);
+  EXPECT_TRUE(verdict.outputRise);
+  auto reversed = rovit::judgeMaxCapacitance({turning, following}, kMaxTransition, 2);
+  EXPECT_EQ(reversed.run, 0U);
+  EXPECT_DOUBLE_EQ(reversed.slowest, 2.45);
+}
+
 // LIBRARY
 TEST(MaxCapacitance, SlowestIndexSlewOfEveryTable) {
   auto library = rovit::readLibertyLibrary(

@@ -77,6 +77,50 @@ TEST(SlowestOf, EmptyOrMismatchedThrows) {
   EXPECT_THROW(rovit::slowestOf({firstState(), shifted}), rovit::Error);
 }
 
+// NON-UNATE PIN
+namespace {
+
+// xor2 A: with B low the output follows A, with B high it turns. Each state's cell_rise holds the
+// output's rising edge, made by an input rise in the first state and an input fall in the second,
+// and the two cross on every table.
+StateModel followingState() {
+  StateModel model;
+  model.state.when = "!B";
+  model.state.label = "B_0";
+  model.state.sense = rovit::Sense::Positive;
+  model.tables.cellRise = square(0.120, 0.300, 0.150, 0.210);
+  model.tables.riseTransition = square(0.040, 0.190, 0.070, 0.160);
+  model.tables.cellFall = square(0.090, 0.280, 0.130, 0.260);
+  model.tables.fallTransition = square(0.035, 0.150, 0.062, 0.171);
+  return model;
+}
+
+StateModel turningState() {
+  StateModel model;
+  model.state.when = "B";
+  model.state.label = "B_1";
+  model.state.sense = rovit::Sense::Negative;
+  model.tables.cellRise = square(0.110, 0.320, 0.140, 0.230);
+  model.tables.riseTransition = square(0.045, 0.180, 0.075, 0.150);
+  model.tables.cellFall = square(0.095, 0.270, 0.135, 0.250);
+  model.tables.fallTransition = square(0.030, 0.160, 0.060, 0.172);
+  return model;
+}
+
+}  // namespace
+
+TEST(SlowestOf, NonUnatePinTakesEachOutputEdgeOverBothSensesPointByPoint) {
+  for (bool swapped : {false, true}) {
+    std::vector<StateModel> states{followingState(), turningState()};
+    if (swapped) std::swap(states[0], states[1]);
+    auto slowest = rovit::slowestOf(states);
+    EXPECT_EQ(slowest.cellRise.values, square(0.120, 0.320, 0.150, 0.230).values) << swapped;
+    EXPECT_EQ(slowest.riseTransition.values, square(0.045, 0.190, 0.075, 0.160).values) << swapped;
+    EXPECT_EQ(slowest.cellFall.values, square(0.095, 0.280, 0.135, 0.260).values) << swapped;
+    EXPECT_EQ(slowest.fallTransition.values, square(0.035, 0.160, 0.062, 0.172).values) << swapped;
+  }
+}
+
 // MAX CAPACITANCE
 namespace {
 

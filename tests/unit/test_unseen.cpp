@@ -265,3 +265,40 @@ TEST(DirectValue, SlewIsTheGreatestEvenFromAFasterRun) {
   EXPECT_DOUBLE_EQ(fall.delay, 0.3);
   EXPECT_DOUBLE_EQ(fall.slew, 0.07);
 }
+
+// xor2 A without when: one cell_rise table for both input edges, the greatest over B=0 (output
+// rise after an input rise) and B=1 (output rise after an input fall)
+TEST(DirectValue, NonUnateGroupTakesEveryStateForEachOutputEdgeInBothOrders) {
+  auto following = arcPoint(0.120, 0.095, 0.040, 0.061);
+  auto turning = arcPoint(0.131, 0.090, 0.038, 0.066);
+  std::vector<std::pair<rovit::Sense, rovit::ArcPoint>> runs{{rovit::Sense::Positive, following},
+                                                             {rovit::Sense::Negative, turning}};
+  for (bool reversed : {false, true}) {
+    if (reversed) std::swap(runs[0], runs[1]);
+    for (bool inputRise : {true, false}) {
+      auto rise = rovit::directValueFor(runs, inputRise, true, true);
+      EXPECT_DOUBLE_EQ(rise.delay, 0.131) << reversed << inputRise;
+      EXPECT_DOUBLE_EQ(rise.slew, 0.040) << reversed << inputRise;
+      auto fall = rovit::directValueFor(runs, inputRise, false, true);
+      EXPECT_DOUBLE_EQ(fall.delay, 0.095) << reversed << inputRise;
+      EXPECT_DOUBLE_EQ(fall.slew, 0.066) << reversed << inputRise;
+    }
+  }
+}
+
+// A group with when holds one state, and its arcs pair the edges by that state's sense
+TEST(DirectValue, EachXor2StatePairsItsOwnEdges) {
+  auto following = arcPoint(0.120, 0.095, 0.040, 0.061);
+  auto turning = arcPoint(0.131, 0.090, 0.038, 0.066);
+  std::vector<std::pair<rovit::Sense, rovit::ArcPoint>> positive{{rovit::Sense::Positive, following}};
+  std::vector<std::pair<rovit::Sense, rovit::ArcPoint>> negative{{rovit::Sense::Negative, turning}};
+  EXPECT_DOUBLE_EQ(rovit::directValueFor(positive, true, true).delay, 0.120);
+  EXPECT_DOUBLE_EQ(rovit::directValueFor(positive, false, false).delay, 0.095);
+  EXPECT_THROW(rovit::directValueFor(positive, true, false), rovit::Error);
+  EXPECT_THROW(rovit::directValueFor(positive, false, true), rovit::Error);
+  EXPECT_DOUBLE_EQ(rovit::directValueFor(negative, false, true).delay, 0.131);
+  EXPECT_DOUBLE_EQ(rovit::directValueFor(negative, true, false).slew, 0.066);
+  EXPECT_THROW(rovit::directValueFor(negative, true, true), rovit::Error);
+  EXPECT_THROW(rovit::directValueFor(negative, false, false), rovit::Error);
+  EXPECT_THROW(rovit::directValueFor({}, true, true, true), rovit::Error);
+}

@@ -11,6 +11,9 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "liberty/arcs.hpp"
+#include "liberty/function.hpp"
+#include "liberty/library_reader.hpp"
 #include "liberty/writer.hpp"
 
 namespace fs = std::filesystem;
@@ -295,6 +298,91 @@ TEST(Writer, EachWhenGroupHasWhenAndSdfCond) {
   EXPECT_EQ(firstRow(groups[1], "cell_rise"), valuesLine(0.02, 0.21));
   EXPECT_EQ(firstRow(groups[2], "cell_rise"), valuesLine(0.03, 0.22));
   EXPECT_EQ(firstRow(groups[2], "fall_transition"), valuesLine(0.033, 0.223));
+}
+
+TEST(Writer, NonUnateOnlyOnTheGroupWithoutWhen) {
+  auto groups = timingGroups(cellText(write(study()), "sg13g2_xor2_1"));
+  ASSERT_EQ(groups.size(), 6U);
+  int nonUnate = 0;
+  for (const auto& group : groups) {
+    bool plain = group.find("when") == std::string::npos;
+    EXPECT_EQ(group.find("timing_sense : non_unate;") != std::string::npos, plain) << group;
+    if (plain) ++nonUnate;
+    else EXPECT_EQ(group.find("non_unate"), std::string::npos) << group;
+  }
+  EXPECT_EQ(nonUnate, 2);
+}
+
+namespace {
+
+// A model pin from the function's own side states, each state's tables offset by its place
+rovit::PinModel derivedPin(const rovit::PinArcs& arcs, double offset) {
+  rovit::PinModel model;
+  model.pin = arcs.pin;
+  model.timingSense = arcs.timingSense;
+  double step = 0;
+  for (const auto& state : arcs.states) {
+    model.states.push_back({state, tables(offset + step)});
+    step += 0.01;
+  }
+  model.slowest = rovit::slowestOf(model.states);
+  model.riseCapacitance = 0.0021;
+  model.fallCapacitance = 0.0022;
+  return model;
+}
+
+rovit::CornerModel muxModel() {
+  auto model = cornerModel();
+  rovit::CellModel mux;
+  mux.cell = {"sg13g2_mux2_1", "X", "(!S*A0)+(S*A1)", "study", 1, true, "A0", 146, 161};
+  mux.area = 18.144;
+  mux.grid = grid();
+  double offset = 0.5;
+  for (const auto& arcs : rovit::deriveArcs(rovit::BoolFunction::parse(mux.cell.function), {"A0", "A1", "S"})) {
+    mux.pins.push_back(derivedPin(arcs, offset));
+    offset += 0.1;
+  }
+  mux.maxCapacitance = 0.05;
+  mux.maxTransition = 0.3;
+  model.cells.push_back(mux);
+  return model;
+}
+
+}  // namespace
+
+// The function's side states, written and read back: every state keeps its group with when,
+// sdf_cond and sense, and only the group without when of S is non_unate
+TEST(Writer, Mux2GroupsReadBackWithTheirStatesAndSenses) {
+  auto model = muxModel();
+  auto library = rovit::readLibertyLibrary(write(model), "mux2.lib");
+  const auto& output = library.cell("sg13g2_mux2_1").pin("X");
+  const auto& pins = model.cells.back().pins;
+  ASSERT_EQ(output.timings.size(), 9U);
+
+  std::size_t next = 0;
+  for (const auto& pin : pins) {
+    const auto& plain = output.timings.at(next++);
+    EXPECT_EQ(plain.relatedPin, pin.pin);
+    EXPECT_EQ(plain.when, "");
+    EXPECT_EQ(plain.sdfCond, "");
+    EXPECT_EQ(plain.timingSense, pin.pin == "S" ? "non_unate" : "positive_unate");
+    for (const auto& state : pin.states) {
+      const auto& group = output.timings.at(next++);
+      EXPECT_EQ(group.relatedPin, pin.pin);
+      EXPECT_EQ(group.when, state.state.when);
+      EXPECT_EQ(group.sdfCond, state.state.sdfCond);
+      EXPECT_EQ(group.timingSense, rovit::senseName(state.state.sense)) << state.state.label;
+    }
+  }
+  EXPECT_EQ(output.timings[7].timingSense, "positive_unate");
+  EXPECT_EQ(output.timings[8].timingSense, "negative_unate");
+
+  // the second state of S is the slower one at every point, so the group without when holds it
+  auto groups = timingGroups(cellText(write(model), "sg13g2_mux2_1"));
+  ASSERT_EQ(groups.size(), 9U);
+  EXPECT_EQ(firstRow(groups[6], "cell_rise"), firstRow(groups[8], "cell_rise"));
+  EXPECT_EQ(firstRow(groups[6], "fall_transition"), firstRow(groups[8], "fall_transition"));
+  EXPECT_NE(firstRow(groups[6], "cell_rise"), firstRow(groups[7], "cell_rise"));
 }
 
 TEST(Writer, InverterWritesOneGroup) {
