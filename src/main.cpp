@@ -108,29 +108,17 @@ RefinedGrids refineNow(const Study& study, Characterizer& characterizer, Committ
 
 // Committed grids, refused where the decks that refined them differ from the decks of this build
 RefinedGrids committedGrids(const Study& study, Characterizer& characterizer) {
-  auto path = sourceRoot() / study.committedGrids;
-  auto committed = parseCommittedGrids(readFile(path), path.string());
-  if (committed.corner != study.refineCorner)
-    throw Error(fmt::format("{} was refined at {}, the study refines at {}", path.string(), committed.corner,
-                            study.refineCorner));
+  auto committed = loadCommittedGrids(sourceRoot() / study.committedGrids, study,
+                                      [&](const std::map<std::string, Grid>& grids) {
+                                        return characterizer.refinementDigest(grids);
+                                      });
   RefinedGrids out;
   for (const auto& cell : study.cells) {
-    auto found = committed.cells.find(cell.name);
-    if (found == committed.cells.end())
-      throw Error(fmt::format("{} holds no grid for {}; run rovit refine {}", path.string(), cell.name,
-                              study.file.string()));
-    out.grids[cell.name] = found->second.grid;
-    out.report += found->second.report + "\n";
-    if (!found->second.converged) out.leftOut.insert(cell.name);
+    const auto& entry = committed.cells.at(cell.name);
+    out.grids[cell.name] = entry.grid;
+    out.report += entry.report + "\n";
+    if (!entry.converged) out.leftOut.insert(cell.name);
   }
-  if (committed.cells.size() != study.cells.size())
-    throw Error(fmt::format("{} holds grids of cells the study does not characterise; run rovit refine {}",
-                            path.string(), study.file.string()));
-  auto digest = characterizer.refinementDigest(out.grids);
-  if (digest != committed.decks)
-    throw Error(fmt::format("{} was refined with other decks than this build renders (digest {} against {}); run "
-                            "rovit refine {} and commit the file",
-                            path.string(), committed.decks, digest, study.file.string()));
   std::cerr << fmt::format("grids from {}, refined with the decks of this build\n", study.committedGrids.string());
   return out;
 }

@@ -6,6 +6,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace rovit {
 
@@ -123,6 +124,32 @@ CommittedGrids parseCommittedGrids(const std::string& text, const std::string& s
     grids.cells[std::string(key.str())] = entry;
   }
   return grids;
+}
+
+CommittedGrids loadCommittedGrids(const std::filesystem::path& path, const Study& study, const DeckDigest& digestOf) {
+  auto rerun = fmt::format("run rovit refine {}", study.file.string());
+  if (!std::filesystem::exists(path)) throw Error(fmt::format("{} does not exist; {}", path.string(), rerun));
+  auto committed = parseCommittedGrids(readFile(path), path.string());
+  if (committed.corner != study.refineCorner)
+    throw Error(fmt::format("{} was refined at {}, the study refines at {}", path.string(), committed.corner,
+                            study.refineCorner));
+
+  std::map<std::string, Grid> grids;
+  for (const auto& cell : study.cells) {
+    auto found = committed.cells.find(cell.name);
+    if (found == committed.cells.end())
+      throw Error(fmt::format("{} holds no grid for {}; {}", path.string(), cell.name, rerun));
+    grids[cell.name] = found->second.grid;
+  }
+  if (committed.cells.size() != study.cells.size())
+    throw Error(fmt::format("{} holds grids of cells the study does not characterise; {}", path.string(), rerun));
+
+  auto digest = digestOf(grids);
+  if (digest != committed.decks)
+    throw Error(fmt::format("{} was refined with other decks than this build renders (digest {} against {}); {} and "
+                            "commit the file",
+                            path.string(), committed.decks, digest, rerun));
+  return committed;
 }
 
 }  // namespace rovit

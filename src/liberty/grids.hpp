@@ -1,9 +1,12 @@
 #pragma once
 
+#include <filesystem>
+#include <functional>
 #include <map>
 #include <string>
 
 #include "liberty/refine.hpp"
+#include "study/study.hpp"
 
 namespace rovit {
 
@@ -29,5 +32,13 @@ struct CommittedGrids {
 std::string formatCommittedGrids(const CommittedGrids& grids);
 // Throws Error on a missing key, a grid that is not ascending or a file without cells
 CommittedGrids parseCommittedGrids(const std::string& text, const std::string& source);
+
+// SHA-256 of the arc decks that this build renders for grids at the refine corner
+using DeckDigest = std::function<std::string(const std::map<std::string, Grid>&)>;
+
+// The committed grids of every characterised cell of the study. Throws Error, naming the file
+// and the cause, on a missing or garbled file, another refine corner, a cell without a grid or a
+// grid of a cell the study does not characterise, and a deck digest other than digestOf gives.
+CommittedGrids loadCommittedGrids(const std::filesystem::path& path, const Study& study, const DeckDigest& digestOf);
 
 }  // namespace rovit

@@ -1,10 +1,13 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 #include <map>
 #include <string>
+#include <unistd.h>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "liberty/grids.hpp"
 
 using rovit::Grid;
@@ -122,4 +125,134 @@ TEST(CommittedGrids, MissingOrGarbledPartsFail) {
   auto first = descending.find("slews = [") + 9;
   descending.replace(first, descending.find(',', first) - first, "9.5");
   EXPECT_THROW(rovit::parseCommittedGrids(descending, "ci.toml"), rovit::Error);
+}
+
+// LOADING AGAINST THE STUDY AND THE BUILD
+namespace {
+
+namespace fs = std::filesystem;
+
+rovit::Study gridStudy() {
+  rovit::Study study;
+  study.file = "study/ci.toml";
+  study.refineCorner = "ss_1p08V_m40C";
+  for (const char* name : {"sg13g2_a21oi_1", "sg13g2_nand3_1"}) {
+    rovit::StudyCell cell;
+    cell.name = name;
+    study.cells.push_back(cell);
+  }
+  return study;
+}
+
+fs::path gridFile(const std::string& name, const std::string& text) {
+  auto folder = fs::path(testing::TempDir()) / ("rovit_grids_" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  auto path = folder / name;
+  rovit::writeFileAtomic(path, text);
+  return path;
+}
+
+// The message of the Error that loading throws, or empty where it throws none
+std::string loadFailure(const fs::path& path, const std::string& digest = "0f1e2d") {
+  try {
+    rovit::loadCommittedGrids(path, gridStudy(), [&](const std::map<std::string, Grid>&) { return digest; });
+  } catch (const rovit::Error& error) {
+    return error.what();
+  }
+  return "";
+}
+
+// The committed file with the slews of sg13g2_a21oi_1 replaced
+std::string withSlews(const std::string& slews) {
+  auto text = rovit::formatCommittedGrids(committed());
+  auto start = text.find("slews = [", text.find("[cell.sg13g2_a21oi_1]"));
+  auto end = text.find('\n', start);
+  return text.replace(start, end - start, "slews = " + slews);
+}
+
+}  // namespace
+
+TEST(CommittedGrids, LoadsEveryCellOfTheStudyWithTheBuildsDigest) {
+  auto path = gridFile("good.toml", rovit::formatCommittedGrids(committed()));
+  std::map<std::string, Grid> seen;
+  auto loaded = rovit::loadCommittedGrids(path, gridStudy(), [&](const std::map<std::string, Grid>& grids) {
+    seen = grids;
+    return std::string("0f1e2d");
+  });
+  EXPECT_EQ(loaded.cells.size(), 2U);
+  ASSERT_EQ(seen.size(), 2U);
+  EXPECT_EQ(seen.at("sg13g2_nand3_1").loads, grids().at("sg13g2_nand3_1").loads);
+  EXPECT_EQ(loadFailure(path), "");
+}
+
+TEST(CommittedGrids, MissingFileFailsNamingIt) {
+  auto path = fs::path(testing::TempDir()) / "rovit_grids_none" / "absent.toml";
+  auto message = loadFailure(path);
+  EXPECT_NE(message.find(path.string() + " does not exist"), std::string::npos) << message;
+  EXPECT_NE(message.find("run rovit refine study/ci.toml"), std::string::npos) << message;
+}
+
+TEST(CommittedGrids, DigestOfOtherDecksFailsWithBothDigests) {
+  auto path = gridFile("digest.toml", rovit::formatCommittedGrids(committed()));
+  auto message = loadFailure(path, "0f1e2e");
+  EXPECT_NE(message.find("other decks than this build renders"), std::string::npos) << message;
+  EXPECT_NE(message.find("digest 0f1e2d against 0f1e2e"), std::string::npos) << message;
+  EXPECT_EQ(loadFailure(path, "0f1e2d"), "");
+}
+
+TEST(CommittedGrids, CellsOutOfStepWithTheStudyFail) {
+  auto study = gridStudy();
+  rovit::StudyCell extra;
+  extra.name = "sg13g2_xor2_1";
+  study.cells.push_back(extra);
+  auto path = gridFile("cells.toml", rovit::formatCommittedGrids(committed()));
+  auto digest = [](const std::map<std::string, Grid>&) { return std::string("0f1e2d"); };
+  try {
+    rovit::loadCommittedGrids(path, study, digest);
+    ADD_FAILURE() << "a cell without a grid was accepted";
+  } catch (const rovit::Error& error) {
+    EXPECT_NE(std::string(error.what()).find("holds no grid for sg13g2_xor2_1"), std::string::npos) << error.what();
+  }
+  study.cells.erase(study.cells.begin(), study.cells.begin() + 2);
+  study.cells.front().name = "sg13g2_nand3_1";
+  try {
+    rovit::loadCommittedGrids(path, study, digest);
+    ADD_FAILURE() << "a grid of a cell the study does not characterise was accepted";
+  } catch (const rovit::Error& error) {
+    EXPECT_NE(std::string(error.what()).find("grids of cells the study does not characterise"), std::string::npos)
+        << error.what();
+  }
+}
+
+TEST(CommittedGrids, OtherRefineCornerFails) {
+  auto other = committed();
+  other.corner = "tt_1p20V_25C";
+  auto message = loadFailure(gridFile("corner.toml", rovit::formatCommittedGrids(other)));
+  EXPECT_NE(message.find("was refined at tt_1p20V_25C, the study refines at ss_1p08V_m40C"), std::string::npos)
+      << message;
+}
+
+TEST(CommittedGrids, GarbledIndexFailsWithItsCause) {
+  EXPECT_EQ(loadFailure(gridFile("sorted.toml", withSlews("[0.0186, 0.05, 1.3]"))), "");
+
+  auto unsorted = loadFailure(gridFile("unsorted.toml", withSlews("[0.0186, 1.3, 0.05]")));
+  EXPECT_NE(unsorted.find("[cell.sg13g2_a21oi_1]: 'slews' is not ascending"), std::string::npos) << unsorted;
+  auto repeated = loadFailure(gridFile("repeated.toml", withSlews("[0.0186, 0.05, 0.05]")));
+  EXPECT_NE(repeated.find("'slews' is not ascending"), std::string::npos) << repeated;
+
+  for (const char* garbled : {"[0.0186, \"0.05\", 1.3]", "[0.0186, nan, 1.3]", "[0.0186, true, 1.3]"}) {
+    auto message = loadFailure(gridFile("text.toml", withSlews(garbled)));
+    EXPECT_NE(message.find("[cell.sg13g2_a21oi_1]: 'slews' holds a value that is not a finite number"),
+              std::string::npos)
+        << garbled << ": " << message;
+  }
+
+  for (const char* empty : {"[]", "[0.0186]"}) {
+    auto message = loadFailure(gridFile("empty.toml", withSlews(empty)));
+    EXPECT_NE(message.find("[cell.sg13g2_a21oi_1]: 'slews' needs at least two numbers"), std::string::npos)
+        << empty << ": " << message;
+  }
+
+  auto notToml = loadFailure(gridFile("cut.toml", withSlews("[0.0186, 0.05")));
+  EXPECT_NE(notToml.find("cut.toml"), std::string::npos) << notToml;
 }
