@@ -335,6 +335,8 @@ int main(int argc, char** argv) {
   auto* mappingApp = app.add_subcommand("check-map", "Yosys maps a small design onto every written library");
   addCommon(mappingApp, mapping);
   mappingApp->add_option("--design", design, "Verilog design to map");
+  std::vector<std::string> requiredCells;
+  mappingApp->add_option("--require-cell", requiredCells, "a library cell that the mapping must place (repeatable)");
 
   Common pinPlace;
   auto* pinPlaceApp = app.add_subcommand("check-pin-in-place", "driver delay and pin slew into the real pin against the written capacitance");
@@ -406,7 +408,7 @@ int main(int argc, char** argv) {
     }
     if (mappingApp->parsed()) {
       auto study = loadStudy(mapping.study);
-      return runMappingCheck(study, mapping.build, design);
+      return runMappingCheck(study, mapping.build, design, requiredCells);
     }
     if (pinPlaceApp->parsed()) {
       auto study = loadStudy(pinPlace.study);

@@ -1,11 +1,14 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <map>
+#include <stdexcept>
 #include <string>
 
 #include <unistd.h>
 
 #include "check/mapping.hpp"
+#include "common/error.hpp"
 #include "common/text.hpp"
 
 namespace fs = std::filesystem;
@@ -76,4 +79,63 @@ TEST_F(Mapping, FlipFlopStaysUnmapped) {
   EXPECT_FALSE(result.pass) << result.message;
   auto log = rovit::readFile(folder_ / "logs" / "tiny_inv_nand2_buf.yosys.log");
   EXPECT_NE(log.find("selection is not empty: t:$*"), std::string::npos) << log;
+}
+
+// CELLS PLACED
+namespace {
+
+std::string statSample() { return rovit::readFile(cases() / "map" / "stat_mux_xor.json"); }
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto position = text.find(from);
+  if (position == std::string::npos) throw std::logic_error("sample lacks " + from);
+  return text.replace(position, from.size(), to);
+}
+
+// The cell list of the design section, which follows the module's own
+std::string designList(const std::string& text) { return text.substr(text.find("\"design\"")); }
+
+}  // namespace
+
+TEST(StatCells, ReadsTheDesignsCellList) {
+  auto cells = rovit::parseStatCells(statSample(), "stat.json");
+  EXPECT_EQ(cells, (std::map<std::string, int>{{"tiny_mux2", 1}, {"tiny_xor2", 2}}));
+}
+
+TEST(StatCells, MissingOrGarbledListFails) {
+  auto text = statSample();
+  auto head = text.substr(0, text.find("\"design\""));
+  auto design = designList(text);
+  EXPECT_THROW(rovit::parseStatCells(head + "}", "no_design.json"), rovit::Error);
+  EXPECT_THROW(rovit::parseStatCells(head + replaced(design, "\"num_cells_by_type\"", "\"cells\""), "no_list.json"),
+               rovit::Error);
+  for (const char* garbled : {"\"tiny_xor2\": 2.5", "\"tiny_xor2\": two", "\"tiny_xor2\": 0", "\"tiny_xor2\": -2",
+                              "tiny_xor2: 2", "\"tiny_xor2\" 2", "\"tiny_xor2\": 2,", "\"tiny_mux2\": 1"}) {
+    auto broken = head + replaced(design, "\"tiny_xor2\": 2", garbled);
+    EXPECT_THROW(rovit::parseStatCells(broken, "garbled.json"), rovit::Error) << garbled;
+  }
+  auto empty = head + replaced(replaced(design, "\"tiny_mux2\": 1,", ""), "\"tiny_xor2\": 2", "");
+  EXPECT_THROW(rovit::parseStatCells(empty, "empty.json"), rovit::Error);
+  EXPECT_THROW(rovit::parseStatCells("", "blank.json"), rovit::Error);
+}
+
+TEST_F(Mapping, MuxOfXorsPlacesTheMuxAndTheXor) {
+  auto library = cases() / "liberty" / "tiny_mux_xor.lib";
+  auto result = rovit::mapOntoLibrary(cases() / "map_mux_xor.v", library, folder_ / "logs", {"tiny_mux2", "tiny_xor2"});
+  EXPECT_TRUE(result.pass) << result.message;
+  EXPECT_EQ(result.cells, (std::map<std::string, int>{{"tiny_mux2", 1}, {"tiny_xor2", 2}}));
+}
+
+TEST_F(Mapping, RequiredCellThatIsNotPlacedFails) {
+  auto library = cases() / "liberty" / "tiny_mux_xor.lib";
+  auto result = rovit::mapOntoLibrary(cases() / "map_mux_xor.v", library, folder_ / "logs", {"tiny_xor2", "tiny_buf"});
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.message.find("ABC placed no tiny_buf"), std::string::npos) << result.message;
+  EXPECT_EQ(result.cells.count("tiny_xor2"), 1U);
+
+  // a library without a mux or an XOR maps the design from NANDs, which the check must refuse
+  auto plain = rovit::mapOntoLibrary(cases() / "map_mux_xor.v", tinyLibrary(), folder_ / "logs", {"tiny_mux2"});
+  EXPECT_FALSE(plain.pass);
+  EXPECT_NE(plain.message.find("ABC placed no tiny_mux2"), std::string::npos) << plain.message;
+  EXPECT_GT(plain.cells.count("tiny_nand2"), 0U);
 }
