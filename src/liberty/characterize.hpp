@@ -100,8 +100,10 @@ class Characterizer {
   const Kit& kit() const { return kit_; }
   const LibertyHeader& header() const { return header_; }
 
- private:
+  // Where refinement starts: the cell's index in the kit's typical library with the study's extra loads
   Grid startGrid(const StudyCell& cell) const;
+
+ private:
   std::vector<double> waveformSlews() const;
   std::map<std::string, PinCapResult> pinCapacitancesAt(const Corner& corner, const StudyCell& cell,
                                                         const std::map<std::string, double>& loads);

@@ -12,6 +12,7 @@
 #include "common/text.hpp"
 #include "pool/cache.hpp"
 #include "pool/pool.hpp"
+#include "pool/retry.hpp"
 
 using rovit::Cache;
 using rovit::Job;
@@ -416,4 +417,43 @@ TEST(Pool, RunsReportTheirCpuAndCacheHitsNone) {
   auto second = Pool(options).run({job});
   ASSERT_TRUE(second[0].cacheHit);
   EXPECT_EQ(second[0].cpuSeconds, 0);
+}
+
+// RETRIES
+// Each attempt halves the resistor, as a longer window would let an output settle; the read
+// refuses a half-swing time above 1 ns, which the fourth deck (1k, 0.69 ns) is the first to meet.
+TEST(Retries, LastAttemptAtTheLimitPassesAndOneMoreIsNeverRun) {
+  for (int limit : {3, 2}) {
+    auto folder = freshFolder("retries_" + std::to_string(limit));
+    Pool pool(optionsIn(folder));
+    int built = 0;
+    int passedAt = -1;
+    auto build = [&](std::size_t, int attempt) {
+      ++built;
+      auto job = rcJob(8.0 / (1 << attempt));
+      job.label += " attempt " + std::to_string(attempt);
+      return job;
+    };
+    int attempt = 0;
+    auto read = [&](std::size_t, const JobResult& result) {
+      if (result.values.at("t_half") > 1e-9) throw rovit::Error("unsettled at attempt " + std::to_string(attempt++));
+      passedAt = attempt;
+    };
+    auto never = [](const std::vector<std::string>&) { return false; };
+    if (limit == 3) {
+      EXPECT_NO_THROW(rovit::runWithRetries(pool, 1, limit, build, read, never, "rc runs"));
+      EXPECT_EQ(passedAt, 3);
+      EXPECT_EQ(built, 4);
+    } else {
+      try {
+        rovit::runWithRetries(pool, 1, limit, build, read, never, "rc runs");
+        ADD_FAILURE() << "a deck that never settled within the limit passed";
+      } catch (const rovit::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("rc runs failed"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("unsettled at attempt 2"), std::string::npos) << error.what();
+      }
+      EXPECT_EQ(built, 3);
+      EXPECT_EQ(passedAt, -1);
+    }
+  }
 }
