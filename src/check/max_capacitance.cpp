@@ -22,7 +22,8 @@ std::string inputEdgeOf(const SideState& state, bool outputRise) {
 
 }  // namespace
 
-MaxCapVerdict judgeMaxCapacitance(const std::vector<MaxCapRun>& runs, double maxTransition, double pct) {
+MaxCapVerdict judgeMaxCapacitance(const std::vector<MaxCapRun>& runs, double maxTransition, double pct,
+                                  bool atIndexTop) {
   if (runs.empty()) throw Error("no max_capacitance run to judge");
   if (!(maxTransition > 0)) throw Error(fmt::format("max_transition {:.6g} is not positive", maxTransition));
 
@@ -42,8 +43,23 @@ MaxCapVerdict judgeMaxCapacitance(const std::vector<MaxCapRun>& runs, double max
   verdict.outputRise = slowest % 2 == 0;
   verdict.slowest = transitions[slowest];
   verdict.errorPct = missOf(verdict.slowest, maxTransition).relative * 100;
-  verdict.pass = withinBound(verdict.slowest, maxTransition, pct, 0);
+  verdict.pass = atIndexTop ? verdict.slowest <= maxTransition * (1 + pct / 100)
+                            : withinBound(verdict.slowest, maxTransition, pct, 0);
   return verdict;
+}
+
+double greatestIndexLoad(const LibertyCell& cell) {
+  double greatest = 0;
+  bool found = false;
+  for (const auto& pin : cell.pins)
+    for (const auto& timing : pin.timings)
+      for (const auto& [name, index] : timing.tables) {
+        if (name != "rise_transition" && name != "fall_transition") continue;
+        greatest = found ? std::max(greatest, index.loads.back()) : index.loads.back();
+        found = true;
+      }
+  if (!found) throw Error("cell " + cell.name + " has no transition table");
+  return greatest;
 }
 
 std::string formatMaxCapCsv(const std::string& corner, const std::string& cell, const std::vector<MaxCapRun>& runs,
@@ -96,20 +112,23 @@ int runMaxCapCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
     }
   auto points = characterizer.simulate(corner, requests);
   for (std::size_t n = 0; n < runs.size(); ++n) runs[n].point = points[n];
-  auto verdict = judgeMaxCapacitance(runs, maxTransition, study.maxCapPct);
+  // the writer gives the top of the load index where no transition table reaches max_transition
+  bool atIndexTop = fmt::format("{:.6g}", maxCapacitance) == fmt::format("{:.6g}", greatestIndexLoad(written));
+  auto verdict = judgeMaxCapacitance(runs, maxTransition, study.maxCapPct, atIndexTop);
 
   writeFileAtomic(build / "checks" / "max_capacitance.csv",
                   formatMaxCapCsv(corner.name, cell.name, runs, slew, maxCapacitance, maxTransition));
 
   const auto& worst = runs[verdict.run];
   std::string report = fmt::format("# rovit check-maxcap {}\n", study.file.string());
-  report += fmt::format("{} at {}: max_capacitance {:.6g}, slowest index slew {:.6g}, {} arc decks\n", cell.name,
-                        corner.name, maxCapacitance, slew, runs.size());
+  report += fmt::format("{} at {}: max_capacitance {:.6g}{}, slowest index slew {:.6g}, {} arc decks\n", cell.name,
+                        corner.name, maxCapacitance, atIndexTop ? " (the top of the load index)" : "", slew,
+                        runs.size());
   report += fmt::format("slowest output transition {:.6g} ({} {} input {} output {}) against max_transition {:.6g}: "
-                        "{:+.2f}% (bound {}%){}\n",
+                        "{:+.2f}% (bound {}{}%){}\n",
                         verdict.slowest, worst.pin, worst.state.label, inputEdgeOf(worst.state, verdict.outputRise),
-                        verdict.outputRise ? "rise" : "fall", maxTransition, verdict.errorPct, study.maxCapPct,
-                        verdict.pass ? "" : " MISS");
+                        verdict.outputRise ? "rise" : "fall", maxTransition, verdict.errorPct,
+                        atIndexTop ? "at most +" : "", study.maxCapPct, verdict.pass ? "" : " MISS");
   writeFileAtomic(build / "checks" / "max_capacitance.txt", report);
   std::cout << report;
   return verdict.pass ? 0 : 1;

@@ -29,9 +29,16 @@ struct MaxCapVerdict {
 };
 
 // The greatest output transition over every run and both output edges, against
-// max_transition within pct percent; the first on a tie. Throws Error on no runs, a
-// transition that is not positive or a max_transition that is not.
-MaxCapVerdict judgeMaxCapacitance(const std::vector<MaxCapRun>& runs, double maxTransition, double pct);
+// max_transition within pct percent; the first on a tie. Where max_capacitance is the top of
+// the load index (atIndexTop), no table reached max_transition, and the slowest transition need
+// only stay below it, pct percent above at most. Throws Error on no runs, a transition that is
+// not positive or a max_transition that is not.
+MaxCapVerdict judgeMaxCapacitance(const std::vector<MaxCapRun>& runs, double maxTransition, double pct,
+                                  bool atIndexTop = false);
+
+// The greatest index_2 value over the transition tables of the cell's timing groups; throws
+// Error when the cell has no transition table
+double greatestIndexLoad(const LibertyCell& cell);
 
 // The greatest index_1 value over every table of the cell's timing groups; throws Error when
 // the cell has no table

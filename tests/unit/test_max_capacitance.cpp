@@ -89,6 +89,40 @@ TEST(MaxCapacitance, UnusableInputsFail) {
   EXPECT_THROW(rovit::judgeMaxCapacitance({run("A", 1, 1)}, 0, 2), rovit::Error);
 }
 
+// mux2 and buf_8 never reach max_transition within their load index, so the writer gives the top
+// of the index, where the slowest transition must stay below max_transition
+TEST(MaxCapacitance, AtTheTopOfTheLoadIndexOnlyAnUpperBound) {
+  for (auto [factor, pass] : {std::pair<double, bool>{1.0201, false}, {1.0199, true}, {1.0, true}, {0.70, true},
+                              {0.05, true}}) {
+    auto verdict = rovit::judgeMaxCapacitance({run("A", kMaxTransition * factor, 0.1)}, kMaxTransition, 2, true);
+    EXPECT_EQ(verdict.pass, pass) << factor;
+    EXPECT_NEAR(verdict.errorPct, (factor - 1) * 100, 1e-9) << factor;
+  }
+  // where a table reached max_transition, a slowest transition well below it still fails
+  EXPECT_FALSE(rovit::judgeMaxCapacitance({run("A", kMaxTransition * 0.70, 1.2)}, kMaxTransition, 2).pass);
+  EXPECT_FALSE(rovit::judgeMaxCapacitance({run("A", 1.2, kMaxTransition * 1.0201)}, kMaxTransition, 2, true).pass);
+}
+
+TEST(MaxCapacitance, GreatestIndexLoadOfTheTransitionTables) {
+  auto text = rovit::readFile(fs::path(ROVIT_CASES_DIR) / "liberty" / "written_nand2.lib");
+  EXPECT_THROW(rovit::greatestIndexLoad(rovit::readLibertyLibrary(text, "written_nand2.lib").cell("sg13g2_nand2_1")),
+               rovit::Error);
+
+  rovit::LibertyCell cell;
+  cell.name = "sg13g2_buf_8";
+  rovit::LibertyPin output;
+  output.name = "X";
+  rovit::LibertyTiming timing;
+  timing.tables["cell_rise"] = {{0.0186, 2.5074}, {0.001, 3.0}};
+  timing.tables["rise_transition"] = {{0.0186, 2.5074}, {0.001, 2.4}};
+  timing.tables["fall_transition"] = {{0.0186, 2.5074}, {0.001, 1.44}};
+  output.timings.push_back(timing);
+  cell.pins.push_back(output);
+  EXPECT_DOUBLE_EQ(rovit::greatestIndexLoad(cell), 2.4);
+  std::swap(cell.pins[0].timings[0].tables["rise_transition"], cell.pins[0].timings[0].tables["fall_transition"]);
+  EXPECT_DOUBLE_EQ(rovit::greatestIndexLoad(cell), 2.4);
+}
+
 // A positive state's output edges come from the same input edges, a negative state's from the others
 TEST(MaxCapacitance, Xor2RowsNameTheInputEdgeOfEachState) {
   auto following = run("A", 2.41, 2.38);
