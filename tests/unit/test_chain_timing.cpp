@@ -35,6 +35,7 @@ const StudyCell& studyCell(const std::string& name) {
       {"sg13g2_mux2_1", {"sg13g2_mux2_1", "X", "(!S*A0)+(S*A1)", "study", 1, true, "A0", 146, 161}},
       {"sg13g2_xor2_1", {"sg13g2_xor2_1", "X", "(A^B)", "study", 1, true, "A", 292, 176}},
       {"sg13g2_buf_8", {"sg13g2_buf_8", "X", "A", "study", 8, true, "A", 95, 100}},
+      {"sg13g2_o21ai_1", {"sg13g2_o21ai_1", "Y", "!((A1+A2)*B1)", "study", 1, true, "A1", 209, 211}},
   };
   return cells.at(name);
 }
@@ -43,7 +44,7 @@ ChainCell chainOf(const std::string& name) {
   static const std::map<std::string, std::string> ports = {
       {"sg13g2_nand3_1", "Y A B C VDD VSS"}, {"sg13g2_a21oi_1", "Y A1 A2 B1 VDD VSS"},
       {"sg13g2_mux2_1", "X A0 A1 S VDD VSS"}, {"sg13g2_xor2_1", "X A B VDD VSS"},
-      {"sg13g2_buf_8", "X A VDD VSS"}};
+      {"sg13g2_buf_8", "X A VDD VSS"}, {"sg13g2_o21ai_1", "Y A1 A2 B1 VDD VSS"}};
   return chainCell(studyCell(name), splitWhitespace(ports.at(name)));
 }
 
@@ -214,7 +215,7 @@ TEST(ChainNetlist, SameStagesDummiesTiesAndWireAsTheDeck) {
   const std::map<std::string, std::string> ports = {
       {"sg13g2_nand3_1", "Y A B C VDD VSS"}, {"sg13g2_a21oi_1", "Y A1 A2 B1 VDD VSS"},
       {"sg13g2_mux2_1", "X A0 A1 S VDD VSS"}, {"sg13g2_xor2_1", "X A B VDD VSS"},
-      {"sg13g2_buf_8", "X A VDD VSS"}};
+      {"sg13g2_buf_8", "X A VDD VSS"}, {"sg13g2_o21ai_1", "Y A1 A2 B1 VDD VSS"}};
   for (const auto& [name, portText] : ports) {
     auto chain = chainOf(name);
     auto ctx = context();
@@ -322,6 +323,29 @@ TEST(StaChain, ReadsTheNonInvertingChain) {
   EXPECT_EQ(sta.rise.rises, (std::vector<bool>{true, true, true, true, true}));
   EXPECT_EQ(sta.fall.rises, (std::vector<bool>{false, false, false, false, false}));
   EXPECT_NEAR(sta.rise.delay, 2.270726939812562e-9 - 6.282914188915356e-10, 1e-18);
+}
+
+// OpenSTA on libraries that rovit characterize wrote at tt_1p20V_25C: mux2 through A0 with A1 and S
+// low and xor2 through A with B low keep every net on the launch edge, o21ai through A1 turns it
+TEST(StaChain, ReadsTheChainsOfTheNewCellsOnAWrittenLibrary) {
+  auto mux = parseSample(sample("chain_mux2_written_tt.txt"), "sg13g2_mux2_1");
+  EXPECT_EQ(mux.rise.rises, (std::vector<bool>{true, true, true, true, true}));
+  EXPECT_EQ(mux.fall.rises, (std::vector<bool>{false, false, false, false, false}));
+  EXPECT_NEAR(mux.fall.delay, 1.1091992879741497e-9 - 3.274600868241606e-10, 1e-18);
+
+  auto xor2 = parseSample(sample("chain_xor2_written_tt.txt"), "sg13g2_xor2_1");
+  EXPECT_EQ(xor2.fall.rises, (std::vector<bool>{false, false, false, false, false}));
+  EXPECT_NEAR(xor2.rise.delay, 1.914889580234558e-9 - 5.367459254834728e-10, 1e-18);
+  EXPECT_NEAR(xor2.fall.delay, 969.335e-12, 0.001e-12);
+
+  auto o21ai = parseSample(sample("chain_o21ai_written_tt.txt"), "sg13g2_o21ai_1");
+  EXPECT_EQ(o21ai.rise.rises, (std::vector<bool>{false, true, false, true, false}));
+  EXPECT_EQ(o21ai.fall.rises, (std::vector<bool>{true, false, true, false, true}));
+  EXPECT_NEAR(o21ai.rise.delay, 1.2885248423799567e-9 - 3.563263017980489e-10, 1e-18);
+
+  // a path read against the chain of another cell fails at its first pin
+  EXPECT_THROW(parseSample(sample("chain_mux2_written_tt.txt"), "sg13g2_xor2_1"), Error);
+  EXPECT_THROW(parseSample(sample("chain_o21ai_written_tt.txt"), "sg13g2_nand3_1"), Error);
 }
 
 TEST(StaChain, SecondPathThroughALiveSideInputFails) {
