@@ -2,7 +2,7 @@
 
 ROVIT measures temperature inversion in IHP SG13G2 combinational cells with ngspice and judges the corner-selection methods of the reference notes against direct transistor-level runs. It is one C++17 program, `rovit`, with SPICE deck templates in `decks/`, Tcl for OpenSTA in `sta/` and study files in `study/`. Every delay it reports comes from its own ngspice runs on the kit's plain transistor netlists, read in place under `$PDK_ROOT/ihp-sg13g2`.
 
-What is built today is Release 1, the sweep, and the characterisation engine with its first four cells. `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end, the supply at which the -40 C and 125 C delays are equal, and the error of the temperature spline against direct runs. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`, with driver waveforms from the kit's own inverter at that corner, and the own checks hold those libraries to direct runs between grid points, in place behind a real driver and along the sweep's chain. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
+What is built today is Release 1, the sweep, and the characterisation engine for all eight cells of the studies. The committed studies characterise four of them (`sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_inv_1`, `sg13g2_nand2_1`), and the other four carry `characterize = false` until their grids are refined into the committed files. `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end, the supply at which the -40 C and 125 C delays are equal, and the error of the temperature spline against direct runs. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`, with driver waveforms from the kit's own inverter at that corner, and the own checks hold those libraries to direct runs between grid points, in place behind a real driver and along the sweep's chain. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
 
 ## Commands
 
@@ -33,7 +33,7 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `driver_waveforms.csv` and `pin_capacitance.csv` beside it, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
 | `rovit waveforms STUDY` | the driver waveform search and its point-density check at every corner point; `build/lib/<corner>/driver_waveforms.csv` |
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
-| `rovit check-map STUDY` | Yosys and ABC map `tests/cases/map_small.v` onto every written library |
+| `rovit check-map STUDY [--design V] [--require-cell C]` | Yosys and ABC map `tests/cases/map_small.v`, or the design named, onto every written library and print the cells placed; `--require-cell` (repeatable) fails a library onto which the mapping places none of that cell |
 | `rovit check-chain STUDY` | the sweep's chain of every characterised study cell, timed by OpenSTA on every written library, against direct chain runs; `build/checks/chain_timing.csv` and `build/checks/chain_bench.csv` |
 | `rovit check-pin-in-place STUDY` | driver delay and pin slew into the real pin against the written capacitance, failing on any miss; `build/checks/pin_in_place.csv` and `pin_in_place.txt` |
 | `rovit check-arcs-in-place STUDY` | one arc of each built cell at two slews, driven in place, against OpenSTA; `build/checks/arcs_in_place.csv` and `arcs_in_place.txt` |
@@ -112,6 +112,8 @@ The planted faults `minus40_as_plus40`, `kelvin` and `ss_ff_swapped` are patches
 
 Arcs come from the function in the study file. Every side state of every input pin gets a timing group with `when` and `sdf_cond`, and each pin gets one group without `when` whose tables hold, point by point, the greatest value over its side states. Each table takes its own greatest, because the side state with the greatest delay often has a smaller slew than another one. The load is a capacitor, delay is taken between the 50% points and transition between the 20% and 80% points, as the kit's header gives them.
 
+A pin whose side states differ in sense is non-unate (S of `sg13g2_mux2_1` and both inputs of `sg13g2_xor2_1`). Each of its side states keeps its own group with `when`, `sdf_cond` and its own `positive_unate` or `negative_unate`, and only the group without `when` is `non_unate`. A Liberty group holds one table per output edge, so that group's `cell_rise` is the greatest over every side state of the output's rising edge, whichever input edge made it (an input rise in a positive state, an input fall in a negative one), and a reader times both output edges after either input edge. The unseen-point check holds it to that greatest value after both input edges. The in-place arc check refuses a library whose group of a side state carries another sense than the state, and the library reader refuses a group without a known `timing_sense` or with `when` and `sdf_cond` apart.
+
 ### Driver waveforms
 
 The input edge of every arc deck has the shape of a gate output, because a straight ramp with the same 20-80% time drives a cell faster than a gate does. Each library carries its own edges as two `normalized_driver_waveform` groups, `driver_rise` and `driver_fall`, on the template `driver_waveform` (`input_net_transition` by `normalized_voltage`), and every input pin names them with `driver_waveform_rise` and `driver_waveform_fall`. Their slews are the seven of the kit's index, the start of every grid.
@@ -146,7 +148,7 @@ signoff compares each pin capacitance with its own charge over swing within a fa
 
 Each cell starts from its index in the kit's typical library with loads of 4 and 8 fF added. At `ss_1p08V_m40C`, every interval midpoint and every cell centre is simulated and compared with bilinear interpolation, and a midpoint is inserted where the miss exceeds 2.5% or 1 ps. A centre miss is charged to the axis along which it misses its midline neighbours. Passes repeat up to four times, and the refined indexes are used at every corner point. A cell still above the bound after the fourth pass is left out of every written library, and the command fails until the study lists it.
 
-The refined grids are committed in `study/grids/<study>.toml`, written by `rovit refine`, which the main job runs. `rovit characterize` uses them without refining, and refuses them where the SHA-256 of the arc decks of the final grids at `ss_1p08V_m40C`, recorded in the file, differs from the decks that the build renders. A change to an arc deck, a threshold or the kit therefore needs `rovit refine` and the new file in the same commit. CI characterises on the committed grids, and the unseen-point check still judges every table of every CI library.
+The refined grids are committed in `study/grids/<study>.toml`, written by `rovit refine`, which the main job runs. `rovit characterize` uses them without refining, and refuses them where the SHA-256 of the arc decks of the final grids at `ss_1p08V_m40C`, recorded in the file, differs from the decks that the build renders. A missing file, another refine corner, a characterised cell without a grid, a grid of a cell that is not characterised and an index that is empty, unsorted or not numeric are refused as well, each with the file and the cause named. A change to an arc deck, a threshold or the kit therefore needs `rovit refine` and the new file in the same commit. CI characterises on the committed grids, and the unseen-point check still judges every table of every CI library.
 
 A cell, pin or timing group that misses a bound is left out of the written libraries through an `[[exclude]]` entry in the study file, which carries its measured error, and stands on `signoff/pending` by name.
 
@@ -164,18 +166,22 @@ The direct delay comes from a chain deck at the library's process, supply and te
 | chain run against the hand-written bench, both delays and the ten net transitions | 2% | `[checks.chain_bench] pct` |
 
 The net slews are reported beside the delays and gate nothing. `build/checks/chain_timing.csv` holds one row per library, cell and launch edge, with OpenSTA's slews of n3 to n7 and the direct ones with their errors. stderr gets a line per library and cell, and per library the worst error with the mean and range (least to greatest) of the signed errors of its launch edges, so a library whose paths all read fast shows as such. The check writes no summary file of its own, and `scripts/library_report.py` takes the same mean and range from the signed `error_pct` of `chain_timing.csv`. `build/checks/chain/` keeps the Verilog, the constraints and the OpenSTA logs. A chain that misses is left out of its library by an `[[exclude]]` entry with its cell, corner and error, and stands on `signoff/pending` as `rovit-spec:chain_timing:<cell>/<corner>`. `.ci/run` fails while such a row stands, and an excluded cell is not timed.
+### Mapping
+
+`rovit check-map` maps a design with Yosys and ABC onto every written library. A library passes where Yosys finishes its script, no generic cell is left and at least one library cell is placed, and the cells placed are read from Yosys's `stat -json` and printed with their counts. `--require-cell` names a cell that the mapping must place at least once. `tests/cases/map_mux_xor.v`, a 2:1 mux of two XORs, is mapped naturally by one `sg13g2_mux2_1` and two `sg13g2_xor2_1`. ABC's `map` chooses by delay before area, so the cells it places differ from one corner point to another (see `reports/new_cells.md`).
+
 ## In-place checks
 
 Three checks drive the written libraries' cells the way a path does. Their decks, `decks/pin_in_place.sp` and `decks/arc_in_place.sp`, are written apart from the characterisation's own decks, so that a fault in an arc or pin-capacitance deck cannot hide in both. Each starts from an ideal 40 ps ramp and two shaping `sg13g2_inv_1` stages, and the reference driver is a third `sg13g2_inv_1`. The checks read `build/lib/<corner>/rovit_<corner>.lib` of every `[[corner]]` in the study, and a missing library, cell, pin, attribute or timing group fails them, as does a missing or garbled input file, a failed ngspice run or measure, and an OpenSTA error or warning. All ngspice runs go through the job pool and its cache.
 
-The pin and arc checks drive one pin of each built cell. It is the chain pin where the cell has one, because the sweep and the chain timing check run through that pin, and otherwise the first input of the netlist (A of `sg13g2_inv_1` and `sg13g2_nand2_1`). On the CI cells every one of these pins has exactly one side state.
+The pin and arc checks drive one pin of each built cell. It is the chain pin where the cell has one, because the sweep and the chain timing check run through that pin, and otherwise the first input of the netlist (A of `sg13g2_inv_1` and `sg13g2_nand2_1`). Most of these pins have exactly one side state. A0 of `sg13g2_mux2_1` has two (A1 low or high, S low) and A of `sg13g2_xor2_1` two of opposite sense (B low or high). The arc check takes the first, which is the chain's own (A1=0 S=0, and B=0), and the pin check the side state of the written value.
 
 | check | compared | bound | study key |
 |---|---|---|---|
 | pin capacitance in place, delay | driver delay into the real pin against the same driver into the written `rise_capacitance` (rising pin edge) or `fall_capacitance` (falling pin edge) | 3% | `pin_place_pct` |
 | pin capacitance in place, slew | 20-80% time of the pin's edge in the same two runs | 5% or 2 ps, whichever is larger | `arc_pct`, `arc_ps` |
 | arcs in place | delay and output transition of the in-place run against OpenSTA at the measured pin slew | 5% or 2 ps, whichever is larger | `arc_pct`, `arc_ps` |
-| `max_capacitance` | slowest output transition at `max_capacitance` and the slowest slew against `max_transition` | 2% | `max_cap_pct` |
+| `max_capacitance` | slowest output transition at `max_capacitance` and the slowest slew against `max_transition` (at most `max_transition` where `max_capacitance` is the top of the load index) | 2% | `max_cap_pct` |
 
 ### Pin capacitance in place
 
@@ -212,7 +218,7 @@ ngspice gives the pin's 20-80% slew, the delay between the 50% points and the ou
 
 ### max_capacitance
 
-One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner`, `ss_1p08V_m40C`) is simulated at the `max_capacitance` of its output pin and at the greatest `index_1` value of its tables, for every pin and side state and both input edges. The runs use the characterisation's own arc decks through `Characterizer::simulate`. The greatest output transition over all of them, of either edge, must equal `max_transition` within 2%. The figures are in `build/checks/max_capacitance.csv`.
+One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner`, `ss_1p08V_m40C`) is simulated at the `max_capacitance` of its output pin and at the greatest `index_1` value of its tables, for every pin and side state and both input edges. The runs use the characterisation's own arc decks through `Characterizer::simulate`. The greatest output transition over all of them, of either edge, must equal `max_transition` within 2%. Where the written `max_capacitance` is the top of the load index, because no transition table reaches `max_transition` (`sg13g2_mux2_1` at 0.3 pF and `sg13g2_buf_8` at 2.4 pF), that transition must instead stay below `max_transition`, at most 2% above it. The figures are in `build/checks/max_capacitance.csv`.
 
 ### Figures on the ramp-built libraries
 
@@ -246,6 +252,10 @@ OpenSTA reads the internal chain net slews 3.5 to 18.0% fast against the loaded 
 | corner points | the six of `signoff/rovit.limits.toml` in CI; 30 in the default study |
 | format | NLDM Liberty with driver waveforms, read by OpenSTA and Yosys; structural Verilog and `set_load` lines of the chain for OpenSTA; sweep, curve, inversion voltage, spline error, chain timing and in-place CSV; PNG plots |
 | own checks on the libraries | unseen points, mapping, chain timing, arcs in place, pin capacitance in place, `max_capacitance` |
+
+### The four remaining study cells
+
+`reports/new_cells.md` records `rovit refine`, `rovit characterize` and every own check on a copy of `study/ci.toml` with all eight cells characterised at `tt_1p20V_25C` and `ss_1p08V_m40C`. Every grid met the refinement bound within two passes, `sg13g2_buf_8` on its kit index up to 2.4 pF, and every timing group met the unseen-point bound. Three pin slews at `tt_1p20V_25C` missed the pin check (`sg13g2_buf_8` A rising by -12.17%, or -5.07 ps), and the falling launch of the `sg13g2_xor2_1` chain missed the chain bound at `ss_1p08V_m40C` by +13.75%, because OpenSTA gives each net the slow falling slew of the XOR's arcs from a rising input.
 
 ### Sweep of the CI sample
 
