@@ -61,7 +61,7 @@ The written points of the driver waveforms moved an `sg13g2_inv_1` delay by at m
 | `sg13g2_xor2_1` | +1.01% (+3.49 ps), A without `when`, `cell_rise` | +1.32% (+9.78 ps), A without `when`, `cell_fall` |
 | `sg13g2_buf_8` | -0.52% (-1.37 ps), A, `cell_fall` | -0.22% (-0.47 ps), A, `cell_rise` |
 
-The worst of all 86 groups was -1.69% (-2.55 ps, `sg13g2_nand3_1` C without `when`, `cell_rise`, `tt_1p20V_25C`). The non-unate groups without `when` of the XOR and of S of the mux were held to the greatest value over both side states after each input edge.
+The worst of all 86 groups was -1.69% (-2.55 ps, `sg13g2_nand3_1` C without `when`, `cell_rise`, `tt_1p20V_25C`). The non-unate groups without `when` of the XOR and of S of the mux were held to the greatest value over both side states after each input edge. The check of 94f1996, run on the same libraries, held them to the side states of the arc's own sense only and reported six misses there, all of them groups without `when` (both XOR inputs and mux S, at both corner points), up to +260.2% in `fall_transition` of XOR B at `ss_1p08V_m40C` (0.399 ns written against 0.111 ns with A low). An XOR output falling after a slow rising input follows that input through the series pull-down, while after a falling input the internal NOR stage sharpens it, so the greatest `fall_transition` of the two states is several times the one of the state with A low.
 
 ### Arcs in place
 
