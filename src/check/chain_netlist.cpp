@@ -205,6 +205,7 @@ const StaChainPath& StaChain::of(const std::string& launch) const {
 StaChain parseStaChain(const std::string& output, const ChainNetlist& netlist, const StaExpectation& expected) {
   std::map<std::string, RawPath> paths;
   std::set<std::string> nets;
+  bool arcsSeen = false;
   auto launchOf = [](const std::string& text, const std::string& line) {
     if (text != "rise" && text != "fall") throw Error("unknown launch edge in OpenSTA line: " + line);
     return text;
@@ -239,6 +240,15 @@ StaChain parseStaChain(const std::string& output, const ChainNetlist& netlist, c
       auto& path = paths[launchOf(fields[1], line)];
       if (path.count < 0 || path.ended >= 0) throw Error("OpenSTA point outside its path: " + line);
       path.points.push_back({fields[2], fields[3], parseNumber(fields[4], "arrival"), parseNumber(fields[5], "slew")});
+    } else if (key == "ARCS") {
+      if (fields.size() != 4 || fields[1] == "error") throw Error("OpenSTA could not select the side state's arcs: " + line);
+      if (arcsSeen) throw Error("OpenSTA reports the arc selection twice");
+      arcsSeen = true;
+      double cells = parseNumber(fields[1], "cell count");
+      double kept = parseNumber(fields[2], "kept count");
+      if (cells != static_cast<double>(netlist.instances.size()) || kept != cells)
+        throw Error(fmt::format("OpenSTA kept the side state's arcs on {} of {} instances, the chain has {}: {}", fields[2],
+                                fields[1], netlist.instances.size(), line));
     } else if (key == "END") {
       if (fields.size() != 3) throw Error("garbled OpenSTA end line: " + line);
       auto& path = paths[launchOf(fields[1], line)];
@@ -249,6 +259,7 @@ StaChain parseStaChain(const std::string& output, const ChainNetlist& netlist, c
     }
   }
 
+  if (!arcsSeen) throw Error("OpenSTA output lacks the selection of the side state's arcs");
   for (const auto& net : netlist.loadedNets)
     if (!nets.count(net)) throw Error("OpenSTA output lacks the load of " + net);
   StaChain chain;

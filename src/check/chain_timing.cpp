@@ -38,7 +38,10 @@ std::string runSta(const std::filesystem::path& script, const std::filesystem::p
                        {"ROVIT_SDC", constraints.string()},
                        {"ROVIT_NETS", nets},
                        {"ROVIT_FIRST", netlist.driverPin(2)},
-                       {"ROVIT_LAST", netlist.driverPin(7)}},
+                       {"ROVIT_LAST", netlist.driverPin(7)},
+                       {"ROVIT_CELL", netlist.chain.cell->name},
+                       {"ROVIT_PIN", netlist.chain.pin},
+                       {"ROVIT_OUTPUT", netlist.chain.cell->output}},
                       log, liberty.string() + " (" + netlist.chain.cell->name + " chain)");
 }
 

@@ -305,14 +305,14 @@ TEST(ChainInputTransition, TwentyToEightyOfTheIdealRamp) {
 TEST(StaChain, ReadsTheInvertingChain) {
   auto sta = parseSample(sample("chain_nand3_good.txt"));
   // stage 7 output less stage 2 output, per launch edge at n0
-  EXPECT_NEAR(sta.rise.delay, 1.109090153050829e-9 - 3.1076763384874084e-10, 1e-18);
-  EXPECT_NEAR(sta.fall.delay, 1.0379188619680235e-9 - 2.7645596922809546e-10, 1e-18);
-  EXPECT_NEAR(sta.fall.delay, 761.46e-12, 0.01e-12);
+  EXPECT_NEAR(sta.rise.delay, 1.0649824355724036e-9 - 2.9623159480962613e-10, 1e-18);
+  EXPECT_NEAR(sta.fall.delay, 9.915788190539843e-10 - 2.7002808322684757e-10, 1e-18);
+  EXPECT_NEAR(sta.fall.delay, 721.55e-12, 0.01e-12);
   EXPECT_EQ(sta.rise.rises, (std::vector<bool>{false, true, false, true, false}));
   EXPECT_EQ(sta.fall.rises, (std::vector<bool>{true, false, true, false, true}));
   ASSERT_EQ(sta.rise.slews.size(), 5U);
-  EXPECT_DOUBLE_EQ(sta.rise.slews[0], 1.7050434675258686e-10);
-  EXPECT_DOUBLE_EQ(sta.fall.slews[4], 9.98135393781574e-11);
+  EXPECT_DOUBLE_EQ(sta.rise.slews[0], 1.6239795619377162e-10);
+  EXPECT_DOUBLE_EQ(sta.fall.slews[4], 1.0116613102795213e-10);
   EXPECT_DOUBLE_EQ(sta.of("fall").delay, sta.fall.delay);
   EXPECT_THROW(sta.of("mean"), Error);
 }
@@ -322,7 +322,7 @@ TEST(StaChain, ReadsTheNonInvertingChain) {
   auto sta = parseSample(sample("chain_xor2_good.txt"), "sg13g2_xor2_1");
   EXPECT_EQ(sta.rise.rises, (std::vector<bool>{true, true, true, true, true}));
   EXPECT_EQ(sta.fall.rises, (std::vector<bool>{false, false, false, false, false}));
-  EXPECT_NEAR(sta.rise.delay, 2.270726939812562e-9 - 6.282914188915356e-10, 1e-18);
+  EXPECT_NEAR(sta.rise.delay, 2.2376054342743146e-9 - 6.251518192001981e-10, 1e-18);
 }
 
 // OpenSTA on libraries that rovit characterize wrote at tt_1p20V_25C: mux2 through A0 with A1 and S
@@ -335,8 +335,8 @@ TEST(StaChain, ReadsTheChainsOfTheNewCellsOnAWrittenLibrary) {
 
   auto xor2 = parseSample(sample("chain_xor2_written_tt.txt"), "sg13g2_xor2_1");
   EXPECT_EQ(xor2.fall.rises, (std::vector<bool>{false, false, false, false, false}));
-  EXPECT_NEAR(xor2.rise.delay, 1.914889580234558e-9 - 5.367459254834728e-10, 1e-18);
-  EXPECT_NEAR(xor2.fall.delay, 969.335e-12, 0.001e-12);
+  EXPECT_NEAR(xor2.rise.delay, 1.8829031667166873e-9 - 5.327427388124306e-10, 1e-18);
+  EXPECT_NEAR(xor2.fall.delay, 846.109e-12, 0.001e-12);
 
   auto o21ai = parseSample(sample("chain_o21ai_written_tt.txt"), "sg13g2_o21ai_1");
   EXPECT_EQ(o21ai.rise.rises, (std::vector<bool>{false, true, false, true, false}));
@@ -348,17 +348,30 @@ TEST(StaChain, ReadsTheChainsOfTheNewCellsOnAWrittenLibrary) {
   EXPECT_THROW(parseSample(sample("chain_o21ai_written_tt.txt"), "sg13g2_nand3_1"), Error);
 }
 
-TEST(StaChain, SecondPathThroughALiveSideInputFails) {
-  // B as a port instead of a constant: the non-unate arcs stay enabled and each launch has two paths
+TEST(StaChain, LiveSideInputFails) {
+  // B as a port instead of a constant: both conditional edges of A stay live on every instance
   EXPECT_THROW(parseSample(sample("chain_xor2_live_side.txt"), "sg13g2_xor2_1"), Error);
+}
+
+TEST(StaChain, ArcSelectionMustCoverEveryInstance) {
+  auto good = sample("chain_xor2_written_tt.txt");
+  EXPECT_NO_THROW(parseSample(good, "sg13g2_xor2_1"));
+  EXPECT_THROW(parseSample(replaced(good, "ARCS|33|33|66\n", ""), "sg13g2_xor2_1"), Error);
+  EXPECT_THROW(parseSample(replaced(good, "ARCS|33|33|66", "ARCS|33|32|66"), "sg13g2_xor2_1"), Error);
+  EXPECT_THROW(parseSample(replaced(good, "ARCS|33|33|66", "ARCS|32|32|64"), "sg13g2_xor2_1"), Error);
+  EXPECT_THROW(parseSample(replaced(good, "ARCS|33|33|66", "ARCS|33|33"), "sg13g2_xor2_1"), Error);
+  EXPECT_THROW(parseSample(replaced(good, "ARCS|33|33|66", "ARCS|error|stage3 has 2 live conditional edges"),
+                           "sg13g2_xor2_1"),
+               Error);
+  EXPECT_THROW(parseSample("ARCS|33|33|66\n" + good, "sg13g2_xor2_1"), Error);
 }
 
 TEST(StaChain, GarbledOutputFails) {
   auto good = sample("chain_nand3_good.txt");
   const std::vector<std::pair<std::string, std::string>> edits = {
-      {"POINT|rise|stage2/Y|^|3.1076763384874084e-10|", "POINT|rise|stage2/Y|^|3.1076763384874084e-10x|"},
-      {"POINT|rise|stage2/Y|^|3.1076763384874084e-10|", "POINT|rise|stage2/Y|^|nan|"},
-      {"POINT|rise|stage2/Y|^|3.1076763384874084e-10|", "POINT|rise|stage2/Y|^|"},
+      {"POINT|rise|stage2/Y|^|2.9623159480962613e-10|", "POINT|rise|stage2/Y|^|2.9623159480962613e-10x|"},
+      {"POINT|rise|stage2/Y|^|2.9623159480962613e-10|", "POINT|rise|stage2/Y|^|nan|"},
+      {"POINT|rise|stage2/Y|^|2.9623159480962613e-10|", "POINT|rise|stage2/Y|^|"},
       {"POINT|rise|stage2/Y|^|", "POINT|rise|stage2/Y||"},
       {"POINT|fall|stage3/Y|^|", "POINT|fall|stage3/Y|v|"},
       {"POINT|rise|stage3/Y|", "POINT|rise|stage3_dummy1/Y|"},
@@ -369,9 +382,9 @@ TEST(StaChain, GarbledOutputFails) {
       {"END|rise|20", "END|rise|19"},
       {"END|fall|20", "END|fall"},
       {"NET|n3|", "NET|n33|"},
-      {"NET|n4|1.805650965661272e-14|", "NET|n4|2.805650965661272e-14|"},
-      {"NET|n5|1.805650965661272e-14|1.500376056306086e-14|3.0527499405848084e-15",
-       "NET|n5|1.805650965661272e-14|1.500376056306086e-14"},
+      {"NET|n4|1.6361149495760716e-14|", "NET|n4|2.6361149495760716e-14|"},
+      {"NET|n5|1.6361149495760716e-14|1.3308400402208855e-14|3.0527499405848084e-15",
+       "NET|n5|1.6361149495760716e-14|1.3308400402208855e-14"},
   };
   for (const auto& [from, to] : edits) EXPECT_THROW(parseSample(replaced(good, from, to)), Error) << to;
 }
@@ -439,8 +452,8 @@ TEST(ChainCompare, LaunchNotOutputEdge) {
   auto sta = parseSample(sample("chain_nand3_good.txt"));
   ASSERT_FALSE(sta.rise.rises.back());
   auto pair = compareByLaunch(sta, ChainDelays{805.65e-12, 786.215e-12}, nullptr, 10);
-  EXPECT_NEAR(pair[0].errorPct, (798.3225 - 805.65) / 805.65 * 100, 0.001);
-  EXPECT_NEAR(pair[1].errorPct, (761.4629 - 786.215) / 786.215 * 100, 0.001);
+  EXPECT_NEAR(pair[0].errorPct, (768.7508 - 805.65) / 805.65 * 100, 0.001);
+  EXPECT_NEAR(pair[1].errorPct, (721.5507 - 786.215) / 786.215 * 100, 0.001);
 }
 
 TEST(ChainCompare, JustPastAndJustInsideTheBoundInBothSigns) {
