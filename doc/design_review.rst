@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows N12 to N17 while it was run on the four remaining cells, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -374,3 +374,28 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - medium
      - The shunt is 1 Gohm, which puts the offset near 20 mV and the node's time constant at 1 us, far longer than any window.
      - ``test_pin_cap_window.cpp`` (``PinCapWindow.ChargeNodeAgreesWithAFineStepIntegralOnAGate``, which fails with the 1e15 ohm shunt)
+   * - N12
+     - The unseen-point check held the ``non_unate`` group without ``when`` (xor2 A and B, mux2 S) against the direct runs of the side states of one sense only, while that group's tables hold, point by point, the greatest over every side state for each output edge. On the first xor2 and mux2 libraries it reported six false misses, up to +260% in xor2 ``fall_transition``.
+     - medium
+     - A direct value of a group without ``when`` is the greatest over every side state of the output edge it tables, each state driven by its own input edge. The library reader now reads ``timing_sense`` and ``sdf_cond`` and refuses an unknown sense or a ``when`` without its ``sdf_cond``.
+     - ``test_unseen.cpp`` (``DirectValue.NonUnateGroupTakesEveryStateForEachOutputEdgeInBothOrders``, ``DirectValue.EachXor2StatePairsItsOwnEdges``), ``test_library_reader.cpp`` (``LibraryReader.MissingOrUnknownSenseFails``), ``test_model.cpp`` (``SlowestOf.NonUnatePinTakesEachOutputEdgeOverBothSensesPointByPoint``)
+   * - N13
+     - ``max_capacitance`` is the top of the load index where no transition table reaches ``max_transition`` there, which is so for mux2 (0.3 pF) and buf_8 (2.4 pF). The check held the slowest transition at that load equal to ``max_transition`` within 2%, so it failed correct libraries (buf_8: 1.76 ns against 2.5074 ns).
+     - low
+     - At the top of the load index the check requires the slowest transition at most ``max_transition``; elsewhere it keeps the 2% equality.
+     - ``test_max_capacitance.cpp`` (``MaxCapacitance.AtTheTopOfTheLoadIndexOnlyAnUpperBound``)
+   * - N14
+     - OpenSTA 3.1 disables the arcs that tied side inputs make false, but its delay calculator still merges their slews into the output pin. On the xor2 chain with B tied low the falling nets took the 231 ps slew of the B=1 arc, which no input edge of the chain drives, against 119 ps from the live arc, and the falling launch read +13.75% at ``ss_1p08V_m40C``, past the 10% bound.
+     - high
+     - ``sta/chain.tcl`` keeps, on every instance of the chained cell, only the conditional edge from the chain pin to the output that the tied inputs leave live, and disables the others outright (the group without ``when`` and the false conditional groups). A cell without side inputs keeps its one edge. The check requires the selection on every instance. The xor2 falling launch then reads -4.15% at ``ss_1p08V_m40C``.
+     - ``test_chain_timing.cpp`` (``StaChain.ArcSelectionMustCoverEveryInstance``, ``StaChain.LiveSideInputFails``), samples captured by ``tests/cases/sta/capture_chain.sh``; ``rovit check-chain`` on the CI libraries
+   * - N15
+     - ABC's ``map`` picks cells by delay first, so on ``tests/cases/map_mux_xor.v`` it places 5 inverters, 5 nand2 and 2 nand3 at ``tt_1p20V_25C`` and the mux and XORs only at ``ss_1p08V_m40C``. A mapping check that required the mux and XOR would fail correct libraries.
+     - low
+     - CI maps ``map_mux_xor.v`` onto every written library with no unmapped cell and prints the cells used; ``--require-cell`` exists but gates nothing.
+     - ``test_mapping.cpp`` (``Mapping.MuxOfXorsPlacesTheMuxAndTheXor``, ``Mapping.RequiredCellThatIsNotPlacedFails``), the ``check-map-mux-xor`` step of ``.ci/run``
+   * - N16
+     - One capacitance per pin edge cannot give the driver both its delay and the pin's 20-80% time on pins whose Miller charge keeps flowing after the 0.6 share of the edge. With the delay within 1%, the pin slew into the written value reads fast: buf_8 A by up to -17.20% (-5.95 ps, ``ff_1p32V_125C``) at five of the six CI corner points, and xor2 A by up to -9.87% (-2.46 ps) at three, against 5% or 2 ps.
+     - high
+     - The cell is left out of the written library at each corner point where it misses, through an ``[[exclude]]`` entry with its error, and stands on ``signoff/pending`` as ``rovit:liberty:CELL/CORNER/present``. The own checks judge it in ``build/lib-full``, the pin check lists its miss and fails once it passes. NLDM gives OpenSTA one number per pin edge, and OpenSTA 3.1 reads but does not use CCS receiver capacitances outside its CCS delay calculator, so the fix is a CCS model with output currents, which is not built.
+     - ``rovit check-pin-in-place``; ``signoff/pending``
