@@ -10,7 +10,7 @@ CHAIN_COLUMNS = ["library", "cell", "launch_edge", "error_pct", "bound_pct"]
 ARC_COLUMNS = ["corner", "cell", "pin", "input_edge", "slew_kind", "delay_ngspice_ns", "delay_sta_ns",
                "transition_ngspice_ns", "transition_sta_ns"]
 PIN_COLUMNS = ["corner", "cell", "pin", "edge", "delay_error_pct", "delay_bound_pct", "delay_pass", "slew_real_ps",
-               "slew_error_pct", "slew_error_ps", "slew_bound_pct", "slew_bound_ps", "slew_pass", "pass"]
+               "slew_error_pct", "slew_error_ps", "slew_bound_pct", "slew_bound_ps", "slew_pass", "pass", "left_out"]
 UNSEEN_LINE = re.compile(r"^(\S+) at (\S+) \| (\S+) \| \S+ \| \S+ \| (\S+) \| (\S+) \| (\S+)%$")
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 
@@ -95,10 +95,24 @@ def pin_shares(row, pct, ps):
     if verdict(row, "pass") != (verdict(row, "delay_pass") and verdict(row, "slew_pass")):
         fail(f"{where}: pass is '{row['pass']}' with delay_pass '{row['delay_pass']}' "
              f"and slew_pass '{row['slew_pass']}'")
+    verdict(row, "left_out")
     delay_error = number(row["delay_error_pct"], where)
     number(row["slew_error_pct"], where)
     slew_error_ps = number(row["slew_error_ps"], where)
     return abs(delay_error) / delay_bound, share_of_bound(slew_error_ps, slew_real, pct, ps)
+
+
+# A cell is left out of its library because it misses, so a left-out cell whose every pin edge
+# passes is a stale listing.
+def check_left_out(pins):
+    cells = {}
+    for row in pins:
+        if verdict(row, "left_out"):
+            cells.setdefault((row["corner"], row["cell"]), []).append(row)
+    for (corner, cell), rows in cells.items():
+        if all(verdict(row, "pass") for row in rows):
+            fail(f"{rows[0]['where']}: {cell} at {corner} is left out of its library and every pin edge passes, "
+                 f"a stale listing; its [[exclude]] entry and pending row must go")
 
 
 def spread(errors):
@@ -127,6 +141,8 @@ def margins(chain, pins):
         items.append((bound - abs(error), f"chain timing, {row['library']}, {short(row['cell'])}, "
                       f"{edge_words(row, 'launch_edge')} launch, {error:+.2f}% against {bound:g}%"))
     for row in pins:
+        if row["left_out"] == "yes":
+            continue
         where = row["where"]
         name = f"{row['corner']}, {short(row['cell'])} {row['pin']}, {edge_words(row, 'edge')} edge"
         error, bound = number(row["delay_error_pct"], where), number(row["delay_bound_pct"], where)
@@ -201,13 +217,21 @@ def main():
                 arc_errors.append(((model - direct) / direct * 100, model - direct, direct, row, kind))
         arc = worst(arc_errors, lambda entry: share_of_bound(entry[1], entry[2], pct, ps))
         pin_entries = []
+        edges = 0
         for row in pins:
             if row["corner"] != library:
                 continue
+            edges += 1
             delay_share, slew_share = pin_shares(row, pct, ps)
             quantity = "slew" if slew_share > delay_share else "delay"
-            pin_entries.append((max(delay_share, slew_share), quantity, row))
-        _, quantity, pin = worst(pin_entries, lambda entry: entry[0])
+            if not verdict(row, "left_out"):
+                pin_entries.append((max(delay_share, slew_share), quantity, row))
+        if pin_entries:
+            _, quantity, pin = worst(pin_entries, lambda entry: entry[0])
+            nearest = (f"{number(pin[quantity + '_error_pct'], pin['where']):+.2f}% "
+                       f"({short(pin['cell'])} {pin['pin']}, {pin['edge']}, {quantity})")
+        else:
+            nearest = "every pin edge left out"
         above = sum(1 for _, _, row in pin_entries if row["pass"] == "no")
         error, error_ps, _, arc_row, kind = arc
         lines.append(f"| `{library}` "
@@ -217,9 +241,10 @@ def main():
               f"| {mean:+.1f}%, {least:+.1f} to {greatest:+.1f}% "
               f"| {error:+.2f}% ({error_ps:+.2f} ps), {short(arc_row['cell'])} {arc_row['pin']}, input {arc_row['input_edge']}, "
               f"{arc_row['slew_kind']} slew, {kind} "
-              f"| {number(pin[quantity + '_error_pct'], pin['where']):+.2f}% "
-              f"({short(pin['cell'])} {pin['pin']}, {pin['edge']}, {quantity}) "
-              f"| {above} of {len(pin_entries)} |")
+              f"| {nearest} "
+              f"| {above} of {edges}, {edges - len(pin_entries)} left out |")
+
+    check_left_out(pins)
 
     # LEAST MARGIN
     margin, item = least_margin(margins(chain, pins))

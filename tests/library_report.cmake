@@ -7,16 +7,23 @@ set(LIBRARY_CASES ${CMAKE_SOURCE_DIR}/tests/cases/library_report)
 # zero. Each least_* pair places the least margin in the first and in the last row of its file,
 # with the next one 0.001 or a few tenths of a point above it. The slew cases sit on the 2 ps
 # floor, except least_slew_percent at a 48 ps slew. In the tie case a chain edge and a later pin
-# delay both hold 0.39 points, the pin delay being lower in the last bit of the float.
+# delay both hold 0.39 points, the pin delay being lower in the last bit of the float. In
+# left_out_miss, buf_8 at tt_1p20V_25C is left out with a rising pin slew 12.17% fast, which would
+# otherwise be nearest the bound and set the least margin, and buf_8 stands in the other library.
+# left_out_library leaves out every pin edge of ff_1p32V_125C, among them the worst miss of good.
 foreach(case good reversed chain_signs least_delay_first least_delay_last least_slew_first least_slew_last
-             least_slew_percent least_chain_first least_chain_last tie margin_inside margin_outside)
+             least_slew_percent least_chain_first least_chain_last tie margin_inside margin_outside
+             left_out_miss left_out_library)
   add_test(NAME LibraryReport.Report_${case}
            COMMAND sh -c "python3 ${LIBRARY_REPORT} ${case} study.toml | diff - report_${case}.md"
            WORKING_DIRECTORY ${LIBRARY_CASES})
 endforeach()
 
+# stale_listing leaves out a buf_8 whose pin edges both pass, and no_left_out is the pin file
+# as written before the left_out column.
 foreach(bad missing_file garbled_number other_library bad_pass bad_slew_pass inconsistent_pass garbled_slew
-            other_slew_bound old_pin_columns missing_bound garbled_bound garbled_edge)
+            other_slew_bound old_pin_columns missing_bound garbled_bound garbled_edge stale_listing garbled_left_out
+            no_left_out)
   add_test(NAME LibraryReport.Fails_${bad}
            COMMAND python3 ${LIBRARY_REPORT} ${bad} study.toml
            WORKING_DIRECTORY ${LIBRARY_CASES})

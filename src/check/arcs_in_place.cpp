@@ -344,6 +344,8 @@ int runArcPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
                     "load_pf,rounds,delay_ngspice_ns,delay_sta_ns,delay_error_pct,delay_error_ps,transition_ngspice_ns,"
                     "transition_sta_ns,transition_error_pct,transition_error_ps,pass\n";
   std::string report = fmt::format("# rovit check-arcs-in-place {}\n", study.file.string());
+  for (const auto& corner : study.corners)
+    report += fmt::format("# {}: library read {}\n", corner.name, setup.libraryPath(corner).string());
   int misses = 0;
   for (const auto& result : results) {
     const auto& header = setup.context(study.corner(result.corner)).header;
@@ -357,11 +359,13 @@ int runArcPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
                        toNs(header, result.staTransition), result.transitionErrorPct,
                        toPs(header, result.staTransition - result.spiceTransition), result.pass() ? "yes" : "no");
     auto line = fmt::format("{} {} {} ({}) input {} output {} at the {} slew {:.4f} ns: delay {:+.2f}% ({:+.2f} ps), "
-                            "transition {:+.2f}% ({:+.2f} ps){}",
+                            "transition {:+.2f}% ({:+.2f} ps){}{}",
                             result.corner, result.cell, result.pin, result.state, result.inputEdge, result.outputEdge,
                             result.slewKind, toNs(header, result.pinSlew), result.delayErrorPct,
                             toPs(header, result.staDelay - result.spiceDelay), result.transitionErrorPct,
-                            toPs(header, result.staTransition - result.spiceTransition), result.pass() ? "" : " MISS");
+                            toPs(header, result.staTransition - result.spiceTransition),
+                            study.excluded(result.cell, "", "", result.corner) ? ", left out of the written library" : "",
+                            result.pass() ? "" : " MISS");
     report += line + "\n";
     if (!result.pass()) ++misses;
   }

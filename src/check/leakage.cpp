@@ -5,6 +5,7 @@
 
 #include <fmt/format.h>
 
+#include "check/place_common.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "deck/leakage_deck.hpp"
@@ -67,7 +68,7 @@ int runLeakageCheck(const Study& study, const Kit& kit, const PoolOptions& poolO
   const auto& cell = study.cell(bench.cell);
 
   // WRITTEN VALUE
-  auto path = build / "lib" / corner.name / fmt::format("rovit_{}.lib", corner.name);
+  auto path = fullLibraryPath(build, corner.name);
   auto library = readLibertyLibrary(readFile(path), path.string());
   kit.requireCell(cell.name);
   auto ports = kit.ports(cell.name);
@@ -99,7 +100,11 @@ int runLeakageCheck(const Study& study, const Kit& kit, const PoolOptions& poolO
 
   // REPORT
   std::string report = fmt::format("# rovit check-leakage {}\n", study.file.string());
-  report += fmt::format("{} with {} at {}, {}\n", cell.name, stateText(state), corner.name, path.string());
+  report += fmt::format("library read: {}{}\n", path.string(),
+                        study.excluded(cell.name, "", "", corner.name)
+                            ? fmt::format(", which holds {}, left out of the written library", cell.name)
+                            : "");
+  report += fmt::format("{} with {} at {}\n", cell.name, stateText(state), corner.name);
   report += fmt::format("written leakage_power when \"{}\": {}\n", when, picowatts(written));
   report += fmt::format("transient bench, supply rising from 0 V and held for {} s: mean {} over the window, {} over "
                         "its second half\n",

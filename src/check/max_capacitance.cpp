@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "analysis/extremes.hpp"
+#include "check/place_common.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "liberty/characterize.hpp"
@@ -92,7 +93,7 @@ int runMaxCapCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
                    const std::filesystem::path& source, const std::filesystem::path& build) {
   const auto& corner = study.corner(study.maxCapCorner);
   const auto& cell = study.cell(study.maxCapCell);
-  auto path = build / "lib" / corner.name / fmt::format("rovit_{}.lib", corner.name);
+  auto path = fullLibraryPath(build, corner.name);
   auto library = readLibertyLibrary(readFile(path), path.string());
   const auto& written = library.cell(cell.name);
   const auto& output = written.pin(cell.output);
@@ -121,6 +122,10 @@ int runMaxCapCheck(const Study& study, const Kit& kit, const PoolOptions& poolOp
 
   const auto& worst = runs[verdict.run];
   std::string report = fmt::format("# rovit check-maxcap {}\n", study.file.string());
+  report += fmt::format("library read: {}{}\n", path.string(),
+                        study.excluded(cell.name, "", "", corner.name)
+                            ? fmt::format(", which holds {}, left out of the written library", cell.name)
+                            : "");
   report += fmt::format("{} at {}: max_capacitance {:.6g}{}, slowest index slew {:.6g}, {} arc decks\n", cell.name,
                         corner.name, maxCapacitance, atIndexTop ? " (the top of the load index)" : "", slew,
                         runs.size());

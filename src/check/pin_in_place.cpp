@@ -108,6 +108,21 @@ bool agreesWithLibrary(double fileValue, double libraryValue) {
   return fmt::format("{:.6g}", fileValue) == fmt::format("{:.6g}", libraryValue);
 }
 
+void requireWrittenCapacitance(const LibertyLibrary& written, const PinCapRow& row, bool leftOut) {
+  const LibertyCell* found = nullptr;
+  for (const auto& cell : written.cells)
+    if (cell.name == row.cell) found = &cell;
+  if (leftOut) {
+    if (found)
+      throw Error(fmt::format("{} holds {}, which the study leaves out; characterise again", written.source, row.cell));
+    return;
+  }
+  if (!found) throw Error(fmt::format("{} lacks {}, and the study does not leave it out", written.source, row.cell));
+  double value = found->pin(row.pin).number(row.edge + "_capacitance");
+  if (!agreesWithLibrary(row.capacitance, value))
+    throw Error(fmt::format("{} holds {:.6g} pF, {} {:.6g} pF", row.where, row.capacitance, written.source, value));
+}
+
 // JUDGEMENT
 void judgePinPlace(PinPlaceResult& result, const PinPlaceBounds& bounds) {
   for (double value : {result.delayRealPs, result.delayLumpedPs, result.slewRealPs, result.slewLumpedPs})
@@ -139,29 +154,59 @@ std::string missedQuantities(const PinPlaceResult& result) {
 bool slewIsWorse(const PinPlaceResult& result) { return result.slewShare > result.delayShare; }
 
 std::size_t worstPinPlace(const std::vector<PinPlaceResult>& results) {
-  if (results.empty()) throw Error("no pin result to pick the worst of");
   std::vector<double> shares;
-  for (const auto& result : results) shares.push_back(std::max(result.delayShare, result.slewShare));
-  return argmax(shares);
+  std::vector<std::size_t> indices;
+  for (std::size_t n = 0; n < results.size(); ++n) {
+    if (results[n].leftOut) continue;
+    shares.push_back(std::max(results[n].delayShare, results[n].slewShare));
+    indices.push_back(n);
+  }
+  if (shares.empty()) throw Error("no pin result of a written cell to pick the worst of");
+  return indices[argmax(shares)];
+}
+
+// LEFT-OUT CELLS
+PinOutcome outcomeOf(const PinPlaceResult& result) {
+  if (result.leftOut) return result.pass ? PinOutcome::leftOutPass : PinOutcome::listedMiss;
+  return result.pass ? PinOutcome::pass : PinOutcome::miss;
+}
+
+PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<CornerCell>& unjudged) {
+  PinPlaceTally tally;
+  std::vector<CornerCell> leftOut;
+  std::set<CornerCell> missed;
+  for (const auto& result : results) {
+    auto outcome = outcomeOf(result);
+    if (outcome == PinOutcome::miss) ++tally.misses;
+    if (outcome == PinOutcome::listedMiss) ++tally.listedMisses;
+    if (!result.leftOut) continue;
+    ++tally.leftOut;
+    CornerCell key{result.corner, result.cell};
+    if (std::find(leftOut.begin(), leftOut.end(), key) == leftOut.end()) leftOut.push_back(key);
+    if (outcome == PinOutcome::listedMiss) missed.insert(key);
+  }
+  for (const auto& key : leftOut)
+    if (!missed.count(key) && !unjudged.count(key)) tally.stale.push_back(key);
+  return tally;
 }
 
 // CSV
 const char* const kPinPlaceCsvHeader =
     "corner,cell,pin,edge,state,capacitance_pf,output_load_pf,"
     "delay_real_ps,delay_lumped_ps,delay_error_pct,delay_bound_pct,delay_pass,"
-    "slew_real_ps,slew_lumped_ps,slew_error_pct,slew_error_ps,slew_bound_pct,slew_bound_ps,slew_pass,pass";
+    "slew_real_ps,slew_lumped_ps,slew_error_pct,slew_error_ps,slew_bound_pct,slew_bound_ps,slew_pass,pass,left_out";
 
 std::string formatPinPlaceCsv(const std::vector<PinPlaceResult>& results, const PinPlaceBounds& bounds) {
   auto yes = [](bool pass) { return pass ? "yes" : "no"; };
   std::string csv = std::string(kPinPlaceCsvHeader) + "\n";
   for (const auto& result : results)
     csv += fmt::format("{},{},{},{},{},{:.6g},{:.6g},{:.4f},{:.4f},{:+.3f},{:g},{},{:.4f},{:.4f},{:+.3f},{:+.4f},{:g},"
-                       "{:g},{},{}\n",
+                       "{:g},{},{},{}\n",
                        result.corner, result.cell, result.pin, result.edge, result.state, result.capacitance,
                        result.outputLoad, result.delayRealPs, result.delayLumpedPs, result.delayErrorPct,
                        bounds.delayPct, yes(result.delayPass), result.slewRealPs, result.slewLumpedPs,
                        result.slewErrorPct, result.slewLumpedPs - result.slewRealPs, bounds.slewPct, bounds.slewPs,
-                       yes(result.slewPass), yes(result.pass));
+                       yes(result.slewPass), yes(result.pass), yes(result.leftOut));
   return csv;
 }
 
@@ -205,6 +250,8 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
                      const std::filesystem::path& source, const std::filesystem::path& build) {
   PlaceSetup setup(kit, poolOptions, source, build);
   std::vector<std::string> problems;
+  std::set<CornerCell> unjudged;
+  std::vector<std::string> libraryLines;
 
   // one run per distinct deck
   struct Run {
@@ -232,20 +279,27 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
   for (const auto& corner : study.corners) {
     const auto& context = setup.context(corner);
     const auto& library = setup.library(corner);
+    auto writtenPath = writtenLibraryPath(build, corner.name);
+    auto written = readLibertyLibrary(readFile(writtenPath), writtenPath.string());
     auto csvPath = build / "lib" / corner.name / "pin_capacitance.csv";
     auto rows = parsePinCapacitanceCsv(readFile(csvPath), csvPath.string());
+    libraryLines.push_back(fmt::format("{}: judged on {}; capacitance held to {} and {}", corner.name,
+                                       setup.libraryPath(corner).string(), csvPath.string(), writtenPath.string()));
 
     for (const auto& cell : study.cells) {
       const auto& ports = setup.ports(cell.name);
       auto pinName = inPlacePin(cell, ports);
       auto arcs = setup.pinArcs(cell, pinName);
+      bool leftOut = study.excluded(cell.name, "", "", corner.name);
       for (const std::string edge : {"rise", "fall"}) {
         auto what = fmt::format("{} {} {} {}", corner.name, cell.name, pinName, edge);
         try {
           const auto& row = findPinCapRow(rows, cell.name, pinName, edge);
-          double written = library.cell(cell.name).pin(pinName).number(edge + "_capacitance");
-          if (!agreesWithLibrary(row.capacitance, written))
-            throw Error(fmt::format("{} holds {:.6g} pF, the library {:.6g} pF", row.where, row.capacitance, written));
+          double full = library.cell(cell.name).pin(pinName).number(edge + "_capacitance");
+          if (!agreesWithLibrary(row.capacitance, full))
+            throw Error(fmt::format("{} holds {:.6g} pF, {} {:.6g} pF", row.where, row.capacitance, library.source,
+                                    full));
+          requireWrittenCapacitance(written, row, leftOut);
 
           PlaceCell target{&cell, ports, pinName, stateOfRow(arcs, row)};
           PinPlaceRequest real;
@@ -258,11 +312,13 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
 
           Pending entry;
           entry.result = {corner.name, cell.name, pinName, edge, row.state, row.capacitance, row.outputLoad};
+          entry.result.leftOut = leftOut;
           entry.real = addRun(context, real);
           entry.lumped = addRun(context, lumped);
           pending.push_back(entry);
         } catch (const Error& error) {
           problems.push_back(fmt::format("{}: {}", what, error.what()));
+          unjudged.insert({corner.name, cell.name});
         }
       }
     }
@@ -378,39 +434,59 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
       results.push_back(result);
     } catch (const Error& error) {
       problems.push_back(error.what());
+      unjudged.insert({result.corner, result.cell});
     }
   }
   writeFileAtomic(build / "checks" / "pin_in_place.csv", formatPinPlaceCsv(results, bounds));
 
   // REPORT
+  auto tally = tallyPinPlace(results, unjudged);
   std::string report = fmt::format("# rovit check-pin-in-place {}\n", study.file.string());
-  int misses = 0;
+  for (const auto& line : libraryLines) report += "# " + line + "\n";
   for (const auto& result : results) {
-    auto missed = missedQuantities(result);
-    if (!missed.empty()) ++misses;
+    std::string verdict;
+    switch (outcomeOf(result)) {
+      case PinOutcome::pass:
+        break;
+      case PinOutcome::miss:
+        verdict = " MISS " + missedQuantities(result);
+        break;
+      case PinOutcome::listedMiss:
+        verdict = " listed miss " + missedQuantities(result) + ", left out of the written library";
+        break;
+      case PinOutcome::leftOutPass:
+        verdict = " passes, left out of the written library";
+        break;
+    }
     report += fmt::format("{} {} {} {} pin edge ({}): {:.4f} fF, delay lumped {:.3f} ps, real pin {:.3f} ps, {:+.2f}%; "
-                          "slew lumped {:.3f} ps, real pin {:.3f} ps, {:+.2f}%{}\n",
+                          "slew lumped {:.3f} ps, real pin {:.3f} ps, {:+.2f}% ({:+.2f} ps){}\n",
                           result.corner, result.cell, result.pin, result.edge, result.state, result.capacitance * 1e3,
                           result.delayLumpedPs, result.delayRealPs, result.delayErrorPct, result.slewLumpedPs,
-                          result.slewRealPs, result.slewErrorPct, missed.empty() ? "" : " MISS " + missed);
+                          result.slewRealPs, result.slewErrorPct, result.slewLumpedPs - result.slewRealPs, verdict);
   }
+  for (const auto& [corner, cell] : tally.stale)
+    report += fmt::format("FAILED stale exclusion: {} at {} is left out of the written library and passes; its "
+                          "[[exclude]] entry and pending row must go\n",
+                          cell, corner);
   for (const auto& line : benchLines) report += line + "\n";
   for (const auto& line : capLines) report += line + "\n";
   for (const auto& problem : problems) report += "FAILED " + problem + "\n";
-  if (!results.empty()) {
+  if (tally.leftOut < static_cast<int>(results.size())) {
     const auto& worst = results[worstPinPlace(results)];
     bool slew = slewIsWorse(worst);
     report += fmt::format("nearest the bound: {} {:+.2f}% at {} {} {} {}\n", slew ? "slew" : "delay",
                           slew ? worst.slewErrorPct : worst.delayErrorPct, worst.corner, worst.cell, worst.pin,
                           worst.edge);
   }
-  report += fmt::format("pin capacitance in place: {} pin edges, delay bound {}%, slew bound {}% or {} ps: {} missed, "
-                        "{} could not be judged, {} of {} bench values missed, {} capacitance bench missed\n",
-                        results.size(), bounds.delayPct, bounds.slewPct, bounds.slewPs, misses, problems.size(),
-                        benchMisses, benchLines.size(), capMisses);
+  report += fmt::format("pin capacitance in place: {} pin edges, {} of them of cells left out of the written library, "
+                        "delay bound {}%, slew bound {}% or {} ps: {} missed, {} listed misses, {} stale exclusions, {} "
+                        "could not be judged, {} of {} bench values missed, {} capacitance bench missed\n",
+                        results.size(), tally.leftOut, bounds.delayPct, bounds.slewPct, bounds.slewPs, tally.misses,
+                        tally.listedMisses, tally.stale.size(), problems.size(), benchMisses, benchLines.size(),
+                        capMisses);
   writeFileAtomic(build / "checks" / "pin_in_place.txt", report);
   std::cout << report;
-  return misses == 0 && problems.empty() && benchMisses == 0 && capMisses == 0 ? 0 : 1;
+  return tally.pass() && problems.empty() && benchMisses == 0 && capMisses == 0 ? 0 : 1;
 }
 
 }  // namespace rovit

@@ -2,11 +2,14 @@
 
 #include <filesystem>
 #include <map>
+#include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "kit/kit.hpp"
 #include "liberty/arcs.hpp"
+#include "liberty/library_reader.hpp"
 #include "pool/pool.hpp"
 #include "study/study.hpp"
 
@@ -48,6 +51,11 @@ const SideState& stateOfRow(const PinArcs& pin, const PinCapRow& row);
 // written with
 bool agreesWithLibrary(double fileValue, double libraryValue);
 
+// The written library of the row's corner point: a cell that the study leaves out there
+// (leftOut) must be absent, and any other must carry the row's value on its pin. Throws Error
+// otherwise.
+void requireWrittenCapacitance(const LibertyLibrary& written, const PinCapRow& row, bool leftOut);
+
 // JUDGEMENT
 struct PinPlaceResult {
   std::string corner;
@@ -68,6 +76,7 @@ struct PinPlaceResult {
   bool delayPass = false;
   bool slewPass = false;
   bool pass = false;                      // delay and slew
+  bool leftOut = false;                   // the study leaves the whole cell out at this corner point
 };
 
 struct PinPlaceBounds {
@@ -87,15 +96,37 @@ std::string missedQuantities(const PinPlaceResult& result);
 // The quantity nearer its bound, delay on a tie
 bool slewIsWorse(const PinPlaceResult& result);
 
-// The result whose delay or slew lies nearest its bound, or farthest past it; the first on a
-// tie. Throws Error when empty.
+// The result of a written cell whose delay or slew lies nearest its bound, or farthest past it;
+// the first on a tie. Left-out cells never count. Throws Error when no result is of a written
+// cell.
 std::size_t worstPinPlace(const std::vector<PinPlaceResult>& results);
+
+// LEFT-OUT CELLS
+// A cell that the study leaves out whole at a corner point is judged like any other. Its miss
+// is listed and fails nothing, and where all its pin edges pass, its exclusion is stale and
+// fails the check.
+enum class PinOutcome { pass, miss, listedMiss, leftOutPass };
+PinOutcome outcomeOf(const PinPlaceResult& result);
+
+using CornerCell = std::pair<std::string, std::string>;   // corner, cell
+
+struct PinPlaceTally {
+  int misses = 0;                         // pin edges of written cells
+  int listedMisses = 0;
+  int leftOut = 0;                        // pin edges of left-out cells, passing or not
+  std::vector<CornerCell> stale;          // in the order of the results
+  bool pass() const { return misses == 0 && stale.empty(); }
+};
+
+// A left-out cell with a pin edge in unjudged is never called stale, because that pin edge
+// fails the check on its own
+PinPlaceTally tallyPinPlace(const std::vector<PinPlaceResult>& results, const std::set<CornerCell>& unjudged);
 
 extern const char* const kPinPlaceCsvHeader;
 std::string formatPinPlaceCsv(const std::vector<PinPlaceResult>& results, const PinPlaceBounds& bounds);
 
-// Exits 1 on any miss of delay or slew, any pin edge that could not be judged and a miss of
-// the hand-written bench
+// Exits 1 on any miss of delay or slew of a written cell, any stale exclusion, any pin edge
+// that could not be judged and a miss of the hand-written bench
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool, const std::filesystem::path& source,
                      const std::filesystem::path& build);
 

@@ -16,6 +16,14 @@ std::vector<std::string> inputsOf(const StudyCell& cell, const std::vector<std::
   return inputs;
 }
 
+std::filesystem::path fullLibraryPath(const std::filesystem::path& build, const std::string& corner) {
+  return build / "lib-full" / corner / fmt::format("rovit_{}.lib", corner);
+}
+
+std::filesystem::path writtenLibraryPath(const std::filesystem::path& build, const std::string& corner) {
+  return build / "lib" / corner / fmt::format("rovit_{}.lib", corner);
+}
+
 PlaceSetup::PlaceSetup(const Kit& kit, const PoolOptions& poolOptions,
                        const std::filesystem::path& source, const std::filesystem::path& build)
     : kit_(kit), source_(source), build_(build), pool_(poolOptions) {
@@ -29,7 +37,7 @@ PlaceSetup::PlaceSetup(const Kit& kit, const PoolOptions& poolOptions,
 }
 
 std::filesystem::path PlaceSetup::libraryPath(const Corner& corner) const {
-  return build_ / "lib" / corner.name / fmt::format("rovit_{}.lib", corner.name);
+  return fullLibraryPath(build_, corner.name);
 }
 
 const LibertyLibrary& PlaceSetup::library(const Corner& corner) {

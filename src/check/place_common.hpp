@@ -18,6 +18,13 @@ namespace rovit {
 // Inputs of a cell in .subckt order, without supplies and the output
 std::vector<std::string> inputsOf(const StudyCell& cell, const std::vector<std::string>& ports);
 
+// LIBRARY FILES
+// build/lib-full/<corner>/rovit_<corner>.lib holds every cell and arc, whatever the study leaves
+// out, so the own checks judge a left-out cell as well. build/lib/<corner>/rovit_<corner>.lib is
+// the library as written, with the study's exclusions.
+std::filesystem::path fullLibraryPath(const std::filesystem::path& build, const std::string& corner);
+std::filesystem::path writtenLibraryPath(const std::filesystem::path& build, const std::string& corner);
+
 // What the in-place checks share: the written libraries, the deck contexts, the kit's ports
 // and side states, and one pool
 class PlaceSetup {
@@ -26,7 +33,7 @@ class PlaceSetup {
   PlaceSetup(const Kit& kit, const PoolOptions& poolOptions, const std::filesystem::path& source,
              const std::filesystem::path& build);
 
-  std::filesystem::path libraryPath(const Corner& corner) const;    // build/lib/<corner>/rovit_<corner>.lib
+  std::filesystem::path libraryPath(const Corner& corner) const;    // fullLibraryPath
   const LibertyLibrary& library(const Corner& corner);              // read once; throws Error when missing
   const PlaceContext& context(const Corner& corner);                // thresholds from that library
   const std::vector<std::string>& ports(const std::string& cell);

@@ -17,6 +17,7 @@
 #include "kit/kit.hpp"
 #include "liberty/characterize.hpp"
 #include "liberty/function.hpp"
+#include "liberty/library_reader.hpp"
 #include "pool/pool.hpp"
 
 namespace fs = std::filesystem;
@@ -68,6 +69,23 @@ PinPlaceResult result(double delayReal, double delayLumped, double slewReal = 10
 PinPlaceResult judged(PinPlaceResult entry) {
   rovit::judgePinPlace(entry, kBounds);
   return entry;
+}
+
+// A judged pin edge of a cell at a corner point, left out of the written library or not
+PinPlaceResult edgeOf(const std::string& corner, const std::string& cell, const std::string& edge, bool leftOut,
+                      double slewLumped) {
+  auto entry = result(100, 101, 100, slewLumped);
+  entry.corner = corner;
+  entry.cell = cell;
+  entry.edge = edge;
+  entry.leftOut = leftOut;
+  return judged(entry);
+}
+
+const rovit::LibertyLibrary& writtenNand2() {
+  static const auto library = rovit::readLibertyLibrary(
+      rovit::readFile(fs::path(ROVIT_CASES_DIR) / "liberty" / "written_nand2.lib"), "written_nand2.lib");
+  return library;
 }
 
 }  // namespace
@@ -264,11 +282,138 @@ TEST(PinInPlace, WorstInBothOrders) {
   EXPECT_THROW(rovit::worstPinPlace({}), rovit::Error);
 }
 
+TEST(PinInPlace, WorstSkipsLeftOutCellsInBothOrders) {
+  // the left-out buf_8 edge is 12.17% fast in slew, far past the bound, and is never the worst
+  auto written = judged(result(100, 102));
+  auto leftOut = judged(result(100, 99.77, 41.66, 36.59));
+  leftOut.cell = "sg13g2_buf_8";
+  leftOut.leftOut = true;
+  EXPECT_EQ(rovit::worstPinPlace({written, leftOut}), 0U);
+  EXPECT_EQ(rovit::worstPinPlace({leftOut, written}), 1U);
+  EXPECT_THROW(rovit::worstPinPlace({leftOut}), rovit::Error);
+  EXPECT_THROW(rovit::worstPinPlace({leftOut, leftOut}), rovit::Error);
+}
+
+// LEFT-OUT CELLS
+TEST(PinInPlace, OutcomeOfEachPinEdge) {
+  // 5.001 ps of a 5 ps slew bound misses, 4.999 ps passes
+  using rovit::PinOutcome;
+  EXPECT_EQ(rovit::outcomeOf(edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", false, 104.999)), PinOutcome::pass);
+  EXPECT_EQ(rovit::outcomeOf(edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", false, 105.001)), PinOutcome::miss);
+  EXPECT_EQ(rovit::outcomeOf(edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", true, 105.001)), PinOutcome::listedMiss);
+  EXPECT_EQ(rovit::outcomeOf(edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", true, 94.999)), PinOutcome::listedMiss);
+  EXPECT_EQ(rovit::outcomeOf(edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", true, 104.999)), PinOutcome::leftOutPass);
+}
+
+TEST(PinInPlace, ListedMissFailsNothing) {
+  auto rise = edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", true, 105.001);
+  auto fall = edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "fall", true, 100);
+  for (const auto& results : {std::vector<PinPlaceResult>{rise, fall}, std::vector<PinPlaceResult>{fall, rise}}) {
+    auto tally = rovit::tallyPinPlace(results, {});
+    EXPECT_EQ(tally.misses, 0);
+    EXPECT_EQ(tally.listedMisses, 1);
+    EXPECT_EQ(tally.leftOut, 2);
+    EXPECT_TRUE(tally.stale.empty());
+    EXPECT_TRUE(tally.pass());
+  }
+
+  // the same miss of a written cell fails
+  rise.leftOut = false;
+  fall.leftOut = false;
+  auto tally = rovit::tallyPinPlace({rise, fall}, {});
+  EXPECT_EQ(tally.misses, 1);
+  EXPECT_EQ(tally.listedMisses, 0);
+  EXPECT_EQ(tally.leftOut, 0);
+  EXPECT_FALSE(tally.pass());
+}
+
+TEST(PinInPlace, LeftOutCellThatPassesIsAStaleExclusion) {
+  auto rise = edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", true, 104.999);
+  auto fall = edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "fall", true, 95.001);
+  auto tally = rovit::tallyPinPlace({rise, fall}, {});
+  EXPECT_EQ(tally.misses, 0);
+  EXPECT_EQ(tally.listedMisses, 0);
+  ASSERT_EQ(tally.stale.size(), 1U);
+  EXPECT_EQ(tally.stale.front(), (rovit::CornerCell{"tt_1p20V_25C", "sg13g2_buf_8"}));
+  EXPECT_FALSE(tally.pass());
+
+  // just past the bound at one edge, the listing holds
+  fall = edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "fall", true, 94.999);
+  EXPECT_TRUE(rovit::tallyPinPlace({rise, fall}, {}).pass());
+  EXPECT_TRUE(rovit::tallyPinPlace({fall, rise}, {}).pass());
+}
+
+TEST(PinInPlace, ExclusionIsJudgedPerCornerPoint) {
+  // buf_8 misses at tt, where it is left out, and passes at ss, where it is written; xor2 is
+  // left out at ss and passes there
+  std::vector<PinPlaceResult> results{
+      edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", true, 93),
+      edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "fall", true, 99),
+      edgeOf("ss_1p08V_m40C", "sg13g2_buf_8", "rise", false, 99),
+      edgeOf("ss_1p08V_m40C", "sg13g2_buf_8", "fall", false, 101),
+      edgeOf("ss_1p08V_m40C", "sg13g2_xor2_1", "rise", true, 102),
+      edgeOf("ss_1p08V_m40C", "sg13g2_xor2_1", "fall", true, 98),
+  };
+  auto tally = rovit::tallyPinPlace(results, {});
+  EXPECT_EQ(tally.misses, 0);
+  EXPECT_EQ(tally.listedMisses, 1);
+  EXPECT_EQ(tally.leftOut, 4);
+  EXPECT_EQ(tally.stale, (std::vector<rovit::CornerCell>{{"ss_1p08V_m40C", "sg13g2_xor2_1"}}));
+
+  // a listed miss at one corner point does not cover a miss where the cell is written
+  results[2] = edgeOf("ss_1p08V_m40C", "sg13g2_buf_8", "rise", false, 93);
+  results[4] = edgeOf("ss_1p08V_m40C", "sg13g2_xor2_1", "rise", true, 107);
+  tally = rovit::tallyPinPlace(results, {});
+  EXPECT_EQ(tally.misses, 1);
+  EXPECT_EQ(tally.listedMisses, 2);
+  EXPECT_TRUE(tally.stale.empty());
+  EXPECT_FALSE(tally.pass());
+}
+
+TEST(PinInPlace, StaleExclusionsInTheOrderOfTheResults) {
+  auto buf = edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", true, 100);
+  auto xor2 = edgeOf("tt_1p20V_25C", "sg13g2_xor2_1", "rise", true, 100);
+  EXPECT_EQ(rovit::tallyPinPlace({buf, xor2}, {}).stale,
+            (std::vector<rovit::CornerCell>{{"tt_1p20V_25C", "sg13g2_buf_8"}, {"tt_1p20V_25C", "sg13g2_xor2_1"}}));
+  EXPECT_EQ(rovit::tallyPinPlace({xor2, buf}, {}).stale,
+            (std::vector<rovit::CornerCell>{{"tt_1p20V_25C", "sg13g2_xor2_1"}, {"tt_1p20V_25C", "sg13g2_buf_8"}}));
+}
+
+TEST(PinInPlace, UnjudgedEdgeIsNoStaleExclusion) {
+  // the falling edge could not be judged, which fails the check on its own
+  auto rise = edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", true, 100);
+  auto tally = rovit::tallyPinPlace({rise}, {{"tt_1p20V_25C", "sg13g2_buf_8"}});
+  EXPECT_TRUE(tally.stale.empty());
+  EXPECT_EQ(tally.leftOut, 1);
+  tally = rovit::tallyPinPlace({rise}, {{"ss_1p08V_m40C", "sg13g2_buf_8"}});
+  EXPECT_EQ(tally.stale.size(), 1U);
+}
+
+// WRITTEN LIBRARY
+TEST(PinInPlace, WrittenLibraryHoldsExactlyTheWrittenCells) {
+  auto rows = rovit::parsePinCapacitanceCsv(caseText(), "pin_capacitance.csv");
+  const auto& nand2 = rovit::findPinCapRow(rows, "sg13g2_nand2_1", "A", "fall");
+  EXPECT_NO_THROW(rovit::requireWrittenCapacitance(writtenNand2(), nand2, false));
+  EXPECT_THROW(rovit::requireWrittenCapacitance(writtenNand2(), nand2, true), rovit::Error);
+
+  const auto& inv = rovit::findPinCapRow(rows, "sg13g2_inv_1", "A", "rise");
+  EXPECT_NO_THROW(rovit::requireWrittenCapacitance(writtenNand2(), inv, true));
+  EXPECT_THROW(rovit::requireWrittenCapacitance(writtenNand2(), inv, false), rovit::Error);
+
+  auto other = nand2;
+  other.capacitance = 0.00375084;
+  EXPECT_THROW(rovit::requireWrittenCapacitance(writtenNand2(), other, false), rovit::Error);
+  auto pin = nand2;
+  pin.pin = "C";
+  EXPECT_THROW(rovit::requireWrittenCapacitance(writtenNand2(), pin, false), rovit::Error);
+}
+
 // CSV
-TEST(PinInPlace, CsvSaysWhichQuantityMissed) {
+TEST(PinInPlace, CsvSaysWhichQuantityMissedAndWhatIsLeftOut) {
   auto delayMisses = judged(result(26.6367, 27.698, 15.1, 15.3));
   auto slewMisses = judged(result(26.4, 26.5, 15.1, 17.4));
   slewMisses.edge = "fall";
+  slewMisses.leftOut = true;
   auto csv = rovit::formatPinPlaceCsv({delayMisses, slewMisses}, kBounds);
   auto rows = rovit::splitOn(csv, '\n');
   ASSERT_EQ(rows.size(), 4U);
@@ -276,11 +421,12 @@ TEST(PinInPlace, CsvSaysWhichQuantityMissed) {
   EXPECT_EQ(rows[0],
             "corner,cell,pin,edge,state,capacitance_pf,output_load_pf,"
             "delay_real_ps,delay_lumped_ps,delay_error_pct,delay_bound_pct,delay_pass,"
-            "slew_real_ps,slew_lumped_ps,slew_error_pct,slew_error_ps,slew_bound_pct,slew_bound_ps,slew_pass,pass");
+            "slew_real_ps,slew_lumped_ps,slew_error_pct,slew_error_ps,slew_bound_pct,slew_bound_ps,slew_pass,pass,"
+            "left_out");
   EXPECT_EQ(rows[1], "tt_1p20V_25C,sg13g2_inv_1,A,rise,,0,0,26.6367,27.6980,+3.984,3,no,15.1000,15.3000,+1.325,+0.2000,"
-                     "5,2,yes,no");
+                     "5,2,yes,no,no");
   EXPECT_EQ(rows[2], "tt_1p20V_25C,sg13g2_inv_1,A,fall,,0,0,26.4000,26.5000,+0.379,3,yes,15.1000,17.4000,+15.232,"
-                     "+2.3000,5,2,no,no");
+                     "+2.3000,5,2,no,no,yes");
 }
 
 // SECOND SIMULATION

@@ -28,14 +28,14 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `rovit check-inversion STUDY` | direct runs at -40 C and 125 C at every inversion voltage; `build/checks/inversion_voltage.csv` |
 | `/usr/bin/python3 plots/plot_study.py build/study` | U curves per cell and process, g(V) per cell and the spline error histograms per process, as PNG files in `build/study/plots/` |
 | `python3 scripts/inversion_report.py build/study` | the tables of `reports/inversion.md` in Markdown |
-| `python3 scripts/library_report.py build/checks STUDY` | one row per written library with the worst unseen-point error, the worst chain timing error and the mean and range of the signed ones, and the in-place arc and pin errors nearest their bounds, the table of `reports/default_study.md`, and after it one line with the least margin in points to the pin delay, pin slew and chain timing bounds over every library (on a tie the earlier row wins, chain rows ahead of pin rows); fails on a missing, garbled or inconsistent input |
+| `python3 scripts/library_report.py build/checks STUDY` | one row per written library with the worst unseen-point error, the worst chain timing error and the mean and range of the signed ones, and the in-place arc and pin errors nearest their bounds, the table of `reports/default_study.md`, and after it one line with the least margin in points to the pin delay, pin slew and chain timing bounds over every library (on a tie the earlier row wins, chain rows ahead of pin rows); pin edges of left-out cells are counted apart (`2 of 16, 2 left out` is two misses of written cells among 16 pin edges, of which two are left out) and set neither the nearest pin error nor the least margin; fails on a missing, garbled or inconsistent input and on a left-out cell whose pin edges all pass |
 | `rovit refine STUDY` | the refined grids at the study's refine corner, written into the committed file that the study names, and `build/lib/refinement.txt` |
 | `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `driver_waveforms.csv` and `pin_capacitance.csv` beside it, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
 | `rovit waveforms STUDY` | the driver waveform search and its point-density check at every corner point; `build/lib/<corner>/driver_waveforms.csv` |
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
 | `rovit check-map STUDY [--design V] [--require-cell C]` | Yosys and ABC map `tests/cases/map_small.v`, or the design named, onto every written library and print the cells placed; `--require-cell` (repeatable) fails a library onto which the mapping places none of that cell |
 | `rovit check-chain STUDY` | the sweep's chain of every characterised study cell, timed by OpenSTA on every written library, against direct chain runs; `build/checks/chain_timing.csv` and `build/checks/chain_bench.csv` |
-| `rovit check-pin-in-place STUDY` | driver delay and pin slew into the real pin against the written capacitance, failing on any miss; `build/checks/pin_in_place.csv` and `pin_in_place.txt` |
+| `rovit check-pin-in-place STUDY` | driver delay and pin slew into the real pin against the written capacitance, failing on any miss of a written cell and on a left-out cell that passes; `build/checks/pin_in_place.csv` and `pin_in_place.txt` |
 | `rovit check-arcs-in-place STUDY` | one arc of each built cell at two slews, driven in place, against OpenSTA; `build/checks/arcs_in_place.csv` and `arcs_in_place.txt` |
 | `rovit check-maxcap STUDY` | the slowest output transition of one cell at its written `max_capacitance` against `max_transition`; `build/checks/max_capacitance.csv` and `max_capacitance.txt` |
 | `rovit check-leakage STUDY` | a transient run of one cell in one input state (`[checks.leakage_bench]`) against its written `leakage_power`; `build/checks/leakage.txt` |
@@ -151,13 +151,13 @@ Each cell starts from its index in the kit's typical library with loads of 4 and
 
 The refined grids are committed in `study/grids/<study>.toml`, written by `rovit refine`, which the main job runs. `rovit characterize` uses them without refining, and refuses them where the SHA-256 of the arc decks of the final grids at `ss_1p08V_m40C`, recorded in the file, differs from the decks that the build renders. A missing file, another refine corner, a characterised cell without a grid, a grid of a cell that is not characterised and an index that is empty, unsorted or not numeric are refused as well, each with the file and the cause named. A change to an arc deck, a threshold or the kit therefore needs `rovit refine` and the new file in the same commit. CI characterises on the committed grids, and the unseen-point check still judges every table of every CI library.
 
-A cell, pin or timing group that misses a bound is left out of the written libraries through an `[[exclude]]` entry in the study file, which carries its measured error, and stands on `signoff/pending` by name.
+A cell, pin or timing group that misses a bound is left out of the written libraries through an `[[exclude]]` entry in the study file, which carries its measured error, and stands on `signoff/pending` by name. The library in `build/lib-full/<corner>/` keeps it, and the unseen-point, in-place, `max_capacitance` and leakage checks read that file, so a left-out cell is still judged.
 
 ### Leakage
 
 Every written cell carries one `leakage_power` group per input state, with `when` in the form of the timing groups (`A&!B`), and `cell_leakage_power`, the mean over its states. The values are in the library's `leakage_power_unit`, which is copied from the kit (1pW), and a unit that does not read as a power stops the writer. `decks/leakage.sp` places one instance of the cell per input state at the library's process, supply and temperature, each on a supply source of its own, with every input tied to that source or to 0 and the output unloaded, and runs one operating point. The leakage of a state is the supply voltage times the current drawn from its source, so the gate leakage of the inputs held at 1 is included. A current that is missing, not finite or not positive stops the characterisation. The decks of a corner point, one per cell, run in one pool batch after its arc decks.
 
-`rovit check-leakage` holds one state of one library to a second simulation. `decks/leakage_bench.sp` places the cell once, held in the state of `[checks.leakage_bench]`, and ramps its supply from 0 V within 1 ns, so the state is reached by the transient itself and not taken from an operating point. The run lasts 1 s, and `meas avg` takes the mean supply current over the whole of it. That mean times the supply must lie within `pct` of the written `leakage_power` of the state in `build/lib/<corner>/rovit_<corner>.lib`. This is the tighter test, because signoff compares three states only within a factor of 1.35. The command exits with 1 on a miss, on a missing library, cell or state, on a missing or garbled value or unit, and on a failed run. `build/checks/leakage.txt` also gives the mean over the second half of the run, which shows how much the rise of the supply adds, and the written value of every other state.
+`rovit check-leakage` holds one state of one library to a second simulation. `decks/leakage_bench.sp` places the cell once, held in the state of `[checks.leakage_bench]`, and ramps its supply from 0 V within 1 ns, so the state is reached by the transient itself and not taken from an operating point. The run lasts 1 s, and `meas avg` takes the mean supply current over the whole of it. That mean times the supply must lie within `pct` of the written `leakage_power` of the state in `build/lib-full/<corner>/rovit_<corner>.lib`, which holds the cell even where the study leaves it out. This is the tighter test, because signoff compares three states only within a factor of 1.35. The command exits with 1 on a miss, on a missing library, cell or state, on a missing or garbled value or unit, and on a failed run. `build/checks/leakage.txt` names the library read and also gives the mean over the second half of the run, which shows how much the rise of the supply adds, and the written value of every other state.
 
 | key | CI and default study |
 |---|---|
@@ -190,7 +190,7 @@ The net slews are reported beside the delays and gate nothing. `build/checks/cha
 
 ## In-place checks
 
-Three checks drive the written libraries' cells the way a path does. Their decks, `decks/pin_in_place.sp` and `decks/arc_in_place.sp`, are written apart from the characterisation's own decks, so that a fault in an arc or pin-capacitance deck cannot hide in both. Each starts from an ideal 40 ps ramp and two shaping `sg13g2_inv_1` stages, and the reference driver is a third `sg13g2_inv_1`. The checks read `build/lib/<corner>/rovit_<corner>.lib` of every `[[corner]]` in the study, and a missing library, cell, pin, attribute or timing group fails them, as does a missing or garbled input file, a failed ngspice run or measure, and an OpenSTA error or warning. All ngspice runs go through the job pool and its cache.
+Three checks drive the written libraries' cells the way a path does. Their decks, `decks/pin_in_place.sp` and `decks/arc_in_place.sp`, are written apart from the characterisation's own decks, so that a fault in an arc or pin-capacitance deck cannot hide in both. Each starts from an ideal 40 ps ramp and two shaping `sg13g2_inv_1` stages, and the reference driver is a third `sg13g2_inv_1`. The checks read `build/lib-full/<corner>/rovit_<corner>.lib` of every `[[corner]]` in the study, which holds every cell and arc whatever the study leaves out, and each report names the library files it read. A missing library, cell, pin, attribute or timing group fails them, as does a missing or garbled input file, a failed ngspice run or measure, and an OpenSTA error or warning. All ngspice runs go through the job pool and its cache.
 
 The pin and arc checks drive one pin of each built cell. It is the chain pin where the cell has one, because the sweep and the chain timing check run through that pin, and otherwise the first input of the netlist (A of `sg13g2_inv_1` and `sg13g2_nand2_1`). Most of these pins have exactly one side state. A0 of `sg13g2_mux2_1` has two (A1 low or high, S low) and A of `sg13g2_xor2_1` two of opposite sense (B low or high). The arc check takes the first, which is the chain's own (A1=0 S=0, and B=0), and the pin check the side state of the written value.
 
@@ -214,9 +214,11 @@ Run a drives the real pin, with the side inputs tied to the state of the written
 | `capacitance_pf` | the written value, the greatest over the side states |
 | `output_load_pf` | the fanout-of-four load of the measurement |
 
-The check fails where a row is missing or where its value differs from the library's in the six significant digits the library is written with, and `rovit check-pin-in-place` exits with 1 on any miss of delay or slew, on any pin edge that cannot be judged and on a miss of the bench below. It does not read `signoff/pending`, because an accuracy check never stands on that list. In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`) in both delays and both slews, and a unit test shows that 6 fF moves each of them by more than 10%.
+The check fails where a row is missing or where its value differs in the six significant digits the library is written with from the value in `build/lib-full/`, or from the value in `build/lib/` where the cell is written there. `rovit check-pin-in-place` exits with 1 on any miss of delay or slew of a written cell, on any stale exclusion (below), on any pin edge that cannot be judged and on a miss of the bench below. It reads the study's `[[exclude]]` entries and not `signoff/pending`. In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`) in both delays and both slews, and a unit test shows that 6 fF moves each of them by more than 10%.
 
-`build/checks/pin_in_place.csv` holds one row per corner point, cell and pin edge, and `pin_in_place.txt` one line per pin edge that names the quantity that missed, the bench comparisons and the pin edge nearest its bound.
+A cell that the study leaves out whole at a corner point (an `[[exclude]]` entry with its cell and that corner, or with no corner) is judged there like any other, with the same runs and bounds. Its library in `build/lib/` must not hold it. A miss of one of its pin edges is reported as a listed miss with its error and does not fail the check. Where both of its pin edges pass, the exclusion is stale, and the check fails with the cell and corner point named, because its `[[exclude]]` entry and its row on `signoff/pending` must go. A pin or timing group left out on its own does not change the judgement. Note that a cell left out whole for another check's miss, such as a chain timing miss, is called stale here as well once its pin passes.
+
+`build/checks/pin_in_place.csv` holds one row per corner point, cell and pin edge, and `pin_in_place.txt` names the libraries read and gives one line per pin edge that names the quantity that missed (`MISS`, or `listed miss` for a left-out cell), the stale exclusions, the bench comparisons and the pin edge of a written cell nearest its bound.
 
 | column | content |
 |---|---|
@@ -225,6 +227,7 @@ The check fails where a row is missing or where its value differs from the libra
 | `slew_real_ps`, `slew_lumped_ps`, `slew_error_pct`, `slew_error_ps` | 20-80% time of the pin's edge in both runs, and the error in percent and in ps |
 | `slew_bound_pct`, `slew_bound_ps`, `slew_pass` | the slew bound and its verdict |
 | `pass` | `yes` where delay and slew both pass |
+| `left_out` | `yes` where the study leaves the whole cell out of the library of this corner point |
 
 With the window ending at 0.6 of the pin's edge no pin edge of either study misses. In the scan runs named under "Pin capacitance and max_capacitance" the worst driver delay over the 288 pin edges was +2.15% (`sg13g2_a21oi_1` A1 falling at `ff_1p65V_m40C`) and the worst pin slew -9.16%, or -1.19 ps, inside the 2 ps floor (the same pin edge at `ff_1p65V_125C`). At pin slews below 40 ps the 2 ps floor sets the slew bound. The check also runs the capacitance bench and the delay-matched search described there, and fails on a miss of the bench.
 
@@ -232,7 +235,7 @@ With the window ending at 0.6 of the pin's edge no pin edge of either study miss
 
 At every corner point, each built cell is checked on the arc of its in-place pin and first side state, for both input edges, at the slowest and the middle value of `index_1` of that timing group's delay table (the lower middle of an even count). The output carries the middle load of `index_2`. A capacitor beside the pin sets the slew of the edge at the pin. It is found by a secant search (`nextSecantGuess`) that starts from two loads around an estimate of the driver, stops within 2% of the slew (`place_search_pct`) and gives up after 6 rounds (`place_search_rounds`), and every open search of a round runs in one pool batch. A search that does not converge fails the check.
 
-ngspice gives the pin's 20-80% slew, the delay between the 50% points and the output's 20-80% transition. OpenSTA then times the same timing group of the written library through `sta/unseen.tcl`, with the measured pin slew and the same load. The figures are in `build/checks/arcs_in_place.csv`, one row per arc, edge and slew, and every miss is printed with its corner point, cell, pin, state, edges, slew and errors.
+ngspice gives the pin's 20-80% slew, the delay between the 50% points and the output's 20-80% transition. OpenSTA then times the same timing group of the library in `build/lib-full/` through `sta/unseen.tcl`, with the measured pin slew and the same load. The figures are in `build/checks/arcs_in_place.csv`, one row per arc, edge and slew, and every miss is printed with its corner point, cell, pin, state, edges, slew and errors.
 
 ### max_capacitance
 
