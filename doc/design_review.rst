@@ -399,3 +399,8 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - high
      - The cell is left out of the written library at each corner point where it misses, through an ``[[exclude]]`` entry with its error, and stands on ``signoff/pending`` as ``rovit:liberty:CELL/CORNER/present``. The own checks judge it in ``build/lib-full``, the pin check lists its miss and fails once it passes. NLDM gives OpenSTA one number per pin edge, and OpenSTA 3.1 reads but does not use CCS receiver capacitances outside its CCS delay calculator, so the fix is a CCS model with output currents, which is not built.
      - ``rovit check-pin-in-place``; ``signoff/pending``
+   * - N17
+     - Each arc deck drove its input pin through a PWL source of about 240 points, the two edges of the driver waveform. ngspice sets a breakpoint at every PWL point and cuts its step there, so the run of nand3 A at the 18.6 ps slew and 1 fF took 1471 timepoints where its maximum step alone asks for 490, and an arc deck took about 4.5 s of CPU at any slew. Arc decks were most of the characterisation's CPU time, and eight cells put CI at an estimated 85 to 90 minutes on two cores of this machine, past the 45 minutes of the issue that adds them.
+     - medium
+     - The input is a B source whose value is ``pwl()`` of time for each edge, shifted by two DC sources that hold the edges' starts in ns and are altered per load. A B source sets no breakpoints, so the maximum step alone paces the run. The hand-written pair of decks (nand3 A, 18.6 ps, 1 and 39 fF, PWL against B source) agrees within 0.075% on every delay and slew, and the B source deck of nand3 A took 2.1 s against 4.6 s. On the CI study's ``tt_1p20V_25C`` point the 287 arc decks of the eight cells took 594 s of CPU, 2.1 s each. Because every arc deck changed, ``rovit refine`` ran again: where a midpoint lay near the 2.5% bound the grids moved by one point (a21oi gained the load 6 fF, mux2 lost the slew 0.9519 ns), and every cell met the bound in the passes it took before.
+     - ``ArcSource.BSourceMatchesPwl``, ``ArcSource.SwappedEdgesFail`` (``tests/integration/arc_source.py``), ``test_arc_deck.cpp`` (``ArcDeck.InputIsABSourceShiftedPerLoad``, ``EdgeSourcePoints.*``); ``rovit refine`` on both studies

@@ -98,6 +98,25 @@ std::string inputPwl(const InputEdges& edges, double firstStart, double secondSt
   return out;
 }
 
+std::string edgeSourcePoints(const std::vector<double>& times, const std::vector<double>& shares, double vdd,
+                             bool rising) {
+  if (times.size() != shares.size() || times.size() < 2) throw Error("an input edge needs one time per share, two at least");
+  if (shares.front() != 0 || shares.back() != 1)
+    throw Error(fmt::format("an input edge must run from share 0 to share 1, not {} to {}", shares.front(), shares.back()));
+  for (std::size_t k = 1; k < times.size(); ++k)
+    if (!(times[k] > times[k - 1]) || !(shares[k] > shares[k - 1]))
+      throw Error("input edge times and shares must rise strictly");
+  if (times.front() != 0) throw Error("an input edge must start at its own time 0");
+  if (!(times.back() < kEdgeGuardSeconds)) throw Error("input edge longer than its guard points");
+  auto level = [&](double share) { return rising ? vdd * share : vdd * (1 - share); };
+  // ngspice's pwl() of a B source extends its first and last segments, so a flat point on each side
+  // holds the rails before and after the edge
+  std::string out = fmt::format("{}, {}", seconds(-kEdgeGuardSeconds), seconds(level(0)));
+  for (std::size_t k = 0; k < times.size(); ++k) out += fmt::format(", {}, {}", seconds(times[k]), seconds(level(shares[k])));
+  out += fmt::format(", {}, {}", seconds(kEdgeGuardSeconds), seconds(level(1)));
+  return out;
+}
+
 EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double edgeFull, double load,
                    int attempt, double firstEdge, int stepDivider) {
   const auto& header = context.header;
@@ -171,7 +190,9 @@ ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request) 
     double capacitance = request.loads[k] * header.capacitanceScaleFarads();
     steps += fmt::format("* load {} pF\n", fmt::format("{:.6g}", request.loads[k]));
     steps += fmt::format("alter cload {}\n", seconds(capacitance));
-    steps += fmt::format("alter @vin[pwl] = [ {} ]\n", inputPwl(request.edges, plan.firstStart, plan.secondStart, vdd));
+    if (!(plan.firstStart + request.edges.rise.back() < plan.secondStart)) throw Error("input edges overlap");
+    steps += fmt::format("alter @vfirst[dc] = {}\n", seconds(plan.firstStart * 1e9));
+    steps += fmt::format("alter @vsecond[dc] = {}\n", seconds(plan.secondStart * 1e9));
     steps += fmt::format("tran {} {} 0 {}\n", seconds(plan.maxStep), seconds(plan.stop), seconds(plan.maxStep));
 
     // input rise
@@ -227,6 +248,10 @@ ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request) 
       {"connections", connectionsOf(request.ports)},
       {"output_node", out},
       {"load_steps", steps},
+      {"rise_points", edgeSourcePoints(request.edges.rise, request.edges.shares, vdd, true)},
+      {"fall_points", edgeSourcePoints(request.edges.fall,
+                                       request.edges.fallShares.empty() ? request.edges.shares : request.edges.fallShares,
+                                       vdd, false)},
   };
   deck.text = renderTemplate(context.arcTemplate, fields, "decks/arc.sp");
   return deck;

@@ -74,11 +74,20 @@ struct EdgePlan {
 EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double edgeFull, double load,
                    int attempt, double firstEdge = -1, int stepDivider = 1);
 
-// PWL points of a rising input edge at firstStart and a falling one at secondStart; Error above
-// kMostPwlPoints points
+// PWL points of a rising input edge at firstStart and a falling one at secondStart, for the pin
+// capacitance deck; Error above kMostPwlPoints points
 constexpr std::size_t kMostPwlPoints = 450;
 std::string inputPwl(const InputEdges& edges, double firstStart, double secondStart, double vdd);
 
+// Points "t, v, t, v, ..." of one input edge for the pwl() function of the arc deck's B source,
+// in seconds from the edge's start, with a flat guard point a second before and after; Error for
+// an edge that does not run from share 0 to 1 at rising times from 0
+constexpr double kEdgeGuardSeconds = 1;
+std::string edgeSourcePoints(const std::vector<double>& times, const std::vector<double>& shares, double vdd,
+                             bool rising);
+
+// The input of an arc deck is a B source of time made of its two edges, each shifted by a DC
+// source that holds its start in ns and is altered per load.
 ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request);
 
 // Reads one load step of a finished arc deck. Throws Error when the output has not settled

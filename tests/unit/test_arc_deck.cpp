@@ -235,6 +235,50 @@ TEST(ArcDeck, PositiveStateMeasuresInputRiseAgainstOutputRise) {
   EXPECT_EQ(deck.expected.size(), 12U);
 }
 
+TEST(ArcDeck, InputIsABSourceShiftedPerLoad) {
+  auto request = negativeRequest();
+  auto deck = rovit::buildArcDeck(context(), request);
+  EXPECT_EQ(deck.text.find("@vin[pwl]"), std::string::npos) << deck.text;
+  EXPECT_NE(deck.text.find("Bin a 0 v = pwl(time - v(first) * 1e-9, -1, 0, 0, 0, "), std::string::npos) << deck.text;
+  EXPECT_NE(deck.text.find(") + pwl(time - v(second) * 1e-9, -1, 1.2, 0, 1.2, "), std::string::npos) << deck.text;
+  // each load sets both starts, in ns, before its run
+  for (std::size_t k = 0; k < request.loads.size(); ++k) {
+    auto plan = rovit::planEdges(context(), *request.cell, request.slew, request.edges.duration(), request.loads[k],
+                                 request.attempt, request.edges.rise.back());
+    auto load = deck.text.find(fmt::format("* load {:.6g} pF", request.loads[k]));
+    ASSERT_NE(load, std::string::npos);
+    auto first = deck.text.find("alter @vfirst[dc] = " + fmt::format("{:.12g}", plan.firstStart * 1e9) + "\n", load);
+    auto second = deck.text.find("alter @vsecond[dc] = " + fmt::format("{:.12g}", plan.secondStart * 1e9) + "\n", load);
+    auto run = deck.text.find("\ntran ", load);
+    EXPECT_LT(first, run) << deck.text;
+    EXPECT_LT(second, run) << deck.text;
+  }
+}
+
+TEST(EdgeSourcePoints, RailsHeldOutsideAndTwelveDigits) {
+  std::vector<double> shares{0, 0.2, 0.8, 1};
+  std::vector<double> times{0, 3.1e-12, 21.7e-12, 45.123456789e-12};
+  EXPECT_EQ(rovit::edgeSourcePoints(times, shares, 1.2, true),
+            "-1, 0, 0, 0, 3.1e-12, 0.24, 2.17e-11, 0.96, 4.5123456789e-11, 1.2, 1, 1.2");
+  // the falling edge passes 80% of the swing at 20% of the supply
+  EXPECT_EQ(rovit::edgeSourcePoints(times, shares, 1.2, false),
+            "-1, 1.2, 0, 1.2, 3.1e-12, 0.96, 2.17e-11, 0.24, 4.5123456789e-11, 0, 1, 0");
+}
+
+TEST(EdgeSourcePoints, GarbledEdgesFail) {
+  std::vector<double> shares{0, 0.5, 1};
+  std::vector<double> times{0, 10e-12, 20e-12};
+  EXPECT_NO_THROW(rovit::edgeSourcePoints(times, shares, 1.2, true));
+  EXPECT_THROW(rovit::edgeSourcePoints({0, 10e-12}, shares, 1.2, true), rovit::Error);               // one time short
+  EXPECT_THROW(rovit::edgeSourcePoints(times, {0.001, 0.5, 1}, 1.2, true), rovit::Error);           // starts off the rail
+  EXPECT_THROW(rovit::edgeSourcePoints(times, {0, 0.5, 0.999}, 1.2, true), rovit::Error);           // ends off the rail
+  EXPECT_THROW(rovit::edgeSourcePoints(times, {0, 0.5, 0.5, 1}, 1.2, true), rovit::Error);          // size differs
+  EXPECT_THROW(rovit::edgeSourcePoints({0, 20e-12, 10e-12}, shares, 1.2, true), rovit::Error);      // time runs back
+  EXPECT_THROW(rovit::edgeSourcePoints({1e-12, 10e-12, 20e-12}, shares, 1.2, true), rovit::Error);  // not from 0
+  EXPECT_THROW(rovit::edgeSourcePoints({0, 0.5, 1.5}, shares, 1.2, true), rovit::Error);            // past the guard
+  EXPECT_THROW(rovit::edgeSourcePoints({0}, {0}, 1.2, true), rovit::Error);
+}
+
 TEST(ArcDeck, MissingCellOrLoadsThrow) {
   auto request = negativeRequest();
   request.loads.clear();
