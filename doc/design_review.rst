@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows N12 to N17 while it was run on the four remaining cells, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows N12 to N17 while it was run on the four remaining cells, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P4, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -364,6 +364,11 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - medium
      - The share was scanned at 0.5, 0.6 and 0.7 with the project's own code on all 36 corner points of both studies, and the largest least margin to the pin and chain bounds wins: 0.64 points at 0.5, 0.69 at 0.6 and -0.73 at 0.7 (5 pin edges of a21oi A1 falling at ``ff_1p65V`` miss, up to +3.73%). The chain check reports the mean and range of its signed errors per library, and the library report the least margin. At 0.6 the chain errors run from -9.31% to -5.71% (mean -7.0%), so the net slew error of one capacitance per pin edge is the next design step (row P9 of the review).
      - the scan table in the README (runs of the program of commit de955b0), ``rovit check-chain``, ``scripts/library_report.py``
+   * - P4
+     - Recomputed on the plan's measured rates, eight cells with the sweep sample and the faults come to 52 to 60 minutes on two cores, past the 45-minute rule of the issue that adds them.
+     - medium
+     - The arc decks, 86% of the characterisation's ngspice CPU, now take the input from a B source (row N17), about half their time with PWL. The test program precompiles its common headers, and the fault rebuilds keep ccache. The two-core run of ``.ci/run`` at fcbcda2 on an idle machine of this kind still took 95 min 54 s and 183 CPU minutes: characterisation 2544 s, the sweep 793 s, signoff 541 s, the arcs in place 509 s, the chain check 391 s, the pin check 375 s, the unseen points 310 s and the tests 252 s. That misses 45 minutes and the specification's 60 on this host; it stands on ``signoff/pending`` as ``rovit-spec:ci:two_core_time``, and the README names the cuts that were measured and not made (a 60 ps step clamp on large loads, one ngspice start per pin state, the pin check's fixed step). No corner, cell or bound was cut.
+     - the ``ci step`` lines of that run, recorded in the README ("The CI run and its own checks")
    * - K1
      - ``meas integ`` on the pin's source current takes a trapezoid across every breakpoint of the PWL edge, where the current steps, and read a 2.5 fF linear capacitor 0.6 to 2.2% low with windows ending at 0.3 to 0.8 of an 18.6 ps edge.
      - medium

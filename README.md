@@ -2,7 +2,7 @@
 
 ROVIT measures temperature inversion in IHP SG13G2 combinational cells with ngspice and judges the corner-selection methods of the reference notes against direct transistor-level runs. It is one C++17 program, `rovit`, with SPICE deck templates in `decks/`, Tcl for OpenSTA in `sta/` and study files in `study/`. Every delay it reports comes from its own ngspice runs on the kit's plain transistor netlists, read in place under `$PDK_ROOT/ihp-sg13g2`.
 
-What is built today is Release 1, the sweep, and the characterisation engine for all eight cells of the studies. The committed studies characterise four of them (`sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_inv_1`, `sg13g2_nand2_1`), and the other four carry `characterize = false` until their grids are refined into the committed files. `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end, the supply at which the -40 C and 125 C delays are equal, and the error of the temperature spline against direct runs. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`, with driver waveforms from the kit's own inverter at that corner, and the own checks hold those libraries to direct runs between grid points, in place behind a real driver and along the sweep's chain. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
+What is built today is Release 1, the sweep, and the libraries of Release 2: both committed studies characterise all eight cells, the six study cells (`sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8`) and the two mapping cells (`sg13g2_inv_1`, `sg13g2_nand2_1`), at every corner point, with leakage. `sg13g2_buf_8` and `sg13g2_xor2_1` are left out of the written library at the corner points where the in-place pin check finds their pin slew outside its bound, each named on `signoff/pending` with its error (design review N16). `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end, the supply at which the -40 C and 125 C delays are equal, and the error of the temperature spline against direct runs. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`, with driver waveforms from the kit's own inverter at that corner, and the own checks hold those libraries to direct runs between grid points, in place behind a real driver and along the sweep's chain. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The two commands below install the Debian packages they need (with `apt-get`, as
 
 | command | what it does |
 |---|---|
-| `bash scripts/study.sh` | the main job on `study/default.toml`: sweeps the six study cells (tt, ss and ff, seven supplies, 18 temperatures) with its consistency check, the inversion voltage and its direct check, draws the plots into `build/study/plots/` and the report tables into `build/study/inversion_tables.md`, refines the grids into `study/grids/default.toml`, characterises the built cells at the kit's six process and supply pairs and -40, 0, 25, 85 and 125 C (30 libraries) runs the own checks on every library it writes and writes their table per library into `build/checks/library_tables.md` |
+| `bash scripts/study.sh` | the main job on `study/default.toml`: sweeps the six study cells (tt, ss and ff, seven supplies, 18 temperatures) with its consistency check, the inversion voltage and its direct check, draws the plots into `build/study/plots/` and the report tables into `build/study/inversion_tables.md`, refines the grids into `study/grids/default.toml`, characterises the eight cells at the kit's six process and supply pairs and -40, 0, 25, 85 and 125 C (30 libraries) runs the own checks on every library it writes and writes their table per library into `build/checks/library_tables.md` |
 | `bash scripts/test.sh` | builds and runs the unit tests under `ctest` |
 
 `bash scripts/study.sh study/ci.toml` runs the fixed CI sample instead, and rewrites `study/grids/ci.toml`. `.ci/run` runs the tests, sweeps `study/ci.toml` with the inversion voltage of nand3 and its direct check, draws the plots, characterises the sample on its committed grids, runs the own checks and `signoff run signoff/rovit.toml`, and prints `signoff/pending`.
@@ -36,7 +36,7 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `rovit check-map STUDY [--design V] [--require-cell C]` | Yosys and ABC map `tests/cases/map_small.v`, or the design named, onto every written library and print the cells placed; `--require-cell` (repeatable) fails a library onto which the mapping places none of that cell |
 | `rovit check-chain STUDY` | the sweep's chain of every characterised study cell, timed by OpenSTA on every written library, against direct chain runs; `build/checks/chain_timing.csv` and `build/checks/chain_bench.csv` |
 | `rovit check-pin-in-place STUDY` | driver delay and pin slew into the real pin against the written capacitance, failing on any miss of a written cell and on a left-out cell that passes; `build/checks/pin_in_place.csv` and `pin_in_place.txt` |
-| `rovit check-arcs-in-place STUDY` | one arc of each built cell at two slews, driven in place, against OpenSTA; `build/checks/arcs_in_place.csv` and `arcs_in_place.txt` |
+| `rovit check-arcs-in-place STUDY` | one arc of each characterised cell at two slews, driven in place, against OpenSTA; `build/checks/arcs_in_place.csv` and `arcs_in_place.txt` |
 | `rovit check-maxcap STUDY` | the slowest output transition of one cell at its written `max_capacitance` against `max_transition`; `build/checks/max_capacitance.csv` and `max_capacitance.txt` |
 | `rovit check-leakage STUDY` | a transient run of one cell in one input state (`[checks.leakage_bench]`) against its written `leakage_power`; `build/checks/leakage.txt` |
 | `rovit arc-in-place STUDY --corner C --cell X --driver-load PF --load PF` | one in-place deck at a fixed driver load, both pin edges against OpenSTA, printed |
@@ -168,7 +168,7 @@ Every written cell carries one `leakage_power` group per input state, with `when
 
 With both inputs at 1 both pull-up devices are off and leak in parallel, and the state draws 2.45 times the leakage of its neighbour A=0 B=1 and 4.15 times that of A=1 B=0 (159.06 pW against 64.94 and 38.31 pW). A library that gave this state its neighbour's value would therefore miss by +145% or more, and one off by a factor of 2 by -50% or +100%.
 
-These figures come from `rovit characterize study/ci.toml` and `rovit check-leakage study/ci.toml` with the program of commit ade39ee. The bench read 159.063 pW over the whole second and 159.057 pW over its second half, +0.004% from the written value. The same bench on copies of the study that name other cells, states and corners read within 0.13% of the written value. These were `sg13g2_nand2_1` A=1 B=1 (3.87 pW), `sg13g2_inv_1` A=1 (1.93 pW) and `sg13g2_nand3_1` A=0 B=0 C=1 (7.37 pW) at `ss_1p08V_m40C`, and `sg13g2_a21oi_1` A1=0 A2=1 B1=1 (22.7 nW) and `sg13g2_nand3_1` A=1 B=1 C=1 (66.7 nW) at `ff_1p32V_125C`. Over the six CI libraries the written states range from 1.93 pW (`sg13g2_inv_1` A=1 at `ss_1p08V_m40C`) to 66.7 nW (`sg13g2_nand3_1` A=1 B=1 C=1 at `ff_1p32V_125C`). OpenSTA (`sta -no_init -exit`) read all six libraries without a warning, and `rovit check-map` mapped onto them with Yosys. The kit's typical library, read for comparison only, gives 164.8, 67.8 and 43.4 pW for the three nand2 states above and 82.5 and 43.5 pW for `sg13g2_inv_1`, where the written `tt_1p20V_25C` values are 159.1, 64.9, 38.3, 79.5 and 40.7 pW. `check-leakage` was not run on `study/default.toml`, and `.ci/run` does not run it, whereas `scripts/study.sh` does.
+These figures come from `rovit characterize study/ci.toml` and `rovit check-leakage study/ci.toml` with the program of commit ade39ee. The bench read 159.063 pW over the whole second and 159.057 pW over its second half, +0.004% from the written value. The same bench on copies of the study that name other cells, states and corners read within 0.13% of the written value. These were `sg13g2_nand2_1` A=1 B=1 (3.87 pW), `sg13g2_inv_1` A=1 (1.93 pW) and `sg13g2_nand3_1` A=0 B=0 C=1 (7.37 pW) at `ss_1p08V_m40C`, and `sg13g2_a21oi_1` A1=0 A2=1 B1=1 (22.7 nW) and `sg13g2_nand3_1` A=1 B=1 C=1 (66.7 nW) at `ff_1p32V_125C`. Over the six CI libraries the written states range from 1.93 pW (`sg13g2_inv_1` A=1 at `ss_1p08V_m40C`) to 66.7 nW (`sg13g2_nand3_1` A=1 B=1 C=1 at `ff_1p32V_125C`). OpenSTA (`sta -no_init -exit`) read all six libraries without a warning, and `rovit check-map` mapped onto them with Yosys. The kit's typical library, read for comparison only, gives 164.8, 67.8 and 43.4 pW for the three nand2 states above and 82.5 and 43.5 pW for `sg13g2_inv_1`, where the written `tt_1p20V_25C` values are 159.1, 64.9, 38.3, 79.5 and 40.7 pW. `.ci/run` and `scripts/study.sh` both run `check-leakage`; the CI run at fcbcda2 read the same +0.004% on the eight-cell library.
 
 ### Chain timing
 
@@ -192,7 +192,7 @@ The net slews are reported beside the delays and gate nothing. `build/checks/cha
 
 Three checks drive the written libraries' cells the way a path does. Their decks, `decks/pin_in_place.sp` and `decks/arc_in_place.sp`, are written apart from the characterisation's own decks, so that a fault in an arc or pin-capacitance deck cannot hide in both. Each starts from an ideal 40 ps ramp and two shaping `sg13g2_inv_1` stages, and the reference driver is a third `sg13g2_inv_1`. The checks read `build/lib-full/<corner>/rovit_<corner>.lib` of every `[[corner]]` in the study, which holds every cell and arc whatever the study leaves out, and each report names the library files it read. A missing library, cell, pin, attribute or timing group fails them, as does a missing or garbled input file, a failed ngspice run or measure, and an OpenSTA error or warning. All ngspice runs go through the job pool and its cache.
 
-The pin and arc checks drive one pin of each built cell. It is the chain pin where the cell has one, because the sweep and the chain timing check run through that pin, and otherwise the first input of the netlist (A of `sg13g2_inv_1` and `sg13g2_nand2_1`). Most of these pins have exactly one side state. A0 of `sg13g2_mux2_1` has two (A1 low or high, S low) and A of `sg13g2_xor2_1` two of opposite sense (B low or high). The arc check takes the first, which is the chain's own (A1=0 S=0, and B=0), and the pin check the side state of the written value.
+The pin and arc checks drive one pin of each characterised cell. It is the chain pin where the cell has one, because the sweep and the chain timing check run through that pin, and otherwise the first input of the netlist (A of `sg13g2_inv_1` and `sg13g2_nand2_1`). Most of these pins have exactly one side state. A0 of `sg13g2_mux2_1` has two (A1 low or high, S low) and A of `sg13g2_xor2_1` two of opposite sense (B low or high). The arc check takes the first, which is the chain's own (A1=0 S=0, and B=0), and the pin check the side state of the written value.
 
 | check | compared | bound | study key |
 |---|---|---|---|
@@ -233,7 +233,7 @@ With the window ending at 0.6 of the pin's edge no pin edge of either study miss
 
 ### Arcs in place
 
-At every corner point, each built cell is checked on the arc of its in-place pin and first side state, for both input edges, at the slowest and the middle value of `index_1` of that timing group's delay table (the lower middle of an even count). The output carries the middle load of `index_2`. A capacitor beside the pin sets the slew of the edge at the pin. It is found by a secant search (`nextSecantGuess`) that starts from two loads around an estimate of the driver, stops within 2% of the slew (`place_search_pct`) and gives up after 6 rounds (`place_search_rounds`), and every open search of a round runs in one pool batch. A search that does not converge fails the check.
+At every corner point, each characterised cell is checked on the arc of its in-place pin and first side state, for both input edges, at the slowest and the middle value of `index_1` of that timing group's delay table (the lower middle of an even count). The output carries the middle load of `index_2`. A capacitor beside the pin sets the slew of the edge at the pin. It is found by a secant search (`nextSecantGuess`) that starts from two loads around an estimate of the driver, stops within 2% of the slew (`place_search_pct`) and gives up after 6 rounds (`place_search_rounds`), and every open search of a round runs in one pool batch. A search that does not converge fails the check.
 
 ngspice gives the pin's 20-80% slew, the delay between the 50% points and the output's 20-80% transition. OpenSTA then times the same timing group of the library in `build/lib-full/` through `sta/unseen.tcl`, with the measured pin slew and the same load. The figures are in `build/checks/arcs_in_place.csv`, one row per arc, edge and slew, and every miss is printed with its corner point, cell, pin, state, edges, slew and errors.
 
@@ -247,36 +247,53 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 ## Records
 
-### Chain timing and in-place checks on the CI libraries
+### The CI run and its own checks
 
-`rovit check-chain`, `check-arcs-in-place`, `check-pin-in-place` and `check-maxcap` on `study/ci.toml`, run on the libraries that `rovit characterize study/ci.toml` wrote at commit f86e33b, gave these errors. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors the driver's delay into the written capacitance against the real pin.
+`.ci/run` on a clean clone at commit fcbcda2 on 2026-12-21, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 95 min 54 s (5755 s) and 183.2 CPU minutes (10649 s user and 345 s system, the whole run). It ended with exit 1 on signoff's `rebuilt` check alone, because the two Liberty samples in `liberty/` were still those written with the PWL inputs before design review N17; the next commit holds the samples of that run. Every own check passed, and signoff's other checks passed or stood open on the eight cells left out (`liberty`, 144 of 152 items). That is past the 45 minutes of the issue that adds the last four cells and past the specification's 60 minutes on this kind of machine, and `signoff/pending` holds it as `rovit-spec:ci:two_core_time`.
 
-| corner point | chain timing, worst of 4 launch edges | arcs in place, worst of 16 | pin capacitance in place, worst of 8 | pin edges above 3% |
-|---|---|---|---|---|
-| `tt_1p20V_25C` | -3.22% (nand3, falling launch) | -1.42% (a21oi A1, input fall, middle slew, delay) | +5.29% (a21oi A1, fall) | 5 |
-| `ss_1p08V_125C` | -4.60% (nand3, falling launch) | -1.41% (a21oi A1, input fall, middle slew, delay) | +4.88% (a21oi A1, fall) | 3 |
-| `ff_1p32V_m40C` | +2.17% (nand3, rising launch) | -0.94% (a21oi A1, input fall, middle slew, delay) | +8.14% (inv A, rise) | 6 |
-| `ss_1p08V_m40C` | -5.73% (nand3, falling launch) | -2.13% (a21oi A1, input fall, middle slew, delay) | +4.06% (a21oi A1, fall) | 1 |
-| `ff_1p32V_125C` | +1.80% (nand3, rising launch) | -0.22% (inv A, input rise, slowest slew, transition) | +7.75% (inv A, rise) | 6 |
-| `ss_1p08V_25C` | -5.43% (nand3, falling launch) | -2.07% (a21oi A1, input fall, middle slew, delay) | +4.32% (a21oi A1, fall) | 1 |
+Each step prints its wall time and the CPU time of everything it ran (`ci step` lines); the pool adds the ngspice CPU time of each batch.
 
-OpenSTA reads the internal chain net slews 3.5 to 18.0% fast against the loaded chain, which gates nothing. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180361 pF, where the direct run reaches 2.50731 ns against a `max_transition` of 2.5074 ns. signoff's arc decks drive each pin with the library's own `driver_rise` and `driver_fall` points (the falling edge at `tt_1p20V_25C` starts 1.2 V, 1.194 V, 1.188 V in `build/signoff/rovit/models/sg13g2_nand3_1/tt_1p20V_25C/arcs1-0.sp`), and its `arcs` check passed all 966 items on these libraries.
+| step | wall | CPU (user and system) | where the time goes |
+|---|---|---|---|
+| tests | 252 s | 486 s | building the program and the test program (common headers precompiled for the tests), 719 tests |
+| sweep | 793 s | 1554 s | 12 curve decks (nand3 and xor2, tt, ss and ff, 1.08 and 1.20 V, 19 temperatures in one start each) took 1042 s, the xor2 decks twice the nand3 ones; the inversion voltage of nand3 at seven supplies most of the rest |
+| check-sweep, check-inversion, plots | 31 s | 54 s | |
+| characterize | 2544 s | 4926 s | 287 arc decks per corner point took 4219 s of ngspice CPU in all, 2.45 s each; driver waveforms, their point-density check, pin capacitance and leakage 675 s |
+| check-unseen | 310 s | 608 s | 208 direct arc decks per library |
+| check-pin-in-place | 375 s | 734 s | 156 in-place decks at a 0.2 ps step and the delay-matched search |
+| check-arcs-in-place | 509 s | 1011 s | two rounds of the slew search, 384 and 178 decks |
+| check-chain | 391 s | 674 s | loaded chain decks of the six study cells at each process and supply |
+| check-map, check-maxcap, check-leakage, check-map-mux-xor, library-report | 8 s | 9 s | |
+| signoff | 541 s | 938 s | its three sweep faults 358 s, `arcs` 181 s (2023 items), `logic` 118 s |
 
-`.ci/run` on a clean clone at commit 7fadfe3 on 2026-12-20, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 29 min 40 s (1781 s) and 54.9 CPU minutes (user and system time of the whole run). It ended with exit 0 and `SIGNOFF OPEN`, whose only open items are the four cells not characterised yet, and signoff's three sweep faults took 329 s of it. The run at d1ad1dd, before the driver waveforms and the new checks, took 41 min and 76.4 CPU minutes on the same kind of machine. The refined grids are smaller with driver waveforms (11x11 to 12x12 against up to 14x16), and the time of each step was not measured apart. signoff's `lock` check was not applicable in that clone, because the shared locked files do not lie beside a scratch folder.
+The arc decks are where the time is spent. Driven through a PWL source they took about 4.5 s each (design review N17); at that rate the same characterisation would have taken about 40 minutes more on two cores, an estimate from the per-deck times and not a run. What is left in an arc deck is the step: the maximum step is a thirtieth of the output's time scale or a quarter of the input ramp, clamped to 0.25 to 20 ps, because the OSDI devices give ngspice no truncation-error estimate (a run with `trtol=1` and four times the step moved a slew by 1.8%, the same as with `trtol=7`). A clamp of 60 ps on the large loads took a third off a slow-slew deck of nand3 and moved its delays and slews by up to 0.14%; it was not adopted, because it changes every table and needs its own accuracy study. Other cuts that were measured and not made: one ngspice start per pin and side state instead of per slew would save the 0.2 s of loading per deck (about 8% of the arc CPU), and the in-place pin decks run at a fixed 0.2 ps step. For comparison, with four cells and PWL inputs the run at 7fadfe3 took 29 min 40 s and 54.9 CPU minutes in the two-core run recorded then, and the review run of 35df517 took 62 min 50 s and 116 CPU minutes on a review host of this kind, as the Release 2 libraries issue reports; this run's 183 CPU minutes match the second kind of host.
+
+The own checks of that run, from `python3 scripts/library_report.py build/checks study/ci.toml`. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors those of the written capacitance against the real pin, on delay or slew, whichever lies nearer its bound. Pin edges of cells left out of a library are counted apart and set neither column.
+
+| library | unseen points, nearest the bound | chain timing, worst | chain timing, mean and range | arcs in place, nearest the bound | pin capacitance in place, nearest the bound | pin edges above the bound |
+|---|---|---|---|---|---|---|
+| `tt_1p20V_25C` | -1.69% (-2.55 ps), `sg13g2_nand3_1/C/default` cell_rise | -8.85% (o21ai, rise launch) | -6.8%, -8.8 to -2.8% | -1.86% (-4.41 ps), a21oi A1, input fall, middle slew, delay | -7.12% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
+| `ss_1p08V_125C` | +2.35% (+12.63 ps), `sg13g2_xor2_1/B/default` cell_rise | -8.81% (o21ai, rise launch) | -6.9%, -8.8 to -3.2% | -1.84% (-6.15 ps), a21oi A1, input fall, middle slew, delay | -5.57% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
+| `ff_1p32V_m40C` | -2.36% (-2.28 ps), `sg13g2_mux2_1/S/default` cell_rise | -8.58% (o21ai, rise launch) | -6.3%, -8.6 to -3.7% | -1.79% (-6.81 ps), mux2 A0, input fall, slowest slew, delay | -8.84% (xor2 A, rise, slew) | 0 of 16, 2 left out |
+| `ss_1p08V_m40C` | +1.84% (+0.62 ps), `sg13g2_buf_8/A/default` rise_transition | -9.28% (nand3, fall launch) | -6.5%, -9.3 to -3.1% | +2.90% (+14.91 ps), a21oi A1, input fall, slowest slew, transition | -3.89% (buf_8 A, rise, slew) | 0 of 16, 0 left out |
+| `ff_1p32V_125C` | -2.19% (-1.52 ps), `sg13g2_mux2_1/A1/A0&S` cell_rise | -8.40% (o21ai, rise launch) | -6.9%, -8.4 to -4.2% | +0.94% (+1.24 ps), mux2 A0, input fall, slowest slew, transition | -9.90% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
+| `ss_1p08V_25C` | +1.82% (+0.77 ps), `sg13g2_o21ai_1/B1/A1&!A2` rise_transition | -8.92% (o21ai, rise launch) | -6.7%, -8.9 to -2.9% | +2.63% (+14.25 ps), a21oi A1, input fall, slowest slew, transition | -4.67% (xor2 A, fall, slew) | 0 of 16, 2 left out |
+
+The least margin to the pin and chain bounds was 0.36 points (pin slew of o21ai A1 rising at `ss_1p08V_125C`, -5.57% against 5.94%, where the 2 ps floor sets the bound). The unseen-point check judged 258 timing groups at four points each (43 per library, the left-out cells included) and none missed; the chain check 28 cell chains and 56 launch edges, none beyond 10%; the arcs in place 192 arcs, none beyond 5% or 2 ps. The pin check judged 96 pin edges: none of a written cell missed, and 13 of the 16 of left-out cells are the listed misses on `signoff/pending`. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180361 pF, where the direct run reaches 2.50732 ns against a `max_transition` of 2.5074 ns. The leakage bench read +0.004% against the written `leakage_power` of nand2 A=1 B=1. Yosys mapped `map_mux_xor.v` onto every library; ABC placed the mux and the XORs at `ss_1p08V_m40C` and `ss_1p08V_25C` and inverters and NANDs at the other four. signoff's `arcs` check passed all 2023 items, `logic` 40 and the three planted faults were caught.
 
 | what | covered |
 |---|---|
 | sweep | chains of `sg13g2_nand3_1` and `sg13g2_xor2_1` at tt, ss and ff, 1.08 and 1.20 V and 18 temperatures, both launch edges (24 curves, 432 points) in CI; all six study cells at seven supplies (252 curves) in the default study |
-| cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping) |
-| timing groups | 19 per library: 9 pins without `when` and 10 side states with `when` and `sdf_cond`, all combinational and unate |
-| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (11x11 to 12x12); pin `capacitance`, `rise_capacitance`, `fall_capacitance` within the input edge; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin; `cell_leakage_power` and one `leakage_power` per input state |
+| cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping); `sg13g2_xor2_1` is left out of 3 and `sg13g2_buf_8` of 5 of the 6 CI libraries, each listed on `signoff/pending` with its pin slew error |
+| timing groups | 43 per library with all eight cells: 18 pins without `when`, of which 3 are `non_unate` (`sg13g2_xor2_1` A and B, `sg13g2_mux2_1` S), and 25 side states with `when` and `sdf_cond`, each unate; all combinational |
+| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (slews by loads: 8x11 for `sg13g2_mux2_1` to 13x11 for `sg13g2_buf_8`, whose loads reach 2.4 pF); pin `capacitance`, `rise_capacitance`, `fall_capacitance` within the input edge; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin; `cell_leakage_power` and one `leakage_power` per input state (44 states over the eight cells) |
 | corner points | the six of `signoff/rovit.limits.toml` in CI; 30 in the default study |
 | format | NLDM Liberty with driver waveforms, read by OpenSTA and Yosys; structural Verilog and `set_load` lines of the chain for OpenSTA; sweep, curve, inversion voltage, spline error, chain timing and in-place CSV; PNG plots |
 | own checks on the libraries | unseen points, mapping, chain timing, arcs in place, pin capacitance in place, `max_capacitance`, leakage of one state |
 
-### The four remaining study cells
+### The four cells added in Release 2
 
-`reports/new_cells.md` records `rovit refine`, `rovit characterize` and every own check on a copy of `study/ci.toml` with all eight cells characterised at `tt_1p20V_25C` and `ss_1p08V_m40C`. Every grid met the refinement bound within two passes, `sg13g2_buf_8` on its kit index up to 2.4 pF, and every timing group met the unseen-point bound. Three pin slews at `tt_1p20V_25C` missed the pin check (`sg13g2_buf_8` A rising by -12.17%, or -5.07 ps), and the falling launch of the `sg13g2_xor2_1` chain missed the chain bound at `ss_1p08V_m40C` by +13.75%, because OpenSTA gives each net the slow falling slew of the XOR's arcs from a rising input.
+`reports/new_cells.md` is the first run of `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1` and `sg13g2_buf_8` through refinement, characterisation and every own check, on a cut-down copy of `study/ci.toml` at two corner points, with the program of its day (PWL inputs in the arc decks). It found the pin slew misses of buf_8 and xor2 (design review N16) and the chain arc selection of xor2 (N14). Both committed studies now characterise all eight cells; the figures of the CI libraries are under "Libraries" and those of the default study in `reports/default_study.md`.
 
 ### Sweep of the CI sample
 
@@ -312,17 +329,17 @@ The earlier report of the sweep alone, `reports/sweep_default.md`, holds the tab
 
 ### Libraries
 
-The figures below come from `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml` at commit f86e33b, on the libraries with driver waveforms.
+The figures below come from the same CI run at fcbcda2: `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml`.
 
 | corner point | kit median error (signoff) | worst unseen-point error (seed 1) |
 |---|---|---|
-| `tt_1p20V_25C` | 1.10% | -1.69% (-2.55 ps), nand3 C without `when`, `cell_rise` |
-| `ss_1p08V_125C` | 1.08% | -1.51% (-4.93 ps), nand3 A without `when`, `cell_rise` |
-| `ff_1p32V_m40C` | 1.30% | -3.15% (-1.00 ps), nand2 A with B, `cell_rise` |
-| `ss_1p08V_m40C` | not shipped by the kit | +1.88% (+0.69 ps), nand2 B with A, `rise_transition` |
-| `ff_1p32V_125C` | not shipped by the kit | -2.75% (-2.84 ps), nand3 A without `when`, `cell_rise` |
-| `ss_1p08V_25C` | not shipped by the kit | -1.43% (-2.76 ps), nand2 B without `when`, `cell_rise` |
+| `tt_1p20V_25C` | 1.47% (17064 entries; o21ai furthest, 2.30%) | -1.69% (-2.55 ps), nand3 C without `when`, `cell_rise` |
+| `ss_1p08V_125C` | 1.41% (17064 entries; o21ai furthest, 2.56%) | +2.35% (+12.63 ps), xor2 B without `when`, `cell_rise` |
+| `ff_1p32V_m40C` | 1.55% (19704 entries; o21ai furthest, 2.28%) | -2.36% (-2.28 ps), mux2 S without `when`, `cell_rise` |
+| `ss_1p08V_m40C` | not shipped by the kit | +1.84% (+0.62 ps), buf_8 A, `rise_transition` |
+| `ff_1p32V_125C` | not shipped by the kit | -2.19% (-1.52 ps), mux2 A1 with A0 and S, `cell_rise` |
+| `ss_1p08V_25C` | not shipped by the kit | +1.82% (+0.77 ps), o21ai B1 with A1 and not A2, `rise_transition` |
 
-The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists); with straight-ramp inputs it was 3.6 to 4.7% at d1ad1dd. The unseen-point bound is 5% or 2 ps, whichever is larger, and all 114 timing groups met it. signoff's `arcs` check passed 966 items and `logic` 24, and its rough comparison of pin capacitance (factor 1.35) passed. Yosys mapped `tests/cases/map_small.v` onto all six libraries. The refined grids are 11x11 to 12x12, against 11x11 to 14x16 with straight ramps.
+The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists), over the cells that each library holds; with straight-ramp inputs and four cells it was 3.6 to 4.7% at d1ad1dd, and 1.08 to 1.30% with driver waveforms at f86e33b. The unseen-point bound is 5% or 2 ps, whichever is larger. OpenSTA read every library without a warning in the unseen-point and chain checks, and Yosys mapped `tests/cases/map_small.v` and `tests/cases/map_mux_xor.v` onto all six.
 
 The default study's 30 libraries are covered by `reports/default_study.md`, which names its run at ad2e15b. There every own check met its bound on all 30 libraries: chain timing within -9.31%, every chain reading fast, arcs in place within -2.17%, and the pin check on all 240 pin edges within +2.15% on delay and -9.16% (-1.19 ps) on slew.
