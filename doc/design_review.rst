@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows N12 to N17 while it was run on the four remaining cells, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P4, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows N12 to N18 while it was run on the four remaining cells, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P4, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -409,3 +409,8 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - medium
      - The input is a B source whose value is ``pwl()`` of time for each edge, shifted by two DC sources that hold the edges' starts in ns and are altered per load. A B source sets no breakpoints, so the maximum step alone paces the run. The hand-written pair of decks (nand3 A, 18.6 ps, 1 and 39 fF, PWL against B source) agrees within 0.075% on every delay and slew, and the B source deck of nand3 A took 2.1 s against 4.6 s. On the CI study's ``tt_1p20V_25C`` point the 287 arc decks of the eight cells took 594 s of CPU, 2.1 s each. Because every arc deck changed, ``rovit refine`` ran again: where a midpoint lay near the 2.5% bound the grids moved by one point (a21oi gained the load 6 fF, mux2 lost the slew 0.9519 ns), and every cell met the bound in the passes it took before.
      - ``ArcSource.BSourceMatchesPwl``, ``ArcSource.SwappedEdgesFail`` (``tests/integration/arc_source.py``), ``test_arc_deck.cpp`` (``ArcDeck.InputIsABSourceShiftedPerLoad``, ``EdgeSourcePoints.*``); ``rovit refine`` on both studies
+   * - N18
+     - On the default study's 30 libraries the pin check found the same kind of miss as N16 on 52 cell and corner pairs: buf_8 A at 29 libraries (up to -19.55%, -5.17 ps, ``ff_1p65V_25C``; it passes only at ``ss_1p08V_m40C``), xor2 A at 20 (up to -9.89%) and, new, o21ai A1 rising at three 125 C points (``tt_1p20V_125C``, ``tt_1p50V_125C``, ``ss_1p35V_125C``: -8.45 to -10.34%, 2.01 to 2.15 ps, just past the 2 ps floor). The driver delay into the written value stayed within 2% at every one of them.
+     - high
+     - Each pair is left out of its library through an ``[[exclude]]`` entry of ``study/default.toml`` with its error, and stands on ``signoff/pending`` as ``rovit-spec:liberty:default:CELL/CORNER/present``. The cause and the fix not built are those of N16.
+     - ``rovit check-pin-in-place study/default.toml``; ``reports/default_study.md``
