@@ -251,7 +251,7 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 `.ci/run` on a clean clone at commit fcbcda2 on 2026-12-21, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 95 min 54 s (5755 s) and 183.2 CPU minutes (10649 s user and 345 s system, the whole run). It ended with exit 1 on signoff's `rebuilt` check alone, because the two Liberty samples in `liberty/` were still those written with the PWL inputs before design review N17; the next commit holds the samples of that run. Every own check passed, and signoff's other checks passed or stood open on the eight cells left out (`liberty`, 144 of 152 items). That is past the 45 minutes of the issue that adds the last four cells and past the specification's 60 minutes on this kind of machine, and `signoff/pending` holds it as `rovit-spec:ci:two_core_time`.
 
-After those samples were regenerated, `.ci/run` on a clean clone at 8621293, with an empty `HOME` and eight cores of the same machine, ended with exit 0 and `SIGNOFF OPEN` in 34 min 38 s and 187.9 CPU minutes; only `liberty` stood open, on the eight left-out cells of `signoff/pending`. That run was not pinned and is not the budget's figure.
+After those samples were regenerated, `.ci/run` on a clean clone at 8621293, with an empty `HOME` and eight cores of the same machine, ended with exit 0 and `SIGNOFF OPEN` in 34 min 38 s and 185.5 CPU minutes; only `liberty` stood open, on the eight left-out cells of `signoff/pending`. That run was not pinned and is not the budget's figure.
 
 Each step prints its wall time and the CPU time of everything it ran (`ci step` lines); the pool adds the ngspice CPU time of each batch.
 
