@@ -69,6 +69,8 @@ double InputEdges::duration() const {
   return std::max(rise.back(), fall.back());
 }
 
+const std::vector<double>& InputEdges::fallEdgeShares() const { return fallShares.empty() ? shares : fallShares; }
+
 InputEdges inputEdgesAt(const DriverWaveforms& waveforms, double slew, const LibertyHeader& header) {
   if (waveforms.rise.shares != waveforms.fall.shares) throw Error("rising and falling driver waveforms differ in shares");
   InputEdges edges;
@@ -80,7 +82,7 @@ InputEdges inputEdgesAt(const DriverWaveforms& waveforms, double slew, const Lib
 }
 
 std::string inputPwl(const InputEdges& edges, double firstStart, double secondStart, double vdd) {
-  const auto& fallShares = edges.fallShares.empty() ? edges.shares : edges.fallShares;
+  const auto& fallShares = edges.fallEdgeShares();
   if (edges.rise.size() != edges.shares.size() || edges.fall.size() != fallShares.size())
     throw Error("input edges need one time per share");
   if (!(firstStart > 0) || !(firstStart + edges.rise.back() < secondStart))
@@ -249,9 +251,7 @@ ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request) 
       {"output_node", out},
       {"load_steps", steps},
       {"rise_points", edgeSourcePoints(request.edges.rise, request.edges.shares, vdd, true)},
-      {"fall_points", edgeSourcePoints(request.edges.fall,
-                                       request.edges.fallShares.empty() ? request.edges.shares : request.edges.fallShares,
-                                       vdd, false)},
+      {"fall_points", edgeSourcePoints(request.edges.fall, request.edges.fallEdgeShares(), vdd, false)},
   };
   deck.text = renderTemplate(context.arcTemplate, fields, "decks/arc.sp");
   return deck;
@@ -337,7 +337,7 @@ ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& req
   // flows later, while the output already moves, does not load the driver before its 50% point.
   if (!(request.share > 0) || request.share > 1)
     throw Error(fmt::format("pin capacitance share {} must lie above 0 and at most 1", request.share));
-  const auto& fallShares = request.edges.fallShares.empty() ? request.edges.shares : request.edges.fallShares;
+  const auto& fallShares = request.edges.fallEdgeShares();
   double riseFrom = plan.firstStart;
   double riseTo = plan.firstStart + timeAtShare(request.edges.shares, request.edges.rise, request.share);
   double fallFrom = plan.secondStart;

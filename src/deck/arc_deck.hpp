@@ -29,6 +29,7 @@ struct InputEdges {
   std::vector<double> fall;
   std::vector<double> fallShares;   // where the falling edge has other shares; empty when the same
   double duration() const;       // the longer of the two edges
+  const std::vector<double>& fallEdgeShares() const;   // fallShares, or shares where it is empty
 };
 
 // Liberty's interpolation of a library's driver waveforms at a slew (library units)
