@@ -12,13 +12,20 @@ Vdd vdd 0 {vdd}
 * DRIVER AND LOAD
 * The input is a B source of time: the rising edge shifted by v(first) and the falling edge by
 * v(second), both in ns and altered per load. A PWL source cuts the step at each of its points,
-* which tripled an arc run's timepoints; pwl() in a B source sets no breakpoints, so the maximum
-* step alone paces the run (design review N17).
+* which tripled an arc run's timepoints; pwl() in a B source sets no breakpoints (design review N17).
 Vfirst first 0 0
 Vsecond second 0 1
 Bin {{pin_node}} 0 v = pwl(time - v(first) * 1e-9, {{rise_points}}) + pwl(time - v(second) * 1e-9, {{fall_points}}) - {{vdd}}
 Xdut {{connections}} {{cell}}
 Cload {{output_node}} 0 1f
+
+* STEP
+* ngspice's truncation error paces the run. At its default reltol the charge tolerance of so small
+* a cell is loose enough that only the maximum step bounds it, and a fixed step a thirtieth of the
+* output's time scale left the 30 ps output edge of a buffered cell behind a 4 ns input ramp two
+* steps wide. With these tolerances the step follows the edges, within 0.32% of a run at a
+* sixteenth of the fixed step (design review N19).
+{{step_options}}
 
 .control
 set num_threads=1

@@ -20,6 +20,12 @@ Cdriver pin 0 {{driver_load}}
 Xdut {{connections}} {{cell}}
 Cload out 0 {{load}}
 
+* STEP
+* ngspice's truncation error paces the run, with tolerances tight enough that the charge of the
+* devices and the loads sets the step; the maximum step is sixteen times the fixed step that
+* these decks ran at before (design review N19).
+{{step_options}}
+
 * PIN SLEW, DELAY AND OUTPUT TRANSITION, FALLING PIN EDGE FIRST
 .control
 set num_threads=1

@@ -19,6 +19,12 @@ Xdriver pin shape2 vdd 0 sg13g2_inv_1
 * capacitance of that pin alone.
 {{driver_load}}
 
+* STEP
+* ngspice's truncation error paces the run, with tolerances tight enough that the charge of the
+* devices and the loads sets the step; the maximum step is sixteen times the fixed step that
+* these decks ran at before (design review N19).
+{{step_options}}
+
 * DRIVER DELAY AND PIN SLEW, FALLING PIN EDGE FIRST
 .control
 set num_threads=1

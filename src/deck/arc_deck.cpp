@@ -141,9 +141,11 @@ EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double sle
                (load * header.capacitanceScaleFarads() + kSelfLoadFarads);
   double window = (plan.edgeFull + kSettleTaus * tau + kLeadSeconds) * std::pow(2.0, attempt);
 
-  // The OSDI devices give no truncation-error estimate, so the maximum step alone sets the
-  // accuracy. A thirtieth of the output's time scale, and a quarter of the straight ramp of
-  // the same slew, keep delays and slews within 0.35% of a run at a quarter of the step.
+  // The fixed step: a thirtieth of the output's time scale, or a quarter of the straight ramp of
+  // the same slew. At ngspice's default tolerances the charge tolerance of so small a cell is
+  // loose, and only this maximum step bounds the step. The pin capacitance deck and the waveform
+  // point-density check run at it; the arc decks run at kPacedStepFactor times it with tighter
+  // tolerances, under which the truncation error sets the step (design review N19).
   double outputTime = tau + rampEquivalent / 10;
   plan.maxStep = std::clamp(std::min(outputTime / 30, rampEquivalent / 4), 0.25e-12, 20e-12) / stepDivider;
 
@@ -195,7 +197,8 @@ ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request) 
     if (!(plan.firstStart + request.edges.rise.back() < plan.secondStart)) throw Error("input edges overlap");
     steps += fmt::format("alter @vfirst[dc] = {}\n", seconds(plan.firstStart * 1e9));
     steps += fmt::format("alter @vsecond[dc] = {}\n", seconds(plan.secondStart * 1e9));
-    steps += fmt::format("tran {} {} 0 {}\n", seconds(plan.maxStep), seconds(plan.stop), seconds(plan.maxStep));
+    double step = request.fixedStep ? plan.maxStep : plan.maxStep * kPacedStepFactor;
+    steps += fmt::format("tran {} {} 0 {}\n", seconds(step), seconds(plan.stop), seconds(step));
 
     // input rise
     auto name = measureName("delay", "rise", k);
@@ -250,6 +253,8 @@ ArcDeck buildArcDeck(const DeckContext& context, const ArcDeckRequest& request) 
       {"connections", connectionsOf(request.ports)},
       {"output_node", out},
       {"load_steps", steps},
+      {"step_options", request.fixedStep ? std::string("* fixed maximum step, ngspice's default tolerances")
+                                         : std::string(kPacedOptions)},
       {"rise_points", edgeSourcePoints(request.edges.rise, request.edges.shares, vdd, true)},
       {"fall_points", edgeSourcePoints(request.edges.fall, request.edges.fallEdgeShares(), vdd, false)},
   };

@@ -46,7 +46,16 @@ struct ArcDeckRequest {
   InputEdges edges;                 // the driver waveform at this slew
   int attempt = 0;                  // settle windows are doubled this many times
   int stepDivider = 1;              // divides the maximum step, for runs that compare fine differences
+  // A fixed maximum step with ngspice's default tolerances, as the arc decks ran before design
+  // review N19, for runs that compare two decks that differ only in their input edge
+  bool fixedStep = false;
 };
+
+// ngspice's truncation-error control paces an arc deck: its tolerances are tightened until the
+// charge of the devices and the load sets the step, and the maximum step is this many times the
+// fixed step of planEdges (design review N19)
+constexpr double kPacedStepFactor = 16;
+constexpr const char* kPacedOptions = ".options reltol=1e-6 trtol=1";
 
 struct ArcDeck {
   std::string text;

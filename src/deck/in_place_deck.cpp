@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "common/error.hpp"
+#include "deck/arc_deck.hpp"
 #include "deck/template.hpp"
 
 namespace rovit {
@@ -22,8 +23,9 @@ constexpr double kRampSeconds = 40e-12;     // ideal ramp, rail to rail
 constexpr double kMarginSeconds = 200e-12;
 constexpr double kSettleFraction = 0.01;
 
-// The driver delays of the pin check are about 10 ps and the bound is 3%, so the step is fixed
-// far below both.
+// The driver delays of the pin check are about 10 ps and the bound is 3%, so the fixed step lies
+// far below both. Both in-place decks run paced, like the arc decks, at kPacedStepFactor times
+// their fixed step with kPacedOptions (design review N19).
 constexpr double kPinStepSeconds = 0.2e-12;
 
 double processFactor(const std::string& process) {
@@ -171,7 +173,8 @@ PlaceDeck buildPinPlaceDeck(const PlaceContext& context, const PinPlaceRequest& 
   fields["run"] = request.lumped ? "b" : "a";
   fields["ramp"] = rampOf(plan, context.corner.vdd);
   fields["driver_load"] = load;
-  fields["step"] = timeText(plan.step);
+  fields["step"] = timeText(plan.step * kPacedStepFactor);
+  fields["step_options"] = kPacedOptions;
   fields["stop"] = timeText(plan.stop);
   fields["measures"] = measures;
   deck.text = renderTemplate(context.pinTemplate, fields, "decks/pin_in_place.sp");
@@ -268,7 +271,8 @@ PlaceDeck buildArcPlaceDeck(const PlaceContext& context, const ArcPlaceRequest& 
   fields["driver_load"] = faradText(request.driverLoad * scale);
   fields["connections"] = placeConnections(request.target);
   fields["load"] = faradText(request.load * scale);
-  fields["step"] = timeText(plan.step);
+  fields["step"] = timeText(plan.step * kPacedStepFactor);
+  fields["step_options"] = kPacedOptions;
   fields["stop"] = timeText(plan.stop);
   fields["measures"] = measures;
   deck.text = renderTemplate(context.arcTemplate, fields, "decks/arc_in_place.sp");

@@ -568,9 +568,11 @@ const CornerWaveforms& Characterizer::waveforms(const Corner& corner) {
       request.slew = slew;
       request.loads = {probeGrid.loads.front(), probeGrid.loads.back()};
       request.edges = inputEdgesAt(out.waveforms, slew, header_);
-      // An eighth of the arc decks' step keeps the simulator's own scatter, up to 0.16% at
-      // ff_1p65V_25C with 2.5 ns into 1 fF, well below the change being measured.
+      // An eighth of the fixed step, at ngspice's default tolerances, keeps the simulator's own
+      // scatter, up to 0.16% at ff_1p65V_25C with 2.5 ns into 1 fF, well below the change being
+      // measured; a paced step would place its points by each deck's own edges.
       request.stepDivider = kDensityStepDivider;
+      request.fixedStep = true;
       if (variant == 1) {
         const auto& fine = fineEdges.at({slew, true});
         request.edges.fallShares = request.edges.shares;

@@ -255,6 +255,37 @@ TEST(ArcDeck, InputIsABSourceShiftedPerLoad) {
   }
 }
 
+// The arc decks run at kPacedStepFactor times the fixed step with the paced options; the point-density
+// check's decks at the fixed step, divided, with ngspice's default tolerances (design review N19).
+TEST(ArcDeck, PacedStepByDefaultFixedOnRequest) {
+  auto request = negativeRequest();
+  auto paced = rovit::buildArcDeck(context(), request);
+  EXPECT_NE(paced.text.find(std::string("\n") + rovit::kPacedOptions + "\n"), std::string::npos) << paced.text;
+  request.fixedStep = true;
+  request.stepDivider = 8;
+  auto fixed = rovit::buildArcDeck(context(), request);
+  EXPECT_EQ(fixed.text.find(".options"), std::string::npos) << fixed.text;
+  for (std::size_t k = 0; k < request.loads.size(); ++k) {
+    auto plan = rovit::planEdges(context(), *request.cell, request.slew, request.edges.duration(), request.loads[k],
+                                 request.attempt, request.edges.rise.back());
+    auto step = [&](double value) { return fmt::format("{:.12g}", value); };
+    auto tran = [&](double s) { return fmt::format("\ntran {} {} 0 {}\n", step(s), step(plan.stop), step(s)); };
+    EXPECT_NE(paced.text.find(tran(plan.maxStep * rovit::kPacedStepFactor)), std::string::npos) << paced.text;
+    auto divided = rovit::planEdges(context(), *request.cell, request.slew, request.edges.duration(),
+                                    request.loads[k], request.attempt, request.edges.rise.back(), 8);
+    EXPECT_NE(fixed.text.find(fmt::format("\ntran {} {} 0 {}\n", step(divided.maxStep), step(divided.stop),
+                                          step(divided.maxStep))),
+              std::string::npos)
+        << fixed.text;
+  }
+  // a template without the options field is refused, so no deck runs at the loose default by accident
+  auto lacking = context();
+  auto field = lacking.arcTemplate.find("{{step_options}}");
+  ASSERT_NE(field, std::string::npos);
+  lacking.arcTemplate.erase(field, std::string("{{step_options}}").size());
+  EXPECT_THROW(rovit::buildArcDeck(lacking, negativeRequest()), rovit::Error);
+}
+
 TEST(EdgeSourcePoints, RailsHeldOutsideAndTwelveDigits) {
   std::vector<double> shares{0, 0.2, 0.8, 1};
   std::vector<double> times{0, 3.1e-12, 21.7e-12, 45.123456789e-12};

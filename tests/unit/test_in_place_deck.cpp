@@ -9,6 +9,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "deck/arc_deck.hpp"
 #include "deck/in_place_deck.hpp"
 
 namespace fs = std::filesystem;
@@ -331,9 +332,30 @@ TEST(InPlaceDeck, ArcStepFollowsTheSlew) {
     auto start = text.find("\ntran ") + 6;
     return rovit::parseNumber(rovit::splitWhitespace(text.substr(start, 40)).at(0), "step");
   };
-  // a hundredth of the slew, or a fiftieth of the output's estimate of 0.75 * 10 kohm * 28.4 fF
-  EXPECT_NEAR(stepOf(0.1), 1e-12, 1e-18);
-  EXPECT_NEAR(stepOf(2.5), 0.75 * 10e3 * 28.4e-15 / 50, 1e-18);
+  // the paced maximum step: a hundredth of the slew, or a fiftieth of the output's estimate of
+  // 0.75 * 10 kohm * 28.4 fF, times kPacedStepFactor (design review N19)
+  EXPECT_NEAR(stepOf(0.1), 1e-12 * rovit::kPacedStepFactor, 1e-18);
+  EXPECT_NEAR(stepOf(2.5), 0.75 * 10e3 * 28.4e-15 / 50 * rovit::kPacedStepFactor, 1e-18);
+}
+
+TEST(InPlaceDeck, BothDecksRunPaced) {
+  ArcPlaceRequest arc;
+  arc.target = a21oiA1();
+  arc.driverLoad = 0.5;
+  arc.load = 0.0234;
+  arc.slew = 0.1;
+  PinPlaceRequest pin;
+  pin.target = a21oiA1();
+  pin.outputLoad = 0.015;
+  for (const auto& text : {rovit::buildArcPlaceDeck(context(), arc).text, rovit::buildPinPlaceDeck(context(), pin).text}) {
+    EXPECT_NE(text.find(std::string("\n") + rovit::kPacedOptions + "\n"), std::string::npos) << text;
+    EXPECT_LT(text.find(rovit::kPacedOptions), text.find("\ntran ")) << text;
+  }
+  // the pin deck's maximum step is kPacedStepFactor times its fixed 0.2 ps
+  auto text = rovit::buildPinPlaceDeck(context(), pin).text;
+  auto start = text.find("\ntran ") + 6;
+  EXPECT_NEAR(rovit::parseNumber(rovit::splitWhitespace(text.substr(start, 40)).at(0), "step"),
+              0.2e-12 * rovit::kPacedStepFactor, 1e-20);
 }
 
 // ARC RESULTS

@@ -121,7 +121,7 @@ The input edge of every arc deck has the shape of a gate output, because a strai
 
 `decks/waveform.sp` runs, at the library's own process, supply and temperature, an ideal 20 ps ramp into two shaping `sg13g2_inv_1` stages and the reference driver `sg13g2_inv_1`, whose output carries a capacitor. One copy of the chain is measured on its rising output edge and another on its falling one, each with its own capacitor, so the two edges are found apart. The capacitor that makes the edge's 20-80% time equal the slew is found by a secant search of at most 8 rounds that stops within 0.5% (two rounds were enough at every CI corner point). A stronger kit inverter (`sg13g2_inv_2`, `_4`, `_8`) would take over where `sg13g2_inv_1` is still too slow at the least load; at the CI corner points `sg13g2_inv_1` reaches 18.6 ps with less than 1 fF.
 
-Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 235 shares, and the library holds every other one (118 shares: 1/160 of the swing between 30% and 70%, where an inverter driven by a slow edge switches, 1/80 out to 10% and 90%, and closer again near the rails). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load, with the written points on both edges and with every measured share on one edge at a time, at an eighth of the arc decks' step, and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). The largest change was 0.034% at the CI corner points (`ss_1p08V_125C`) and 0.064% over the 30 of the default study (`ff_1p65V_85C`, 2.507 ns into 1 fF, 19.3 ps). The arc deck drives the pin with a B source, `pwl()` of time for each edge, shifted per load by two DC sources that hold the edges' starts in ns (design review N17). A PWL source sets a breakpoint at each of its points, where ngspice cuts its step, and the arc decks that used one took about twice the CPU time for the same figures (within 0.075% on the hand-written pair in `tests/cases/arc_source/`). The pin capacitance deck keeps its PWL source, which holds at most 450 points, the limit set when the arc decks altered a PWL vector per load, because ngspice 45 reads an `alter` vector of 1000 numbers or more wrongly and runs on.
+Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 235 shares, and the library holds every other one (118 shares: 1/160 of the swing between 30% and 70%, where an inverter driven by a slow edge switches, 1/80 out to 10% and 90%, and closer again near the rails). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load, with the written points on both edges and with every measured share on one edge at a time, at an eighth of the fixed step described below with ngspice's default tolerances, and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). The largest change was 0.034% at the CI corner points (`ss_1p08V_125C`) and 0.064% over the 30 of the default study (`ff_1p65V_85C`, 2.507 ns into 1 fF, 19.3 ps). The arc deck drives the pin with a B source, `pwl()` of time for each edge, shifted per load by two DC sources that hold the edges' starts in ns (design review N17). A PWL source sets a breakpoint at each of its points, where ngspice cuts its step, and the arc decks that used one took about twice the CPU time for the same figures (within 0.075% on the hand-written pair in `tests/cases/arc_source/`). ngspice's truncation error paces the arc decks' step (design review N19): each deck sets `reltol=1e-6` and `trtol=1`, and its maximum step is sixteen times the fixed step, a thirtieth of the output's time scale or a quarter of the straight ramp of the slew, clamped to 0.25 to 20 ps. At the default `reltol` of 1e-3 the charge tolerance of a cell this small is loose enough that only the maximum step bounds the step, and at the fixed step the slews of the buffered `sg13g2_mux2_1` at its slowest slew came out up to 19.2% slow, because its 24 ps output edge took two steps. Against a sixteenth of the fixed step the paced deck of that arc (`tests/cases/step_bench/`) is within 0.22% on every delay and slew, where the fixed step misses by 19.2%; `StepBench.*` under ctest runs both. The pin capacitance deck keeps its PWL source, which holds at most 450 points, the limit set when the arc decks altered a PWL vector per load, because ngspice 45 reads an `alter` vector of 1000 numbers or more wrongly and runs on.
 
 An arc deck at a slew between two waveform slews uses, share by share, the linear interpolation of the two neighbouring rows in the slew, which is how a library reader interpolates the table, and all times in the decks are written with 12 significant digits. `build/lib/<corner>/driver_waveforms.csv` records each search: the slew, the edge, the inverter, its capacitor, the measured 20-80% time and the rounds. `rovit waveforms STUDY` runs only this step. A unit test holds both edges of the waveform deck, with 30.06 fF on each copy at `tt_1p20V_25C`, to the hand-written `tests/cases/ngspice/waveform_inv1_tt_1p20V_25C.sp` within 1%, and the two edges differ by a third there, so a swapped edge fails it.
 
@@ -236,6 +236,8 @@ With the window ending at 0.6 of the pin's edge no pin edge of either study miss
 At every corner point, each characterised cell is checked on the arc of its in-place pin and first side state, for both input edges, at the slowest and the middle value of `index_1` of that timing group's delay table (the lower middle of an even count). The output carries the middle load of `index_2`. A capacitor beside the pin sets the slew of the edge at the pin. It is found by a secant search (`nextSecantGuess`) that starts from two loads around an estimate of the driver, stops within 2% of the slew (`place_search_pct`) and gives up after 6 rounds (`place_search_rounds`), and every open search of a round runs in one pool batch. A search that does not converge fails the check.
 
 ngspice gives the pin's 20-80% slew, the delay between the 50% points and the output's 20-80% transition. OpenSTA then times the same timing group of the library in `build/lib-full/` through `sta/unseen.tcl`, with the measured pin slew and the same load. The figures are in `build/checks/arcs_in_place.csv`, one row per arc, edge and slew, and every miss is printed with its corner point, cell, pin, state, edges, slew and errors.
+
+Both in-place decks, this one and the pin check's, run with the paced step of the arc decks (design review N19): the pin deck's maximum step is sixteen times 0.2 ps, and this one's sixteen times a hundredth of the slew or a fiftieth of the output's estimated time constant, whichever is less, clamped to 0.1 to 10 ps. Against half and a quarter of those fixed steps the committed pin and arc decks in `tests/cases/step_bench/` agree within 0.131% and 0.044% on every delay and slew (`StepBench.PinInPlacePacedMatchesFine`, `StepBench.ArcInPlacePacedMatchesFine`).
 
 ### max_capacitance
 
