@@ -72,7 +72,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - 12
      - With ngspice's default maximum step the nand3 rise delay read 4.7% high.
      - medium
-     - Every transient sets its maximum step, because the OSDI devices give ngspice no truncation-error estimate and the step never shrinks by itself. The step is the smaller of a thirtieth of the output's time scale and a quarter of the input ramp, between 0.25 and 20 ps. On nand3 at three corners, five slews and five loads this kept every delay and slew within 0.35% of a run at a quarter of the step, where four times the step missed by up to 2.8%.
+     - Every transient sets its maximum step, because at ngspice's default tolerances the truncation error of cells this small does not bound the step. It was first read as the OSDI devices giving no truncation error at all, which row N19 corrects. The step is the smaller of a thirtieth of the output's time scale and a quarter of the input ramp, between 0.25 and 20 ps. On nand3 at three corners, five slews and five loads this kept every delay and slew within 0.35% of a run at a quarter of the step, where four times the step missed by up to 2.8%. It did not hold for buffered cells at slow slews, and the arc decks now run paced (row N19).
      - ``test_arc_deck.cpp`` (step clamp); the arcs check of ``signoff run``
    * - 13
      - At ff the sign change of d(-40 C) - d(125 C) lies between 0.90 and 1.08 V, and a bisection bracket finer than the delays can resolve means nothing.
@@ -367,7 +367,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - P4
      - Recomputed on the plan's measured rates, eight cells with the sweep sample and the faults come to 52 to 60 minutes on two cores, past the 45-minute rule of the issue that adds them.
      - medium
-     - The arc decks, 86% of the characterisation's ngspice CPU, now take the input from a B source (row N17), about half their time with PWL. The test program precompiles its common headers, and the fault rebuilds keep ccache. The two-core run of ``.ci/run`` at fcbcda2 on an idle machine of this kind still took 95 min 54 s and 183 CPU minutes: characterisation 2544 s, the sweep 793 s, signoff 541 s, the arcs in place 509 s, the chain check 391 s, the pin check 375 s, the unseen points 310 s and the tests 252 s. That misses 45 minutes and the specification's 60 on this host; it stands on ``signoff/pending`` as ``rovit-spec:ci:two_core_time``, and the README names the cuts that were measured and not made (a 60 ps step clamp on large loads, one ngspice start per pin state, the pin check's fixed step). No corner, cell or bound was cut.
+     - The arc decks, 86% of the characterisation's ngspice CPU, take the input from a B source (row N17), and they and the in-place decks run with ngspice's truncation error pacing the step (row N19). The program is built at -O0, the test program precompiles its common headers, and the fault rebuilds keep ccache. The two-core run of ``.ci/run`` at 5a8b7f5 on an idle machine of this kind took 74 min 46 s and 140 CPU minutes, against 95 min 54 s and 183 at fcbcda2: characterisation 1741 s, the sweep 922 s, signoff 551 s, the chain check 442 s, the tests 304 s, the unseen points 263 s, the arcs in place 156 s and the pin check 67 s. That still misses 45 minutes and the specification's 60 on this host; it stands on ``signoff/pending`` as ``rovit-spec:ci:two_core_time``, and the README names what is left and the cuts that were measured and not made (one ngspice start per pin state, the paced step on the chain decks). No corner, cell or bound was cut.
      - the ``ci step`` lines of that run, recorded in the README ("The CI run and its own checks")
    * - K1
      - ``meas integ`` on the pin's source current takes a trapezoid across every breakpoint of the PWL edge, where the current steps, and read a 2.5 fF linear capacitor 0.6 to 2.2% low with windows ending at 0.3 to 0.8 of an 18.6 ps edge.

@@ -251,39 +251,37 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 ### The CI run and its own checks
 
-`.ci/run` on a clean clone at commit fcbcda2 on 2026-12-21, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 95 min 54 s (5755 s) and 183.2 CPU minutes (10649 s user and 345 s system, the whole run). It ended with exit 1 on signoff's `rebuilt` check alone, because the two Liberty samples in `liberty/` were still those written with the PWL inputs before design review N17; the next commit holds the samples of that run. Every own check passed, and signoff's other checks passed or stood open on the eight cells left out (`liberty`, 144 of 152 items). That is past the 45 minutes of the issue that adds the last four cells and past the specification's 60 minutes on this kind of machine, and `signoff/pending` holds it as `rovit-spec:ci:two_core_time`.
-
-After those samples were regenerated, `.ci/run` on a clean clone at 8621293, with an empty `HOME` and eight cores of the same machine, ended with exit 0 and `SIGNOFF OPEN` in 34 min 38 s and 185.5 CPU minutes; only `liberty` stood open, on the eight left-out cells of `signoff/pending`. That run was not pinned and is not the budget's figure.
+`.ci/run` on a clean clone at commit 5a8b7f5 on 2026-12-21, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 74 min 46 s (4486 s) and 140.4 CPU minutes (8125 s user and 297 s system, the whole run). It ended with exit 0 and `SIGNOFF OPEN`: every own check passed, and signoff's checks passed or stood open on the eight cells left out (`liberty`, 144 of 152 items), each a row of `signoff/pending`. That is past the 45 minutes of the issue that adds the last four cells and past the specification's 60 minutes on this kind of machine, and `signoff/pending` holds it as `rovit-spec:ci:two_core_time`. The same run at fcbcda2, before the paced step of design review N19 and the -O0 build, took 95 min 54 s and 183.2 CPU minutes. The sweep's curve decks, which neither change touched, took 1166 s of ngspice CPU in this run against 1042 s then, so the machine ran about 12% slower this time.
 
 Each step prints its wall time and the CPU time of everything it ran (`ci step` lines); the pool adds the ngspice CPU time of each batch.
 
 | step | wall | CPU (user and system) | where the time goes |
 |---|---|---|---|
-| tests | 252 s | 486 s | building the program and the test program (common headers precompiled for the tests), 719 tests |
-| sweep | 793 s | 1554 s | 12 curve decks (nand3 and xor2, tt, ss and ff, 1.08 and 1.20 V, 19 temperatures in one start each) took 1042 s, the xor2 decks twice the nand3 ones; the inversion voltage of nand3 at seven supplies most of the rest |
-| check-sweep, check-inversion, plots | 31 s | 54 s | |
-| characterize | 2544 s | 4926 s | 287 arc decks per corner point took 4219 s of ngspice CPU in all, 2.45 s each; driver waveforms, their point-density check, pin capacitance and leakage 675 s |
-| check-unseen | 310 s | 608 s | 208 direct arc decks per library |
-| check-pin-in-place | 375 s | 734 s | 156 in-place decks at a 0.2 ps step and the delay-matched search |
-| check-arcs-in-place | 509 s | 1011 s | two rounds of the slew search, 384 and 178 decks |
-| check-chain | 391 s | 674 s | loaded chain decks of the six study cells at each process and supply |
-| check-map, check-maxcap, check-leakage, check-map-mux-xor, library-report | 8 s | 9 s | |
-| signoff | 541 s | 938 s | its three sweep faults 358 s, `arcs` 181 s (2023 items), `logic` 118 s |
+| tests | 304 s | 572 s | building the program and the test program at -O0 without ccache, 726 tests with the ngspice benches of N17 and N19 |
+| sweep | 922 s | 1797 s | 12 curve decks (nand3 and xor2, tt, ss and ff, 1.08 and 1.20 V, 19 temperatures in one start each) took 1166 s, the xor2 decks twice the nand3 ones; the inversion voltage of nand3 at seven supplies most of the rest |
+| check-sweep, check-inversion, plots | 31 s | 53 s | |
+| characterize | 1741 s | 3336 s | 286 arc decks per corner point took 2582 s of ngspice CPU in all, 1.50 s each; driver waveforms, their point-density check, pin capacitance and leakage 590 s |
+| check-unseen | 263 s | 513 s | 208 direct arc decks per library, about 0.4 s each |
+| check-pin-in-place | 67 s | 122 s | 156 in-place decks and the delay-matched search |
+| check-arcs-in-place | 156 s | 305 s | two rounds of the slew search, 384 and 177 decks |
+| check-chain | 442 s | 752 s | loaded chain decks of the six study cells at each process and supply |
+| check-map, check-maxcap, check-leakage, check-map-mux-xor, library-report | 9 s | 8 s | |
+| signoff | 551 s | 963 s | its three sweep faults 375 s, `arcs` 174 s (2023 items), `logic` 112 s |
 
-The arc decks are where the time is spent. Driven through a PWL source they took about 4.5 s each (design review N17); at that rate the same characterisation would have taken about 40 minutes more on two cores, an estimate from the per-deck times and not a run. What is left in an arc deck is the step: the maximum step is a thirtieth of the output's time scale or a quarter of the input ramp, clamped to 0.25 to 20 ps, because the OSDI devices give ngspice no truncation-error estimate (a run with `trtol=1` and four times the step moved a slew by 1.8%, the same as with `trtol=7`). A clamp of 60 ps on the large loads took a third off a slow-slew deck of nand3 and moved its delays and slews by up to 0.14%; it was not adopted, because it changes every table and needs its own accuracy study. Other cuts that were measured and not made: one ngspice start per pin and side state instead of per slew would save the 0.2 s of loading per deck (about 8% of the arc CPU), and the in-place pin decks run at a fixed 0.2 ps step. For comparison, with four cells and PWL inputs the run at 7fadfe3 took 29 min 40 s and 54.9 CPU minutes in the two-core run recorded then, and the review run of 35df517 took 62 min 50 s and 116 CPU minutes on a review host of this kind, as the Release 2 libraries issue reports; this run's 183 CPU minutes match the second kind of host.
+The paced step took the arc decks from 2.45 to 1.50 s each and the two in-place checks from 1745 to 427 s of CPU, and -O0 took about a quarter off the compilation. What is left is spread over the arc decks (2582 s), the sweep's chain decks (1766 s), signoff (963 s), the chain check (752 s) and the tests (572 s). About 0.3 s of an arc deck is ngspice reading the kit's model library. Packing every slew of a pin and side state into one deck would save most of that, but the B source's `pwl()` searches its points in order, and the mux2 deck of `tests/cases/step_bench/` with twelve slews' edges in one source took 17% more CPU at its last slew than with one slew's, so most of the saving would go again. The chain decks keep their fixed step, because with the paced options a six-temperature xor2 chain deck took four times the CPU for an accuracy that the sweep does not need (0.006% against 0.15% with the fixed step, both against a quarter of it). For comparison, with four cells and PWL inputs the run at 7fadfe3 took 29 min 40 s and 54.9 CPU minutes in the two-core run recorded then, and the review run of 35df517 took 62 min 50 s and 116 CPU minutes on a review host of this kind, as the Release 2 libraries issue reports.
 
 The own checks of that run, from `python3 scripts/library_report.py build/checks study/ci.toml`. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors those of the written capacitance against the real pin, on delay or slew, whichever lies nearer its bound. Pin edges of cells left out of a library are counted apart and set neither column.
 
 | library | unseen points, nearest the bound | chain timing, worst | chain timing, mean and range | arcs in place, nearest the bound | pin capacitance in place, nearest the bound | pin edges above the bound |
 |---|---|---|---|---|---|---|
-| `tt_1p20V_25C` | -1.69% (-2.55 ps), `sg13g2_nand3_1/C/default` cell_rise | -8.85% (o21ai, rise launch) | -6.8%, -8.8 to -2.8% | -1.86% (-4.41 ps), a21oi A1, input fall, middle slew, delay | -7.12% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
-| `ss_1p08V_125C` | +2.35% (+12.63 ps), `sg13g2_xor2_1/B/default` cell_rise | -8.81% (o21ai, rise launch) | -6.9%, -8.8 to -3.2% | -1.84% (-6.15 ps), a21oi A1, input fall, middle slew, delay | -5.57% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
-| `ff_1p32V_m40C` | -2.36% (-2.28 ps), `sg13g2_mux2_1/S/default` cell_rise | -8.58% (o21ai, rise launch) | -6.3%, -8.6 to -3.7% | -1.79% (-6.81 ps), mux2 A0, input fall, slowest slew, delay | -8.84% (xor2 A, rise, slew) | 0 of 16, 2 left out |
-| `ss_1p08V_m40C` | +1.84% (+0.62 ps), `sg13g2_buf_8/A/default` rise_transition | -9.28% (nand3, fall launch) | -6.5%, -9.3 to -3.1% | +2.90% (+14.91 ps), a21oi A1, input fall, slowest slew, transition | -3.89% (buf_8 A, rise, slew) | 0 of 16, 0 left out |
-| `ff_1p32V_125C` | -2.19% (-1.52 ps), `sg13g2_mux2_1/A1/A0&S` cell_rise | -8.40% (o21ai, rise launch) | -6.9%, -8.4 to -4.2% | +0.94% (+1.24 ps), mux2 A0, input fall, slowest slew, transition | -9.90% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
-| `ss_1p08V_25C` | +1.82% (+0.77 ps), `sg13g2_o21ai_1/B1/A1&!A2` rise_transition | -8.92% (o21ai, rise launch) | -6.7%, -8.9 to -2.9% | +2.63% (+14.25 ps), a21oi A1, input fall, slowest slew, transition | -4.67% (xor2 A, fall, slew) | 0 of 16, 2 left out |
+| `tt_1p20V_25C` | -1.69% (-2.54 ps), `sg13g2_nand3_1/C/default` cell_rise | -8.84% (o21ai, rise launch) | -6.8%, -8.8 to -2.9% | -1.80% (-9.78 ps), mux2 A0, input fall, slowest slew, delay | -7.04% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
+| `ss_1p08V_125C` | +2.37% (+12.70 ps), `sg13g2_xor2_1/B/default` cell_rise | -8.80% (o21ai, rise launch) | -6.9%, -8.8 to -3.3% | -1.41% (-5.79 ps), a21oi A1, input fall, middle slew, delay | -5.49% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
+| `ff_1p32V_m40C` | -2.36% (-2.28 ps), `sg13g2_mux2_1/S/default` cell_rise | -8.57% (o21ai, rise launch) | -6.3%, -8.6 to -3.7% | -1.80% (-6.88 ps), mux2 A0, input fall, slowest slew, delay | -8.78% (xor2 A, rise, slew) | 0 of 16, 2 left out |
+| `ss_1p08V_m40C` | +1.79% (+0.66 ps), `sg13g2_buf_8/A/default` rise_transition | -9.30% (nand3, fall launch) | -6.6%, -9.3 to -3.1% | -2.54% (-25.74 ps), mux2 A0, input fall, slowest slew, delay | -3.88% (buf_8 A, fall, slew) | 0 of 16, 0 left out |
+| `ff_1p32V_125C` | -2.20% (-1.52 ps), `sg13g2_mux2_1/A1/A0&S` cell_rise | -8.39% (o21ai, rise launch) | -6.9%, -8.4 to -4.3% | -0.84% (-1.29 ps), buf_8 A, input rise, middle slew, delay | -9.85% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
+| `ss_1p08V_25C` | +1.88% (+0.79 ps), `sg13g2_o21ai_1/B1/A1&!A2` rise_transition | -8.92% (nand3, fall launch) | -6.7%, -8.9 to -3.0% | -2.49% (-22.75 ps), mux2 A0, input fall, slowest slew, delay | -4.67% (xor2 A, fall, slew) | 0 of 16, 2 left out |
 
-The least margin to the pin and chain bounds was 0.36 points (pin slew of o21ai A1 rising at `ss_1p08V_125C`, -5.57% against 5.94%, where the 2 ps floor sets the bound). The unseen-point check judged 258 timing groups at four points each (43 per library, the left-out cells included) and none missed; the chain check 28 cell chains and 56 launch edges, none beyond 10%; the arcs in place 192 arcs, none beyond 5% or 2 ps. The pin check judged 96 pin edges: none of a written cell missed, and 13 of the 16 of left-out cells are the listed misses on `signoff/pending`. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180361 pF, where the direct run reaches 2.50732 ns against a `max_transition` of 2.5074 ns. The leakage bench read +0.004% against the written `leakage_power` of nand2 A=1 B=1. Yosys mapped `map_mux_xor.v` onto every library; ABC placed the mux and the XORs at `ss_1p08V_m40C` and `ss_1p08V_25C` and inverters and NANDs at the other four. signoff's `arcs` check passed all 2023 items, `logic` 40 and the three planted faults were caught.
+The least margin to the pin and chain bounds was 0.44 points (pin slew of o21ai A1 rising at `ss_1p08V_125C`, -5.49% against 5.93%, where the 2 ps floor sets the bound). The unseen-point check judged 258 timing groups at four points each (43 per library, the left-out cells included) and none missed; the chain check 28 cell chains and 56 launch edges, none beyond 10%; the arcs in place 192 arcs, none beyond 5% or 2 ps. The pin check judged 96 pin edges: none of a written cell missed, and 13 of the 16 of left-out cells are the listed misses on `signoff/pending`. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180314 pF, where the direct run reaches the `max_transition` of 2.5074 ns to the printed digits. The leakage bench read +0.004% against the written `leakage_power` of nand2 A=1 B=1. Yosys mapped `map_mux_xor.v` onto every library; ABC placed the mux and the XORs at `ss_1p08V_m40C` and `ss_1p08V_25C` and inverters and NANDs at the other four. signoff's `arcs` check passed all 2023 items, `logic` 40 and the three planted faults were caught.
 
 | what | covered |
 |---|---|
@@ -333,16 +331,16 @@ The earlier report of the sweep alone, `reports/sweep_default.md`, holds the tab
 
 ### Libraries
 
-The figures below come from the same CI run at fcbcda2: `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml`.
+The figures below come from the same CI run at 5a8b7f5: `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml`.
 
 | corner point | kit median error (signoff) | worst unseen-point error (seed 1) |
 |---|---|---|
-| `tt_1p20V_25C` | 1.47% (17064 entries; o21ai furthest, 2.30%) | -1.69% (-2.55 ps), nand3 C without `when`, `cell_rise` |
-| `ss_1p08V_125C` | 1.41% (17064 entries; o21ai furthest, 2.56%) | +2.35% (+12.63 ps), xor2 B without `when`, `cell_rise` |
-| `ff_1p32V_m40C` | 1.55% (19704 entries; o21ai furthest, 2.28%) | -2.36% (-2.28 ps), mux2 S without `when`, `cell_rise` |
-| `ss_1p08V_m40C` | not shipped by the kit | +1.84% (+0.62 ps), buf_8 A, `rise_transition` |
-| `ff_1p32V_125C` | not shipped by the kit | -2.19% (-1.52 ps), mux2 A1 with A0 and S, `cell_rise` |
-| `ss_1p08V_25C` | not shipped by the kit | +1.82% (+0.77 ps), o21ai B1 with A1 and not A2, `rise_transition` |
+| `tt_1p20V_25C` | 1.42% (16680 entries; o21ai furthest, 2.32%) | -1.69% (-2.54 ps), nand3 C without `when`, `cell_rise` |
+| `ss_1p08V_125C` | 1.35% (16680 entries; o21ai furthest, 2.58%) | +2.37% (+12.70 ps), xor2 B without `when`, `cell_rise` |
+| `ff_1p32V_m40C` | 1.51% (19320 entries; o21ai furthest, 2.28%) | -2.36% (-2.28 ps), mux2 S without `when`, `cell_rise` |
+| `ss_1p08V_m40C` | not shipped by the kit | +1.79% (+0.66 ps), buf_8 A, `rise_transition` |
+| `ff_1p32V_125C` | not shipped by the kit | -2.20% (-1.52 ps), mux2 A1 with A0 and S, `cell_rise` |
+| `ss_1p08V_25C` | not shipped by the kit | +1.88% (+0.79 ps), o21ai B1 with A1 and not A2, `rise_transition` |
 
 The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists), over the cells that each library holds; with straight-ramp inputs and four cells it was 3.6 to 4.7% at d1ad1dd, and 1.08 to 1.30% with driver waveforms at f86e33b. The unseen-point bound is 5% or 2 ps, whichever is larger. OpenSTA read every library without a warning in the unseen-point and chain checks, and Yosys mapped `tests/cases/map_small.v` and `tests/cases/map_mux_xor.v` onto all six.
 
