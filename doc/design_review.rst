@@ -417,5 +417,5 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - N19
      - The arc decks ran at a fixed maximum step, a thirtieth of the output's time scale or a quarter of the straight ramp of the slew, on the belief that the OSDI devices give ngspice no truncation error. They do, but at the default ``reltol`` of 1e-3 the charge tolerance of a cell this small is loose enough that the maximum step alone bounds the step. A buffered cell switches its output in about 25 ps however slow its input, and the output time scale of the rule grows with the slew: the fixed step of mux2 S at 2.5074 ns was 16 ps, and against a sixteenth of it the slews at 1 fF came out up to 19.2% slow (5.3% at 8 fF). The unseen-point check compares runs made with the same rule, and the refinement's worst midpoint of mux2 sat there (+2.37%, 0.95 of its bound).
      - high
-     - Each arc deck sets ``reltol=1e-6`` and ``trtol=1`` and runs with a maximum step sixteen times the fixed one, so that the truncation error of the devices and the load places the steps. On four probe decks (mux2 S at 2.5074 ns, xor2 A at 1.263 ns, buf_8 A at 18.6 ps, all at ``tt_1p20V_25C``, and nand3 A at 18.6 ps at ``ss_1p08V_m40C``, eleven or twelve loads each; ngspice runs of copies of the decks that ``rovit characterize`` rendered, with only the step and the options edited, of which the mux2 deck is committed in ``tests/cases/step_bench/`` with two of its loads) the paced decks agree with a sixteenth of the fixed step within 0.32% on every delay and slew, where the fixed step missed by up to 19.2%, 1.23%, 0.12% and 0.21%, and they take 1.1 to 1.9 times less CPU. The waveform point-density check keeps the fixed step at an eighth, with the default tolerances, because it compares two decks that differ only in their input points. Against the libraries of the fixed step, the median table entry moved by 0.018% at ``tt_1p20V_25C`` and the largest by -16.0% (mux2 S, ``A0&!A1``, ``rise_transition`` at 2.5074 ns and 1 fF). ``rovit refine`` ran again on both studies; the worst midpoint of mux2 fell to 0.62 of its bound, and the grids of a21oi and buf_8 lost a load and a slew. The in-place decks of the pin and arc checks, which ran at a fixed 0.2 ps and at a hundredth of the slew or a fiftieth of the output's time constant, run paced the same way: the committed pin deck agrees with half its fixed step within 0.131%, the arc deck with a quarter within 0.044%, and in a profile of both checks on ``tt_1p20V_25C`` and ``ss_1p08V_m40C`` their ngspice time fell from 563 to 57 s and from 733 to 114 s (runs of the program of this change, with other runs on the machine).
+     - Each arc deck sets ``reltol=1e-6`` and ``trtol=1`` and runs with a maximum step sixteen times the fixed one, so that the truncation error of the devices and the load places the steps. On four probe decks (mux2 S at 2.5074 ns, xor2 A at 1.263 ns, buf_8 A at 18.6 ps, all at ``tt_1p20V_25C``, and nand3 A at 18.6 ps at ``ss_1p08V_m40C``, eleven or twelve loads each; ngspice runs of copies of the decks that ``rovit characterize`` rendered, with only the step and the options edited, of which the mux2 deck is committed in ``tests/cases/step_bench/`` with two of its loads) the paced decks agree with a sixteenth of the fixed step within 0.32% on every delay and slew, where the fixed step missed by up to 19.2%, 1.23%, 0.12% and 0.21%, and they take 1.1 to 1.9 times less CPU. The waveform point-density check keeps the fixed step at an eighth, with the default tolerances, because it compares two decks that differ only in their input points. Against the libraries of the fixed step, the median table entry moved by 0.018% at ``tt_1p20V_25C`` and the largest by -16.0% (mux2 S, ``A0&!A1``, ``rise_transition`` at 2.5074 ns and 1 fF). ``rovit refine`` ran again on both studies; the worst midpoint of mux2 fell to 0.62 of its bound, and the grids of a21oi and buf_8 lost a load and a slew. The in-place decks of the pin and arc checks, which ran at a fixed 0.2 ps and at a hundredth of the slew or a fiftieth of the output's time constant, run paced the same way: the committed pin deck agrees with half its fixed step within 0.131%, the arc deck with a quarter within 0.044%, and in a profile of both checks on ``tt_1p20V_25C`` and ``ss_1p08V_m40C`` their ngspice time fell from 563 to 57 s and from 733 to 114 s (runs of the program of this change, with other runs on the machine). On the default study two pairs that N18 left out, xor2 at ``ss_1p35V_m40C`` and o21ai at ``tt_1p50V_125C``, now pass the pin check by 0.01 ps against the 2 ps floor, within the in-place deck's own step error of about 0.03 ps, and are written; 50 pairs stay left out (``reports/default_study.md``).
      - ``StepBench.*`` (``tests/integration/step_bench.py``), ``test_arc_deck.cpp`` (``ArcDeck.PacedStepByDefaultFixedOnRequest``)
