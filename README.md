@@ -253,6 +253,8 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 `.ci/run` on a clean clone at commit 5a8b7f5 on 2026-12-21, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 74 min 46 s (4486 s) and 140.4 CPU minutes (8125 s user and 297 s system, the whole run). It ended with exit 0 and `SIGNOFF OPEN`: every own check passed, and signoff's checks passed or stood open on the eight cells left out (`liberty`, 144 of 152 items), each a row of `signoff/pending`. That is past the 45 minutes of the issue that adds the last four cells and past the specification's 60 minutes on this kind of machine, and `signoff/pending` holds it as `rovit-spec:ci:two_core_time`. The same run at fcbcda2, before the paced step of design review N19 and the -O0 build, took 95 min 54 s and 183.2 CPU minutes. The sweep's curve decks, which neither change touched, took 1166 s of ngspice CPU in this run against 1042 s then, so the machine ran about 12% slower this time.
 
+After it, `.ci/run` on a clean clone at 44efde3, with an empty `HOME` and eight cores of the same machine and nothing else running, ended with exit 0 and `SIGNOFF OPEN` in 22 min 10 s and 112.7 CPU minutes; only `liberty` stood open, on the eight left-out cells of `signoff/pending`. That run was not pinned and is not the budget's figure, and its CPU minutes, 20% fewer than the pinned run's for the same work, show how far the machine's speed drifts between runs.
+
 Each step prints its wall time and the CPU time of everything it ran (`ci step` lines); the pool adds the ngspice CPU time of each batch.
 
 | step | wall | CPU (user and system) | where the time goes |
