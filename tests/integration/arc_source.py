@@ -9,29 +9,12 @@ Exit 0 when both decks measure every value and each pair agrees within PCT per c
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 
+from ngspice_bench import kit_spiceinit, run_deck
+
 MEASURES = [f"{kind}_in{edge}_l{load}" for load in (0, 6) for edge in ("rise", "fall") for kind in ("delay", "slew")]
-
-
-def run(deck_text, work, name):
-    path = os.path.join(work, name)
-    with open(path, "w") as out:
-        out.write(deck_text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=work, capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"arc_source: ngspice on {name} exited with status {done.returncode}\n{done.stdout}{done.stderr}")
-    values = {}
-    for line in done.stdout.splitlines():
-        found = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", line.strip())
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    missing = [m for m in MEASURES if m not in values]
-    if missing:
-        sys.exit(f"arc_source: {name} lacks {', '.join(missing)}")
-    return values
 
 
 def swap_edges(text):
@@ -47,10 +30,7 @@ def main():
     if len(sys.argv) not in (3, 4) or (len(sys.argv) == 4 and sys.argv[3] != "--swap"):
         sys.exit(__doc__)
     case_dir, pct = sys.argv[1], float(sys.argv[2])
-    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(kit):
-        sys.exit(f"arc_source: {kit} not found; set PDK_ROOT")
-    os.environ["PDK"] = "ihp-sg13g2"
+    kit = kit_spiceinit("arc_source")
     with open(os.path.join(case_dir, "nand3_A_pwl.sp")) as f:
         pwl = f.read()
     with open(os.path.join(case_dir, "nand3_A_bsource.sp")) as f:
@@ -59,8 +39,8 @@ def main():
         bsource = swap_edges(bsource)
     with tempfile.TemporaryDirectory() as work:
         shutil.copy(kit, work)
-        reference = run(pwl, work, "pwl.sp")
-        measured = run(bsource, work, "bsource.sp")
+        reference = run_deck("arc_source", pwl, work, "pwl.sp", MEASURES)
+        measured = run_deck("arc_source", bsource, work, "bsource.sp", MEASURES)
     worst = 0.0
     for name in MEASURES:
         if not reference[name] > 0:

@@ -10,22 +10,20 @@ FINE_DIVIDER: the reference runs at the fixed step divided by this.
 buffered mux2 at its slowest slew its slews miss the reference, so that run must print MISS.
 Prints PASS or MISS with the worst difference; exit 0 on PASS, 1 on MISS or on any fault.
 """
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
+
+from ngspice_bench import kit_spiceinit, run_deck
 
 PACED_FACTOR = 16   # kPacedStepFactor of src/deck/arc_deck.hpp
 
 
-def scaled(text, divider, keep_options):
+def scaled(text, divider):
     lines = []
     for line in text.splitlines():
         if line.startswith(".options"):
-            if keep_options:
-                lines.append(line)
             continue
         found = re.match(r"^tran (\S+) (\S+) 0 (\S+)$", line)
         if found:
@@ -35,34 +33,13 @@ def scaled(text, divider, keep_options):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, work, name, expected):
-    path = os.path.join(work, name)
-    with open(path, "w") as out:
-        out.write(deck_text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=work, capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"step_bench: ngspice on {name} exited with status {done.returncode}\n{done.stdout}{done.stderr}")
-    values = {}
-    for line in done.stdout.splitlines():
-        found = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", line.strip())
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    missing = [m for m in expected if m not in values]
-    if missing:
-        sys.exit(f"step_bench: {name} lacks {', '.join(missing)}")
-    return values
-
-
 def main():
     if len(sys.argv) not in (4, 5) or (len(sys.argv) == 5 and sys.argv[4] != "--fixed"):
         sys.exit(__doc__)
     deck_path, pct, fine_divider = sys.argv[1], float(sys.argv[2]), float(sys.argv[3])
     if not fine_divider >= 1:
         sys.exit(f"step_bench: the fine divider must be at least 1, not {fine_divider}")
-    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(kit):
-        sys.exit(f"step_bench: {kit} not found; set PDK_ROOT")
-    os.environ["PDK"] = "ihp-sg13g2"
+    kit = kit_spiceinit("step_bench")
     with open(deck_path) as f:
         deck = f.read()
     if ".options reltol=1e-6 trtol=1" not in deck:
@@ -72,13 +49,13 @@ def main():
     if not expected:
         sys.exit(f"step_bench: {deck_path} measures no delay or slew")
     if len(sys.argv) == 5:
-        measured_text, label = scaled(deck, PACED_FACTOR, False), "fixed step"
+        measured_text, label = scaled(deck, PACED_FACTOR), "fixed step"
     else:
         measured_text, label = deck, "paced step"
     with tempfile.TemporaryDirectory() as work:
         shutil.copy(kit, work)
-        reference = run(scaled(deck, PACED_FACTOR * fine_divider, False), work, "fine.sp", expected)
-        measured = run(measured_text, work, "measured.sp", expected)
+        reference = run_deck("step_bench", scaled(deck, PACED_FACTOR * fine_divider), work, "fine.sp", expected)
+        measured = run_deck("step_bench", measured_text, work, "measured.sp", expected)
     worst, worst_name = 0.0, ""
     for name in expected:
         if not reference[name] > 0:
