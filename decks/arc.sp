@@ -1,6 +1,6 @@
 * rovit arc {{cell}} {{pin}} {{state}} slew {{slew}} ns at {{corner}}
 * models {{digest}} ngspice {{ngspice_version}}
-.lib cornerMOSlv.lib mos_{{process}}
+.include mos_{{process}}.lib
 .include sg13g2_stdcell.spice
 .temp {{temp}}
 .param vdd={{vdd}}
@@ -23,8 +23,9 @@ Cload {{output_node}} 0 1f
 * ngspice's truncation error paces the run. At its default reltol the charge tolerance of so small
 * a cell is loose enough that only the maximum step bounds it, and a fixed step a thirtieth of the
 * output's time scale left the 30 ps output edge of a buffered cell behind a 4 ns input ramp two
-* steps wide. With these tolerances the step follows the edges, within 0.32% of a run at a
-* sixteenth of the fixed step (design review N19).
+* steps wide. With a truncation tolerance a millionth of the current or charge the step follows
+* the edges, within 0.32% of a run at a sixteenth of the fixed step (design review N19); trtol
+* sets that tolerance and reltol only Newton's (design review N21).
 {{step_options}}
 
 .control

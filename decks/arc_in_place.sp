@@ -1,6 +1,6 @@
 * rovit arc in place {{cell}} {{pin}} {{state}} driver load {{driver_load_pf}} pF at {{corner}}
 * models {{digest}} ngspice {{ngspice_version}}
-.lib cornerMOSlv.lib mos_{{process}}
+.include mos_{{process}}.lib
 .include sg13g2_stdcell.spice
 .temp {{temp}}
 .param vdd={{vdd}}

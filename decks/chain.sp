@@ -1,6 +1,6 @@
 * rovit chain {{cell}} {{pin}} at {{process}} {{vdd}} V
 * models {{digest}} ngspice {{ngspice_version}}
-.lib cornerMOSlv.lib {{section}}
+.include {{section}}.lib
 .include sg13g2_stdcell.spice
 .param vdd={{vdd}}
 

@@ -1,6 +1,6 @@
 * rovit logic {{cell}} at {{process}} {{vdd}} V
 * models {{digest}} ngspice {{ngspice_version}}
-.lib cornerMOSlv.lib mos_{{process}}
+.include mos_{{process}}.lib
 .include sg13g2_stdcell.spice
 .param vdd={{vdd}}
 

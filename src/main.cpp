@@ -70,6 +70,7 @@ PoolOptions poolOptions(const Common& common, const Kit& kit, const std::string&
   options.cacheRoot = build / "cache";
   options.failedRoot = build / "failed";
   options.spiceinit = kit.spiceinit();
+  options.runFiles = modelSectionFiles(kit);
   options.pdkRoot = kit.pdkRoot();
   options.stage = stage;
   return options;

@@ -53,9 +53,13 @@ struct ArcDeckRequest {
 
 // ngspice's truncation-error control paces an arc deck: its tolerances are tightened until the
 // charge of the devices and the load sets the step, and the maximum step is this many times the
-// fixed step of planEdges (design review N19)
+// fixed step of planEdges (design review N19). ngspice's truncation tolerance is trtol times the
+// larger of abstol + reltol * current and reltol * max(charge, chgtol) / step, so these options
+// give the truncation tolerance of reltol=1e-6 trtol=1 (to within abstol's floor on a divided
+// difference), while Newton's tolerances loosen to reltol=1e-4; that took 10% of the iterations
+// off 24 arc decks of the CI study (design review N21)
 constexpr double kPacedStepFactor = 16;
-constexpr const char* kPacedOptions = ".options reltol=1e-6 trtol=1";
+constexpr const char* kPacedOptions = ".options reltol=1e-4 trtol=0.01 abstol=1e-10";
 
 struct ArcDeck {
   std::string text;

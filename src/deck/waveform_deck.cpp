@@ -26,6 +26,7 @@ struct Plan {
   double secondEdge = 0;
   double stop = 0;
   double step = 0;
+  double maxStep = 0;
 };
 
 Plan planOf(const DeckContext& context, const WaveformDeckRequest& request) {
@@ -34,6 +35,10 @@ Plan planOf(const DeckContext& context, const WaveformDeckRequest& request) {
   Plan plan;
   plan.firstEdge = kLeadSeconds;
   plan.step = std::min(kMaxStepSeconds, slew / kStepsPerSlew);
+  // Paced like the arc decks, so the 2 ps step that the shaping stages need no longer spans the
+  // windows of a slow edge. The maximum step keeps a fortieth of the slew, because at 18.6 ps
+  // sixteen times the step moved share times by 0.6% of the edge (design review N22).
+  plan.maxStep = std::max(plan.step, std::min(kPacedStepFactor * plan.step, slew / kStepsPerSlew));
   // a quarter step past a whole step from the end of the first ramp, as in the arc decks
   plan.secondEdge = plan.firstEdge + kRampSeconds + (std::floor((window - kRampSeconds) / plan.step) + 0.25) * plan.step;
   // A stop half a step past a multiple of the step can still end in a "timestep too small" abort
@@ -125,6 +130,8 @@ ArcDeck buildWaveformDeck(const DeckContext& context, const WaveformDeckRequest&
       {"ramp", ramp},
       {"drivers", drivers},
       {"step", timeText(plan.step)},
+      {"max_step", timeText(plan.maxStep)},
+      {"step_options", kPacedOptions},
       {"stop", timeText(plan.stop)},
       {"measures", measures},
   };

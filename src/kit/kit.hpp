@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -29,6 +30,9 @@ class Kit {
   std::filesystem::path typicalLibrary() const;    // sg13g2_stdcell_typ_1p20V_25C.lib
 
   void requireSection(const std::string& section) const;  // a .lib section of cornerMOSlv.lib
+  // The lines of one .lib section of cornerMOSlv.lib, for a deck to .include in place of the .lib
+  // line (design review N20); throws Error when the section is missing or not closed
+  std::string sectionText(const std::string& section) const;
   void requireCell(const std::string& cell) const;        // a .subckt in the cell netlist
 
   LibertyHeader header() const;                                 // agreed over the six libraries
@@ -46,6 +50,10 @@ class Kit {
   std::filesystem::path root_;
 };
 
+// The sections mos_tt, mos_ss and mos_ff of cornerMOSlv.lib as files <section>.lib that a deck
+// includes from its run folder (design review N20), for PoolOptions::runFiles
+std::map<std::string, std::string> modelSectionFiles(const Kit& kit);
+
 // Section of cornerMOSlv.lib for a process corner: mos_tt, mos_ss, mos_ff; throws Error otherwise
 std::string modelSection(const std::string& process);
 
@@ -53,6 +61,10 @@ std::string modelSection(const std::string& process);
 std::vector<std::string> parseSubcktPorts(const std::string& netlist, const std::string& cell);
 double parseLefArea(const std::string& lef, const std::string& cell);
 std::vector<std::string> parseLibSections(const std::string& modelLibrary);         // .lib NAME ... .endl
+// The logical lines of section NAME, with each file that an .include or .lib line names made a
+// path below modelsFolder, where ngspice's .lib would find it
+std::string parseLibSectionText(const std::string& modelLibrary, const std::string& section,
+                                const std::filesystem::path& modelsFolder);
 std::vector<std::string> parseModelIncludes(const std::string& modelLibrary);        // files named by .include or .lib FILE SECTION
 std::string digestOf(const std::vector<std::filesystem::path>& files);               // SHA-256 over names and contents
 

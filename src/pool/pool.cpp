@@ -257,6 +257,7 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
     auto folder = runRoot / ("worker-" + std::to_string(w));
     createFolder(folder);
     writeFileAtomic(folder / ".spiceinit", spiceinit);
+    for (const auto& [name, text] : options_.runFiles) writeFileAtomic(folder / name, text);
     folders.push_back(folder);
   }
 

@@ -32,6 +32,7 @@ struct PoolOptions {
   std::filesystem::path cacheRoot;      // build/cache
   std::filesystem::path failedRoot;     // build/failed: decks and logs of failed jobs
   std::filesystem::path spiceinit;      // the kit's, copied into every worker folder
+  std::map<std::string, std::string> runFiles;   // name and text, written beside it in every worker folder
   std::filesystem::path pdkRoot;        // set as PDK_ROOT; PDK is always ihp-sg13g2
   std::string ngspice = "ngspice";
   bool progress = true;                 // a line on stderr every few jobs

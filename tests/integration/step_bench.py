@@ -18,6 +18,7 @@ import tempfile
 from ngspice_bench import kit_spiceinit, run_deck
 
 PACED_FACTOR = 16   # kPacedStepFactor of src/deck/arc_deck.hpp
+PACED_OPTIONS = ".options reltol=1e-4 trtol=0.01 abstol=1e-10"   # kPacedOptions there
 
 
 def scaled(text, divider):
@@ -42,7 +43,7 @@ def main():
     kit = kit_spiceinit("step_bench")
     with open(deck_path) as f:
         deck = f.read()
-    if ".options reltol=1e-6 trtol=1" not in deck:
+    if PACED_OPTIONS not in deck:
         sys.exit(f"step_bench: {deck_path} lacks the paced step's options line")
     # find measures (settle, pin_end, out_end) read a level at a time; the bench compares times
     expected = re.findall(r"^meas tran (\w+) trig ", deck, re.M)

@@ -215,7 +215,7 @@ TEST(ArcDeck, NegativeStateMeasuresInputRiseAgainstOutputFall) {
   EXPECT_NE(deck.text.find("slew_inrise_l0 trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1"), std::string::npos);
   EXPECT_NE(deck.text.find("Xdut a b vdd 0 y sg13g2_nand2_1"), std::string::npos);
   EXPECT_NE(deck.text.find("Vb b 0 {vdd}"), std::string::npos);
-  EXPECT_NE(deck.text.find(".lib cornerMOSlv.lib mos_tt"), std::string::npos);
+  EXPECT_NE(deck.text.find(".include mos_tt.lib"), std::string::npos);
   EXPECT_EQ(deck.text.find("{{"), std::string::npos);
 
   // six measures for each of the two loads

@@ -69,6 +69,7 @@ TEST(BufferGrid, StartsFromTheKitIndexAndEndsAt2p4pF) {
   auto study = bufferStudy();
   PoolOptions options;
   options.spiceinit = kit().spiceinit();
+  options.runFiles = rovit::modelSectionFiles(kit());
   Characterizer characterizer(study, kit(), options, decks());
   auto start = characterizer.startGrid(study.cells.back());
   EXPECT_EQ(start.slews, index.slews);
@@ -101,6 +102,7 @@ TEST(BufferGrid, ArcDeckWindowsCoverTheSlowestTransitionAt2p4pF) {
   options.cacheRoot = folder / "cache";
   options.failedRoot = folder / "failed";
   options.spiceinit = kit().spiceinit();
+  options.runFiles = rovit::modelSectionFiles(kit());
   options.pdkRoot = kit().pdkRoot();
   options.progress = false;
   Characterizer characterizer(study, kit(), options, decks());

@@ -164,7 +164,7 @@ TEST(ChainDeck, InvertingChainMeasuresOppositeEdgesAtStageSeven) {
   auto chain = chainCell(cell, ports("Y A B C VDD VSS"));
   auto deck = buildChainDeck(context(), chain, {"ss", 1.08, {-40, 125}}, 0, 1);
   EXPECT_EQ(lineStarting(deck.text, "* rovit chain"), "* rovit chain sg13g2_nand3_1 A at ss 1.08 V");
-  EXPECT_EQ(lineStarting(deck.text, ".lib"), ".lib cornerMOSlv.lib mos_ss");
+  EXPECT_EQ(lineStarting(deck.text, ".include mos"), ".include mos_ss.lib");
   EXPECT_EQ(lineStarting(deck.text, ".temp"), "");
   EXPECT_EQ(lineStarting(deck.text, ".param"), ".param vdd=1.08");
   EXPECT_EQ(lineStarting(deck.text, "Xcell"), "Xcell y a vdd vdd vdd 0 sg13g2_nand3_1");

@@ -69,6 +69,7 @@ TEST(CheckLibraries, OwnChecksReadTheFullLibrary) {
   options.cacheRoot = folder / "cache";
   options.failedRoot = folder / "failed";
   options.spiceinit = kit.spiceinit();
+  options.runFiles = modelSectionFiles(kit);
   options.pdkRoot = root;
   options.progress = false;
 

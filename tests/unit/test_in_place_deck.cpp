@@ -132,7 +132,7 @@ TEST(InPlaceDeck, RealPinRunDrivesTheCellWithItsLoad) {
 
   EXPECT_TRUE(hasLine(deck.text, "* rovit pin in place sg13g2_a21oi_1 A1 A2_1_B1_0 run a at tt_1p20V_25C"));
   EXPECT_TRUE(hasLine(deck.text, "* models 0123abcd ngspice ngspice-45"));
-  EXPECT_TRUE(hasLine(deck.text, ".lib cornerMOSlv.lib mos_tt"));
+  EXPECT_TRUE(hasLine(deck.text, ".include mos_tt.lib"));
   EXPECT_TRUE(hasLine(deck.text, ".temp 25"));
   EXPECT_TRUE(hasLine(deck.text, ".param vdd=1.2"));
   EXPECT_TRUE(hasLine(deck.text, "Xdriver pin shape2 vdd 0 sg13g2_inv_1"));

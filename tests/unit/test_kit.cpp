@@ -178,6 +178,41 @@ TEST(Kit, LibSectionsOfAHandText) {
   EXPECT_EQ(sections, (std::vector<std::string>{"case_tt", "case_ss"}));
 }
 
+// The section that a deck includes in place of .lib cornerMOSlv.lib SECTION (design review N20)
+TEST(Kit, SectionTextHoldsItsLinesWithFilesByPath) {
+  auto text = parseLibSectionText(
+      "* corners\n.LIB mos_tt\n  .param vfbo = 1.0\n+* 2\n.include case_mod.lib\n.lib 'other.lib' sec_b\n.ENDL mos_tt\n"
+      ".LIB mos_ss\n.param vfbo = 0.9\n.ENDL mos_ss\n",
+      "mos_tt", "/kit/models");
+  EXPECT_EQ(text, ".param vfbo = 1.0 * 2\n.include \"/kit/models/case_mod.lib\"\n.lib \"/kit/models/other.lib\" sec_b\n");
+  EXPECT_EQ(parseLibSectionText(".lib mos_tt\n.endl\n.lib MOS_SS\n.param a = 1\n.endl MOS_SS\n", "mos_ss", "/m"),
+            ".param a = 1\n");
+}
+
+TEST(Kit, SectionTextFailsOnMissingOrOpenOrDoubleSections) {
+  expectError([] { parseLibSectionText(".lib mos_tt\n.endl\n", "mos_ff", "/m"); }, {"model section 'mos_ff' missing"});
+  expectError([] { parseLibSectionText(".lib mos_tt\n.param a = 1\n", "mos_tt", "/m"); }, {"'mos_tt' has no .endl"});
+  expectError([] { parseLibSectionText(".lib mos_tt\n.endl\n.lib mos_tt\n.endl\n", "mos_tt", "/m"); },
+              {"'mos_tt' is defined twice"});
+  expectError([] { parseLibSectionText(".lib mos_tt\n.lib mos_ss\n.endl\n", "mos_tt", "/m"); },
+              {"holds the start of section 'mos_ss'"});
+  expectError([] { parseLibSectionText(".lib mos_tt\n.include\n.endl\n", "mos_tt", "/m"); }, {"read as no file"});
+  expectError([] { parseLibSectionText("", "mos_tt", "/m"); }, {"missing"});
+}
+
+TEST(Kit, SectionFilesOfTheRealKit) {
+  auto kit = realKit();
+  auto files = modelSectionFiles(kit);
+  ASSERT_EQ(files.size(), 3u);
+  for (const char* name : {"mos_tt.lib", "mos_ss.lib", "mos_ff.lib"}) {
+    ASSERT_TRUE(files.count(name)) << name;
+    auto include = ".include \"" + (kit.modelLibrary().parent_path() / "sg13g2_moslv_mod.lib").string() + "\"\n";
+    EXPECT_NE(files.at(name).find(include), std::string::npos) << files.at(name);
+  }
+  EXPECT_NE(files.at("mos_ss.lib"), files.at("mos_ff.lib"));
+  expectError([&] { kit.sectionText("mos_xx"); }, {"cornerMOSlv.lib", "model section 'mos_xx' missing"});
+}
+
 TEST(Kit, RequireCell) {
   auto kit = realKit();
   EXPECT_NO_THROW(kit.requireCell("sg13g2_nand3_1"));

@@ -93,7 +93,7 @@ TEST(LeakageDeck, Nand2OneInstanceAndSupplyPerState) {
   ASSERT_GE(lines.size(), 6U);
   EXPECT_EQ(lines[0], "* rovit leakage sg13g2_nand2_1 at ss_1p08V_m40C");
   EXPECT_EQ(lines[1], "* models 0123abcd ngspice ngspice-45");
-  EXPECT_EQ(lines[2], ".lib cornerMOSlv.lib mos_ss");
+  EXPECT_EQ(lines[2], ".include mos_ss.lib");
   EXPECT_EQ(lines[3], ".include sg13g2_stdcell.spice");
   EXPECT_EQ(lines[4], ".temp -40");
   EXPECT_EQ(lines[5], ".param vdd=1.08");
@@ -202,7 +202,7 @@ TEST(LeakageBenchDeck, Nand2HeldInOneState) {
   EXPECT_EQ(lines[0], "* rovit leakage bench sg13g2_nand2_1 A=1 B=0 at tt_1p20V_25C");
   EXPECT_EQ(lines[1], "* models 0123abcd ngspice ngspice-45");
   EXPECT_EQ(deck.text.find("{{"), std::string::npos);
-  for (const char* line : {".lib cornerMOSlv.lib mos_tt", ".temp 25", ".param vdd=1.2",
+  for (const char* line : {".include mos_tt.lib", ".temp 25", ".param vdd=1.2",
                            "Vdd vdd 0 pwl(0 0 1e-09 {vdd})", "Xdut out vdd 0 vdd 0 sg13g2_nand2_1", "tran 0.001 1",
                            "meas tran supply_mean avg i(vdd) from=0 to=1",
                            "meas tran supply_late avg i(vdd) from=0.5 to=1", "print mean_current",
@@ -296,6 +296,7 @@ TEST(LeakageRun, BenchAgainstTheOperatingPointOnNand2) {
   options.cacheRoot = folder / "cache";
   options.failedRoot = folder / "failed";
   options.spiceinit = kit.spiceinit();
+  options.runFiles = rovit::modelSectionFiles(kit);
   options.pdkRoot = root;
   options.progress = false;
 

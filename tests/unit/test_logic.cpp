@@ -88,7 +88,7 @@ TEST(LogicDeck, Nand2OneInstancePerStateAndOnePointPerTemperature) {
   ASSERT_GE(lines.size(), 5u);
   EXPECT_EQ(lines[0], "* rovit logic sg13g2_nand2_1 at ss 1.08 V");
   EXPECT_EQ(lines[1], "* models 0123abcd ngspice ngspice-45");
-  EXPECT_EQ(lines[2], ".lib cornerMOSlv.lib mos_ss");
+  EXPECT_EQ(lines[2], ".include mos_ss.lib");
   EXPECT_EQ(lines[3], ".include sg13g2_stdcell.spice");
   EXPECT_EQ(lines[4], ".param vdd=1.08");
   EXPECT_EQ(deck.text.find("{{"), std::string::npos);
@@ -279,6 +279,7 @@ class LogicRun : public testing::Test {
     options_.cacheRoot = folder / "cache";
     options_.failedRoot = folder / "failed";
     options_.spiceinit = kit_->spiceinit();
+    options_.runFiles = rovit::modelSectionFiles(*kit_);
     options_.pdkRoot = root;
     options_.progress = false;
   }

@@ -58,6 +58,7 @@ TEST(PinCapWindow, LinearCapacitorReadsItsValueAtEveryShare) {
   options.cacheRoot = folder / "cache";
   options.failedRoot = folder / "failed";
   options.spiceinit = kit.spiceinit();
+  options.runFiles = rovit::modelSectionFiles(kit);
   options.pdkRoot = root;
   options.progress = false;
 
@@ -114,6 +115,7 @@ TEST(PinCapWindow, ChargeNodeAgreesWithAFineStepIntegralOnAGate) {
   options.cacheRoot = folder / "cache";
   options.failedRoot = folder / "failed";
   options.spiceinit = kit.spiceinit();
+  options.runFiles = rovit::modelSectionFiles(kit);
   options.pdkRoot = root;
   options.progress = false;
 
@@ -212,6 +214,7 @@ TEST(PinCapBenchDeck, WholeEdgeFailsTheBench) {
   options.cacheRoot = folder / "cache";
   options.failedRoot = folder / "failed";
   options.spiceinit = kit.spiceinit();
+  options.runFiles = rovit::modelSectionFiles(kit);
   options.pdkRoot = root;
   options.progress = false;
 

@@ -474,6 +474,7 @@ TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
   options.cacheRoot = folder / "cache";
   options.failedRoot = folder / "failed";
   options.spiceinit = kit.spiceinit();
+  options.runFiles = modelSectionFiles(kit);
   options.pdkRoot = kit.pdkRoot();
   options.progress = false;
   auto results = rovit::Pool(options).run(jobs);

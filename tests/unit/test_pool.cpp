@@ -10,6 +10,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "kit/kit.hpp"
 #include "pool/cache.hpp"
 #include "pool/pool.hpp"
 #include "pool/retry.hpp"
@@ -135,6 +136,34 @@ TEST(Pool, KitInverterUsesSpiceinitAndPdkVariables) {
   EXPECT_NEAR(results[0].values.at("delay_rise"), 3.589720e-11, 1e-14);
 }
 
+// The section file that the decks include in place of the .lib line gives the same measures to
+// every printed digit as the .lib line (design review N20)
+TEST(Pool, ModelSectionFileMatchesLibLine) {
+  const char* pdkRoot = std::getenv("PDK_ROOT");
+  ASSERT_NE(pdkRoot, nullptr) << "PDK_ROOT is not set";
+  auto folder = freshFolder("section");
+  auto options = optionsIn(folder);
+  options.pdkRoot = pdkRoot;
+  auto kit = rovit::Kit::open(pdkRoot);
+  options.spiceinit = kit.spiceinit();
+  options.runFiles = rovit::modelSectionFiles(kit);
+
+  Job byLib;
+  byLib.label = "sg13g2_inv_1 by .lib";
+  byLib.deck = rovit::readFile(std::string(ROVIT_CASES_DIR) + "/ngspice/clean.sp");
+  byLib.expected = {"delay_fall", "delay_rise"};
+  Job bySection = byLib;
+  bySection.label = "sg13g2_inv_1 by the section file";
+  auto at = bySection.deck.find(".lib cornerMOSlv.lib mos_tt\n");
+  ASSERT_NE(at, std::string::npos);
+  bySection.deck.replace(at, std::string(".lib cornerMOSlv.lib mos_tt").size(), ".include mos_tt.lib");
+
+  auto results = Pool(options).run({byLib, bySection});
+  ASSERT_TRUE(results[0].ok && results[1].ok) << rovit::describeFailures({byLib, bySection}, results);
+  EXPECT_EQ(results[1].values, results[0].values);
+  EXPECT_NEAR(results[1].values.at("delay_fall"), 3.250223e-11, 1e-14);
+}
+
 // FAILURES
 TEST(Pool, FailingDeckIsKeptAndCachesNothing) {
   auto folder = freshFolder("failing");
@@ -247,11 +276,14 @@ TEST(Pool, ChildSeesKitVariablesAndSpiceinit) {
                 "[ \"$PDK_ROOT\" = '" + fs::absolute(options.pdkRoot).string() + "' ] && echo 'root_ok = 1'\n"
                 "[ \"$OMP_NUM_THREADS\" = 1 ] && echo 'threads_ok = 1'\n"
                 "cmp -s .spiceinit '" + options.spiceinit.string() + "' && echo 'init_ok = 1'\n"
+                "[ \"$(cat mos_tt.lib)\" = '* section tt' ] && echo 'section_ok = 1'\n"
                 "[ \"$1\" = -b ] && [ \"$2\" = deck.sp ] && echo 'args_ok = 1'\n"
                 "exit 0";
   options.ngspice = fakeNgspice(folder, checks).string();
+  options.runFiles = {{"mos_tt.lib", "* section tt\n"}};
 
-  auto results = Pool(options).run({textJob("environment", "* probe\n", {"pdk_ok", "root_ok", "threads_ok", "init_ok", "args_ok"})});
+  auto results = Pool(options).run(
+      {textJob("environment", "* probe\n", {"pdk_ok", "root_ok", "threads_ok", "init_ok", "section_ok", "args_ok"})});
   EXPECT_TRUE(results[0].ok) << rovit::describeFailures({textJob("environment", "", {})}, results);
 }
 

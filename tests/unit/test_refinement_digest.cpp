@@ -51,6 +51,7 @@ std::string digestWith(const fs::path& decks, const std::map<std::string, Grid>&
   static const Kit kit = Kit::open(root);
   PoolOptions options;
   options.spiceinit = kit.spiceinit();
+  options.runFiles = modelSectionFiles(kit);
   Characterizer characterizer(study, kit, options, decks);
   characterizer.presetWaveforms(study.refineCorner, presetWaveforms(stretch));
   return characterizer.refinementDigest(grids);

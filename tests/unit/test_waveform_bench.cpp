@@ -7,6 +7,7 @@
 #include "common/text.hpp"
 #include "deck/waveform_deck.hpp"
 #include "pool/measure_parser.hpp"
+#include "kit/kit.hpp"
 #include "pool/pool.hpp"
 
 namespace fs = std::filesystem;
@@ -29,6 +30,7 @@ TEST(WaveformBench, EdgesAgainstHandWrittenDeck) {
   options.failedRoot = folder / "failed";
   options.pdkRoot = pdkRoot;
   options.spiceinit = fs::path(pdkRoot) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit";
+  options.runFiles = rovit::modelSectionFiles(rovit::Kit::open(pdkRoot));
   options.progress = false;
 
   DeckContext context;

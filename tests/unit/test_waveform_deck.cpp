@@ -64,7 +64,7 @@ TEST(WaveformDeck, OneDriverChainPerCopyWithItsLoad) {
   EXPECT_NE(deck.text.find("Xdriver0 y0 s0b vdd 0 sg13g2_inv_1\n"), std::string::npos);
   EXPECT_NE(deck.text.find("Cload0 y0 0 1.45e-14\n"), std::string::npos);
   EXPECT_NE(deck.text.find("Cload1 y1 0 1.85e-14\n"), std::string::npos);
-  EXPECT_NE(deck.text.find(".lib cornerMOSlv.lib mos_ss\n.include sg13g2_stdcell.spice\n.temp -40\n.param vdd=1.08\n"),
+  EXPECT_NE(deck.text.find(".include mos_ss.lib\n.include sg13g2_stdcell.spice\n.temp -40\n.param vdd=1.08\n"),
             std::string::npos);
   EXPECT_EQ(deck.text.find("{{"), std::string::npos);
   EXPECT_EQ(deck.expected.size(), 2 * (waveformFineShares().size() + 3));
@@ -94,6 +94,25 @@ TEST(WaveformDeck, RisingCopyIsMeasuredOnTheSecondEdgeAndFallingOnTheFirst) {
   // both copies must sit at the low rail before the second edge
   EXPECT_NE(deck.text.find(fmt::format("meas tran settle0 find v(y0) at={:.12g}", second)), std::string::npos);
   EXPECT_NE(deck.text.find(fmt::format("meas tran settle1 find v(y1) at={:.12g}", second)), std::string::npos);
+}
+
+// Paced as the arc decks are, with the maximum step at a fortieth of the slew and at most sixteen
+// times the 2 ps step (design review N22)
+TEST(WaveformDeck, PacedWithTheMaximumStepBySlew) {
+  auto tranOf = [](double slew) {
+    auto paced = request();
+    paced.slew = slew;
+    auto text = buildWaveformDeck(context(), paced).text;
+    EXPECT_NE(text.find(std::string(kPacedOptions) + "\n"), std::string::npos) << text;
+    auto at = text.find("\ntran ");
+    return text.substr(at + 1, text.find('\n', at + 1) - at - 1);
+  };
+  EXPECT_EQ(tranOf(0.0966).substr(0, 8), "tran 2e-");
+  EXPECT_NE(tranOf(0.0966).find(" 0 2.415e-12"), std::string::npos) << tranOf(0.0966);
+  EXPECT_NE(tranOf(2.5074).find(" 0 3.2e-11"), std::string::npos) << tranOf(2.5074);
+  auto fastest = tranOf(0.0186);
+  EXPECT_EQ(fastest.substr(0, 14), "tran 4.65e-13 ");
+  EXPECT_NE(fastest.find(" 0 4.65e-13"), std::string::npos) << fastest;
 }
 
 TEST(WaveformDeck, ARetryDoublesTheWindow) {

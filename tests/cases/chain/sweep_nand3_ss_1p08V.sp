@@ -1,6 +1,6 @@
 * rovit chain sg13g2_nand3_1 A at ss 1.08 V
 * models 0123abcd ngspice ngspice-45
-.lib cornerMOSlv.lib mos_ss
+.include mos_ss.lib
 .include sg13g2_stdcell.spice
 .param vdd=1.08
 

@@ -1,6 +1,6 @@
 * rovit chain sg13g2_xor2_1 A at tt 1.2 V
 * models 0123abcd ngspice ngspice-45
-.lib cornerMOSlv.lib mos_tt
+.include mos_tt.lib
 .include sg13g2_stdcell.spice
 .param vdd=1.2
 

@@ -1,5 +1,6 @@
 * Generated: rendered by rovit check-arcs-in-place from decks/arc_in_place.sp with the paced step
-* (design review N19) for study/ci.toml at tt_1p20V_25C. Read by tests/integration/step_bench.py.
+* (design review N19) for study/ci.toml at tt_1p20V_25C. Its options line was then set to
+* the paced options of design review N21. Read by tests/integration/step_bench.py.
 * rovit arc in place sg13g2_a21oi_1 A1 A2_1_B1_0 driver load 0.112295 pF at tt_1p20V_25C
 * models aa374c8ffd7941b4a35703a30c2492b23693b402f5e21d327282403c311e344a ngspice ngspice-45
 .lib cornerMOSlv.lib mos_tt
@@ -26,7 +27,7 @@ Cload out 0 1.57e-14
 * ngspice's truncation error paces the run, with tolerances tight enough that the charge of the
 * devices and the loads sets the step; the maximum step is sixteen times the fixed step that
 * these decks ran at before (design review N19).
-.options reltol=1e-6 trtol=1
+.options reltol=1e-4 trtol=0.01 abstol=1e-10
 
 * PIN SLEW, DELAY AND OUTPUT TRANSITION, FALLING PIN EDGE FIRST
 .control

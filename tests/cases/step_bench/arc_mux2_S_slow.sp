@@ -29,7 +29,7 @@ Cload x 0 1f
 * output's time scale left the 30 ps output edge of a buffered cell behind a 4 ns input ramp two
 * steps wide. With these tolerances the step follows the edges, within 0.32% of a run at a
 * sixteenth of the fixed step (design review N19).
-.options reltol=1e-6 trtol=1
+.options reltol=1e-4 trtol=0.01 abstol=1e-10
 
 .control
 set num_threads=1

@@ -47,7 +47,7 @@ Every subcommand reads the study file before it runs anything, and a cell functi
 
 ## Job pool and cache
 
-Every ngspice run goes through one job pool. `rovit` runs `ngspice -b deck.sp` in a run folder per worker, `build/runs/worker-N/`, which holds a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2`, `PDK_ROOT` and `OMP_NUM_THREADS=1` set. One `rovit` process owns a build folder at a time. It holds a lock on `build/.lock`, which records its process id and command, and a second run on the same folder stops before it starts anything, with the holder named. Two runs in parallel need two `--build` folders.
+Every ngspice run goes through one job pool. `rovit` runs `ngspice -b deck.sp` in a run folder per worker, `build/runs/worker-N/`, which holds a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2`, `PDK_ROOT` and `OMP_NUM_THREADS=1` set. The folder also holds `mos_tt.lib`, `mos_ss.lib` and `mos_ff.lib`, the lines of those sections of the kit's `cornerMOSlv.lib` with the files they include named by path, and the decks include one of them where the kit's decks write `.lib cornerMOSlv.lib mos_tt`. ngspice reads every section's files for a `.lib` line, which took about 0.2 s of every start, and the section file gives the same measures to every printed digit (design review N20). A deck kept in `build/failed/` needs these files beside it to run again by hand. One `rovit` process owns a build folder at a time. It holds a lock on `build/.lock`, which records its process id and command, and a second run on the same folder stops before it starts anything, with the holder named. Two runs in parallel need two `--build` folders.
 
 A finished job writes its measurements to `build/cache/<first two hex digits>/<key>.meas`, where the key is the SHA-256 of the full deck text. The entry begins with its key and the deck's title line, and ends with a count of its values. An entry that records another key or title, or is cut short or garbled, is rejected with a line that names it, and the deck runs again and replaces it. A failed job writes nothing to the cache, and its deck and log are kept in `build/failed/`.
 
@@ -119,9 +119,9 @@ A pin whose side states differ in sense is non-unate (S of `sg13g2_mux2_1` and b
 
 The input edge of every arc deck has the shape of a gate output, because a straight ramp with the same 20-80% time drives a cell faster than a gate does. Each library carries its own edges as two `normalized_driver_waveform` groups, `driver_rise` and `driver_fall`, on the template `driver_waveform` (`input_net_transition` by `normalized_voltage`), and every input pin names them with `driver_waveform_rise` and `driver_waveform_fall`. Their slews are the seven of the kit's index, the start of every grid.
 
-`decks/waveform.sp` runs, at the library's own process, supply and temperature, an ideal 20 ps ramp into two shaping `sg13g2_inv_1` stages and the reference driver `sg13g2_inv_1`, whose output carries a capacitor. One copy of the chain is measured on its rising output edge and another on its falling one, each with its own capacitor, so the two edges are found apart. The capacitor that makes the edge's 20-80% time equal the slew is found by a secant search of at most 8 rounds that stops within 0.5% (two rounds were enough at every CI corner point). A stronger kit inverter (`sg13g2_inv_2`, `_4`, `_8`) would take over where `sg13g2_inv_1` is still too slow at the least load; at the CI corner points `sg13g2_inv_1` reaches 18.6 ps with less than 1 fF.
+`decks/waveform.sp` runs, at the library's own process, supply and temperature, an ideal 20 ps ramp into two shaping `sg13g2_inv_1` stages and the reference driver `sg13g2_inv_1`, whose output carries a capacitor. It is paced like the arc decks, with a maximum step of a fortieth of the slew, at least the fixed step (2 ps or a fortieth of the slew, whichever is less) and at most sixteen times it (design review N22). One copy of the chain is measured on its rising output edge and another on its falling one, each with its own capacitor, so the two edges are found apart. The capacitor that makes the edge's 20-80% time equal the slew is found by a secant search of at most 8 rounds that stops within 0.5% (two rounds were enough at every CI corner point). A stronger kit inverter (`sg13g2_inv_2`, `_4`, `_8`) would take over where `sg13g2_inv_1` is still too slow at the least load; at the CI corner points `sg13g2_inv_1` reaches 18.6 ps with less than 1 fF.
 
-Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 235 shares, and the library holds every other one (118 shares: 1/160 of the swing between 30% and 70%, where an inverter driven by a slow edge switches, 1/80 out to 10% and 90%, and closer again near the rails). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load, with the written points on both edges and with every measured share on one edge at a time, at an eighth of the fixed step described below with ngspice's default tolerances, and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). The largest change was 0.034% at the CI corner points (`ss_1p08V_125C`) and 0.064% over the 30 of the default study (`ff_1p65V_85C`, 2.507 ns into 1 fF, 19.3 ps). The arc deck drives the pin with a B source, `pwl()` of time for each edge, shifted per load by two DC sources that hold the edges' starts in ns (design review N17). A PWL source sets a breakpoint at each of its points, where ngspice cuts its step, and the arc decks that used one took about twice the CPU time for the same figures (within 0.075% on the hand-written pair in `tests/cases/arc_source/`). ngspice's truncation error paces the arc decks' step (design review N19): each deck sets `reltol=1e-6` and `trtol=1`, and its maximum step is sixteen times the fixed step, a thirtieth of the output's time scale or a quarter of the straight ramp of the slew, clamped to 0.25 to 20 ps. At the default `reltol` of 1e-3 the charge tolerance of a cell this small is loose enough that only the maximum step bounds the step, and at the fixed step the slews of the buffered `sg13g2_mux2_1` at its slowest slew came out up to 19.2% slow, because its 24 ps output edge took two steps. Against a sixteenth of the fixed step the paced deck of that arc (`tests/cases/step_bench/`) is within 0.22% on every delay and slew, where the fixed step misses by 19.2%; `StepBench.*` under ctest runs both. The pin capacitance deck keeps its PWL source, which holds at most 450 points, the limit set when the arc decks altered a PWL vector per load, because ngspice 45 reads an `alter` vector of 1000 numbers or more wrongly and runs on.
+Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 235 shares, and the library holds every other one (118 shares: 1/160 of the swing between 30% and 70%, where an inverter driven by a slow edge switches, 1/80 out to 10% and 90%, and closer again near the rails). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load, with the written points on both edges and with every measured share on one edge at a time, at an eighth of the fixed step described below with ngspice's default tolerances, and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). The largest change was 0.034% at the CI corner points (`ss_1p08V_125C`) and 0.064% over the 30 of the default study (`ff_1p65V_85C`, 2.507 ns into 1 fF, 19.3 ps). The arc deck drives the pin with a B source, `pwl()` of time for each edge, shifted per load by two DC sources that hold the edges' starts in ns (design review N17). A PWL source sets a breakpoint at each of its points, where ngspice cuts its step, and the arc decks that used one took about twice the CPU time for the same figures (within 0.075% on the hand-written pair in `tests/cases/arc_source/`). ngspice's truncation error paces the arc decks' step (design review N19): each deck sets `reltol=1e-4`, `trtol=0.01` and `abstol=1e-10`, and its maximum step is sixteen times the fixed step, a thirtieth of the output's time scale or a quarter of the straight ramp of the slew, clamped to 0.25 to 20 ps. ngspice's truncation tolerance is `trtol` times the larger of `abstol` plus `reltol` times the current and `reltol` times the charge (at least `chgtol`) over the step, so these options bound the truncation error as `reltol=1e-6` and `trtol=1` did, while Newton's iterations stop at `reltol=1e-4` (design review N21). At the default `reltol` of 1e-3 the charge tolerance of a cell this small is loose enough that only the maximum step bounds the step, and at the fixed step the slews of the buffered `sg13g2_mux2_1` at its slowest slew came out up to 19.2% slow, because its 24 ps output edge took two steps. Against a sixteenth of the fixed step the paced deck of that arc (`tests/cases/step_bench/`) is within 0.22% on every delay and slew, where the fixed step misses by 19.2%; `StepBench.*` under ctest runs both. The pin capacitance deck keeps its PWL source, which holds at most 450 points, the limit set when the arc decks altered a PWL vector per load, because ngspice 45 reads an `alter` vector of 1000 numbers or more wrongly and runs on.
 
 An arc deck at a slew between two waveform slews uses, share by share, the linear interpolation of the two neighbouring rows in the slew, which is how a library reader interpolates the table, and all times in the decks are written with 12 significant digits. `build/lib/<corner>/driver_waveforms.csv` records each search: the slew, the edge, the inverter, its capacitor, the measured 20-80% time and the rounds. `rovit waveforms STUDY` runs only this step. A unit test holds both edges of the waveform deck, with 30.06 fF on each copy at `tt_1p20V_25C`, to the hand-written `tests/cases/ngspice/waveform_inv1_tt_1p20V_25C.sp` within 1%, and the two edges differ by a third there, so a swapped edge fails it.
 
