@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows N12 to N18 while it was run on the four remaining cells, row N19 while its CI time was cut, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P4, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows N12 to N18 while it was run on the four remaining cells, rows N19 to N22 while its CI time was cut, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P4, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -417,5 +417,20 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - N19
      - The arc decks ran at a fixed maximum step, a thirtieth of the output's time scale or a quarter of the straight ramp of the slew, on the belief that the OSDI devices give ngspice no truncation error. They do, but at the default ``reltol`` of 1e-3 the charge tolerance of a cell this small is loose enough that the maximum step alone bounds the step. A buffered cell switches its output in about 25 ps however slow its input, and the output time scale of the rule grows with the slew: the fixed step of mux2 S at 2.5074 ns was 16 ps, and against a sixteenth of it the slews at 1 fF came out up to 19.2% slow (5.3% at 8 fF). The unseen-point check compares runs made with the same rule, and the refinement's worst midpoint of mux2 sat there (+2.37%, 0.95 of its bound).
      - high
-     - Each arc deck sets ``reltol=1e-6`` and ``trtol=1`` and runs with a maximum step sixteen times the fixed one, so that the truncation error of the devices and the load places the steps. On four probe decks (mux2 S at 2.5074 ns, xor2 A at 1.263 ns, buf_8 A at 18.6 ps, all at ``tt_1p20V_25C``, and nand3 A at 18.6 ps at ``ss_1p08V_m40C``, eleven or twelve loads each; ngspice runs of copies of the decks that ``rovit characterize`` rendered, with only the step and the options edited, of which the mux2 deck is committed in ``tests/cases/step_bench/`` with two of its loads) the paced decks agree with a sixteenth of the fixed step within 0.32% on every delay and slew, where the fixed step missed by up to 19.2%, 1.23%, 0.12% and 0.21%, and they take 1.1 to 1.9 times less CPU. The waveform point-density check keeps the fixed step at an eighth, with the default tolerances, because it compares two decks that differ only in their input points. Against the libraries of the fixed step, the median table entry moved by 0.018% at ``tt_1p20V_25C`` and the largest by -16.0% (mux2 S, ``A0&!A1``, ``rise_transition`` at 2.5074 ns and 1 fF). ``rovit refine`` ran again on both studies; the worst midpoint of mux2 fell to 0.62 of its bound, and the grids of a21oi and buf_8 lost a load and a slew. The in-place decks of the pin and arc checks, which ran at a fixed 0.2 ps and at a hundredth of the slew or a fiftieth of the output's time constant, run paced the same way: the committed pin deck agrees with half its fixed step within 0.131%, the arc deck with a quarter within 0.044%, and in a profile of both checks on ``tt_1p20V_25C`` and ``ss_1p08V_m40C`` their ngspice time fell from 563 to 57 s and from 733 to 114 s (runs of the program of this change, with other runs on the machine). On the default study two pairs that N18 left out, xor2 at ``ss_1p35V_m40C`` and o21ai at ``tt_1p50V_125C``, now pass the pin check by 0.01 ps against the 2 ps floor, within the in-place deck's own step error of about 0.03 ps, and are written; 50 pairs stay left out (``reports/default_study.md``).
+     - Each arc deck sets ``reltol=1e-6`` and ``trtol=1`` (row N21 keeps that truncation tolerance with looser Newton options) and runs with a maximum step sixteen times the fixed one, so that the truncation error of the devices and the load places the steps. On four probe decks (mux2 S at 2.5074 ns, xor2 A at 1.263 ns, buf_8 A at 18.6 ps, all at ``tt_1p20V_25C``, and nand3 A at 18.6 ps at ``ss_1p08V_m40C``, eleven or twelve loads each; ngspice runs of copies of the decks that ``rovit characterize`` rendered, with only the step and the options edited, of which the mux2 deck is committed in ``tests/cases/step_bench/`` with two of its loads) the paced decks agree with a sixteenth of the fixed step within 0.32% on every delay and slew, where the fixed step missed by up to 19.2%, 1.23%, 0.12% and 0.21%, and they take 1.1 to 1.9 times less CPU. The waveform point-density check keeps the fixed step at an eighth, with the default tolerances, because it compares two decks that differ only in their input points. Against the libraries of the fixed step, the median table entry moved by 0.018% at ``tt_1p20V_25C`` and the largest by -16.0% (mux2 S, ``A0&!A1``, ``rise_transition`` at 2.5074 ns and 1 fF). ``rovit refine`` ran again on both studies; the worst midpoint of mux2 fell to 0.62 of its bound, and the grids of a21oi and buf_8 lost a load and a slew. The in-place decks of the pin and arc checks, which ran at a fixed 0.2 ps and at a hundredth of the slew or a fiftieth of the output's time constant, run paced the same way: the committed pin deck agrees with half its fixed step within 0.131%, the arc deck with a quarter within 0.044%, and in a profile of both checks on ``tt_1p20V_25C`` and ``ss_1p08V_m40C`` their ngspice time fell from 563 to 57 s and from 733 to 114 s (runs of the program of this change, with other runs on the machine). On the default study two pairs that N18 left out, xor2 at ``ss_1p35V_m40C`` and o21ai at ``tt_1p50V_125C``, now pass the pin check by 0.01 ps against the 2 ps floor, within the in-place deck's own step error of about 0.03 ps, and are written; 50 pairs stay left out (``reports/default_study.md``).
      - ``StepBench.*`` (``tests/integration/step_bench.py``), ``test_arc_deck.cpp`` (``ArcDeck.PacedStepByDefaultFixedOnRequest``)
+   * - N20
+     - Every deck named its models with ``.lib cornerMOSlv.lib mos_tt``, and for a ``.lib`` line ngspice reads the files of every section of the library, the mismatch and statistical ones among them. That took about 0.2 s of every start, where the rest of an arc deck's start (the cell's devices and their model cards) took under 0.1 s, and CI starts ngspice about 4300 times. A shared ngspice would not save it: ten circuits sourced into one interactive ngspice each took as long as a start of their own (``scripts/start_bench.py``), because each ``source`` reads its ``.lib`` again.
+     - low
+     - The pool writes ``mos_tt.lib``, ``mos_ss.lib`` and ``mos_ff.lib`` into every run folder, the lines of those sections with the files they include named by path, and every deck template includes one of them. The model digest on each deck's second line still covers ``cornerMOSlv.lib`` and the files it names. On one o21ai arc deck of 11 loads the section file took the CPU time to 0.74 of the ``.lib`` line's (median of five pairs, run one after the other); the measures agree to every printed digit, and a mux2 deck of two loads gave the same digits both ways.
+     - ``test_pool.cpp`` (``Pool.ModelSectionFileMatchesLibLine``, ``Pool.ChildSeesKitVariablesAndSpiceinit``), ``test_kit.cpp`` (``Kit.SectionTextHoldsItsLinesWithFilesByPath``, ``Kit.SectionTextFailsOnMissingOrOpenOrDoubleSections``, ``Kit.SectionFilesOfTheRealKit``)
+   * - N21
+     - The paced decks of row N19 set ``reltol=1e-6`` to tighten ngspice's truncation tolerance, and the same ``reltol`` also holds every Newton solve to a millionth. ngspice's truncation tolerance is ``trtol`` times the larger of ``abstol`` plus ``reltol`` times the current and ``reltol`` times the charge (at least ``chgtol``) over the step, so ``trtol`` can carry the tightening instead.
+     - low
+     - The paced decks set ``reltol=1e-4``, ``trtol=0.01`` and ``abstol=1e-10``, which give the truncation tolerance of ``reltol=1e-6 trtol=1`` (``abstol`` also floors a divided difference) with Newton at ``reltol=1e-4``. On 24 arc decks of the CI study, copies of those that ``rovit characterize`` rendered with only the options edited, the iterations fell by 9.9% and no measure moved by more than 0.207%. The three step benches against their fine runs read 0.216%, 0.119% and 0.048% (0.216%, 0.107% and 0.044% before). Measured and not taken: ``reltol=1e-3 trtol=1e-3 abstol=1e-9`` (16.2% fewer iterations, but the mux2 bench at 0.313% against the 0.32% that the paced decks held) and ``reltol=3e-4 trtol=3.3e-3 abstol=3e-10`` (12.6% fewer, a measure moved by 0.445%).
+     - ``StepBench.*`` (``tests/integration/step_bench.py``, which refuses a deck without these options), ``test_arc_deck.cpp`` (``ArcDeck.PacedStepByDefaultFixedOnRequest``)
+   * - N22
+     - The driver waveform decks ran at a fixed step of 2 ps, which the shaping stages need while they switch, over windows of twelve slews per edge: at 2.5074 ns that is 30 000 steps for two edges of about 5 ns, and the 87 waveform decks of a CI run took 352 s of CPU.
+     - low
+     - The waveform decks run paced with the options of row N21, at a maximum step of a fortieth of the slew, at least the fixed step and at most sixteen times it. Sixteen times the step alone moved the measured share times at 18.6 ps by up to 0.62% of the edge and lost the measures of five decks, while the cap at a fortieth of the slew keeps the maximum step of the fast edges as it was. On the 87 waveform decks of the CI study the CPU fell from 271 to 87 s, and the worst share time moved by 0.22% of its edge's 0.1% to 99.9% span (0.0966 ns at ``ff_1p32V_m40C``, at the last shares). At 2.5074 ns a deck takes 0.126 of its former CPU. The point-density check keeps its fixed-step arc decks.
+     - ``test_waveform_deck.cpp`` (``WaveformDeck.PacedWithTheMaximumStepBySlew``), ``test_waveform_bench.cpp`` (``WaveformBench.EdgesAgainstHandWrittenDeck``, 1%)

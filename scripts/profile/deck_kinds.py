@@ -2,8 +2,8 @@
 """Sums a log of scripts/profile/ngspice by deck kind: the decks, their CPU seconds and the CPU per deck.
 
 usage: deck_kinds.py LOG
-A kind is the title's words up to the cell name; runs outside the project's own build folder
-(signoff's fault copies, the unit tests) are counted under their folder's kind apart.
+A kind is the title's words up to the cell name. Runs in signoff's own folder, in its fault copies
+and outside any build folder (the unit tests) are counted apart.
 """
 import re
 import sys
@@ -26,6 +26,8 @@ def kind_of(title, folder):
         kind = name
     else:
         kind = "hand-written or test deck"
+    if "/build/signoff/" in folder:
+        return "signoff's own checks"
     if "/signoff-" in folder:
         kind += ", signoff fault copy"
     elif "/build/runs/" not in folder:
