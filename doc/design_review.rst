@@ -367,8 +367,8 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - P4
      - Recomputed on the plan's measured rates, eight cells with the sweep sample and the faults come to 52 to 60 minutes on two cores, past the 45-minute rule of the issue that adds them.
      - medium
-     - The arc decks, 86% of the characterisation's ngspice CPU, take the input from a B source (row N17), and they and the in-place decks run with ngspice's truncation error pacing the step (row N19). The program is built at -O0, the test program precompiles its common headers, and the fault rebuilds keep ccache. The two-core run of ``.ci/run`` at 5a8b7f5 on an idle machine of this kind took 74 min 46 s and 140 CPU minutes, against 95 min 54 s and 183 at fcbcda2: characterisation 1741 s, the sweep 922 s, signoff 551 s, the chain check 442 s, the tests 304 s, the unseen points 263 s, the arcs in place 156 s and the pin check 67 s. That still misses 45 minutes and the specification's 60 on this host; it stands on ``signoff/pending`` as ``rovit-spec:ci:two_core_time``, and the README names what is left and the cuts that were measured and not made (one ngspice start per pin state, the paced step on the chain decks). No corner, cell or bound was cut.
-     - the ``ci step`` lines of that run, recorded in the README ("The CI run and its own checks")
+     - The arc decks, 86% of the characterisation's ngspice CPU, take the input from a B source (row N17), and they and the in-place decks run with ngspice's truncation error pacing the step (row N19). The program is built at -O0, the test program precompiles its common headers, and the fault rebuilds keep ccache. The two-core run of ``.ci/run`` at 5a8b7f5 on an idle machine of this kind took 74 min 46 s and 140 CPU minutes, against 95 min 54 s and 183 at fcbcda2: characterisation 1741 s, the sweep 922 s, signoff 551 s, the chain check 442 s, the tests 304 s, the unseen points 263 s, the arcs in place 156 s and the pin check 67 s. That still misses 45 minutes and the specification's 60 on this host; it stands on ``signoff/pending`` as ``rovit-spec:ci:two_core_time``, and the README names what is left and the cuts that were measured and not made (one ngspice start per pin state, the paced step on the chain decks). No corner, cell or bound was cut. With the cuts of rows N20 to N22 the same run at d2c92d0 took 68 min 33 s and 128.9 CPU minutes, still past the 60 minutes and the 50 that the CI budget issue asks for. In that run the sweep's chain decks, which the cuts leave at their figures and, on a paired bench, at 0.95 of their CPU, took 17% more CPU than at 5a8b7f5, so the machine's speed moved by as much as the cuts saved on some steps. The README lists the further cuts that were measured and not taken (a shared ngspice through libngspice, looser paced tolerances, paced or shorter chain decks, faults on part of the sample).
+     - the ``ci step`` lines of both runs, recorded in the README ("The CI run and its own checks")
    * - K1
      - ``meas integ`` on the pin's source current takes a trapezoid across every breakpoint of the PWL edge, where the current steps, and read a 2.5 fF linear capacitor 0.6 to 2.2% low with windows ending at 0.3 to 0.8 of an 18.6 ps edge.
      - medium
@@ -432,5 +432,5 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - N22
      - The driver waveform decks ran at a fixed step of 2 ps, which the shaping stages need while they switch, over windows of twelve slews per edge: at 2.5074 ns that is 30 000 steps for two edges of about 5 ns, and the 87 waveform decks of a CI run took 352 s of CPU.
      - low
-     - The waveform decks run paced with the options of row N21, at a maximum step of a fortieth of the slew, at least the fixed step and at most sixteen times it. Sixteen times the step alone moved the measured share times at 18.6 ps by up to 0.62% of the edge and lost the measures of five decks, while the cap at a fortieth of the slew keeps the maximum step of the fast edges as it was. On the 87 waveform decks of the CI study the CPU fell from 271 to 87 s, and the worst share time moved by 0.22% of its edge's 0.1% to 99.9% span (0.0966 ns at ``ff_1p32V_m40C``, at the last shares). At 2.5074 ns a deck takes 0.126 of its former CPU. The point-density check keeps its fixed-step arc decks.
+     - The waveform decks run paced with the options of row N21, at a maximum step of a fortieth of the slew, at least the fixed step and at most sixteen times it. Sixteen times the step alone moved the measured share times at 18.6 ps by up to 0.62% of the edge and lost the measures of five decks, while the cap at a fortieth of the slew keeps the maximum step of the fast edges as it was. On the 87 waveform decks of the CI study the CPU fell from 271 to 87 s, and the worst share time moved by 0.22% of its edge's 0.1% to 99.9% span (0.0966 ns at ``ff_1p32V_m40C``, at the last shares). At 2.5074 ns a deck takes 0.126 of its former CPU. The point-density check keeps its fixed-step arc decks. In the regenerated Liberty samples the waveform entry at the 0.5% share, 0.3 to 1 ps into the edge, moved by up to -3.30% (``driver_fall`` at 0.0966 ns, ``tt_1p20V_25C``; 0.035% of the edge), past the 0.5% that the CI budget issue allows a cut, while no timing table entry moved by more than 0.38%. The cut is taken because the move corrects the fixed step: against that deck at an eighth of the fixed step, the fixed step put the first shares up to 4.9% off and the share at 10% of the swing 0.7% off, and the paced deck puts them within 1.4% and 0.2%.
      - ``test_waveform_deck.cpp`` (``WaveformDeck.PacedWithTheMaximumStepBySlew``), ``test_waveform_bench.cpp`` (``WaveformBench.EdgesAgainstHandWrittenDeck``, 1%)

@@ -251,39 +251,73 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 ### The CI run and its own checks
 
-`.ci/run` on a clean clone at commit 5a8b7f5 on 2026-12-21, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 74 min 46 s (4486 s) and 140.4 CPU minutes (8125 s user and 297 s system, the whole run). It ended with exit 0 and `SIGNOFF OPEN`: every own check passed, and signoff's checks passed or stood open on the eight cells left out (`liberty`, 144 of 152 items), each a row of `signoff/pending`. That is past the 45 minutes of the issue that adds the last four cells and past the specification's 60 minutes on this kind of machine, and `signoff/pending` holds it as `rovit-spec:ci:two_core_time`. The same run at fcbcda2, before the paced step of design review N19 and the -O0 build, took 95 min 54 s and 183.2 CPU minutes. The sweep's curve decks, which neither change touched, took 1166 s of ngspice CPU in this run against 1042 s then, so the machine ran about 12% slower this time.
-
-After it, `.ci/run` on a clean clone at 44efde3, with an empty `HOME` and eight cores of the same machine and nothing else running, ended with exit 0 and `SIGNOFF OPEN` in 22 min 10 s and 112.7 CPU minutes; only `liberty` stood open, on the eight left-out cells of `signoff/pending`. That run was not pinned and is not the budget's figure, and its CPU minutes, 20% fewer than the pinned run's for the same work, show how far the machine's speed drifts between runs.
+`.ci/run` on a clean clone at commit d2c92d0 on 2026-12-21, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 68 min 33 s (4113 s) and 128.9 CPU minutes (7479 s user and 257 s system, the whole run). It ended with exit 0 and `SIGNOFF OPEN`: every own check passed, and signoff's checks passed or stood open on the eight cells left out (`liberty`, 144 of 152 items), each a row of `signoff/pending`. The same run at 5a8b7f5 took 74 min 46 s and 140.4 CPU minutes. That is still past the specification's 60 minutes and the 50 that the CI budget issue asks for, so `signoff/pending` holds it as `rovit-spec:ci:two_core_time`.
 
 Each step prints its wall time and the CPU time of everything it ran (`ci step` lines); the pool adds the ngspice CPU time of each batch.
 
-| step | wall | CPU (user and system) | where the time goes |
-|---|---|---|---|
-| tests | 304 s | 572 s | building the program and the test program at -O0 without ccache, 726 tests with the ngspice benches of N17 and N19 |
-| sweep | 922 s | 1797 s | 12 curve decks (nand3 and xor2, tt, ss and ff, 1.08 and 1.20 V, 19 temperatures in one start each) took 1166 s, the xor2 decks twice the nand3 ones; the inversion voltage of nand3 at seven supplies most of the rest |
-| check-sweep, check-inversion, plots | 31 s | 53 s | |
-| characterize | 1741 s | 3336 s | 286 arc decks per corner point took 2582 s of ngspice CPU in all, 1.50 s each; driver waveforms, their point-density check, pin capacitance and leakage 590 s |
-| check-unseen | 263 s | 513 s | 208 direct arc decks per library, about 0.4 s each |
-| check-pin-in-place | 67 s | 122 s | 156 in-place decks and the delay-matched search |
-| check-arcs-in-place | 156 s | 305 s | two rounds of the slew search, 384 and 177 decks |
-| check-chain | 442 s | 752 s | loaded chain decks of the six study cells at each process and supply |
-| check-map, check-maxcap, check-leakage, check-map-mux-xor, library-report | 9 s | 8 s | |
-| signoff | 551 s | 963 s | its three sweep faults 375 s, `arcs` 174 s (2023 items), `logic` 112 s |
+| step | wall at 5a8b7f5 | CPU at 5a8b7f5 | wall at d2c92d0 | CPU at d2c92d0 | what runs, at d2c92d0 |
+|---|---|---|---|---|---|
+| tests | 304 s | 572 s | 261 s | 477 s | building the program and the test program at -O0 without ccache, 738 tests with the ngspice benches of N17, N19 and N20 |
+| sweep | 922 s | 1797 s | 1076 s | 2090 s | 12 curve decks (nand3 and xor2, tt, ss and ff, 1.08 and 1.20 V, 19 temperatures in one start each), the half-step runs, the inversion voltage of nand3 at seven supplies and the spline's direct runs: 101 decks, 2065 s of ngspice CPU against 1766 s, at the same figures |
+| check-sweep, check-inversion, plots | 31 s | 53 s | 25 s | 42 s |  |
+| characterize | 1741 s | 3336 s | 1524 s | 2973 s | 2211 decks took 2794 s of ngspice CPU: 286 arc decks per corner point, the driver waveforms and their point-density check, pin capacitance and leakage |
+| check-unseen | 263 s | 513 s | 163 s | 309 s | 208 direct arc decks per library, 0.23 s each |
+| check-pin-in-place | 67 s | 122 s | 47 s | 83 s | 156 in-place decks and the delay-matched search |
+| check-arcs-in-place | 156 s | 305 s | 102 s | 199 s | two rounds of the slew search |
+| check-chain | 442 s | 752 s | 393 s | 664 s | loaded chain decks of the six study cells at each process and supply, 655 s of ngspice CPU |
+| check-map, check-maxcap, check-leakage, check-map-mux-xor, library-report | 9 s | 8 s | 8 s | 7 s |  |
+| signoff | 551 s | 963 s | 515 s | 891 s | its three sweep faults (360 s of wall time), `arcs` 153 s (2023 items), `logic` 96 s |
 
-The paced step took the arc decks from 2.45 to 1.50 s each and the two in-place checks from 1745 to 427 s of CPU, and -O0 took about a quarter off the compilation. What is left is spread over the arc decks (2582 s), the sweep's chain decks (1766 s), signoff (963 s), the chain check (752 s) and the tests (572 s). About 0.3 s of an arc deck is ngspice reading the kit's model library. Packing every slew of a pin and side state into one deck would save most of that, but the B source's `pwl()` searches its points in order, and the mux2 deck of `tests/cases/step_bench/` with twelve slews' edges in one source took 17% more CPU at its last slew than with one slew's, so most of the saving would go again. The chain decks keep their fixed step, because with the paced options a six-temperature xor2 chain deck took four times the CPU for an accuracy that the sweep does not need (0.006% against 0.15% with the fixed step, both against a quarter of it). For comparison, with four cells and PWL inputs the run at 7fadfe3 took 29 min 40 s and 54.9 CPU minutes in the two-core run recorded then, and the review run of 35df517 took 62 min 50 s and 116 CPU minutes on a review host of this kind, as the Release 2 libraries issue reports.
+The machine's speed moved during these runs by as much as the cuts saved on some steps. The sweep's chain decks, which the cuts leave at the same figures and, on a paired bench of an xor2 chain deck, at 0.95 of their former CPU, took 17% more CPU than at 5a8b7f5, while the chain check step, whose decks changed in the same way, took 12% less. The steps that the cuts reach took 11% (characterisation) to 40% (unseen points) less CPU, and the whole run took 128.9 CPU minutes against 140.4.
 
-The own checks of that run, from `python3 scripts/library_report.py build/checks study/ci.toml`. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors those of the written capacitance against the real pin, on delay or slew, whichever lies nearer its bound. Pin edges of cells left out of a library are counted apart and set neither column.
+Three cuts made each simulation cheaper, and each was measured on its benches and on the figures before it was taken (design review N20 to N22):
+
+- The decks include their model section (`mos_tt.lib` and so on, written into each run folder) instead of `.lib cornerMOSlv.lib mos_tt`, for which ngspice reads the files of every section of the library. The measures agree to every printed digit, and every sweep, inversion voltage, spline error and resolution figure of the CI run came out identical to the run before the change.
+- The paced decks carry their tight truncation tolerance in `trtol=0.01` rather than in `reltol=1e-6`, so Newton's iterations stop at `reltol=1e-4`. On 24 arc decks this took 9.9% of the iterations off, and no measure moved by more than 0.207%.
+- The driver waveform decks run paced, with their maximum step at a fortieth of the slew, at most sixteen times the fixed 2 ps step. In the profiling runs below the 87 waveform decks of a CI run took 106 s of CPU against 352 s.
+
+`python3 scripts/liberty_moves.py` holds each regenerated Liberty sample against the one before. In the timing tables the median entry moved by 0.0046% at `tt_1p20V_25C` and 0.0033% at `ss_1p08V_m40C`, and the largest by -0.32% (mux2 A0 `!A1&!S` `rise_transition` at 0.6408 ns and 2.5 fF) and +0.38% (a21oi B1 `!A1&!A2` `rise_transition` at 0.174 ns and 1 fF). In the driver waveforms the median entry moved by 0.013% and 0.008%, but the entry at the 0.5% share, a time of 0.3 to 1 ps from the start of the edge, moved by up to -3.30% (`driver_fall` at 0.0966 ns, `tt_1p20V_25C`), which is 0.035% of the edge. That is past the 0.5% that the CI budget issue allows a cut. The move is toward the truth: against a run of the same deck at an eighth of the fixed step, the fixed step had put the first shares of that edge up to 4.9% off and the shares at 10% of the swing 0.7% off, and the paced deck puts them within 1.4% and 0.2%. The cut is taken because it corrects the old edges, and design review N22 records this exception to the 0.5%.
+
+The figures per deck kind come from two profiling runs of `.ci/run` on eight cores of this machine, with other runs on it part of the time, through `scripts/profile/ngspice` (a stand-in on `PATH` that logs each ngspice run's CPU time) and `scripts/profile/deck_kinds.py`: at 3c52398, before the cuts, and at 2f6b733, with them. Decks that the cuts left alone (the chain decks, signoff's own) ran 7 to 10% slower in the second run, so the machine was slower then.
+
+| deck kind | decks | CPU at 3c52398 | per deck | CPU at 2f6b733 | per deck |
+|---|---|---|---|---|---|
+| arc (characterisation, unseen points, point-density check) | 3003 | 3367 s | 1.12 s | 2661 s | 0.89 s |
+| chain (sweep, inversion voltage, chain check) | 128 | 1993 s | 15.57 s | 2137 s | 16.70 s |
+| chain in signoff's fault copies | 15 | 366 s | 24.40 s | 443 s | 29.53 s |
+| driver waveform | 87 | 352 s | 4.05 s | 106 s | 1.22 s |
+| signoff's own checks | 146 | 289 s | 1.98 s | 317 s | 2.17 s |
+| arc in place | 369 | 259 s | 0.70 s | 186 s | 0.50 s |
+| pin capacitance | 324 | 196 s | 0.60 s | 126 s | 0.39 s |
+| unit tests and hand-written benches | 54 and 56 | 116 s | 2.15 s | 131 s | 2.34 s |
+| pin in place | 158 | 98 s | 0.62 s | 69 s | 0.44 s |
+| leakage | 49 | 20 s | 0.41 s | 11 s | 0.22 s |
+| logic | 32 | 14 s | 0.44 s | 8 s | 0.25 s |
+| all | 4365 and 4367 | 7070 s | 1.62 s | 6195 s | 1.42 s |
+
+An ngspice start costs little by itself, and `scripts/start_bench.py` splits the rest (a mux2 and an operating point, least of seven runs, on an idle machine): 0.17 to 0.27 s with the kit's `.lib` line, 0.07 to 0.12 s with the section file, and 0.28 to 0.32 s for each of ten circuits sourced into one interactive ngspice. Run one after the other twenty times, the section file took 0.116 s against the `.lib` line's 0.279 s (medians). What is left of an arc deck's 0.8 to 0.9 s is the analysis: the devices' evaluation takes 84 to 89% of ngspice's transient time (its `rusage` figures on the mux2 step bench deck and on xor2 and mux2 chain decks), so fewer iterations or fewer timepoints are the only further saving.
+
+Cuts measured and not taken:
+
+- One ngspice per worker through libngspice. Each circuit that a shared ngspice loads is read again with its `.lib` line, as the ten circuits of the start bench show, so it would save only the process start, about 0.01 s a deck. It was not built, and with it neither the shared runner's unit tests.
+- Looser paced tolerances: `reltol=1e-3 trtol=1e-3 abstol=1e-9` took 16.2% of the arc decks' iterations off, but the mux2 step bench read 0.313% against the 0.32% that the paced decks held before; `reltol=3e-4 trtol=3.3e-3 abstol=3e-10` took 12.6% off and moved a measure by 0.445%. Gear integration took 39% more iterations on the mux2 bench deck.
+- Paced chain decks: `reltol=1e-5` with sixteen times the step took 35% fewer iterations on a nand3 chain deck, but its delays moved by 0.13% against a run at an eighth of the step, where the fixed step is within 0.027%, so every sweep figure would have moved by about the sweep's resolution floor (0.1%).
+- A shorter stop for the chain decks: the second edge reaches stage 7 up to 0.64 of its window after the second launch (nand3 at ss, 1.20 V, 125 C), so a stop at 0.75 of the window would have saved 12% of the simulated time at a margin of 17%, and a deck that runs out of its window runs again at twice the window.
+- Fault commands on a smaller part of the sample: `rovit check-sweep` judges the corner order over all three processes and refuses a sweep that lacks one, so the faults keep the sweep of nand3 at 1.20 V (up to six decks each).
+- Compilation: 302 s of CPU for the program and the tests at -O0 without ccache, spread over about 90 files with none above 13 s, so no one file is worth a change.
+
+The own checks of the run at d2c92d0, from `python3 scripts/library_report.py build/checks study/ci.toml`. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors those of the written capacitance against the real pin, on delay or slew, whichever lies nearer its bound. Pin edges of cells left out of a library are counted apart and set neither column.
 
 | library | unseen points, nearest the bound | chain timing, worst | chain timing, mean and range | arcs in place, nearest the bound | pin capacitance in place, nearest the bound | pin edges above the bound |
 |---|---|---|---|---|---|---|
-| `tt_1p20V_25C` | -1.69% (-2.54 ps), `sg13g2_nand3_1/C/default` cell_rise | -8.84% (o21ai, rise launch) | -6.8%, -8.8 to -2.9% | -1.80% (-9.78 ps), mux2 A0, input fall, slowest slew, delay | -7.04% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
-| `ss_1p08V_125C` | +2.37% (+12.70 ps), `sg13g2_xor2_1/B/default` cell_rise | -8.80% (o21ai, rise launch) | -6.9%, -8.8 to -3.3% | -1.41% (-5.79 ps), a21oi A1, input fall, middle slew, delay | -5.49% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
-| `ff_1p32V_m40C` | -2.36% (-2.28 ps), `sg13g2_mux2_1/S/default` cell_rise | -8.57% (o21ai, rise launch) | -6.3%, -8.6 to -3.7% | -1.80% (-6.88 ps), mux2 A0, input fall, slowest slew, delay | -8.78% (xor2 A, rise, slew) | 0 of 16, 2 left out |
-| `ss_1p08V_m40C` | +1.79% (+0.66 ps), `sg13g2_buf_8/A/default` rise_transition | -9.30% (nand3, fall launch) | -6.6%, -9.3 to -3.1% | -2.54% (-25.74 ps), mux2 A0, input fall, slowest slew, delay | -3.88% (buf_8 A, fall, slew) | 0 of 16, 0 left out |
-| `ff_1p32V_125C` | -2.20% (-1.52 ps), `sg13g2_mux2_1/A1/A0&S` cell_rise | -8.39% (o21ai, rise launch) | -6.9%, -8.4 to -4.3% | -0.84% (-1.29 ps), buf_8 A, input rise, middle slew, delay | -9.85% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
-| `ss_1p08V_25C` | +1.88% (+0.79 ps), `sg13g2_o21ai_1/B1/A1&!A2` rise_transition | -8.92% (nand3, fall launch) | -6.7%, -8.9 to -3.0% | -2.49% (-22.75 ps), mux2 A0, input fall, slowest slew, delay | -4.67% (xor2 A, fall, slew) | 0 of 16, 2 left out |
+| `tt_1p20V_25C` | -1.69% (-2.56 ps), `sg13g2_nand3_1/C/default` cell_rise | -8.84% (o21ai, rise launch) | -6.8%, -8.8 to -2.9% | -1.80% (-9.77 ps), mux2 A0, input fall, slowest slew, delay | -7.04% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
+| `ss_1p08V_125C` | +2.37% (+12.70 ps), `sg13g2_xor2_1/B/default` cell_rise | -8.81% (o21ai, rise launch) | -6.9%, -8.8 to -3.3% | -1.41% (-5.79 ps), a21oi A1, input fall, middle slew, delay | -5.56% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
+| `ff_1p32V_m40C` | -2.36% (-2.28 ps), `sg13g2_mux2_1/S/default` cell_rise | -8.56% (o21ai, rise launch) | -6.3%, -8.6 to -3.7% | -1.81% (-6.90 ps), mux2 A0, input fall, slowest slew, delay | -8.84% (xor2 A, rise, slew) | 0 of 16, 2 left out |
+| `ss_1p08V_m40C` | +1.80% (+0.66 ps), `sg13g2_buf_8/A/default` rise_transition | -9.31% (nand3, fall launch) | -6.6%, -9.3 to -3.1% | -2.54% (-25.72 ps), mux2 A0, input fall, slowest slew, delay | -3.91% (buf_8 A, fall, slew) | 0 of 16, 0 left out |
+| `ff_1p32V_125C` | -2.19% (-1.51 ps), `sg13g2_mux2_1/A1/A0&S` cell_rise | -8.39% (o21ai, rise launch) | -6.9%, -8.4 to -4.2% | -0.84% (-1.28 ps), buf_8 A, input rise, middle slew, delay | -9.88% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
+| `ss_1p08V_25C` | +1.87% (+0.79 ps), `sg13g2_o21ai_1/B1/A1&!A2` rise_transition | -8.91% (nand3, fall launch) | -6.7%, -8.9 to -3.0% | -2.49% (-22.76 ps), mux2 A0, input fall, slowest slew, delay | -4.67% (xor2 A, fall, slew) | 0 of 16, 2 left out |
 
-The least margin to the pin and chain bounds was 0.44 points (pin slew of o21ai A1 rising at `ss_1p08V_125C`, -5.49% against 5.93%, where the 2 ps floor sets the bound). The unseen-point check judged 258 timing groups at four points each (43 per library, the left-out cells included) and none missed; the chain check 28 cell chains and 56 launch edges, none beyond 10%; the arcs in place 192 arcs, none beyond 5% or 2 ps. The pin check judged 96 pin edges: none of a written cell missed, and 13 of the 16 of left-out cells are the listed misses on `signoff/pending`. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180314 pF, where the direct run reaches the `max_transition` of 2.5074 ns to the printed digits. The leakage bench read +0.004% against the written `leakage_power` of nand2 A=1 B=1. Yosys mapped `map_mux_xor.v` onto every library; ABC placed the mux and the XORs at `ss_1p08V_m40C` and `ss_1p08V_25C` and inverters and NANDs at the other four. signoff's `arcs` check passed all 2023 items, `logic` 40 and the three planted faults were caught.
+The least margin to the pin and chain bounds was 0.38 points (pin slew of o21ai A1 rising at `ss_1p08V_125C`, -5.56% against 5.93%, where the 2 ps floor sets the bound). The unseen-point check judged 258 timing groups at four points each (43 per library, the left-out cells included) and none missed; the chain check 28 cell chains and 56 launch edges, none beyond 10%; the arcs in place 192 arcs, none beyond 5% or 2 ps. The pin check judged 96 pin edges: none of a written cell missed, and 13 of the 16 of left-out cells are the listed misses on `signoff/pending`. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180301 pF, where the direct run reaches 2.50707 ns against the `max_transition` of 2.5074 ns (-0.01%). The leakage bench read +0.004% against the written `leakage_power` of nand2 A=1 B=1. Yosys mapped `map_mux_xor.v` onto every library; ABC placed the mux and the XORs at `ss_1p08V_m40C` and `ss_1p08V_25C` and inverters and NANDs at the other four. signoff's `arcs` check passed all 2023 items, `logic` 40 and the three planted faults were caught.
 
 | what | covered |
 |---|---|
