@@ -422,8 +422,8 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - N20
      - Every deck named its models with ``.lib cornerMOSlv.lib mos_tt``, and for a ``.lib`` line ngspice reads the files of every section of the library, the mismatch and statistical ones among them. That took about 0.2 s of every start, where the rest of an arc deck's start (the cell's devices and their model cards) took under 0.1 s, and CI starts ngspice about 4300 times. A shared ngspice would not save it: ten circuits sourced into one interactive ngspice each took as long as a start of their own (``scripts/start_bench.py``), because each ``source`` reads its ``.lib`` again.
      - low
-     - The pool writes ``mos_tt.lib``, ``mos_ss.lib`` and ``mos_ff.lib`` into every run folder, the lines of those sections with the files they include named by path, and every deck template includes one of them. The model digest on each deck's second line still covers ``cornerMOSlv.lib`` and the files it names. On one o21ai arc deck of 11 loads the section file took the CPU time to 0.74 of the ``.lib`` line's (median of five pairs, run one after the other); the measures agree to every printed digit, and a mux2 deck of two loads gave the same digits both ways.
-     - ``test_pool.cpp`` (``Pool.ModelSectionFileMatchesLibLine``, ``Pool.ChildSeesKitVariablesAndSpiceinit``), ``test_kit.cpp`` (``Kit.SectionTextHoldsItsLinesWithFilesByPath``, ``Kit.SectionTextFailsOnMissingOrOpenOrDoubleSections``, ``Kit.SectionFilesOfTheRealKit``)
+     - The pool writes ``mos_tt.lib``, ``mos_ss.lib`` and ``mos_ff.lib`` into every run folder, the lines of those sections with the files they include named by path, and every deck template includes one of them. The model digest on each deck's second line still covers ``cornerMOSlv.lib`` and the files it names, and the text of the section files is part of every cache key, so an entry made with other section text is not taken. On one o21ai arc deck of 11 loads the section file took the CPU time to 0.74 of the ``.lib`` line's (median of five pairs, run one after the other); the measures agree to every printed digit, and a mux2 deck of two loads gave the same digits both ways.
+     - ``test_pool.cpp`` (``Pool.ModelSectionFileMatchesLibLine``, ``Pool.ChildSeesKitVariablesAndSpiceinit``, ``Pool.OtherRunFilesMissTheCache``), ``test_kit.cpp`` (``Kit.SectionTextHoldsItsLinesWithFilesByPath``, ``Kit.SectionTextFailsOnMissingOrOpenOrDoubleSections``, ``Kit.SectionFilesOfTheRealKit``)
    * - N21
      - The paced decks of row N19 set ``reltol=1e-6`` to tighten ngspice's truncation tolerance, and the same ``reltol`` also holds every Newton solve to a millionth. ngspice's truncation tolerance is ``trtol`` times the larger of ``abstol`` plus ``reltol`` times the current and ``reltol`` times the charge (at least ``chgtol``) over the step, so ``trtol`` can carry the tightening instead.
      - low

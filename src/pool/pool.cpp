@@ -216,9 +216,13 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
   std::map<std::string, std::size_t> leaders;
   std::vector<std::size_t> pending;
   std::vector<std::vector<std::size_t>> followers;
+  // The files beside each deck are read by it, so their text is part of every key.
+  std::string runFilesNote;
+  for (const auto& [name, text] : options_.runFiles) runFilesNote += "\n* run file " + name + "\n" + text;
   for (std::size_t i = 0; i < jobs.size(); ++i) {
     // A hand-written deck carries no digest line, so its job names the kit and simulator here.
-    keys[i] = Cache::keyOf(jobs[i].keyNote.empty() ? jobs[i].deck : jobs[i].deck + "\n" + jobs[i].keyNote);
+    auto keyed = jobs[i].keyNote.empty() ? jobs[i].deck : jobs[i].deck + "\n" + jobs[i].keyNote;
+    keys[i] = Cache::keyOf(runFilesNote.empty() ? keyed : keyed + runFilesNote);
     // A rejected or short entry is rerun, and the new entry replaces it.
     std::optional<std::map<std::string, double>> hit;
     try {

@@ -287,6 +287,25 @@ TEST(Pool, ChildSeesKitVariablesAndSpiceinit) {
   EXPECT_TRUE(results[0].ok) << rovit::describeFailures({textJob("environment", "", {})}, results);
 }
 
+// A deck reads the files beside it, so a run with other file text must not take its cache entry
+TEST(Pool, OtherRunFilesMissTheCache) {
+  auto folder = freshFolder("run_files");
+  auto options = optionsIn(folder);
+  options.ngspice = fakeNgspice(folder, "echo \"t_out = $(cat mos_tt.lib)\"").string();
+  options.runFiles = {{"mos_tt.lib", "1e-10"}};
+  auto job = textJob("reads its section", "* reads mos_tt.lib\n", {"t_out"});
+  auto first = Pool(options).run({job});
+  ASSERT_TRUE(first[0].ok) << rovit::describeFailures({job}, first);
+  EXPECT_FALSE(first[0].cacheHit);
+  EXPECT_TRUE(Pool(options).run({job})[0].cacheHit);
+
+  options.runFiles = {{"mos_tt.lib", "2e-10"}};
+  auto other = Pool(options).run({job});
+  ASSERT_TRUE(other[0].ok) << rovit::describeFailures({job}, other);
+  EXPECT_FALSE(other[0].cacheHit);
+  EXPECT_DOUBLE_EQ(other[0].values.at("t_out"), 2e-10);
+}
+
 TEST(Pool, IdenticalDecksRunOnce) {
   auto folder = freshFolder("identical");
   auto options = optionsIn(folder);

@@ -49,7 +49,7 @@ Every subcommand reads the study file before it runs anything, and a cell functi
 
 Every ngspice run goes through one job pool. `rovit` runs `ngspice -b deck.sp` in a run folder per worker, `build/runs/worker-N/`, which holds a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2`, `PDK_ROOT` and `OMP_NUM_THREADS=1` set. The folder also holds `mos_tt.lib`, `mos_ss.lib` and `mos_ff.lib`, the lines of those sections of the kit's `cornerMOSlv.lib` with the files they include named by path, and the decks include one of them where the kit's decks write `.lib cornerMOSlv.lib mos_tt`. ngspice reads every section's files for a `.lib` line, which took about 0.2 s of every start, and the section file gives the same measures to every printed digit (design review N20). A deck kept in `build/failed/` needs these files beside it to run again by hand. One `rovit` process owns a build folder at a time. It holds a lock on `build/.lock`, which records its process id and command, and a second run on the same folder stops before it starts anything, with the holder named. Two runs in parallel need two `--build` folders.
 
-A finished job writes its measurements to `build/cache/<first two hex digits>/<key>.meas`, where the key is the SHA-256 of the full deck text. The entry begins with its key and the deck's title line, and ends with a count of its values. An entry that records another key or title, or is cut short or garbled, is rejected with a line that names it, and the deck runs again and replaces it. A failed job writes nothing to the cache, and its deck and log are kept in `build/failed/`.
+A finished job writes its measurements to `build/cache/<first two hex digits>/<key>.meas`, where the key is the SHA-256 of the full deck text and of the model section files beside it. The entry begins with its key and the deck's title line, and ends with a count of its values. An entry that records another key or title, or is cut short or garbled, is rejected with a line that names it, and the deck runs again and replaces it. A failed job writes nothing to the cache, and its deck and log are kept in `build/failed/`.
 
 Before any transient, every command that simulates cells runs a DC check of each cell's function, `decks/logic.sp`. One deck per cell, process and supply places the cell once per input state and runs an operating point at each temperature to be used: the study's corner points for characterised cells, and -40 and 125 C at each sweep process and supply for swept cells. An output must settle at or above 90% of the supply where the function gives 1, and at or below 10% where it gives 0, else the command stops with the study file, the cell, the point, the input state and the voltage named. The CI study's 22 decks take about 2 s on eight cores, and later commands read them from the cache.
 
