@@ -1,12 +1,12 @@
 # PROFILING SCRIPTS
-# good.log holds two arc decks, an arc in place, a chain deck, one of a signoff fault copy, one of
-# signoff's own folder and one outside any build folder; garbled.log lacks its time fields
+# good.txt holds two arc decks, an arc in place, a chain deck, one of a signoff fault copy, one of
+# signoff's own folder and one outside any build folder; garbled.txt lacks its time fields
 set(PROFILE_CASES ${CMAKE_SOURCE_DIR}/tests/cases/profile)
 set(DECK_KINDS ${CMAKE_SOURCE_DIR}/scripts/profile/deck_kinds.py)
-add_test(NAME DeckKinds.Report COMMAND sh -c "python3 ${DECK_KINDS} good.log | diff - expected.md"
+add_test(NAME DeckKinds.Report COMMAND sh -c "python3 ${DECK_KINDS} good.txt | diff - expected.md"
          WORKING_DIRECTORY ${PROFILE_CASES})
 foreach(bad garbled empty absent)
-  add_test(NAME DeckKinds.Fails_${bad} COMMAND python3 ${DECK_KINDS} ${bad}.log WORKING_DIRECTORY ${PROFILE_CASES})
+  add_test(NAME DeckKinds.Fails_${bad} COMMAND python3 ${DECK_KINDS} ${bad}.txt WORKING_DIRECTORY ${PROFILE_CASES})
   set_tests_properties(DeckKinds.Fails_${bad} PROPERTIES WILL_FAIL TRUE)
 endforeach()
 
