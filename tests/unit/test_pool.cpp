@@ -74,6 +74,21 @@ fs::path fakeNgspice(const fs::path& folder, const std::string& ending) {
   return path;
 }
 
+// Options for runs of the real kit: its .spiceinit, PDK_ROOT and the model section files
+PoolOptions kitOptionsIn(const fs::path& folder, const char* pdkRoot) {
+  auto options = optionsIn(folder);
+  auto kit = rovit::Kit::open(pdkRoot);
+  options.pdkRoot = pdkRoot;
+  options.spiceinit = kit.spiceinit();
+  options.runFiles = rovit::modelSectionFiles(kit);
+  return options;
+}
+
+// The hand-written sg13g2_inv_1 deck with its two delays
+Job cleanInverterJob(const std::string& label) {
+  return Job{label, rovit::readFile(std::string(ROVIT_CASES_DIR) + "/ngspice/clean.sp"), {"delay_fall", "delay_rise"}, ""};
+}
+
 Job textJob(const std::string& label, const std::string& output, std::vector<std::string> expected) {
   return Job{label, output, std::move(expected), ""};
 }
@@ -119,16 +134,8 @@ TEST(Pool, TwoWorkersKeepJobOrderAndSecondRunHitsCache) {
 TEST(Pool, KitInverterUsesSpiceinitAndPdkVariables) {
   const char* pdkRoot = std::getenv("PDK_ROOT");
   ASSERT_NE(pdkRoot, nullptr) << "PDK_ROOT is not set";
-
-  auto folder = freshFolder("kit");
-  auto options = optionsIn(folder);
-  options.pdkRoot = pdkRoot;
-  options.spiceinit = fs::path(pdkRoot) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit";
-
-  Job job;
-  job.label = "sg13g2_inv_1 clean";
-  job.deck = rovit::readFile(std::string(ROVIT_CASES_DIR) + "/ngspice/clean.sp");
-  job.expected = {"delay_fall", "delay_rise"};
+  auto options = kitOptionsIn(freshFolder("kit"), pdkRoot);
+  auto job = cleanInverterJob("sg13g2_inv_1 clean");
 
   auto results = Pool(options).run({job});
   ASSERT_TRUE(results[0].ok) << rovit::describeFailures({job}, results);
@@ -141,19 +148,10 @@ TEST(Pool, KitInverterUsesSpiceinitAndPdkVariables) {
 TEST(Pool, ModelSectionFileMatchesLibLine) {
   const char* pdkRoot = std::getenv("PDK_ROOT");
   ASSERT_NE(pdkRoot, nullptr) << "PDK_ROOT is not set";
-  auto folder = freshFolder("section");
-  auto options = optionsIn(folder);
-  options.pdkRoot = pdkRoot;
-  auto kit = rovit::Kit::open(pdkRoot);
-  options.spiceinit = kit.spiceinit();
-  options.runFiles = rovit::modelSectionFiles(kit);
+  auto options = kitOptionsIn(freshFolder("section"), pdkRoot);
 
-  Job byLib;
-  byLib.label = "sg13g2_inv_1 by .lib";
-  byLib.deck = rovit::readFile(std::string(ROVIT_CASES_DIR) + "/ngspice/clean.sp");
-  byLib.expected = {"delay_fall", "delay_rise"};
-  Job bySection = byLib;
-  bySection.label = "sg13g2_inv_1 by the section file";
+  auto byLib = cleanInverterJob("sg13g2_inv_1 by .lib");
+  auto bySection = cleanInverterJob("sg13g2_inv_1 by the section file");
   auto at = bySection.deck.find(".lib cornerMOSlv.lib mos_tt\n");
   ASSERT_NE(at, std::string::npos);
   bySection.deck.replace(at, std::string(".lib cornerMOSlv.lib mos_tt").size(), ".include mos_tt.lib");
