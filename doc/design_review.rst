@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows N12 to N18 while it was run on the four remaining cells, rows N19 to N22 while its CI time was cut, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P4, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
+We keep here every case that was found against the plan, with its fix and the test or run that covers it. The first fourteen rows come from the review of the plan before any code was written. Rows R1 to R3 come from a second review of the plan, rows N1 to N11 were found while the characterisation engine was built and run, rows N12 to N18 while it was run on the four remaining cells, rows N19 to N22 while its CI time was cut, rows N23 and N24 while the pin capacitance fit was built, rows S1 to S9 while the sweep engine was, and rows V1 to V7 while the inversion voltage, the spline errors and the plots were. Row C1 was found while the chain timing check was built. Rows W1 to W8 come from the review of the plan for driver waveforms and the in-place checks, each with its figure after the change, and rows W9 to W14 were found while that change was built and run. Rows P1, P2, P4, P7 and P8 come from the review of the pin capacitance window, the mixed path and the k fit after three landings, and rows K1 and K2 were found while the window was built. Rows Q1, Q2 and Q6 come from the review of the plan for the pin capacitance fit, the mixed paths and the CI budget, in this project's words, with the figures of this project's runs after the change. Rows J1 to J7 come from a probe of the engine with bad inputs, missing tools, interruptions and concurrent runs, tried as a new user would. Unless a row says otherwise, its figures after the change come from the own checks run on the CI libraries written at f86e33b. A row whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
 
@@ -402,7 +402,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - N16
      - One capacitance per pin edge cannot give the driver both its delay and the pin's 20-80% time on pins whose Miller charge keeps flowing after the 0.6 share of the edge. With the delay within 1%, the pin slew into the written value reads fast: buf_8 A by up to -17.20% (-5.95 ps, ``ff_1p32V_125C``) at five of the six CI corner points, and xor2 A by up to -9.87% (-2.46 ps) at three, against 5% or 2 ps.
      - high
-     - The cell is left out of the written library at each corner point where it misses, through an ``[[exclude]]`` entry with its error, and stands on ``signoff/pending`` as ``rovit:liberty:CELL/CORNER/present``. The own checks judge it in ``build/lib-full``, the pin check lists its miss and fails once it passes. NLDM gives OpenSTA one number per pin edge, and OpenSTA 3.1 reads but does not use CCS receiver capacitances outside its CCS delay calculator, so the fix is a CCS model with output currents, which is not built.
+     - Fixed by the fit of row Q1, which replaces the charge window: the written value minimises the larger of the delay and slew ratios in place, so a pin edge is left out only where no one capacitance meets both bounds. A cell that still misses is left out of the written library at that corner point through an ``[[exclude]]`` entry with its error, and stands on ``signoff/pending`` as ``rovit:liberty:CELL/CORNER/present``; the own checks judge it in ``build/lib-full``, the pin check lists its miss and fails once it passes. On the CI libraries xor2 A and buf_8 at the three ss 1.08 V points are written again. NLDM gives OpenSTA one number per pin edge, and OpenSTA 3.1 reads but does not use CCS receiver capacitances outside its CCS delay calculator, so the fix for the pin edges that no capacitance serves is a CCS model with output currents, which is not built.
      - ``rovit check-pin-in-place``; ``signoff/pending``
    * - N17
      - Each arc deck drove its input pin through a PWL source of about 240 points, the two edges of the driver waveform. ngspice sets a breakpoint at every PWL point and cuts its step there, so the run of nand3 A at the 18.6 ps slew and 1 fF took 1471 timepoints where its maximum step alone asks for 490, and an arc deck took about 4.5 s of CPU at any slew. Arc decks were most of the characterisation's CPU time, and eight cells put CI at an estimated 85 to 90 minutes on two cores of this machine, past the 45 minutes of the issue that adds them.
@@ -434,3 +434,28 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - low
      - The waveform decks run paced with the options of row N21, at a maximum step of a fortieth of the slew, at least the fixed step and at most sixteen times it. Sixteen times the step alone moved the measured share times at 18.6 ps by up to 0.62% of the edge and lost the measures of five decks, while the cap at a fortieth of the slew keeps the maximum step of the fast edges as it was. On the 87 waveform decks of the CI study the CPU fell from 271 to 87 s, and the worst share time moved by 0.22% of its edge's 0.1% to 99.9% span (0.0966 ns at ``ff_1p32V_m40C``, at the last shares). At 2.5074 ns a deck takes 0.126 of its former CPU. The point-density check keeps its fixed-step arc decks. In the regenerated Liberty samples the waveform entry at the 0.5% share, 0.3 to 1 ps into the edge, moved by up to -3.30% (``driver_fall`` at 0.0966 ns, ``tt_1p20V_25C``; 0.035% of the edge), past the 0.5% that the CI budget issue allows a cut, while no timing table entry moved by more than 0.38%. The cut is taken because the move corrects the fixed step: against that deck at an eighth of the fixed step, the fixed step put the first shares up to 4.9% off and the share at 10% of the swing 0.7% off, and the paced deck puts them within 1.4% and 0.2%.
      - ``test_waveform_deck.cpp`` (``WaveformDeck.PacedWithTheMaximumStepBySlew``), ``test_waveform_bench.cpp`` (``WaveformBench.EdgesAgainstHandWrittenDeck``, 1%)
+   * - Q1
+     - One capacitance per pin edge from the charge over a window of the input edge gives the driver its delay and reads the pin slew 6 to 19% fast where the receiver's late Miller charge is large: at ``tt_1p20V_25C`` an ``sg13g2_inv_1`` into buf_8 A needs 7.05 fF for its 39.47 ps delay and 8.31 fF for the pin's 41.72 ps slew. The window left buf_8, xor2 and o21ai out of 50 default-study libraries and 8 CI cell and corner pairs.
+     - high
+     - ``decks/pin_fit.sp`` runs the pin check's own condition into the real pin in one side state and, in the same deck, into a ladder of eight capacitors; the written value minimises the larger of delay error over 3% and slew error over 5% or 2 ps, interpolated linearly between ladder points and never outside them (the ladder is extended, at most three times), and over a pin's side states the largest ratio of any state. On the CI libraries the direct runs at the fitted values bring xor2 A inside both bounds at five of six corner points, o21ai at all six and buf_8 A at the three ss 1.08 V points; buf_8 A rising stays outside at ``tt_1p20V_25C``, ``ff_1p32V_m40C`` and ``ff_1p32V_125C`` (up to +5.64% delay and -10.81% slew) and is left out there. DEFAULT_Q1
+     - ``test_pin_fit.cpp`` (``PinFitMinimax.*``, ``PinFitLadder.*``, ``PinFit.*``), ``test_pin_fit_deck.cpp`` (``PinFitDeck.LinearCapacitorFitsToItsValue``, ``PinFitDeck.MissingOrGarbledMeasureNamesTheDeck``), the fit bench ``tests/cases/pin_fit/xor2_A_fall_B_1_tt_1p20V_25C.sp`` (written 4.9410 fF, bench 4.9414 fF), ``rovit check-pin-in-place`` on both studies
+   * - Q2
+     - The pin check repeats the fit's own condition, so the fitted value is never judged where the fit did not look. In the review's probe an ``sg13g2_inv_1`` into two copies of the pin read the rising slew of buf_8 A 18.3% fast at ``ss_1p08V_125C``, xor2 A falling 10.3% fast at ``tt_1p20V_25C`` and o21ai A1 falling 13.6% fast at ``ff_1p32V_125C``, with the driver delay within 2.7% on xor2 and o21ai.
+     - high
+     - No gate on net slews at other drivers: no capacitance can meet the arc bound at two receivers, so such a gate would leave every study cell out and tell nothing about the choice of capacitance. The specification's bounds on capacitive-load arcs and whole timed paths stay gated. The chain timing check reports every net's 20-80% time, OpenSTA against the direct run, beside its signed delay errors (``build/checks/chain_timing.csv``, ``sta_slew_n3_ps`` to ``slew_error_n7_pct``). On the CI libraries of the fit OpenSTA reads the 230 net slews of the written chains 1.1 to 24.2% fast (mean -13.1%; -14.3% over the 280 of the window's run at fc8f879) and the chains' delays -2.84 to -9.00% (mean -6.22%, against -6.66% at fc8f879); the figures stand in the README as the NLDM receiver limit.
+     - ``rovit check-chain`` (``chain_timing.csv``), README ("Chain timing")
+   * - Q6
+     - The one marginal xor2 edge, A falling with B=1 at ``ff_1p32V_125C``, lies at the bound (the review's probe: delay +3.00%, slew -2.01 ps), and the fit's interpolated ratio and the check's direct run can fall on opposite sides of it.
+     - high
+     - The decision rests on the direct run of the written value, which is the pin check's own run, never on the fit's interpolation. In the CI run the direct run reads the delay +3.00% and the slew -8.78% (-2.00 ps), outside the delay bound, so xor2 is left out at ``ff_1p32V_125C`` (it is also left out there by pin B, row N23).
+     - ``rovit check-pin-in-place`` (its listed miss), ``study/ci.toml`` ``[[exclude]]``; ``PinInPlace.DelayThreePercentInBothSigns``, ``PinInPlace.ListedMissFailsNothing``
+   * - N23
+     - The pin check drove only the chain pin of each cell; with every pin in every side state judged, as the fit requires, two pins that were never judged miss. xor2 B rising matches its slew at 5.93 fF with A=0 and its delay at 4.30 fF with A=1 at ``tt_1p20V_25C``, so the best one value, 4.92 fF, reads A=1's delay +5.86% and A=0's slew -12.07% (ratio 1.95), and it misses at all six CI corner points. mux2 S rising misses the same way at four (A0=1 A1=0 reads the delay slow and A0=0 A1=1 the slew fast; +4.12% and -11.92% at ``ff_1p32V_125C``), and passes at ``ss_1p08V_m40C`` and ``ss_1p08V_25C``.
+     - high
+     - Left out where they miss, through ``[[exclude]]`` entries with the errors of the worst direct run, and on ``signoff/pending``; no bound moved. NLDM has one ``rise_capacitance`` per pin for every side state, so a value per state is not in the format; the fix not built is that of N16. With xor2 out of every CI library and mux2 out of four, the mixed path's method 1 cannot be timed at those pairs, which the mixed-path issue must report.
+     - ``rovit check-pin-in-place`` (its listed misses), ``signoff/pending``
+   * - N24
+     - The fit's first version, with ten ladder ratios, a 3.2 ps bound on the step and windows of twelve output time constants, took 1213 s of ngspice CPU in the CI characterisation (348 decks, with six other ngspice runs on the machine), against 196 s for the 324 charge-window decks of the profile at d2c92d0.
+     - medium
+     - Eight ladder ratios, a 10 ps bound on the paced step and windows of six time constants: the written values of the CI run moved by at most 0.13% (mux2 S rising) and by a median of 0.009%, and the fit's 346 decks took 578 s under the same load. The settle measures still fail an output that has not reached its rail, and the deck then runs again with doubled windows.
+     - ``PinFitDeck.LongerWindowsOnEachAttempt``, ``PinFitDeck.UnsettledPinOutputOrLadderFails``; README ("Pin capacitance and max_capacitance")

@@ -221,6 +221,7 @@ int characterizeCommand(const Common& common) {
     auto model = characterizer.characterize(corner, grids);
     auto fileName = fmt::format("rovit_{}.lib", corner.name);
     writeFileAtomic(build / "lib" / corner.name / "pin_capacitance.csv", formatPinCapacitanceCsv(model));
+    writeFileAtomic(build / "lib" / corner.name / "pin_fit.csv", formatPinFitCsv(characterizer.pinCapacitances(corner)));
     recordWaveforms(characterizer.waveforms(corner), corner, characterizer.header(), study, build);
     WriteOptions full;
     full.applyExclusions = false;

@@ -8,7 +8,6 @@
 #include <fmt/format.h>
 
 #include "analysis/extremes.hpp"
-#include "analysis/secant.hpp"
 #include "check/place_common.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -212,39 +211,6 @@ std::string formatPinPlaceCsv(const std::vector<PinPlaceResult>& results, const 
 
 bool pinCapBenchPass(double written, double bench, double pct) { return withinBound(written, bench, pct, 0); }
 
-PinDelayMatch matchPinDelay(PlaceSetup& setup, PinPlaceRequest request, const PlaceContext& context, double target,
-                            double writtenDelay, const std::string& edge, int rounds) {
-  if (!(target > 0) || !(writtenDelay > 0) || !(request.capacitance > 0))
-    throw Error("the delay match needs a positive delay and capacitance to start from");
-  PinDelayMatch match;
-  match.target = target;
-  std::vector<SearchPoint> points{{request.capacitance, writtenDelay}};
-  match.capacitance = request.capacitance;
-  match.delay = writtenDelay;
-  double least = request.capacitance / 4, most = request.capacitance * 4;
-
-  // the first guess scales the capacitance with the delay, the later ones follow the secant
-  double guess = request.capacitance * target / writtenDelay;
-  for (int round = 0; round < rounds && !withinRelative(match.delay, target, kPinMatchPct / 100); ++round) {
-    request.capacitance = std::clamp(guess, least, most);
-    auto deck = buildPinPlaceDeck(context, request);
-    Job job{fmt::format("{} {} {} delay match {:.6g} pF", context.corner.name, request.target.cell->name,
-                        request.target.pin, request.capacitance),
-            deck.text, deck.expected, ""};
-    auto results = setup.pool().run({job});
-    auto failures = describeFailures({job}, results);
-    if (!failures.empty()) throw Error("delay match run failed:\n" + failures);
-    double delay = readPinPlace(context, request, results.front().values).of(edge).delay;
-    points.push_back({request.capacitance, delay});
-    match.capacitance = request.capacitance;
-    match.delay = delay;
-    ++match.runs;
-    if (points.size() >= 2) guess = nextSecantGuess(points, target, least, most);
-  }
-  match.found = withinRelative(match.delay, target, kPinMatchPct / 100);
-  return match;
-}
-
 // CHECK
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& poolOptions,
                      const std::filesystem::path& source, const std::filesystem::path& build) {
@@ -288,37 +254,41 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
 
     for (const auto& cell : study.cells) {
       const auto& ports = setup.ports(cell.name);
-      auto pinName = inPlacePin(cell, ports);
-      auto arcs = setup.pinArcs(cell, pinName);
       bool leftOut = study.excluded(cell.name, "", "", corner.name);
-      for (const std::string edge : {"rise", "fall"}) {
-        auto what = fmt::format("{} {} {} {}", corner.name, cell.name, pinName, edge);
-        try {
-          const auto& row = findPinCapRow(rows, cell.name, pinName, edge);
-          double full = library.cell(cell.name).pin(pinName).number(edge + "_capacitance");
-          if (!agreesWithLibrary(row.capacitance, full))
-            throw Error(fmt::format("{} holds {:.6g} pF, {} {:.6g} pF", row.where, row.capacitance, library.source,
-                                    full));
-          requireWrittenCapacitance(written, row, leftOut);
+      for (const auto& pinName : inputsOf(cell, ports)) {
+        auto arcs = setup.pinArcs(cell, pinName);
+        for (const std::string edge : {"rise", "fall"}) {
+          auto what = fmt::format("{} {} {} {}", corner.name, cell.name, pinName, edge);
+          try {
+            const auto& row = findPinCapRow(rows, cell.name, pinName, edge);
+            double full = library.cell(cell.name).pin(pinName).number(edge + "_capacitance");
+            if (!agreesWithLibrary(row.capacitance, full))
+              throw Error(fmt::format("{} holds {:.6g} pF, {} {:.6g} pF", row.where, row.capacitance, library.source,
+                                      full));
+            requireWrittenCapacitance(written, row, leftOut);
+            stateOfRow(arcs, row);
 
-          PlaceCell target{&cell, ports, pinName, stateOfRow(arcs, row)};
-          PinPlaceRequest real;
-          real.target = target;
-          real.outputLoad = row.outputLoad;
-          PinPlaceRequest lumped;
-          lumped.target = target;
-          lumped.lumped = true;
-          lumped.capacitance = row.capacitance;
-
-          Pending entry;
-          entry.result = {corner.name, cell.name, pinName, edge, row.state, row.capacitance, row.outputLoad};
-          entry.result.leftOut = leftOut;
-          entry.real = addRun(context, real);
-          entry.lumped = addRun(context, lumped);
-          pending.push_back(entry);
-        } catch (const Error& error) {
-          problems.push_back(fmt::format("{}: {}", what, error.what()));
-          unjudged.insert({corner.name, cell.name});
+            // the written value against the real pin in every side state of the pin
+            PinPlaceRequest lumped;
+            lumped.target = {&cell, ports, pinName, arcs.states.front()};
+            lumped.lumped = true;
+            lumped.capacitance = row.capacitance;
+            auto lumpedRun = addRun(context, lumped);
+            for (const auto& state : arcs.states) {
+              PinPlaceRequest real;
+              real.target = {&cell, ports, pinName, state};
+              real.outputLoad = row.outputLoad;
+              Pending entry;
+              entry.result = {corner.name, cell.name, pinName, edge, state.label, row.capacitance, row.outputLoad};
+              entry.result.leftOut = leftOut;
+              entry.real = addRun(context, real);
+              entry.lumped = lumpedRun;
+              pending.push_back(entry);
+            }
+          } catch (const Error& error) {
+            problems.push_back(fmt::format("{}: {}", what, error.what()));
+            unjudged.insert({corner.name, cell.name});
+          }
         }
       }
     }
@@ -370,52 +340,31 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
     }
   }
 
-  // THE CAPACITANCE AGAINST ITS HAND-WRITTEN BENCH
-  const auto& capBench = study.pinCapBench;
+  // THE WRITTEN CAPACITANCE AGAINST A HAND-WRITTEN SEARCH
+  // The bench deck searches, in one side state, for the capacitance that minimises the larger
+  // of the delay and slew ratios by direct runs, with no ladder and no interpolation.
+  const auto& fitBench = study.pinFitBench;
   std::vector<std::string> capLines;
   int capMisses = 0;
   try {
-    auto capPath = build / "lib" / capBench.corner / "pin_capacitance.csv";
+    auto capPath = build / "lib" / fitBench.corner / "pin_capacitance.csv";
     const auto capRows = parsePinCapacitanceCsv(readFile(capPath), capPath.string());
-    const auto& capRow = findPinCapRow(capRows, capBench.cell, capBench.pin, capBench.edge);
-    double toLibrary = 1 / setup.context(study.corner(capBench.corner)).header.capacitanceScaleFarads();
-    auto capValues = setup.runBench(capBench.deck, {"cap_window", "cap_whole"});
-    double hand = capValues.at("cap_window") * toLibrary;
-    bool pass = pinCapBenchPass(capRow.capacitance, hand, capBench.pct);
+    const auto& capRow = findPinCapRow(capRows, fitBench.cell, fitBench.pin, fitBench.edge);
+    double toLibrary = 1 / setup.context(study.corner(fitBench.corner)).header.capacitanceScaleFarads();
+    auto capValues = setup.runBench(fitBench.deck, {"cap_minimax", "delay_error_pct", "slew_error_ps", "runs"});
+    double hand = capValues.at("cap_minimax") * toLibrary;
+    bool pass = pinCapBenchPass(capRow.capacitance, hand, fitBench.pct);
     if (!pass) ++capMisses;
-    capLines.push_back(fmt::format("capacitance bench {} at {}, {} {} {}: written {:.4f} fF, bench {:.4f} fF, {:+.3f}% "
-                                   "(bound {}%); the whole edge reads {:.4f} fF{}",
-                                   capBench.deck.string(), capBench.corner, capBench.cell, capBench.pin, capBench.edge,
-                                   capRow.capacitance * 1e3, hand * 1e3,
-                                   missOf(capRow.capacitance, hand).relative * 100, capBench.pct,
-                                   capValues.at("cap_whole") * toLibrary * 1e3, pass ? "" : " MISS"));
+    capLines.push_back(fmt::format("fit bench {} at {}, {} {} {}: written {:.4f} fF (state {} binds), bench {:.4f} fF "
+                                   "after {:.0f} runs, {:+.3f}% (bound {}%); at its own value the bench reads the "
+                                   "delay {:+.3f}% and the slew {:+.3f} ps{}",
+                                   fitBench.deck.string(), fitBench.corner, fitBench.cell, fitBench.pin,
+                                   fitBench.edge, capRow.capacitance * 1e3, capRow.state, hand * 1e3,
+                                   capValues.at("runs"), missOf(capRow.capacitance, hand).relative * 100, fitBench.pct,
+                                   capValues.at("delay_error_pct"), capValues.at("slew_error_ps"),
+                                   pass ? "" : " MISS"));
   } catch (const Error& error) {
-    problems.push_back(fmt::format("capacitance bench {}: {}", capBench.deck.string(), error.what()));
-  }
-
-  // DELAY-MATCHED CAPACITANCE
-  // The lumped capacitor that gives the driver the real pin's delay at the bench point, as the
-  // reference that the written value is read against. It is a figure and gates nothing.
-  for (const auto& entry : pending) {
-    const auto& result = entry.result;
-    if (result.corner != capBench.corner || result.cell != capBench.cell || result.pin != capBench.pin ||
-        result.edge != capBench.edge)
-      continue;
-    try {
-      auto match = matchPinDelay(setup, runs[entry.lumped].request, *runs[entry.lumped].context,
-                                 runs[entry.real].edges.of(result.edge).delay,
-                                 runs[entry.lumped].edges.of(result.edge).delay, result.edge,
-                                 study.placeSearchRounds);
-      capLines.push_back(
-          fmt::format("delay-matched capacitance at {} {} {} {}: {:.4f} fF after {} runs, lumped delay {:.3f} ps "
-                      "against the real pin {:.3f} ps{}; the written {:.4f} fF is {:+.2f}% from it",
-                      result.corner, result.cell, result.pin, result.edge, match.capacitance * 1e3, match.runs,
-                      match.delay * 1e12, match.target * 1e12,
-                      match.found ? "" : fmt::format(", not within {}% after the last run", kPinMatchPct),
-                      result.capacitance * 1e3, missOf(result.capacitance, match.capacitance).relative * 100));
-    } catch (const Error& error) {
-      problems.push_back(fmt::format("delay-matched capacitance: {}", error.what()));
-    }
+    problems.push_back(fmt::format("fit bench {}: {}", fitBench.deck.string(), error.what()));
   }
 
   // RESULTS
@@ -478,9 +427,10 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
                           slew ? worst.slewErrorPct : worst.delayErrorPct, worst.corner, worst.cell, worst.pin,
                           worst.edge);
   }
-  report += fmt::format("pin capacitance in place: {} pin edges, {} of them of cells left out of the written library, "
+  report += fmt::format("pin capacitance in place: {} pin edges in side states, {} of them of cells left out of the "
+                        "written library, "
                         "delay bound {}%, slew bound {}% or {} ps: {} missed, {} listed misses, {} stale exclusions, {} "
-                        "could not be judged, {} of {} bench values missed, {} capacitance bench missed\n",
+                        "could not be judged, {} of {} bench values missed, {} fit bench missed\n",
                         results.size(), tally.leftOut, bounds.delayPct, bounds.slewPct, bounds.slewPs, tally.misses,
                         tally.listedMisses, tally.stale.size(), problems.size(), benchMisses, benchLines.size(),
                         capMisses);

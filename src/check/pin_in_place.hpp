@@ -21,7 +21,7 @@ std::string inPlacePin(const StudyCell& cell, const std::vector<std::string>& po
 
 // PIN CAPACITANCE FILE
 // One row of build/lib/<corner>/pin_capacitance.csv: the written value of one pin and input
-// edge, with the side state and the output load of the run that gave it
+// edge, with the side state whose ratio binds the fit there and the output load of the real pin
 struct PinCapRow {
   std::string cell;
   std::string pin;
@@ -130,28 +130,8 @@ std::string formatPinPlaceCsv(const std::vector<PinPlaceResult>& results, const 
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool, const std::filesystem::path& source,
                      const std::filesystem::path& build);
 
-// CAPACITANCE BENCH
-// The written capacitance within pct percent of the hand-written deck's
+// FIT BENCH
+// The written capacitance within pct percent of the hand-written deck's minimax
 bool pinCapBenchPass(double written, double bench, double pct);
-
-// DELAY-MATCHED CAPACITANCE
-constexpr double kPinMatchPct = 0.1;   // the lumped delay within this of the real pin's ends the search
-
-struct PinDelayMatch {
-  double capacitance = 0;   // library units, the last run's
-  double delay = 0;         // s, the last run's
-  double target = 0;        // s, the real pin's
-  int runs = 0;
-  bool found = false;
-};
-
-class PlaceSetup;
-struct PinPlaceRequest;
-struct PlaceContext;
-
-// A secant search of at most rounds runs over the lumped capacitor of request, from its
-// capacitance and delay, for the capacitor that gives the driver the target delay on edge
-PinDelayMatch matchPinDelay(PlaceSetup& setup, PinPlaceRequest request, const PlaceContext& context, double target,
-                            double writtenDelay, const std::string& edge, int rounds);
 
 }  // namespace rovit

@@ -39,6 +39,11 @@ bool outputRisesOnInputRise(Sense sense) { return sense == Sense::Positive; }
 
 }  // namespace
 
+double settleTau(const DeckContext& context, double drive, double loadFarads) {
+  return kDriveOhms * std::pow(1.2 / context.corner.vdd, 2) * processFactor(context.corner.process) / drive *
+         (loadFarads + kSelfLoadFarads);
+}
+
 std::string nodeOf(const std::string& port) {
   if (port == "VDD") return "vdd";
   if (port == "VSS") return "0";
@@ -81,25 +86,6 @@ InputEdges inputEdgesAt(const DriverWaveforms& waveforms, double slew, const Lib
   return edges;
 }
 
-std::string inputPwl(const InputEdges& edges, double firstStart, double secondStart, double vdd) {
-  const auto& fallShares = edges.fallEdgeShares();
-  if (edges.rise.size() != edges.shares.size() || edges.fall.size() != fallShares.size())
-    throw Error("input edges need one time per share");
-  if (!(firstStart > 0) || !(firstStart + edges.rise.back() < secondStart))
-    throw Error("input edges overlap");
-  // ngspice 45 reads an alter vector of 1000 numbers or more wrongly and runs on without a
-  // message (499 points were read, 500 were not), so a PWL stays well below that
-  if (1 + edges.rise.size() + edges.fall.size() > kMostPwlPoints)
-    throw Error(fmt::format("{} input edge points are more than the {} a PWL source may hold",
-                            1 + edges.rise.size() + edges.fall.size(), kMostPwlPoints));
-  std::string out = "0 0";
-  for (std::size_t k = 0; k < edges.shares.size(); ++k)
-    out += fmt::format(" {} {}", seconds(firstStart + edges.rise[k]), seconds(vdd * edges.shares[k]));
-  for (std::size_t k = 0; k < fallShares.size(); ++k)
-    out += fmt::format(" {} {}", seconds(secondStart + edges.fall[k]), seconds(vdd * (1 - fallShares[k])));
-  return out;
-}
-
 std::string edgeSourcePoints(const std::vector<double>& times, const std::vector<double>& shares, double vdd,
                              bool rising) {
   if (times.size() != shares.size() || times.size() < 2) throw Error("an input edge needs one time per share, two at least");
@@ -136,9 +122,7 @@ EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double sle
   double rampEquivalent = thresholdTime / span;
   plan.edgeFull = edgeFull;
 
-  double supplyFactor = std::pow(1.2 / context.corner.vdd, 2);
-  double tau = kDriveOhms * supplyFactor * processFactor(context.corner.process) / cell.drive *
-               (load * header.capacitanceScaleFarads() + kSelfLoadFarads);
+  double tau = settleTau(context, cell.drive, load * header.capacitanceScaleFarads());
   double window = (plan.edgeFull + kSettleTaus * tau + kLeadSeconds) * std::pow(2.0, attempt);
 
   // The fixed step: a thirtieth of the output's time scale, or a quarter of the straight ramp of
@@ -314,97 +298,6 @@ bool settleLimited(const std::vector<std::string>& problems) {
     if (!noCrossing) return false;
   }
   return true;
-}
-
-// PIN CAPACITANCE
-double timeAtShare(const std::vector<double>& shares, const std::vector<double>& times, double share) {
-  if (shares.size() != times.size() || shares.size() < 2) throw Error("an edge needs one time per share, two at least");
-  for (std::size_t k = 1; k < shares.size(); ++k)
-    if (!(shares[k] > shares[k - 1]) || times[k] < times[k - 1])
-      throw Error("edge shares must rise strictly and their times must not fall");
-  if (!(share >= shares.front() && share <= shares.back()))
-    throw Error(fmt::format("share {} lies outside the edge, {} to {}", share, shares.front(), shares.back()));
-  std::size_t k = 1;
-  while (shares[k] < share) ++k;
-  double fraction = (share - shares[k - 1]) / (shares[k] - shares[k - 1]);
-  return times[k - 1] + fraction * (times[k] - times[k - 1]);
-}
-
-ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& request) {
-  if (!request.cell) throw Error("pin capacitance deck without a cell");
-  const auto& cell = *request.cell;
-  EdgePlan plan = planEdges(context, cell, request.slew, request.edges.duration(), request.load, request.attempt,
-                            request.edges.rise.back());
-  double vdd = context.corner.vdd;
-  double capacitance = request.load * context.header.capacitanceScaleFarads();
-
-  // Each window ends where the pin's own edge reaches the share, because the Miller charge that
-  // flows later, while the output already moves, does not load the driver before its 50% point.
-  if (!(request.share > 0) || request.share > 1)
-    throw Error(fmt::format("pin capacitance share {} must lie above 0 and at most 1", request.share));
-  const auto& fallShares = request.edges.fallEdgeShares();
-  double riseFrom = plan.firstStart;
-  double riseTo = plan.firstStart + timeAtShare(request.edges.shares, request.edges.rise, request.share);
-  double fallFrom = plan.secondStart;
-  double fallTo = plan.secondStart + timeAtShare(fallShares, request.edges.fall, request.share);
-  std::string ramp = inputPwl(request.edges, plan.firstStart, plan.secondStart, vdd);
-
-  std::map<std::string, std::string> fields{
-      {"cell", cell.name},
-      {"pin", request.pin},
-      {"state", request.state.label},
-      {"corner", context.corner.name},
-      {"digest", context.digest},
-      {"ngspice_version", context.ngspiceVersion},
-      {"process", context.corner.process},
-      {"temp", fmt::format("{:.6g}", context.corner.temp)},
-      {"vdd", fmt::format("{:.6g}", vdd)},
-      {"side_sources", sideSources(request.state)},
-      {"pin_node", nodeOf(request.pin)},
-      {"connections", connectionsOf(request.ports)},
-      {"output_node", nodeOf(cell.output)},
-      {"load", seconds(capacitance)},
-      {"ramp", ramp},
-      {"step", seconds(plan.maxStep)},
-      {"stop", seconds(plan.stop)},
-      {"rise_from", seconds(riseFrom)},
-      {"rise_to", seconds(riseTo)},
-      {"fall_from", seconds(fallFrom)},
-      {"fall_to", seconds(fallTo)},
-      {"rise_settled", seconds(plan.secondStart)},
-      {"fall_settled", seconds(plan.settled)},
-  };
-  ArcDeck deck;
-  deck.text = renderTemplate(context.pinCapTemplate, fields, "decks/pin_cap.sp");
-  deck.expected = {"charge_rise", "charge_fall", "settle_rise", "settle_fall"};
-  return deck;
-}
-
-PinCapacitance readPinCap(const DeckContext& context, const PinCapDeckRequest& request,
-                          const std::map<std::string, double>& values) {
-  auto get = [&](const std::string& name) {
-    auto found = values.find(name);
-    if (found == values.end()) throw Error("pin capacitance result lacks " + name);
-    return found->second;
-  };
-  double vdd = context.corner.vdd;
-  bool outputRises = outputRisesOnInputRise(request.state.sense);
-  double afterRise = get("settle_rise");
-  double afterFall = get("settle_fall");
-  if (std::fabs(afterRise - (outputRises ? vdd : 0)) > kSettleFraction * vdd ||
-      std::fabs(afterFall - (outputRises ? 0 : vdd)) > kSettleFraction * vdd)
-    throw Error(fmt::format("unsettled output in the pin capacitance deck of {} {}", request.cell->name, request.pin));
-
-  // the source delivers charge out of its positive node on the rising edge, so i(vin) integrates negative
-  double toLibrary = 1.0 / context.header.capacitanceScaleFarads();
-  PinCapacitance result;
-  double swing = request.share * vdd;
-  result.rise = -get("charge_rise") / swing * toLibrary;
-  result.fall = get("charge_fall") / swing * toLibrary;
-  if (!(result.rise > 0) || !(result.fall > 0))
-    throw Error(fmt::format("pin capacitance of {} {} has the wrong sign: rise {:.4g}, fall {:.4g}",
-                            request.cell->name, request.pin, result.rise, result.fall));
-  return result;
 }
 
 }  // namespace rovit

@@ -18,7 +18,7 @@ struct DeckContext {
   std::string digest;            // model digest of the kit
   std::string ngspiceVersion;    // first line of ngspice -v that names the version
   std::string arcTemplate;       // text of decks/arc.sp
-  std::string pinCapTemplate;    // text of decks/pin_cap.sp
+  std::string pinFitTemplate;    // text of decks/pin_fit.sp
   std::string waveformTemplate;  // text of decks/waveform.sp
 };
 
@@ -88,11 +88,6 @@ struct EdgePlan {
 EdgePlan planEdges(const DeckContext& context, const StudyCell& cell, double slew, double edgeFull, double load,
                    int attempt, double firstEdge = -1, int stepDivider = 1);
 
-// PWL points of a rising input edge at firstStart and a falling one at secondStart, for the pin
-// capacitance deck; Error above kMostPwlPoints points
-constexpr std::size_t kMostPwlPoints = 450;
-std::string inputPwl(const InputEdges& edges, double firstStart, double secondStart, double vdd);
-
 // Points "t, v, t, v, ..." of one input edge for the pwl() function of the arc deck's B source,
 // in seconds from the edge's start, with a flat guard point a second before and after; Error for
 // an edge that does not run from share 0 to 1 at rising times from 0
@@ -114,33 +109,9 @@ ArcPoint readArcPoint(const DeckContext& context, const ArcDeckRequest& request,
 // that found no crossing
 bool settleLimited(const std::vector<std::string>& problems);
 
-// PIN CAPACITANCE
-struct PinCapDeckRequest {
-  const StudyCell* cell = nullptr;
-  std::vector<std::string> ports;
-  std::string pin;
-  SideState state;
-  double slew = 0;       // library units
-  double load = 0;       // library units
-  double share = 1;      // of the swing, where the charge window ends
-  InputEdges edges;
-  int attempt = 0;
-};
-
-// Time within an edge at which it has travelled a share of the swing, linear between points as
-// the PWL source is. Throws Error for a share outside the edge or a garbled edge.
-double timeAtShare(const std::vector<double>& shares, const std::vector<double>& times, double share);
-
-ArcDeck buildPinCapDeck(const DeckContext& context, const PinCapDeckRequest& request);
-
-struct PinCapacitance {
-  double rise = 0;       // library units (pF)
-  double fall = 0;
-};
-
-// Charge over swing; throws Error on an unsettled output or a charge of the wrong sign
-PinCapacitance readPinCap(const DeckContext& context, const PinCapDeckRequest& request,
-                          const std::map<std::string, double>& values);
+// Settle time constant of an output of the given drive into a load, an estimate from a 10 kohm x1
+// output at 1.2 V on the slow corner; a window too short for it shows in the settle measures
+double settleTau(const DeckContext& context, double drive, double loadFarads);
 
 // Node names and Xdut connections shared by every deck of a cell
 std::string nodeOf(const std::string& port);

@@ -16,6 +16,7 @@
 #include "analysis/secant.hpp"
 #include "analysis/extremes.hpp"
 #include "deck/leakage_deck.hpp"
+#include "deck/pin_fit_deck.hpp"
 #include "deck/waveform_deck.hpp"
 #include "pool/retry.hpp"
 
@@ -66,23 +67,6 @@ Table emptyTable(const Grid& grid) {
 
 }  // namespace
 
-PinCapGreatest greatestOverStates(const std::vector<SideState>& states,
-                                  const std::map<std::string, PinCapacitance>& perState) {
-  std::vector<double> rises, falls;
-  for (const auto& state : states) {
-    auto found = perState.find(state.label);
-    if (found == perState.end()) throw Error("no pin capacitance for side state " + state.label);
-    rises.push_back(found->second.rise);
-    falls.push_back(found->second.fall);
-  }
-  PinCapGreatest out;
-  out.riseState = states[argmax(rises)].label;
-  out.fallState = states[argmax(falls)].label;
-  out.value.rise = rises[argmax(rises)];
-  out.value.fall = falls[argmax(falls)];
-  return out;
-}
-
 std::string tableKey(const std::string& pin, const std::string& stateLabel, const std::string& table) {
   return pin + "/" + stateLabel + "/" + table;
 }
@@ -106,7 +90,7 @@ Characterizer::Characterizer(const Study& study, const Kit& kit, PoolOptions poo
   digest_ = kit.modelDigest();
   version_ = ngspiceVersion(poolOptions.ngspice);
   arcTemplate_ = readFile(decks / "arc.sp");
-  pinCapTemplate_ = readFile(decks / "pin_cap.sp");
+  pinFitTemplate_ = readFile(decks / "pin_fit.sp");
   waveformTemplate_ = readFile(decks / "waveform.sp");
   leakageTemplate_ = readFile(decks / "leakage.sp");
 
@@ -141,7 +125,7 @@ const DeckContext& Characterizer::context(const Corner& corner) {
   context.digest = digest_;
   context.ngspiceVersion = version_;
   context.arcTemplate = arcTemplate_;
-  context.pinCapTemplate = pinCapTemplate_;
+  context.pinFitTemplate = pinFitTemplate_;
   context.waveformTemplate = waveformTemplate_;
   return contexts_.emplace(corner.name, context).first->second;
 }
@@ -320,68 +304,131 @@ std::string Characterizer::refinementDigest(const std::map<std::string, Grid>& g
 }
 
 // PIN CAPACITANCE
-std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitancesAt(
-    const Corner& corner, const StudyCell& cell, const std::map<std::string, double>& loads) {
+namespace {
+std::string pinKey(const std::string& cell, const std::string& pin) { return cell + "|" + pin; }
+}  // namespace
+
+Characterizer::PinCaps Characterizer::fitPinsAt(const Corner& corner, const std::map<std::string, double>& loads,
+                                                const std::map<std::string, double>& estimates) {
   const auto& deckContext = context(corner);
-  auto edges = inputEdgesAt(waveforms(corner).waveforms, study_.pinCapSlew, header_);
-  std::vector<PinCapDeckRequest> entries;
-  for (const auto& pin : arcs(cell.name))
-    for (const auto& state : pin.states) {
-      PinCapDeckRequest entry;
-      entry.cell = &cell;
-      entry.ports = ports(cell.name);
-      entry.pin = pin.pin;
-      entry.state = state;
-      entry.slew = study_.pinCapSlew;
-      entry.share = study_.pinCapShare;
-      entry.load = loads.at(pin.pin);
-      entry.edges = edges;
-      entries.push_back(entry);
+  FitBounds bounds{study_.pinPlacePct, study_.arcPct, study_.arcPs * 1e-12};
+  struct Entry {
+    const StudyCell* cell = nullptr;
+    const PinArcs* pin = nullptr;
+    double load = 0;
+    PinFitter fitter;
+  };
+  std::vector<Entry> entries;
+  for (const auto& cell : study_.cells)
+    for (const auto& pin : arcs(cell.name)) {
+      auto key = pinKey(cell.name, pin.pin);
+      entries.push_back({&cell, &pin, loads.at(key),
+                         PinFitter(fmt::format("{} {} {} pin capacitance fit", corner.name, cell.name, pin.pin),
+                                   estimates.at(key), study_.pinFitLadder, study_.pinFitExtensions, bounds)});
     }
 
-  std::map<std::string, PinCapResult> out;
-  auto build = [&](std::size_t index, int attempt) {
-    auto& request = entries[index];
-    request.attempt = attempt;
-    auto deck = buildPinCapDeck(deckContext, request);
-    return Job{fmt::format("{} {} {} {} pin capacitance attempt {}", corner.name, cell.name, request.pin,
-                           request.state.label, attempt),
-               deck.text, deck.expected, ""};
-  };
-  auto read = [&](std::size_t index, const JobResult& result) {
-    const auto& request = entries[index];
-    out[request.pin].perState[request.state.label] = readPinCap(deckContext, request, result.values);
-  };
-  runWithLongerWindows(entries.size(), build, read, "pin capacitance simulations");
+  // every pin still open runs all its side states at its current ladder, all pins in one batch
+  for (;;) {
+    std::vector<PinFitDeckRequest> requests;
+    std::vector<std::size_t> owner;
+    for (std::size_t n = 0; n < entries.size(); ++n) {
+      if (entries[n].fitter.done()) continue;
+      for (const auto& state : entries[n].pin->states) {
+        PinFitDeckRequest request;
+        request.cell = entries[n].cell;
+        request.ports = ports(entries[n].cell->name);
+        request.pin = entries[n].pin->pin;
+        request.state = state;
+        request.outputLoad = entries[n].load;
+        request.ladder = entries[n].fitter.ladder();
+        requests.push_back(request);
+        owner.push_back(n);
+      }
+    }
+    if (requests.empty()) break;
+    std::vector<PinFitRun> runs(requests.size());
+    auto build = [&](std::size_t index, int attempt) {
+      auto& request = requests[index];
+      request.attempt = attempt;
+      auto deck = buildPinFitDeck(deckContext, request);
+      return Job{fmt::format("{} {} {} {} pin fit {} capacitors attempt {}", corner.name, request.cell->name,
+                             request.pin, request.state.label, request.ladder.size(), attempt),
+                 deck.text, deck.expected, ""};
+    };
+    auto read = [&](std::size_t index, const JobResult& result) {
+      runs[index] = readPinFitDeck(deckContext, requests[index], result.values);
+    };
+    runWithLongerWindows(requests.size(), build, read, "pin capacitance fits");
 
-  for (const auto& pin : arcs(cell.name)) {
-    auto& result = out.at(pin.pin);
-    result.load = loads.at(pin.pin);
-    auto greatest = greatestOverStates(pin.states, result.perState);
-    result.greatest = greatest.value;
-    result.riseState = greatest.riseState;
-    result.fallState = greatest.fallState;
+    std::map<std::size_t, PinFitRun> perEntry;
+    for (std::size_t k = 0; k < requests.size(); ++k) {
+      auto& run = perEntry[owner[k]];
+      run.rise.push_back(runs[k].rise.front());
+      run.fall.push_back(runs[k].fall.front());
+    }
+    for (auto& [n, run] : perEntry) entries[n].fitter.accept(run);
+  }
+
+  PinCaps out;
+  for (const auto& entry : entries) {
+    auto& result = out[entry.cell->name][entry.pin->pin];
+    result.fit = entry.fitter.result();
+    result.load = entry.load;
   }
   return out;
 }
 
 // The output is loaded like a fanout of four: the chain's wire and four copies of the pin
-// itself. The pin's own value comes from a first pass with the wire alone, because the Miller
-// charge within the input edge depends only weakly on the load.
-std::map<std::string, Characterizer::PinCapResult> Characterizer::pinCapacitances(const Corner& corner,
-                                                                                const StudyCell& cell) {
+// itself. The pin's own value comes from a first fit with the wire alone, around the study's
+// estimate; the second fit's ladder lies around the first fit's value.
+const Characterizer::PinCaps& Characterizer::pinCapacitances(const Corner& corner) {
+  auto found = pinCaps_.find(corner.name);
+  if (found != pinCaps_.end()) return found->second;
   if (!study_.sweep) throw Error("the pin capacitance load needs the chain's wire load and fanout of [sweep]");
   const auto& sweep = *study_.sweep;
   const auto& model = header_.wireLoad(sweep.wireLoad);
   double wire = model.capacitance * model.lengthAt(sweep.fanout);
-  std::map<std::string, double> loads;
-  for (const auto& pin : arcs(cell.name)) loads[pin.pin] = wire;
-  auto first = pinCapacitancesAt(corner, cell, loads);
-  for (const auto& pin : arcs(cell.name)) {
-    const auto& greatest = first.at(pin.pin).greatest;
-    loads[pin.pin] = wire + sweep.fanout * std::max(greatest.rise, greatest.fall);
-  }
-  return pinCapacitancesAt(corner, cell, loads);
+  std::map<std::string, double> loads, estimates;
+  for (const auto& cell : study_.cells)
+    for (const auto& pin : arcs(cell.name)) {
+      loads[pinKey(cell.name, pin.pin)] = wire;
+      estimates[pinKey(cell.name, pin.pin)] = study_.pinFitEstimate;
+    }
+  auto first = fitPinsAt(corner, loads, estimates);
+  for (const auto& cell : study_.cells)
+    for (const auto& pin : arcs(cell.name)) {
+      const auto& fit = first.at(cell.name).at(pin.pin).fit;
+      loads[pinKey(cell.name, pin.pin)] = wire + sweep.fanout * std::max(fit.rise.capacitance, fit.fall.capacitance);
+      estimates[pinKey(cell.name, pin.pin)] = (fit.rise.capacitance + fit.fall.capacitance) / 2;
+    }
+  return pinCaps_.emplace(corner.name, fitPinsAt(corner, loads, estimates)).first->second;
+}
+
+const char* const kPinFitCsvHeader =
+    "cell,pin,edge,state,capacitance_pf,binding,ratio,delay_error_pct,slew_error_pct,slew_error_ps,delay_match_pf,"
+    "slew_match_pf,real_delay_ps,real_slew_ps,ladder_from_pf,ladder_to_pf,ladder_points,runs,output_load_pf";
+
+std::string formatPinFitCsv(const Characterizer::PinCaps& caps) {
+  std::string out = std::string(kPinFitCsvHeader) + "\n";
+  for (const auto& [cell, pins] : caps)
+    for (const auto& [pin, result] : pins) {
+      const auto& fit = result.fit;
+      for (const std::string edge : {"rise", "fall"}) {
+        const auto& edgeFit = edge == "rise" ? fit.rise : fit.fall;
+        const auto& curves = edge == "rise" ? fit.riseCurves : fit.fallCurves;
+        for (std::size_t n = 0; n < curves.size(); ++n) {
+          const auto& errors = edgeFit.errors.at(n);
+          out += fmt::format("{},{},{},{},{:.6g},{},{:.4f},{:+.3f},{:+.3f},{:+.4f},{:.6g},{:.6g},{:.4f},{:.4f},{:.6g},"
+                             "{:.6g},{},{},{:.6g}\n",
+                             cell, pin, edge, curves[n].state, edgeFit.capacitance, n == edgeFit.binding ? "yes" : "no",
+                             errors.ratio(), errors.delayPct, errors.slewPct, errors.slewSeconds * 1e12,
+                             delayMatch(curves[n]), slewMatch(curves[n]), curves[n].realDelay * 1e12,
+                             curves[n].realSlew * 1e12, fit.ladder.front(), fit.ladder.back(), fit.ladder.size(),
+                             fit.runs, result.load);
+        }
+      }
+    }
+  return out;
 }
 
 // DRIVER WAVEFORMS
@@ -657,7 +704,7 @@ CornerModel Characterizer::characterize(const Corner& corner, const std::map<std
     cellModel.area = kit_.area(cell.name);
     cellModel.grid = grid;
     cellModel.maxTransition = grid.slews.back();
-    auto capacitances = pinCapacitances(corner, cell);
+    const auto& capacitances = pinCapacitances(corner).at(cell.name);
 
     for (const auto& pin : arcs(cell.name)) {
       PinModel pinModel;
@@ -680,12 +727,10 @@ CornerModel Characterizer::characterize(const Corner& corner, const std::map<std
       }
       pinModel.slowest = slowestOf(pinModel.states);
       const auto& capacitance = capacitances.at(pin.pin);
-      pinModel.riseCapacitance = capacitance.greatest.rise;
-      pinModel.fallCapacitance = capacitance.greatest.fall;
-      for (const auto& state : pin.states) {
-        if (state.label == capacitance.riseState) pinModel.riseCapacitanceState = state;
-        if (state.label == capacitance.fallState) pinModel.fallCapacitanceState = state;
-      }
+      pinModel.riseCapacitance = capacitance.fit.rise.capacitance;
+      pinModel.fallCapacitance = capacitance.fit.fall.capacitance;
+      pinModel.riseCapacitanceState = pin.states.at(capacitance.fit.rise.binding);
+      pinModel.fallCapacitanceState = pin.states.at(capacitance.fit.fall.binding);
       pinModel.capacitanceLoad = capacitance.load;
       cellModel.pins.push_back(pinModel);
     }

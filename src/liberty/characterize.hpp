@@ -10,6 +10,7 @@
 #include "deck/arc_deck.hpp"
 #include "kit/kit.hpp"
 #include "liberty/model.hpp"
+#include "liberty/pin_fit.hpp"
 #include "pool/pool.hpp"
 #include "study/study.hpp"
 
@@ -86,16 +87,15 @@ class Characterizer {
   // Waveforms found earlier, used at that corner instead of a new search
   void presetWaveforms(const std::string& corner, const CornerWaveforms& waveforms);
 
-  // Charge over swing within the input edge of every side state of every input pin, with the
-  // greatest of each edge and the state that gave it
+  // The fitted capacitance of every input pin of every cell at a corner point, by cell and pin:
+  // the second pass of the fit, whose real pin carries a fanout of four of the first pass's
+  // value and the chain's wire (design review Q1); run once per corner point and kept
   struct PinCapResult {
-    PinCapacitance greatest;
-    std::string riseState;
-    std::string fallState;
+    PinFit fit;
     double load = 0;                                  // the fanout-of-four load, pF
-    std::map<std::string, PinCapacitance> perState;   // by side-state label
   };
-  std::map<std::string, PinCapResult> pinCapacitances(const Corner& corner, const StudyCell& cell);
+  using PinCaps = std::map<std::string, std::map<std::string, PinCapResult>>;
+  const PinCaps& pinCapacitances(const Corner& corner);
 
   const DeckContext& context(const Corner& corner);
   const std::vector<PinArcs>& arcs(const std::string& cell);
@@ -109,8 +109,8 @@ class Characterizer {
 
  private:
   std::vector<double> waveformSlews() const;
-  std::map<std::string, PinCapResult> pinCapacitancesAt(const Corner& corner, const StudyCell& cell,
-                                                        const std::map<std::string, double>& loads);
+  PinCaps fitPinsAt(const Corner& corner, const std::map<std::string, double>& loads,
+                    const std::map<std::string, double>& estimates);
 
   // Runs count decks; a deck that fails only by settling is built again with the next attempt
   // number (doubled windows) up to the study's limit. read throws Error on a result it cannot use.
@@ -124,7 +124,7 @@ class Characterizer {
   std::string digest_;
   std::string version_;
   std::string arcTemplate_;
-  std::string pinCapTemplate_;
+  std::string pinFitTemplate_;
   std::string waveformTemplate_;
   std::string leakageTemplate_;
   std::map<std::string, CornerWaveforms> waveforms_;
@@ -132,19 +132,14 @@ class Characterizer {
   std::map<std::string, std::vector<PinArcs>> arcs_;
   std::map<std::string, std::vector<std::string>> ports_;
   std::map<std::string, ArcPoint> memo_;
+  std::map<std::string, PinCaps> pinCaps_;
 };
 
-// Greatest rise and fall capacitance over a pin's side states and the state that gave each;
-// the first state on a tie. Error: a state without a value.
-struct PinCapGreatest {
-  PinCapacitance value;
-  std::string riseState;
-  std::string fallState;
-};
-PinCapGreatest greatestOverStates(const std::vector<SideState>& states,
-                                  const std::map<std::string, PinCapacitance>& perState);
+// pin_fit.csv beside each library: one row per pin, edge and side state, with the errors that
+// the ladder gives that state at the written value
+extern const char* const kPinFitCsvHeader;
+std::string formatPinFitCsv(const Characterizer::PinCaps& caps);
 
-// Table key used in refinement and reports: "A/B_1_C_1/cell_rise"
 std::string tableKey(const std::string& pin, const std::string& stateLabel, const std::string& table);
 
 // ngspice's version line, "ngspice-45"; throws Error when ngspice cannot be run

@@ -342,7 +342,7 @@ Study parseStudy(const std::string& text, const std::string& source) {
   std::string gridWhere = source + " [grid]";
   rejectUnknown(grid,
                 {"extra_loads", "refine_pct", "refine_ps", "refine_passes", "stop_time_doublings", "committed",
-                 "pin_cap_slew", "pin_cap_share", "waveform_density_pct"},
+                 "pin_fit_ladder", "pin_fit_estimate_pf", "pin_fit_extensions", "waveform_density_pct"},
                 gridWhere);
   for (const auto& node : needArray(grid, "extra_loads", gridWhere)) {
     auto value = node.value<double>();
@@ -355,11 +355,17 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.refinePasses = needCount(grid, "refine_passes", gridWhere);
   study.stopTimeDoublings = needCount(grid, "stop_time_doublings", gridWhere);
   study.committedGrids = optionalString(grid, "committed", gridWhere);
-  study.pinCapSlew = needNumber(grid, "pin_cap_slew", gridWhere);
-  if (!(study.pinCapSlew > 0)) throw Error(gridWhere + ": pin_cap_slew must be positive");
-  study.pinCapShare = needNumber(grid, "pin_cap_share", gridWhere);
-  if (!(study.pinCapShare > 0) || study.pinCapShare > 1)
-    throw Error(fmt::format("{}: pin_cap_share {} must lie above 0 and at most 1", gridWhere, study.pinCapShare));
+  for (const auto& node : needArray(grid, "pin_fit_ladder", gridWhere)) {
+    auto value = node.value<double>();
+    if (!value || !std::isfinite(*value) || *value <= 0 ||
+        (!study.pinFitLadder.empty() && !(*value > study.pinFitLadder.back())))
+      throw Error(gridWhere + ": pin_fit_ladder must hold positive ratios that rise strictly");
+    study.pinFitLadder.push_back(*value);
+  }
+  if (study.pinFitLadder.size() < 8)
+    throw Error(fmt::format("{}: pin_fit_ladder holds {} ratios, fewer than eight", gridWhere, study.pinFitLadder.size()));
+  study.pinFitEstimate = needPositive(grid, "pin_fit_estimate_pf", gridWhere);
+  study.pinFitExtensions = needCount(grid, "pin_fit_extensions", gridWhere);
   study.waveformDensityPct = needNumber(grid, "waveform_density_pct", gridWhere);
   if (!(study.waveformDensityPct > 0)) throw Error(gridWhere + ": waveform_density_pct must be positive");
 
@@ -369,7 +375,7 @@ Study parseStudy(const std::string& text, const std::string& source) {
   rejectUnknown(checks,
                 {"arc_pct", "arc_ps", "unseen_per_arc", "chain_pct", "chain_bench", "pin_place_pct", "pin_place_bench",
                  "place_search_rounds", "place_search_pct", "max_cap_cell", "max_cap_corner", "max_cap_pct",
-                 "pin_cap_bench", "leakage_bench"},
+                 "pin_fit_bench", "leakage_bench"},
                 checksWhere);
   study.arcPct = needNumber(checks, "arc_pct", checksWhere);
   study.arcPs = needNumber(checks, "arc_ps", checksWhere);
@@ -399,17 +405,17 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.pinPlaceBench.capacitance = needPositive(placeBench, "capacitance_pf", placeWhere);
   study.pinPlaceBench.pct = needPositive(placeBench, "pct", placeWhere);
 
-  const auto& capBench = needTable(checks, "pin_cap_bench", checksWhere);
-  std::string capWhere = source + " [checks.pin_cap_bench]";
-  rejectUnknown(capBench, {"deck", "corner", "cell", "pin", "edge", "pct"}, capWhere);
-  study.pinCapBench.deck = needString(capBench, "deck", capWhere);
-  study.pinCapBench.corner = needString(capBench, "corner", capWhere);
-  study.pinCapBench.cell = needString(capBench, "cell", capWhere);
-  study.pinCapBench.pin = needString(capBench, "pin", capWhere);
-  study.pinCapBench.edge = needString(capBench, "edge", capWhere);
-  if (study.pinCapBench.edge != "rise" && study.pinCapBench.edge != "fall")
-    throw Error(capWhere + ": edge must be rise or fall");
-  study.pinCapBench.pct = needPositive(capBench, "pct", capWhere);
+  const auto& fitBench = needTable(checks, "pin_fit_bench", checksWhere);
+  std::string fitWhere = source + " [checks.pin_fit_bench]";
+  rejectUnknown(fitBench, {"deck", "corner", "cell", "pin", "edge", "pct"}, fitWhere);
+  study.pinFitBench.deck = needString(fitBench, "deck", fitWhere);
+  study.pinFitBench.corner = needString(fitBench, "corner", fitWhere);
+  study.pinFitBench.cell = needString(fitBench, "cell", fitWhere);
+  study.pinFitBench.pin = needString(fitBench, "pin", fitWhere);
+  study.pinFitBench.edge = needString(fitBench, "edge", fitWhere);
+  if (study.pinFitBench.edge != "rise" && study.pinFitBench.edge != "fall")
+    throw Error(fitWhere + ": edge must be rise or fall");
+  study.pinFitBench.pct = needPositive(fitBench, "pct", fitWhere);
 
   // CELLS
   std::set<std::string> cellNames;
@@ -494,11 +500,11 @@ Study parseStudy(const std::string& text, const std::string& source) {
   study.cell(study.chainBench.cell);
   study.corner(study.maxCapCorner);
   study.corner(study.pinPlaceBench.corner);
-  study.corner(study.pinCapBench.corner);
+  study.corner(study.pinFitBench.corner);
   if (std::none_of(study.cells.begin(), study.cells.end(),
-                   [&](const StudyCell& cell) { return cell.name == study.pinCapBench.cell; }))
-    throw Error(fmt::format("{} [checks.pin_cap_bench]: cell {} is not a characterised cell", source,
-                            study.pinCapBench.cell));
+                   [&](const StudyCell& cell) { return cell.name == study.pinFitBench.cell; }))
+    throw Error(fmt::format("{} [checks.pin_fit_bench]: cell {} is not a characterised cell", source,
+                            study.pinFitBench.cell));
   if (std::none_of(study.cells.begin(), study.cells.end(),
                    [&](const StudyCell& cell) { return cell.name == study.maxCapCell; }))
     throw Error(fmt::format("{} [checks]: max_cap_cell {} is not a characterised cell", source, study.maxCapCell));

@@ -95,9 +95,9 @@ constexpr double kSweepTempLimit = 150;
 constexpr double kModelSupplyLow = 0.90;
 constexpr double kModelSupplyHigh = 1.65;
 
-// A hand-written deck that integrates the charge of one pin edge over the same window, held
-// against the written capacitance at one corner point
-struct PinCapBench {
+// A hand-written deck whose own search finds the minimax capacitance of one pin edge in one side
+// state, held against the written capacitance at one corner point
+struct PinFitBench {
   std::filesystem::path deck;   // relative to the repository
   std::string corner;
   std::string cell;
@@ -127,8 +127,9 @@ struct Study {
   double refinePs = 0;
   int refinePasses = 0;
   std::filesystem::path committedGrids;    // refined grids kept in the repository; empty: refine in every run
-  double pinCapSlew = 0;                   // ns, the input edge of the pin capacitance measurement
-  double pinCapShare = 0;                  // share of the pin's own edge at which the charge window ends
+  std::vector<double> pinFitLadder;        // capacitor ladder of the pin fit, ratios to its estimate
+  double pinFitEstimate = 0;               // pF, where the first ladder of every pin lies
+  int pinFitExtensions = 0;                // ladder extensions before a fit fails
   double waveformDensityPct = 0;           // largest delay change from the written waveform points
   double arcPct = 0;                       // unseen-point bound
   double arcPs = 0;
@@ -137,7 +138,7 @@ struct Study {
   ChainBench chainBench;
   double pinPlacePct = 0;                  // driver delay, real pin against the written capacitance
   PinPlaceBench pinPlaceBench;
-  PinCapBench pinCapBench;
+  PinFitBench pinFitBench;
   LeakageBench leakageBench;
   int placeSearchRounds = 0;               // driver load search of the in-place arcs
   double placeSearchPct = 0;

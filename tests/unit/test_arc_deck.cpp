@@ -19,7 +19,6 @@
 namespace fs = std::filesystem;
 using rovit::ArcDeckRequest;
 using rovit::DeckContext;
-using rovit::PinCapDeckRequest;
 using rovit::SideState;
 
 namespace {
@@ -35,7 +34,6 @@ DeckContext context(double derate = 1) {
   context.digest = "0123abcd";
   context.ngspiceVersion = "ngspice-44";
   context.arcTemplate = deckText("arc.sp");
-  context.pinCapTemplate = deckText("pin_cap.sp");
   return context;
 }
 
@@ -109,17 +107,6 @@ std::size_t count(const std::string& text, const std::string& part) {
   return found;
 }
 
-PinCapDeckRequest pinCapRequest() {
-  PinCapDeckRequest request;
-  request.cell = &nand2();
-  request.ports = {"A", "B", "VDD", "VSS", "Y"};
-  request.pin = "A";
-  request.state = sideState("B", rovit::Sense::Negative);
-  request.slew = 0.1;
-  request.load = 0.005;
-  request.edges = straightEdges(0.1);
-  return request;
-}
 
 }  // namespace
 
@@ -420,138 +407,6 @@ TEST(SettleLimited, ProblemsAsTheParserWritesThem) {
 }
 
 // PIN CAPACITANCE
-TEST(PinCapDeck, FillsTheTemplate) {
-  auto deck = rovit::buildPinCapDeck(context(), pinCapRequest());
-  EXPECT_EQ(deck.expected, (std::vector<std::string>{"charge_rise", "charge_fall", "settle_rise", "settle_fall"}));
-  EXPECT_NE(deck.text.find("Cload y 0 5e-15"), std::string::npos) << deck.text;
-  EXPECT_NE(deck.text.find("meas tran q_rise_start find v(charge) at="), std::string::npos);
-  EXPECT_NE(deck.text.find("let charge_rise = (q_rise_end - q_rise_start) * 1e-15"), std::string::npos);
-  EXPECT_EQ(deck.text.find("{{"), std::string::npos);
-
-  auto extra = context();
-  extra.pinCapTemplate += "* {{slew}}\n";
-  EXPECT_THROW(rovit::buildPinCapDeck(extra, pinCapRequest()), rovit::Error);
-  auto lacking = context();
-  lacking.pinCapTemplate.erase(lacking.pinCapTemplate.find("{{ramp}}"), 8);
-  EXPECT_THROW(rovit::buildPinCapDeck(lacking, pinCapRequest()), rovit::Error);
-}
-
-TEST(PinCapDeck, ChargeWindowsHoldTheInputEdgeAndNoMore) {
-  // the rising edge is 0.1 / 0.6 ns long here and the falling one a third longer
-  auto request = pinCapRequest();
-  for (double& time : request.edges.fall) time *= 4.0 / 3;
-  auto deck = rovit::buildPinCapDeck(context(), request);
-  auto plan = rovit::planEdges(context(), nand2(), 0.1, request.edges.duration(), 0.005, 0, request.edges.rise.back());
-  auto window = [&](const std::string& edge) {
-    auto at = [&](const std::string& name) {
-      auto found = deck.text.find("meas tran " + name + " find v(charge) at=");
-      EXPECT_NE(found, std::string::npos) << name;
-      auto line = deck.text.substr(found, deck.text.find('\n', found) - found);
-      return std::stod(line.substr(line.find("at=") + 3));
-    };
-    return std::make_pair(at("q_" + edge + "_start"), at("q_" + edge + "_end"));
-  };
-  auto rise = window("rise");
-  auto fall = window("fall");
-  EXPECT_NEAR(rise.first, plan.firstStart, 1e-20);
-  EXPECT_NEAR(rise.second - rise.first, fullRamp(0.1), 1e-20);
-  EXPECT_NEAR(fall.first, plan.secondStart, 1e-20);
-  EXPECT_NEAR(fall.second - fall.first, fullRamp(0.1) * 4 / 3, 1e-20);
-  // the settle measures wait for the next edge, after the window
-  EXPECT_NE(deck.text.find("settle_rise find v(y) at=" + fmt::format("{:.12g}", plan.secondStart)), std::string::npos);
-}
-
-TEST(PinCapDeck, WindowEndsWhereEachEdgeReachesTheShare) {
-  // the falling edge is a third longer, so its window end moves with it
-  auto request = pinCapRequest();
-  request.share = 0.5;
-  for (double& time : request.edges.fall) time *= 4.0 / 3;
-  auto deck = rovit::buildPinCapDeck(context(), request);
-  auto plan = rovit::planEdges(context(), nand2(), 0.1, request.edges.duration(), 0.005, 0, request.edges.rise.back());
-  auto end = [&](const std::string& name) {
-    auto at = deck.text.find("meas tran " + name + " find v(charge) at=");
-    auto line = deck.text.substr(at, deck.text.find('\n', at) - at);
-    return std::stod(line.substr(line.find("at=") + 3));
-  };
-  EXPECT_NEAR(end("q_rise_end"), plan.firstStart + fullRamp(0.1) / 2, 1e-20);
-  EXPECT_NEAR(end("q_fall_end"), plan.secondStart + fullRamp(0.1) * 2 / 3, 1e-20);
-
-  for (double share : {0.0, -0.1, 1.0001}) {
-    request.share = share;
-    EXPECT_THROW(rovit::buildPinCapDeck(context(), request), rovit::Error) << share;
-  }
-}
-
-TEST(TimeAtShare, OnAndBetweenPointsAndAroundTheMiddle) {
-  // unequal steps, so an interpolation on the wrong interval shows
-  const std::vector<double> shares = {0, 0.2, 0.5, 0.8, 1};
-  const std::vector<double> times = {0, 4e-12, 10e-12, 19e-12, 31e-12};
-  EXPECT_DOUBLE_EQ(rovit::timeAtShare(shares, times, 0.5), 10e-12);
-  EXPECT_DOUBLE_EQ(rovit::timeAtShare(shares, times, 1), 31e-12);
-  EXPECT_DOUBLE_EQ(rovit::timeAtShare(shares, times, 0), 0);
-  EXPECT_NEAR(rovit::timeAtShare(shares, times, 0.35), 7e-12, 1e-24);
-  EXPECT_NEAR(rovit::timeAtShare(shares, times, 0.9), 25e-12, 1e-24);
-  // just inside and just past the middle: 2e-12 s per 0.1 below it, 3e-12 s per 0.1 above
-  EXPECT_NEAR(rovit::timeAtShare(shares, times, 0.5 - 1e-6), 10e-12 - 2e-17, 1e-24);
-  EXPECT_NEAR(rovit::timeAtShare(shares, times, 0.5 + 1e-6), 10e-12 + 3e-17, 1e-24);
-}
-
-TEST(TimeAtShare, OutsideOrGarbledFails) {
-  const std::vector<double> shares = {0, 0.5, 1};
-  const std::vector<double> times = {0, 10e-12, 30e-12};
-  EXPECT_THROW(rovit::timeAtShare(shares, times, 1.0001), rovit::Error);
-  EXPECT_THROW(rovit::timeAtShare(shares, times, -0.0001), rovit::Error);
-  EXPECT_THROW(rovit::timeAtShare(shares, {0, 10e-12}, 0.5), rovit::Error);
-  EXPECT_THROW(rovit::timeAtShare({0, 0.5, 0.5}, times, 0.5), rovit::Error);
-  EXPECT_THROW(rovit::timeAtShare(shares, {0, 30e-12, 10e-12}, 0.5), rovit::Error);
-  EXPECT_THROW(rovit::timeAtShare({0}, {0}, 0), rovit::Error);
-}
-
-// INPUT EDGES
-TEST(InputPwl, TwelveDigitsAndBothEdges) {
-  // an 18.6 ps slew after a doubled window: six digits would round these times by up to 0.5 ps
-  rovit::InputEdges edges;
-  edges.shares = {0, 0.2, 0.8, 1};
-  edges.rise = {0, 3.1e-12, 21.7e-12, 45.123456789e-12};
-  edges.fall = {0, 2.9e-12, 21.5e-12, 44.987654321e-12};
-  auto text = rovit::inputPwl(edges, 50e-12, 1234.5678901234e-12, 1.2);
-  EXPECT_EQ(text.substr(0, 12), "0 0 5e-11 0 ");
-  EXPECT_NE(text.find(" 9.5123456789e-11 1.2 "), std::string::npos) << text;
-  EXPECT_NE(text.find(" 1.23456789012e-09 1.2 "), std::string::npos) << text;
-  EXPECT_NE(text.find(" 1.27955554444e-09 0"), std::string::npos) << text;
-  EXPECT_NE(text.find(" 7.17e-11 0.96 "), std::string::npos) << text;
-  // the falling edge passes 80% of the swing at 20% of the supply
-  EXPECT_NE(text.find(" 1.25606789012e-09 0.24 "), std::string::npos) << text;
-  EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 90e-12, 1.2), rovit::Error);
-  edges.fall.pop_back();
-  EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 1234.5678901234e-12, 1.2), rovit::Error);
-
-  // a falling edge with shares of its own
-  edges.fall = {0, 20e-12};
-  edges.fallShares = {0, 1};
-  auto own = rovit::inputPwl(edges, 50e-12, 1e-9, 1.2);
-  EXPECT_NE(own.find(" 1e-09 1.2 1.02e-09 0"), std::string::npos) << own;
-  edges.fallShares = {0, 0.5, 1};
-  EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 1e-9, 1.2), rovit::Error);
-}
-
-TEST(InputPwl, StaysBelowWhatNgspiceReadsInAnAlterVector) {
-  // 1 + 2 x 224 points fit, 1 + 2 x 225 do not
-  for (std::size_t per : {224, 225}) {
-    rovit::InputEdges edges;
-    for (std::size_t k = 0; k < per; ++k) {
-      edges.shares.push_back(static_cast<double>(k) / (per - 1));
-      edges.rise.push_back(k * 1e-12);
-      edges.fall.push_back(k * 1e-12);
-    }
-    if (per == 224) EXPECT_NO_THROW(rovit::inputPwl(edges, 50e-12, 1e-9, 1.2));
-    else EXPECT_THROW(rovit::inputPwl(edges, 50e-12, 1e-9, 1.2), rovit::Error);
-  }
-  // the written waveform shares and the fine shares on one edge both fit
-  EXPECT_LE(1 + 2 * rovit::waveformShares().size(), rovit::kMostPwlPoints);
-  EXPECT_LE(1 + rovit::waveformShares().size() + rovit::waveformFineShares().size(), rovit::kMostPwlPoints);
-}
-
 TEST(InputEdges, TableTimesComeOutInSeconds) {
   rovit::DriverWaveforms waveforms;
   for (auto* table : {&waveforms.rise, &waveforms.fall}) {
@@ -567,56 +422,6 @@ TEST(InputEdges, TableTimesComeOutInSeconds) {
   EXPECT_NEAR(edges.duration(), 0.38e-9, 1e-21);
   waveforms.fall.shares = {0, 0.2, 0.7, 1};
   EXPECT_THROW(rovit::inputEdgesAt(waveforms, 0.11, context().header), rovit::Error);
-}
-
-TEST(PinCap, ChargeOverSwing) {
-  // 3.6 fC / 1.2 V = 3 fF = 0.003 pF, and 4.8 fC / 1.2 V = 0.004 pF
-  std::map<std::string, double> values{
-      {"charge_rise", -3.6e-15}, {"charge_fall", 4.8e-15}, {"settle_rise", 0}, {"settle_fall", 1.2}};
-  auto capacitance = rovit::readPinCap(context(), pinCapRequest(), values);
-  EXPECT_DOUBLE_EQ(capacitance.rise, 0.003);
-  EXPECT_DOUBLE_EQ(capacitance.fall, 0.004);
-}
-
-TEST(PinCap, ChargeOverTheShareOfTheSwing) {
-  // 1.8 fC over half of 1.2 V is 3 fF; with the whole swing it would read 1.5 fF
-  auto request = pinCapRequest();
-  request.share = 0.5;
-  std::map<std::string, double> values{
-      {"charge_rise", -1.8e-15}, {"charge_fall", 2.88e-15}, {"settle_rise", 0}, {"settle_fall", 1.2}};
-  auto capacitance = rovit::readPinCap(context(), request, values);
-  EXPECT_DOUBLE_EQ(capacitance.rise, 0.003);
-  EXPECT_DOUBLE_EQ(capacitance.fall, 0.0048);
-}
-
-TEST(PinCap, WrongSignThrows) {
-  std::map<std::string, double> values{
-      {"charge_rise", -3.6e-15}, {"charge_fall", 4.8e-15}, {"settle_rise", 0}, {"settle_fall", 1.2}};
-  auto rise = values;
-  rise["charge_rise"] = 3.6e-15;
-  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), rise), rovit::Error);
-  auto fall = values;
-  fall["charge_fall"] = -4.8e-15;
-  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), fall), rovit::Error);
-  auto zero = values;
-  zero["charge_fall"] = 0;
-  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), zero), rovit::Error);
-}
-
-TEST(PinCap, UnsettledOrMissingThrows) {
-  std::map<std::string, double> values{
-      {"charge_rise", -3.6e-15}, {"charge_fall", 4.8e-15}, {"settle_rise", 0}, {"settle_fall", 1.2}};
-  auto rise = values;
-  rise["settle_rise"] = 0.0101 * 1.2;
-  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), rise), rovit::Error);
-  rise["settle_rise"] = 0.0099 * 1.2;
-  EXPECT_NO_THROW(rovit::readPinCap(context(), pinCapRequest(), rise));
-  auto fall = values;
-  fall["settle_fall"] = 0.6;
-  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), fall), rovit::Error);
-  auto missing = values;
-  missing.erase("charge_fall");
-  EXPECT_THROW(rovit::readPinCap(context(), pinCapRequest(), missing), rovit::Error);
 }
 
 TEST(Decks, EveryTemplateHoldsNgspiceToOneThread) {
@@ -645,23 +450,3 @@ TEST(PlanEdges, StopLiesOffTheStepMultiples) {
 }
 
 // GREATEST OVER SIDE STATES
-TEST(PinCapGreatest, EachEdgeTakesItsOwnStateInBothOrders) {
-  std::vector<SideState> states{sideState("B", rovit::Sense::Negative), sideState("C", rovit::Sense::Negative)};
-  std::map<std::string, rovit::PinCapacitance> values{{"B_1", {0.0031, 0.0027}}, {"C_1", {0.0029, 0.0030}}};
-  auto greatest = rovit::greatestOverStates(states, values);
-  EXPECT_EQ(greatest.riseState, "B_1");
-  EXPECT_EQ(greatest.fallState, "C_1");
-  EXPECT_DOUBLE_EQ(greatest.value.rise, 0.0031);
-  EXPECT_DOUBLE_EQ(greatest.value.fall, 0.0030);
-
-  std::swap(values["B_1"], values["C_1"]);
-  greatest = rovit::greatestOverStates(states, values);
-  EXPECT_EQ(greatest.riseState, "C_1");
-  EXPECT_EQ(greatest.fallState, "B_1");
-
-  // a tie keeps the first state, and a state without a value fails
-  values["C_1"] = values["B_1"];
-  EXPECT_EQ(rovit::greatestOverStates(states, values).riseState, "B_1");
-  values.erase("C_1");
-  EXPECT_THROW(rovit::greatestOverStates(states, values), rovit::Error);
-}

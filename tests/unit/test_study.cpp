@@ -113,8 +113,8 @@ TEST(Study, EachMissingRequiredKeyFails) {
       {"refine_ps = 1.0", "refine_ps"},
       {"refine_passes = 4", "refine_passes"},
       {"stop_time_doublings = 3", "stop_time_doublings"},
-      {"pin_cap_slew = 0.0576", "pin_cap_slew"},
-      {"pin_cap_share = 0.5", "pin_cap_share"},
+      {"pin_fit_estimate_pf = 0.003   # where the first ladder of every pin lies", "pin_fit_estimate_pf"},
+      {"pin_fit_extensions = 3        # ladder extensions before a fit fails", "pin_fit_extensions"},
       {"waveform_density_pct = 0.1", "waveform_density_pct"},
       {"arc_pct = 5", "arc_pct"},
       {"arc_ps = 2", "arc_ps"},
@@ -608,25 +608,54 @@ TEST(StudyRange, ExtrapolatedAbove125C) {
   EXPECT_FALSE(rovit::extrapolated({"tt_1p20V_m40C", "tt", 1.2, -40}));
 }
 
-// PIN CAPACITANCE WINDOW
-TEST(Study, PinCapShareLiesAboveZeroAndAtMostOne) {
-  for (const char* value : {"1", "1.0", "0.5", "0.0001"}) {
-    auto study = rovit::parseStudy(editLine(goodText(), "pin_cap_share = 0.5", std::string("pin_cap_share = ") + value),
-                                   "good.toml");
-    EXPECT_DOUBLE_EQ(study.pinCapShare, std::stod(value)) << value;
+// PIN CAPACITANCE FIT
+namespace {
+const std::string kLadderLine =
+    "pin_fit_ladder = [0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5, 1.65, 1.8]   # times the estimate (design review Q1)";
+}  // namespace
+
+TEST(Study, PinFitSettingsAreRead) {
+  auto study = rovit::parseStudy(goodText(), "good.toml");
+  ASSERT_EQ(study.pinFitLadder.size(), 10U);
+  EXPECT_DOUBLE_EQ(study.pinFitLadder.front(), 0.7);
+  EXPECT_DOUBLE_EQ(study.pinFitLadder.back(), 1.8);
+  EXPECT_DOUBLE_EQ(study.pinFitEstimate, 0.003);
+  EXPECT_EQ(study.pinFitExtensions, 3);
+}
+
+TEST(Study, PinFitLadderRisesStrictlyWithEightRatiosAtLeast) {
+  auto eight = rovit::parseStudy(
+      editLine(goodText(), kLadderLine, "pin_fit_ladder = [0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6, 1.8]"), "good.toml");
+  EXPECT_EQ(eight.pinFitLadder.size(), 8U);
+  for (const char* ladder : {"[0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.8]", "[0.7, 0.8, 0.9, 1.0, 1.0, 1.2, 1.4, 1.8]",
+                             "[0.7, 0.9, 0.8, 1.0, 1.1, 1.2, 1.4, 1.8]", "[0, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.8]",
+                             "[0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, \"big\"]"}) {
+    auto message = errorOf(editLine(goodText(), kLadderLine, std::string("pin_fit_ladder = ") + ladder));
+    EXPECT_NE(message.find("good.toml [grid]"), std::string::npos) << ladder << ": " << message;
+    EXPECT_NE(message.find("pin_fit_ladder"), std::string::npos) << ladder << ": " << message;
   }
-  for (const char* value : {"0", "-0.5", "1.0001", "\"half\""}) {
-    auto message = errorOf(editLine(goodText(), "pin_cap_share = 0.5", std::string("pin_cap_share = ") + value));
-    EXPECT_NE(message.find("good.toml [grid]"), std::string::npos) << value << ": " << message;
-    EXPECT_NE(message.find("pin_cap_share"), std::string::npos) << value << ": " << message;
+  auto missing = errorOf(editLine(goodText(), kLadderLine, ""));
+  EXPECT_NE(missing.find("pin_fit_ladder"), std::string::npos) << missing;
+}
+
+TEST(Study, PinFitEstimateAndCountAreChecked) {
+  for (const char* value : {"0", "-0.003", "\"small\""}) {
+    auto message = errorOf(editLine(goodText(), "pin_fit_estimate_pf = 0.003   # where the first ladder of every pin lies",
+                                    std::string("pin_fit_estimate_pf = ") + value));
+    EXPECT_NE(message.find("pin_fit_estimate_pf"), std::string::npos) << value << ": " << message;
+  }
+  for (const char* value : {"-1", "1.5"}) {
+    auto message = errorOf(editLine(goodText(), "pin_fit_extensions = 3        # ladder extensions before a fit fails",
+                                    std::string("pin_fit_extensions = ") + value));
+    EXPECT_NE(message.find("pin_fit_extensions"), std::string::npos) << value << ": " << message;
   }
 }
 
-TEST(Study, PinCapBenchIsReadStrictly) {
+TEST(Study, PinFitBenchIsReadStrictly) {
   auto study = rovit::parseStudy(goodText(), "good.toml");
-  EXPECT_EQ(study.pinCapBench.cell, "sg13g2_nand3_1");
-  EXPECT_EQ(study.pinCapBench.edge, "fall");
-  EXPECT_DOUBLE_EQ(study.pinCapBench.pct, 1);
+  EXPECT_EQ(study.pinFitBench.cell, "sg13g2_nand3_1");
+  EXPECT_EQ(study.pinFitBench.edge, "fall");
+  EXPECT_DOUBLE_EQ(study.pinFitBench.pct, 1);
 
   const std::vector<std::pair<std::string, std::string>> bad = {
       {"edge = \"fall\"", "edge = \"down\""},
@@ -635,7 +664,7 @@ TEST(Study, PinCapBenchIsReadStrictly) {
       {"cell = \"sg13g2_nand3_1\"\npin = \"A\"", "cell = \"sg13g2_nokit_1\"\npin = \"A\""},
   };
   auto text = goodText();
-  auto at = text.find("[checks.pin_cap_bench]");
+  auto at = text.find("[checks.pin_fit_bench]");
   ASSERT_NE(at, std::string::npos);
   for (const auto& [line, replacement] : bad) {
     auto head = text.substr(0, at);
@@ -644,10 +673,10 @@ TEST(Study, PinCapBenchIsReadStrictly) {
     ASSERT_NE(found, std::string::npos) << line;
     tail.replace(found, line.size(), replacement);
     auto message = errorOf(head + tail);
-    EXPECT_NE(message.find("pin_cap_bench"), std::string::npos) << replacement << ": " << message;
+    EXPECT_NE(message.find("pin_fit_bench"), std::string::npos) << replacement << ": " << message;
   }
   auto missing = text.substr(0, at) + text.substr(text.find("# CELLS", at));
-  EXPECT_NE(errorOf(missing).find("missing key 'pin_cap_bench'"), std::string::npos) << errorOf(missing);
+  EXPECT_NE(errorOf(missing).find("missing key 'pin_fit_bench'"), std::string::npos) << errorOf(missing);
 }
 
 // LEAKAGE BENCH

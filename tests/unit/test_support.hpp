@@ -4,7 +4,9 @@
 
 #include "common/text.hpp"
 #include "deck/chain_deck.hpp"
+#include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
+#include "pool/pool.hpp"
 
 namespace rovit::test {
 
@@ -50,6 +52,21 @@ inline ChainContext chainContext() {
   context.wireCap = wireCapacitance(context.header, "0_1k", 4);
   context.fanout = 4;
   return context;
+}
+
+// Pool options for kit runs in a fresh folder, one run folder per worker
+inline PoolOptions kitPoolOptions(const std::filesystem::path& folder, const Kit& kit, const char* pdkRoot, int workers) {
+  std::filesystem::remove_all(folder);
+  PoolOptions options;
+  options.workers = workers;
+  options.runRoot = folder / "runs";
+  options.cacheRoot = folder / "cache";
+  options.failedRoot = folder / "failed";
+  options.spiceinit = kit.spiceinit();
+  options.runFiles = modelSectionFiles(kit);
+  options.pdkRoot = pdkRoot;
+  options.progress = false;
+  return options;
 }
 
 }  // namespace rovit::test

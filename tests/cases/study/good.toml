@@ -9,8 +9,9 @@ refine_pct = 2.5
 refine_ps = 1.0
 refine_passes = 4
 stop_time_doublings = 3
-pin_cap_slew = 0.0576
-pin_cap_share = 0.5
+pin_fit_ladder = [0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5, 1.65, 1.8]   # times the estimate (design review Q1)
+pin_fit_estimate_pf = 0.003   # where the first ladder of every pin lies
+pin_fit_extensions = 3        # ladder extensions before a fit fails
 waveform_density_pct = 0.1
 
 [checks]
@@ -37,8 +38,8 @@ corner = "tt_1p20V_25C"
 capacitance_pf = 0.003
 pct = 0.5
 
-[checks.pin_cap_bench]
-deck = "tests/cases/pin_cap/nand3_A_fall_tt_1p20V_25C.sp"
+[checks.pin_fit_bench]   # parsed only: no deck of this name is run
+deck = "tests/cases/pin_fit/parsed_only.sp"
 corner = "tt_1p20V_25C"
 cell = "sg13g2_nand3_1"
 pin = "A"

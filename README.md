@@ -30,7 +30,7 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `python3 scripts/inversion_report.py build/study` | the tables of `reports/inversion.md` in Markdown |
 | `python3 scripts/library_report.py build/checks STUDY` | one row per written library with the worst unseen-point error, the worst chain timing error and the mean and range of the signed ones, and the in-place arc and pin errors nearest their bounds, the table of `reports/default_study.md`, and after it one line with the least margin in points to the pin delay, pin slew and chain timing bounds over every library (on a tie the earlier row wins, chain rows ahead of pin rows); pin edges of left-out cells are counted apart (`2 of 16, 2 left out` is two misses of written cells among 16 pin edges, of which two are left out) and set neither the nearest pin error nor the least margin; fails on a missing, garbled or inconsistent input and on a left-out cell whose pin edges all pass |
 | `rovit refine STUDY` | the refined grids at the study's refine corner, written into the committed file that the study names, and `build/lib/refinement.txt` |
-| `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `driver_waveforms.csv` and `pin_capacitance.csv` beside it, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
+| `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `driver_waveforms.csv`, `pin_capacitance.csv` and `pin_fit.csv` beside it, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
 | `rovit waveforms STUDY` | the driver waveform search and its point-density check at every corner point; `build/lib/<corner>/driver_waveforms.csv` |
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
 | `rovit check-map STUDY [--design V] [--require-cell C]` | Yosys and ABC map `tests/cases/map_small.v`, or the design named, onto every written library and print the cells placed; `--require-cell` (repeatable) fails a library onto which the mapping places none of that cell |
@@ -121,29 +121,25 @@ The input edge of every arc deck has the shape of a gate output, because a strai
 
 `decks/waveform.sp` runs, at the library's own process, supply and temperature, an ideal 20 ps ramp into two shaping `sg13g2_inv_1` stages and the reference driver `sg13g2_inv_1`, whose output carries a capacitor. It is paced like the arc decks, with a maximum step of a fortieth of the slew, at least the fixed step (2 ps or a fortieth of the slew, whichever is less) and at most sixteen times it (design review N22). One copy of the chain is measured on its rising output edge and another on its falling one, each with its own capacitor, so the two edges are found apart. The capacitor that makes the edge's 20-80% time equal the slew is found by a secant search of at most 8 rounds that stops within 0.5% (two rounds were enough at every CI corner point). A stronger kit inverter (`sg13g2_inv_2`, `_4`, `_8`) would take over where `sg13g2_inv_1` is still too slow at the least load; at the CI corner points `sg13g2_inv_1` reaches 18.6 ps with less than 1 fF.
 
-Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 235 shares, and the library holds every other one (118 shares: 1/160 of the swing between 30% and 70%, where an inverter driven by a slow edge switches, 1/80 out to 10% and 90%, and closer again near the rails). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load, with the written points on both edges and with every measured share on one edge at a time, at an eighth of the fixed step described below with ngspice's default tolerances, and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). The largest change was 0.034% at the CI corner points (`ss_1p08V_125C`) and 0.064% over the 30 of the default study (`ff_1p65V_85C`, 2.507 ns into 1 fF, 19.3 ps). The arc deck drives the pin with a B source, `pwl()` of time for each edge, shifted per load by two DC sources that hold the edges' starts in ns (design review N17). A PWL source sets a breakpoint at each of its points, where ngspice cuts its step, and the arc decks that used one took about twice the CPU time for the same figures (within 0.075% on the hand-written pair in `tests/cases/arc_source/`). ngspice's truncation error paces the arc decks' step (design review N19): each deck sets `reltol=1e-4`, `trtol=0.01` and `abstol=1e-10`, and its maximum step is sixteen times the fixed step, a thirtieth of the output's time scale or a quarter of the straight ramp of the slew, clamped to 0.25 to 20 ps. ngspice's truncation tolerance is `trtol` times the larger of `abstol` plus `reltol` times the current and `reltol` times the charge (at least `chgtol`) over the step, so these options bound the truncation error as `reltol=1e-6` and `trtol=1` did, while Newton's iterations stop at `reltol=1e-4` (design review N21). At the default `reltol` of 1e-3 the charge tolerance of a cell this small is loose enough that only the maximum step bounds the step, and at the fixed step the slews of the buffered `sg13g2_mux2_1` at its slowest slew came out up to 19.2% slow, because its 24 ps output edge took two steps. Against a sixteenth of the fixed step the paced deck of that arc (`tests/cases/step_bench/`) is within 0.22% on every delay and slew, where the fixed step misses by 19.2%; `StepBench.*` under ctest runs both. The pin capacitance deck keeps its PWL source, which holds at most 450 points, the limit set when the arc decks altered a PWL vector per load, because ngspice 45 reads an `alter` vector of 1000 numbers or more wrongly and runs on.
+Each edge is normalised by one rule. The share of the swing travelled is taken as a running maximum, clipped to the rails, cut at 0.1% and 99.9% and rescaled to run from 0 to 1, and the edge is then stretched in time so that its 20-80% time equals the slew exactly. The deck measures the edge at 235 shares, and the library holds every other one (118 shares: 1/160 of the swing between 30% and 70%, where an inverter driven by a slow edge switches, 1/80 out to 10% and 90%, and closer again near the rails). `rovit characterize` drives `sg13g2_inv_1` at the fastest and the slowest slew and at its least and greatest load, with the written points on both edges and with every measured share on one edge at a time, at an eighth of the fixed step described below with ngspice's default tolerances, and fails where the written points move a delay by more than 0.1% (`waveform_density_pct`). The largest change was 0.034% at the CI corner points (`ss_1p08V_125C`) and 0.064% over the 30 of the default study (`ff_1p65V_85C`, 2.507 ns into 1 fF, 19.3 ps). The arc deck drives the pin with a B source, `pwl()` of time for each edge, shifted per load by two DC sources that hold the edges' starts in ns (design review N17). A PWL source sets a breakpoint at each of its points, where ngspice cuts its step, and the arc decks that used one took about twice the CPU time for the same figures (within 0.075% on the hand-written pair in `tests/cases/arc_source/`). ngspice's truncation error paces the arc decks' step (design review N19): each deck sets `reltol=1e-4`, `trtol=0.01` and `abstol=1e-10`, and its maximum step is sixteen times the fixed step, a thirtieth of the output's time scale or a quarter of the straight ramp of the slew, clamped to 0.25 to 20 ps. ngspice's truncation tolerance is `trtol` times the larger of `abstol` plus `reltol` times the current and `reltol` times the charge (at least `chgtol`) over the step, so these options bound the truncation error as `reltol=1e-6` and `trtol=1` did, while Newton's iterations stop at `reltol=1e-4` (design review N21). At the default `reltol` of 1e-3 the charge tolerance of a cell this small is loose enough that only the maximum step bounds the step, and at the fixed step the slews of the buffered `sg13g2_mux2_1` at its slowest slew came out up to 19.2% slow, because its 24 ps output edge took two steps. Against a sixteenth of the fixed step the paced deck of that arc (`tests/cases/step_bench/`) is within 0.22% on every delay and slew, where the fixed step misses by 19.2%; `StepBench.*` under ctest runs both.
 
 An arc deck at a slew between two waveform slews uses, share by share, the linear interpolation of the two neighbouring rows in the slew, which is how a library reader interpolates the table, and all times in the decks are written with 12 significant digits. `build/lib/<corner>/driver_waveforms.csv` records each search: the slew, the edge, the inverter, its capacitor, the measured 20-80% time and the rounds. `rovit waveforms STUDY` runs only this step. A unit test holds both edges of the waveform deck, with 30.06 fF on each copy at `tt_1p20V_25C`, to the hand-written `tests/cases/ngspice/waveform_inv1_tt_1p20V_25C.sp` within 1%, and the two edges differ by a third there, so a swapped edge fails it.
 
 ### Pin capacitance and max_capacitance
 
-Each input pin's `rise_capacitance` and `fall_capacitance` are the charge drawn through the pin from the start of its own input edge to the point where that edge has travelled a share of the swing (`pin_cap_share`, 0.6 in both studies), divided by that share of the swing, and the greatest over the pin's side states. OpenSTA loads a driver with this one number per edge, so it must give the driver its delay and the transition at the pin. Charge that flows late in the edge, while the receiving output already moves, never reaches the driver's 50% point, and a window over the whole edge read the driver 4 to 12% slow (design review W11). A window that ends at the 50% point reads the delay right but the pin's edge fast, because that late Miller charge still slows the real net. The output is loaded like a fanout of four, with the chain's wire (`0_1k` at fanout four, 3.05 fF) and four times the pin's own value from a first pass with the wire alone. `capacitance` is the mean of the two. `build/lib/<corner>/pin_capacitance.csv` holds the side state and load of each written value.
+Each input pin's `rise_capacitance` and `fall_capacitance` are fitted in place (design review Q1). OpenSTA loads a driver with one number per pin edge, so that number must give the driver both its delay and the 20-80% time of the edge at the pin, and a real pin is no capacitor: the Miller charge that flows late in the edge, while the receiving output already moves, slows the end of the edge more than its middle. At `tt_1p20V_25C` an `sg13g2_inv_1` driving pin A of `sg13g2_buf_8` rises in 39.47 ps with a 20-80% time of 41.72 ps; a capacitor of 7.05 fF gives that delay and one of 8.31 fF that slew (`build/lib/tt_1p20V_25C/pin_fit.csv` of the CI run below). The charge over a window of the input edge, the method before this one (design review P8), gave every driver its delay and read the pin slew 6 to 19% fast on buf_8, xor2 and o21ai.
 
-The charge is integrated by the solver itself. `decks/pin_cap.sp` copies the current of the pin's source into a 1 fF node through a current-controlled source, and the deck reads that node at both ends of the window. `meas integ` on the source current takes a trapezoid across every breakpoint of the PWL edge, where the current steps, and read a linear capacitor 0.6 to 2.2% low. The node has a 1 Gohm shunt, because the gate's DC leakage sets an offset on it of its current times the shunt, and with 1e15 ohm that offset took the digits of the charge (0.2% at nand3 A). Unit tests hold a linear capacitor to its value at shares 0.3, 0.5, 0.8 and 1 within 0.05%, and the node on `sg13g2_inv_1` to `meas integ` at a 0.02 ps step within 0.05%.
+For every pin, side state and edge, `decks/pin_fit.sp` runs the condition of the in-place pin check: an ideal 40 ps ramp, two shaping `sg13g2_inv_1` stages and the reference driver `sg13g2_inv_1` into the real pin, with the side inputs tied and the output loaded like a fanout of four, and in the same deck the same three stages, copies of their own, into each capacitor of a ladder. The ladder is the study's estimate times the ratios of `pin_fit_ladder` (eight, from 0.7 to 1.8, in both studies). Delay and slew of the ladder are interpolated linearly in the capacitance between its points, and never outside them: where the real pin's delay or slew lies below the smallest capacitor's or above the largest's, the ladder gains a block of the same ratios on that side and every side state of the pin runs again, at most `pin_fit_extensions` (3) times, after which the characterisation fails with the pin edge named. The written value is the capacitance that minimises the larger of two ratios, the delay error over its 3% bound and the slew error over the larger of 5% and 2 ps (the pin check's bounds, `pin_place_pct`, `arc_pct` and `arc_ps`), and over a pin's side states it minimises the largest ratio of any state. The minimax is exact for the interpolated ladder: between ladder points each error is a line, so the least of the largest ratio lies on an interval end, a zero of one error or a crossing of two ratios, and every such point is tried. `capacitance` is the mean of the two edges.
 
-The share was chosen by a scan of 0.5, 0.6 and 0.7 with this code on every corner point of both studies. The margin of a check is its bound less the error, in percentage points, and the share with the largest least margin over the pin check (delay and slew) and the chain timing check of both studies is 0.6. The runs were `rovit characterize`, `check-pin-in-place` and `check-chain` with the program of commit de955b0, on copies of the two study files that differ only in the share.
+The fit runs twice per corner point. The first run loads the real pin's output with the chain's wire alone (`0_1k` at fanout four, 3.05 fF) around the estimate of every pin (`pin_fit_estimate_pf`, 3 fF); the second loads it with the wire and four times the larger of the pin's two first values, with its ladder around their mean, and gives the written values. All pins of a corner point go to the job pool together, a ladder at a time. `build/lib/<corner>/pin_capacitance.csv` holds each written value with the side state whose ratio binds it and the output load, and `pin_fit.csv` one row per pin, edge and side state with the ladder's errors and ratio at the written value, the capacitances that match the real delay and the real slew on their own, the real pin's delay and slew, the ladder's range and points, and the runs it took.
 
-| share | worst pin delay error (3%) | worst pin slew error (5% or 2 ps) | pin edges that miss | worst chain error (10%) | chain errors, mean and range | least margin |
-|---|---|---|---|---|---|---|
-| 0.5 | +0.75% (`ff_1p65V_m40C`, a21oi A1 falling) | -10.73% = -1.39 ps (`ff_1p65V_125C`, a21oi A1 falling) | 0 of 288 | -9.36% (`ss_1p08V_m40C`, nand3 falling launch) | -7.7%, -9.4 to -6.2% | 0.64 points (chain) |
-| 0.6 | +2.15% (`ff_1p65V_m40C`, a21oi A1 falling) | -9.16% = -1.19 ps (`ff_1p65V_125C`, a21oi A1 falling) | 0 of 288 | -9.31% (`ss_1p08V_m40C`, nand3 falling launch) | -7.0%, -9.3 to -5.7% | 0.69 points (chain) |
-| 0.7 | +3.73% (`ff_1p65V_m40C`, a21oi A1 falling) | -7.40% = -0.96 ps (`ff_1p65V_125C`, a21oi A1 falling) | 5 of 288 | -9.46% (`ss_1p08V_m40C`, nand3 falling launch) | -6.4%, -9.5 to -4.6% | -0.73 points (pin delay) |
+Whether a cell is written rests on the in-place pin check's direct run of the written value, never on the ladder's interpolated ratio (design review Q6), so the two cannot fall on opposite sides of a bound. A pin edge whose direct run misses either bound leaves its cell out of that corner point's library through the study's `[[exclude]]` entry, with the errors of that run, and the cell stands on `signoff/pending`. No bound, ratio or ladder setting is chosen per cell or corner point.
 
-The CI libraries are six of the thirty, so the table covers both studies. Every chain reads fast at every share, by 4.6 to 9.5%, because OpenSTA gives the nets a 20-80% time that is 10 to 18% short once the driver's delay is right (design review P8 and P9). The share moves the chain's mean by about one point, and its worst edge not at all.
+The fit decks step as the arc decks do, paced by ngspice's truncation error with `reltol=1e-4`, `trtol=0.01` and `abstol=1e-10`, with a 10 ps bound on the step and windows of six output time constants. Against ten ladder ratios, a 3.2 ps bound and windows of twelve time constants, which took twice the CPU, the written values of the CI run moved by at most 0.13% (mux2 S rising) and by a median of 0.009% at `tt_1p20V_25C` and 0.006% at `ss_1p08V_125C` (both runs `rovit characterize study/ci.toml` with the program of this change, the first before the cut). With a linear 2.5 fF capacitor in place of the cell's pin the fit returns 2.5004 fF rising and 2.5017 fF falling from a ladder that starts at 2.3 fF (`PinFitDeck.LinearCapacitorFitsToItsValue`, a second simulation of the whole fit).
 
-The input edge of this measurement is the fastest slew of the index, 18.6 ps (`pin_cap_slew`), for every corner point. The in-place check drives the pin from an `sg13g2_inv_1` with nothing else on the net, whose edge at the pin is 17 to 20 ps at `tt_1p20V_25C`. At tt, 1.20 V, 25 C the nand3 A pin reads 2.650 fF rising and 2.570 fF falling. The hand-written `tests/cases/pin_cap/nand3_A_fall_tt_1p20V_25C.sp` integrates the falling edge's charge with `meas integ` at a 0.02 ps step to the point where the pin has fallen by 60% of the supply and reads 2.5698 fF, and `rovit check-pin-in-place` holds the written value to it within 1% (`[checks.pin_cap_bench]`). The whole edge reads 2.980 fF there, 16% more, and a unit test holds that a value read over it fails the bench. The same check searches, in at most `place_search_rounds` runs of the lumped deck, for the capacitor that gives the `sg13g2_inv_1` the real pin's delay: 2.5289 fF at that pin edge, so the written 2.570 fF lies 1.6% above the delay-matched value, which the 0.6 share gives up for the pin's transition.
+The hand-written `tests/cases/pin_fit/xor2_A_fall_B_1_tt_1p20V_25C.sp` finds the minimax capacitance of xor2 A falling with B=1 at `tt_1p20V_25C` by its own search: ten bisections on direct runs at a fixed 0.1 ps step, with the two ratios summed, since both errors rise with the capacitance and the larger of their sizes is least where they balance. `rovit check-pin-in-place` holds the written fall capacitance of xor2 A, whose binding state there is B=1, within 1% of it (`[checks.pin_fit_bench]`). In the CI run the written value is 4.9410 fF and the bench's 4.9414 fF, 0.009% apart; at its own value the bench reads the driver delay +2.14% and the pin slew -1.42 ps.
 
-signoff compares each pin capacitance with its own charge over swing within a factor of 1.35, and the values of the window pass that comparison on the CI libraries, so `[models] differs` names nothing. The in-place check below is the tighter test.
+signoff compares each pin capacitance with its own charge over swing within a factor of 1.35. That charge holds the receiving output's late Miller charge, which the fit weighs only as far as it slows the driver and the pin's edge. A run of signoff's `arcs` group on the CI libraries of this change, with `capacitance` taken out of `[models] differs` in a copy of `signoff/rovit.toml` made for that run, compared 81 written pin values: 72 lie within the factor, with a median distance of 1.014 from signoff's range, and 9 beyond it, all of `sg13g2_inv_1` A (1.38 to 1.43 times, at every CI corner point; 2.496 fF against 3.564 fF at `ss_1p08V_m40C`) and `sg13g2_buf_8` A at the three ss 1.08 V points where it is written (1.37 to 1.39 times). `[models] differs` therefore names capacitance with that reason, and the in-place pin check, which drives every pin in every side state against the bounds of the specification, stands in.
 
 `max_capacitance` of each output is the least load at which any of the cell's transition tables, read along any slew row with linear interpolation between loads, reaches `max_transition`, the top of the slew index, or the top of the load index where no table does. No load that the library allows then sends a slew beyond the table.
 
@@ -192,7 +188,7 @@ The net slews are reported beside the delays and gate nothing. `build/checks/cha
 
 Three checks drive the written libraries' cells the way a path does. Their decks, `decks/pin_in_place.sp` and `decks/arc_in_place.sp`, are written apart from the characterisation's own decks, so that a fault in an arc or pin-capacitance deck cannot hide in both. Each starts from an ideal 40 ps ramp and two shaping `sg13g2_inv_1` stages, and the reference driver is a third `sg13g2_inv_1`. The checks read `build/lib-full/<corner>/rovit_<corner>.lib` of every `[[corner]]` in the study, which holds every cell and arc whatever the study leaves out, and each report names the library files it read. A missing library, cell, pin, attribute or timing group fails them, as does a missing or garbled input file, a failed ngspice run or measure, and an OpenSTA error or warning. All ngspice runs go through the job pool and its cache.
 
-The pin and arc checks drive one pin of each characterised cell. It is the chain pin where the cell has one, because the sweep and the chain timing check run through that pin, and otherwise the first input of the netlist (A of `sg13g2_inv_1` and `sg13g2_nand2_1`). Most of these pins have exactly one side state. A0 of `sg13g2_mux2_1` has two (A1 low or high, S low) and A of `sg13g2_xor2_1` two of opposite sense (B low or high). The arc check takes the first, which is the chain's own (A1=0 S=0, and B=0), and the pin check the side state of the written value.
+The pin check drives every input pin of every characterised cell in every side state of the pin, 27 side states of 18 pins in both studies. The arc check drives one pin of each cell: the chain pin where the cell has one, because the sweep and the chain timing check run through that pin, and otherwise the first input of the netlist (A of `sg13g2_inv_1` and `sg13g2_nand2_1`). Most of these pins have exactly one side state; A0 of `sg13g2_mux2_1` has two (A1 low or high, S low) and A of `sg13g2_xor2_1` two of opposite sense (B low or high), and the arc check takes the first, which is the chain's own (A1=0 S=0, and B=0).
 
 | check | compared | bound | study key |
 |---|---|---|---|
@@ -203,22 +199,22 @@ The pin and arc checks drive one pin of each characterised cell. It is the chain
 
 ### Pin capacitance in place
 
-Run a drives the real pin, with the side inputs tied to the state of the written value and the output loaded by the capacitor that the capacitance measurement used. Run b drives a capacitor of the written value. The written capacitance sets the transition that OpenSTA gives the driver as well as its delay, so both are measured. The driver delay is taken from 50% of the driver's input to 50% of the pin, and the pin slew between the 20% and 80% points of the pin's own edge, at the thresholds of the library's header. For both pin edges at every corner point, run b's delay must lie within 3% of run a's and its slew within 5% or 2 ps of run a's, whichever is larger. A pin edge passes only where both do. The side state and output load of each value come from `build/lib/<corner>/pin_capacitance.csv`, which the characterisation writes beside each library.
+Run a drives the real pin, with the side inputs tied to one side state of the pin and the output loaded by the capacitor of the fit's second run. Run b drives a capacitor of the written value itself, never the fit's interpolation, so that an interpolation or bookkeeping error in the fit shows here. The written capacitance sets the transition that OpenSTA gives the driver as well as its delay, so both are measured. The driver delay is taken from 50% of the driver's input to 50% of the pin, and the pin slew between the 20% and 80% points of the pin's own edge, at the thresholds of the library's header. For both edges of every pin in every side state at every corner point, run b's delay must lie within 3% of run a's and its slew within 5% or 2 ps of run a's, whichever is larger. A pin edge passes only where both do in every side state. The value and output load of each pin edge come from `build/lib/<corner>/pin_capacitance.csv`, which the characterisation writes beside each library.
 
 | column | content |
 |---|---|
 | `cell`, `pin` | the input pin |
 | `edge` | `rise` or `fall`, the input edge of the value |
-| `state` | the side-state label of the greatest value, such as `B_1_C_1`, or `all` where the pin has no side input |
+| `state` | the side-state label whose ratio binds the fit at the written value, such as `B_1_C_1`, or `all` where the pin has no side input |
 | `side` | the same state as a space-separated list, such as `B=1 C=1`, empty where there is none |
-| `capacitance_pf` | the written value, the greatest over the side states |
-| `output_load_pf` | the fanout-of-four load of the measurement |
+| `capacitance_pf` | the written value, the fit's minimax over the side states |
+| `output_load_pf` | the fanout-of-four load of the fit's second run |
 
 The check fails where a row is missing or where its value differs in the six significant digits the library is written with from the value in `build/lib-full/`, or from the value in `build/lib/` where the cell is written there. `rovit check-pin-in-place` exits with 1 on any miss of delay or slew of a written cell, on any stale exclusion (below), on any pin edge that cannot be judged and on a miss of the bench below. It reads the study's `[[exclude]]` entries and not `signoff/pending`. In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`) in both delays and both slews, and a unit test shows that 6 fF moves each of them by more than 10%.
 
-A cell that the study leaves out whole at a corner point (an `[[exclude]]` entry with its cell and that corner, or with no corner) is judged there like any other, with the same runs and bounds. Its library in `build/lib/` must not hold it. A miss of one of its pin edges is reported as a listed miss with its error and does not fail the check. Where both of its pin edges pass, the exclusion is stale, and the check fails with the cell and corner point named, because its `[[exclude]]` entry and its row on `signoff/pending` must go. A pin or timing group left out on its own does not change the judgement. Note that a cell left out whole for another check's miss, such as a chain timing miss, is called stale here as well once its pin passes.
+A cell that the study leaves out whole at a corner point (an `[[exclude]]` entry with its cell and that corner, or with no corner) is judged there like any other, with the same runs and bounds. Its library in `build/lib/` must not hold it. A miss of one of its pin edges is reported as a listed miss with its error and does not fail the check. Where all of its pin edges pass in every side state, the exclusion is stale, and the check fails with the cell and corner point named, because its `[[exclude]]` entry and its row on `signoff/pending` must go. A pin or timing group left out on its own does not change the judgement. Note that a cell left out whole for another check's miss, such as a chain timing miss, is called stale here as well once its pin passes.
 
-`build/checks/pin_in_place.csv` holds one row per corner point, cell and pin edge, and `pin_in_place.txt` names the libraries read and gives one line per pin edge that names the quantity that missed (`MISS`, or `listed miss` for a left-out cell), the stale exclusions, the bench comparisons and the pin edge of a written cell nearest its bound.
+`build/checks/pin_in_place.csv` holds one row per corner point, cell, pin edge and side state, and `pin_in_place.txt` names the libraries read and gives one line per pin edge and side state that names the state and the quantity that missed (`MISS`, or `listed miss` for a left-out cell), the stale exclusions, the bench comparisons and the pin edge of a written cell nearest its bound.
 
 | column | content |
 |---|---|
@@ -229,7 +225,16 @@ A cell that the study leaves out whole at a corner point (an `[[exclude]]` entry
 | `pass` | `yes` where delay and slew both pass |
 | `left_out` | `yes` where the study leaves the whole cell out of the library of this corner point |
 
-With the window ending at 0.6 of the pin's edge no pin edge of either study misses. In the scan runs named under "Pin capacitance and max_capacitance" the worst driver delay over the 288 pin edges was +2.15% (`sg13g2_a21oi_1` A1 falling at `ff_1p65V_m40C`) and the worst pin slew -9.16%, or -1.19 ps, inside the 2 ps floor (the same pin edge at `ff_1p65V_125C`). At pin slews below 40 ps the 2 ps floor sets the slew bound. The check also runs the capacitance bench and the delay-matched search described there, and fails on a miss of the bench.
+On the CI libraries of this change (`rovit characterize` and `rovit check-pin-in-place` on `study/ci.toml` with the program of this change) the check judged 324 pin edges in side states, 54 at each corner point. The 222 of written cells all met both bounds: the nearest were buf_8 A rising at `ss_1p08V_125C`, delay +2.75% and slew -4.54% (-2.71 ps, inside the 5% of its 59.6 ps edge). Of the 102 of left-out cells, 27 miss, each a listed miss, and they leave out 13 cell and corner pairs:
+
+| cell | pin edge and side state that misses | corner points where it is left out | worst direct run at the fitted value |
+|---|---|---|---|
+| `sg13g2_xor2_1` | B rising: A=0 reads the slew fast and A=1 the delay slow at any one value | all six | A=1: delay +6.60%, slew +4.52% (+0.95 ps), with A=0 at -16.53% (-4.36 ps), `ff_1p32V_125C` |
+| `sg13g2_xor2_1` | A falling with B=1 | `ff_1p32V_125C` (also left out by B) | delay +3.00%, slew -8.78% (-2.00 ps), the marginal edge of design review Q6 |
+| `sg13g2_mux2_1` | S rising (and falling at `ff_1p32V_125C`): A0=1 A1=0 reads the delay slow, A0=0 A1=1 the slew fast | `tt_1p20V_25C`, `ss_1p08V_125C`, `ff_1p32V_m40C`, `ff_1p32V_125C` | A0=0 A1=1: delay +4.12%, slew -11.92% (-2.98 ps), `ff_1p32V_125C` |
+| `sg13g2_buf_8` | A rising, and falling at `ff_1p32V_125C` | `tt_1p20V_25C`, `ff_1p32V_m40C`, `ff_1p32V_125C` | delay +5.64%, slew -10.81% (-3.74 ps), `ff_1p32V_125C` |
+
+xor2 A, o21ai and buf_8 at the three ss 1.08 V points, which the charge window left out, are written. The pins that miss now, xor2 B and mux2 S, were never judged before, because the check drove the chain pin only: their two side states ask for different capacitances (at `tt_1p20V_25C` xor2 B rising matches its slew at 5.93 fF with A=0 and its delay at 4.30 fF with A=1), and NLDM gives a pin edge one value for all of them (design review N23). Every left-out pair stands on `signoff/pending` with the errors above, and `build/lib-full/` keeps the cells.
 
 ### Arcs in place
 
