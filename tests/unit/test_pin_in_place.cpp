@@ -327,6 +327,33 @@ TEST(PinInPlace, ListedMissFailsNothing) {
   EXPECT_FALSE(tally.pass());
 }
 
+// Every side state of a pin is judged: one state just past the bound keeps a left-out cell's
+// exclusion and fails a written cell, in either order of the states
+TEST(PinInPlace, OneSideStatePastTheBoundDecidesThePinEdge) {
+  auto missing = edgeOf("tt_1p20V_25C", "sg13g2_xor2_1", "rise", true, 94.999);
+  missing.pin = "B";
+  missing.state = "A_0";
+  auto passing = edgeOf("tt_1p20V_25C", "sg13g2_xor2_1", "rise", true, 95.001);
+  passing.pin = "B";
+  passing.state = "A_1";
+  for (const auto& results : {std::vector<PinPlaceResult>{missing, passing}, std::vector<PinPlaceResult>{passing, missing}}) {
+    auto tally = rovit::tallyPinPlace(results, {});
+    EXPECT_EQ(tally.listedMisses, 1);
+    EXPECT_TRUE(tally.stale.empty());
+    EXPECT_TRUE(tally.pass());
+    auto written = results;
+    for (auto& entry : written) entry.leftOut = false;
+    auto writtenTally = rovit::tallyPinPlace(written, {});
+    EXPECT_EQ(writtenTally.misses, 1);
+    EXPECT_FALSE(writtenTally.pass());
+  }
+  // with both states inside the bound the exclusion is stale
+  missing = edgeOf("tt_1p20V_25C", "sg13g2_xor2_1", "rise", true, 95.001);
+  auto tally = rovit::tallyPinPlace({missing, passing}, {});
+  ASSERT_EQ(tally.stale.size(), 1U);
+  EXPECT_EQ(tally.stale.front().second, "sg13g2_xor2_1");
+}
+
 TEST(PinInPlace, LeftOutCellThatPassesIsAStaleExclusion) {
   auto rise = edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "rise", true, 104.999);
   auto fall = edgeOf("tt_1p20V_25C", "sg13g2_buf_8", "fall", true, 95.001);

@@ -29,6 +29,7 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `/usr/bin/python3 plots/plot_study.py build/study` | U curves per cell and process, g(V) per cell and the spline error histograms per process, as PNG files in `build/study/plots/` |
 | `python3 scripts/inversion_report.py build/study` | the tables of `reports/inversion.md` in Markdown |
 | `python3 scripts/library_report.py build/checks STUDY` | one row per written library with the worst unseen-point error, the worst chain timing error and the mean and range of the signed ones, and the in-place arc and pin errors nearest their bounds, the table of `reports/default_study.md`, and after it one line with the least margin in points to the pin delay, pin slew and chain timing bounds over every library (on a tie the earlier row wins, chain rows ahead of pin rows); pin edges of left-out cells are counted apart (`2 of 16, 2 left out` is two misses of written cells among 16 pin edges, of which two are left out) and set neither the nearest pin error nor the least margin; fails on a missing, garbled or inconsistent input and on a left-out cell whose pin edges all pass |
+| `python3 scripts/written_cells.py STUDY` | a table of the cells that the study writes at each corner point and those that its `[[exclude]]` entries leave out, for `reports/default_study.md`; fails on a missing or garbled file, an entry whose cell is not characterised or whose corner is not the study's, and a cell left out twice at one corner point |
 | `rovit refine STUDY` | the refined grids at the study's refine corner, written into the committed file that the study names, and `build/lib/refinement.txt` |
 | `rovit characterize STUDY` | `build/lib/<corner>/rovit_<corner>.lib` with the study's exclusions applied, `driver_waveforms.csv`, `pin_capacitance.csv` and `pin_fit.csv` beside it, `build/lib-full/` with every arc for the own checks, `build/lib/grids.toml` and `build/lib/refinement.txt` |
 | `rovit waveforms STUDY` | the driver waveform search and its point-density check at every corner point; `build/lib/<corner>/driver_waveforms.csv` |
@@ -180,6 +181,8 @@ The direct delay comes from a chain deck at the library's process, supply and te
 | chain run against the hand-written bench, both delays and the ten net transitions | 2% | `[checks.chain_bench] pct` |
 
 The net slews are reported beside the delays and gate nothing. `build/checks/chain_timing.csv` holds one row per library, cell and launch edge, with OpenSTA's slews of n3 to n7 and the direct ones with their errors. stderr gets a line per library and cell, and per library the worst error with the mean and range (least to greatest) of the signed errors of its launch edges, so a library whose paths all read fast shows as such. The check writes no summary file of its own, and `scripts/library_report.py` takes the same mean and range from the signed `error_pct` of `chain_timing.csv`. `build/checks/chain/` keeps the Verilog, the constraints and the OpenSTA logs. A chain that misses is left out of its library by an `[[exclude]]` entry with its cell, corner and error, and stands on `signoff/pending` as `rovit-spec:chain_timing:<cell>/<corner>`. `.ci/run` fails while such a row stands, and an excluded cell is not timed.
+
+With the fitted pin capacitance (design review Q1) the chains of the CI libraries read a little less fast. At fc8f879, with the charge window, the 56 launch edges of the written chains had signed errors from -9.31 to -2.85% with a mean of -6.66%, the worst being nand3's falling launch at `ss_1p08V_m40C`, and OpenSTA read their 280 net slews 3.0 to 24.6% fast (mean -14.3%). With the fit, on the 46 launch edges that the new exclusions leave (xor2 is out of every CI library, mux2 out of four, buf_8 back in three), the errors run from -9.00 to -2.84% with a mean of -6.22%, the worst again nand3 falling at `ss_1p08V_m40C`, and the 230 net slews read 1.1 to 24.2% fast (mean -13.1%). On the chains written in both runs the means moved from -7.45 to -7.20% (nand3), -6.97 to -6.65% (a21oi) and -7.62 to -6.00% (o21ai). The runs were the `check-chain` step of the clean-clone CI run at fc8f879 and `rovit check-chain study/ci.toml` with the program of the fit. One capacitance per pin edge holds the pin's slew only at the edge rate of the fit's own driver: at a slower edge the late Miller charge weighs more, so the net slews stay short and every chain still reads fast (design review Q2). No gate holds those slews, because no capacitance can meet the arc bound at two receivers; the chain and path delays stay gated.
 ### Mapping
 
 `rovit check-map` maps a design with Yosys and ABC onto every written library. A library passes where Yosys finishes its script, no generic cell is left and at least one library cell is placed, and the cells placed are read from Yosys's `stat -json` and printed with their counts. `--require-cell` names a cell that the mapping must place at least once. `tests/cases/map_mux_xor.v`, a 2:1 mux of two XORs, is mapped naturally by one `sg13g2_mux2_1` and two `sg13g2_xor2_1`. ABC's `map` chooses by delay before area, so the cells it places differ from one corner point to another (see `reports/new_cells.md`).
