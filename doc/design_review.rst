@@ -437,7 +437,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - Q1
      - One capacitance per pin edge from the charge over a window of the input edge gives the driver its delay and reads the pin slew 6 to 19% fast where the receiver's late Miller charge is large: at ``tt_1p20V_25C`` an ``sg13g2_inv_1`` into buf_8 A needs 7.05 fF for its 39.47 ps delay and 8.31 fF for the pin's 41.72 ps slew. The window left buf_8, xor2 and o21ai out of 50 default-study libraries and 8 CI cell and corner pairs.
      - high
-     - ``decks/pin_fit.sp`` runs the pin check's own condition into the real pin in one side state and, in the same deck, into a ladder of eight capacitors; the written value minimises the larger of delay error over 3% and slew error over 5% or 2 ps, interpolated linearly between ladder points and never outside them (the ladder is extended, at most three times), and over a pin's side states the largest ratio of any state. On the CI libraries the direct runs at the fitted values bring xor2 A inside both bounds at five of six corner points, o21ai at all six and buf_8 A at the three ss 1.08 V points; buf_8 A rising stays outside at ``tt_1p20V_25C``, ``ff_1p32V_m40C`` and ``ff_1p32V_125C`` (up to +5.64% delay and -10.81% slew) and is left out there. DEFAULT_Q1
+     - ``decks/pin_fit.sp`` runs the pin check's own condition into the real pin in one side state and, in the same deck, into a ladder of eight capacitors; the written value minimises the larger of delay error over 3% and slew error over 5% or 2 ps, interpolated linearly between ladder points and never outside them (the ladder is extended, at most three times), and over a pin's side states the largest ratio of any state. On the CI libraries the direct runs at the fitted values bring xor2 A inside both bounds at five of six corner points, o21ai at all six and buf_8 A at the three ss 1.08 V points; buf_8 A rising stays outside at ``tt_1p20V_25C``, ``ff_1p32V_m40C`` and ``ff_1p32V_125C`` (up to +5.64% delay and -10.81% slew) and is left out there. On the default study's 30 libraries (``reports/default_study.md``) xor2 A passes at 29, o21ai at all 30 and buf_8 A at the five ss 1.08 V points and ``tt_1p20V_m40C``, as the review's probe expected; buf_8 rising stays outside elsewhere, up to +6.61% delay and -11.83% slew at ``tt_1p50V_125C``.
      - ``test_pin_fit.cpp`` (``PinFitMinimax.*``, ``PinFitLadder.*``, ``PinFit.*``), ``test_pin_fit_deck.cpp`` (``PinFitDeck.LinearCapacitorFitsToItsValue``, ``PinFitDeck.MissingOrGarbledMeasureNamesTheDeck``), the fit bench ``tests/cases/pin_fit/xor2_A_fall_B_1_tt_1p20V_25C.sp`` (written 4.9410 fF, bench 4.9414 fF), ``rovit check-pin-in-place`` on both studies
    * - Q2
      - The pin check repeats the fit's own condition, so the fitted value is never judged where the fit did not look. In the review's probe an ``sg13g2_inv_1`` into two copies of the pin read the rising slew of buf_8 A 18.3% fast at ``ss_1p08V_125C``, xor2 A falling 10.3% fast at ``tt_1p20V_25C`` and o21ai A1 falling 13.6% fast at ``ff_1p32V_125C``, with the driver delay within 2.7% on xor2 and o21ai.
@@ -450,7 +450,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
      - The decision rests on the direct run of the written value, which is the pin check's own run, never on the fit's interpolation. In the CI run the direct run reads the delay +3.00% and the slew -8.78% (-2.00 ps), outside the delay bound, so xor2 is left out at ``ff_1p32V_125C`` (it is also left out there by pin B, row N23).
      - ``rovit check-pin-in-place`` (its listed miss), ``study/ci.toml`` ``[[exclude]]``; ``PinInPlace.DelayThreePercentInBothSigns``, ``PinInPlace.ListedMissFailsNothing``
    * - N23
-     - The pin check drove only the chain pin of each cell; with every pin in every side state judged, as the fit requires, two pins that were never judged miss. xor2 B rising matches its slew at 5.93 fF with A=0 and its delay at 4.30 fF with A=1 at ``tt_1p20V_25C``, so the best one value, 4.92 fF, reads A=1's delay +5.86% and A=0's slew -12.07% (ratio 1.95), and it misses at all six CI corner points. mux2 S rising misses the same way at four (A0=1 A1=0 reads the delay slow and A0=0 A1=1 the slew fast; +4.12% and -11.92% at ``ff_1p32V_125C``), and passes at ``ss_1p08V_m40C`` and ``ss_1p08V_25C``.
+     - The pin check drove only the chain pin of each cell; with every pin in every side state judged, as the fit requires, two pins that were never judged miss. xor2 B rising matches its slew at 5.93 fF with A=0 and its delay at 4.30 fF with A=1 at ``tt_1p20V_25C``, so the best one value, 4.92 fF, reads A=1's delay +5.86% and A=0's slew -12.07% (ratio 1.95), and it misses at all six CI corner points. mux2 S rising misses the same way at four (A0=1 A1=0 reads the delay slow and A0=0 A1=1 the slew fast; +4.12% and -11.92% at ``ff_1p32V_125C``), and passes at ``ss_1p08V_m40C`` and ``ss_1p08V_25C``. On the default study xor2 B misses at all 30 corner points (worst ``tt_1p50V_125C``, A=1 delay +7.13%) and mux2 S at 27, all but ``ss_1p08V_m40C``, ``ss_1p08V_0C`` and ``ss_1p08V_25C`` (worst ``tt_1p50V_125C``, A0=0 A1=1 delay +4.46% and slew -12.27%).
      - high
      - Left out where they miss, through ``[[exclude]]`` entries with the errors of the worst direct run, and on ``signoff/pending``; no bound moved. NLDM has one ``rise_capacitance`` per pin for every side state, so a value per state is not in the format; the fix not built is that of N16. With xor2 out of every CI library and mux2 out of four, the mixed path's method 1 cannot be timed at those pairs, which the mixed-path issue must report.
      - ``rovit check-pin-in-place`` (its listed misses), ``signoff/pending``
