@@ -388,4 +388,4 @@ The figures below come from the same CI run at 5a8b7f5: `rovit characterize stud
 
 The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists), over the cells that each library holds; with straight-ramp inputs and four cells it was 3.6 to 4.7% at d1ad1dd, and 1.08 to 1.30% with driver waveforms at f86e33b. The unseen-point bound is 5% or 2 ps, whichever is larger. OpenSTA read every library without a warning in the unseen-point and chain checks, and Yosys mapped `tests/cases/map_small.v` and `tests/cases/map_mux_xor.v` onto all six.
 
-The default study's 30 libraries are recorded in `reports/default_study.md`, which names its run with the program of 5a8b7f5. There every own check met its bound on all 30 libraries with all eight cells judged in `lib-full`: 1290 timing groups at unseen points, chain timing on 260 launch edges within -9.30%, every chain reading fast, 960 arcs in place within -2.61% on delay and +1.84% on transition, and the pin check on the 380 pin edges of written cells within +2.16% on delay and -10.41% (-1.52 ps) on slew. 50 cell and corner pairs are left out of its libraries for their pin slew (buf_8 at 29 libraries, xor2 at 19, o21ai at two 125 C points), each named on `signoff/pending`. Two pairs that were left out with the fixed step, xor2 at `ss_1p35V_m40C` and o21ai at `tt_1p50V_125C`, now pass by 0.01 ps against the 2 ps floor and are written.
+The default study's 30 libraries are recorded in `reports/default_study.md`, which names its run with the program of 86b6f4a, the first with the fitted pin capacitance. There every own check met its bound on all 30 libraries with all eight cells judged in `lib-full`: 1290 timing groups at unseen points, chain timing on 198 launch edges of the written chains within -9.00%, every chain reading fast, 960 arcs in place within -2.61% on delay, and the pin check on the 1008 pin edges in side states of written cells within +2.93% on delay and 2 ps on slew. 81 cell and corner pairs are left out of its libraries: xor2 at all 30 for pin B and mux2 at 27 for pin S, whose side states ask for different capacitances (design review N23), and buf_8 at 24; xor2 A alone misses at `ff_1p32V_125C` only, o21ai is written everywhere, and buf_8 at the five ss 1.08 V points and `tt_1p20V_m40C`, where the review's probe put them (design review Q1). Each pair is named on `signoff/pending` with its errors.
