@@ -259,22 +259,22 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 ### The CI run and its own checks
 
-`.ci/run` on a clean clone at commit d2c92d0 on 2026-12-21, with an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 68 min 33 s (4113 s) and 128.9 CPU minutes (7479 s user and 257 s system, the whole run). It ended with exit 0 and `SIGNOFF OPEN`: every own check passed, and signoff's checks passed or stood open on the eight cells left out (`liberty`, 144 of 152 items), each a row of `signoff/pending`. The same run at 5a8b7f5 took 74 min 46 s and 140.4 CPU minutes. That is still past the specification's 60 minutes and the 50 that the CI budget issue asks for, so `signoff/pending` holds it as `rovit-spec:ci:two_core_time`.
+`.ci/run` on a clean clone at commit c6fe960 on 2026-12-21, with the fitted pin capacitance, an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 65 min 38 s (3939 s) and 122.6 CPU minutes (7101 s user and 255 s system, the whole run). It ended with exit 0 and `SIGNOFF OPEN`: every own check passed, and signoff's checks passed or stood open on the 13 cell and corner pairs left out (`liberty`, 129 of 142 items), each a row of `signoff/pending`. The same run took 68 min 33 s and 128.9 CPU minutes at d2c92d0, with the charge window, and 74 min 46 s and 140.4 CPU minutes at 5a8b7f5. The fit and the pin check of every pin in every side state added about 240 s of wall time to the characterisation and the pin check, and the sweep, whose decks did not change, took 307 s less than at d2c92d0, so the machine's speed moved by more than the change cost. 65 min 38 s is still past the specification's 60 minutes, so `signoff/pending` holds it as `rovit-spec:ci:two_core_time`.
 
 Each step prints its wall time and the CPU time of everything it ran (`ci step` lines); the pool adds the ngspice CPU time of each batch.
 
-| step | wall at 5a8b7f5 | CPU at 5a8b7f5 | wall at d2c92d0 | CPU at d2c92d0 | what runs, at d2c92d0 |
-|---|---|---|---|---|---|
-| tests | 304 s | 572 s | 261 s | 477 s | building the program and the test program at -O0 without ccache, 738 tests with the ngspice benches of N17, N19 and N20 |
-| sweep | 922 s | 1797 s | 1076 s | 2090 s | 12 curve decks (nand3 and xor2, tt, ss and ff, 1.08 and 1.20 V, 19 temperatures in one start each), the half-step runs, the inversion voltage of nand3 at seven supplies and the spline's direct runs: 101 decks, 2065 s of ngspice CPU against 1766 s, at the same figures |
-| check-sweep, check-inversion, plots | 31 s | 53 s | 25 s | 42 s |  |
-| characterize | 1741 s | 3336 s | 1524 s | 2973 s | 2211 decks took 2794 s of ngspice CPU: 286 arc decks per corner point, the driver waveforms and their point-density check, pin capacitance and leakage |
-| check-unseen | 263 s | 513 s | 163 s | 309 s | 208 direct arc decks per library, 0.23 s each |
-| check-pin-in-place | 67 s | 122 s | 47 s | 83 s | 156 in-place decks and the delay-matched search |
-| check-arcs-in-place | 156 s | 305 s | 102 s | 199 s | two rounds of the slew search |
-| check-chain | 442 s | 752 s | 393 s | 664 s | loaded chain decks of the six study cells at each process and supply, 655 s of ngspice CPU |
-| check-map, check-maxcap, check-leakage, check-map-mux-xor, library-report | 9 s | 8 s | 8 s | 7 s |  |
-| signoff | 551 s | 963 s | 515 s | 891 s | its three sweep faults (360 s of wall time), `arcs` 153 s (2023 items), `logic` 96 s |
+| step | wall at 5a8b7f5 | CPU at 5a8b7f5 | wall at d2c92d0 | CPU at d2c92d0 | wall at c6fe960 | CPU at c6fe960 | what runs, at c6fe960 |
+|---|---|---|---|---|---|---|---|
+| tests | 304 s | 572 s | 261 s | 477 s | 260 s | 493 s | building the program and the test program at -O0 without ccache, 762 tests with the ngspice benches of N17, N19 and N20 and the linear capacitor of the fit |
+| sweep | 922 s | 1797 s | 1076 s | 2090 s | 769 s | 1512 s | 12 curve decks (nand3 and xor2, tt, ss and ff, 1.08 and 1.20 V, 19 temperatures in one start each), the half-step runs, the inversion voltage of nand3 at seven supplies and the spline's direct runs; ngspice took 1498 s of CPU, against 2065 s at d2c92d0 for the same decks, and the sweep's six CSV files are byte-identical to those of the run at fc8f879 |
+| check-sweep, check-inversion, plots | 31 s | 53 s | 25 s | 42 s | 30 s | 51 s |  |
+| characterize | 1741 s | 3336 s | 1524 s | 2973 s | 1695 s | 3311 s | 2233 decks took 3125 s of ngspice CPU: 286 arc decks per corner point, the driver waveforms and their point-density check, leakage, and the pin fit's 346 decks (555 s) |
+| check-unseen | 263 s | 513 s | 163 s | 309 s | 145 s | 279 s | 208 direct arc decks per library |
+| check-pin-in-place | 67 s | 122 s | 47 s | 83 s | 115 s | 200 s | 379 in-place decks (167 s of ngspice CPU), every pin in every side state, and the fit bench (26 s) |
+| check-arcs-in-place | 156 s | 305 s | 102 s | 199 s | 101 s | 199 s | two rounds of the slew search |
+| check-chain | 442 s | 752 s | 393 s | 664 s | 327 s | 469 s | loaded chain decks of the written study cells at each process and supply (23 chains with xor2 out of every library), 655 s of ngspice CPU |
+| check-map, check-maxcap, check-leakage, check-map-mux-xor, library-report | 9 s | 8 s | 8 s | 7 s | 7 s | 8 s |  |
+| signoff | 551 s | 963 s | 515 s | 891 s | 488 s | 835 s | its three sweep faults (369 s), `arcs` 117 s (1586 items, fewer cells written), `logic` 84 s |
 
 The machine's speed moved during these runs by as much as the cuts saved on some steps. The sweep's chain decks, which the cuts leave at the same figures and, on a paired bench of an xor2 chain deck, at 0.95 of their former CPU, took 17% more CPU than at 5a8b7f5, while the chain check step, whose decks changed in the same way, took 12% less. The steps that the cuts reach took 11% (characterisation) to 40% (unseen points) less CPU, and the whole run took 128.9 CPU minutes against 140.4.
 
@@ -314,25 +314,25 @@ Cuts measured and not taken:
 - Fault commands on a smaller part of the sample: `rovit check-sweep` judges the corner order over all three processes and refuses a sweep that lacks one, so the faults keep the sweep of nand3 at 1.20 V (up to six decks each).
 - Compilation: 302 s of CPU for the program and the tests at -O0 without ccache, spread over about 90 files with none above 13 s, so no one file is worth a change.
 
-The own checks of the run at d2c92d0, from `python3 scripts/library_report.py build/checks study/ci.toml`. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors those of the written capacitance against the real pin, on delay or slew, whichever lies nearer its bound. Pin edges of cells left out of a library are counted apart and set neither column.
+The own checks of the timed run at c6fe960, from `python3 scripts/library_report.py build/checks study/ci.toml`. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors those of the written capacitance against the real pin, on delay or slew, whichever lies nearer its bound. The pin check judges every pin in every side state, so the last column counts pin edges in side states, 54 per library; those of cells left out of a library are counted apart and set neither column.
 
 | library | unseen points, nearest the bound | chain timing, worst | chain timing, mean and range | arcs in place, nearest the bound | pin capacitance in place, nearest the bound | pin edges above the bound |
 |---|---|---|---|---|---|---|
-| `tt_1p20V_25C` | -1.69% (-2.56 ps), `sg13g2_nand3_1/C/default` cell_rise | -8.84% (o21ai, rise launch) | -6.8%, -8.8 to -2.9% | -1.80% (-9.77 ps), mux2 A0, input fall, slowest slew, delay | -7.04% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
-| `ss_1p08V_125C` | +2.37% (+12.70 ps), `sg13g2_xor2_1/B/default` cell_rise | -8.81% (o21ai, rise launch) | -6.9%, -8.8 to -3.3% | -1.41% (-5.79 ps), a21oi A1, input fall, middle slew, delay | -5.56% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
-| `ff_1p32V_m40C` | -2.36% (-2.28 ps), `sg13g2_mux2_1/S/default` cell_rise | -8.56% (o21ai, rise launch) | -6.3%, -8.6 to -3.7% | -1.81% (-6.90 ps), mux2 A0, input fall, slowest slew, delay | -8.84% (xor2 A, rise, slew) | 0 of 16, 2 left out |
-| `ss_1p08V_m40C` | +1.80% (+0.66 ps), `sg13g2_buf_8/A/default` rise_transition | -9.31% (nand3, fall launch) | -6.6%, -9.3 to -3.1% | -2.54% (-25.72 ps), mux2 A0, input fall, slowest slew, delay | -3.91% (buf_8 A, fall, slew) | 0 of 16, 0 left out |
-| `ff_1p32V_125C` | -2.19% (-1.51 ps), `sg13g2_mux2_1/A1/A0&S` cell_rise | -8.39% (o21ai, rise launch) | -6.9%, -8.4 to -4.2% | -0.84% (-1.28 ps), buf_8 A, input rise, middle slew, delay | -9.88% (o21ai A1, rise, slew) | 0 of 16, 4 left out |
-| `ss_1p08V_25C` | +1.87% (+0.79 ps), `sg13g2_o21ai_1/B1/A1&!A2` rise_transition | -8.91% (nand3, fall launch) | -6.7%, -8.9 to -3.0% | -2.49% (-22.76 ps), mux2 A0, input fall, slowest slew, delay | -4.67% (xor2 A, fall, slew) | 0 of 16, 2 left out |
+| `tt_1p20V_25C` | -1.69% (-2.56 ps), `sg13g2_nand3_1/C/default` cell_rise | -7.72% (nand3, fall launch) | -6.5%, -7.7 to -4.8% | -1.80% (-9.77 ps), mux2 A0, input fall, slowest slew, delay | +2.11% (a21oi A2, rise, delay) | 0 of 54, 22 left out |
+| `ss_1p08V_125C` | +2.37% (+12.70 ps), `sg13g2_xor2_1/B/default` cell_rise | -7.87% (nand3, fall launch) | -5.7%, -7.9 to -3.5% | -1.41% (-5.79 ps), a21oi A1, input fall, middle slew, delay | +2.75% (buf_8 A, rise, delay) | 0 of 54, 20 left out |
+| `ff_1p32V_m40C` | -2.36% (-2.28 ps), `sg13g2_mux2_1/S/default` cell_rise | -7.77% (o21ai, rise launch) | -6.8%, -7.8 to -5.6% | -1.81% (-6.90 ps), mux2 A0, input fall, slowest slew, delay | +2.07% (o21ai A2, rise, delay) | 0 of 54, 22 left out |
+| `ss_1p08V_m40C` | +1.80% (+0.66 ps), `sg13g2_buf_8/A/default` rise_transition | -9.00% (nand3, fall launch) | -6.2%, -9.0 to -3.0% | -2.54% (-25.72 ps), mux2 A0, input fall, slowest slew, delay | -2.74% (mux2 S, rise, slew) | 0 of 54, 8 left out |
+| `ff_1p32V_125C` | -2.19% (-1.51 ps), `sg13g2_mux2_1/A1/A0&S` cell_rise | -7.53% (nand3, fall launch) | -6.5%, -7.5 to -5.9% | -0.84% (-1.28 ps), buf_8 A, input rise, middle slew, delay | -9.57% (a21oi A2, rise, slew) | 0 of 54, 22 left out |
+| `ss_1p08V_25C` | +1.87% (+0.79 ps), `sg13g2_o21ai_1/B1/A1&!A2` rise_transition | -8.61% (nand3, fall launch) | -6.0%, -8.6 to -2.8% | -2.49% (-22.76 ps), mux2 A0, input fall, slowest slew, delay | +2.45% (mux2 S, rise, delay) | 0 of 54, 8 left out |
 
-The least margin to the pin and chain bounds was 0.38 points (pin slew of o21ai A1 rising at `ss_1p08V_125C`, -5.56% against 5.93%, where the 2 ps floor sets the bound). The unseen-point check judged 258 timing groups at four points each (43 per library, the left-out cells included) and none missed; the chain check 28 cell chains and 56 launch edges, none beyond 10%; the arcs in place 192 arcs, none beyond 5% or 2 ps. The pin check judged 96 pin edges: none of a written cell missed, and 13 of the 16 of left-out cells are the listed misses on `signoff/pending`. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180301 pF, where the direct run reaches 2.50707 ns against the `max_transition` of 2.5074 ns (-0.01%). The leakage bench read +0.004% against the written `leakage_power` of nand2 A=1 B=1. Yosys mapped `map_mux_xor.v` onto every library; ABC placed the mux and the XORs at `ss_1p08V_m40C` and `ss_1p08V_25C` and inverters and NANDs at the other four. signoff's `arcs` check passed all 2023 items, `logic` 40 and the three planted faults were caught.
+The least margin to the pin and chain bounds was 0.25 points (pin delay of buf_8 A rising at `ss_1p08V_125C`, +2.75% against 3%). The unseen-point check judged 258 timing groups at four points each (43 per library, the left-out cells included) and none missed; the chain check 23 written cell chains and 46 launch edges, none beyond 10%; the arcs in place 192 arcs, none beyond 5% or 2 ps. The pin check judged 324 pin edges in side states: none of a written cell missed, and 27 of the 102 of left-out cells are the listed misses behind the 13 left-out pairs on `signoff/pending`; the fit bench read the written 4.9410 fF within 0.009% of its own search. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180301 pF, where the direct run reaches 2.50707 ns against the `max_transition` of 2.5074 ns (-0.01%). The leakage bench read +0.004% against the written `leakage_power` of nand2 A=1 B=1. Yosys mapped `map_mux_xor.v` onto every library; with xor2 written nowhere, ABC placed inverters and NANDs at all six. signoff's `arcs` check passed all 1586 items, `logic` 35, `reference` 3, and the three planted faults were caught; `liberty` stands open on the 13 left-out pairs.
 
 | what | covered |
 |---|---|
 | sweep | chains of `sg13g2_nand3_1` and `sg13g2_xor2_1` at tt, ss and ff, 1.08 and 1.20 V and 18 temperatures, both launch edges (24 curves, 432 points) in CI; all six study cells at seven supplies (252 curves) in the default study |
-| cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping); `sg13g2_xor2_1` is left out of 3 and `sg13g2_buf_8` of 5 of the 6 CI libraries, each listed on `signoff/pending` with its pin slew error |
+| cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping); `sg13g2_xor2_1` is left out of all 6 CI libraries, `sg13g2_mux2_1` of 4 and `sg13g2_buf_8` of 3, and in the default study xor2 of 30, mux2 of 27 and buf_8 of 24, each listed on `signoff/pending` with the errors of its pin check |
 | timing groups | 43 per library with all eight cells: 18 pins without `when`, of which 3 are `non_unate` (`sg13g2_xor2_1` A and B, `sg13g2_mux2_1` S), and 25 side states with `when` and `sdf_cond`, each unate; all combinational |
-| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (slews by loads: 8x11 for `sg13g2_mux2_1` to 13x11 for `sg13g2_buf_8`, whose loads reach 2.4 pF); pin `capacitance`, `rise_capacitance`, `fall_capacitance` within the input edge; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin; `cell_leakage_power` and one `leakage_power` per input state (44 states over the eight cells) |
+| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (slews by loads: 8x11 for `sg13g2_mux2_1` to 13x11 for `sg13g2_buf_8`, whose loads reach 2.4 pF); pin `capacitance`, `rise_capacitance`, `fall_capacitance` fitted in place to the driver's delay and the pin's slew; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin; `cell_leakage_power` and one `leakage_power` per input state (44 states over the eight cells) |
 | corner points | the six of `signoff/rovit.limits.toml` in CI; 30 in the default study |
 | format | NLDM Liberty with driver waveforms, read by OpenSTA and Yosys; structural Verilog and `set_load` lines of the chain for OpenSTA; sweep, curve, inversion voltage, spline error, chain timing and in-place CSV; PNG plots |
 | own checks on the libraries | unseen points, mapping, chain timing, arcs in place, pin capacitance in place, `max_capacitance`, leakage of one state |
@@ -375,17 +375,17 @@ The earlier report of the sweep alone, `reports/sweep_default.md`, holds the tab
 
 ### Libraries
 
-The figures below come from the same CI run at 5a8b7f5: `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml`.
+The figures below come from the timed CI run at c6fe960 above: `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml`, with the fitted pin capacitance. A library holds the cells that `study/ci.toml` writes there (`python3 scripts/written_cells.py study/ci.toml`: five to seven of the eight, xor2 at none of the six corner points, mux2 at the two ss 1.08 V points below 125 C, buf_8 at the three ss 1.08 V points).
 
 | corner point | kit median error (signoff) | worst unseen-point error (seed 1) |
 |---|---|---|
-| `tt_1p20V_25C` | 1.42% (16680 entries; o21ai furthest, 2.32%) | -1.69% (-2.54 ps), nand3 C without `when`, `cell_rise` |
-| `ss_1p08V_125C` | 1.35% (16680 entries; o21ai furthest, 2.58%) | +2.37% (+12.70 ps), xor2 B without `when`, `cell_rise` |
-| `ff_1p32V_m40C` | 1.51% (19320 entries; o21ai furthest, 2.28%) | -2.36% (-2.28 ps), mux2 S without `when`, `cell_rise` |
-| `ss_1p08V_m40C` | not shipped by the kit | +1.79% (+0.66 ps), buf_8 A, `rise_transition` |
-| `ff_1p32V_125C` | not shipped by the kit | -2.20% (-1.52 ps), mux2 A1 with A0 and S, `cell_rise` |
-| `ss_1p08V_25C` | not shipped by the kit | +1.88% (+0.79 ps), o21ai B1 with A1 and not A2, `rise_transition` |
+| `tt_1p20V_25C` | 1.23% (13512 entries; o21ai furthest, 2.32%) | -1.69% (-2.56 ps), nand3 C without `when`, `cell_rise` |
+| `ss_1p08V_125C` | 1.55% (14040 entries; buf_8 furthest, 6.11%) | +2.36% (+12.70 ps), xor2 B without `when`, `cell_rise` (judged in `lib-full`) |
+| `ff_1p32V_m40C` | 1.51% (13512 entries; o21ai furthest, 2.27%) | -2.36% (-2.28 ps), mux2 S without `when`, `cell_rise` (judged in `lib-full`) |
+| `ss_1p08V_m40C` | not shipped by the kit | +1.81% (+0.66 ps), buf_8 A, `rise_transition` |
+| `ff_1p32V_125C` | not shipped by the kit | -2.19% (-1.51 ps), mux2 A1 with A0 and S, `cell_rise` (judged in `lib-full`) |
+| `ss_1p08V_25C` | not shipped by the kit | +1.87% (+0.79 ps), o21ai B1 with A1 and not A2, `rise_transition` |
 
-The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists), over the cells that each library holds; with straight-ramp inputs and four cells it was 3.6 to 4.7% at d1ad1dd, and 1.08 to 1.30% with driver waveforms at f86e33b. The unseen-point bound is 5% or 2 ps, whichever is larger. OpenSTA read every library without a warning in the unseen-point and chain checks, and Yosys mapped `tests/cases/map_small.v` and `tests/cases/map_mux_xor.v` onto all six.
+At 5a8b7f5, with the charge window and eight cells left out, the kit medians were 1.42%, 1.35% and 1.51%; they move with the cells that a library holds, because the median runs over the entries of the written cells only. The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists), over the cells that each library holds; with straight-ramp inputs and four cells it was 3.6 to 4.7% at d1ad1dd, and 1.08 to 1.30% with driver waveforms at f86e33b. The unseen-point bound is 5% or 2 ps, whichever is larger. OpenSTA read every library without a warning in the unseen-point and chain checks, and Yosys mapped `tests/cases/map_small.v` and `tests/cases/map_mux_xor.v` onto all six.
 
 The default study's 30 libraries are recorded in `reports/default_study.md`, which names its run with the program of 86b6f4a, the first with the fitted pin capacitance. There every own check met its bound on all 30 libraries with all eight cells judged in `lib-full`: 1290 timing groups at unseen points, chain timing on 198 launch edges of the written chains within -9.00%, every chain reading fast, 960 arcs in place within -2.61% on delay, and the pin check on the 1008 pin edges in side states of written cells within +2.93% on delay and 2 ps on slew. 81 cell and corner pairs are left out of its libraries: xor2 at all 30 for pin B and mux2 at 27 for pin S, whose side states ask for different capacitances (design review N23), and buf_8 at 24; xor2 A alone misses at `ff_1p32V_125C` only, o21ai is written everywhere, and buf_8 at the five ss 1.08 V points and `tt_1p20V_m40C`, where the review's probe put them (design review Q1). Each pair is named on `signoff/pending` with its errors.
