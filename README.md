@@ -140,7 +140,7 @@ The fit decks step as the arc decks do, paced by ngspice's truncation error with
 
 The hand-written `tests/cases/pin_fit/xor2_A_fall_B_1_tt_1p20V_25C.sp` finds the minimax capacitance of xor2 A falling with B=1 at `tt_1p20V_25C` by its own search: ten bisections on direct runs at a fixed 0.1 ps step, with the two ratios summed, since both errors rise with the capacitance and the larger of their sizes is least where they balance. `rovit check-pin-in-place` holds the written fall capacitance of xor2 A, whose binding state there is B=1, within 1% of it (`[checks.pin_fit_bench]`). In the CI run the written value is 4.9410 fF and the bench's 4.9414 fF, 0.009% apart; at its own value the bench reads the driver delay +2.14% and the pin slew -1.42 ps.
 
-signoff compares each pin capacitance with its own charge over swing within a factor of 1.35. That charge holds the receiving output's late Miller charge, which the fit weighs only as far as it slows the driver and the pin's edge. A run of signoff's `arcs` group on the CI libraries of this change, with `capacitance` taken out of `[models] differs` in a copy of `signoff/rovit.toml` made for that run, compared 81 written pin values: 72 lie within the factor, with a median distance of 1.014 from signoff's range, and 9 beyond it, all of `sg13g2_inv_1` A (1.38 to 1.43 times, at every CI corner point; 2.496 fF against 3.564 fF at `ss_1p08V_m40C`) and `sg13g2_buf_8` A at the three ss 1.08 V points where it is written (1.37 to 1.39 times). `[models] differs` therefore names capacitance with that reason, and the in-place pin check, which drives every pin in every side state against the bounds of the specification, stands in.
+signoff compares each pin capacitance with its own charge over swing within a factor of 1.35. That charge holds the receiving output's late Miller charge, which the fit weighs only as far as it slows the driver and the pin's edge. A run of signoff's `arcs` group on the CI libraries of this change, with `capacitance` taken out of `[models] differs` in a copy of `signoff/rovit.toml` made for that run, compared 81 written pin values: 72 lie within the factor and 9 beyond it, all of `sg13g2_inv_1` A (1.38 to 1.43 times, at every CI corner point; 2.496 fF against 3.564 fF at `ss_1p08V_m40C`) and `sg13g2_buf_8` A at the three ss 1.08 V points where it is written (1.37 to 1.39 times). `[models] differs` therefore names capacitance with that reason, and the in-place pin check, which drives every pin in every side state against the bounds of the specification, stands in.
 
 `max_capacitance` of each output is the least load at which any of the cell's transition tables, read along any slew row with linear interpolation between loads, reaches `max_transition`, the top of the slew index, or the top of the load index where no table does. No load that the library allows then sends a slew beyond the table.
 
