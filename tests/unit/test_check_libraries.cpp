@@ -17,6 +17,7 @@
 #include "kit/kit.hpp"
 #include "pool/pool.hpp"
 #include "study/study.hpp"
+#include "test_support.hpp"
 
 namespace fs = std::filesystem;
 
@@ -61,17 +62,8 @@ TEST(CheckLibraries, OwnChecksReadTheFullLibrary) {
   auto kit = rovit::Kit::open(root);
   auto study = rovit::loadStudy(fs::path(ROVIT_CASES_DIR) / "study" / "good.toml");
 
-  auto folder = fs::path(testing::TempDir()) / ("rovit_check_libraries_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  rovit::PoolOptions options;
-  options.workers = 1;
-  options.runRoot = folder / "runs";
-  options.cacheRoot = folder / "cache";
-  options.failedRoot = folder / "failed";
-  options.spiceinit = kit.spiceinit();
-  options.runFiles = modelSectionFiles(kit);
-  options.pdkRoot = root;
-  options.progress = false;
+  auto folder = rovit::test::processFolder("rovit_check_libraries");
+  auto options = rovit::test::kitPoolOptions(folder, kit, root, 1);
 
   auto build = folder / "build";
   for (const auto& corner : study.corners) place(rovit::writtenLibraryPath(build, corner.name));

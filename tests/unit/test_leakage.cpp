@@ -288,17 +288,8 @@ TEST(LeakageRun, BenchAgainstTheOperatingPointOnNand2) {
   const char* root = std::getenv("PDK_ROOT");
   ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
   auto kit = Kit::open(root);
-  auto folder = fs::path(testing::TempDir()) / ("rovit_leakage_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  PoolOptions options;
-  options.workers = 2;
-  options.runRoot = folder / "runs";
-  options.cacheRoot = folder / "cache";
-  options.failedRoot = folder / "failed";
-  options.spiceinit = kit.spiceinit();
-  options.runFiles = rovit::modelSectionFiles(kit);
-  options.pdkRoot = root;
-  options.progress = false;
+  auto folder = rovit::test::processFolder("rovit_leakage");
+  auto options = rovit::test::kitPoolOptions(folder, kit, root, 2);
 
   auto nand2 = cellOf("sg13g2_nand2_1", "!(A*B)");
   auto ports = kit.ports(nand2.name);

@@ -181,7 +181,7 @@ TEST(PinFitDeck, LinearCapacitorFitsToItsValue) {
   auto kit = rovit::Kit::open(root);
   auto context = fitContext();
 
-  auto options = rovit::test::kitPoolOptions(fs::path(testing::TempDir()) / "rovit_pin_fit_deck", kit, root, 1);
+  auto options = rovit::test::kitPoolOptions(rovit::test::processFolder("rovit_pin_fit_deck"), kit, root, 1);
   rovit::Pool pool(options);
 
   static const rovit::StudyCell inverter{"sg13g2_inv_1", "Y", "!A", "mapping", 1, true, "", 0, 0};

@@ -19,6 +19,7 @@
 #include "liberty/function.hpp"
 #include "liberty/library_reader.hpp"
 #include "pool/pool.hpp"
+#include "test_support.hpp"
 
 namespace fs = std::filesystem;
 using rovit::PinCapRow;
@@ -492,18 +493,8 @@ TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
   bench.expected = {"delay_rise", "delay_fall", "slew_rise", "slew_fall"};
   jobs.push_back(bench);
 
-  // one folder per process, because worktrees beside this one run the same test
-  auto folder = fs::path(testing::TempDir()) / ("rovit_pin_in_place_bench_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  rovit::PoolOptions options;
-  options.workers = 2;
-  options.runRoot = folder / "runs";
-  options.cacheRoot = folder / "cache";
-  options.failedRoot = folder / "failed";
-  options.spiceinit = kit.spiceinit();
-  options.runFiles = modelSectionFiles(kit);
-  options.pdkRoot = kit.pdkRoot();
-  options.progress = false;
+  auto folder = rovit::test::processFolder("rovit_pin_in_place_bench");
+  auto options = rovit::test::kitPoolOptions(folder, kit, kit.pdkRoot(), 2);
   auto results = rovit::Pool(options).run(jobs);
   ASSERT_EQ(rovit::describeFailures(jobs, results), "");
 

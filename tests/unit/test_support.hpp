@@ -1,6 +1,10 @@
 #pragma once
 
 #include <filesystem>
+#include <string>
+
+#include <gtest/gtest.h>
+#include <unistd.h>
 
 #include "common/text.hpp"
 #include "deck/chain_deck.hpp"
@@ -54,9 +58,17 @@ inline ChainContext chainContext() {
   return context;
 }
 
-// Pool options for kit runs in a fresh folder, one run folder per worker
-inline PoolOptions kitPoolOptions(const std::filesystem::path& folder, const Kit& kit, const char* pdkRoot, int workers) {
+// An empty folder of this test process under the test temporary folder: the name carries the
+// process id, because worktrees beside this one run the same tests at the same time
+inline std::filesystem::path processFolder(const std::string& name) {
+  auto folder = std::filesystem::path(testing::TempDir()) / (name + "_" + std::to_string(::getpid()));
   std::filesystem::remove_all(folder);
+  return folder;
+}
+
+// Pool options for kit runs in a folder, one run folder per worker
+inline PoolOptions kitPoolOptions(const std::filesystem::path& folder, const Kit& kit,
+                                  const std::filesystem::path& pdkRoot, int workers) {
   PoolOptions options;
   options.workers = workers;
   options.runRoot = folder / "runs";
