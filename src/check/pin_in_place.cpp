@@ -266,7 +266,7 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
               throw Error(fmt::format("{} holds {:.6g} pF, {} {:.6g} pF", row.where, row.capacitance, library.source,
                                       full));
             requireWrittenCapacitance(written, row, leftOut);
-            stateOfRow(arcs, row);
+            stateOfRow(arcs, row);   // the row's binding state must be a side state of the pin
 
             // the written value against the real pin in every side state of the pin
             PinPlaceRequest lumped;

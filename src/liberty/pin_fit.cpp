@@ -77,6 +77,12 @@ double match(const EdgeCurve& curve, bool slew) {
                           target));
 }
 
+// The signed errors of a delay and slew against the real pin's, each over its bound
+std::pair<double, double> signedRatios(const EdgeCurve& curve, double delay, double slew, const FitBounds& bounds) {
+  return {(delay - curve.realDelay) / (bounds.delayPct / 100 * curve.realDelay),
+          (slew - curve.realSlew) / slewScale(curve, bounds)};
+}
+
 void requireBounds(const FitBounds& bounds) {
   if (!(bounds.delayPct > 0) || !(bounds.slewPct > 0) || !(bounds.slewSeconds >= 0))
     throw Error(fmt::format("fit bounds of {}% and {}% or {} s are not usable", bounds.delayPct, bounds.slewPct,
@@ -102,8 +108,9 @@ FitErrors fitErrorsAt(const EdgeCurve& curve, double capacitance, const FitBound
   errors.delayPct = (delay - curve.realDelay) / curve.realDelay * 100;
   errors.slewPct = (slew - curve.realSlew) / curve.realSlew * 100;
   errors.slewSeconds = slew - curve.realSlew;
-  errors.delayRatio = std::fabs(delay - curve.realDelay) / (bounds.delayPct / 100 * curve.realDelay);
-  errors.slewRatio = std::fabs(slew - curve.realSlew) / slewScale(curve, bounds);
+  auto [delayRatio, slewRatio] = signedRatios(curve, delay, slew, bounds);
+  errors.delayRatio = std::fabs(delayRatio);
+  errors.slewRatio = std::fabs(slewRatio);
   return errors;
 }
 
@@ -155,10 +162,10 @@ EdgeFit minimaxFit(const std::vector<EdgeCurve>& states, const FitBounds& bounds
   auto scaledErrors = [&](double capacitance) {
     std::vector<double> out;
     for (const auto& curve : states) {
-      double delay = ladderDelayAt(curve.ladder, capacitance);
-      double slew = ladderSlewAt(curve.ladder, capacitance);
-      out.push_back((delay - curve.realDelay) / (bounds.delayPct / 100 * curve.realDelay));
-      out.push_back((slew - curve.realSlew) / slewScale(curve, bounds));
+      auto [delayRatio, slewRatio] = signedRatios(curve, ladderDelayAt(curve.ladder, capacitance),
+                                                  ladderSlewAt(curve.ladder, capacitance), bounds);
+      out.push_back(delayRatio);
+      out.push_back(slewRatio);
     }
     return out;
   };
