@@ -16,7 +16,7 @@ Xdriver pin shape2 vdd 0 sg13g2_inv_1
 
 * DRIVER LOAD
 * Run a is the real pin with its side inputs tied and its output loaded; run b is the written
-* capacitance of that pin alone.
+* capacitance of that pin. Both carry the chain's wire beside the pin, as a net of a path does.
 {{driver_load}}
 
 * STEP

@@ -6,13 +6,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-CHAIN_COLUMNS = ["library", "cell", "launch_edge", "error_pct", "bound_pct"]
+CHAIN_COLUMNS = ["library", "cell", "dummy_load", "launch_edge", "error_pct", "bound_pct"]
 ARC_COLUMNS = ["corner", "cell", "pin", "input_edge", "slew_kind", "delay_ngspice_ns", "delay_sta_ns",
                "transition_ngspice_ns", "transition_sta_ns"]
 PIN_COLUMNS = ["corner", "cell", "pin", "edge", "delay_error_pct", "delay_bound_pct", "delay_pass", "slew_real_ps",
                "slew_error_pct", "slew_error_ps", "slew_bound_pct", "slew_bound_ps", "slew_pass", "pass", "left_out"]
 UNSEEN_LINE = re.compile(r"^(\S+) at (\S+) \| (\S+) \| \S+ \| \S+ \| (\S+) \| (\S+) \| (\S+)%$")
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+DUMMY_WORDS = {"fanout": "fanout dummies", "inverter": "inverter dummies"}
 
 
 def fail(message):
@@ -133,13 +134,20 @@ def edge_words(row, column):
     return EDGE_WORDS[row[column]]
 
 
+def dummy_words(row):
+    if row["dummy_load"] not in DUMMY_WORDS:
+        fail(f"{row['where']}: dummy_load is '{row['dummy_load']}'")
+    return DUMMY_WORDS[row["dummy_load"]]
+
+
 def margins(chain, pins):
     items = []
     for row in chain:
         where = row["where"]
         error, bound = number(row["error_pct"], where), number(row["bound_pct"], where)
         items.append((bound - abs(error), f"chain timing, {row['library']}, {short(row['cell'])}, "
-                      f"{edge_words(row, 'launch_edge')} launch, {error:+.2f}% against {bound:g}%"))
+                      f"{edge_words(row, 'launch_edge')} launch, {dummy_words(row)}, "
+                      f"{error:+.2f}% against {bound:g}%"))
     for row in pins:
         if row["left_out"] == "yes":
             continue
@@ -180,6 +188,8 @@ def main():
     if not pct > 0 or not ps > 0:
         fail(f"{sys.argv[2]}: the arc bound must be positive")
     chain = read_csv(folder, "chain_timing.csv", CHAIN_COLUMNS)
+    for row in chain:
+        dummy_words(row)
     arcs = read_csv(folder, "arcs_in_place.csv", ARC_COLUMNS)
     pins = read_csv(folder, "pin_in_place.csv", PIN_COLUMNS)
     unseen = read_unseen(folder)
@@ -237,7 +247,7 @@ def main():
         lines.append(f"| `{library}` "
               f"| {point['error']:+.2f}% ({point['ps']:+.2f} ps), `{point['arc']}` {point['table']} "
               f"| {number(chained['error_pct'], chained['where']):+.2f}% ({short(chained['cell'])}, "
-              f"{chained['launch_edge']} launch) "
+              f"{chained['launch_edge']} launch, {dummy_words(chained)}) "
               f"| {mean:+.1f}%, {least:+.1f} to {greatest:+.1f}% "
               f"| {error:+.2f}% ({error_ps:+.2f} ps), {short(arc_row['cell'])} {arc_row['pin']}, input {arc_row['input_edge']}, "
               f"{arc_row['slew_kind']} slew, {kind} "

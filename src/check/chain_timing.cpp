@@ -27,6 +27,10 @@ bool same(double a, double b) { return std::fabs(a - b) <= 1e-6; }
 
 std::string launchWords(const std::string& launch) { return launch == "rise" ? "rising launch" : "falling launch"; }
 
+std::string dummyLoadWords(DummyLoad load) {
+  return load == DummyLoad::Fanout ? "their own fanout and the wire" : "one sg13g2_inv_1 input and the wire";
+}
+
 std::string runSta(const std::filesystem::path& script, const std::filesystem::path& liberty,
                    const std::filesystem::path& verilog, const std::filesystem::path& constraints,
                    const ChainNetlist& netlist, const std::filesystem::path& log) {
@@ -218,7 +222,7 @@ std::vector<ChainTarget> chainTargets(const Study& study, const std::vector<Chai
 
 // CSV
 const char* const kChainTimingCsvHeader =
-    "library,cell,launch_edge,sta_delay_ps,direct_delay_ps,error_pct,bound_pct,result,direct_source,net_edges,"
+    "library,cell,dummy_load,launch_edge,sta_delay_ps,direct_delay_ps,error_pct,bound_pct,result,direct_source,net_edges,"
     "sta_slew_n3_ps,sta_slew_n4_ps,sta_slew_n5_ps,sta_slew_n6_ps,sta_slew_n7_ps,"
     "direct_slew_n3_ps,direct_slew_n4_ps,direct_slew_n5_ps,direct_slew_n6_ps,direct_slew_n7_ps,"
     "slew_error_n3_pct,slew_error_n4_pct,slew_error_n5_pct,slew_error_n6_pct,slew_error_n7_pct";
@@ -243,7 +247,10 @@ std::string formatChainTimingCsv(const std::vector<ChainComparison>& comparisons
         errors += fmt::format(",{:+.3f}", chainErrorPct(entry.staSlewPs[n], entry.directSlewPs[n]));
       }
     }
-    out += fmt::format("{},{},{},{:.3f},{:.3f},{:+.3f},{:g},{},{},{}{}{}{}\n", entry.library, entry.cell, entry.launch,
+    if (entry.dummyLoad != "fanout" && entry.dummyLoad != "inverter")
+      throw Error(fmt::format("{} {}: unknown dummy load '{}'", entry.library, entry.cell, entry.dummyLoad));
+    out += fmt::format("{},{},{},{},{:.3f},{:.3f},{:+.3f},{:g},{},{},{}{}{}{}\n", entry.library, entry.cell,
+                       entry.dummyLoad, entry.launch,
                        entry.staPs, entry.directPs, entry.errorPct, boundPct, entry.pass ? "pass" : "miss",
                        entry.source, edges, sta, direct, errors);
   }
@@ -257,15 +264,23 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
   const auto& sweep = *study.sweep;
 
   // CELLS
+  // Every characterised cell is timed, the mapping cells too, because every library writes them
+  // and Yosys maps onto them.
   std::vector<const StudyCell*> cells;
   for (const auto& cell : study.cells) {
-    if (cell.role != "study") continue;
+    if (!cell.characterize) continue;
     if (cell.chainPin.empty() || cell.chainRisePs <= 0)
-      throw Error(fmt::format("{}: study cell {} has no chain_pin and chain_stage_ps", study.file.string(), cell.name));
+      throw Error(fmt::format("{}: characterised cell {} has no chain_pin and chain_stage_ps, so its chain cannot be "
+                              "timed",
+                              study.file.string(), cell.name));
     cells.push_back(&cell);
   }
-  if (cells.empty()) throw Error(study.file.string() + ": no characterised study cell to time");
+  if (cells.empty()) throw Error(study.file.string() + ": no characterised cell to time");
   auto setup = prepareChains(sweep, kit, poolOptions.ngspice, source / "decks", cells);
+  kit.requireCell(kReceiverCell);
+  if (kit.ports(kReceiverCell) != receiverPorts())
+    throw Error(fmt::format("the kit's {} has other ports than Y A VDD VSS, the order the chain deck writes",
+                            kReceiverCell));
   const auto& header = setup.context.header;
   auto folder = build / "checks" / "chain";
   std::filesystem::create_directories(folder);
@@ -303,24 +318,28 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
   }
 
   // DIRECT RUNS
-  // One deck per cell, process and supply with every temperature of the study at that pair, the
-  // transitions of n3 to n7, and every dummy driving its own fanout and wire. The sweep's rows
-  // are not used, because its dummies drive nothing and so pull their whole Miller charge within
-  // the input edge of the net.
+  // One deck per cell, process, supply and dummy load with every temperature of the study at that
+  // pair, and the transitions of n3 to n7. The timed netlist is the same under both loads, since
+  // a dummy's output is off the path; only the direct run tells them apart. The sweep's rows are
+  // not used: its dummies drive nothing.
   std::vector<ChainRequest> requests;
-  std::vector<std::pair<std::size_t, std::size_t>> runOf(targets.size(), {0, 0});   // request, temperature
+  // request and temperature of each target, per dummy load
+  std::vector<std::vector<std::pair<std::size_t, std::size_t>>> runOf(targets.size());
   for (std::size_t t = 0; t < targets.size(); ++t) {
     const auto& target = targets[t];
-    auto found = std::find_if(requests.begin(), requests.end(), [&](const ChainRequest& request) {
-      return request.chain == target.chain && request.curve.process == target.corner->process &&
-             std::fabs(request.curve.vdd - target.corner->vdd) <= 1e-9;
-    });
-    if (found == requests.end()) {
-      requests.push_back({target.chain, ChainCurve{target.corner->process, target.corner->vdd, {}}, 1, true, true});
-      found = requests.end() - 1;
+    for (auto load : kCheckedDummyLoads) {
+      auto found = std::find_if(requests.begin(), requests.end(), [&](const ChainRequest& request) {
+        return request.chain == target.chain && request.dummyLoad == load &&
+               request.curve.process == target.corner->process &&
+               std::fabs(request.curve.vdd - target.corner->vdd) <= 1e-9;
+      });
+      if (found == requests.end()) {
+        requests.push_back({target.chain, ChainCurve{target.corner->process, target.corner->vdd, {}}, 1, true, load});
+        found = requests.end() - 1;
+      }
+      runOf[t].push_back({static_cast<std::size_t>(found - requests.begin()), found->curve.temps.size()});
+      found->curve.temps.push_back(target.corner->temp);
     }
-    runOf[t] = {static_cast<std::size_t>(found - requests.begin()), found->curve.temps.size()};
-    found->curve.temps.push_back(target.corner->temp);
   }
   std::vector<std::vector<ChainDelays>> runDelays;
   std::vector<std::vector<ChainSlews>> runSlews;
@@ -330,8 +349,8 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
   }
 
   // BENCH
-  // The bench's values are held against the chain run at its point, as measured by the deck
-  // (before the slew derate).
+  // The bench's values are held against the chain run at its point with every dummy driving its
+  // own fanout, as measured by the deck (before the slew derate).
   const auto& bench = study.chainBench;
   auto benchTarget = std::find_if(targets.begin(), targets.end(), [&](const ChainTarget& target) {
     return setup.chains[target.chain].cell->name == bench.cell && target.corner->name == bench.corner;
@@ -349,7 +368,7 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
   auto benchResults = benchPool.run({benchJob});
   auto failures = describeFailures({benchJob}, benchResults);
   if (!failures.empty()) throw Error("chain bench failed:\n" + failures);
-  auto [benchRequest, benchTemp] = runOf[benchTarget - targets.begin()];
+  auto [benchRequest, benchTemp] = runOf[benchTarget - targets.begin()].at(kBenchDummyLoad);
   auto benchComparisons = compareChainBench(runDelays.at(benchRequest).at(benchTemp),
                                             runSlews.at(benchRequest).at(benchTemp), benchResults[0].values, bench.pct);
   std::string benchCsv = "quantity,chain_run_ps,bench_ps,error_pct,bound_pct,result\n";
@@ -364,23 +383,27 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
   for (std::size_t t = 0; t < targets.size(); ++t) {
     const auto& target = targets[t];
     const auto& name = setup.chains[target.chain].cell->name;
-    auto [request, temp] = runOf[t];
-    // the deck measures between the thresholds, OpenSTA's slews carry the library's derate
-    ChainSlews slews = runSlews.at(request).at(temp);
-    for (auto* values : {&slews.rise, &slews.fall})
-      for (double& value : *values) value /= header.slewDerate;
-    auto pair = compareByLaunch(staChains[t], runDelays.at(request).at(temp), &slews, study.chainPct);
-    for (auto& entry : pair) entry.source = kFromRun;
-    for (auto& entry : pair) {
-      entry.library = target.corner->name;
-      entry.cell = name;
+    for (std::size_t l = 0; l < kCheckedDummyLoads.size(); ++l) {
+      auto [request, temp] = runOf[t].at(l);
+      // the deck measures between the thresholds, OpenSTA's slews carry the library's derate
+      ChainSlews slews = runSlews.at(request).at(temp);
+      for (auto* values : {&slews.rise, &slews.fall})
+        for (double& value : *values) value /= header.slewDerate;
+      auto pair = compareByLaunch(staChains[t], runDelays.at(request).at(temp), &slews, study.chainPct);
+      for (auto& entry : pair) {
+        entry.source = kFromRun;
+        entry.library = target.corner->name;
+        entry.cell = name;
+        entry.dummyLoad = dummyLoadName(kCheckedDummyLoads[l]);
+      }
+      lines.push_back(fmt::format("{} {}, dummies driving {}: {} {:.1f} ps against {:.1f} ps ({:+.2f}%), {} {:.1f} ps "
+                                  "against {:.1f} ps ({:+.2f}%), direct from {}; {}",
+                                  target.corner->name, name, dummyLoadWords(kCheckedDummyLoads[l]),
+                                  launchWords(pair[0].launch), pair[0].staPs, pair[0].directPs, pair[0].errorPct,
+                                  launchWords(pair[1].launch), pair[1].staPs, pair[1].directPs, pair[1].errorPct,
+                                  pair[0].source, slewSummary(pair)));
+      comparisons.insert(comparisons.end(), pair.begin(), pair.end());
     }
-    lines.push_back(fmt::format("{} {}: {} {:.1f} ps against {:.1f} ps ({:+.2f}%), {} {:.1f} ps against {:.1f} ps "
-                                "({:+.2f}%), direct from {}; {}",
-                                target.corner->name, name, launchWords(pair[0].launch), pair[0].staPs, pair[0].directPs,
-                                pair[0].errorPct, launchWords(pair[1].launch), pair[1].staPs, pair[1].directPs,
-                                pair[1].errorPct, pair[0].source, slewSummary(pair)));
-    comparisons.insert(comparisons.end(), pair.begin(), pair.end());
   }
   writeFileAtomic(build / "checks" / "chain_timing.csv", formatChainTimingCsv(comparisons, study.chainPct));
 
@@ -394,9 +417,10 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
     if (mine.empty()) continue;
     const auto& worst = mine[worstChainComparison(mine)];
     auto spread = chainSpread(mine);
-    std::cerr << fmt::format("worst on {}: {:+.2f}% ({}, {}); mean {:+.2f}%, range {:+.2f} to {:+.2f}% over {} launch "
+    std::cerr << fmt::format("worst on {}: {:+.2f}% ({}, {}, {} dummies); mean {:+.2f}%, range {:+.2f} to {:+.2f}% over {} launch "
                              "edges\n",
-                             corner.name, worst.errorPct, worst.cell, launchWords(worst.launch), spread.meanPct,
+                             corner.name, worst.errorPct, worst.cell, launchWords(worst.launch), worst.dummyLoad,
+                             spread.meanPct,
                              spread.leastPct, spread.greatestPct, spread.edges);
   }
   std::vector<double> benchErrors;
@@ -417,15 +441,18 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
   for (const auto& entry : comparisons) {
     if (entry.pass) continue;
     ++misses;
-    std::cerr << fmt::format("MISS {} at {}, {}: OpenSTA {:.1f} ps, direct {:.1f} ps, {:+.2f}% (bound {:g}%)\n",
-                             entry.cell, entry.library, launchWords(entry.launch), entry.staPs, entry.directPs,
-                             entry.errorPct, study.chainPct);
+    std::cerr << fmt::format("MISS {} at {}, {}, {} dummies: OpenSTA {:.1f} ps, direct {:.1f} ps, {:+.2f}% "
+                             "(bound {:g}%)\n",
+                             entry.cell, entry.library, launchWords(entry.launch), entry.dummyLoad, entry.staPs,
+                             entry.directPs, entry.errorPct, study.chainPct);
   }
   if (misses > 0)
     std::cerr << "A chain that misses is left out of its library by an [[exclude]] entry of the study with cell, "
                  "corner and error, and listed in signoff/pending.\n";
-  std::cerr << fmt::format("chain timing: {} cell chains on {} libraries, {} launch edges, {} beyond {:g}%\n",
-                           targets.size(), study.corners.size(), comparisons.size(), misses, study.chainPct);
+  std::cerr << fmt::format("chain timing: {} cell chains on {} libraries under {} dummy loads, {} launch edges, {} "
+                           "beyond {:g}%\n",
+                           targets.size(), study.corners.size(), kCheckedDummyLoads.size(), comparisons.size(), misses,
+                           study.chainPct);
   return misses == 0 && benchMisses == 0 ? 0 : 1;
 }
 

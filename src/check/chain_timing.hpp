@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <filesystem>
 #include <map>
 #include <set>
@@ -16,9 +17,15 @@
 namespace rovit {
 
 // One launch edge of one cell's chain on one library
+// The direct chain runs of the check: every dummy driving its own fanout and the wire, and every
+// dummy driving one sg13g2_inv_1 input and the wire. The chain bench is held against the first.
+constexpr std::array<DummyLoad, 2> kCheckedDummyLoads{DummyLoad::Fanout, DummyLoad::Inverter};
+constexpr std::size_t kBenchDummyLoad = 0;
+
 struct ChainComparison {
   std::string library;               // corner name
   std::string cell;
+  std::string dummyLoad;             // fanout or inverter, what every dummy drives in the direct run
   std::string launch;                // rise or fall, the edge at n0
   double staPs = 0;
   double directPs = 0;

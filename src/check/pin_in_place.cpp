@@ -12,6 +12,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "deck/arc_deck.hpp"
+#include "deck/chain_deck.hpp"
 #include "deck/in_place_deck.hpp"
 #include "liberty/library_reader.hpp"
 #include "liberty/table.hpp"
@@ -215,6 +216,9 @@ bool pinCapBenchPass(double written, double bench, double pct) { return withinBo
 int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& poolOptions,
                      const std::filesystem::path& source, const std::filesystem::path& build) {
   PlaceSetup setup(kit, poolOptions, source, build);
+  // the pin's net carries the chain's wire in both runs, as in the fit
+  if (!study.sweep) throw Error(study.file.string() + ": no [sweep] section, which sets the wire beside the pin");
+  double wire = wireCapacitance(kit.header(), study.sweep->wireLoad, study.sweep->fanout);
   std::vector<std::string> problems;
   std::set<CornerCell> unjudged;
   std::vector<std::string> libraryLines;
@@ -273,11 +277,13 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
             lumped.target = {&cell, ports, pinName, arcs.states.front()};
             lumped.lumped = true;
             lumped.capacitance = row.capacitance;
+            lumped.wire = wire;
             auto lumpedRun = addRun(context, lumped);
             for (const auto& state : arcs.states) {
               PinPlaceRequest real;
               real.target = {&cell, ports, pinName, state};
               real.outputLoad = row.outputLoad;
+              real.wire = wire;
               Pending entry;
               entry.result = {corner.name, cell.name, pinName, edge, state.label, row.capacitance, row.outputLoad};
               entry.result.leftOut = leftOut;
@@ -305,6 +311,7 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
                          setup.pinArcs(benchCell, benchPin).states.front()};
   benchRequest.lumped = true;
   benchRequest.capacitance = bench.capacitance;
+  benchRequest.wire = wire;
   auto benchRun = addRun(benchContext, benchRequest);
 
   runWithRetries(
@@ -341,8 +348,9 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
   }
 
   // THE WRITTEN CAPACITANCE AGAINST A HAND-WRITTEN SEARCH
-  // The bench deck searches, in one side state, for the capacitance that minimises the larger
-  // of the delay and slew ratios by direct runs, with no ladder and no interpolation.
+  // The bench deck searches, in one side state, for the capacitance that gives the path delay
+  // of the real pin by direct runs, with no ladder and no interpolation. Its pin edge must be one
+  // whose written value the path delay sets.
   const auto& fitBench = study.pinFitBench;
   std::vector<std::string> capLines;
   int capMisses = 0;
@@ -351,17 +359,19 @@ int runPinPlaceCheck(const Study& study, const Kit& kit, const PoolOptions& pool
     const auto capRows = parsePinCapacitanceCsv(readFile(capPath), capPath.string());
     const auto& capRow = findPinCapRow(capRows, fitBench.cell, fitBench.pin, fitBench.edge);
     double toLibrary = 1 / setup.context(study.corner(fitBench.corner)).header.capacitanceScaleFarads();
-    auto capValues = setup.runBench(fitBench.deck, {"cap_minimax", "delay_error_pct", "slew_error_ps", "runs"});
-    double hand = capValues.at("cap_minimax") * toLibrary;
+    auto capValues =
+        setup.runBench(fitBench.deck, {"cap_path", "path_error_pct", "delay_error_pct", "slew_error_ps", "runs"});
+    double hand = capValues.at("cap_path") * toLibrary;
     bool pass = pinCapBenchPass(capRow.capacitance, hand, fitBench.pct);
     if (!pass) ++capMisses;
     capLines.push_back(fmt::format("fit bench {} at {}, {} {} {}: written {:.4f} fF (state {} binds), bench {:.4f} fF "
                                    "after {:.0f} runs, {:+.3f}% (bound {}%); at its own value the bench reads the "
-                                   "delay {:+.3f}% and the slew {:+.3f} ps{}",
+                                   "path delay {:+.3f}%, the driver delay {:+.3f}% and the slew {:+.3f} ps{}",
                                    fitBench.deck.string(), fitBench.corner, fitBench.cell, fitBench.pin,
                                    fitBench.edge, capRow.capacitance * 1e3, capRow.state, hand * 1e3,
                                    capValues.at("runs"), missOf(capRow.capacitance, hand).relative * 100, fitBench.pct,
-                                   capValues.at("delay_error_pct"), capValues.at("slew_error_ps"),
+                                   capValues.at("path_error_pct"), capValues.at("delay_error_pct"),
+                                   capValues.at("slew_error_ps"),
                                    pass ? "" : " MISS"));
   } catch (const Error& error) {
     problems.push_back(fmt::format("fit bench {}: {}", fitBench.deck.string(), error.what()));

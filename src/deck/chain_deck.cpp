@@ -119,6 +119,20 @@ bool chainNetRises(const ChainCell& chain, bool launchRise, int net) {
   return launchRise != (chain.inverting() && net % 2 == 1);
 }
 
+const char* dummyLoadName(DummyLoad load) {
+  switch (load) {
+    case DummyLoad::None: return "none";
+    case DummyLoad::Fanout: return "fanout";
+    case DummyLoad::Inverter: return "inverter";
+  }
+  throw Error("unknown dummy load");
+}
+
+const std::vector<std::string>& receiverPorts() {
+  static const std::vector<std::string> ports{"Y", "A", "VDD", "VSS"};
+  return ports;
+}
+
 // TIMING PLAN
 StageEstimate expectedStageSeconds(const StudyCell& cell, const std::string& process, double vdd) {
   auto law = lawOf(process);
@@ -149,7 +163,7 @@ ChainPlan planChain(const StudyCell& cell, const std::string& process, double vd
 
 // DECK
 ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, const ChainCurve& curve, int attempt,
-                         int stepDivider, bool measureSlews, bool loadDummies) {
+                         int stepDivider, bool measureSlews, DummyLoad dummyLoad) {
   if (!chain.cell) throw Error("chain deck without a cell");
   if (context.fanout < 1) throw Error("chain fanout must be at least 1");
   if (curve.temps.empty()) throw Error("chain deck without temperatures");
@@ -163,10 +177,14 @@ ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, co
   for (int k = 1; k < context.fanout; ++k) {
     auto output = fmt::format("dummy{}", k);
     dummies += fmt::format("Xdummy{} {} {}\n", k, connect(chain, "y", output), cell.name);
-    if (!loadDummies) continue;
-    for (int j = 1; j <= context.fanout; ++j)
-      dummies += fmt::format("Xfanout{}_{} {} {}\n", k, j, connect(chain, output, fmt::format("open{}_{}", k, j)),
-                             cell.name);
+    if (dummyLoad == DummyLoad::None) continue;
+    if (dummyLoad == DummyLoad::Fanout) {
+      for (int j = 1; j <= context.fanout; ++j)
+        dummies += fmt::format("Xfanout{}_{} {} {}\n", k, j, connect(chain, output, fmt::format("open{}_{}", k, j)),
+                               cell.name);
+    } else {
+      dummies += fmt::format("Xreceiver{} open{} {} vdd 0 {}\n", k, k, output, kReceiverCell);
+    }
     dummies += fmt::format("Cwire{} {} 0 {}\n", k, output, wire);
   }
   dummies.pop_back();

@@ -79,11 +79,21 @@ constexpr int kLastSlewNet = 7;
 // Whether chain net n<net> rises after a rising (launchRise) or falling launch at n0
 bool chainNetRises(const ChainCell& chain, bool launchRise, int net);
 
-// measureSlews adds the transition of every slew net after each launch. loadDummies gives the
-// output of every dummy its own fanout of cells and wire, as a chain net has. Both are off for
-// the sweep, whose deck text, and so its cache keys, must not change.
+// What the output of every dummy drives. The sweep's dummies drive nothing, and its deck text, and
+// so its cache keys, must not change. The chain timing check runs the other two: every dummy
+// driving its own fanout of cells and the wire, as a chain net does, and every dummy driving one
+// sg13g2_inv_1 input and the wire, a receiver with a lighter load that switches within the net's
+// edge.
+enum class DummyLoad { None, Fanout, Inverter };
+const char* dummyLoadName(DummyLoad load);   // none, fanout, inverter
+
+// The receiver of DummyLoad::Inverter and the port order that the deck writes for it
+constexpr const char* kReceiverCell = "sg13g2_inv_1";
+const std::vector<std::string>& receiverPorts();   // Y A VDD VSS
+
+// measureSlews adds the transition of every slew net after each launch; it is off for the sweep.
 ChainDeck buildChainDeck(const ChainContext& context, const ChainCell& chain, const ChainCurve& curve, int attempt,
-                         int stepDivider, bool measureSlews = false, bool loadDummies = false);
+                         int stepDivider, bool measureSlews = false, DummyLoad dummyLoad = DummyLoad::None);
 
 // Chain delays in seconds, by launch edge
 struct ChainDelays {

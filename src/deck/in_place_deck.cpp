@@ -133,6 +133,9 @@ PlaceDeck buildPinPlaceDeck(const PlaceContext& context, const PinPlaceRequest& 
     throw Error(fmt::format("{} {}: the in-place pin deck needs a positive {}", request.target.cell->name,
                             request.target.pin, request.lumped ? "capacitance" : "output load"));
 
+  if (!(request.wire > 0))
+    throw Error(fmt::format("{} {}: the in-place pin deck needs a positive wire", request.target.cell->name,
+                            request.target.pin));
   double tau = outputTau(context, request.lumped ? 0 : request.outputLoad * scale);
   auto plan = planOf(kRampSeconds + 12 * tau + kMarginSeconds, kPinStepSeconds, request.attempt);
   std::string second = timeText(plan.second);
@@ -144,6 +147,7 @@ PlaceDeck buildPinPlaceDeck(const PlaceContext& context, const PinPlaceRequest& 
   else
     load = fmt::format("Xdut {} {}\nCout out 0 {}", placeConnections(request.target), request.target.cell->name,
                        faradText(request.outputLoad * scale));
+  load += fmt::format("\nCwire pin 0 {}", faradText(request.wire * scale));
 
   // the driver's input rises while the pin falls
   PlaceDeck deck;

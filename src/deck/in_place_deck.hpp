@@ -50,6 +50,7 @@ struct PinPlaceRequest {
   bool lumped = false;        // run b: a capacitor in place of the pin
   double capacitance = 0;     // run b, library units
   double outputLoad = 0;      // run a, library units
+  double wire = 0;            // both runs, library units, beside the pin
   int attempt = 0;            // windows are doubled this many times
 };
 

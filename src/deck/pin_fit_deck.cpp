@@ -60,6 +60,23 @@ std::string pinNode(const PinFitDeckRequest& request, std::size_t branch) {
   return branch == 0 ? nodeOf(request.pin) : fmt::format("p_{}", branch);
 }
 
+// The branch's cell output: the cell's own output node for branch 0
+std::string outputNode(const PinFitDeckRequest& request, std::size_t branch) {
+  return branch == 0 ? nodeOf(request.cell->output) : fmt::format("o_{}", branch);
+}
+
+// A copy of the cell with its pin on the copying source of the branch and its own output
+std::string copyConnections(const PinFitDeckRequest& request, std::size_t branch) {
+  std::string out;
+  for (const auto& port : request.ports) {
+    std::string node = nodeOf(port);
+    if (port == request.pin) node = fmt::format("q_{}", branch);
+    else if (port == request.cell->output) node = outputNode(request, branch);
+    out += (out.empty() ? "" : " ") + node;
+  }
+  return out;
+}
+
 }  // namespace
 
 ArcDeck buildPinFitDeck(const DeckContext& context, const PinFitDeckRequest& request) {
@@ -67,6 +84,7 @@ ArcDeck buildPinFitDeck(const DeckContext& context, const PinFitDeckRequest& req
   const auto& cell = *request.cell;
   auto name = deckName(context, request);
   if (!(request.outputLoad > 0)) throw Error(name + ": the output load must be positive");
+  if (!(request.wire > 0)) throw Error(name + ": the wire must be positive");
   if (request.ladder.size() < 2) throw Error(name + ": a ladder needs two capacitors at least");
   for (std::size_t k = 0; k < request.ladder.size(); ++k)
     if (!(request.ladder[k] > 0) || (k > 0 && !(request.ladder[k] > request.ladder[k - 1])))
@@ -77,18 +95,28 @@ ArcDeck buildPinFitDeck(const DeckContext& context, const PinFitDeckRequest& req
   auto plan = planOf(context, request.outputLoad * scale, request.attempt);
   double vdd = context.corner.vdd;
 
+  std::string wire = text(request.wire * scale), load = text(request.outputLoad * scale);
   std::string ladder;
   for (std::size_t k = 1; k <= request.ladder.size(); ++k)
     ladder += fmt::format("Xs1_{0} s1_{0} ramp vdd 0 {1}\nXs2_{0} s2_{0} s1_{0} vdd 0 {1}\nXdrv_{0} p_{0} s2_{0} vdd 0 "
-                          "{1}\nC_{0} p_{0} 0 {2}\n",
-                          k, kPinFitDriver, text(request.ladder[k - 1] * scale));
+                          "{1}\nC_{0} p_{0} 0 {2}\nCwire_{0} p_{0} 0 {3}\nE_{0} q_{0} 0 p_{0} 0 1\nXcopy_{0} {4} {5}\n"
+                          "Cout_{0} o_{0} 0 {6}\n",
+                          k, kPinFitDriver, text(request.ladder[k - 1] * scale), wire, copyConnections(request, k),
+                          cell.name, load);
   ladder.pop_back();
 
   ArcDeck deck;
   std::string measures;
   std::string second = text(plan.second), settled = text(plan.settled);
+  // the output rises after the falling pin edge where the state inverts
+  bool outRisesFirst = request.state.sense == Sense::Negative;
+  auto outputTarget = [&](bool rises) {
+    return fmt::format("val={} {}=1", volts(vdd * (rises ? header.outputThresholdRise : header.outputThresholdFall) / 100),
+                       rises ? "rise" : "fall");
+  };
   for (std::size_t k = 0; k <= request.ladder.size(); ++k) {
     auto pin = pinNode(request, k);
+    auto out = outputNode(request, k);
     measures += fmt::format("meas tran delay_fall_{} trig v(s2_{}) val={} rise=1 targ v({}) val={} fall=1\n", k, k,
                             volts(vdd * header.inputThresholdRise / 100), pin,
                             volts(vdd * header.outputThresholdFall / 100));
@@ -100,11 +128,17 @@ ArcDeck buildPinFitDeck(const DeckContext& context, const PinFitDeckRequest& req
     measures += fmt::format("meas tran slew_rise_{} trig v({}) val={} td={} rise=1 targ v({}) val={} td={} rise=1\n", k,
                             pin, volts(vdd * header.slewLowerRise / 100), second, pin,
                             volts(vdd * header.slewUpperRise / 100), second);
-    for (const char* kind : {"delay_fall_", "slew_fall_", "delay_rise_", "slew_rise_"})
+    measures += fmt::format("meas tran path_fall_{} trig v(s2_{}) val={} rise=1 targ v({}) {}\n", k, k,
+                            volts(vdd * header.inputThresholdRise / 100), out, outputTarget(outRisesFirst));
+    measures += fmt::format("meas tran path_rise_{} trig v(s2_{}) val={} td={} fall=1 targ v({}) td={} {}\n", k, k,
+                            volts(vdd * header.inputThresholdFall / 100), second, out, second,
+                            outputTarget(!outRisesFirst));
+    for (const char* kind : {"delay_fall_", "slew_fall_", "delay_rise_", "slew_rise_", "path_fall_", "path_rise_"})
       deck.expected.push_back(fmt::format("{}{}", kind, k));
   }
   // the real pin, its output and the largest capacitor must each have settled before the next edge
   auto last = pinNode(request, request.ladder.size());
+  auto lastOut = outputNode(request, request.ladder.size());
   auto output = nodeOf(cell.output);
   for (const auto& [measure, node, at] :
        std::vector<std::tuple<std::string, std::string, std::string>>{{"pin_end_fall", nodeOf(request.pin), second},
@@ -112,7 +146,9 @@ ArcDeck buildPinFitDeck(const DeckContext& context, const PinFitDeckRequest& req
                                                                       {"out_end_fall", output, second},
                                                                       {"out_end_rise", output, settled},
                                                                       {"last_end_fall", last, second},
-                                                                      {"last_end_rise", last, settled}}) {
+                                                                      {"last_end_rise", last, settled},
+                                                                      {"copy_end_fall", lastOut, second},
+                                                                      {"copy_end_rise", lastOut, settled}}) {
     measures += fmt::format("meas tran {} find v({}) at={}\n", measure, node, at);
     deck.expected.push_back(measure);
   }
@@ -134,7 +170,8 @@ ArcDeck buildPinFitDeck(const DeckContext& context, const PinFitDeckRequest& req
       {"pin_node", nodeOf(request.pin)},
       {"connections", connectionsOf(request.ports)},
       {"output_node", output},
-      {"output_load", text(request.outputLoad * scale)},
+      {"output_load", load},
+      {"wire", wire},
       {"ladder_size", fmt::format("{}", request.ladder.size())},
       {"ladder", ladder},
       {"step_options", kPacedOptions},
@@ -169,6 +206,8 @@ PinFitRun readPinFitDeck(const DeckContext& context, const PinFitDeckRequest& re
   rail("out_end_rise", !outHigh, "output after the rising pin edge");
   rail("last_end_fall", false, "largest ladder capacitor after its falling edge");
   rail("last_end_rise", true, "largest ladder capacitor after its rising edge");
+  rail("copy_end_fall", outHigh, "output of the largest capacitor's copy after its falling edge");
+  rail("copy_end_rise", !outHigh, "output of the largest capacitor's copy after its rising edge");
 
   PinFitRun run;
   for (const std::string edge : {"rise", "fall"}) {
@@ -177,14 +216,17 @@ PinFitRun readPinFitDeck(const DeckContext& context, const PinFitDeckRequest& re
     for (std::size_t k = 0; k <= request.ladder.size(); ++k) {
       double delay = get(fmt::format("delay_{}_{}", edge, k));
       double slew = get(fmt::format("slew_{}_{}", edge, k));
-      if (!(delay > 0) || !(slew > 0))
-        throw Error(fmt::format("{}: branch {} {} edge: delay {:.4g} s or slew {:.4g} s is not positive", name, k, edge,
-                                delay, slew));
+      double path = get(fmt::format("path_{}_{}", edge, k));
+      if (!(delay > 0) || !(slew > 0) || !(path > 0))
+        throw Error(fmt::format("{}: branch {} {} edge: delay {:.4g} s, slew {:.4g} s or path delay {:.4g} s is not "
+                                "positive",
+                                name, k, edge, delay, slew, path));
       if (k == 0) {
         curve.realDelay = delay;
         curve.realSlew = slew;
+        curve.realPath = path;
       } else {
-        curve.ladder.push_back({request.ladder[k - 1], delay, slew});
+        curve.ladder.push_back({request.ladder[k - 1], delay, slew, path});
       }
     }
     (edge == "rise" ? run.rise : run.fall).push_back(curve);

@@ -309,7 +309,7 @@ std::string pinKey(const std::string& cell, const std::string& pin) { return cel
 }  // namespace
 
 Characterizer::PinCaps Characterizer::fitPinsAt(const Corner& corner, const std::map<std::string, double>& loads,
-                                                const std::map<std::string, double>& estimates) {
+                                                const std::map<std::string, double>& estimates, double wire) {
   const auto& deckContext = context(corner);
   FitBounds bounds{study_.pinPlacePct, study_.arcPct, study_.arcPs * 1e-12};
   struct Entry {
@@ -340,6 +340,7 @@ Characterizer::PinCaps Characterizer::fitPinsAt(const Corner& corner, const std:
         request.pin = entries[n].pin->pin;
         request.state = state;
         request.outputLoad = entries[n].load;
+        request.wire = wire;
         request.ladder = entries[n].fitter.ladder();
         requests.push_back(request);
         owner.push_back(n);
@@ -380,7 +381,8 @@ Characterizer::PinCaps Characterizer::fitPinsAt(const Corner& corner, const std:
 
 // The output is loaded like a fanout of four: the chain's wire and four copies of the pin
 // itself. The pin's own value comes from a first fit with the wire alone, around the study's
-// estimate; the second fit's ladder lies around the first fit's value.
+// estimate; the second fit's ladder lies around the first fit's value. The same wire lies beside
+// the driven pin.
 const Characterizer::PinCaps& Characterizer::pinCapacitances(const Corner& corner) {
   auto found = pinCaps_.find(corner.name);
   if (found != pinCaps_.end()) return found->second;
@@ -394,19 +396,20 @@ const Characterizer::PinCaps& Characterizer::pinCapacitances(const Corner& corne
       loads[pinKey(cell.name, pin.pin)] = wire;
       estimates[pinKey(cell.name, pin.pin)] = study_.pinFitEstimate;
     }
-  auto first = fitPinsAt(corner, loads, estimates);
+  auto first = fitPinsAt(corner, loads, estimates, wire);
   for (const auto& cell : study_.cells)
     for (const auto& pin : arcs(cell.name)) {
       const auto& fit = first.at(cell.name).at(pin.pin).fit;
       loads[pinKey(cell.name, pin.pin)] = wire + sweep.fanout * std::max(fit.rise.capacitance, fit.fall.capacitance);
       estimates[pinKey(cell.name, pin.pin)] = (fit.rise.capacitance + fit.fall.capacitance) / 2;
     }
-  return pinCaps_.emplace(corner.name, fitPinsAt(corner, loads, estimates)).first->second;
+  return pinCaps_.emplace(corner.name, fitPinsAt(corner, loads, estimates, wire)).first->second;
 }
 
 const char* const kPinFitCsvHeader =
     "cell,pin,edge,state,capacitance_pf,binding,ratio,delay_error_pct,slew_error_pct,slew_error_ps,delay_match_pf,"
-    "slew_match_pf,real_delay_ps,real_slew_ps,ladder_from_pf,ladder_to_pf,ladder_points,runs,output_load_pf";
+    "slew_match_pf,real_delay_ps,real_slew_ps,ladder_from_pf,ladder_to_pf,ladder_points,runs,output_load_pf,"
+    "path_fitted,path_error_pct,path_match_pf,real_path_ps";
 
 std::string formatPinFitCsv(const Characterizer::PinCaps& caps) {
   std::string out = std::string(kPinFitCsvHeader) + "\n";
@@ -419,12 +422,13 @@ std::string formatPinFitCsv(const Characterizer::PinCaps& caps) {
         for (std::size_t n = 0; n < curves.size(); ++n) {
           const auto& errors = edgeFit.errors.at(n);
           out += fmt::format("{},{},{},{},{:.6g},{},{:.4f},{:+.3f},{:+.3f},{:+.4f},{:.6g},{:.6g},{:.4f},{:.4f},{:.6g},"
-                             "{:.6g},{},{},{:.6g}\n",
+                             "{:.6g},{},{},{:.6g},{},{:+.3f},{:.6g},{:.4f}\n",
                              cell, pin, edge, curves[n].state, edgeFit.capacitance, n == edgeFit.binding ? "yes" : "no",
                              errors.ratio(), errors.delayPct, errors.slewPct, errors.slewSeconds * 1e12,
                              delayMatch(curves[n]), slewMatch(curves[n]), curves[n].realDelay * 1e12,
                              curves[n].realSlew * 1e12, fit.ladder.front(), fit.ladder.back(), fit.ladder.size(),
-                             fit.runs, result.load);
+                             fit.runs, result.load, edgeFit.pathFitted ? "yes" : "no", errors.pathPct,
+                             pathMatch(curves[n]), curves[n].realPath * 1e12);
         }
       }
     }

@@ -110,7 +110,7 @@ class Characterizer {
  private:
   std::vector<double> waveformSlews() const;
   PinCaps fitPinsAt(const Corner& corner, const std::map<std::string, double>& loads,
-                    const std::map<std::string, double>& estimates);
+                    const std::map<std::string, double>& estimates, double wire);
 
   // Runs count decks; a deck that fails only by settling is built again with the next attempt
   // number (doubled windows) up to the study's limit. read throws Error on a result it cannot use.

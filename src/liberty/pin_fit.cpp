@@ -16,11 +16,18 @@ namespace {
 // A capacitance this close to a ladder end, relative to it, counts as on it
 constexpr double kRangeSlack = 1e-12;
 
+enum class Quantity { Delay, Slew, Path };
+constexpr Quantity kQuantities[] = {Quantity::Delay, Quantity::Slew, Quantity::Path};
+
+const char* nameOf(Quantity quantity) {
+  return quantity == Quantity::Delay ? "delay" : quantity == Quantity::Slew ? "slew" : "path delay";
+}
+
 void requireLadder(const std::vector<LadderPoint>& ladder) {
   if (ladder.size() < 2) throw Error("a capacitor ladder needs two points at least");
   for (std::size_t k = 0; k < ladder.size(); ++k) {
     const auto& point = ladder[k];
-    for (double value : {point.capacitance, point.delay, point.slew})
+    for (double value : {point.capacitance, point.delay, point.slew, point.path})
       if (!(value > 0) || !std::isfinite(value))
         throw Error(fmt::format("ladder point {} holds {:.6g}, which is not positive and finite", k, value));
     if (k > 0 && !(point.capacitance > ladder[k - 1].capacitance))
@@ -29,9 +36,15 @@ void requireLadder(const std::vector<LadderPoint>& ladder) {
   }
 }
 
-double valueOf(const LadderPoint& point, bool slew) { return slew ? point.slew : point.delay; }
+double valueOf(const LadderPoint& point, Quantity quantity) {
+  return quantity == Quantity::Delay ? point.delay : quantity == Quantity::Slew ? point.slew : point.path;
+}
 
-double ladderAt(const std::vector<LadderPoint>& ladder, double capacitance, bool slew) {
+double targetOf(const EdgeCurve& curve, Quantity quantity) {
+  return quantity == Quantity::Delay ? curve.realDelay : quantity == Quantity::Slew ? curve.realSlew : curve.realPath;
+}
+
+double ladderAt(const std::vector<LadderPoint>& ladder, double capacitance, Quantity quantity) {
   requireLadder(ladder);
   double low = ladder.front().capacitance, high = ladder.back().capacitance;
   if (capacitance < low * (1 - kRangeSlack) || capacitance > high * (1 + kRangeSlack) || !std::isfinite(capacitance))
@@ -43,38 +56,39 @@ double ladderAt(const std::vector<LadderPoint>& ladder, double capacitance, bool
   const auto& a = ladder[k - 1];
   const auto& b = ladder[k];
   double fraction = (capacitance - a.capacitance) / (b.capacitance - a.capacitance);
-  return valueOf(a, slew) + fraction * (valueOf(b, slew) - valueOf(a, slew));
+  return valueOf(a, quantity) + fraction * (valueOf(b, quantity) - valueOf(a, quantity));
 }
 
 void requireTargets(const EdgeCurve& curve) {
-  if (!(curve.realDelay > 0) || !(curve.realSlew > 0) || !std::isfinite(curve.realDelay) ||
-      !std::isfinite(curve.realSlew))
-    throw Error(fmt::format("state {}: the real pin's delay {:.6g} s or slew {:.6g} s is not positive", curve.state,
-                            curve.realDelay, curve.realSlew));
+  for (auto quantity : kQuantities) {
+    double value = targetOf(curve, quantity);
+    if (!(value > 0) || !std::isfinite(value))
+      throw Error(fmt::format("state {}: the real pin's {} of {:.6g} s is not positive", curve.state, nameOf(quantity),
+                              value));
+  }
 }
 
 double slewScale(const EdgeCurve& curve, const FitBounds& bounds) {
   return std::max(bounds.slewPct / 100 * curve.realSlew, bounds.slewSeconds);
 }
 
-double match(const EdgeCurve& curve, bool slew) {
+double match(const EdgeCurve& curve, Quantity quantity) {
   requireLadder(curve.ladder);
   requireTargets(curve);
-  double target = slew ? curve.realSlew : curve.realDelay;
+  double target = targetOf(curve, quantity);
   const auto& ladder = curve.ladder;
   for (std::size_t k = 0; k < ladder.size(); ++k) {
-    double here = valueOf(ladder[k], slew) - target;
+    double here = valueOf(ladder[k], quantity) - target;
     if (here == 0) return ladder[k].capacitance;
     if (k + 1 == ladder.size()) break;
-    double next = valueOf(ladder[k + 1], slew) - target;
+    double next = valueOf(ladder[k + 1], quantity) - target;
     if ((here < 0) != (next < 0) && next != 0) {
       double fraction = -here / (next - here);
       return ladder[k].capacitance + fraction * (ladder[k + 1].capacitance - ladder[k].capacitance);
     }
   }
   throw Error(fmt::format("state {}: the ladder from {:.6g} to {:.6g} does not reach the real pin's {} of {:.6g} s",
-                          curve.state, ladder.front().capacitance, ladder.back().capacitance, slew ? "slew" : "delay",
-                          target));
+                          curve.state, ladder.front().capacitance, ladder.back().capacitance, nameOf(quantity), target));
 }
 
 // The signed errors of a delay and slew against the real pin's, each over its bound
@@ -92,11 +106,15 @@ void requireBounds(const FitBounds& bounds) {
 }  // namespace
 
 double ladderDelayAt(const std::vector<LadderPoint>& ladder, double capacitance) {
-  return ladderAt(ladder, capacitance, false);
+  return ladderAt(ladder, capacitance, Quantity::Delay);
 }
 
 double ladderSlewAt(const std::vector<LadderPoint>& ladder, double capacitance) {
-  return ladderAt(ladder, capacitance, true);
+  return ladderAt(ladder, capacitance, Quantity::Slew);
+}
+
+double ladderPathAt(const std::vector<LadderPoint>& ladder, double capacitance) {
+  return ladderAt(ladder, capacitance, Quantity::Path);
 }
 
 FitErrors fitErrorsAt(const EdgeCurve& curve, double capacitance, const FitBounds& bounds) {
@@ -108,6 +126,7 @@ FitErrors fitErrorsAt(const EdgeCurve& curve, double capacitance, const FitBound
   errors.delayPct = (delay - curve.realDelay) / curve.realDelay * 100;
   errors.slewPct = (slew - curve.realSlew) / curve.realSlew * 100;
   errors.slewSeconds = slew - curve.realSlew;
+  errors.pathPct = (ladderPathAt(curve.ladder, capacitance) - curve.realPath) / curve.realPath * 100;
   auto [delayRatio, slewRatio] = signedRatios(curve, delay, slew, bounds);
   errors.delayRatio = std::fabs(delayRatio);
   errors.slewRatio = std::fabs(slewRatio);
@@ -118,12 +137,12 @@ LadderNeeds ladderNeeds(const EdgeCurve& curve) {
   requireLadder(curve.ladder);
   requireTargets(curve);
   LadderNeeds needs;
-  for (bool slew : {false, true}) {
-    double target = slew ? curve.realSlew : curve.realDelay;
-    double least = valueOf(curve.ladder.front(), slew), most = least;
+  for (auto quantity : kQuantities) {
+    double target = targetOf(curve, quantity);
+    double least = valueOf(curve.ladder.front(), quantity), most = least;
     for (const auto& point : curve.ladder) {
-      least = std::min(least, valueOf(point, slew));
-      most = std::max(most, valueOf(point, slew));
+      least = std::min(least, valueOf(point, quantity));
+      most = std::max(most, valueOf(point, quantity));
     }
     if (target < least) needs.below = true;
     if (target > most) needs.above = true;
@@ -131,54 +150,87 @@ LadderNeeds ladderNeeds(const EdgeCurve& curve) {
   return needs;
 }
 
-double delayMatch(const EdgeCurve& curve) { return match(curve, false); }
-double slewMatch(const EdgeCurve& curve) { return match(curve, true); }
+double delayMatch(const EdgeCurve& curve) { return match(curve, Quantity::Delay); }
+double slewMatch(const EdgeCurve& curve) { return match(curve, Quantity::Slew); }
+double pathMatch(const EdgeCurve& curve) { return match(curve, Quantity::Path); }
 
-EdgeFit minimaxFit(const std::vector<EdgeCurve>& states, const FitBounds& bounds) {
-  requireBounds(bounds);
+namespace {
+
+// The common range of the states' ladders, cut at every ladder point inside it
+std::vector<double> commonEnds(const std::vector<EdgeCurve>& states) {
   if (states.empty()) throw Error("a pin edge fit needs one side state at least");
   double low = 0, high = 0;
   for (std::size_t n = 0; n < states.size(); ++n) {
     const auto& curve = states[n];
     auto needs = ladderNeeds(curve);
     if (!needs.brackets())
-      throw Error(fmt::format("state {}: the ladder from {:.6g} to {:.6g} does not bracket the real pin's delay and "
-                              "slew",
+      throw Error(fmt::format("state {}: the ladder from {:.6g} to {:.6g} does not bracket the real pin's delay, "
+                              "slew and path delay",
                               curve.state, curve.ladder.front().capacitance, curve.ladder.back().capacitance));
     low = n == 0 ? curve.ladder.front().capacitance : std::max(low, curve.ladder.front().capacitance);
     high = n == 0 ? curve.ladder.back().capacitance : std::min(high, curve.ladder.back().capacitance);
   }
   if (!(low < high)) throw Error(fmt::format("the side states' ladders share no range ({:.6g} to {:.6g})", low, high));
-
-  // every ladder point inside the common range ends an interval
   std::vector<double> ends{low, high};
   for (const auto& curve : states)
     for (const auto& point : curve.ladder)
       if (point.capacitance > low && point.capacitance < high) ends.push_back(point.capacitance);
   std::sort(ends.begin(), ends.end());
   ends.erase(std::unique(ends.begin(), ends.end()), ends.end());
+  return ends;
+}
 
-  // the signed errors over their bounds, one linear function per state and quantity in an interval
-  auto scaledErrors = [&](double capacitance) {
-    std::vector<double> out;
-    for (const auto& curve : states) {
-      auto [delayRatio, slewRatio] = signedRatios(curve, ladderDelayAt(curve.ladder, capacitance),
-                                                  ladderSlewAt(curve.ladder, capacitance), bounds);
-      out.push_back(delayRatio);
-      out.push_back(slewRatio);
-    }
-    return out;
-  };
-  auto largest = [&](double capacitance) {
-    double most = 0;
-    for (double value : scaledErrors(capacitance)) most = std::max(most, std::fabs(value));
-    return most;
-  };
+// The signed delay and slew ratios of every state at a capacitance, two per state
+std::vector<double> scaledErrors(const std::vector<EdgeCurve>& states, double capacitance, const FitBounds& bounds) {
+  std::vector<double> out;
+  for (const auto& curve : states) {
+    auto [delayRatio, slewRatio] = signedRatios(curve, ladderDelayAt(curve.ladder, capacitance),
+                                                ladderSlewAt(curve.ladder, capacitance), bounds);
+    out.push_back(delayRatio);
+    out.push_back(slewRatio);
+  }
+  return out;
+}
+
+// The signed path delay errors of every state at a capacitance, in per cent
+std::vector<double> pathErrors(const std::vector<EdgeCurve>& states, double capacitance) {
+  std::vector<double> out;
+  for (const auto& curve : states)
+    out.push_back((ladderPathAt(curve.ladder, capacitance) - curve.realPath) / curve.realPath * 100);
+  return out;
+}
+
+double largestMagnitude(const std::vector<double>& values) {
+  double most = 0;
+  for (double value : values) most = std::max(most, std::fabs(value));
+  return most;
+}
+
+// The errors of every state at the written value, and the state with the largest of key
+void finishFit(EdgeFit& fit, const std::vector<EdgeCurve>& states, const FitBounds& bounds) {
+  std::vector<double> ratios, keys;
+  for (const auto& curve : states) {
+    fit.errors.push_back(fitErrorsAt(curve, fit.capacitance, bounds));
+    ratios.push_back(fit.errors.back().ratio());
+    keys.push_back(fit.pathFitted ? std::fabs(fit.errors.back().pathPct) : fit.errors.back().ratio());
+  }
+  fit.binding = argmax(keys);
+  fit.ratio = ratios[argmax(ratios)];
+}
+
+}  // namespace
+
+EdgeFit minimaxFit(const std::vector<EdgeCurve>& states, const FitBounds& bounds) {
+  requireBounds(bounds);
+  auto ends = commonEnds(states);
+
+  // the signed errors over their bounds are one linear function per state and quantity in an interval
+  auto largest = [&](double capacitance) { return largestMagnitude(scaledErrors(states, capacitance, bounds)); };
 
   std::vector<double> candidates;
   for (std::size_t k = 0; k + 1 < ends.size(); ++k) {
     double a = ends[k], b = ends[k + 1];
-    auto at = scaledErrors(a), bt = scaledErrors(b);
+    auto at = scaledErrors(states, a, bounds), bt = scaledErrors(states, b, bounds);
     candidates.push_back(a);
     candidates.push_back(b);
     // where a line u(t) = u0 + (u1 - u0) t of t in [0, 1] is zero
@@ -208,13 +260,59 @@ EdgeFit minimaxFit(const std::vector<EdgeCurve>& states, const FitBounds& bounds
       first = false;
     }
   }
-  std::vector<double> ratios;
-  for (const auto& curve : states) {
-    fit.errors.push_back(fitErrorsAt(curve, fit.capacitance, bounds));
-    ratios.push_back(fit.errors.back().ratio());
+  finishFit(fit, states, bounds);
+  return fit;
+}
+
+EdgeFit pathFit(const std::vector<EdgeCurve>& states, const FitBounds& bounds, double share) {
+  requireBounds(bounds);
+  if (!(share > 0) || !(share <= 1)) throw Error(fmt::format("a share of {} of the bounds is not usable", share));
+  auto ends = commonEnds(states);
+
+  // Inside an interval every ratio and path error is linear, so the feasible part is one interval
+  // and the largest path error is convex on it: its least value lies on an end of the feasible
+  // part, a zero of one path error or a crossing of two.
+  std::vector<double> candidates;
+  for (std::size_t k = 0; k + 1 < ends.size(); ++k) {
+    double a = ends[k], b = ends[k + 1];
+    auto ra = scaledErrors(states, a, bounds), rb = scaledErrors(states, b, bounds);
+    auto pa = pathErrors(states, a), pb = pathErrors(states, b);
+    candidates.push_back(a);
+    candidates.push_back(b);
+    auto zero = [&](double u0, double u1) {
+      if (u0 == u1) return;
+      double t = u0 / (u0 - u1);
+      if (t > 0 && t < 1) candidates.push_back(a + t * (b - a));
+    };
+    for (std::size_t i = 0; i < ra.size(); ++i) {
+      zero(ra[i] - share, rb[i] - share);
+      zero(ra[i] + share, rb[i] + share);
+    }
+    for (std::size_t i = 0; i < pa.size(); ++i) {
+      zero(pa[i], pb[i]);
+      for (std::size_t j = i + 1; j < pa.size(); ++j) {
+        zero(pa[i] - pa[j], pb[i] - pb[j]);
+        zero(pa[i] + pa[j], pb[i] + pb[j]);
+      }
+    }
   }
-  fit.binding = argmax(ratios);
-  fit.ratio = ratios[fit.binding];
+  std::sort(candidates.begin(), candidates.end());
+
+  EdgeFit fit;
+  double best = 0;
+  bool found = false;
+  for (double capacitance : candidates) {
+    if (largestMagnitude(scaledErrors(states, capacitance, bounds)) > share * (1 + 1e-9)) continue;
+    double value = largestMagnitude(pathErrors(states, capacitance));
+    if (!found || value < best * (1 - 1e-12)) {
+      best = value;
+      fit.capacitance = capacitance;
+      found = true;
+    }
+  }
+  if (!found) return minimaxFit(states, bounds);
+  fit.pathFitted = true;
+  finishFit(fit, states, bounds);
   return fit;
 }
 
@@ -276,10 +374,10 @@ void PinFitter::accept(const PinFitRun& run) {
       auto own = ladderNeeds(curve);
       if (own.brackets()) continue;
       if (short_.empty())
-        short_ = fmt::format("{} edge, state {}: the real pin's delay {:.4f} ps and slew {:.4f} ps lie {} the "
-                             "ladder's",
+        short_ = fmt::format("{} edge, state {}: the real pin's delay {:.4f} ps, slew {:.4f} ps or path delay "
+                             "{:.4f} ps lie {} the ladder's",
                              curves == &run.rise ? "rising" : "falling", curve.state, curve.realDelay * 1e12,
-                             curve.realSlew * 1e12, own.below ? "below" : "above");
+                             curve.realSlew * 1e12, curve.realPath * 1e12, own.below ? "below" : "above");
       needs.below = needs.below || own.below;
       needs.above = needs.above || own.above;
     }
@@ -291,8 +389,8 @@ void PinFitter::accept(const PinFitRun& run) {
     return;
   }
   try {
-    fit_.rise = minimaxFit(run.rise, bounds_);
-    fit_.fall = minimaxFit(run.fall, bounds_);
+    fit_.rise = pathFit(run.rise, bounds_, kPathFitShare);
+    fit_.fall = pathFit(run.fall, bounds_, kPathFitShare);
   } catch (const Error& error) {
     throw Error(fmt::format("{}: {}", what_, error.what()));
   }

@@ -8,23 +8,28 @@ namespace rovit {
 
 // PIN CAPACITANCE FIT
 // The reference driver drives the real pin in one side state and, in the same deck, a ladder of
-// capacitors. The written value of a pin edge is the capacitance that minimises the larger of
-// two ratios, the driver delay error over its bound and the pin slew error over its bound, read
-// from the ladder by linear interpolation in the capacitance; over a pin's side states it
-// minimises the largest ratio of any state (design review Q1).
+// capacitors, each net with the wire beside it. Behind every capacitor an ideal copy of its edge
+// drives a copy of the cell, the way a library table sees the edge, so each branch gives the
+// driver delay, the pin slew and the path delay from the driver's input to the cell's output.
+// The written value of a pin edge matches the path delay of the real pin, as far as the driver
+// delay and pin slew stay within a share of their bounds in every side state (design review Q1,
+// Q7); where no capacitance keeps them there, it minimises the largest of those ratios.
+// Everything is read from the ladder by linear interpolation in the capacitance.
 
-// One capacitor of the ladder: the driver delay and the 20-80% time of its edge, in seconds
+// One capacitor of the ladder, in seconds
 struct LadderPoint {
   double capacitance = 0;   // library units
-  double delay = 0;
-  double slew = 0;
+  double delay = 0;         // driver input to pin
+  double slew = 0;          // 20-80% time of the pin's edge
+  double path = 0;          // driver input to the cell's output
 };
 
-// One side state and one pin edge: the real pin's delay and slew and the ladder of the same deck
+// One side state and one pin edge: the real pin's figures and the ladder of the same deck
 struct EdgeCurve {
   std::string state;        // side-state label
   double realDelay = 0;     // s
   double realSlew = 0;      // s
+  double realPath = 0;      // s
   std::vector<LadderPoint> ladder;   // by rising capacitance
 };
 
@@ -39,6 +44,7 @@ struct FitBounds {
 // rise strictly, and on a value that is not positive and finite.
 double ladderDelayAt(const std::vector<LadderPoint>& ladder, double capacitance);
 double ladderSlewAt(const std::vector<LadderPoint>& ladder, double capacitance);
+double ladderPathAt(const std::vector<LadderPoint>& ladder, double capacitance);
 
 // Signed errors of the ladder at a capacitance against the real pin: delay in per cent, slew in
 // per cent and in seconds
@@ -46,13 +52,14 @@ struct FitErrors {
   double delayPct = 0;
   double slewPct = 0;
   double slewSeconds = 0;
+  double pathPct = 0;
   double delayRatio = 0;    // |delay error| over its bound
   double slewRatio = 0;     // |slew error| over the larger of its per cent bound and its floor
   double ratio() const { return delayRatio > slewRatio ? delayRatio : slewRatio; }
 };
 FitErrors fitErrorsAt(const EdgeCurve& curve, double capacitance, const FitBounds& bounds);
 
-// Whether the ladder's values reach the real pin's delay and slew: below means a target lies
+// Whether the ladder's values reach the real pin's delay, slew and path delay: below means a target lies
 // under the value of the smallest capacitor, above that one lies over the value of the largest
 struct LadderNeeds {
   bool below = false;
@@ -65,10 +72,12 @@ LadderNeeds ladderNeeds(const EdgeCurve& curve);
 // crossing by rising capacitance; throws Error where the ladder does not bracket it
 double delayMatch(const EdgeCurve& curve);
 double slewMatch(const EdgeCurve& curve);
+double pathMatch(const EdgeCurve& curve);
 
 // The written value of one pin edge over its side states
 struct EdgeFit {
   double capacitance = 0;
+  bool pathFitted = false;       // the path delay set the value; false where the minimax did
   double ratio = 0;              // the largest ratio of any state there
   std::size_t binding = 0;       // index of the state that gives it, the first on a tie
   std::vector<FitErrors> errors; // of every state at the capacitance, in the order given
@@ -80,6 +89,14 @@ struct EdgeFit {
 // least capacitance wins a tie. Throws Error on no state, on a state whose ladder does not
 // bracket both its delay and slew, and on ladders without a common range.
 EdgeFit minimaxFit(const std::vector<EdgeCurve>& states, const FitBounds& bounds);
+
+// The least capacitance of the largest path delay error of any state, over the capacitances at
+// which every state's delay and slew ratios are at most share; exact for the interpolation in the
+// same way. Where no capacitance of the common range meets share, the minimax above. Throws Error
+// as minimaxFit does, on a state whose ladder does not bracket its path delay, and on a share
+// outside (0, 1].
+EdgeFit pathFit(const std::vector<EdgeCurve>& states, const FitBounds& bounds, double share);
+constexpr double kPathFitShare = 0.9;   // of the pin check's bounds, left to the direct run
 
 // LADDER
 // The capacitances of a ladder around an estimate: the estimate times each ratio. Throws Error

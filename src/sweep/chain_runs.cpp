@@ -45,11 +45,14 @@ std::vector<std::vector<ChainDelays>> runChainRequests(Pool& pool, const ChainSe
         const auto& request = requests[i];
         const auto& chain = setup.chains.at(request.chain);
         auto deck = buildChainDeck(setup.context, chain, request.curve, attempt, request.divider, request.slews,
-                                   request.loadDummies);
+                                   request.dummyLoad);
         Job job;
-        job.label = fmt::format("chain {} {} {:.5g} V, {} temperatures{}{}", chain.cell->name, request.curve.process,
+        job.label = fmt::format("chain {} {} {:.5g} V, {} temperatures{}{}{}", chain.cell->name, request.curve.process,
                                 request.curve.vdd, request.curve.temps.size(),
-                                request.divider > 1 ? " at half step" : "", request.slews ? " with transitions" : "");
+                                request.divider > 1 ? " at half step" : "", request.slews ? " with transitions" : "",
+                                request.dummyLoad == DummyLoad::None
+                                    ? std::string()
+                                    : std::string(", dummies driving ") + dummyLoadName(request.dummyLoad));
         job.deck = deck.text;
         job.expected = deck.expected;
         return job;

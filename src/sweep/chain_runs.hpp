@@ -29,7 +29,7 @@ struct ChainRequest {
   ChainCurve curve;
   int divider = 1;          // 2 for the half-step resolution runs
   bool slews = false;       // measure the transitions of the slew nets too
-  bool loadDummies = false; // each dummy drives its own fanout and wire
+  DummyLoad dummyLoad = DummyLoad::None;   // what every dummy's output drives
 };
 
 // One ngspice start per request, through the pool and cache, with the study's stop-time

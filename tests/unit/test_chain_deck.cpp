@@ -266,7 +266,7 @@ TEST(ChainDeck, LoadedDummiesDriveTheirOwnFanoutAndWire) {
   auto cell = swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A", 161, 157);
   auto chain = chainCell(cell, ports("Y A B C VDD VSS"));
   auto plain = buildChainDeck(context(), chain, {"tt", 1.2, {25}}, 0, 1, true);
-  auto loaded = buildChainDeck(context(), chain, {"tt", 1.2, {25}}, 0, 1, true, true);
+  auto loaded = buildChainDeck(context(), chain, {"tt", 1.2, {25}}, 0, 1, true, DummyLoad::Fanout);
   // each of the three dummies drives four copies on the chain pin, side inputs tied, and the wire
   EXPECT_NE(loaded.text.find("Xfanout1_1 open1_1 dummy1 vdd vdd vdd 0 sg13g2_nand3_1\n"), std::string::npos) << loaded.text;
   EXPECT_NE(loaded.text.find("Xfanout3_4 open3_4 dummy3 vdd vdd vdd 0 sg13g2_nand3_1\n"), std::string::npos);
@@ -283,6 +283,33 @@ TEST(ChainDeck, LoadedDummiesDriveTheirOwnFanoutAndWire) {
         line.rfind("Cwire3 ", 0) != 0)
       kept += line + "\n";
   EXPECT_EQ(kept, plain.text);
+}
+
+TEST(ChainDeck, InverterDummiesDriveOneInverterInputAndWire) {
+  auto cell = swept("sg13g2_nand3_1", "Y", "!(A*B*C)", "A", 161, 157);
+  auto chain = chainCell(cell, ports("Y A B C VDD VSS"));
+  auto plain = buildChainDeck(context(), chain, {"tt", 1.2, {25}}, 0, 1, true);
+  auto loaded = buildChainDeck(context(), chain, {"tt", 1.2, {25}}, 0, 1, true, DummyLoad::Inverter);
+  // each of the three dummies drives the input A of one sg13g2_inv_1 (ports Y A VDD VSS) and the wire
+  auto wire = plain.text.substr(plain.text.find("Cwire y 0 ") + 10);
+  wire = wire.substr(0, wire.find('\n'));
+  for (int k = 1; k <= 3; ++k) {
+    EXPECT_NE(loaded.text.find(fmt::format("Xreceiver{} open{} dummy{} vdd 0 sg13g2_inv_1\n", k, k, k)),
+              std::string::npos)
+        << loaded.text;
+    EXPECT_NE(loaded.text.find(fmt::format("Cwire{} dummy{} 0 {}\n", k, k, wire)), std::string::npos) << k;
+  }
+  EXPECT_EQ(loaded.text.find("Xreceiver4"), std::string::npos);
+  EXPECT_EQ(loaded.text.find("Xfanout"), std::string::npos);
+  std::string kept;
+  for (const auto& line : splitLines(loaded.text))
+    if (line.rfind("Xreceiver", 0) != 0 && line.rfind("Cwire1 ", 0) != 0 && line.rfind("Cwire2 ", 0) != 0 &&
+        line.rfind("Cwire3 ", 0) != 0)
+      kept += line + "\n";
+  EXPECT_EQ(kept, plain.text);
+  EXPECT_STREQ(dummyLoadName(DummyLoad::None), "none");
+  EXPECT_STREQ(dummyLoadName(DummyLoad::Fanout), "fanout");
+  EXPECT_STREQ(dummyLoadName(DummyLoad::Inverter), "inverter");
 }
 
 TEST(ChainDeck, TransitionsOnlyAddMeasures) {

@@ -651,20 +651,27 @@ TEST(ChainCsv, SweepRowsSaySoInsteadOfADirectSlew) {
       entry.library = "tt_1p20V_25C";
       entry.cell = "sg13g2_nand3_1";
       entry.source = pair == &fromSweep ? "sweep.csv" : "chain run";
+      entry.dummyLoad = pair == &fromSweep ? "fanout" : "inverter";
     }
   std::vector<ChainComparison> all = fromSweep;
   all.insert(all.end(), fromRun.begin(), fromRun.end());
   auto rows = lines(formatChainTimingCsv(all, 10));
   ASSERT_EQ(rows.size(), 5U);
   EXPECT_EQ(rows[0], kChainTimingCsvHeader);
-  EXPECT_EQ(rows[1].rfind("tt_1p20V_25C,sg13g2_nand3_1,rise,800.000,805.000,-0.621,10,pass,sweep.csv,"
+  EXPECT_EQ(rows[1].rfind("tt_1p20V_25C,sg13g2_nand3_1,fanout,rise,800.000,805.000,-0.621,10,pass,sweep.csv,"
                           "fall rise fall rise fall,170.000,100.000,170.000,100.000,170.000,not measured: sweep row,",
                           0),
             0U)
       << rows[1];
   EXPECT_NE(rows[4].find(",chain run,"), std::string::npos);
+  EXPECT_EQ(rows[4].rfind("tt_1p20V_25C,sg13g2_nand3_1,inverter,fall,", 0), 0U) << rows[4];
   EXPECT_NE(rows[4].find(",200.000,125.000,200.000,125.000,200.000,-15.000,-20.000,"), std::string::npos) << rows[4];
-  for (const auto& row : rows) EXPECT_EQ(splitComma(row).size(), 25U) << row;
+  for (const auto& row : rows) EXPECT_EQ(splitComma(row).size(), 26U) << row;
+  // a row without a known dummy load is refused
+  all[0].dummyLoad = "";
+  EXPECT_THROW(formatChainTimingCsv(all, 10), Error);
+  all[0].dummyLoad = "fanouts";
+  EXPECT_THROW(formatChainTimingCsv(all, 10), Error);
 }
 
 // BENCH

@@ -10,6 +10,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "deck/arc_deck.hpp"
+#include "deck/chain_deck.hpp"
 #include "deck/in_place_deck.hpp"
 
 namespace fs = std::filesystem;
@@ -20,6 +21,9 @@ using rovit::PlaceContext;
 using rovit::SideState;
 
 namespace {
+
+// the chain's wire beside the pin, 0_1k at fanout four
+constexpr double kWire = 0.00305275;
 
 std::string deckText(const std::string& name) {
   return rovit::readFile(fs::path(ROVIT_CASES_DIR) / ".." / ".." / "decks" / name);
@@ -128,6 +132,7 @@ TEST(InPlaceDeck, RealPinRunDrivesTheCellWithItsLoad) {
   PinPlaceRequest request;
   request.target = a21oiA1();
   request.outputLoad = 0.0142749;
+  request.wire = kWire;
   auto deck = rovit::buildPinPlaceDeck(context(), request);
 
   EXPECT_TRUE(hasLine(deck.text, "* rovit pin in place sg13g2_a21oi_1 A1 A2_1_B1_0 run a at tt_1p20V_25C"));
@@ -139,6 +144,8 @@ TEST(InPlaceDeck, RealPinRunDrivesTheCellWithItsLoad) {
   EXPECT_TRUE(hasLine(deck.text, "Xdut out pin vdd 0 vdd 0 sg13g2_a21oi_1"));
   EXPECT_TRUE(hasLine(deck.text, "Cout out 0 1.42749e-14"));
   EXPECT_FALSE(hasLineStarting(deck.text, "Cpin"));
+  EXPECT_NEAR(rovit::wireCapacitance(context().header, "0_1k", 4), kWire, 1e-12);
+  EXPECT_NE(deck.text.find("\nCout out 0 1.42749e-14\nCwire pin 0 3.05275e-15\n"), std::string::npos) << deck.text;
   EXPECT_TRUE(hasLine(deck.text, "meas tran delay_fall trig v(shape2) val=0.6 rise=1 targ v(pin) val=0.6 fall=1"));
   EXPECT_TRUE(hasLineStarting(deck.text, "meas tran delay_rise trig v(shape2) val=0.6 td="));
   EXPECT_NE(deck.text.find(" fall=1 targ v(pin) val=0.6 td="), std::string::npos);
@@ -150,6 +157,9 @@ TEST(InPlaceDeck, RealPinRunDrivesTheCellWithItsLoad) {
   EXPECT_EQ(deck.expected,
             (std::vector<std::string>{"delay_fall", "slew_fall", "pin_end_fall", "delay_rise", "slew_rise",
                                       "pin_end_rise", "out_end_fall", "out_end_rise"}));
+
+  request.wire = 0;
+  EXPECT_THROW(rovit::buildPinPlaceDeck(context(), request), rovit::Error);
 }
 
 TEST(InPlaceDeck, LumpedRunHoldsOnlyTheWrittenCapacitance) {
@@ -157,10 +167,12 @@ TEST(InPlaceDeck, LumpedRunHoldsOnlyTheWrittenCapacitance) {
   request.target = a21oiA1();
   request.lumped = true;
   request.capacitance = 0.00356875;
+  request.wire = kWire;
   auto deck = rovit::buildPinPlaceDeck(context(), request);
 
   EXPECT_TRUE(hasLine(deck.text, "* rovit pin in place sg13g2_a21oi_1 A1 A2_1_B1_0 run b at tt_1p20V_25C"));
   EXPECT_TRUE(hasLine(deck.text, "Cpin pin 0 3.56875e-15"));
+  EXPECT_NE(deck.text.find("\nCpin pin 0 3.56875e-15\nCwire pin 0 3.05275e-15\n"), std::string::npos) << deck.text;
   EXPECT_FALSE(hasLineStarting(deck.text, "Xdut"));
   EXPECT_FALSE(hasLineStarting(deck.text, "Cout"));
   EXPECT_EQ(deck.expected, (std::vector<std::string>{"delay_fall", "slew_fall", "pin_end_fall", "delay_rise",
@@ -168,12 +180,16 @@ TEST(InPlaceDeck, LumpedRunHoldsOnlyTheWrittenCapacitance) {
 
   request.capacitance = 0;
   EXPECT_THROW(rovit::buildPinPlaceDeck(context(), request), rovit::Error);
+  request.capacitance = 0.00356875;
+  request.wire = 0;
+  EXPECT_THROW(rovit::buildPinPlaceDeck(context(), request), rovit::Error);
 }
 
 TEST(InPlaceDeck, PinWindowsDoubleWithTheAttempt) {
   PinPlaceRequest request;
   request.target = a21oiA1();
   request.outputLoad = 0.015;
+  request.wire = kWire;
   auto first = rovit::buildPinPlaceDeck(context(), request);
   request.attempt = 1;
   auto second = rovit::buildPinPlaceDeck(context(), request);
@@ -192,6 +208,8 @@ TEST(InPlaceDeck, PinTemplateFieldsMustMatch) {
   PinPlaceRequest request;
   request.target = a21oiA1();
   request.outputLoad = 0.015;
+  request.wire = kWire;
+  ASSERT_NO_THROW(rovit::buildPinPlaceDeck(context(), request));
   auto extra = context();
   extra.pinTemplate += "* {{slew}}\n";
   EXPECT_THROW(rovit::buildPinPlaceDeck(extra, request), rovit::Error);
@@ -347,6 +365,7 @@ TEST(InPlaceDeck, BothDecksRunPaced) {
   PinPlaceRequest pin;
   pin.target = a21oiA1();
   pin.outputLoad = 0.015;
+  pin.wire = kWire;
   for (const auto& text : {rovit::buildArcPlaceDeck(context(), arc).text, rovit::buildPinPlaceDeck(context(), pin).text}) {
     EXPECT_NE(text.find(std::string("\n") + rovit::kPacedOptions + "\n"), std::string::npos) << text;
     EXPECT_LT(text.find(rovit::kPacedOptions), text.find("\ntran ")) << text;

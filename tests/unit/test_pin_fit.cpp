@@ -18,14 +18,24 @@ constexpr double ps = 1e-12;
 // The pin check's bounds: 3% on delay, 5% or 2 ps on slew
 const FitBounds kBounds{3, 5, 2 * ps};
 
-// A ladder whose delay and slew are straight lines in the capacitance (fF), in ps
+// A ladder whose delay and slew are straight lines in the capacitance (fF), in ps. The path delay
+// is the delay plus 50 ps, on the ladder and on the real pin, unless a path line is set.
 EdgeCurve straightCurve(const std::string& state, double realDelay, double realSlew, double delay0, double delayPerFf,
                         double slew0, double slewPerFf, const std::vector<double>& capacitances) {
   EdgeCurve curve;
   curve.state = state;
   curve.realDelay = realDelay * ps;
   curve.realSlew = realSlew * ps;
-  for (double c : capacitances) curve.ladder.push_back({c, (delay0 + delayPerFf * c) * ps, (slew0 + slewPerFf * c) * ps});
+  curve.realPath = (realDelay + 50) * ps;
+  for (double c : capacitances)
+    curve.ladder.push_back(
+        {c, (delay0 + delayPerFf * c) * ps, (slew0 + slewPerFf * c) * ps, (delay0 + 50 + delayPerFf * c) * ps});
+  return curve;
+}
+
+EdgeCurve withPath(EdgeCurve curve, double realPath, double path0, double pathPerFf) {
+  curve.realPath = realPath * ps;
+  for (auto& point : curve.ladder) point.path = (path0 + pathPerFf * point.capacitance) * ps;
   return curve;
 }
 
@@ -35,7 +45,8 @@ const std::vector<double> kLadder{1.5, 2.0, 2.5, 3.0, 3.5, 4.0};
 
 // INTERPOLATION
 TEST(PinFitLadder, LinearBetweenPointsOnPointsAndInTheLastInterval) {
-  std::vector<LadderPoint> ladder{{1, 10 * ps, 20 * ps}, {2, 14 * ps, 21 * ps}, {4, 15 * ps, 29 * ps}};
+  std::vector<LadderPoint> ladder{
+      {1, 10 * ps, 20 * ps, 50 * ps}, {2, 14 * ps, 21 * ps, 60 * ps}, {4, 15 * ps, 29 * ps, 61 * ps}};
   EXPECT_NEAR(rovit::ladderDelayAt(ladder, 1.25), 11 * ps, 1e-18);
   EXPECT_NEAR(rovit::ladderSlewAt(ladder, 1.25), 20.25 * ps, 1e-18);
   EXPECT_NEAR(rovit::ladderDelayAt(ladder, 2), 14 * ps, 1e-18);
@@ -44,16 +55,20 @@ TEST(PinFitLadder, LinearBetweenPointsOnPointsAndInTheLastInterval) {
   EXPECT_NEAR(rovit::ladderSlewAt(ladder, 3.5), 27 * ps, 1e-18);
   EXPECT_NEAR(rovit::ladderSlewAt(ladder, 4), 29 * ps, 1e-18);
   EXPECT_NEAR(rovit::ladderDelayAt(ladder, 1), 10 * ps, 1e-18);
+  EXPECT_NEAR(rovit::ladderPathAt(ladder, 1.25), 52.5 * ps, 1e-18);
+  EXPECT_NEAR(rovit::ladderPathAt(ladder, 3.5), 60.75 * ps, 1e-18);
 }
 
 TEST(PinFitLadder, NeverExtrapolatesAndRefusesGarbledLadders) {
-  std::vector<LadderPoint> ladder{{1, 10 * ps, 20 * ps}, {2, 14 * ps, 21 * ps}};
+  std::vector<LadderPoint> ladder{{1, 10 * ps, 20 * ps, 50 * ps}, {2, 14 * ps, 21 * ps, 60 * ps}};
   EXPECT_THROW(rovit::ladderDelayAt(ladder, 0.999), rovit::Error);
+  EXPECT_THROW(rovit::ladderPathAt(ladder, 2.001), rovit::Error);
+  EXPECT_THROW(rovit::ladderPathAt({{1, 10 * ps, 20 * ps, 50 * ps}, {2, 14 * ps, 21 * ps, 0}}, 1.5), rovit::Error);
   EXPECT_THROW(rovit::ladderSlewAt(ladder, 2.001), rovit::Error);
-  EXPECT_THROW(rovit::ladderDelayAt({{1, 10 * ps, 20 * ps}}, 1), rovit::Error);
-  EXPECT_THROW(rovit::ladderDelayAt({{2, 10 * ps, 20 * ps}, {1, 14 * ps, 21 * ps}}, 1.5), rovit::Error);
-  EXPECT_THROW(rovit::ladderDelayAt({{1, 10 * ps, 20 * ps}, {2, -14 * ps, 21 * ps}}, 1.5), rovit::Error);
-  EXPECT_THROW(rovit::ladderDelayAt({{1, 10 * ps, NAN}, {2, 14 * ps, 21 * ps}}, 1.5), rovit::Error);
+  EXPECT_THROW(rovit::ladderDelayAt({{1, 10 * ps, 20 * ps, 50 * ps}}, 1), rovit::Error);
+  EXPECT_THROW(rovit::ladderDelayAt({{2, 10 * ps, 20 * ps, 50 * ps}, {1, 14 * ps, 21 * ps, 60 * ps}}, 1.5), rovit::Error);
+  EXPECT_THROW(rovit::ladderDelayAt({{1, 10 * ps, 20 * ps, 50 * ps}, {2, -14 * ps, 21 * ps, 60 * ps}}, 1.5), rovit::Error);
+  EXPECT_THROW(rovit::ladderDelayAt({{1, 10 * ps, NAN, 50 * ps}, {2, 14 * ps, 21 * ps, 60 * ps}}, 1.5), rovit::Error);
 }
 
 // ERRORS AND RATIOS BY HAND
@@ -68,6 +83,9 @@ TEST(PinFitErrors, HandCalculation) {
   EXPECT_NEAR(errors.slewRatio, 1.75, 1e-9);
   EXPECT_NEAR(errors.delayRatio, 0, 1e-9);
   EXPECT_NEAR(errors.ratio(), 1.75, 1e-9);
+  // path 60 + 10 C ps against 80 ps: 85 ps at 2.5 fF, 6.25% slow
+  EXPECT_NEAR(rovit::fitErrorsAt(withPath(curve, 80, 60, 10), 2.5, kBounds).pathPct, 6.25, 1e-9);
+  EXPECT_NEAR(rovit::pathMatch(withPath(curve, 80, 60, 10)), 2.0, 1e-12);
 }
 
 // MINIMAX OF ONE STATE
@@ -150,6 +168,77 @@ TEST(PinFitMinimax, RefusesUnbracketedOrMissingStates) {
                rovit::Error);
 }
 
+// PATH FIT
+// Delay 10 + 4 C against 20 ps and slew 14 + 5 C against 27.5 ps (2 ps floor): the delay ratio is
+// at most 0.9 from 2.365 to 2.635 fF, the slew ratio from 2.34 to 3.06 fF, so every capacitance
+// from 2.365 to 2.635 fF keeps both within 0.9 of their bounds.
+namespace {
+EdgeCurve pathCurve(const std::string& state, double realPath, double path0, double pathPerFf) {
+  return withPath(straightCurve(state, 20, 27.5, 10, 4, 14, 5, kLadder), realPath, path0, pathPerFf);
+}
+}  // namespace
+
+TEST(PinFitPath, MatchInsideTheBoundsIsWritten) {
+  auto fit = rovit::pathFit({pathCurve("all", 86, 60, 10)}, kBounds, 0.9);   // path matches at 2.6 fF
+  EXPECT_TRUE(fit.pathFitted);
+  EXPECT_NEAR(fit.capacitance, 2.6, 1e-9);
+  EXPECT_NEAR(fit.errors[0].pathPct, 0, 1e-9);
+  EXPECT_LT(fit.ratio, 0.9);
+}
+
+// The path matches at 2.8 fF, past the delay's 0.9: the value stops at 2.5 + 0.9 * 0.6 / 4 = 2.635
+// fF, where the path reads (60 + 26.35 - 88) / 88 = -1.875%; a share of 0.5 stops it at 2.575 fF
+TEST(PinFitPath, StopsAtTheShareOfTheDelayBound) {
+  auto curve = pathCurve("all", 88, 60, 10);
+  auto fit = rovit::pathFit({curve}, kBounds, 0.9);
+  EXPECT_TRUE(fit.pathFitted);
+  EXPECT_NEAR(fit.capacitance, 2.635, 1e-9);
+  EXPECT_NEAR(fit.errors[0].pathPct, -1.875, 1e-9);
+  EXPECT_NEAR(fit.errors[0].delayRatio, 0.9, 1e-9);
+  EXPECT_NEAR(rovit::pathFit({curve}, kBounds, 0.5).capacitance, 2.575, 1e-9);
+  EXPECT_NEAR(rovit::pathFit({curve}, kBounds, 1.0).capacitance, 2.65, 1e-9);
+  EXPECT_THROW(rovit::pathFit({curve}, kBounds, 0), rovit::Error);
+  EXPECT_THROW(rovit::pathFit({curve}, kBounds, 1.01), rovit::Error);
+}
+
+// Where no capacitance keeps both ratios within 0.9 (the slew needs 2.84 fF, the delay at most
+// 2.635 fF), the value is the minimax of the ratios, as minimaxFit gives it
+TEST(PinFitPath, FallsBackToTheMinimaxOutsideTheBounds) {
+  auto curve = withPath(straightCurve("B_1", 20, 30, 10, 4, 14, 5, kLadder), 86, 60, 10);
+  auto fit = rovit::pathFit({curve}, kBounds, 0.9);
+  EXPECT_FALSE(fit.pathFitted);
+  EXPECT_NEAR(fit.capacitance, rovit::minimaxFit({curve}, kBounds).capacitance, 1e-12);
+  EXPECT_NEAR(fit.capacitance, 24.6666667 / 9.1666667, 1e-6);
+}
+
+// Two states whose path delays both match above the bounds' reach, at 3.0 and 2.9 fF: the value
+// stops at 2.635 fF in either order, and the state with the larger error there binds, Y at
+// (58 - 52.7) / 86 = 6.163% against X at (30 - 26.35) / 86 = 4.244%
+TEST(PinFitPath, UnequalStatesInBothOrders) {
+  auto x = pathCurve("X", 86, 56, 10);   // matches at 3.0 fF
+  auto y = pathCurve("Y", 86, 28, 20);   // matches at 2.9 fF
+  auto forward = rovit::pathFit({x, y}, kBounds, 0.9);
+  auto backward = rovit::pathFit({y, x}, kBounds, 0.9);
+  EXPECT_NEAR(forward.capacitance, 2.635, 1e-9);
+  EXPECT_NEAR(backward.capacitance, 2.635, 1e-9);
+  EXPECT_EQ(forward.binding, 1U);
+  EXPECT_EQ(backward.binding, 0U);
+  EXPECT_NEAR(forward.errors[1].pathPct, -6.1628, 1e-3);
+  EXPECT_NEAR(forward.errors[0].pathPct, -4.2442, 1e-3);
+  // below the bounds' reach, at 2.45 and 2.55 fF, the two errors balance between them
+  auto low = pathCurve("L", 86, 61.5, 10), high = pathCurve("H", 86, 60.5, 10);
+  for (const auto& states : {std::vector<EdgeCurve>{low, high}, std::vector<EdgeCurve>{high, low}})
+    EXPECT_NEAR(rovit::pathFit(states, kBounds, 0.9).capacitance, 2.5, 1e-9);
+}
+
+TEST(PinFitPath, RefusesAnUnbracketedPath) {
+  EXPECT_THROW(rovit::pathFit({pathCurve("all", 120, 60, 10)}, kBounds, 0.9), rovit::Error);
+  EXPECT_THROW(rovit::pathFit({}, kBounds, 0.9), rovit::Error);
+  auto bad = pathCurve("all", 86, 60, 10);
+  bad.realPath = 0;
+  EXPECT_THROW(rovit::pathFit({bad}, kBounds, 0.9), rovit::Error);
+}
+
 // LADDER AND EXTENSION
 TEST(PinFitLadder, AroundAnEstimateAndExtendedByWholeBlocks) {
   std::vector<double> ratios{0.5, 1.0, 2.0};
@@ -166,6 +255,9 @@ TEST(PinFitLadder, AroundAnEstimateAndExtendedByWholeBlocks) {
 
 TEST(PinFitLadder, NeedsBelowOrAbove) {
   EXPECT_TRUE(rovit::ladderNeeds(straightCurve("all", 20, 30, 10, 4, 14, 5, kLadder)).brackets());
+  auto path = rovit::ladderNeeds(withPath(straightCurve("all", 20, 30, 10, 4, 14, 5, kLadder), 110, 60, 10));
+  EXPECT_TRUE(path.above);   // the path delay matches only at 5 fF
+  EXPECT_FALSE(path.below);
   auto low = rovit::ladderNeeds(straightCurve("all", 15, 30, 10, 4, 14, 5, kLadder));   // delay at 1.25 fF
   EXPECT_TRUE(low.below);
   EXPECT_FALSE(low.above);

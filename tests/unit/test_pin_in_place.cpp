@@ -13,6 +13,7 @@
 #include "check/pin_in_place.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "deck/chain_deck.hpp"
 #include "deck/in_place_deck.hpp"
 #include "kit/kit.hpp"
 #include "liberty/characterize.hpp"
@@ -481,6 +482,9 @@ TEST(PinInPlace, LumpedRunAgainstHandWrittenDeck) {
   rovit::PinPlaceRequest request;
   request.target = {&inv, {"Y", "A", "VDD", "VSS"}, "A", invArcs.front().states.front()};
   request.lumped = true;
+  // the chain's wire, which the bench deck writes as 3.05275f
+  request.wire = rovit::wireCapacitance(kit.header(), "0_1k", 4);
+  ASSERT_NEAR(request.wire, 0.00305275, 1e-12);
   std::vector<rovit::Job> jobs;
   for (double capacitance : {0.003, 0.006}) {
     request.capacitance = capacitance;

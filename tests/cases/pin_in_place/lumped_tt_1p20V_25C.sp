@@ -1,4 +1,4 @@
-* sg13g2_inv_1 driver into 3 fF after two shaping inverters, tt 1.20 V 25 C
+* sg13g2_inv_1 driver into 3 fF and the wire after two shaping inverters, tt 1.20 V 25 C
 
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
@@ -17,11 +17,13 @@ Xshape2 shape2 shape1 vdd 0 sg13g2_inv_1
 Xdriver pin shape2 vdd 0 sg13g2_inv_1
 
 * LOAD
+* The pin's net carries the chain's wire, 0_1k at fanout four.
 Cpin pin 0 3f
+Cwire pin 0 3.05275f
 
 * DRIVER DELAY AT HALF THE SUPPLY, PIN SLEW FROM 20% TO 80%
 * The pin falls after the first ramp edge and rises after the second.
-* A 0.1 ps step is half the one the check renders.
+* The step is a fixed 0.1 ps; the check runs paced, at up to 3.2 ps.
 .control
 set num_threads=1
 tran 0.1p 2.10005n 0 0.1p
