@@ -2,7 +2,7 @@
 
 ROVIT measures temperature inversion in IHP SG13G2 combinational cells with ngspice and judges the corner-selection methods of the reference notes against direct transistor-level runs. It is one C++17 program, `rovit`, with SPICE deck templates in `decks/`, Tcl for OpenSTA in `sta/` and study files in `study/`. Every delay it reports comes from its own ngspice runs on the kit's plain transistor netlists, read in place under `$PDK_ROOT/ihp-sg13g2`.
 
-What is built today is Release 1, the sweep, and the libraries of Release 2: both committed studies characterise all eight cells, the six study cells (`sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8`) and the two mapping cells (`sg13g2_inv_1`, `sg13g2_nand2_1`), at every corner point, with leakage. `sg13g2_buf_8` and `sg13g2_xor2_1` are left out of the written library at the corner points where the in-place pin check finds their pin slew outside its bound, each named on `signoff/pending` with its error (design review N16). `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end, the supply at which the -40 C and 125 C delays are equal, and the error of the temperature spline against direct runs. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`, with driver waveforms from the kit's own inverter at that corner, and the own checks hold those libraries to direct runs between grid points, in place behind a real driver and along the sweep's chain. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
+What is built today is Release 1, the sweep, and the libraries of Release 2: both committed studies characterise all eight cells, the six study cells (`sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8`) and the two mapping cells (`sg13g2_inv_1`, `sg13g2_nand2_1`), at every corner point, with leakage. `sg13g2_xor2_1`, `sg13g2_mux2_1` and `sg13g2_buf_8` are left out of the written library at the corner points where the in-place pin check finds a pin edge outside its bounds, each named on `signoff/pending` with its error (design review N16, N23). `rovit sweep` runs a fanout-of-four chain of each of the six study cells over temperature at every process corner and supply, and finds each curve's inversion point and worse end, the supply at which the -40 C and 125 C delays are equal, and the error of the temperature spline against direct runs. `rovit characterize` writes one NLDM Liberty file per corner point to `build/lib/<corner>/rovit_<corner>.lib`, with driver waveforms from the kit's own inverter at that corner, and the own checks hold those libraries to direct runs between grid points, in place behind a real driver and along the sweep's chain. Both render their decks from the templates in `decks/` and run them in one job pool with a cache keyed by the SHA-256 of the deck text. The method comparison and the guidance report are not built yet, and `signoff/pending` lists them row by row.
 
 ## Commands
 
@@ -35,7 +35,7 @@ Every library package that the specification names was served by Debian: CLI11, 
 | `rovit waveforms STUDY` | the driver waveform search and its point-density check at every corner point; `build/lib/<corner>/driver_waveforms.csv` |
 | `rovit check-unseen STUDY [--seed N]` | every timing group of every library at four points per group strictly inside grid cells, OpenSTA against direct ngspice runs; `build/checks/unseen.txt` |
 | `rovit check-map STUDY [--design V] [--require-cell C]` | Yosys and ABC map `tests/cases/map_small.v`, or the design named, onto every written library and print the cells placed; `--require-cell` (repeatable) fails a library onto which the mapping places none of that cell |
-| `rovit check-chain STUDY` | the sweep's chain of every characterised study cell, timed by OpenSTA on every written library, against direct chain runs; `build/checks/chain_timing.csv` and `build/checks/chain_bench.csv` |
+| `rovit check-chain STUDY` | the sweep's chain of every characterised cell, timed by OpenSTA on every written library, against direct chain runs with two dummy loads; `build/checks/chain_timing.csv` and `build/checks/chain_bench.csv` |
 | `rovit check-pin-in-place STUDY` | driver delay and pin slew into the real pin against the written capacitance, failing on any miss of a written cell and on a left-out cell that passes; `build/checks/pin_in_place.csv` and `pin_in_place.txt` |
 | `rovit check-arcs-in-place STUDY` | one arc of each characterised cell at two slews, driven in place, against OpenSTA; `build/checks/arcs_in_place.csv` and `arcs_in_place.txt` |
 | `rovit check-maxcap STUDY` | the slowest output transition of one cell at its written `max_capacitance` against `max_transition`; `build/checks/max_capacitance.csv` and `max_capacitance.txt` |
@@ -128,19 +128,21 @@ An arc deck at a slew between two waveform slews uses, share by share, the linea
 
 ### Pin capacitance and max_capacitance
 
-Each input pin's `rise_capacitance` and `fall_capacitance` are fitted in place (design review Q1). OpenSTA loads a driver with one number per pin edge, so that number must give the driver both its delay and the 20-80% time of the edge at the pin, and a real pin is no capacitor: the Miller charge that flows late in the edge, while the receiving output already moves, slows the end of the edge more than its middle. At `tt_1p20V_25C` an `sg13g2_inv_1` driving pin A of `sg13g2_buf_8` rises in 39.47 ps with a 20-80% time of 41.72 ps; a capacitor of 7.05 fF gives that delay and one of 8.31 fF that slew (`build/lib/tt_1p20V_25C/pin_fit.csv` of the CI run below). The charge over a window of the input edge, the method before this one (design review P8), gave every driver its delay and read the pin slew 6 to 19% fast on buf_8, xor2 and o21ai.
+Each input pin's `rise_capacitance` and `fall_capacitance` are fitted in place (design review Q1, Q7). OpenSTA loads a driver with one number per pin edge, and it times the receiving cell from its tables, which were measured with an ideal source on the pin. A real receiver loads its own input: its Miller charge flows while it switches, so its input edge slows just when it responds, which no table shows and NLDM can carry only in the driver's load. The written value is therefore the capacitance that gives a path its time, from the driver's input to the receiver's output, as far as the driver's delay and the pin's 20-80% time allow. At `ss_1p08V_m40C` one stage of the `sg13g2_inv_1` chain, driven by the chain's own edge into a capacitor of its net load, ran 7.9% slower and gave an 18.3% slower output edge than its table at the same input slew, and with values fitted to the driver's delay and the pin's slew alone the chains of inv_1, nand2 and nand3 read up to 15.0% fast.
 
-For every pin, side state and edge, `decks/pin_fit.sp` runs the condition of the in-place pin check: an ideal 40 ps ramp, two shaping `sg13g2_inv_1` stages and the reference driver `sg13g2_inv_1` into the real pin, with the side inputs tied and the output loaded like a fanout of four, and in the same deck the same three stages, copies of their own, into each capacitor of a ladder. The ladder is the study's estimate times the ratios of `pin_fit_ladder` (eight, from 0.7 to 1.8, in both studies). Delay and slew of the ladder are interpolated linearly in the capacitance between its points, and never outside them: where the real pin's delay or slew lies below the smallest capacitor's or above the largest's, the ladder gains a block of the same ratios on that side and every side state of the pin runs again, at most `pin_fit_extensions` (3) times, after which the characterisation fails with the pin edge named. The written value is the capacitance that minimises the larger of two ratios, the delay error over its 3% bound and the slew error over the larger of 5% and 2 ps (the pin check's bounds, `pin_place_pct`, `arc_pct` and `arc_ps`), and over a pin's side states it minimises the largest ratio of any state. The minimax is exact for the interpolated ladder: between ladder points each error is a line, so the least of the largest ratio lies on an interval end, a zero of one error or a crossing of two ratios, and every such point is tried. `capacitance` is the mean of the two edges.
+For every pin, side state and edge, `decks/pin_fit.sp` runs an ideal 40 ps ramp, two shaping `sg13g2_inv_1` stages and the reference driver `sg13g2_inv_1` into the real pin, with the side inputs tied, the output loaded like a fanout of four and the chain's wire (`0_1k` at fanout four, 3.05 fF) beside the pin, as a net of a path always has. In the same deck the same three stages, copies of their own, drive each capacitor of a ladder with the same wire beside it, and behind each capacitor a voltage-controlled source copies its edge, unloaded, onto a copy of the cell in the same side state with the same output load, the way a table's source drives it. Every branch gives three figures: the driver delay to the pin, the 20-80% time of the pin's edge and the path delay from the driver's input to the cell's output. The ladder is the study's estimate times the ratios of `pin_fit_ladder` (eight, from 0.7 to 1.8, in both studies). Its figures are interpolated linearly in the capacitance between its points, and never outside them: where a figure of the real pin lies outside the ladder's range, the ladder gains a block of the same ratios on that side and every side state of the pin runs again, at most `pin_fit_extensions` (3) times, after which the characterisation fails with the pin edge named.
 
-The fit runs twice per corner point. The first run loads the real pin's output with the chain's wire alone (`0_1k` at fanout four, 3.05 fF) around the estimate of every pin (`pin_fit_estimate_pf`, 3 fF); the second loads it with the wire and four times the larger of the pin's two first values, with its ladder around their mean, and gives the written values. All pins of a corner point go to the job pool together, a ladder at a time. `build/lib/<corner>/pin_capacitance.csv` holds each written value with the side state whose ratio binds it and the output load, and `pin_fit.csv` one row per pin, edge and side state with the ladder's errors and ratio at the written value, the capacitances that match the real delay and the real slew on their own, the real pin's delay and slew, the ladder's range and points, and the runs it took.
+Among the capacitances at which every side state's driver delay error stays within 0.9 of its 3% bound and its slew error within 0.9 of the larger of 5% and 2 ps (the pin check's bounds, `pin_place_pct`, `arc_pct` and `arc_ps`, with a tenth left to the check's direct run), the written value is the one whose largest path delay error over the side states is least. Where no capacitance of the ladder keeps every state within that share, the value minimises the largest ratio of delay error to its bound and slew error to its bound over the states instead, and the pin check decides. Both choices are exact for the interpolated ladder: between ladder points every figure is a line, so the best value lies on an interval end, an end of the allowed part, a zero of one error or a crossing of two, and every such point is tried. `capacitance` is the mean of the two edges. In the CI characterisation of this program the path delay set 199 of the 216 written pin edges, at values 7 to 17% above those of the delay and slew fit before it (inv_1 A 9 to 14%), and the other 17 are xor2 B, mux2 S, buf_8 A and one xor2 A edge, whose cells the pin check leaves out at most corner points.
+
+The fit runs twice per corner point. The first run loads the real pin's output with the chain's wire alone (`0_1k` at fanout four, 3.05 fF) around the estimate of every pin (`pin_fit_estimate_pf`, 3 fF); the second loads it with the wire and four times the larger of the pin's two first values, with its ladder around their mean, and gives the written values. All pins of a corner point go to the job pool together, a ladder at a time. `build/lib/<corner>/pin_capacitance.csv` holds each written value with the side state that binds it (the largest path delay error, or the largest ratio where the ratios set the value) and the output load, and `pin_fit.csv` one row per pin, edge and side state with the ladder's errors and ratio at the written value, the capacitances that match the real delay and the real slew on their own, the real pin's delay and slew, the ladder's range and points, the runs it took, whether the path delay set the value, the path delay error, the capacitance that matches the path delay and the real path delay.
 
 Whether a cell is written rests on the in-place pin check's direct run of the written value, never on the ladder's interpolated ratio (design review Q6), so the two cannot fall on opposite sides of a bound. A pin edge whose direct run misses either bound leaves its cell out of that corner point's library through the study's `[[exclude]]` entry, with the errors of that run, and the cell stands on `signoff/pending`. No bound, ratio or ladder setting is chosen per cell or corner point.
 
-The fit decks step as the arc decks do, paced by ngspice's truncation error with `reltol=1e-4`, `trtol=0.01` and `abstol=1e-10`, with a 10 ps bound on the step and windows of six output time constants. Against ten ladder ratios, a 3.2 ps bound and windows of twelve time constants, which took twice the CPU, the written values of the CI run moved by at most 0.13% (mux2 S rising) and by a median of 0.009% at `tt_1p20V_25C` and 0.006% at `ss_1p08V_125C` (both runs `rovit characterize study/ci.toml` with the program of this change, the first before the cut). With a linear 2.5 fF capacitor in place of the cell's pin the fit returns 2.5004 fF rising and 2.5017 fF falling from a ladder that starts at 2.3 fF (`PinFitDeck.LinearCapacitorFitsToItsValue`, a second simulation of the whole fit).
+The fit decks step as the arc decks do, paced by ngspice's truncation error with `reltol=1e-4`, `trtol=0.01` and `abstol=1e-10`, with a 10 ps bound on the step and windows of six output time constants. Against ten ladder ratios, a 3.2 ps bound and windows of twelve time constants, which took twice the CPU, the written values of the CI run moved by at most 0.13% (mux2 S rising) and by a median of 0.009% at `tt_1p20V_25C` and 0.006% at `ss_1p08V_125C` (both runs `rovit characterize study/ci.toml` with the program of this change, the first before the cut). Those two figures were measured on the delay and slew fit before the path delay, with the same decks less the copies. With a linear 2.5 fF capacitor in place of the cell's pin and ideal inverters in place of the cell and its copies, the fit returns 2.5010 fF rising and 2.5011 fF falling from a ladder around 2.3 fF (`PinFitDeck.LinearCapacitorFitsToItsValue`, a second simulation of the whole fit).
 
-The hand-written `tests/cases/pin_fit/xor2_A_fall_B_1_tt_1p20V_25C.sp` finds the minimax capacitance of xor2 A falling with B=1 at `tt_1p20V_25C` by its own search: ten bisections on direct runs at a fixed 0.1 ps step, with the two ratios summed, since both errors rise with the capacitance and the larger of their sizes is least where they balance. `rovit check-pin-in-place` holds the written fall capacitance of xor2 A, whose binding state there is B=1, within 1% of it (`[checks.pin_fit_bench]`). In the CI run the written value is 4.9410 fF and the bench's 4.9414 fF, 0.009% apart; at its own value the bench reads the driver delay +2.14% and the pin slew -1.42 ps.
+The hand-written `tests/cases/pin_fit/inv1_A_fall_tt_1p20V_25C.sp` finds the path-matched capacitance of inv_1 A falling at `tt_1p20V_25C` by its own search: ten bisections on direct runs at a fixed 0.1 ps step, on the path delay, which rises with the capacitance, with an ideal copying source and a copy of the inverter behind its capacitor. `rovit check-pin-in-place` holds the written fall capacitance of inv_1 A, which the path delay sets, within 1% of it (`[checks.pin_fit_bench]`). In the CI characterisation of this program the written value is 2.9199 fF and the bench's 2.9214 fF, 0.05% apart.
 
-signoff compares each pin capacitance with its own charge over swing within a factor of 1.35. That charge holds the receiving output's late Miller charge, which the fit weighs only as far as it slows the driver and the pin's edge. A run of signoff's `arcs` group on the CI libraries of this change, with `capacitance` taken out of `[models] differs` in a copy of `signoff/rovit.toml` made for that run, compared 81 written pin values: 72 lie within the factor and 9 beyond it, all of `sg13g2_inv_1` A (1.38 to 1.43 times, at every CI corner point; 2.496 fF against 3.564 fF at `ss_1p08V_m40C`) and `sg13g2_buf_8` A at the three ss 1.08 V points where it is written (1.37 to 1.39 times). `[models] differs` therefore names capacitance with that reason, and the in-place pin check, which drives every pin in every side state against the bounds of the specification, stands in.
+signoff's `arcs` check compares each written pin capacitance with its own charge over swing within a factor of 1.35. With the path-matched values all 86 compared pin values lie within it, the furthest a21oi B1 at `ff_1p32V_125C` (2.985 fF against a charge of 2.068 to 3.927 fF), so `signoff/rovit.toml` no longer takes capacitance out of the comparison. The figures come from `signoff run` with `--only arcs` on the libraries of the clean-clone CI run at 91ef6bf, whose configuration still took capacitance out; with the delay and slew fit before, 9 of 81 values lay beyond the factor, up to 1.43 times (inv_1 A).
 
 `max_capacitance` of each output is the least load at which any of the cell's transition tables, read along any slew row with linear interpolation between loads, reaches `max_transition`, the top of the slew index, or the top of the load index where no table does. No load that the library allows then sends a slew beyond the table.
 
@@ -169,20 +171,20 @@ These figures come from `rovit characterize study/ci.toml` and `rovit check-leak
 
 ### Chain timing
 
-`rovit check-chain` times the sweep's chain of every characterised study cell with OpenSTA on every written library and holds it against a direct chain run at that library's process, supply and temperature. The netlist comes from the same chain description as `decks/chain.sp`: eight stages through the chain pin, three dummies on every stage output with the side inputs tied as the sweep ties them, a last cell on n8, and the `0_1k` wire at fanout four. We write it as structural Verilog with the side inputs as constants, plus a `set_load` of the wire on n1 to n8, so every net carries its pins and its wire in both runs. The input port gets the 20-80% time of the deck's ideal launch ramp as its transition, and stages 1 and 2 shape the edge on both sides.
+`rovit check-chain` times the sweep's chain of every characterised cell with OpenSTA on every written library, the mapping cells `sg13g2_inv_1` and `sg13g2_nand2_1` included (chain pin A, with B=1 for nand2, and their `chain_stage_ps` read from chain runs at a 5 ps step as for the study cells), and holds it against a direct chain run at that library's process, supply and temperature. The netlist comes from the same chain description as `decks/chain.sp`: eight stages through the chain pin, three dummies on every stage output with the side inputs tied as the sweep ties them, a last cell on n8, and the `0_1k` wire at fanout four. We write it as structural Verilog with the side inputs as constants, plus a `set_load` of the wire on n1 to n8, so every net carries its pins and its wire in both runs. The input port gets the 20-80% time of the deck's ideal launch ramp as its transition, and stages 1 and 2 shape the edge on both sides.
 
 `sta/chain.tcl` asks OpenSTA for the path from a rising and from a falling edge at n0 through the outputs of stages 2 and 7, and prints every point with its edge, arrival and slew at full precision. It asks for two paths per launch, because a second one would mean that an arc the constants should disable (the non-unate arcs of xor2 and mux2) is still live. The check requires exactly one path per launch edge with the deck's edge on every net, and it refuses any `Error` or `Warning` line, a missing line and an unreadable number. The delay runs from the output of stage 2 to the output of stage 7, and it is paired with the direct delay by the edge launched at n0, never by the edge at n7.
 
-The direct delay comes from a chain deck at the library's process, supply and temperature, one deck per cell, process and supply, with the 20-80% times of n3 to n7 added. In this deck every dummy drives its own fanout (four copies of the cell on the chain pin, side inputs tied) and the wire, as a chain net does. The sweep's dummies drive nothing, so they switch within the input edge of their net and pull their whole Miller charge during it, which no pin capacitance can represent: on the sweep's chain the nand3 falling launch at `ss_1p08V_m40C` read 1282.4 ps directly against 1112.9 ps in OpenSTA (-13.2%), and on the loaded chain 1180.6 ps (-5.7%, design review row W10). The sweep's rows are therefore not reused, and the sweep's decks keep their text and cache keys. A hand-written deck, `tests/cases/chain_slews_nand3_tt_1p20V_25C.sp`, runs the same loaded nand3 chain at a 2 ps step from a faster launch ramp, and the chain run at `tt_1p20V_25C` must agree with it.
+The direct delays come from chain decks at the library's process, supply and temperature, two per cell, process and supply, with the 20-80% times of n3 to n7 added. In the first every dummy drives its own fanout (four copies of the cell on the chain pin, side inputs tied) and the wire, as a chain net does. In the second every dummy drives one `sg13g2_inv_1` input and the wire, a lighter load, so the dummies switch within their net's edge and pull more of their Miller charge during it. Both must hold the 10% bound. OpenSTA's netlist is the same for both, since a dummy's output is off the path. The sweep's dummies drive nothing, so they switch within the input edge of their net and pull their whole Miller charge during it, which no pin capacitance can represent: on the sweep's chain the nand3 falling launch at `ss_1p08V_m40C` read 1282.4 ps directly against 1112.9 ps in OpenSTA (-13.2%), and on the loaded chain 1180.6 ps (-5.7%, design review row W10). The sweep's rows are therefore not reused, and the sweep's decks keep their text and cache keys. A hand-written deck, `tests/cases/chain_slews_nand3_tt_1p20V_25C.sp`, runs the same loaded nand3 chain at a 2 ps step from a faster launch ramp, and the chain run with fanout dummies at `tt_1p20V_25C` must agree with it.
 
 | compared | bound | study key |
 |---|---|---|
 | OpenSTA delay n2 to n7 against the direct delay, each launch edge | 10% | `[checks] chain_pct` |
 | chain run against the hand-written bench, both delays and the ten net transitions | 2% | `[checks.chain_bench] pct` |
 
-The net slews are reported beside the delays and gate nothing. `build/checks/chain_timing.csv` holds one row per library, cell and launch edge, with OpenSTA's slews of n3 to n7 and the direct ones with their errors. stderr gets a line per library and cell, and per library the worst error with the mean and range (least to greatest) of the signed errors of its launch edges, so a library whose paths all read fast shows as such. The check writes no summary file of its own, and `scripts/library_report.py` takes the same mean and range from the signed `error_pct` of `chain_timing.csv`. `build/checks/chain/` keeps the Verilog, the constraints and the OpenSTA logs. A chain that misses is left out of its library by an `[[exclude]]` entry with its cell, corner and error, and stands on `signoff/pending` as `rovit-spec:chain_timing:<cell>/<corner>`. `.ci/run` fails while such a row stands, and an excluded cell is not timed.
+The net slews are reported beside the delays and gate nothing. `build/checks/chain_timing.csv` holds one row per library, cell, dummy load (`dummy_load`, `fanout` or `inverter`) and launch edge, with OpenSTA's slews of n3 to n7 and the direct ones with their errors. stderr gets a line per library, cell and dummy load, and per library the worst error with the mean and range (least to greatest) of the signed errors of its launch edges, so a library whose paths all read fast shows as such. The check writes no summary file of its own, and `scripts/library_report.py` takes the same mean and range from the signed `error_pct` of `chain_timing.csv`. `build/checks/chain/` keeps the Verilog, the constraints and the OpenSTA logs. A chain that misses is left out of its library by an `[[exclude]]` entry with its cell, corner and error, and stands on `signoff/pending` as `rovit-spec:chain_timing:<cell>/<corner>`. `.ci/run` fails while such a row stands, and an excluded cell is not timed.
 
-With the fitted pin capacitance (design review Q1) the chains of the CI libraries read a little less fast. At fc8f879, with the charge window, the 56 launch edges of the written chains had signed errors from -9.31 to -2.85% with a mean of -6.66%, the worst being nand3's falling launch at `ss_1p08V_m40C`, and OpenSTA read their 280 net slews 3.0 to 24.6% fast (mean -14.3%). With the fit, on the 46 launch edges that the new exclusions leave (xor2 is out of every CI library, mux2 out of four, buf_8 back in three), the errors run from -9.00 to -2.84% with a mean of -6.22%, the worst again nand3 falling at `ss_1p08V_m40C`, and the 230 net slews read 1.1 to 24.2% fast (mean -13.1%). On the chains written in both runs the means moved from -7.45 to -7.20% (nand3), -6.97 to -6.65% (a21oi) and -7.62 to -6.00% (o21ai). The runs were the `check-chain` step of the clean-clone CI run at fc8f879 and `rovit check-chain study/ci.toml` with the program of the fit. One capacitance per pin edge holds the pin's slew only at the edge rate of the fit's own driver: at a slower edge the late Miller charge weighs more, so the net slews stay short and every chain still reads fast (design review Q2). No gate holds those slews, because no capacitance can meet the arc bound at two receivers; the chain and path delays stay gated.
+On the CI libraries of this program (`rovit check-chain study/ci.toml` after `rovit characterize`) the check timed 37 cell chains and 148 launch edges, and none read beyond 10%. With fanout dummies the errors run from -4.58% (buf_8, rising launch, `ss_1p08V_m40C`) to +1.09% with a mean of -1.68%; with inverter dummies from -7.51% (inv_1, rising launch, `ss_1p08V_m40C`) to +0.88% with a mean of -4.22%. The inverter dummies weigh most on the cells whose inputs drive a transistor stack directly: inv_1 reads a mean of -6.57% with them against -1.91% with fanout dummies, nand2 -5.82% and nand3 -5.22%, while the buffered inputs of mux2, xor2 and buf_8 read the same under both. OpenSTA reads the 740 net slews 27.4% fast to 2.1% slow (mean -10.9%), because the written value gives the path its time and the driver its delay, not the pin's edge its slew (design review Q2, Q7). On the libraries of the delay and slew fit before (6563f1c) the same check read 34 of 140 launch edges beyond 10%, the worst inv_1 at `ss_1p08V_m40C` with inverter dummies, -15.0%.
 ### Mapping
 
 `rovit check-map` maps a design with Yosys and ABC onto every written library. A library passes where Yosys finishes its script, no generic cell is left and at least one library cell is placed, and the cells placed are read from Yosys's `stat -json` and printed with their counts. `--require-cell` names a cell that the mapping must place at least once. `tests/cases/map_mux_xor.v`, a 2:1 mux of two XORs, is mapped naturally by one `sg13g2_mux2_1` and two `sg13g2_xor2_1`. ABC's `map` chooses by delay before area, so the cells it places differ from one corner point to another (see `reports/new_cells.md`).
@@ -202,7 +204,7 @@ The pin check drives every input pin of every characterised cell in every side s
 
 ### Pin capacitance in place
 
-Run a drives the real pin, with the side inputs tied to one side state of the pin and the output loaded by the capacitor of the fit's second run. Run b drives a capacitor of the written value itself, never the fit's interpolation, so that an interpolation or bookkeeping error in the fit shows here. The written capacitance sets the transition that OpenSTA gives the driver as well as its delay, so both are measured. The driver delay is taken from 50% of the driver's input to 50% of the pin, and the pin slew between the 20% and 80% points of the pin's own edge, at the thresholds of the library's header. For both edges of every pin in every side state at every corner point, run b's delay must lie within 3% of run a's and its slew within 5% or 2 ps of run a's, whichever is larger. A pin edge passes only where both do in every side state. The value and output load of each pin edge come from `build/lib/<corner>/pin_capacitance.csv`, which the characterisation writes beside each library.
+Run a drives the real pin, with the side inputs tied to one side state of the pin and the output loaded by the capacitor of the fit's second run. Run b drives a capacitor of the written value itself, never the fit's interpolation, so that an interpolation or bookkeeping error in the fit shows here. Both runs carry the chain's wire (`0_1k` at fanout four, 3.05 fF) beside the pin, as the fit does and as a net of a path always has. The wire takes about a third off the check's reach on a capacitance error: for inv_1 A rising at `tt_1p20V_25C` a 1% error moves the driver delay by 0.22% with the wire and by 0.32% without it (the delay error over the distance to the delay-matched value in `pin_fit.csv` of the CI characterisation of this program and of 6563f1c). The written capacitance sets the transition that OpenSTA gives the driver as well as its delay, so both are measured. The driver delay is taken from 50% of the driver's input to 50% of the pin, and the pin slew between the 20% and 80% points of the pin's own edge, at the thresholds of the library's header. For both edges of every pin in every side state at every corner point, run b's delay must lie within 3% of run a's and its slew within 5% or 2 ps of run a's, whichever is larger. A pin edge passes only where both do in every side state. The value and output load of each pin edge come from `build/lib/<corner>/pin_capacitance.csv`, which the characterisation writes beside each library.
 
 | column | content |
 |---|---|
@@ -213,7 +215,7 @@ Run a drives the real pin, with the side inputs tied to one side state of the pi
 | `capacitance_pf` | the written value, the fit's minimax over the side states |
 | `output_load_pf` | the fanout-of-four load of the fit's second run |
 
-The check fails where a row is missing or where its value differs in the six significant digits the library is written with from the value in `build/lib-full/`, or from the value in `build/lib/` where the cell is written there. `rovit check-pin-in-place` exits with 1 on any miss of delay or slew of a written cell, on any stale exclusion (below), on any pin edge that cannot be judged and on a miss of the bench below. It reads the study's `[[exclude]]` entries and not `signoff/pending`. In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`) in both delays and both slews, and a unit test shows that 6 fF moves each of them by more than 10%.
+The check fails where a row is missing or where its value differs in the six significant digits the library is written with from the value in `build/lib-full/`, or from the value in `build/lib/` where the cell is written there. `rovit check-pin-in-place` exits with 1 on any miss of delay or slew of a written cell, on any stale exclusion (below), on any pin edge that cannot be judged and on a miss of the bench below. It reads the study's `[[exclude]]` entries and not `signoff/pending`. In every run the lumped deck is also held within 0.5% of the hand-written `tests/cases/pin_in_place/lumped_tt_1p20V_25C.sp` (3 fF and the wire at tt, 1.20 V, 25 C, `[checks.pin_place_bench]`) in both delays and both slews, and a unit test shows that 6 fF moves each of them by more than 10%.
 
 A cell that the study leaves out whole at a corner point (an `[[exclude]]` entry with its cell and that corner, or with no corner) is judged there like any other, with the same runs and bounds. Its library in `build/lib/` must not hold it. A miss of one of its pin edges is reported as a listed miss with its error and does not fail the check. Where all of its pin edges pass in every side state, the exclusion is stale, and the check fails with the cell and corner point named, because its `[[exclude]]` entry and its row on `signoff/pending` must go. A pin or timing group left out on its own does not change the judgement. Note that a cell left out whole for another check's miss, such as a chain timing miss, is called stale here as well once its pin passes.
 
@@ -228,16 +230,15 @@ A cell that the study leaves out whole at a corner point (an `[[exclude]]` entry
 | `pass` | `yes` where delay and slew both pass |
 | `left_out` | `yes` where the study leaves the whole cell out of the library of this corner point |
 
-On the CI libraries of this change (`rovit characterize` and `rovit check-pin-in-place` on `study/ci.toml` with the program of this change) the check judged 324 pin edges in side states, 54 at each corner point. The 222 of written cells all met both bounds: the nearest were buf_8 A rising at `ss_1p08V_125C`, delay +2.75% and slew -4.54% (-2.71 ps, inside the 5% of its 59.6 ps edge). Of the 102 of left-out cells, 27 miss, each a listed miss, and they leave out 13 cell and corner pairs:
+On the CI libraries of this program (`rovit characterize` and `rovit check-pin-in-place` on `study/ci.toml`) the check judged 324 pin edges in side states, 54 at each corner point. The 242 of written cells all met both bounds: the nearest was mux2 S rising with A0=0 A1=1 at `ss_1p08V_125C`, delay +2.78% and slew -4.95% (-3.17 ps, inside the 5% of its 64.0 ps edge). Of the 82 of left-out cells, 22 miss, each a listed miss, and they leave out 11 cell and corner pairs:
 
 | cell | pin edge and side state that misses | corner points where it is left out | worst direct run at the fitted value |
 |---|---|---|---|
-| `sg13g2_xor2_1` | B rising: A=0 reads the slew fast and A=1 the delay slow at any one value | all six | A=1: delay +6.60%, slew +4.52% (+0.95 ps), with A=0 at -16.53% (-4.36 ps), `ff_1p32V_125C` |
-| `sg13g2_xor2_1` | A falling with B=1 | `ff_1p32V_125C` (also left out by B) | delay +3.00%, slew -8.78% (-2.00 ps), the marginal edge of design review Q6 |
-| `sg13g2_mux2_1` | S rising (and falling at `ff_1p32V_125C`): A0=1 A1=0 reads the delay slow, A0=0 A1=1 the slew fast | `tt_1p20V_25C`, `ss_1p08V_125C`, `ff_1p32V_m40C`, `ff_1p32V_125C` | A0=0 A1=1: delay +4.12%, slew -11.92% (-2.98 ps), `ff_1p32V_125C` |
-| `sg13g2_buf_8` | A rising, and falling at `ff_1p32V_125C` | `tt_1p20V_25C`, `ff_1p32V_m40C`, `ff_1p32V_125C` | delay +5.64%, slew -10.81% (-3.74 ps), `ff_1p32V_125C` |
+| `sg13g2_xor2_1` | B rising: A=0 reads the slew fast and A=1 the delay slow at any one value | `tt_1p20V_25C`, `ss_1p08V_125C`, `ff_1p32V_m40C`, `ff_1p32V_125C`, `ss_1p08V_25C` | A=1: delay +6.17%, slew +5.50% (+1.63 ps), with A=0 at -11.52% (-4.06 ps), `ff_1p32V_125C` |
+| `sg13g2_mux2_1` | S rising (and falling at `ff_1p32V_125C`): A0=1 A1=0 reads the delay slow, A0=0 A1=1 the slew fast | `tt_1p20V_25C`, `ff_1p32V_m40C`, `ff_1p32V_125C` | A0=0 A1=1: delay +3.96%, slew -8.47% (-2.88 ps), `ff_1p32V_125C` |
+| `sg13g2_buf_8` | A rising, and falling at `ff_1p32V_125C` | `tt_1p20V_25C`, `ff_1p32V_m40C`, `ff_1p32V_125C` | delay +5.58%, slew -9.24% (-4.11 ps), `ff_1p32V_125C` |
 
-xor2 A, o21ai and buf_8 at the three ss 1.08 V points, which the charge window left out, are written. The pins that miss now, xor2 B and mux2 S, were never judged before, because the check drove the chain pin only: their two side states ask for different capacitances (at `tt_1p20V_25C` xor2 B rising matches its slew at 5.93 fF with A=0 and its delay at 4.30 fF with A=1), and NLDM gives a pin edge one value for all of them (design review N23). Every left-out pair stands on `signoff/pending` with the errors above, and `build/lib-full/` keeps the cells.
+xor2 B and mux2 S miss because their side states ask for different capacitances (at `tt_1p20V_25C` xor2 B rising reads the delay +5.47% with A=1 and the slew -9.02% with A=0 at the written 5.1078 fF), and NLDM gives a pin edge one value for all of them (design review N23). xor2 at `ss_1p08V_m40C` and mux2 at `ss_1p08V_125C` pass with the path fit and are written. Every left-out pair stands on `signoff/pending` with the errors above, and `build/lib-full/` keeps the cells.
 
 ### Arcs in place
 
@@ -314,25 +315,25 @@ Cuts measured and not taken:
 - Fault commands on a smaller part of the sample: `rovit check-sweep` judges the corner order over all three processes and refuses a sweep that lacks one, so the faults keep the sweep of nand3 at 1.20 V (up to six decks each).
 - Compilation: 302 s of CPU for the program and the tests at -O0 without ccache, spread over about 90 files with none above 13 s, so no one file is worth a change.
 
-The own checks of the timed run at c6fe960, from `python3 scripts/library_report.py build/checks study/ci.toml`. The chain errors are OpenSTA against the direct run with loaded dummies, the arc errors OpenSTA against the in-place run, and the pin errors those of the written capacitance against the real pin, on delay or slew, whichever lies nearer its bound. The pin check judges every pin in every side state, so the last column counts pin edges in side states, 54 per library; those of cells left out of a library are counted apart and set neither column.
+The own checks of the clean-clone run of `.ci/run` at 91ef6bf (eight cores, not timed), from `python3 scripts/library_report.py build/checks study/ci.toml`. The chain errors are OpenSTA against the direct runs under both dummy loads, the arc errors OpenSTA against the in-place run, and the pin errors those of the written capacitance against the real pin, on delay or slew, whichever lies nearer its bound. The pin check judges every pin in every side state, so the last column counts pin edges in side states, 54 per library; those of cells left out of a library are counted apart and set neither column.
 
 | library | unseen points, nearest the bound | chain timing, worst | chain timing, mean and range | arcs in place, nearest the bound | pin capacitance in place, nearest the bound | pin edges above the bound |
 |---|---|---|---|---|---|---|
-| `tt_1p20V_25C` | -1.69% (-2.56 ps), `sg13g2_nand3_1/C/default` cell_rise | -7.72% (nand3, fall launch) | -6.5%, -7.7 to -4.8% | -1.80% (-9.77 ps), mux2 A0, input fall, slowest slew, delay | +2.11% (a21oi A2, rise, delay) | 0 of 54, 22 left out |
-| `ss_1p08V_125C` | +2.37% (+12.70 ps), `sg13g2_xor2_1/B/default` cell_rise | -7.87% (nand3, fall launch) | -5.7%, -7.9 to -3.5% | -1.41% (-5.79 ps), a21oi A1, input fall, middle slew, delay | +2.75% (buf_8 A, rise, delay) | 0 of 54, 20 left out |
-| `ff_1p32V_m40C` | -2.36% (-2.28 ps), `sg13g2_mux2_1/S/default` cell_rise | -7.77% (o21ai, rise launch) | -6.8%, -7.8 to -5.6% | -1.81% (-6.90 ps), mux2 A0, input fall, slowest slew, delay | +2.07% (o21ai A2, rise, delay) | 0 of 54, 22 left out |
-| `ss_1p08V_m40C` | +1.80% (+0.66 ps), `sg13g2_buf_8/A/default` rise_transition | -9.00% (nand3, fall launch) | -6.2%, -9.0 to -3.0% | -2.54% (-25.72 ps), mux2 A0, input fall, slowest slew, delay | -2.74% (mux2 S, rise, slew) | 0 of 54, 8 left out |
-| `ff_1p32V_125C` | -2.19% (-1.51 ps), `sg13g2_mux2_1/A1/A0&S` cell_rise | -7.53% (nand3, fall launch) | -6.5%, -7.5 to -5.9% | -0.84% (-1.28 ps), buf_8 A, input rise, middle slew, delay | -9.57% (a21oi A2, rise, slew) | 0 of 54, 22 left out |
-| `ss_1p08V_25C` | +1.87% (+0.79 ps), `sg13g2_o21ai_1/B1/A1&!A2` rise_transition | -8.61% (nand3, fall launch) | -6.0%, -8.6 to -2.8% | -2.49% (-22.76 ps), mux2 A0, input fall, slowest slew, delay | +2.45% (mux2 S, rise, delay) | 0 of 54, 8 left out |
+| `tt_1p20V_25C` | -1.69% (-2.56 ps), `sg13g2_nand3_1/C/default` cell_rise | -6.72% (inv, rise launch, inverter dummies) | -3.0%, -6.7 to +0.0% | -1.80% (-9.77 ps), mux2 A0, input fall, slowest slew, delay | +2.73% (a21oi A2, rise, delay) | 0 of 54, 22 left out |
+| `ss_1p08V_125C` | +2.37% (+12.70 ps), `sg13g2_xor2_1/B/default` cell_rise | -6.50% (inv, rise launch, inverter dummies) | -2.7%, -6.5 to +0.6% | -1.41% (-5.79 ps), a21oi A1, input fall, middle slew, delay | -4.95% (mux2 S, rise, slew) | 0 of 54, 8 left out |
+| `ff_1p32V_m40C` | -2.36% (-2.28 ps), `sg13g2_mux2_1/S/default` cell_rise | -6.79% (inv, rise launch, inverter dummies) | -3.2%, -6.8 to +0.1% | -1.81% (-6.90 ps), mux2 A0, input fall, slowest slew, delay | +2.72% (nand3 A, fall, delay) | 0 of 54, 22 left out |
+| `ss_1p08V_m40C` | +1.80% (+0.66 ps), `sg13g2_buf_8/A/default` rise_transition | -7.51% (inv, rise launch, inverter dummies) | -2.8%, -7.5 to +1.1% | -2.54% (-25.72 ps), mux2 A0, input fall, slowest slew, delay | +2.73% (xor2 B, rise, delay) | 0 of 54, 0 left out |
+| `ff_1p32V_125C` | -2.19% (-1.51 ps), `sg13g2_mux2_1/A1/A0&S` cell_rise | -6.38% (nand3, fall launch, inverter dummies) | -3.3%, -6.4 to -0.2% | -0.84% (-1.28 ps), buf_8 A, input rise, middle slew, delay | +2.71% (nand2 B, rise, delay) | 0 of 54, 22 left out |
+| `ss_1p08V_25C` | +1.87% (+0.79 ps), `sg13g2_o21ai_1/B1/A1&!A2` rise_transition | -7.21% (inv, rise launch, inverter dummies) | -2.9%, -7.2 to +0.9% | -2.49% (-22.76 ps), mux2 A0, input fall, slowest slew, delay | +2.71% (a21oi B1, rise, delay) | 0 of 54, 8 left out |
 
-The least margin to the pin and chain bounds was 0.25 points (pin delay of buf_8 A rising at `ss_1p08V_125C`, +2.75% against 3%). The unseen-point check judged 258 timing groups at four points each (43 per library, the left-out cells included) and none missed; the chain check 23 written cell chains and 46 launch edges, none beyond 10%; the arcs in place 192 arcs, none beyond 5% or 2 ps. The pin check judged 324 pin edges in side states: none of a written cell missed, and 27 of the 102 of left-out cells are the listed misses behind the 13 left-out pairs on `signoff/pending`; the fit bench read the written 4.9410 fF within 0.009% of its own search. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180301 pF, where the direct run reaches 2.50707 ns against the `max_transition` of 2.5074 ns (-0.01%). The leakage bench read +0.004% against the written `leakage_power` of nand2 A=1 B=1. Yosys mapped `map_mux_xor.v` onto every library; with xor2 written nowhere, ABC placed inverters and NANDs at all six. signoff's `arcs` check passed all 1586 items, `logic` 35, `reference` 3, and the three planted faults were caught; `liberty` stands open on the 13 left-out pairs.
+The least margin to the pin and chain bounds was 0.05 points (pin slew of mux2 S rising at `ss_1p08V_125C`, -4.95% against 5%). The unseen-point check judged 258 timing groups at four points each (43 per library, the left-out cells included) and none missed; the chain check 37 written cell chains and 148 launch edges under two dummy loads, none beyond 10%; the arcs in place 192 arcs, none beyond 5% or 2 ps. The pin check judged 324 pin edges in side states: none of a written cell missed, and 22 of the 82 of left-out cells are the listed misses behind the 11 left-out pairs on `signoff/pending`; the fit bench read the written 2.9199 fF within 0.05% of its own search. `max_capacitance` of nand3 at `ss_1p08V_m40C` is 0.180301 pF, where the direct run reaches 2.50707 ns against the `max_transition` of 2.5074 ns (-0.01%). The leakage bench read +0.004% against the written `leakage_power` of nand2 A=1 B=1. Yosys mapped `map_mux_xor.v` onto every library: one mux2 and two xor2 at `ss_1p08V_m40C`, the one library that holds both, and inverters and NANDs at the other five. signoff's `arcs` check passed all 1714 items, `logic` 37, `reference` 3, and the three planted faults were caught; `liberty` stands open on the 11 left-out pairs (135 of 146 items).
 
 | what | covered |
 |---|---|
 | sweep | chains of `sg13g2_nand3_1` and `sg13g2_xor2_1` at tt, ss and ff, 1.08 and 1.20 V and 18 temperatures, both launch edges (24 curves, 432 points) in CI; all six study cells at seven supplies (252 curves) in the default study |
-| cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping); `sg13g2_xor2_1` is left out of all 6 CI libraries, `sg13g2_mux2_1` of 4 and `sg13g2_buf_8` of 3, and in the default study xor2 of 30, mux2 of 27 and buf_8 of 24, each listed on `signoff/pending` with the errors of its pin check |
+| cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping); `sg13g2_xor2_1` is left out of 5 of the 6 CI libraries, `sg13g2_mux2_1` of 3 and `sg13g2_buf_8` of 3, and in the default study xor2 of 30, mux2 of 27 and buf_8 of 24, each listed on `signoff/pending` with the errors of its pin check |
 | timing groups | 43 per library with all eight cells: 18 pins without `when`, of which 3 are `non_unate` (`sg13g2_xor2_1` A and B, `sg13g2_mux2_1` S), and 25 side states with `when` and `sdf_cond`, each unate; all combinational |
-| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (slews by loads: 8x11 for `sg13g2_mux2_1` to 13x11 for `sg13g2_buf_8`, whose loads reach 2.4 pF); pin `capacitance`, `rise_capacitance`, `fall_capacitance` fitted in place to the driver's delay and the pin's slew; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin; `cell_leakage_power` and one `leakage_power` per input state (44 states over the eight cells) |
+| tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (slews by loads: 8x11 for `sg13g2_mux2_1` to 13x11 for `sg13g2_buf_8`, whose loads reach 2.4 pF); pin `capacitance`, `rise_capacitance`, `fall_capacitance` fitted in place to the path delay within the driver's delay and pin slew bounds; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin; `cell_leakage_power` and one `leakage_power` per input state (44 states over the eight cells) |
 | corner points | the six of `signoff/rovit.limits.toml` in CI; 30 in the default study |
 | format | NLDM Liberty with driver waveforms, read by OpenSTA and Yosys; structural Verilog and `set_load` lines of the chain for OpenSTA; sweep, curve, inversion voltage, spline error, chain timing and in-place CSV; PNG plots |
 | own checks on the libraries | unseen points, mapping, chain timing, arcs in place, pin capacitance in place, `max_capacitance`, leakage of one state |
@@ -375,7 +376,7 @@ The earlier report of the sweep alone, `reports/sweep_default.md`, holds the tab
 
 ### Libraries
 
-The figures below come from the timed CI run at c6fe960 above: `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml`, with the fitted pin capacitance. A library holds the cells that `study/ci.toml` writes there (`python3 scripts/written_cells.py study/ci.toml`: five to seven of the eight, xor2 at none of the six corner points, mux2 at the two ss 1.08 V points below 125 C, buf_8 at the three ss 1.08 V points).
+The figures below come from the timed CI run at c6fe960 above: `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml`, with the fitted pin capacitance. A library holds the cells that `study/ci.toml` writes there (`python3 scripts/written_cells.py study/ci.toml`: five to eight of the eight, xor2 at `ss_1p08V_m40C` only, mux2 at the three ss 1.08 V points, buf_8 at the three ss 1.08 V points).
 
 | corner point | kit median error (signoff) | worst unseen-point error (seed 1) |
 |---|---|---|
