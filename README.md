@@ -331,7 +331,7 @@ The least margin to the pin and chain bounds was 0.05 points (pin slew of mux2 S
 | what | covered |
 |---|---|
 | sweep | chains of `sg13g2_nand3_1` and `sg13g2_xor2_1` at tt, ss and ff, 1.08 and 1.20 V and 18 temperatures, both launch edges (24 curves, 432 points) in CI; all six study cells at seven supplies (252 curves) in the default study |
-| cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping); `sg13g2_xor2_1` is left out of 5 of the 6 CI libraries, `sg13g2_mux2_1` of 3 and `sg13g2_buf_8` of 3, and in the default study xor2 of 30, mux2 of 27 and buf_8 of 24, each listed on `signoff/pending` with the errors of its pin check |
+| cells | `sg13g2_nand3_1`, `sg13g2_a21oi_1`, `sg13g2_o21ai_1`, `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_buf_8` (study), `sg13g2_inv_1`, `sg13g2_nand2_1` (mapping); `sg13g2_xor2_1` is left out of 5 of the 6 CI libraries, `sg13g2_mux2_1` of 3 and `sg13g2_buf_8` of 3, and in the default study xor2 of 29, mux2 of 25 and buf_8 of 25, each listed on `signoff/pending` with the errors of its pin check |
 | timing groups | 43 per library with all eight cells: 18 pins without `when`, of which 3 are `non_unate` (`sg13g2_xor2_1` A and B, `sg13g2_mux2_1` S), and 25 side states with `when` and `sdf_cond`, each unate; all combinational |
 | tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on each cell's refined grid (slews by loads: 8x11 for `sg13g2_mux2_1` to 13x11 for `sg13g2_buf_8`, whose loads reach 2.4 pF); pin `capacitance`, `rise_capacitance`, `fall_capacitance` fitted in place to the path delay within the driver's delay and pin slew bounds; `max_capacitance` from the transition tables and `max_transition` on outputs; two `normalized_driver_waveform` groups per library (7 slews, 118 shares), named by every input pin; `cell_leakage_power` and one `leakage_power` per input state (44 states over the eight cells) |
 | corner points | the six of `signoff/rovit.limits.toml` in CI; 30 in the default study |
@@ -389,4 +389,4 @@ The figures below come from the timed CI run at c6fe960 above: `rovit characteri
 
 At 5a8b7f5, with the charge window and eight cells left out, the kit medians were 1.42%, 1.35% and 1.51%; they move with the cells that a library holds, because the median runs over the entries of the written cells only. The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists), over the cells that each library holds; with straight-ramp inputs and four cells it was 3.6 to 4.7% at d1ad1dd, and 1.08 to 1.30% with driver waveforms at f86e33b. The unseen-point bound is 5% or 2 ps, whichever is larger. OpenSTA read every library without a warning in the unseen-point and chain checks, and Yosys mapped `tests/cases/map_small.v` and `tests/cases/map_mux_xor.v` onto all six.
 
-The default study's 30 libraries are recorded in `reports/default_study.md`, which names its run with the program of 86b6f4a, the first with the fitted pin capacitance. There every own check met its bound on all 30 libraries with all eight cells judged in `lib-full`: 1290 timing groups at unseen points, chain timing on 198 launch edges of the written chains within -9.00%, every chain reading fast, 960 arcs in place within -2.61% on delay, and the pin check on the 1008 pin edges in side states of written cells within +2.93% on delay and 2 ps on slew. 81 cell and corner pairs are left out of its libraries: xor2 at all 30 for pin B and mux2 at 27 for pin S, whose side states ask for different capacitances (design review N23), and buf_8 at 24; xor2 A alone misses at `ff_1p32V_125C` only, o21ai is written everywhere, and buf_8 at the five ss 1.08 V points and `tt_1p20V_m40C`, where the review's probe put them (design review Q1). Each pair is named on `signoff/pending` with its errors.
+The default study's 30 libraries are recorded in `reports/default_study.md`, which names its run with the program of 91ef6bf, the first with the path-matched pin capacitance. There every own check met its bound on all 30 libraries with all eight cells judged in `lib-full`: 1290 timing groups at unseen points, chain timing on 644 launch edges of 161 written cell chains under both dummy loads from -7.94% to +1.09%, 960 arcs in place within -2.61% on delay, and the pin check on the 1038 pin edges in side states of written cells within +2.88% on delay and 5% or 2 ps on slew. 79 cell and corner pairs are left out of its libraries: xor2 at 29 for pin B and mux2 at 25 for pin S, whose side states ask for different capacitances (design review N23), and buf_8 at 25. mux2 and buf_8 are written at the five ss 1.08 V points, xor2 at `ss_1p08V_m40C` only. Each pair is named on `signoff/pending` with its errors.
