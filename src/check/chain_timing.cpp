@@ -257,15 +257,10 @@ std::string formatChainTimingCsv(const std::vector<ChainComparison>& comparisons
   return out;
 }
 
-// CHECK
-int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& poolOptions,
-                        const std::filesystem::path& source, const std::filesystem::path& build) {
-  if (!study.sweep) throw Error(study.file.string() + ": no [sweep] section, which sets the chain's fanout and wire");
-  const auto& sweep = *study.sweep;
-
-  // CELLS
-  // Every characterised cell is timed, the mapping cells too, because every library writes them
-  // and Yosys maps onto them.
+// CELLS
+// Every characterised cell is timed, the mapping cells too, because every library writes them
+// and Yosys maps onto them.
+std::vector<const StudyCell*> timedChainCells(const Study& study) {
   std::vector<const StudyCell*> cells;
   for (const auto& cell : study.cells) {
     if (!cell.characterize) continue;
@@ -276,6 +271,16 @@ int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& p
     cells.push_back(&cell);
   }
   if (cells.empty()) throw Error(study.file.string() + ": no characterised cell to time");
+  return cells;
+}
+
+// CHECK
+int runChainTimingCheck(const Study& study, const Kit& kit, const PoolOptions& poolOptions,
+                        const std::filesystem::path& source, const std::filesystem::path& build) {
+  if (!study.sweep) throw Error(study.file.string() + ": no [sweep] section, which sets the chain's fanout and wire");
+  const auto& sweep = *study.sweep;
+
+  auto cells = timedChainCells(study);
   auto setup = prepareChains(sweep, kit, poolOptions.ngspice, source / "decks", cells);
   kit.requireCell(kReceiverCell);
   if (kit.ports(kReceiverCell) != receiverPorts())

@@ -102,6 +102,10 @@ struct ChainTarget {
 std::vector<ChainTarget> chainTargets(const Study& study, const std::vector<ChainCell>& chains,
                                       const std::filesystem::path& build, std::vector<std::string>& skipped);
 
+// The characterised cells of the study, in its order. Throws Error on one without chain_pin and
+// chain_stage_ps, and on none.
+std::vector<const StudyCell*> timedChainCells(const Study& study);
+
 extern const char* const kChainTimingCsvHeader;
 std::string formatChainTimingCsv(const std::vector<ChainComparison>& comparisons, double boundPct);
 

@@ -627,6 +627,21 @@ TEST(ChainLibraries, ChainArcLeftOutAloneFails) {
   EXPECT_THROW(chainTargets(study, studyChains(), build.root, skipped), Error);
 }
 
+TEST(ChainLibraries, EveryCharacterisedCellIsTimed) {
+  auto text = readFile(fs::path(ROVIT_CASES_DIR) / "chain" / "study.toml");
+  auto mapping = [](const std::string& extra) {
+    return "\n[[cell]]\nname = \"sg13g2_inv_1\"\noutput = \"Y\"\nfunction = \"!A\"\nrole = \"mapping\"\ndrive = 1\n" +
+           extra;
+  };
+  auto study = parseStudy(text + mapping("chain_pin = \"A\"\nchain_stage_ps = [93, 92]\n"), "chain.toml");
+  auto timed = timedChainCells(study);
+  ASSERT_EQ(timed.size(), 3U);
+  EXPECT_EQ(timed[0]->name, "sg13g2_nand3_1");
+  EXPECT_EQ(timed[2]->name, "sg13g2_inv_1");
+  // a characterised mapping cell without a chain pin cannot be timed
+  EXPECT_THROW(timedChainCells(parseStudy(text + mapping(""), "chain.toml")), Error);
+}
+
 TEST(ChainLibraries, ReadsCellsAndPoint) {
   auto facts = readLibraryFacts(readFile(fs::path(ROVIT_CASES_DIR) / "chain" / "written" / "lib" / "tt_1p20V_25C" /
                                          "rovit_tt_1p20V_25C.lib"),
