@@ -367,7 +367,7 @@ Runs named below are ``.ci/run`` on this repository unless a row says otherwise.
    * - P4
      - Recomputed on the plan's measured rates, eight cells with the sweep sample and the faults come to 52 to 60 minutes on two cores, past the 45-minute rule of the issue that adds them.
      - medium
-     - The arc decks, 86% of the characterisation's ngspice CPU, take the input from a B source (row N17), and they and the in-place decks run with ngspice's truncation error pacing the step (row N19). The program is built at -O0, the test program precompiles its common headers, and the fault rebuilds keep ccache. The two-core run of ``.ci/run`` at 5a8b7f5 on an idle machine of this kind took 74 min 46 s and 140 CPU minutes, against 95 min 54 s and 183 at fcbcda2: characterisation 1741 s, the sweep 922 s, signoff 551 s, the chain check 442 s, the tests 304 s, the unseen points 263 s, the arcs in place 156 s and the pin check 67 s. That still misses 45 minutes and the specification's 60 on this host; it stands on ``signoff/pending`` as ``rovit-spec:ci:two_core_time``, and the README names what is left and the cuts that were measured and not made (one ngspice start per pin state, the paced step on the chain decks). No corner, cell or bound was cut. With the cuts of rows N20 to N22 the same run at d2c92d0 took 68 min 33 s and 128.9 CPU minutes, still past the 60 minutes and the 50 that the CI budget issue asks for. In that run the sweep's chain decks, which the cuts leave at their figures and, on a paired bench, at 0.95 of their CPU, took 17% more CPU than at 5a8b7f5, so the machine's speed moved by as much as the cuts saved on some steps. The README lists the further cuts that were measured and not taken (a shared ngspice through libngspice, looser paced tolerances, paced or shorter chain decks, faults on part of the sample). With the pin fit of row Q1 and the pin check of every pin in every side state, the run at c6fe960 took 65 min 38 s and 122.6 CPU minutes: the two added about 240 s of wall time, and the sweep's unchanged decks ran 307 s faster than at d2c92d0.
+     - The arc decks, 86% of the characterisation's ngspice CPU, take the input from a B source (row N17), and they and the in-place decks run with ngspice's truncation error pacing the step (row N19). The program is built at -O0, the test program precompiles its common headers, and the fault rebuilds keep ccache. The two-core run of ``.ci/run`` at 5a8b7f5 on an idle machine of this kind took 74 min 46 s and 140 CPU minutes, against 95 min 54 s and 183 at fcbcda2: characterisation 1741 s, the sweep 922 s, signoff 551 s, the chain check 442 s, the tests 304 s, the unseen points 263 s, the arcs in place 156 s and the pin check 67 s. That still misses 45 minutes and the specification's 60 on this host; it stands on ``signoff/pending`` as ``rovit-spec:ci:two_core_time``, and the README names what is left and the cuts that were measured and not made (one ngspice start per pin state, the paced step on the chain decks). No corner, cell or bound was cut. With the cuts of rows N20 to N22 the same run at d2c92d0 took 68 min 33 s and 128.9 CPU minutes, still past the 60 minutes and the 50 that the CI budget issue asks for. In that run the sweep's chain decks, which the cuts leave at their figures and, on a paired bench, at 0.95 of their CPU, took 17% more CPU than at 5a8b7f5, so the machine's speed moved by as much as the cuts saved on some steps. The README lists the further cuts that were measured and not taken (a shared ngspice through libngspice, looser paced tolerances, paced or shorter chain decks, faults on part of the sample). With the pin fit of row Q1 and the pin check of every pin in every side state, the run at c6fe960 took 65 min 38 s and 122.6 CPU minutes: the two added about 240 s of wall time, and the sweep's unchanged decks ran 307 s faster than at d2c92d0. With the path fit and the chain check's two dummy loads on eight cells, the run at 5e3e736 took 33 min 38 s and 64.0 CPU minutes on a machine about twice as fast (the sweep's unchanged decks at 0.42 of their CPU at c6fe960); it was not repeated on the slower machine, so the row stays open.
      - the ``ci step`` lines of both runs, recorded in the README ("The CI run and its own checks")
    * - K1
      - ``meas integ`` on the pin's source current takes a trapezoid across every breakpoint of the PWL edge, where the current steps, and read a 2.5 fF linear capacitor 0.6 to 2.2% low with windows ending at 0.3 to 0.8 of an 18.6 ps edge.

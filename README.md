@@ -260,22 +260,22 @@ One cell (`max_cap_cell`, `sg13g2_nand3_1`) at one corner point (`max_cap_corner
 
 ### The CI run and its own checks
 
-`.ci/run` on a clean clone at commit c6fe960 on 2026-12-21, with the fitted pin capacitance, an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of an otherwise idle machine of this kind, took 65 min 38 s (3939 s) and 122.6 CPU minutes (7101 s user and 255 s system, the whole run). It ended with exit 0 and `SIGNOFF OPEN`: every own check passed, and signoff's checks passed or stood open on the 13 cell and corner pairs left out (`liberty`, 129 of 142 items), each a row of `signoff/pending`. The same run took 68 min 33 s and 128.9 CPU minutes at d2c92d0, with the charge window, and 74 min 46 s and 140.4 CPU minutes at 5a8b7f5. The fit and the pin check of every pin in every side state added about 240 s of wall time to the characterisation and the pin check, and the sweep, whose decks did not change, took 307 s less than at d2c92d0, so the machine's speed moved by more than the change cost. 65 min 38 s is still past the specification's 60 minutes, so `signoff/pending` holds it as `rovit-spec:ci:two_core_time`.
+`.ci/run` on a clean clone at commit 5e3e736 on 2026-12-22, with the path-matched pin capacitance, an empty `HOME` and pinned to two cores (`taskset -c 0,1`) of this session's machine, took 33 min 38 s (2018 s) and 64.0 CPU minutes (3680 s user and 162 s system, the whole run), with a niced two-job compile of the tests running beside it for about two minutes. It ended with exit 0 and `SIGNOFF OPEN`: every own check passed, and signoff's checks passed or stood open on the 11 cell and corner pairs left out (`liberty`, 135 of 146 items), each a row of `signoff/pending`. This machine is about twice as fast as the one of the earlier runs: the sweep, whose decks are the same, took 637 s of user CPU against 1512 s at c6fe960. On that machine the run at c6fe960 took 65 min 38 s (3939 s) and 122.6 CPU minutes, at d2c92d0 68 min 33 s and 128.9, and at 5a8b7f5 74 min 46 s and 140.4. Against c6fe960 the chain check now runs two dummy loads and eight cells and the fit its copies, and the characterisation took 0.55 and the chain check 0.80 of their former CPU, against the sweep's 0.42. Because the 60 minutes of the specification were missed on the slower machine and the runs were not repeated there, `signoff/pending` keeps `rovit-spec:ci:two_core_time` open with both figures.
 
 Each step prints its wall time and the CPU time of everything it ran (`ci step` lines); the pool adds the ngspice CPU time of each batch.
 
-| step | wall at 5a8b7f5 | CPU at 5a8b7f5 | wall at d2c92d0 | CPU at d2c92d0 | wall at c6fe960 | CPU at c6fe960 | what runs, at c6fe960 |
-|---|---|---|---|---|---|---|---|
-| tests | 304 s | 572 s | 261 s | 477 s | 260 s | 493 s | building the program and the test program at -O0 without ccache, 762 tests with the ngspice benches of N17, N19 and N20 and the linear capacitor of the fit |
-| sweep | 922 s | 1797 s | 1076 s | 2090 s | 769 s | 1512 s | 12 curve decks (nand3 and xor2, tt, ss and ff, 1.08 and 1.20 V, 19 temperatures in one start each), the half-step runs, the inversion voltage of nand3 at seven supplies and the spline's direct runs; ngspice took 1498 s of CPU, against 2065 s at d2c92d0 for the same decks, and the sweep's six CSV files are byte-identical to those of the run at fc8f879 |
-| check-sweep, check-inversion, plots | 31 s | 53 s | 25 s | 42 s | 30 s | 51 s |  |
-| characterize | 1741 s | 3336 s | 1524 s | 2973 s | 1695 s | 3311 s | 2233 decks took 3125 s of ngspice CPU: 286 arc decks per corner point, the driver waveforms and their point-density check, leakage, and the pin fit's 346 decks (555 s) |
-| check-unseen | 263 s | 513 s | 163 s | 309 s | 145 s | 279 s | 208 direct arc decks per library |
-| check-pin-in-place | 67 s | 122 s | 47 s | 83 s | 115 s | 200 s | 379 in-place decks (167 s of ngspice CPU), every pin in every side state, and the fit bench (26 s) |
-| check-arcs-in-place | 156 s | 305 s | 102 s | 199 s | 101 s | 199 s | two rounds of the slew search |
-| check-chain | 442 s | 752 s | 393 s | 664 s | 327 s | 469 s | loaded chain decks of the written study cells at each process and supply (23 chains with xor2 out of every library), 655 s of ngspice CPU |
-| check-map, check-maxcap, check-leakage, check-map-mux-xor, library-report | 9 s | 8 s | 8 s | 7 s | 7 s | 8 s |  |
-| signoff | 551 s | 963 s | 515 s | 891 s | 488 s | 835 s | its three sweep faults (369 s), `arcs` 117 s (1586 items, fewer cells written), `logic` 84 s |
+| step | wall at 5a8b7f5 | CPU at 5a8b7f5 | wall at d2c92d0 | CPU at d2c92d0 | wall at c6fe960 | CPU at c6fe960 | wall at 5e3e736 | CPU at 5e3e736 | what runs, at 5e3e736 |
+|---|---|---|---|---|---|---|---|---|---|
+| tests | 304 s | 572 s | 261 s | 477 s | 260 s | 493 s | 127 s | 239 s | building the program and the test program at -O0 without ccache, 773 tests with the ngspice benches of N17, N19 and N20 and the linear capacitor of the fit |
+| sweep | 922 s | 1797 s | 1076 s | 2090 s | 769 s | 1512 s | 325 s | 642 s | 12 curve decks (nand3 and xor2, tt, ss and ff, 1.08 and 1.20 V, 19 temperatures in one start each), the half-step runs, the inversion voltage of nand3 at seven supplies and the spline's direct runs; ngspice took 630 s of CPU, against 1498 s at c6fe960 and 2065 s at d2c92d0 for the same decks, and the sweep's six CSV files are byte-identical to those of the clean-clone run at 91ef6bf |
+| check-sweep, check-inversion, plots | 31 s | 53 s | 25 s | 42 s | 30 s | 51 s | 15 s | 26 s |  |
+| characterize | 1741 s | 3336 s | 1524 s | 2973 s | 1695 s | 3311 s | 923 s | 1808 s | 286 arc decks per corner point, the driver waveforms and their point-density check, leakage, and the pin fit with its cell copies behind the ladder |
+| check-unseen | 263 s | 513 s | 163 s | 309 s | 145 s | 279 s | 88 s | 169 s | 208 direct arc decks per library |
+| check-pin-in-place | 67 s | 122 s | 47 s | 83 s | 115 s | 200 s | 54 s | 96 s | 379 in-place decks, every pin in every side state with the wire beside the pin, and the fit bench |
+| check-arcs-in-place | 156 s | 305 s | 102 s | 199 s | 101 s | 199 s | 49 s | 97 s | two rounds of the slew search |
+| check-chain | 442 s | 752 s | 393 s | 664 s | 327 s | 469 s | 207 s | 376 s | loaded chain decks of the eight cells at each process and supply under two dummy loads (37 chains on the six libraries) |
+| check-map, check-maxcap, check-leakage, check-map-mux-xor, library-report | 9 s | 8 s | 8 s | 7 s | 7 s | 8 s | 4 s | 4 s |  |
+| signoff | 551 s | 963 s | 515 s | 891 s | 488 s | 835 s | 226 s | 384 s | its three sweep faults, `arcs` (1714 items, capacitance compared), `logic` |
 
 The machine's speed moved during these runs by as much as the cuts saved on some steps. The sweep's chain decks, which the cuts leave at the same figures and, on a paired bench of an xor2 chain deck, at 0.95 of their former CPU, took 17% more CPU than at 5a8b7f5, while the chain check step, whose decks changed in the same way, took 12% less. The steps that the cuts reach took 11% (characterisation) to 40% (unseen points) less CPU, and the whole run took 128.9 CPU minutes against 140.4.
 
@@ -376,12 +376,12 @@ The earlier report of the sweep alone, `reports/sweep_default.md`, holds the tab
 
 ### Libraries
 
-The figures below come from the timed CI run at c6fe960 above: `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml`, with the fitted pin capacitance. A library holds the cells that `study/ci.toml` writes there (`python3 scripts/written_cells.py study/ci.toml`: five to eight of the eight, xor2 at `ss_1p08V_m40C` only, mux2 at the three ss 1.08 V points, buf_8 at the three ss 1.08 V points).
+The figures below come from the timed CI run at 5e3e736 above: `rovit characterize study/ci.toml`, `rovit check-unseen study/ci.toml` and `signoff run signoff/rovit.toml`, with the path-matched pin capacitance. A library holds the cells that `study/ci.toml` writes there (`python3 scripts/written_cells.py study/ci.toml`: five to eight of the eight, xor2 at `ss_1p08V_m40C` only, mux2 at the three ss 1.08 V points, buf_8 at the three ss 1.08 V points).
 
 | corner point | kit median error (signoff) | worst unseen-point error (seed 1) |
 |---|---|---|
 | `tt_1p20V_25C` | 1.23% (13512 entries; o21ai furthest, 2.32%) | -1.69% (-2.56 ps), nand3 C without `when`, `cell_rise` |
-| `ss_1p08V_125C` | 1.55% (14040 entries; buf_8 furthest, 6.11%) | +2.36% (+12.70 ps), xor2 B without `when`, `cell_rise` (judged in `lib-full`) |
+| `ss_1p08V_125C` | 1.48% (17208 entries; buf_8 furthest, 6.11%) | +2.36% (+12.70 ps), xor2 B without `when`, `cell_rise` (judged in `lib-full`) |
 | `ff_1p32V_m40C` | 1.51% (13512 entries; o21ai furthest, 2.27%) | -2.36% (-2.28 ps), mux2 S without `when`, `cell_rise` (judged in `lib-full`) |
 | `ss_1p08V_m40C` | not shipped by the kit | +1.81% (+0.66 ps), buf_8 A, `rise_transition` |
 | `ff_1p32V_125C` | not shipped by the kit | -2.19% (-1.51 ps), mux2 A1 with A0 and S, `cell_rise` (judged in `lib-full`) |
