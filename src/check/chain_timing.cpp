@@ -247,7 +247,8 @@ std::string formatChainTimingCsv(const std::vector<ChainComparison>& comparisons
         errors += fmt::format(",{:+.3f}", chainErrorPct(entry.staSlewPs[n], entry.directSlewPs[n]));
       }
     }
-    if (entry.dummyLoad != "fanout" && entry.dummyLoad != "inverter")
+    if (std::none_of(kCheckedDummyLoads.begin(), kCheckedDummyLoads.end(),
+                     [&](DummyLoad load) { return entry.dummyLoad == dummyLoadName(load); }))
       throw Error(fmt::format("{} {}: unknown dummy load '{}'", entry.library, entry.cell, entry.dummyLoad));
     out += fmt::format("{},{},{},{},{:.3f},{:.3f},{:+.3f},{:g},{},{},{}{}{}{}\n", entry.library, entry.cell,
                        entry.dummyLoad, entry.launch,

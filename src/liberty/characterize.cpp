@@ -15,6 +15,7 @@
 #include "common/text.hpp"
 #include "analysis/secant.hpp"
 #include "analysis/extremes.hpp"
+#include "deck/chain_deck.hpp"
 #include "deck/leakage_deck.hpp"
 #include "deck/pin_fit_deck.hpp"
 #include "deck/waveform_deck.hpp"
@@ -388,8 +389,7 @@ const Characterizer::PinCaps& Characterizer::pinCapacitances(const Corner& corne
   if (found != pinCaps_.end()) return found->second;
   if (!study_.sweep) throw Error("the pin capacitance load needs the chain's wire load and fanout of [sweep]");
   const auto& sweep = *study_.sweep;
-  const auto& model = header_.wireLoad(sweep.wireLoad);
-  double wire = model.capacitance * model.lengthAt(sweep.fanout);
+  double wire = wireCapacitance(header_, sweep.wireLoad, sweep.fanout);
   std::map<std::string, double> loads, estimates;
   for (const auto& cell : study_.cells)
     for (const auto& pin : arcs(cell.name)) {

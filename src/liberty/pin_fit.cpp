@@ -206,6 +206,26 @@ double largestMagnitude(const std::vector<double>& values) {
   return most;
 }
 
+// Where a line u(t) = u0 + (u1 - u0) t of t in (0, 1) is zero, as a capacitance between a and b
+void addZero(std::vector<double>& candidates, double a, double b, double u0, double u1) {
+  if (u0 == u1) return;
+  double t = u0 / (u0 - u1);
+  if (t > 0 && t < 1) candidates.push_back(a + t * (b - a));
+}
+
+// The kinks of the largest magnitude of lines given at a and b: every zero of one line and every
+// crossing of two lines' magnitudes
+void addKinks(std::vector<double>& candidates, double a, double b, const std::vector<double>& at,
+              const std::vector<double>& bt) {
+  for (std::size_t i = 0; i < at.size(); ++i) {
+    addZero(candidates, a, b, at[i], bt[i]);
+    for (std::size_t j = i + 1; j < at.size(); ++j) {
+      addZero(candidates, a, b, at[i] - at[j], bt[i] - bt[j]);
+      addZero(candidates, a, b, at[i] + at[j], bt[i] + bt[j]);
+    }
+  }
+}
+
 // The errors of every state at the written value, and the state with the largest of key
 void finishFit(EdgeFit& fit, const std::vector<EdgeCurve>& states, const FitBounds& bounds) {
   std::vector<double> ratios, keys;
@@ -230,22 +250,9 @@ EdgeFit minimaxFit(const std::vector<EdgeCurve>& states, const FitBounds& bounds
   std::vector<double> candidates;
   for (std::size_t k = 0; k + 1 < ends.size(); ++k) {
     double a = ends[k], b = ends[k + 1];
-    auto at = scaledErrors(states, a, bounds), bt = scaledErrors(states, b, bounds);
     candidates.push_back(a);
     candidates.push_back(b);
-    // where a line u(t) = u0 + (u1 - u0) t of t in [0, 1] is zero
-    auto zero = [&](double u0, double u1) {
-      if (u0 == u1) return;
-      double t = u0 / (u0 - u1);
-      if (t > 0 && t < 1) candidates.push_back(a + t * (b - a));
-    };
-    for (std::size_t i = 0; i < at.size(); ++i) {
-      zero(at[i], bt[i]);
-      for (std::size_t j = i + 1; j < at.size(); ++j) {
-        zero(at[i] - at[j], bt[i] - bt[j]);
-        zero(at[i] + at[j], bt[i] + bt[j]);
-      }
-    }
+    addKinks(candidates, a, b, scaledErrors(states, a, bounds), scaledErrors(states, b, bounds));
   }
   std::sort(candidates.begin(), candidates.end());
 
@@ -276,25 +283,13 @@ EdgeFit pathFit(const std::vector<EdgeCurve>& states, const FitBounds& bounds, d
   for (std::size_t k = 0; k + 1 < ends.size(); ++k) {
     double a = ends[k], b = ends[k + 1];
     auto ra = scaledErrors(states, a, bounds), rb = scaledErrors(states, b, bounds);
-    auto pa = pathErrors(states, a), pb = pathErrors(states, b);
     candidates.push_back(a);
     candidates.push_back(b);
-    auto zero = [&](double u0, double u1) {
-      if (u0 == u1) return;
-      double t = u0 / (u0 - u1);
-      if (t > 0 && t < 1) candidates.push_back(a + t * (b - a));
-    };
     for (std::size_t i = 0; i < ra.size(); ++i) {
-      zero(ra[i] - share, rb[i] - share);
-      zero(ra[i] + share, rb[i] + share);
+      addZero(candidates, a, b, ra[i] - share, rb[i] - share);
+      addZero(candidates, a, b, ra[i] + share, rb[i] + share);
     }
-    for (std::size_t i = 0; i < pa.size(); ++i) {
-      zero(pa[i], pb[i]);
-      for (std::size_t j = i + 1; j < pa.size(); ++j) {
-        zero(pa[i] - pa[j], pb[i] - pb[j]);
-        zero(pa[i] + pa[j], pb[i] + pb[j]);
-      }
-    }
+    addKinks(candidates, a, b, pathErrors(states, a), pathErrors(states, b));
   }
   std::sort(candidates.begin(), candidates.end());
 
