@@ -65,8 +65,9 @@ MappingResult mapOntoLibrary(const std::filesystem::path& design, const std::fil
   auto statistics = logFolder / (stem + ".stat.json");
   std::filesystem::remove(statistics);
 
-  // ABC's default &nf mapper crashes on a library without a buffer, which ours lack, so the
-  // classic map command is named. $scopeinfo cells only record the flattened hierarchy.
+  // ABC's default &nf mapper fails on a library that holds no buffer (every library from which
+  // sg13g2_buf_8 is left out), so the classic map command is named. $scopeinfo cells only record
+  // the flattened hierarchy.
   std::string text = fmt::format(
       "read_liberty -lib {lib}\n"
       "read_verilog {design}\n"

@@ -187,7 +187,7 @@ The net slews are reported beside the delays and gate nothing. `build/checks/cha
 On the CI libraries of this program (`rovit check-chain study/ci.toml` after `rovit characterize`) the check timed 37 cell chains and 148 launch edges, and none read beyond 10%. With fanout dummies the errors run from -4.58% (buf_8, rising launch, `ss_1p08V_m40C`) to +1.09% with a mean of -1.68%; with inverter dummies from -7.51% (inv_1, rising launch, `ss_1p08V_m40C`) to +0.88% with a mean of -4.22%. The inverter dummies weigh most on the cells whose inputs drive a transistor stack directly: inv_1 reads a mean of -6.57% with them against -1.91% with fanout dummies, nand2 -5.82% and nand3 -5.22%, while the buffered inputs of mux2, xor2 and buf_8 read the same under both. OpenSTA reads the 740 net slews 27.4% fast to 2.1% slow (mean -10.9%), because the written value gives the path its time and the driver its delay, not the pin's edge its slew (design review Q2, Q7). On the libraries of the delay and slew fit before (6563f1c) the same check read 34 of 140 launch edges beyond 10%, the worst inv_1 at `ss_1p08V_m40C` with inverter dummies, -15.0%.
 ### Mapping
 
-`rovit check-map` maps a design with Yosys and ABC onto every written library. A library passes where Yosys finishes its script, no generic cell is left and at least one library cell is placed, and the cells placed are read from Yosys's `stat -json` and printed with their counts. `--require-cell` names a cell that the mapping must place at least once. `tests/cases/map_mux_xor.v`, a 2:1 mux of two XORs, is mapped naturally by one `sg13g2_mux2_1` and two `sg13g2_xor2_1`. ABC's `map` chooses by delay before area, so the cells it places differ from one corner point to another (see `reports/new_cells.md`).
+`rovit check-map` maps a design with Yosys and ABC onto every written library. ABC maps with its classic mapper, `abc -liberty LIB -script +strash;scorr;dc2;dretime;strash;dch,-f;map;topo`. Yosys's default `abc -liberty` (the `&nf` mapper) fails on a library that holds no buffer, which is every library from which `sg13g2_buf_8` is left out, `tt_1p20V_25C` among them. A library passes where Yosys finishes its script, no generic cell is left and at least one library cell is placed, and the cells placed are read from Yosys's `stat -json` and printed with their counts. `--require-cell` names a cell that the mapping must place at least once. `tests/cases/map_mux_xor.v`, a 2:1 mux of two XORs, is mapped naturally by one `sg13g2_mux2_1` and two `sg13g2_xor2_1`. ABC's `map` chooses by delay before area, so the cells it places differ from one corner point to another (see `reports/new_cells.md`).
 
 ## In-place checks
 
@@ -387,6 +387,6 @@ The figures below come from the timed CI run at 5e3e736 above: `rovit characteri
 | `ff_1p32V_125C` | not shipped by the kit | -2.19% (-1.51 ps), mux2 A1 with A0 and S, `cell_rise` (judged in `lib-full`) |
 | `ss_1p08V_25C` | not shipped by the kit | +1.87% (+0.79 ps), o21ai B1 with A1 and not A2, `rise_transition` |
 
-At 5a8b7f5, with the charge window and eight cells left out, the kit medians were 1.42%, 1.35% and 1.51%; they move with the cells that a library holds, because the median runs over the entries of the written cells only. The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists), over the cells that each library holds; with straight-ramp inputs and four cells it was 3.6 to 4.7% at d1ad1dd, and 1.08 to 1.30% with driver waveforms at f86e33b. The unseen-point bound is 5% or 2 ps, whichever is larger. OpenSTA read every library without a warning in the unseen-point and chain checks, and Yosys mapped `tests/cases/map_small.v` and `tests/cases/map_mux_xor.v` onto all six.
+At 5a8b7f5, with the charge window and eight cells left out, the kit medians were 1.42%, 1.35% and 1.51%; they move with the cells that a library holds, because the median runs over the entries of the written cells only. The kit median is signoff's `reference` figure against the shipped tables (bound 25% for plain netlists), over the cells that each library holds; with straight-ramp inputs and four cells it was 3.6 to 4.7% at d1ad1dd, and 1.08 to 1.30% with driver waveforms at f86e33b. The unseen-point bound is 5% or 2 ps, whichever is larger. OpenSTA read every library without a warning in the unseen-point and chain checks, and Yosys mapped `tests/cases/map_small.v` and `tests/cases/map_mux_xor.v` onto all six with that script.
 
 The default study's 30 libraries are recorded in `reports/default_study.md`, which names its run with the program of 91ef6bf, the first with the path-matched pin capacitance. There every own check met its bound on all 30 libraries with all eight cells judged in `lib-full`: 1290 timing groups at unseen points, chain timing on 644 launch edges of 161 written cell chains under both dummy loads from -7.94% to +1.09%, 960 arcs in place within -2.61% on delay, and the pin check on the 1038 pin edges in side states of written cells within +2.88% on delay and 5% or 2 ps on slew. 79 cell and corner pairs are left out of its libraries: xor2 at 29 for pin B and mux2 at 25 for pin S, whose side states ask for different capacitances (design review N23), and buf_8 at 25. mux2 and buf_8 are written at the five ss 1.08 V points, xor2 at `ss_1p08V_m40C` only. Each pair is named on `signoff/pending` with its errors.
