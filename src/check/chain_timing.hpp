@@ -16,12 +16,12 @@
 
 namespace rovit {
 
-// One launch edge of one cell's chain on one library
 // The direct chain runs of the check: every dummy driving its own fanout and the wire, and every
 // dummy driving one sg13g2_inv_1 input and the wire. The chain bench is held against the first.
 constexpr std::array<DummyLoad, 2> kCheckedDummyLoads{DummyLoad::Fanout, DummyLoad::Inverter};
 constexpr std::size_t kBenchDummyLoad = 0;
 
+// One launch edge of one cell's chain on one library
 struct ChainComparison {
   std::string library;               // corner name
   std::string cell;

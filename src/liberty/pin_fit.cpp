@@ -117,6 +117,15 @@ double ladderPathAt(const std::vector<LadderPoint>& ladder, double capacitance) 
   return ladderAt(ladder, capacitance, Quantity::Path);
 }
 
+namespace {
+
+// The signed path delay error of the ladder at a capacitance against the real pin, in per cent
+double pathErrorPct(const EdgeCurve& curve, double capacitance) {
+  return (ladderPathAt(curve.ladder, capacitance) - curve.realPath) / curve.realPath * 100;
+}
+
+}  // namespace
+
 FitErrors fitErrorsAt(const EdgeCurve& curve, double capacitance, const FitBounds& bounds) {
   requireBounds(bounds);
   requireTargets(curve);
@@ -126,7 +135,7 @@ FitErrors fitErrorsAt(const EdgeCurve& curve, double capacitance, const FitBound
   errors.delayPct = (delay - curve.realDelay) / curve.realDelay * 100;
   errors.slewPct = (slew - curve.realSlew) / curve.realSlew * 100;
   errors.slewSeconds = slew - curve.realSlew;
-  errors.pathPct = (ladderPathAt(curve.ladder, capacitance) - curve.realPath) / curve.realPath * 100;
+  errors.pathPct = pathErrorPct(curve, capacitance);
   auto [delayRatio, slewRatio] = signedRatios(curve, delay, slew, bounds);
   errors.delayRatio = std::fabs(delayRatio);
   errors.slewRatio = std::fabs(slewRatio);
@@ -196,7 +205,7 @@ std::vector<double> scaledErrors(const std::vector<EdgeCurve>& states, double ca
 std::vector<double> pathErrors(const std::vector<EdgeCurve>& states, double capacitance) {
   std::vector<double> out;
   for (const auto& curve : states)
-    out.push_back((ladderPathAt(curve.ladder, capacitance) - curve.realPath) / curve.realPath * 100);
+    out.push_back(pathErrorPct(curve, capacitance));
   return out;
 }
 

@@ -37,8 +37,6 @@ StudyCell swept(const std::string& name, const std::string& output, const std::s
 
 std::vector<std::string> ports(const std::string& text) { return splitWhitespace(text); }
 
-
-
 std::vector<std::string> splitLines(const std::string& text) {
   std::vector<std::string> lines;
   std::size_t start = 0;
@@ -57,6 +55,20 @@ std::string lineStarting(const std::string& text, const std::string& prefix) {
   auto end = padded.find('\n', at + 1);
   return padded.substr(at + 1, end - at - 1);
 }
+
+// The text with every line that starts with one of the prefixes taken out
+std::string withoutLinesStarting(const std::string& text, const std::vector<std::string>& prefixes) {
+  std::string kept;
+  for (const auto& line : splitLines(text)) {
+    bool drop = false;
+    for (const auto& prefix : prefixes) drop = drop || line.rfind(prefix, 0) == 0;
+    if (!drop) kept += line + "\n";
+  }
+  return kept;
+}
+
+// The value of the chain's own wire, from the line Cwire y 0 <value>
+std::string chainWire(const std::string& text) { return lineStarting(text, "Cwire y 0 ").substr(10); }
 
 }  // namespace
 
@@ -272,17 +284,11 @@ TEST(ChainDeck, LoadedDummiesDriveTheirOwnFanoutAndWire) {
   EXPECT_NE(loaded.text.find("Xfanout3_4 open3_4 dummy3 vdd vdd vdd 0 sg13g2_nand3_1\n"), std::string::npos);
   EXPECT_EQ(loaded.text.find("Xfanout4_"), std::string::npos);
   EXPECT_EQ(loaded.text.find("Xfanout1_5"), std::string::npos);
-  auto wire = plain.text.substr(plain.text.find("Cwire y 0 ") + 10);
-  wire = wire.substr(0, wire.find('\n'));
+  auto wire = chainWire(plain.text);
   for (int k = 1; k <= 3; ++k)
     EXPECT_NE(loaded.text.find(fmt::format("Cwire{} dummy{} 0 {}\n", k, k, wire)), std::string::npos) << k;
   // nothing else changes
-  std::string kept;
-  for (const auto& line : splitLines(loaded.text))
-    if (line.rfind("Xfanout", 0) != 0 && line.rfind("Cwire1 ", 0) != 0 && line.rfind("Cwire2 ", 0) != 0 &&
-        line.rfind("Cwire3 ", 0) != 0)
-      kept += line + "\n";
-  EXPECT_EQ(kept, plain.text);
+  EXPECT_EQ(withoutLinesStarting(loaded.text, {"Xfanout", "Cwire1 ", "Cwire2 ", "Cwire3 "}), plain.text);
 }
 
 TEST(ChainDeck, InverterDummiesDriveOneInverterInputAndWire) {
@@ -291,8 +297,7 @@ TEST(ChainDeck, InverterDummiesDriveOneInverterInputAndWire) {
   auto plain = buildChainDeck(context(), chain, {"tt", 1.2, {25}}, 0, 1, true);
   auto loaded = buildChainDeck(context(), chain, {"tt", 1.2, {25}}, 0, 1, true, DummyLoad::Inverter);
   // each of the three dummies drives the input A of one sg13g2_inv_1 (ports Y A VDD VSS) and the wire
-  auto wire = plain.text.substr(plain.text.find("Cwire y 0 ") + 10);
-  wire = wire.substr(0, wire.find('\n'));
+  auto wire = chainWire(plain.text);
   for (int k = 1; k <= 3; ++k) {
     EXPECT_NE(loaded.text.find(fmt::format("Xreceiver{} open{} dummy{} vdd 0 sg13g2_inv_1\n", k, k, k)),
               std::string::npos)
@@ -301,12 +306,7 @@ TEST(ChainDeck, InverterDummiesDriveOneInverterInputAndWire) {
   }
   EXPECT_EQ(loaded.text.find("Xreceiver4"), std::string::npos);
   EXPECT_EQ(loaded.text.find("Xfanout"), std::string::npos);
-  std::string kept;
-  for (const auto& line : splitLines(loaded.text))
-    if (line.rfind("Xreceiver", 0) != 0 && line.rfind("Cwire1 ", 0) != 0 && line.rfind("Cwire2 ", 0) != 0 &&
-        line.rfind("Cwire3 ", 0) != 0)
-      kept += line + "\n";
-  EXPECT_EQ(kept, plain.text);
+  EXPECT_EQ(withoutLinesStarting(loaded.text, {"Xreceiver", "Cwire1 ", "Cwire2 ", "Cwire3 "}), plain.text);
   EXPECT_STREQ(dummyLoadName(DummyLoad::None), "none");
   EXPECT_STREQ(dummyLoadName(DummyLoad::Fanout), "fanout");
   EXPECT_STREQ(dummyLoadName(DummyLoad::Inverter), "inverter");
