@@ -114,7 +114,7 @@ The planted faults `minus40_as_plus40`, `kelvin` and `ss_ff_swapped` are patches
 
 Arcs come from the function in the study file. Every side state of every input pin gets a timing group with `when` and `sdf_cond`, and each pin gets one group without `when` whose tables hold, point by point, the greatest value over its side states. Each table takes its own greatest, because the side state with the greatest delay often has a smaller slew than another one. The load is a capacitor, delay is taken between the 50% points and transition between the 20% and 80% points, as the kit's header gives them.
 
-A pin whose side states differ in sense is non-unate (S of `sg13g2_mux2_1` and both inputs of `sg13g2_xor2_1`). Each of its side states keeps its own group with `when`, `sdf_cond` and its own `positive_unate` or `negative_unate`, and only the group without `when` is `non_unate`. A Liberty group holds one table per output edge, so that group's `cell_rise` is the greatest over every side state of the output's rising edge, whichever input edge made it (an input rise in a positive state, an input fall in a negative one), and a reader times both output edges after either input edge. The unseen-point check holds it to that greatest value after both input edges. The in-place arc check refuses a library whose group of a side state carries another sense than the state, and the library reader refuses a group without a known `timing_sense` or with `when` and `sdf_cond` apart.
+A pin whose side states differ in sense is non-unate (S of `sg13g2_mux2_1` and both inputs of `sg13g2_xor2_1`). Each of its side states keeps its own group with `when`, `sdf_cond` and its own `positive_unate` or `negative_unate`, and only the group without `when` is `non_unate`. A Liberty group holds one table per output edge, so that group's `cell_rise` is the greatest over every side state of the output's rising edge, whichever input edge made it (an input rise in a positive state, an input fall in a negative one), and a reader times both output edges after either input edge. OpenSTA 3.1 still merges into the output pin the slews of the edges that tied side inputs disable, so a path through a cell with a tied side input is timed with every other edge from that pin to the output disabled (`set_disable_timing`), as `sta/chain.tcl` does. With the ties alone, the falling launch of the xor2 chain with B tied low reads past the 10% bound at `ss_1p08V_m40C` (design review N14). The unseen-point check holds the group without `when` to that greatest value after both input edges. The in-place arc check refuses a library whose group of a side state carries another sense than the state, and the library reader refuses a group without a known `timing_sense` or with `when` and `sdf_cond` apart.
 
 ### Driver waveforms
 
@@ -173,7 +173,7 @@ These figures come from `rovit characterize study/ci.toml` and `rovit check-leak
 
 `rovit check-chain` times the sweep's chain of every characterised cell with OpenSTA on every written library, the mapping cells `sg13g2_inv_1` and `sg13g2_nand2_1` included (chain pin A, with B=1 for nand2, and their `chain_stage_ps` read from chain runs at a 5 ps step as for the study cells), and holds it against a direct chain run at that library's process, supply and temperature. The netlist comes from the same chain description as `decks/chain.sp`: eight stages through the chain pin, three dummies on every stage output with the side inputs tied as the sweep ties them, a last cell on n8, and the `0_1k` wire at fanout four. We write it as structural Verilog with the side inputs as constants, plus a `set_load` of the wire on n1 to n8, so every net carries its pins and its wire in both runs. The input port gets the 20-80% time of the deck's ideal launch ramp as its transition, and stages 1 and 2 shape the edge on both sides.
 
-`sta/chain.tcl` asks OpenSTA for the path from a rising and from a falling edge at n0 through the outputs of stages 2 and 7, and prints every point with its edge, arrival and slew at full precision. It asks for two paths per launch, because a second one would mean that an arc the constants should disable (the non-unate arcs of xor2 and mux2) is still live. The check requires exactly one path per launch edge with the deck's edge on every net, and it refuses any `Error` or `Warning` line, a missing line and an unreadable number. The delay runs from the output of stage 2 to the output of stage 7, and it is paired with the direct delay by the edge launched at n0, never by the edge at n7.
+The constants alone do not time the chain as the deck runs it (see Characterisation), so `sta/chain.tcl` first disables with `set_disable_timing`, on every instance of the chained cell, every edge from the chain pin to the output other than the one conditional edge that the tied inputs leave live: the group without `when` and the groups of the other side states. A cell with no side input keeps its one edge, and the check fails unless every instance of the cell kept its selection. The script then asks OpenSTA for the path from a rising and from a falling edge at n0 through the outputs of stages 2 and 7, and prints every point with its edge, arrival and slew at full precision. It asks for two paths per launch, so that a path through an edge that should be disabled shows up instead of hiding behind the worst one. The check requires exactly one path per launch edge with the deck's edge on every net, and it refuses any `Error` or `Warning` line, a missing line and an unreadable number. The delay runs from the output of stage 2 to the output of stage 7, and it is paired with the direct delay by the edge launched at n0, never by the edge at n7.
 
 The direct delays come from chain decks at the library's process, supply and temperature, two per cell, process and supply, with the 20-80% times of n3 to n7 added. In the first every dummy drives its own fanout (four copies of the cell on the chain pin, side inputs tied) and the wire, as a chain net does. In the second every dummy drives one `sg13g2_inv_1` input and the wire, a lighter load, so the dummies switch within their net's edge and pull more of their Miller charge during it. Both must hold the 10% bound. OpenSTA's netlist is the same for both, since a dummy's output is off the path. The sweep's dummies drive nothing, so they switch within the input edge of their net and pull their whole Miller charge during it, which no pin capacitance can represent: on the sweep's chain the nand3 falling launch at `ss_1p08V_m40C` read 1282.4 ps directly against 1112.9 ps in OpenSTA (-13.2%), and on the loaded chain 1180.6 ps (-5.7%, design review row W10). The sweep's rows are therefore not reused, and the sweep's decks keep their text and cache keys. A hand-written deck, `tests/cases/chain_slews_nand3_tt_1p20V_25C.sp`, runs the same loaded nand3 chain at a 2 ps step from a faster launch ramp, and the chain run with fanout dummies at `tt_1p20V_25C` must agree with it.
 
